@@ -1,0 +1,1 @@
+package ifneeded alcorn 0.1 [list source [file join $dir alcorn.tcl]]

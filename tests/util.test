@@ -1,0 +1,19 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+test number-1 {plain and suffixed values} -body {
+    lmap value {1.5 60.89999f 0.1p 2meg 1e-3} {format %.6g [alcorn::number $value]}
+} -result {1.5 6.089999e-14 1e-13 2e+06 0.001}
+
+test number-2 {an unknown suffix fails} -body {
+    flowerror {alcorn::number 0.1q}
+} -result {unknown suffix in '0.1q'}
+
+test number-3 {a unit after the suffix fails} -body {
+    flowerror {alcorn::number 1pF}
+} -result {unknown suffix in '1pF'}
+
+test number-4 {a garbled value fails} -body {
+    flowerror {alcorn::number 1..2p}
+} -result {not a number: '1..2p'}
+
+cleanupTests
