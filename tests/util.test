@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] helpers.tcl]
 
 test number-1 {plain and suffixed values} -body {
     lmap value {1.5 60.89999f 0.1p 2meg 1e-3} {format %.7g [alcorn::number $value]}
-} -result {1.5 6.089999e-14 1e-13 2e+06 0.001}
+} -result {1.5 6.089999e-14 1e-13 2000000 0.001}
 
 test number-2 {an unknown suffix fails} -body {
     flowerror {alcorn::number 0.1q}
