@@ -1,0 +1,544 @@
+namespace eval alcorn::char {
+    variable settle 5e-9     ;# s, time for an output to come to rest after an edge
+    variable prep 0.1e-9     ;# s, reset release at the start of every deck
+    variable swing 0.6       ;# share of a ramp between the slew thresholds
+}
+
+# CONTEXT
+proc alcorn::char::context {cellname corner} {
+    set cell [alcorn::cell::load $cellname]
+    set spec [alcorn::corners::spec $corner]
+    set spice [alcorn::config spice]
+    set netlist [alcorn::path build extract rc $cellname.spice]
+    if {![file exists $netlist]} {
+        alcorn::fail "$netlist: no RC netlist; run bin/alcorn extract $cellname first"
+    }
+    set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
+    set constraint [alcorn::char::template $spec CONSTRAINT_4x4]
+    set grids [alcorn::char::grids $cellname $delay $constraint]
+    set levels [alcorn::char::thresholds $spec]
+    variable swing [expr {[dict get $levels high] - [dict get $levels low]}]
+    return [dict create levels $levels cell $cell corner $corner spec $spec \
+        vdd [dict get $spec vdd] temp [dict get $spec temp] section [dict get $spec section] \
+        netlist $netlist options [dict get $spice options] maxstep [dict get $spice maxstep] \
+        grids $grids fast [expr {[lindex [dict get $delay indices] 0 0] * 1e-9}] \
+        dir [alcorn::path build char $corner $cellname]]
+}
+
+# Thresholds as shares of VDD, from the kit header of the corner. One
+# level serves rise and fall, and the ramps assume a derate of 1.
+proc alcorn::char::thresholds {spec} {
+    set source [dict get $spec source]
+    foreach {key first second} {
+        in input_threshold_pct_rise input_threshold_pct_fall
+        out output_threshold_pct_rise output_threshold_pct_fall
+        low slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        high slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    } {
+        if {[dict get $spec $first] != [dict get $spec $second]} {
+            alcorn::fail "$source: $first and $second differ"
+        }
+        dict set levels $key [expr {[dict get $spec $first] / 100.0}]
+    }
+    if {[dict get $spec slew_derate_from_library] != 1} {
+        alcorn::fail "$source: slew_derate_from_library [dict get $spec slew_derate_from_library] is not supported"
+    }
+    return $levels
+}
+
+proc alcorn::char::template {spec name} {
+    if {![dict exists $spec templates $name]} {
+        alcorn::fail "corner [dict get $spec name]: the kit header has no template $name"
+    }
+    return [dict get $spec templates $name]
+}
+
+# Index vectors per table: the kit's, unless config/grids.tcl holds a
+# refined pair for this cell and table.
+proc alcorn::char::grids {cellname delay constraint} {
+    set kept [alcorn::config grids]
+    set result [dict create delay [lrange [dict get $delay indices] 0 1]]
+    foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
+        dict set result $table [lrange [dict get $constraint indices] 0 1]
+    }
+    if {[dict exists $kept $cellname]} {
+        dict for {table pair} [dict get $kept $cellname] {
+            if {[llength $pair] != 2} {
+                alcorn::fail "config/grids.tcl: $cellname $table needs two index vectors"
+            }
+            dict set result $table $pair
+        }
+    }
+    return $result
+}
+
+# WAVEFORMS
+proc alcorn::char::ramp {slew} {
+    variable swing
+    return [expr {$slew / $swing}]
+}
+
+# Threshold voltages of a context: in, out, low and high
+proc alcorn::char::level {ctx name} {
+    return [format %.6g [expr {[dict get $ctx levels $name] * [dict get $ctx vdd]}]]
+}
+
+# A PWL source from its start level and edges {start dir slew}; a start
+# may be an expression in the parameter off, kept in braces for alterparam.
+proc alcorn::char::pwl {name node start edges vdd} {
+    set level [expr {$start ? $vdd : 0.0}]
+    set points [list 0 $level]
+    foreach edge $edges {
+        lassign $edge begin dir slew
+        set next [expr {$dir eq "rise" ? $vdd : 0.0}]
+        set length [format %.6g [ramp $slew]]
+        if {[string is double -strict $begin]} {
+            lappend points [format %.6g $begin] $level [format %.6g [expr {$begin + $length}]] $next
+        } else {
+            lappend points "{$begin}" $level "{$begin+$length}" $next
+        }
+        set level $next
+    }
+    return "V$name $node 0 PWL([join $points])"
+}
+
+# DECKS
+proc alcorn::char::deck {ctx title sources loads control {params {}}} {
+    set cell [dict get $ctx cell]
+    set template [alcorn::readfile [alcorn::path decks cell.sp]]
+    set fields [list \
+        @TITLE@ $title \
+        @MODELS@ [alcorn::pdk libs.tech ngspice models cornerMOSlv.lib] \
+        @SECTION@ [dict get $ctx section] \
+        @NETLIST@ [dict get $ctx netlist] \
+        @TEMP@ [dict get $ctx temp] \
+        @OPTIONS@ [dict get $ctx options] \
+        @VDD@ [dict get $ctx vdd] \
+        @PARAMS@ $params \
+        @PORTS@ [dict get $cell ports] \
+        @CELL@ [dict get $cell name] \
+        @SOURCES@ [join $sources \n] \
+        @LOADS@ [join $loads \n] \
+        @CONTROL@ [join $control \n]]
+    return [string map $fields $template]
+}
+
+proc alcorn::char::loads {ctx value} {
+    return [lmap pin [dict get $ctx cell outputs] {format "C%s %s 0 %g" $pin $pin $value}]
+}
+
+proc alcorn::char::tran {ctx stop} {
+    return [format "tran 1e-12 %.6g 0 %g" $stop [dict get $ctx maxstep]]
+}
+
+# A job folder with its deck, .spiceinit and run.sh
+proc alcorn::char::job {dir deck run {extra {}}} {
+    file mkdir $dir
+    alcorn::writefile [file join $dir deck.sp] $deck
+    alcorn::session::spiceinit $dir
+    dict for {name text} $extra {
+        alcorn::writefile [file join $dir $name] $text
+    }
+    alcorn::writefile [file join $dir run.sh] "$run && touch done\n"
+    return $dir
+}
+
+proc alcorn::char::batch {dir deck} {
+    return [job $dir $deck "ngspice -b deck.sp > out.txt 2>&1"]
+}
+
+proc alcorn::char::figures {dir} {
+    set path [file join $dir out.txt]
+    set parsed [alcorn::outcome::parse [alcorn::readfile $path] $path]
+    if {[llength [dict get $parsed failed]] > 0} {
+        alcorn::fail "$path: measures failed: [dict get $parsed failed]"
+    }
+    return [dict get $parsed figures]
+}
+
+# ngspice prints measure names in lower case
+proc alcorn::char::figure {figures name source} {
+    set name [string tolower $name]
+    if {![dict exists $figures $name]} {
+        alcorn::fail "$source: no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# CLOCK TO OUTPUT
+# Two clock edges in one transient: the first stores 1, the second 0, so
+# every edge of Q and Q_N is measured from one deck per slew.
+proc alcorn::char::clockdeck {ctx slew loads} {
+    variable settle
+    variable prep
+    set cell [dict get $ctx cell]
+    set vdd [dict get $ctx vdd]
+    set fast [dict get $ctx fast]
+    set r [ramp $slew]
+    set rise1 0.5e-9
+    set fall [expr {$rise1 + $r + $settle}]
+    set rise2 [expr {$fall + $r + 2e-9}]
+    set stop [expr {$rise2 + $r + $settle}]
+    set dchange [expr {$rise1 + $r + 1.5e-9}]
+    set clock [dict get $cell clock]
+    lassign [dict get $cell outputs] q qn
+
+    set sources [list \
+        [pwl $clock $clock 0 [list [list $rise1 rise $slew] [list $fall fall $slew] [list $rise2 rise $slew]] $vdd] \
+        [pwl [dict get $cell data] [dict get $cell data] 1 [list [list $dchange fall $fast]] $vdd] \
+        [pwl [dict get $cell clear] [dict get $cell clear] 0 [list [list $prep rise $fast]] $vdd]]
+    set in [level $ctx in]
+    set half [level $ctx out]
+    set low [level $ctx low]
+    set high [level $ctx high]
+    set control {}
+    set index 0
+    foreach load $loads {
+        foreach pin [list $q $qn] {
+            lappend control "alter C$pin=$load"
+        }
+        lappend control [tran $ctx $stop]
+        lappend control \
+            "meas tran d_${q}_rise_$index trig v($clock) val=$in rise=1 targ v($q) val=$half rise=1" \
+            "meas tran t_${q}_rise_$index trig v($q) val=$low rise=1 targ v($q) val=$high rise=1" \
+            "meas tran d_${qn}_fall_$index trig v($clock) val=$in rise=1 targ v($qn) val=$half fall=1" \
+            "meas tran t_${qn}_fall_$index trig v($qn) val=$high fall=1 targ v($qn) val=$low fall=1" \
+            "meas tran d_${q}_fall_$index trig v($clock) val=$in rise=2 targ v($q) val=$half fall=1" \
+            "meas tran t_${q}_fall_$index trig v($q) val=$high fall=1 targ v($q) val=$low fall=1" \
+            "meas tran d_${qn}_rise_$index trig v($clock) val=$in rise=2 targ v($qn) val=$half rise=1" \
+            "meas tran t_${qn}_rise_$index trig v($qn) val=$low rise=1 targ v($qn) val=$high rise=1" \
+            [format "meas tran c1_$index integ i(VVDD) from=%.6g to=%.6g" $rise1 $fall] \
+            [format "meas tran s1_$index find i(VVDD) at=%.6g" [expr {$fall - 1e-12}]] \
+            [format "meas tran c2_$index integ i(VVDD) from=%.6g to=%.6g" $rise2 $stop] \
+            [format "meas tran s2_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]
+        incr index
+    }
+    set windows [dict create 1 [expr {$fall - $rise1}] 2 [expr {$stop - $rise2}]]
+    return [list [deck $ctx "[dict get $cell name] clock to output, slew $slew" $sources [loads $ctx [lindex $loads 0]] $control] $windows]
+}
+
+# Energy of an edge window from the VDD supply, less the static current
+# over the window and the load charge that the supply delivers.
+proc alcorn::char::energy {ctx charge static window charged} {
+    set vdd [dict get $ctx vdd]
+    return [expr {-$vdd * ($charge - $static * $window) - $charged * $vdd * $vdd}]
+}
+
+proc alcorn::char::clockjobs {ctx} {
+    lassign [dict get $ctx grids delay] slews loads
+    set dirs {}
+    set index 0
+    foreach slew $slews {
+        lassign [clockdeck $ctx [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]] text
+        lappend dirs [batch [file join [dict get $ctx dir] clock s$index] $text]
+        incr index
+    }
+    return $dirs
+}
+
+proc alcorn::char::clockresults {ctx} {
+    set cell [dict get $ctx cell]
+    lassign [dict get $ctx grids delay] slews loads
+    lassign [dict get $cell outputs] q qn
+    set vdd [dict get $ctx vdd]
+    set tables {}
+    set i 0
+    foreach slew $slews {
+        set dir [file join [dict get $ctx dir] clock s$i]
+        set figures [figures $dir]
+        lassign [clockdeck $ctx [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]] text windows
+        set j 0
+        foreach load $loads {
+            foreach name [list d_${q}_rise d_${q}_fall d_${qn}_rise d_${qn}_fall t_${q}_rise t_${q}_fall t_${qn}_rise t_${qn}_fall] {
+                dict lappend rows $name [expr {[figure $figures ${name}_$j $dir] * 1e9}]
+            }
+            set c [expr {$load * 1e-12}]
+            set e1 [energy $ctx [figure $figures c1_$j $dir] [figure $figures s1_$j $dir] [dict get $windows 1] $c]
+            set e2 [energy $ctx [figure $figures c2_$j $dir] [figure $figures s2_$j $dir] [dict get $windows 2] $c]
+            dict lappend rows e_${q}_rise [expr {$e1 * 1e12}]
+            dict lappend rows e_${qn}_fall [expr {$e1 * 1e12}]
+            dict lappend rows e_${q}_fall [expr {$e2 * 1e12}]
+            dict lappend rows e_${qn}_rise [expr {$e2 * 1e12}]
+            incr j
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+        set rows {}
+        incr i
+    }
+    return $tables
+}
+
+# CLEAR TO OUTPUT
+# Q is first clocked to 1, the side state of CLK and D is set, and then
+# RESET_B falls.
+proc alcorn::char::cleardeck {ctx side slew loads} {
+    variable settle
+    variable prep
+    set cell [dict get $ctx cell]
+    set vdd [dict get $ctx vdd]
+    set fast [dict get $ctx fast]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    lassign [dict get $cell outputs] q qn
+    set r [ramp $slew]
+    set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
+    if {[dict get $side $clock]} {
+        lappend clockedges [list 2.5e-9 rise $fast]
+    }
+    set dataedges {}
+    if {![dict get $side $data]} {
+        lappend dataedges [list 3e-9 fall $fast]
+    }
+    set start 4e-9
+    set stop [expr {$start + $r + $settle}]
+    set sources [list \
+        [pwl $clock $clock 0 $clockedges $vdd] \
+        [pwl $data $data 1 $dataedges $vdd] \
+        [pwl $clear $clear 0 [list [list $prep rise $fast] [list $start fall $slew]] $vdd]]
+    set in [level $ctx in]
+    set half [level $ctx out]
+    set low [level $ctx low]
+    set high [level $ctx high]
+    set control {}
+    set index 0
+    foreach load $loads {
+        foreach pin [list $q $qn] {
+            lappend control "alter C$pin=$load"
+        }
+        lappend control [tran $ctx $stop]
+        lappend control \
+            "meas tran d_${q}_fall_$index trig v($clear) val=$in fall=1 targ v($q) val=$half fall=1" \
+            "meas tran t_${q}_fall_$index trig v($q) val=$high fall=1 targ v($q) val=$low fall=1" \
+            "meas tran d_${qn}_rise_$index trig v($clear) val=$in fall=1 targ v($qn) val=$half rise=1" \
+            "meas tran t_${qn}_rise_$index trig v($qn) val=$low rise=1 targ v($qn) val=$high rise=1" \
+            [format "meas tran c_$index integ i(VVDD) from=%.6g to=%.6g" $start $stop] \
+            [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]
+        incr index
+    }
+    set title "[dict get $cell name] $clear to output, side [join $side], slew $slew"
+    return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0]] $control] [expr {$stop - $start}]]
+}
+
+proc alcorn::char::sides {ctx} {
+    set cell [dict get $ctx cell]
+    set result {}
+    foreach c {0 1} {
+        foreach d {0 1} {
+            lappend result [dict create [dict get $cell clock] $c [dict get $cell data] $d]
+        }
+    }
+    return $result
+}
+
+proc alcorn::char::sidename {side} {
+    return [join [lmap {pin level} $side {string cat $pin $level}] _]
+}
+
+# Probe every side state at the four corners of the grid.
+proc alcorn::char::probejobs {ctx} {
+    lassign [dict get $ctx grids delay] slews loads
+    set dirs {}
+    foreach side [sides $ctx] {
+        foreach end {0 1} slew [list [lindex $slews 0] [lindex $slews end]] {
+            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]]] text
+            lappend dirs [batch [file join [dict get $ctx dir] probe [sidename $side] s$end] $text]
+        }
+    }
+    return $dirs
+}
+
+# The states to characterise per output: one if it is slowest at all four
+# corners, else all of them.
+proc alcorn::char::slowest {ctx} {
+    set cell [dict get $ctx cell]
+    lassign [dict get $cell outputs] q qn
+    set chosen {}
+    foreach {pin edge} [list $q fall $qn rise] {
+        set winners {}
+        foreach end {0 1} {
+            foreach load {0 1} {
+                set best {}
+                set worst -1
+                foreach side [sides $ctx] {
+                    set dir [file join [dict get $ctx dir] probe [sidename $side] s$end]
+                    set value [figure [figures $dir] d_${pin}_${edge}_$load $dir]
+                    if {$value > $worst} {
+                        set worst $value
+                        set best $side
+                    }
+                }
+                lappend winners $best
+            }
+        }
+        if {[llength [lsort -unique $winners]] == 1} {
+            dict set chosen $pin [list [lindex $winners 0]]
+        } else {
+            dict set chosen $pin [sides $ctx]
+        }
+    }
+    return $chosen
+}
+
+proc alcorn::char::clearjobs {ctx chosen} {
+    lassign [dict get $ctx grids delay] slews loads
+    set dirs {}
+    set states [lsort -unique [concat {*}[dict values $chosen]]]
+    foreach side $states {
+        set i 0
+        foreach slew $slews {
+            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]] text
+            lappend dirs [batch [file join [dict get $ctx dir] clear [sidename $side] s$i] $text]
+            incr i
+        }
+    }
+    return $dirs
+}
+
+# Each entry is the largest over the chosen states.
+proc alcorn::char::clearresults {ctx chosen} {
+    set cell [dict get $ctx cell]
+    lassign [dict get $ctx grids delay] slews loads
+    lassign [dict get $cell outputs] q qn
+    set tables {}
+    foreach {pin edge} [list $q fall $qn rise] {
+        foreach kind {d t e} {
+            set rows {}
+            set i 0
+            foreach slew $slews {
+                set row {}
+                lassign [cleardeck $ctx [lindex [dict get $chosen $pin] 0] [expr {$slew * 1e-9}] [list 0]] text window
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    set worst {}
+                    foreach side [dict get $chosen $pin] {
+                        set dir [file join [dict get $ctx dir] clear [sidename $side] s$i]
+                        set figures [figures $dir]
+                        if {$kind eq "e"} {
+                            # the event charges the load of Q_N whichever pin it is booked on
+                            set charged [expr {[lindex $loads $j] * 1e-12}]
+                            set value [expr {1e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window $charged]}]
+                        } else {
+                            set value [expr {1e9 * [figure $figures ${kind}_${pin}_${edge}_$j $dir]}]
+                        }
+                        if {$worst eq {} || $value > $worst} {
+                            set worst $value
+                        }
+                    }
+                    lappend row $worst
+                }
+                lappend rows $row
+                incr i
+            }
+            dict set tables ${kind}_${pin}_${edge} $rows
+        }
+    }
+    return $tables
+}
+
+# CONSTRAINT RESULTS
+proc alcorn::char::entry {dir} {
+    set path [file join $dir result.tcl]
+    set result [alcorn::readfile $path]
+    if {![dict exists $result value]} {
+        alcorn::fail "$path: no value"
+    }
+    return [dict get $result value]
+}
+
+proc alcorn::char::constraintvalues {ctx name} {
+    lassign [dict get $ctx grids $name] pinslews clockslews
+    set rows {}
+    for {set i 0} {$i < [llength $pinslews]} {incr i} {
+        set row {}
+        for {set j 0} {$j < [llength $clockslews]} {incr j} {
+            lappend row [expr {1e9 * [entry [file join [dict get $ctx dir] $name e${i}_$j]]}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The corner entries of a table as a 2 by 2 table for prediction
+proc alcorn::char::corners {ctx name} {
+    lassign [dict get $ctx grids $name] pinslews clockslews
+    set last1 [expr {[llength $pinslews] - 1}]
+    set last2 [expr {[llength $clockslews] - 1}]
+    set values {}
+    foreach i [list 0 $last1] {
+        set row {}
+        foreach j [list 0 $last2] {
+            lappend row [expr {1e9 * [entry [file join [dict get $ctx dir] $name e${i}_$j]]}]
+        }
+        lappend values $row
+    }
+    return [list [list [lindex $pinslews 0] [lindex $pinslews end]] [list [lindex $clockslews 0] [lindex $clockslews end]] $values]
+}
+
+proc alcorn::char::pulsevalues {ctx} {
+    set cell [dict get $ctx cell]
+    set slews [lindex [dict get $ctx grids setup_rise] 1]
+    set result {}
+    foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
+        foreach level [dict get $arc levels] {
+            set row {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                lappend row [expr {1e9 * [entry [file join [dict get $ctx dir] pulse [dict get $arc pin]_$level s$i]]}]
+            }
+            dict set result [dict get $arc pin]_$level [list $slews $row]
+        }
+    }
+    return $result
+}
+
+# RUN
+# Two waves: everything that needs no other result, then the clear arcs
+# in their slowest states and the constraint entries that the corner
+# entries predict. Finished jobs are skipped, so a stopped run resumes.
+proc alcorn::char::run {cellname corner {workers 0}} {
+    set ctx [context $cellname $corner]
+    set cell [dict get $ctx cell]
+    set tables [alcorn::constraint::tables $cell]
+
+    set first [concat [clockjobs $ctx] [probejobs $ctx] [alcorn::power::passivejobs $ctx] \
+        [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]]
+    dict for {name table} $tables {
+        lappend first {*}[alcorn::constraint::jobs $ctx $table $name]
+    }
+    alcorn::jobs::run $first $workers
+
+    set chosen [slowest $ctx]
+    set second [clearjobs $ctx $chosen]
+    dict for {name table} $tables {
+        lappend second {*}[alcorn::constraint::jobs $ctx $table $name [corners $ctx $name]]
+    }
+    alcorn::jobs::run $second $workers
+
+    # TABLES
+    set result [dict create cell $cellname corner $corner vdd [dict get $ctx vdd] temp [dict get $ctx temp] \
+        grids [dict get $ctx grids] sides $chosen]
+    dict set result clock [clockresults $ctx]
+    dict set result clear [clearresults $ctx $chosen]
+    dict for {name table} $tables {
+        dict set result constraint $name [constraintvalues $ctx $name]
+    }
+    dict set result pulse [pulsevalues $ctx]
+    dict set result passive [alcorn::power::passiveresults $ctx]
+    dict set result leakage [alcorn::power::leakageresults $ctx]
+    set path [file join [dict get $ctx dir] tables.tcl]
+    alcorn::writefile $path $result
+    return $path
+}
+
+proc alcorn::cmd::char {cellname corner args} {
+    set workers 0
+    foreach {option value} $args {
+        switch -- $option {
+            --jobs {set workers $value}
+            default {alcorn::fail "unknown option $option"}
+        }
+    }
+    set path [alcorn::char::run $cellname $corner $workers]
+    puts "char $cellname $corner: tables in [file join {*}[lrange [file split $path] end-4 end]]"
+}

@@ -1,0 +1,297 @@
+namespace eval alcorn::liberty {
+    variable templates {}
+}
+
+# UNITS
+# The result tables hold ns, pF, pJ and pW; the header's units decide
+# what is written.
+proc alcorn::liberty::unit {text kind} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
+    set pattern [dict get {time {^1([fpnum]?)s$} capacitance {^1([fpnum]?)f$} power {^1([fpnum]?)W$} voltage {^1([fpnum]?)V$}} $kind]
+    if {![regexp -nocase $pattern [string trim $text {"}] -> prefix]} {
+        alcorn::fail "unit '$text' is not a $kind unit that the writer knows"
+    }
+    return [dict get $scales $prefix]
+}
+
+proc alcorn::liberty::scales {spec} {
+    lassign [split [string trim [dict get $spec capacitive_load_unit] "()"] ,] number name
+    set capacitance [expr {[string trim $number] * [unit "1[string trim $name]" capacitance]}]
+    set time [unit [dict get $spec time_unit] time]
+    set voltage [unit [dict get $spec voltage_unit] voltage]
+    set power [unit [dict get $spec leakage_power_unit] power]
+    if {$voltage != 1} {
+        alcorn::fail "voltage_unit [dict get $spec voltage_unit] is not supported"
+    }
+    # internal energy is in capacitance unit times voltage unit squared
+    return [dict create time [expr {1e-9 / $time}] capacitance [expr {1e-12 / $capacitance}] \
+        energy [expr {1e-12 / $capacitance}] power [expr {1e-12 / $power}]]
+}
+
+# FORMATTING
+proc alcorn::liberty::number {value} {
+    return [format %.6g $value]
+}
+
+proc alcorn::liberty::vector {values scale} {
+    return "\"[join [lmap value $values {number [expr {$value * $scale}]}] {, }]\""
+}
+
+# A template per distinct pair of variables and indices
+proc alcorn::liberty::template {kind variables indices} {
+    variable templates
+    set key [list $kind $variables $indices]
+    if {![dict exists $templates $key]} {
+        set size [join [lmap index $indices {llength $index}] x]
+        dict set templates $key "${kind}_${size}_[dict size $templates]"
+    }
+    return [dict get $templates $key]
+}
+
+proc alcorn::liberty::table {indent group kind variables indices rows scale} {
+    set name [template $kind $variables $indices]
+    set pad [string repeat " " $indent]
+    set lines [list "$pad$group ($name) \{"]
+    if {[llength $indices] == 1} {
+        lappend lines "$pad  values ([vector $rows $scale]);"
+    } else {
+        set formatted [lmap row $rows {vector $row $scale}]
+        lappend lines "$pad  values ([join $formatted ", \\\n$pad    "]);"
+    }
+    lappend lines "$pad\}"
+    return [join $lines \n]
+}
+
+proc alcorn::liberty::templatetext {} {
+    variable templates
+    set lines {}
+    dict for {key name} $templates {
+        lassign $key kind variables indices
+        set group [expr {$kind in {energy passive} ? "power_lut_template" : "lu_table_template"}]
+        lappend lines "  $group ($name) \{"
+        set n 1
+        foreach variable $variables {
+            lappend lines "    variable_$n : $variable;"
+            incr n
+        }
+        set n 1
+        foreach index $indices {
+            lappend lines "    index_$n ([vector $index 1]);"
+            incr n
+        }
+        lappend lines "  \}"
+    }
+    return [join $lines \n]
+}
+
+# CELL
+proc alcorn::liberty::when {state cell} {
+    set terms {}
+    dict for {pin level} $state {
+        if {$pin eq "IQ"} {
+            set pin [lindex [dict get $cell outputs] 0]
+        }
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+proc alcorn::liberty::cell {result scales} {
+    set name [dict get $result cell]
+    set cell [alcorn::cell::load $name]
+    set grids [dict get $result grids]
+    set time [dict get $scales time]
+    set cap [dict get $scales capacitance]
+    set energy [dict get $scales energy]
+    set delayvars {input_net_transition total_output_net_capacitance}
+    set energyvars {input_transition_time total_output_net_capacitance}
+    set constraintvars {constrained_pin_transition related_pin_transition}
+    lassign [dict get $grids delay] slews loads
+    set delayindex [list $slews [lmap load $loads {expr {$load}}]]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    lassign [dict get $cell outputs] q qn
+    set ff [dict get $cell ff]
+
+    set out {}
+    lappend out "  cell ($name) \{"
+    lappend out "    area : [number [alcorn::cell::area $name]];"
+
+    # LEAKAGE
+    set total 0.0
+    set count 0
+    foreach {state value} [dict get $result leakage] {
+        set total [expr {$total + $value}]
+        incr count
+    }
+    lappend out "    cell_leakage_power : [number [expr {$total / $count * [dict get $scales power]}]];"
+    foreach {state value} [dict get $result leakage] {
+        lappend out "    leakage_power () \{" \
+            "      when : \"[when $state $cell]\";" \
+            "      value : [number [expr {$value * [dict get $scales power]}]];" \
+            "      related_pg_pin : VDD;" \
+            "    \}"
+    }
+    lappend out "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
+        "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}"
+    lappend out "    ff ([dict get $ff state], [dict get $ff inverse]) \{" \
+        "      clocked_on : \"[dict get $ff clocked_on]\";" \
+        "      next_state : \"[dict get $ff next_state]\";" \
+        "      clear : \"[dict get $ff clear]\";" \
+        "    \}"
+
+    # INPUTS
+    foreach pin [list $clock $data $clear] {
+        set attributes [dict get $cell pins $pin]
+        set capacitance [dict get $result passive $pin capacitance]
+        lappend out "    pin ($pin) \{" "      direction : input;"
+        if {[dict exists $attributes clock]} {
+            lappend out "      clock : true;"
+        }
+        if {[dict exists $attributes nextstate_type]} {
+            lappend out "      nextstate_type : [dict get $attributes nextstate_type];"
+        }
+        lappend out "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+            "      capacitance : [number [expr {max([dict get $capacitance rise], [dict get $capacitance fall]) * $cap}]];" \
+            "      rise_capacitance : [number [expr {[dict get $capacitance rise] * $cap}]];" \
+            "      fall_capacitance : [number [expr {[dict get $capacitance fall] * $cap}]];"
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc pin] ne $pin} continue
+            lappend out {*}[checkgroup $arc $result $time $constraintvars]
+        }
+        dict for {state edges} [dict get $result passive $pin energy] {
+            set terms [split $state _]
+            set when [join [lmap term $terms {
+                regexp {^(.*)([01])$} $term -> p level
+                if {$p eq "IQ"} {set p $q}
+                expr {$level ? $p : "!$p"}
+            }] &]
+            lappend out "      internal_power () \{" "        when : \"$when\";"
+            foreach edge {rise fall} {
+                lappend out [table 8 ${edge}_power passive input_transition_time [list $slews] [dict get $edges $edge] $energy]
+            }
+            lappend out "      \}"
+        }
+        lappend out "    \}"
+    }
+
+    # OUTPUTS
+    foreach pin [list $q $qn] function [list [dict get $ff state] [dict get $ff inverse]] {
+        lappend out "    pin ($pin) \{" "      direction : output;" "      function : \"$function\";" \
+            "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+            "      max_capacitance : [number [expr {[lindex $loads end] * $cap * 1e-12 / 1e-12}]];"
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc pin] ne $pin} continue
+            set type [dict get $arc type]
+            lappend out "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
+                "        timing_type : $type;" "        timing_sense : [dict get $arc sense];"
+            if {$type eq "rising_edge"} {
+                lappend out "        when : \"$clear\";" "        sdf_cond : \"$clear == 1'b1\";"
+                set source [dict get $result clock]
+                set edges {rise fall}
+            } else {
+                set source [dict get $result clear]
+                set edges [expr {$pin eq $q ? "fall" : "rise"}]
+            }
+            foreach edge $edges {
+                lappend out [table 8 cell_$edge delay $delayvars $delayindex [dict get $source d_${pin}_$edge] $time]
+                lappend out [table 8 ${edge}_transition delay $delayvars $delayindex [dict get $source t_${pin}_$edge] $time]
+            }
+            lappend out "      \}"
+        }
+        lappend out "      internal_power () \{" "        related_pin : \"$clock\";"
+        foreach edge {rise fall} {
+            lappend out [table 8 ${edge}_power energy $energyvars $delayindex [dict get $result clock e_${pin}_$edge] $energy]
+        }
+        lappend out "      \}"
+        set edge [expr {$pin eq $q ? "fall" : "rise"}]
+        lappend out "      internal_power () \{" "        related_pin : \"$clear\";" \
+            [table 8 ${edge}_power energy $energyvars $delayindex [dict get $result clear e_${pin}_$edge] $energy] \
+            "      \}"
+        lappend out "    \}"
+    }
+    lappend out "  \}"
+    return [join $out \n]
+}
+
+# Constraint and pulse-width groups on an input pin
+proc alcorn::liberty::checkgroup {arc result time variables} {
+    set type [dict get $arc type]
+    set grids [dict get $result grids]
+    set out [list "      timing () \{" "        related_pin : \"[dict get $arc related]\";" "        timing_type : $type;"]
+    if {$type eq "min_pulse_width"} {
+        foreach level [dict get $arc levels] {
+            lassign [dict get $result pulse [dict get $arc pin]_$level] slews row
+            set group [expr {$level eq "high" ? "rise_constraint" : "fall_constraint"}]
+            lappend out [table 8 $group pulse related_pin_transition [list $slews] $row $time]
+        }
+    } else {
+        set base [lindex [split $type _] 0]
+        foreach edge {rise fall} {
+            set name ${base}_$edge
+            if {![dict exists $result constraint $name]} continue
+            lappend out [table 8 ${edge}_constraint constraint $variables [dict get $grids $name] \
+                [dict get $result constraint $name] $time]
+        }
+    }
+    lappend out "      \}"
+    return $out
+}
+
+# LIBRARY
+proc alcorn::liberty::library {corner results {name {}}} {
+    variable templates
+    set templates {}
+    set spec [alcorn::corners::spec $corner]
+    set scales [scales $spec]
+    if {$name eq {}} {
+        set name sg13g2_alcorn_$corner
+    }
+    set cells [lmap result $results {cell $result $scales}]
+    set vdd [dict get $spec vdd]
+    set temp [dict get $spec temp]
+    set lines [list \
+        "/* Generated by bin/alcorn liberty from the project's own ngspice runs on extracted netlists; do not edit. */" \
+        "library ($name) \{" \
+        "  delay_model : table_lookup;" \
+        "  capacitive_load_unit [dict get $spec capacitive_load_unit];"]
+    foreach attribute {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit} {
+        lappend lines "  $attribute : [dict get $spec $attribute];"
+    }
+    foreach attribute {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise
+        output_threshold_pct_fall slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall slew_derate_from_library
+        default_max_transition nom_process} {
+        lappend lines "  $attribute : [dict get $spec $attribute];"
+    }
+    lappend lines "  nom_voltage : $vdd;" "  nom_temperature : $temp;" \
+        "  voltage_map (VDD, $vdd);" "  voltage_map (VSS, 0);" \
+        "  operating_conditions ($corner) \{" "    process : [dict get $spec nom_process];" \
+        "    temperature : $temp;" "    voltage : $vdd;" "  \}" \
+        "  default_operating_conditions : $corner;" \
+        [templatetext] {*}$cells "\}"
+    return "[join $lines \n]\n"
+}
+
+proc alcorn::cmd::liberty {corner args} {
+    set output [alcorn::path build liberty sg13g2_alcorn_$corner.lib]
+    set cells {}
+    foreach {option value} $args {
+        switch -- $option {
+            --cells {set cells $value}
+            --output {set output $value}
+            default {alcorn::fail "unknown option $option"}
+        }
+    }
+    set results {}
+    foreach cell $cells {
+        set path [alcorn::path build char $corner $cell tables.tcl]
+        if {![file exists $path]} {
+            alcorn::fail "$path: no result tables for $cell at $corner"
+        }
+        lappend results [alcorn::readfile $path]
+    }
+    alcorn::writefile $output [alcorn::liberty::library $corner $results]
+    puts "liberty $corner: [llength $results] cells in $output"
+}

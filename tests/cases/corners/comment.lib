@@ -1,0 +1,5 @@
+library (demo_typ_1p00V_25C) {
+  time_unit : "1ns";
+  /* this comment is never closed
+  nom_voltage : 1.0;
+}

@@ -1,0 +1,2 @@
+/* a header without its library group */
+  time_unit : "1ns";
