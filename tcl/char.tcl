@@ -127,6 +127,12 @@ proc alcorn::char::loads {ctx value} {
     return [lmap pin [dict get $ctx cell outputs] {format "C%s %s 0 %g" $pin $pin $value}]
 }
 
+# The settle flag: echoed only when the last transient reached its stop
+proc alcorn::char::settle {stop} {
+    return [list "let tlast = time\[length(time)-1\]" \
+        [format "if tlast ge %.6g" [expr {$stop * (1 - 1e-9)}]] "echo settled = 1" "end"]
+}
+
 proc alcorn::char::tran {ctx stop} {
     return [format "tran 1e-12 %.6g 0 %g" $stop [dict get $ctx maxstep]]
 }
@@ -213,6 +219,7 @@ proc alcorn::char::clockdeck {ctx slew loads} {
             [format "meas tran s2_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]
         incr index
     }
+    lappend control {*}[settle $stop]
     set windows [dict create 1 [expr {$fall - $rise1}] 2 [expr {$stop - $rise2}]]
     return [list [deck $ctx "[dict get $cell name] clock to output, slew $slew" $sources [loads $ctx [lindex $loads 0]] $control] $windows]
 }
@@ -318,6 +325,7 @@ proc alcorn::char::cleardeck {ctx side slew loads} {
             [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]
         incr index
     }
+    lappend control {*}[settle $stop]
     set title "[dict get $cell name] $clear to output, side [join $side], slew $slew"
     return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0]] $control] [expr {$stop - $start}]]
 }

@@ -269,8 +269,7 @@ proc alcorn::constraint::once {channel settings dir offset} {
     set stop [dict get $settings stop]
     set commands [list "alterparam off=[format %.6g $offset]" reset]
     lappend commands {*}[dict get $settings commands]
-    lappend commands "let tlast = time\[length(time)-1\]" \
-        "if tlast ge [format %.6g [expr {$stop * (1 - 1e-9)}]]" "echo settled = 1" "end"
+    lappend commands {*}[alcorn::char::settle $stop]
     set text [alcorn::session::send $channel $commands]
     set parsed [alcorn::outcome::parse $text "$dir offset $offset"]
     return [dict get $parsed figures]

@@ -112,6 +112,7 @@ proc alcorn::power::passivedeck {ctx pin state slews} {
         }
         incr index
     }
+    lappend control {*}[alcorn::char::settle $stop]
     set load [expr {[lindex [dict get $ctx grids delay] 1 1] * 1e-12}]
     set title "[dict get $cell name] $pin passive edges, [statename $state]"
     return [alcorn::char::deck $ctx $title $sources [alcorn::char::loads $ctx $load] $control]
@@ -191,6 +192,7 @@ proc alcorn::power::leakagejob {ctx} {
         }
         incr index
     }
+    lappend control {*}[alcorn::char::settle $stop]
     set load [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]
     set deck [alcorn::char::deck $ctx "[dict get $cell name] leakage per state" $first [alcorn::char::loads $ctx $load] $control]
     return [alcorn::char::batch [file join [dict get $ctx dir] leakage] $deck]

@@ -1,0 +1,39 @@
+tran 1p 1n
+meas tran final find v(out) at=1n
+meas tran vmin min v(out) from=0 to=1n
+meas tran vmax max v(out) from=0 to=1n
+meas tran width trig v(out) val=0.6 rise=1 targ v(out) val=0.6 fall=1
+meas tran delay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1
+let tlast = time[length(time)-1]
+if tlast >= 0.999999n
+echo settled = 1
+end
+echo @@end@@
+alterparam width=5p
+reset
+tran 1p 1n
+meas tran final find v(out) at=1n
+meas tran vmin min v(out) from=0 to=1n
+meas tran vmax max v(out) from=0 to=1n
+meas tran width trig v(out) val=0.6 rise=1 targ v(out) val=0.6 fall=1
+meas tran delay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1
+let tlast = time[length(time)-1]
+if tlast >= 0.999999n
+echo settled = 1
+end
+echo @@end@@
+alterparam width=300p
+alterparam level=0
+reset
+tran 1p 1n
+meas tran final find v(out) at=1n
+meas tran vmin min v(out) from=0 to=1n
+meas tran vmax max v(out) from=0 to=1n
+meas tran width trig v(out) val=0.6 rise=1 targ v(out) val=0.6 fall=1
+meas tran delay trig v(in) val=0.6 rise=1 targ v(out) val=0.6 rise=1
+let tlast = time[length(time)-1]
+if tlast >= 0.999999n
+echo settled = 1
+end
+echo @@end@@
+quit

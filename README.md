@@ -1,0 +1,31 @@
+# ALCORN
+
+ALCORN characterises the sequential cells of IHP's sg13g2_stdcell again, from their own layout, at the corners the kit ships and at the supply and temperature points it lacks. Each cell is extracted from the kit GDS with Magic, compared with the kit netlist by netgen, checked, simulated in ngspice 45 at every table entry, and written as one Liberty file per corner. Every number in the libraries comes from our own ngspice runs on the extracted netlists.
+
+## Commands
+
+    make setup sample signoff     # set up, build the sample (sg13g2_dfrbp_1 at typ_1p50V_25C and typ_1p50V_125C) and sign it off
+    make setup test               # set up and run the unit tests
+
+`make sample` runs the steps of `bin/alcorn` in turn: `corners`, `extract`, `check`, `char` and `liberty`. Each step reads and writes files under `build/`, so it can be rerun alone, and a characterisation that stops resumes from the run folders it finished.
+
+## Tools
+
+The flow needs tclsh 8.6 with tcllib, ngspice 45, Magic 8.3, netgen, OpenSTA, Yosys and the ihp-sg13g2 PDK under `$PDK_ROOT`. `make setup` installs the Debian packages and stops if a tool is missing.
+
+The project also needs `signoff`, the sign-off command of this machine. `signoff run signoff/sample.toml` judges the sample libraries against fresh ngspice runs, OpenSTA, Yosys and the kit's tables. Only a run whose last line is SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending`, one row each with its reason.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `bin/` | `alcorn`, the entry point, one subcommand per step |
+| `tcl/` | the `alcorn` Tcl package |
+| `config/` | extraction thresholds, simulator options, kept index vectors |
+| `cells/` | one description per cell, read from its transistor netlist |
+| `decks/` | SPICE deck templates |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `liberty/` | committed libraries, and the CI sample in `liberty/sample/` |
+| `reports/` | short reports, each naming the run behind its figures |
+| `doc/` | engineering notes, among them the design review table |
+| `tests/` | tcltest files, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for the planted faults |
