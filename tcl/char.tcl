@@ -130,7 +130,7 @@ proc alcorn::char::loads {ctx value} {
 # The settle flag: echoed only when the last transient reached its stop
 proc alcorn::char::settle {stop} {
     return [list "let tlast = time\[length(time)-1\]" \
-        [format "if tlast ge %.6g" [expr {$stop * (1 - 1e-9)}]] "echo settled = 1" "end"]
+        [format "if tlast ge %.10g" [expr {$stop * (1 - 1e-6)}]] "echo settled = 1" "end"]
 }
 
 proc alcorn::char::tran {ctx stop} {
@@ -138,8 +138,24 @@ proc alcorn::char::tran {ctx stop} {
 }
 
 # A job folder with its deck, .spiceinit and run.sh
+# A finished folder whose deck or settings differ from the new ones is
+# run again, so a resumed build never mixes old and new decks.
 proc alcorn::char::job {dir deck run {extra {}}} {
     file mkdir $dir
+    set same [file exists [file join $dir deck.sp]]
+    if {$same} {
+        set same [expr {[alcorn::readfile [file join $dir deck.sp]] eq $deck}]
+    }
+    dict for {name text} $extra {
+        if {$same && [file exists [file join $dir $name]]} {
+            set same [expr {[alcorn::readfile [file join $dir $name]] eq $text}]
+        } else {
+            set same 0
+        }
+    }
+    if {!$same} {
+        file delete -force [file join $dir done]
+    }
     alcorn::writefile [file join $dir deck.sp] $deck
     alcorn::session::spiceinit $dir
     dict for {name text} $extra {

@@ -180,7 +180,7 @@ proc alcorn::constraint::jobs {ctx table name {predict {}}} {
         set j 0
         foreach clockslew $clockslews {
             set corner [expr {($i == 0 || $i == $last1) && ($j == 0 || $j == $last2)}]
-            if {($predict eq {}) != !$corner} {
+            if {($predict eq {}) == !$corner} {
                 incr j
                 continue
             }

@@ -153,7 +153,7 @@ proc alcorn::power::passiveresults {ctx} {
                     lappend row [expr {1e12 * [alcorn::char::energy $ctx $charge $static [expr {$r + 1e-9}] 0]}]
                     incr index
                 }
-                dict set result $pin energy [statename $state] $edge $row
+                dict set result $pin energy $state $edge $row
                 set own [alcorn::char::figure $figures q_${edge}_0 $dir]
                 set value [expr {abs($own) / $vdd * 1e12}]
                 if {$value > [dict get $capacitance $edge]} {
@@ -167,12 +167,14 @@ proc alcorn::power::passiveresults {ctx} {
 }
 
 # LEAKAGE
-# One transient per state, each source's current read at 6 ns.
+# One transient per state, each source's current read at 200 ns. The
+# long hold lets the step grow, so no capacitor current is left in the
+# reading (at 6 ns it still showed up to 15 times the leakage).
 proc alcorn::power::leakagejob {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set inputs [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]]
-    set stop 6e-9
+    set stop 200e-9
     set control {}
     set first {}
     set index 0
@@ -185,7 +187,7 @@ proc alcorn::power::leakagejob {ctx} {
             }
             lappend control "alter @V$name\[pwl\] = \[ [points $name $start $edges $vdd] \]"
         }
-        lappend control [alcorn::char::tran $ctx $stop]
+        lappend control [format "tran 1e-11 %.6g 0 %.6g" $stop [expr {$stop / 10}]]
         foreach name [concat VDD $inputs] {
             lappend control [format "meas tran i_%s_%d find i(V%s) at=%.6g" $name $index $name [expr {$stop - 1e-12}]]
             lappend control [format "meas tran v_%s_%d find v(%s) at=%.6g" $name $index $name [expr {$stop - 1e-12}]]

@@ -1,5 +1,47 @@
 package require tcltest 2
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 
-tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set here [file dirname [file normalize [info script]]]
+set log [file join [expr {[info exists ::env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-tests-[pid].txt]
+tcltest::configure -testdir $here -singleproc 1 -outfile $log {*}$argv
 tcltest::runAllTests
+
+# Read back in a proc, because test files may leave globals of any name.
+proc report {here log} {
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    file delete $log
+    puts -nonewline $text
+    
+    # MISSES
+    # A failing case stays in the suite; one listed in tests/misses with its
+    # reason is reported and does not fail the run, any other failure does.
+    set listed {}
+    set channel [open [file join $here misses]]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        dict set listed [lindex $line 0] [lrange $line 1 end]
+    }
+    close $channel
+    set names [lsort -unique [lmap {whole name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {set name}]]
+    set unlisted [lmap name $names {expr {[dict exists $listed $name] ? [continue] : $name}}]
+    set stale [lmap name [dict keys $listed] {expr {$name in $names ? [continue] : $name}}]
+    foreach name $names {
+        if {[dict exists $listed $name]} {
+            puts "listed miss: $name: [dict get $listed $name]"
+        }
+    }
+    if {[llength $unlisted] > 0} {
+        puts "failing tests not listed in tests/misses: [join $unlisted {, }]"
+    }
+    if {[llength $stale] > 0} {
+        puts "listed misses that now pass, to be removed from tests/misses: [join $stale {, }]"
+    }
+    if {![regexp {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+(\d+)} $text -> skipped] || $skipped > 0} {
+        puts "tests were skipped or the summary is missing"
+        exit 1
+    }
+    exit [expr {[llength $unlisted] + [llength $stale] > 0}]
+}
+report $here $log

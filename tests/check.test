@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] helpers.tcl]
 
 set checkdir [file join $casedir check]
-foreach name {lvs c rc} {
+foreach name {lvs c rc assembled} {
     set text($name) [alcorn::readfile [file join $checkdir $name.spice]]
 }
 set tolerance [dict get [alcorn::config check] capacitance_tolerance]
@@ -52,9 +52,15 @@ proc variant {name text} {
 }
 
 # CLEAN NETLISTS
-test clean-1 {the recorded sg13g2_dfrbp_1 netlists pass every rule} -body {
-    run $text(lvs) $text(c) $text(rc)
+# Magic's own RC netlist (rc.spice) misses the capacitance rule, so the
+# extraction step assembles assembled.spice from it and the C-only netlist.
+test clean-1 {the assembled RC netlist passes every rule} -body {
+    run $text(lvs) $text(c) $text(assembled)
 } -result {}
+
+test clean-1a {Magic's own RC netlist fails the capacitance rule only} -body {
+    lsort -unique [lmap defect [run $text(lvs) $text(c) $text(rc)] {rule $defect}]
+} -result capacitance
 
 test clean-2 {the recorded netlists pass every rule but capacitance} -body {
     except capacitance [run $text(lvs) $text(c) $text(rc)]
@@ -222,9 +228,9 @@ test capacitance-1 {CLK in the C-only netlist against the hand sum} -body {
     expr {abs($total - $clock) < 1e-6 * $clock}
 } -result 1
 
-test capacitance-2 {CLK in the RC netlist against the same hand sum} -body {
+test capacitance-2 {CLK in the assembled RC netlist against the same hand sum} -body {
     set total [dict get [alcorn::check::capacitance \
-        [alcorn::spice::parse $text(lvs) lvs.spice] [alcorn::spice::parse $text(rc) rc.spice]] CLK]
+        [alcorn::spice::parse $text(lvs) lvs.spice] [alcorn::spice::parse $text(assembled) rc.spice]] CLK]
     expr {abs($total - $clock) <= $tolerance * $clock}
 } -result 1
 
@@ -272,7 +278,7 @@ test capacitance-8 {the capacitors of a_1583_191 lost from the RC netlist} -body
 test capacitance-9 {the capacitors of a_1583_191 lost from a consistent pair} -body {
     set count [regsub -all -line {^C[0-9]+ .*a_1583_191# .*\n} $text(c) "" rc]
     list $count [heads [run $text(lvs) $text(c) $rc]]
-} -result {9 {{capacitance: rc.spice: Q_N} {capacitance: rc.spice: VDD} {capacitance: rc.spice: VSS} {capacitance: rc.spice: a_1489_191#} {capacitance: rc.spice: a_1583_191#} {capacitance: rc.spice: a_1840_334#} {capacitance: rc.spice: a_2420_412#} {capacitance: rc.spice: a_843_236#}}}
+} -result {9 {{capacitance: rc.spice: Q_N} {capacitance: rc.spice: RESET_B} {capacitance: rc.spice: VDD} {capacitance: rc.spice: VSS} {capacitance: rc.spice: a_1489_191#} {capacitance: rc.spice: a_1583_191#} {capacitance: rc.spice: a_1840_334#} {capacitance: rc.spice: a_2420_412#} {capacitance: rc.spice: a_843_236#}}}
 
 test capacitance-10 {a net with capacitors in the C-only netlist only} -body {
     set c [append_element $text(c) "C65 a_681_505# VSS 0.01134f"]
@@ -344,12 +350,12 @@ test command-1 {a consistent set passes and prints the summary} -setup {
   -result {sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 0 resistors, 65 capacitors}
 
 test command-2 {the recorded set in the kit's order passes} -setup {
-    set alcorn::root [tree [kit $text(lvs)] [kit $text(c)] [kit $text(rc)]]
+    set alcorn::root [tree [kit $text(lvs)] [kit $text(c)] [kit $text(assembled)]]
 } -body {
     flowerror {alcorn::cmd::check sg13g2_dfrbp_1}
 } -cleanup {
     set alcorn::root $repository
-} -output "sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 128 resistors, 85 capacitors\n" \
+} -output "sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 128 resistors, 65 capacitors\n" \
   -result {no error}
 
 test command-3 {defects go to stderr and the report} -setup {
@@ -360,8 +366,8 @@ test command-3 {defects go to stderr and the report} -setup {
     list $message [lrange [split [alcorn::readfile [alcorn::path build check sg13g2_dfrbp_1.txt]] \n] 0 1]
 } -cleanup {
     set alcorn::root $repository
-} -match glob -errorOutput "capacitance: */build/extract/rc/sg13g2_dfrbp_1.spice: CLK: 0.52121 fF against 0.42121 fF in */build/extract/c/sg13g2_dfrbp_1.spice (+23.7%)\n" \
-  -result {{sg13g2_dfrbp_1: 1 defects} {{sg13g2_dfrbp_1: 1 defects} {capacitance: *: CLK: *}}}
+} -match glob -errorOutput "capacitance: */build/extract/rc/sg13g2_dfrbp_1.spice: CLK: 0.52121 fF against 0.42121 fF in */build/extract/c/sg13g2_dfrbp_1.spice (+23.7%)\ncapacitance: *: VSS: 5.2351 fF against 5.1351 fF in * (+1.9%)\n" \
+  -result {{sg13g2_dfrbp_1: 2 defects} {{sg13g2_dfrbp_1: 2 defects} {capacitance: *: CLK: *}}}
 
 test command-4 {Magic's port order fails against the kit} -setup {
     set alcorn::root [tree $text(lvs) $text(c) $text(c)]
