@@ -30,7 +30,7 @@ set arcs {
     {pin RESET_B related CLK type recovery_rising rule flipflop}
     {pin RESET_B related CLK type removal_rising  rule removal}
     {pin CLK     related CLK type min_pulse_width levels {high low} rule flipflop}
-    {pin RESET_B related RESET_B type min_pulse_width levels {low} rule removal}
+    {pin RESET_B related RESET_B type min_pulse_width levels {low} rule removal sides {CLK D}}
 }
 
 # LEAKAGE STATES

@@ -129,6 +129,7 @@ proc alcorn::char::loads {ctx value} {
 
 # The settle flag: echoed only when the last transient reached its stop
 proc alcorn::char::settle {stop} {
+    set stop [format %.6g $stop]    ;# as the tran line rounds it
     return [list "let tlast = time\[length(time)-1\]" \
         [format "if tlast ge %.10g" [expr {$stop * (1 - 1e-6)}]] "echo settled = 1" "end"]
 }
@@ -500,6 +501,7 @@ proc alcorn::char::corners {ctx name} {
     return [list [list [lindex $pinslews 0] [lindex $pinslews end]] [list [lindex $clockslews 0] [lindex $clockslews end]] $values]
 }
 
+# Each entry is the widest over the side states.
 proc alcorn::char::pulsevalues {ctx} {
     set cell [dict get $ctx cell]
     set slews [lindex [dict get $ctx grids setup_rise] 1]
@@ -508,7 +510,14 @@ proc alcorn::char::pulsevalues {ctx} {
         foreach level [dict get $arc levels] {
             set row {}
             for {set i 0} {$i < [llength $slews]} {incr i} {
-                lappend row [expr {1e9 * [entry [file join [dict get $ctx dir] pulse [dict get $arc pin]_$level s$i]]}]
+                set widest {}
+                foreach side [alcorn::constraint::pulsesides $ctx $arc] {
+                    set value [expr {1e9 * [entry [alcorn::constraint::pulsedir $ctx $arc $level $side $i]]}]
+                    if {$widest eq {} || $value > $widest} {
+                        set widest $value
+                    }
+                }
+                lappend row $widest
             }
             dict set result [dict get $arc pin]_$level [list $slews $row]
         }

@@ -106,7 +106,7 @@ proc alcorn::constraint::pulse {name node level0 begin slew vdd {before {}}} {
 
 # A high or low clock pulse must store D; a low RESET_B pulse must clear Q
 # for good. The width is the parameter off.
-proc alcorn::constraint::pulsedeck {ctx pin level slew high} {
+proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     variable ready
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
@@ -135,13 +135,26 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high} {
         set stop [expr {$T + $r + 2e-9}]
         set rule flipflop
     } else {
-        set clocksource [alcorn::char::pwl $clock $clock 0 [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]] $vdd]
+        # Q is clocked to 1, then CLK and D take the side state before the pulse
+        set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
+        if {[dict exists $side $clock] && [dict get $side $clock]} {
+            lappend clockedges [list 2.5e-9 rise $fast]
+        }
+        if {[dict exists $side $data] && ![dict get $side $data]} {
+            set dataedges [list [list 3e-9 fall $fast]]
+        }
+        set T [expr {$T + 1e-9}]
+        set begin [format %.6g [expr {$T - $r / 2}]]
+        set clocksource [alcorn::char::pwl $clock $clock 0 $clockedges $vdd]
         set clearsource [pulse $clear $clear 1 $begin $slew $vdd [list 0 0 0.1e-9 0 [format %.6g [expr {0.1e-9 + $f}]] $vdd]]
         set from [expr {$T + $high + $r + 1e-9}]
         set stop [expr {$from + 2e-9}]
         set rule removal
     }
-    set sources [list $clocksource [alcorn::char::pwl $data $data 1 {} $vdd] $clearsource]
+    if {![info exists dataedges]} {
+        set dataedges {}
+    }
+    set sources [list $clocksource [alcorn::char::pwl $data $data 1 $dataedges $vdd] $clearsource]
     set measures [list \
         [format "meas tran final find v(%s) at=%.6g" $output [expr {$stop - 1e-12}]] \
         [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]] \
@@ -151,7 +164,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high} {
             $clock $in $from $output $half $from]
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
-    set title "[dict get $cell name] min_pulse_width $pin $level, slew $slew"
+    set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew $slew"
     set text [alcorn::char::deck $ctx $title $sources $loads {} "off=1e-9"]
     return [dict create deck $text stop $stop measures $measures rule $rule]
 }
@@ -180,33 +193,38 @@ proc alcorn::constraint::jobs {ctx table name {predict {}}} {
         set j 0
         foreach clockslew $clockslews {
             set corner [expr {($i == 0 || $i == $last1) && ($j == 0 || $j == $last2)}]
-            if {($predict eq {}) == !$corner} {
-                incr j
-                continue
+            if {($predict eq {}) != !$corner} {
+                set dir [file join [dict get $ctx dir] $name e${i}_$j]
+                lappend dirs [entryjob $ctx $table $pinslew $clockslew $predict $dir]
             }
-            set sp [expr {$pinslew * 1e-9}]
-            set sc [expr {$clockslew * 1e-9}]
-            set relaxed [relaxed $sp $sc]
-            if {$predict eq {}} {
-                set wide [expr {0.5e-9 + [alcorn::char::ramp $sp] / 2}]
-                set bracket [list [expr {-$wide}] $wide]
-                set reach [expr {2 * $wide}]
-            } else {
-                set guess [expr {1e-9 * [alcorn::interp::bilinear {*}$predict $pinslew $clockslew]}]
-                set bracket [alcorn::bisect::around $guess]
-                set reach $alcorn::constraint::reach
-            }
-            set low [expr {min([lindex $bracket 0] - $reach, 0)}]
-            set high [expr {max([lindex $bracket 1] + $reach, $relaxed)}]
-            set deck [deck $ctx $table $sp $sc $low $high]
-            set settings [dict create rule [dict get $table rule] bracket $bracket passing high \
-                relaxed $relaxed expect [dict get $table expect] rail 0 low $low high $high]
-            lappend dirs [job $ctx [file join [dict get $ctx dir] $name e${i}_$j] $deck $settings]
             incr j
         }
         incr i
     }
     return $dirs
+}
+
+# One entry at slews in ns; PREDICT is a table {index1 index2 values} in
+# ns whose bilinear value centres the bracket, or empty for a wide one.
+proc alcorn::constraint::entryjob {ctx table pinslew clockslew predict dir} {
+    set sp [expr {$pinslew * 1e-9}]
+    set sc [expr {$clockslew * 1e-9}]
+    set relaxed [relaxed $sp $sc]
+    if {$predict eq {}} {
+        set wide [expr {0.5e-9 + [alcorn::char::ramp $sp] / 2}]
+        set bracket [list [expr {-$wide}] $wide]
+        set reach [expr {2 * $wide}]
+    } else {
+        set guess [expr {1e-9 * [alcorn::interp::bilinear {*}$predict $pinslew $clockslew]}]
+        set bracket [alcorn::bisect::around $guess]
+        set reach $alcorn::constraint::reach
+    }
+    set low [expr {min([lindex $bracket 0] - $reach, 0)}]
+    set high [expr {max([lindex $bracket 1] + $reach, $relaxed)}]
+    set deck [deck $ctx $table $sp $sc $low $high]
+    set settings [dict create rule [dict get $table rule] bracket $bracket passing high \
+        relaxed $relaxed expect [dict get $table expect] rail 0 low $low high $high]
+    return [job $ctx $dir $deck $settings]
 }
 
 proc alcorn::constraint::pulsejobs {ctx} {
@@ -215,20 +233,39 @@ proc alcorn::constraint::pulsejobs {ctx} {
     set dirs {}
     foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
         foreach level [dict get $arc levels] {
-            set i 0
-            foreach slew $slews {
-                set s [expr {$slew * 1e-9}]
-                set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
-                set high [expr {2 * $relaxed}]
-                set deck [pulsedeck $ctx [dict get $arc pin] $level $s $high]
-                set settings [dict create rule [dict get $deck rule] bracket [list 1e-12 $relaxed] passing high \
-                    relaxed $relaxed expect 1 rail 0 low 0 high $high]
-                lappend dirs [job $ctx [file join [dict get $ctx dir] pulse [dict get $arc pin]_$level s$i] $deck $settings]
-                incr i
+            foreach side [pulsesides $ctx $arc] {
+                set i 0
+                foreach slew $slews {
+                    set s [expr {$slew * 1e-9}]
+                    set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
+                    set high [expr {2 * $relaxed}]
+                    set deck [pulsedeck $ctx [dict get $arc pin] $level $s $high $side]
+                    set settings [dict create rule [dict get $deck rule] bracket [list 1e-12 $relaxed] passing high \
+                        relaxed $relaxed expect 1 rail 0 low 0 high $high]
+                    lappend dirs [job $ctx [pulsedir $ctx $arc $level $side $i] $deck $settings]
+                    incr i
+                }
             }
         }
     }
     return $dirs
+}
+
+# Side states of a pulse-width arc: every state of the pins it names, or
+# one empty state
+proc alcorn::constraint::pulsesides {ctx arc} {
+    if {![dict exists $arc sides]} {
+        return [list {}]
+    }
+    return [alcorn::char::sides $ctx]
+}
+
+proc alcorn::constraint::pulsedir {ctx arc level side index} {
+    set name [dict get $arc pin]_$level
+    if {$side ne {}} {
+        return [file join [dict get $ctx dir] pulse $name [alcorn::char::sidename $side] s$index]
+    }
+    return [file join [dict get $ctx dir] pulse $name s$index]
 }
 
 # TRIALS

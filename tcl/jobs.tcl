@@ -13,6 +13,9 @@ proc alcorn::jobs::finished {dir} {
 proc alcorn::jobs::run {dirs {workers 0}} {
     variable running
     variable failures
+    if {$workers <= 0 && [info exists ::env(ALCORN_JOBS)]} {
+        set workers $::env(ALCORN_JOBS)
+    }
     if {$workers <= 0} {
         set workers [dict get [alcorn::config spice] jobs]
     }

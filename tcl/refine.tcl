@@ -1,0 +1,256 @@
+namespace eval alcorn::refine {
+    variable rounds 3
+    variable delaybound {relative 0.025 absolute 0.001}      ;# half of 5 % or 2 ps, in ns
+    variable constraintbound {relative 0 absolute 0.0025}    ;# half of 5 ps, in ns
+}
+
+proc alcorn::refine::key {x y} {
+    return [list [format %.6g $x] [format %.6g $y]]
+}
+
+# Grid points and the centre and edge midpoints of every grid cell
+proc alcorn::refine::points {index1 index2} {
+    set result {}
+    foreach x $index1 {
+        foreach y $index2 {
+            dict set result [key $x $y] 1
+        }
+    }
+    for {set i 0} {$i < [llength $index1] - 1} {incr i} {
+        set x0 [lindex $index1 $i]
+        set x1 [lindex $index1 $i+1]
+        set xm [expr {($x0 + $x1) / 2.0}]
+        for {set j 0} {$j < [llength $index2] - 1} {incr j} {
+            set y0 [lindex $index2 $j]
+            set y1 [lindex $index2 $j+1]
+            set ym [expr {($y0 + $y1) / 2.0}]
+            foreach {x y} [list $xm $ym $xm $y0 $xm $y1 $x0 $ym $x1 $ym] {
+                dict set result [key $x $y] 1
+            }
+        }
+    }
+    return [dict keys $result]
+}
+
+proc alcorn::refine::lookup {cache table x y} {
+    set point [key $x $y]
+    if {![dict exists $cache $point $table]} {
+        alcorn::fail "refinement: no direct value of $table at $point"
+    }
+    return [dict get $cache $point $table]
+}
+
+proc alcorn::refine::grid {cache table index1 index2} {
+    return [lmap x $index1 {lmap y $index2 {lookup $cache $table $x $y}}]
+}
+
+proc alcorn::refine::merge {index added} {
+    return [lsort -real -unique [lmap value [concat $index $added] {format %.6g $value}]]
+}
+
+# Rounds of the rule on tables that share one pair of index vectors;
+# SIMULATE fills the cache for a list of points. After the last round the
+# grid is judged once more, and an interval still unmet fails.
+proc alcorn::refine::run {tables index1 index2 simulate bound label cache} {
+    variable rounds
+    for {set round 0} {$round <= $rounds} {incr round} {
+        set cache [{*}$simulate $index1 $index2 [points $index1 $index2] $cache]
+        set added1 {}
+        set added2 {}
+        set misses {}
+        foreach table $tables {
+            set values [grid $cache $table $index1 $index2]
+            set outcome [alcorn::interp::refine $index1 $index2 $values \
+                [list alcorn::refine::lookup $cache $table] $bound]
+            foreach miss [dict get $outcome misses] {
+                lappend misses [list $table {*}$miss]
+            }
+            lappend added1 {*}[lrange [dict get $outcome index1] 0 end]
+            lappend added2 {*}[lrange [dict get $outcome index2] 0 end]
+        }
+        if {[llength $misses] == 0} {
+            return [list $index1 $index2]
+        }
+        if {$round == $rounds} {
+            set shown [lmap miss [lrange $misses 0 4] {format "%s at %s %s: direct %.4f, table %.4f" {*}$miss}]
+            alcorn::fail "$label: [llength $misses] points still miss after $rounds rounds:\n[join $shown \n]"
+        }
+        set index1 [merge $index1 $added1]
+        set index2 [merge $index2 $added2]
+        puts "refine $label: round [expr {$round + 1}], [llength $misses] misses, now [llength $index1] by [llength $index2]"
+    }
+}
+
+# DELAY GRID
+# The clock decks give every table of the clock arcs at one slew and a
+# list of loads; the clear decks run in the states that char chose.
+proc alcorn::refine::delaysim {ctx chosen index1 index2 points cache} {
+    set cell [dict get $ctx cell]
+    lassign [dict get $cell outputs] q qn
+    set byslew {}
+    foreach point $points {
+        if {![dict exists $cache $point]} {
+            dict lappend byslew [lindex $point 0] [lindex $point 1]
+        }
+    }
+    set base [file join [dict get $ctx dir] refine delay]
+    set dirs {}
+    set plan {}
+    set states [lsort -unique [concat {*}[dict values $chosen]]]
+    dict for {slew loads} $byslew {
+        set loads [lsort -real -unique $loads]
+        set tag [string map {. p} s${slew}_[llength [glob -nocomplain -directory $base -type d *]]]
+        set farads [lmap load $loads {expr {$load * 1e-12}}]
+        lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] $farads] text
+        set dir [alcorn::char::batch [file join $base $tag clock] $text]
+        lappend dirs $dir
+        set clears {}
+        foreach side $states {
+            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] $farads] text
+            set clear [alcorn::char::batch [file join $base $tag [alcorn::char::sidename $side]] $text]
+            lappend dirs $clear
+            lappend clears $side $clear
+        }
+        lappend plan [list $slew $loads $dir $clears]
+    }
+    alcorn::jobs::run $dirs
+    foreach item $plan {
+        lassign $item slew loads dir clears
+        set figures [alcorn::char::figures $dir]
+        set j 0
+        foreach load $loads {
+            set point [key $slew $load]
+            foreach name [list d_${q}_rise d_${q}_fall d_${qn}_rise d_${qn}_fall t_${q}_rise t_${q}_fall t_${qn}_rise t_${qn}_fall] {
+                dict set cache $point clock_$name [expr {1e9 * [alcorn::char::figure $figures ${name}_$j $dir]}]
+            }
+            foreach {pin edge} [list $q fall $qn rise] {
+                foreach kind {d t} {
+                    set worst {}
+                    foreach {side clear} $clears {
+                        if {$side ni [dict get $chosen $pin]} continue
+                        set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $clear] ${kind}_${pin}_${edge}_$j $clear]}]
+                        if {$worst eq {} || $value > $worst} {
+                            set worst $value
+                        }
+                    }
+                    dict set cache $point clear_${kind}_${pin}_$edge $worst
+                }
+            }
+            incr j
+        }
+    }
+    return $cache
+}
+
+proc alcorn::refine::delay {ctx} {
+    variable delaybound
+    set cell [dict get $ctx cell]
+    lassign [dict get $cell outputs] q qn
+    set chosen [alcorn::char::slowest $ctx]
+    set tables {}
+    foreach name [list d_${q}_rise d_${q}_fall d_${qn}_rise d_${qn}_fall t_${q}_rise t_${q}_fall t_${qn}_rise t_${qn}_fall] {
+        lappend tables clock_$name
+    }
+    foreach {pin edge} [list $q fall $qn rise] {
+        lappend tables clear_d_${pin}_$edge clear_t_${pin}_$edge
+    }
+    lassign [dict get $ctx grids delay] index1 index2
+
+    # the characterised grid seeds the cache
+    set result [results $ctx]
+    set cache {}
+    foreach table $tables {
+        regexp {^(clock|clear)_(.*)$} $table -> group name
+        foreach x $index1 row [dict get $result $group $name] {
+            foreach y $index2 value $row {
+                dict set cache [key $x $y] $table $value
+            }
+        }
+    }
+    return [run $tables $index1 $index2 [list alcorn::refine::delaysim $ctx $chosen] $delaybound delay $cache]
+}
+
+# CONSTRAINT GRIDS
+# Each point is a bisection whose bracket the current table predicts.
+proc alcorn::refine::constraintsim {ctx name table index1 index2 points cache} {
+    set dirs {}
+    set plan {}
+    set predict [list $index1 $index2 [grid $cache $name $index1 $index2]]
+    set base [file join [dict get $ctx dir] refine $name]
+    foreach point $points {
+        if {[dict exists $cache $point]} continue
+        lassign $point x y
+        set dir [file join $base [string map {. p} p${x}_$y]]
+        lappend dirs [alcorn::constraint::entryjob $ctx $table $x $y $predict $dir]
+        lappend plan $point $dir
+    }
+    alcorn::jobs::run $dirs
+    foreach {point dir} $plan {
+        dict set cache $point $name [expr {1e9 * [alcorn::char::entry $dir]}]
+    }
+    return $cache
+}
+
+proc alcorn::refine::constraint {ctx name} {
+    variable constraintbound
+    set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] $name]
+    lassign [dict get $ctx grids $name] index1 index2
+    set cache {}
+    foreach x $index1 row [dict get [results $ctx] constraint $name] {
+        foreach y $index2 value $row {
+            dict set cache [key $x $y] $name $value
+        }
+    }
+    set simulate [list alcorn::refine::constraintsim $ctx $name $table]
+    return [run [list $name] $index1 $index2 $simulate $constraintbound $name $cache]
+}
+
+# Result tables of the characterisation at this corner, on the same grid
+proc alcorn::refine::results {ctx} {
+    set path [file join [dict get $ctx dir] tables.tcl]
+    if {![file exists $path]} {
+        alcorn::fail "$path: characterise the corner before refining its grid"
+    }
+    set result [alcorn::readfile $path]
+    if {[dict get $result grids] ne [dict get $ctx grids]} {
+        alcorn::fail "$path: made on other index vectors than config/grids.tcl holds"
+    }
+    return $result
+}
+
+# REFINE STEP
+# Writes config/grids.tcl with the kept vectors of the cell.
+proc alcorn::cmd::refine {cellname corner args} {
+    set names {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}
+    foreach {option value} $args {
+        switch -- $option {
+            --tables {set names $value}
+            default {alcorn::fail "unknown option $option"}
+        }
+    }
+    set ctx [alcorn::char::context $cellname $corner]
+    set kept [dict get $ctx grids]
+    foreach name $names {
+        if {$name eq "delay"} {
+            dict set kept delay [alcorn::refine::delay $ctx]
+        } else {
+            dict set kept $name [alcorn::refine::constraint $ctx $name]
+        }
+        puts "refine $cellname $corner: $name [join [lmap index [dict get $kept $name] {llength $index}] { by }]"
+    }
+    set grids [alcorn::config grids]
+    dict set grids $cellname $kept
+    set lines [list "# Written by 'bin/alcorn refine $cellname $corner'; index vectors in ns and pF."]
+    dict for {cell tables} $grids {
+        lappend lines "set $cell \{"
+        dict for {name pair} $tables {
+            lappend lines "    $name \{"
+            foreach index $pair {
+                lappend lines "        \{[join $index]\}"
+            }
+            lappend lines "    \}"
+        }
+        lappend lines "\}"
+    }
+    alcorn::writefile [alcorn::path config grids.tcl] "[join $lines \n]\n"
+}

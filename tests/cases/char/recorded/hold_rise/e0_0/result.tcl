@@ -1,0 +1,1 @@
+value -3.3980712890625e-11 bracket {-3.4232421875000004e-11 -3.3980712890625e-11} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 0 rail 0 relaxed 1.318303e-10}

@@ -1,0 +1,1 @@
+value 8.700097656250001e-11 bracket {8.674951171875001e-11 8.700097656250001e-11} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 1 rail 0 relaxed 1.362629e-10}

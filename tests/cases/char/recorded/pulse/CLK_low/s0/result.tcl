@@ -1,0 +1,1 @@
+value 1.2346337890625e-10 bracket {1.2321191406250002e-10 1.2346337890625e-10} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 1 rail 0 relaxed 1.364035e-10}

@@ -1,0 +1,1 @@
+value 7.291894531250002e-11 bracket {7.266748046875002e-11 7.291894531250002e-11} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 1 rail 0}

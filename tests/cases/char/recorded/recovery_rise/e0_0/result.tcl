@@ -1,0 +1,1 @@
+value 1.2484765625000002e-10 bracket {1.2459594726562502e-10 1.2484765625000002e-10} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 1 rail 0 relaxed 1.363911e-10}

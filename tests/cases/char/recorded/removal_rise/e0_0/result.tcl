@@ -1,0 +1,1 @@
+value -8.910498046875e-11 bracket {-8.9356689453125e-11 -8.910498046875e-11} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 0 rail 0}

@@ -1,0 +1,1 @@
+value 1.18806640625e-10 bracket {1.18554931640625e-10 1.18806640625e-10} trials 14 widenings 0 halvings 12 relaxed {vdd 1.50 expect 1 rail 0 relaxed 1.363688e-10}

@@ -1,0 +1,90 @@
+# Helpers shared by char.test, constraint.test and power.test
+namespace eval chartest {
+    variable cases [file dirname [file normalize [info script]]]
+    variable scratches {}
+}
+
+proc chartest::scratch {name} {
+    variable scratches
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set dir [file join $base alcorn-$name-[pid]]
+    file delete -force $dir
+    file mkdir $dir
+    lappend scratches $dir
+    return $dir
+}
+
+proc chartest::cleanup {} {
+    variable scratches
+    foreach dir $scratches {
+        file delete -force $dir
+    }
+    set alcorn::char::swing 0.6
+    namespace delete [namespace current]
+}
+
+# A hand-made context for sg13g2_dfrbp_1 at typ_1p50V_25C: the kit's
+# thresholds (50 % delay, 20 % to 80 % slew) and a grid of our choice.
+proc chartest::context {dir {netlist ""} {slews {0.0186}} {loads {0.001 0.0234}}} {
+    set spice [alcorn::config spice]
+    set alcorn::char::swing 0.6
+    set grids [dict create delay [list $slews $loads]]
+    foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
+        dict set grids $table [list $slews $slews]
+    }
+    return [dict create cell [alcorn::cell::load sg13g2_dfrbp_1] corner typ_1p50V_25C \
+        vdd 1.50 temp 25 section mos_tt levels {in 0.5 out 0.5 low 0.2 high 0.8} \
+        netlist $netlist options [dict get $spice options] maxstep [dict get $spice maxstep] \
+        grids $grids fast 18.6e-12 dir $dir]
+}
+
+# WAVEFORMS
+# Corner points {time value ...} of the PWL source of NODE in a deck, with
+# every expression evaluated at the given off.
+proc chartest::points {deck node {off 0}} {
+    if {![regexp -line "^V$node $node 0 PWL\\((.*)\\)\$" $deck -> text]} {
+        error "no PWL source for $node"
+    }
+    set result {}
+    foreach word $text {
+        lappend result [expr [string map [list off ($off)] $word]]
+    }
+    return $result
+}
+
+proc chartest::at {points time} {
+    set value [lindex $points 1]
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        if {$time >= $t1} {
+            set value $v1
+        } elseif {$time > $t0 && $t1 > $t0} {
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $value
+}
+
+# Crossings of a level as {time rise|fall} pairs in time order
+proc chartest::crossings {points level} {
+    set result {}
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        if {($v0 - $level) * ($v1 - $level) < 0 || ($v1 == $level && $v0 != $level)} {
+            set time [expr {$t0 + ($level - $v0) / double($v1 - $v0) * ($t1 - $t0)}]
+            lappend result [list $time [expr {$v1 > $v0 ? "rise" : "fall"}]]
+        }
+    }
+    return $result
+}
+
+# FIGURES
+# An ngspice output that holds the given figures and the settle flag
+proc chartest::output {dir figures} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [format "%-20s=  %s" [string tolower $name] $value]
+    }
+    lappend lines "settled = 1"
+    alcorn::writefile [file join $dir out.txt] "[join $lines \n]\n"
+}

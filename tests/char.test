@@ -1,0 +1,374 @@
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $casedir char support.tcl]
+set globals [info globals]
+
+set scratch [chartest::scratch char]
+set repository $alcorn::root
+set recorded [file join $casedir char recorded]
+
+# A repository root in scratch with the real cells, config and decks
+proc tree {name} {
+    set root [file join $::scratch $name]
+    file delete -force $root
+    file mkdir $root
+    foreach folder {cells config decks} {
+        file link -symbolic [file join $root $folder] [file join $::repository $folder]
+    }
+    return $root
+}
+
+proc tables {figures name} {
+    lmap row [dict get $figures $name] {lmap value $row {format %.7g $value}}
+}
+
+# CONTEXT
+test context-1 {a missing RC netlist names the file and the step to run} -setup {
+    set alcorn::root [tree missing]
+} -body {
+    flowerror {alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C}
+} -cleanup {
+    set alcorn::root $repository
+} -result "[file join $scratch missing build extract rc sg13g2_dfrbp_1.spice]: no RC netlist; run bin/alcorn extract sg13g2_dfrbp_1 first"
+
+test context-2 {levels, swing and grids come from the kit header} -setup {
+    set alcorn::root [tree present]
+    alcorn::writefile [file join $alcorn::root build extract rc sg13g2_dfrbp_1.spice] ""
+} -body {
+    set ctx [alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C]
+    list [dict get $ctx levels] [format %.6g $alcorn::char::swing] [dict get $ctx fast] [dict get $ctx section] \
+        [lmap index [dict get $ctx grids delay] {llength $index}] [alcorn::char::level $ctx in]
+} -cleanup {
+    set alcorn::root $repository
+    set alcorn::char::swing 0.6
+} -result {{in 0.5 out 0.5 low 0.2 high 0.8} 0.6 1.86e-11 mos_tt {7 7} 0.75}
+
+# THRESHOLDS
+# A copy of the kit header up to its first cell, with one attribute changed
+proc header {attribute value} {
+    set kit [alcorn::pdk libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p50V_25C.lib]
+    set lines {}
+    foreach line [split [alcorn::readfile $kit] \n] {
+        if {[regexp {^\s*cell\s*\(} $line]} break
+        regsub "^(\\s*$attribute\\s*:\\s*)\[^;\]*;" $line "\\1$value;" line
+        lappend lines $line
+    }
+    set path [file join $::scratch header sg13g2_stdcell_typ_1p50V_25C.lib]
+    alcorn::writefile $path "[join $lines \n]\n\}\n"
+    return $path
+}
+
+proc line {path attribute} {
+    set number 0
+    foreach line [split [alcorn::readfile $path] \n] {
+        incr number
+        if {[regexp "^\\s*$attribute\\s*:" $line]} {
+            return $number
+        }
+    }
+    error "no $attribute in $path"
+}
+
+test thresholds-1 {the kit's thresholds} -body {
+    set path [header input_threshold_pct_rise 50]
+    alcorn::char::thresholds [dict merge [alcorn::corners::header $path] [list source $path]]
+} -result {in 0.5 out 0.5 low 0.2 high 0.8}
+
+test thresholds-2 {rise and fall thresholds that differ name the file and line} -body {
+    set path [header input_threshold_pct_fall 40]
+    set message [flowerror {alcorn::char::thresholds [dict merge [alcorn::corners::header $path] [list source $path]]}]
+    list [string match "$path:[line $path input_threshold_pct_fall]: *" $message] \
+        [string match "*input_threshold_pct_fall*" $message]
+} -result {1 1}
+
+test thresholds-3 {a slew derate just under 1 is refused} -body {
+    set path [header slew_derate_from_library 0.99]
+    flowerror {alcorn::char::thresholds [dict merge [alcorn::corners::header $path] [list source $path]]}
+} -match glob -result "$scratch/header/sg13g2_stdcell_typ_1p50V_25C.lib*slew_derate_from_library 0.99 is not supported"
+
+# WAVEFORMS
+test ramp-1 {a 30 ps slew between 20 % and 80 % is a 50 ps ramp} -body {
+    set alcorn::char::swing 0.6
+    format %.6g [alcorn::char::ramp 30e-12]
+} -result 5e-11
+
+test pwl-1 {a source from its start level and edges} -body {
+    set alcorn::char::swing 0.6
+    alcorn::char::pwl D D 1 {{1e-9 fall 30e-12} {2e-9 rise 60e-12}} 1.5
+} -result {VD D 0 PWL(0 1.5 1e-09 1.5 1.05e-09 0.0 2e-09 0.0 2.1e-09 1.5)}
+
+test pwl-2 {an edge at an expression keeps it in braces for alterparam} -body {
+    set alcorn::char::swing 0.6
+    alcorn::char::pwl D D 0 {{4e-09-off rise 30e-12}} 1.5
+} -result {VD D 0 PWL(0 0.0 {4e-09-off} 0.0 {4e-09-off+5e-11} 1.5)}
+
+# SETTLE FLAG
+# A transient to 1 ns, followed by the flag for a given stop time
+proc settled {stop} {
+    set dir [file join $::scratch settle]
+    set lines [list "* settle flag" "V1 a 0 1" "R1 a b 1k" "C1 b 0 1p" ".control" "tran 1p 1n" \
+        {*}[alcorn::char::settle $stop] ".endc" ".end"]
+    alcorn::writefile [file join $dir deck.sp] "[join $lines \n]\n"
+    alcorn::session::spiceinit $dir
+    exec sh -c "cd '$dir' && ngspice -b deck.sp > out.txt 2>&1"
+    set path [file join $dir out.txt]
+    dict get [alcorn::outcome::parse [alcorn::readfile $path] out.txt] figures
+}
+
+test settle-1 {a run that reached its stop prints the flag} -body {
+    settled 1e-9
+} -result {settled 1.0}
+
+# The stop is rounded to six digits as on the tran line, then given a
+# margin of 1e-6.
+test settle-2 {a stop that rounds to the transient's end still prints it} -body {
+    settled 1.0000004e-9
+} -result {settled 1.0}
+
+test settle-3 {the next six-digit stop past the end prints no flag} -body {
+    flowerror {settled 1.00001e-9}
+} -match glob -result {out.txt line *: block ends without the settle flag (settled = 1)}
+
+# DECKS
+test deck-1 {the title comes first and every field is filled} -body {
+    set ctx [chartest::context $scratch /some/netlist.spice]
+    set text [alcorn::char::deck $ctx "a title" {VA A 0 0} {CQ Q 0 1f} {{tran 1p 1n}} off=0]
+    set lines [split $text \n]
+    list [lindex $lines 0] [regexp {@[A-Z]+@} $text] \
+        [lsearch -inline $lines .include*] [lsearch -inline $lines X1*] [lsearch -inline $lines .param*]
+} -result {{* a title} 0 {.include /some/netlist.spice} {X1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1} {.param vdd=1.50 off=0}}
+
+test clockdeck-1 {D is high at the first clock edge and low at the second} -body {
+    set ctx [chartest::context $scratch]
+    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15}] text windows
+    set clock [chartest::points $text CLK]
+    set data [chartest::points $text D]
+    lmap crossing [chartest::crossings $clock 0.75] {
+        lassign $crossing time edge
+        list $edge [chartest::at $data $time]
+    }
+} -result {{rise 1.5} {fall 0.0} {rise 0.0}}
+
+test clockdeck-2 {Q rise is timed from the first clock edge and Q fall from the second} -body {
+    set ctx [chartest::context $scratch]
+    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15}] text
+    lmap name {d_Q_rise_0 d_Q_N_fall_0 d_Q_fall_0 d_Q_N_rise_0} {
+        regexp -line "^meas tran $name trig v\\(CLK\\) val=0.75 (rise=\\d) targ v\\((\\S+)\\) val=0.75 (\\S+)\$" $text -> trigger pin target
+        list $trigger $pin $target
+    }
+} -result {{rise=1 Q rise=1} {rise=1 Q_N fall=1} {rise=2 Q fall=1} {rise=2 Q_N rise=1}}
+
+test clockdeck-3 {the energy windows run from each clock edge to the next change} -body {
+    set ctx [chartest::context $scratch]
+    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15}] text windows
+    dict map {key value} $windows {format %.6g $value}
+} -result {1 5.031e-09 2 5.031e-09}
+
+# CLOCK RESULTS
+# clock/s0/out.txt was recorded by record.tcl at one slew (18.6 ps) and
+# loads of 1 fF and 300 fF.
+proc recordedclock {} {
+    chartest::context [file join $::casedir char] "" {0.0186} {0.001 0.3}
+}
+
+test clockresults-1 {delays and slews in ns, a row per slew and an entry per load} -body {
+    set tables [alcorn::char::clockresults [recordedclock]]
+    lmap name {d_Q_rise d_Q_fall d_Q_N_rise d_Q_N_fall t_Q_rise t_Q_N_fall} {tables $tables $name}
+} -result {{{0.136394 0.7257575}} {{0.1319199 0.611897}} {{0.1039238 0.7138356}} {{0.1044276 0.6272351}} {{0.01811408 0.8894346}} {{0.02643395 0.661534}}}
+
+# By hand from the recorded figures, in pJ:
+#   Q rise at 1 fF:   -1.5 * (-4.15089e-14 + 2.772324e-9 * 5.031e-9) - 1e-15 * 1.5^2   = 0.05999243
+#   Q fall at 300 fF: -1.5 * (-4.86738e-13 + 4.054388e-8 * 5.031e-9) - 3e-13 * 1.5^2   = 0.05480104
+test clockresults-2 {clock energy against a hand calculation} -body {
+    set tables [alcorn::char::clockresults [recordedclock]]
+    list [format %.7g [lindex [dict get $tables e_Q_rise] 0 0]] [format %.7g [lindex [dict get $tables e_Q_fall] 0 1]]
+} -result {0.05999243 0.05480104}
+
+# Q and Q_N switch on the same clock edge and a power tool adds the
+# internal power of both pins, so the two entries of one edge must add
+# up to that edge's energy.
+test clockresults-3 {the energy of one clock edge is booked once over Q and Q_N} -body {
+    set tables [alcorn::char::clockresults [recordedclock]]
+    format %.7g [expr {[lindex [dict get $tables e_Q_rise] 0 0] + [lindex [dict get $tables e_Q_N_fall] 0 0]}]
+} -result 0.05999243
+
+test clockresults-4 {an output lacking a figure names the file} -setup {
+    set dir [file join $scratch lacking]
+    set text [alcorn::readfile [file join $casedir char clock s0 out.txt]]
+    alcorn::writefile [file join $dir clock s0 out.txt] [regsub -line {^d_q_fall_1 .*\n} $text ""]
+} -body {
+    flowerror {alcorn::char::clockresults [chartest::context $dir "" {0.0186} {0.001 0.3}]}
+} -match glob -result "[file join $scratch lacking clock s0 out.txt]*d_q_fall_1*"
+
+test energy-1 {the energy formula against a hand calculation} -body {
+    # -1.5 * (-2e-13 - (-1e-6 * 5e-9)) - 1e-14 * 1.5^2 = 2.925e-13 - 2.25e-14
+    format %.6g [alcorn::char::energy {vdd 1.5} -2e-13 -1e-6 5e-9 1e-14]
+} -result 2.7e-13
+
+# CLEAR DECKS
+test cleardeck-1 {Q is clocked to 1, then RESET_B falls in each side state} -body {
+    set ctx [chartest::context $scratch]
+    lmap side [alcorn::char::sides $ctx] {
+        lassign [alcorn::char::cleardeck $ctx $side 18.6e-12 {1e-15}] text
+        set clock [chartest::points $text CLK]
+        set data [chartest::points $text D]
+        set clear [chartest::points $text RESET_B]
+        set first [lindex [chartest::crossings $clock 0.75] 0]
+        set fall [lindex [chartest::crossings $clear 0.75] end]
+        list [lindex $first 1] [chartest::at $data [lindex $first 0]] [lindex $fall 1] \
+            [chartest::at $clock [lindex $fall 0]] [chartest::at $data [lindex $fall 0]]
+    }
+} -result {{rise 1.5 fall 0.0 0.0} {rise 1.5 fall 0.0 1.5} {rise 1.5 fall 1.5 0.0} {rise 1.5 fall 1.5 1.5}}
+
+# SLOWEST STATE
+# Probe outputs with Q fall delays per side, {end load} -> delay in ps
+proc probes {dir delays} {
+    set ctx [chartest::context $dir]
+    foreach side [alcorn::char::sides $ctx] {
+        set name [alcorn::char::sidename $side]
+        foreach end {0 1} {
+            set figures {}
+            foreach load {0 1} {
+                set delay [expr {[dict exists $delays $name] ? [dict get $delays $name $end$load] : 100}]
+                dict set figures d_Q_fall_$load ${delay}e-12
+                dict set figures d_Q_N_rise_$load 100e-12
+            }
+            chartest::output [file join $dir probe $name s$end] $figures
+        }
+    }
+    return $ctx
+}
+
+test slowest-1 {the first state is slowest at every corner} -body {
+    alcorn::char::slowest [probes [file join $scratch slow1] {CLK0_D0 {00 120 01 130 10 140 11 150}}]
+} -result {Q {{CLK 0 D 0}} Q_N {{CLK 0 D 0}}}
+
+test slowest-2 {the last state is slowest at every corner} -body {
+    alcorn::char::slowest [probes [file join $scratch slow2] {CLK1_D1 {00 120 01 130 10 140 11 150}}]
+} -result {Q {{CLK 1 D 1}} Q_N {{CLK 0 D 0}}}
+
+test slowest-3 {different winners at the corners keep every state} -body {
+    alcorn::char::slowest [probes [file join $scratch slow3] {CLK1_D0 {00 120 01 130 10 90 11 150} CLK0_D1 {00 101 01 101 10 101 11 101}}]
+} -result {Q {{CLK 0 D 0} {CLK 0 D 1} {CLK 1 D 0} {CLK 1 D 1}} Q_N {{CLK 0 D 0}}}
+
+# CLEAR RESULTS
+# Two chosen states for Q; the larger entry is in the first state at
+# 1 fF and in the second at 23.4 fF.
+proc clears {dir first second} {
+    set ctx [chartest::context $dir]
+    foreach name {CLK0_D0 CLK1_D1} values [list $first $second] {
+        set figures {}
+        foreach load {0 1} value $values {
+            foreach kind {d t} {
+                dict set figures ${kind}_Q_fall_$load ${value}e-12
+                dict set figures ${kind}_Q_N_rise_$load 100e-12
+            }
+            dict set figures c_$load -${value}e-15
+            dict set figures s_$load 0
+        }
+        chartest::output [file join $dir clear $name s0] $figures
+    }
+    alcorn::char::clearresults $ctx {Q {{CLK 0 D 0} {CLK 1 D 1}} Q_N {{CLK 0 D 0}}}
+}
+
+# Energy by hand: -1.5 * -200e-15 - 1e-15 * 1.5^2 = 0.29775 pJ,
+# -1.5 * -300e-15 - 23.4e-15 * 1.5^2 = 0.39735 pJ
+test clearresults-1 {each entry is the largest over the chosen states} -body {
+    set tables [clears [file join $scratch clear1] {200 100} {150 300}]
+    lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
+} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.29775 0.39735}}}
+
+test clearresults-2 {the same with the states in the other order} -body {
+    set tables [clears [file join $scratch clear2] {150 300} {200 100}]
+    lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
+} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.29775 0.39735}}}
+
+# CONSTRAINT AND PULSE ENTRIES
+test entry-1 {a recorded setup entry in ns} -body {
+    set ctx [chartest::context $recorded]
+    tables [dict create setup_rise [alcorn::char::constraintvalues $ctx setup_rise]] setup_rise
+} -result 0.1188066
+
+# Pulse results in scratch: the recorded clock pulses and made-up RESET_B
+# pulses per side state, the widest in the given state
+proc pulses {dir widest} {
+    foreach name {CLK_high CLK_low} {
+        file mkdir [file join $dir pulse $name]
+        file copy [file join $::recorded pulse $name s0] [file join $dir pulse $name]
+    }
+    set ctx [chartest::context $dir]
+    foreach side [alcorn::char::sides $ctx] {
+        set name [alcorn::char::sidename $side]
+        set value [expr {$name eq $widest ? 90e-12 : 70e-12}]
+        alcorn::writefile [file join $dir pulse RESET_B_low $name s0 result.tcl] [list value $value]
+    }
+    dict map {name table} [alcorn::char::pulsevalues $ctx] {
+        lassign $table slews row
+        list $slews [format %.7g $row]
+    }
+}
+
+test entry-2 {pulse widths per pin and level, RESET_B the widest over the states, first} -body {
+    pulses [file join $scratch pulse1] CLK0_D0
+} -result {CLK_high {0.0186 0.08700098} CLK_low {0.0186 0.1234634} RESET_B_low {0.0186 0.09}}
+
+test entry-3 {the same with the widest state last} -body {
+    pulses [file join $scratch pulse2] CLK1_D1
+} -result {CLK_high {0.0186 0.08700098} CLK_low {0.0186 0.1234634} RESET_B_low {0.0186 0.09}}
+
+test entry-4 {a result without a value names the file} -setup {
+    alcorn::writefile [file join $scratch novalue result.tcl] "bracket {1e-12 2e-12}"
+} -body {
+    flowerror {alcorn::char::entry [file join $scratch novalue]}
+} -result "[file join $scratch novalue result.tcl]: no value"
+
+# CELL DESCRIPTIONS
+test cell-1 {roles, arcs and the LEF area of sg13g2_dfrbp_1} -body {
+    set cell [alcorn::cell::load sg13g2_dfrbp_1]
+    list [dict get $cell clock] [dict get $cell data] [dict get $cell clear] [dict get $cell outputs] \
+        [llength [alcorn::cell::arcs $cell min_pulse_width]] [format %.6g [alcorn::cell::area sg13g2_dfrbp_1]]
+} -result {CLK D RESET_B {Q Q_N} 2 52.6176}
+
+proc description {name text} {
+    set root [file join $::scratch cells-$name]
+    file mkdir [file join $root cells]
+    set lines {}
+    foreach line [split [alcorn::readfile [file join $::repository cells sg13g2_dfrbp_1.tcl]] \n] {
+        lappend lines $line
+    }
+    alcorn::writefile [file join $root cells $name.tcl] [string map $text [join $lines \n]]
+    return $root
+}
+
+test cell-2 {a description lacking a key names the file and the key} -setup {
+    set alcorn::root [description nokey {"set clear RESET_B" ""}]
+} -body {
+    flowerror {alcorn::cell::load nokey}
+} -cleanup {
+    set alcorn::root $repository
+} -result "[file join $scratch cells-nokey cells nokey.tcl]: 'clear' is not set"
+
+test cell-3 {an arc lacking its type names the file} -setup {
+    set alcorn::root [description noarc {"related CLK     type rising_edge sense non_unate\}\n    \{pin Q_N" "related CLK sense non_unate\}\n    \{pin Q_N"}]
+} -body {
+    flowerror {alcorn::cell::load noarc}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result "[file join $scratch cells-noarc cells noarc.tcl]: an arc lacks 'type': *"
+
+test cell-4 {a cell without a description} -body {
+    flowerror {alcorn::cell::load nocell}
+} -result "[alcorn::path cells nocell.tcl]: no description of cell nocell"
+
+# CLEANUP
+foreach name {tree tables header line settled recordedclock probes clears pulses description} {
+    rename $name {}
+}
+chartest::cleanup
+apply {{keep} {
+    foreach name [info globals] {
+        if {$name ni $keep} {
+            unset ::$name
+        }
+    }
+}} $globals
+cleanupTests

@@ -1,0 +1,388 @@
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $casedir char support.tcl]
+set globals [info globals]
+
+set scratch [chartest::scratch constraint]
+set recorded [file join $casedir char recorded]
+set cell [alcorn::cell::load sg13g2_dfrbp_1]
+set tables [alcorn::constraint::tables $cell]
+
+# Last crossing of the 50 % level by a source, as {time edge}
+proc last {deck node off} {
+    lindex [chartest::crossings [chartest::points $deck $node $off] 0.75] end
+}
+
+# What a deck stores before the trial clock edge (the value of the edge
+# before it, or the reset 0) and what the trial edge stores: a clock rise
+# stores D unless RESET_B is low.
+proc story {deck off} {
+    set clock [chartest::points $deck CLK $off]
+    set data [chartest::points $deck D $off]
+    set clear [chartest::points $deck RESET_B $off]
+    set values {}
+    foreach crossing [chartest::crossings $clock 0.75] {
+        lassign $crossing time edge
+        if {$edge eq "rise"} {
+            lappend values [expr {[chartest::at $clear $time] < 0.75 ? 0 : [chartest::at $data $time] > 0.75}]
+        }
+    }
+    set stored [expr {[llength $values] > 1 ? [lindex $values end-1] : 0}]
+    list $stored [lindex $values end]
+}
+
+# RELAXED OFFSET
+test relaxed-1 {0.6 ns plus the mean of the two ramps} -body {
+    set alcorn::char::swing 0.6
+    format %.6g [alcorn::constraint::relaxed 18.6e-12 60e-12]
+} -result 6.655e-10
+
+# DECKS
+# The moving edge is placed off before (setup, recovery) or after (hold,
+# removal) the clock, both measured at 50 %.
+test deck-1 {each table moves its own pin and edge to the right side of the clock} -body {
+    set ctx [chartest::context $scratch]
+    dict map {name table} $tables {
+        set deck [dict get [alcorn::constraint::deck $ctx $table 18.6e-12 60e-12 -1e-9 1e-9] deck]
+        set pin [dict get $table pin]
+        set result [list $pin]
+        foreach off {100e-12 -50e-12} {
+            lassign [last $deck CLK $off] clock
+            lassign [last $deck $pin $off] time edge
+            lappend result $edge [format %.4g [expr {($clock - $time) * 1e12}]]
+        }
+        set result
+    }
+} -result {setup_rise {D rise 100 rise -50} setup_fall {D fall 100 fall -50} hold_rise {D rise -100 rise 50} hold_fall {D fall -100 fall 50} recovery_rise {RESET_B rise 100 rise -50} removal_rise {RESET_B rise -100 rise 50}}
+
+test deck-2 {the stored value before the trial and the value a relaxed trial stores} -body {
+    set ctx [chartest::context $scratch]
+    dict map {name table} $tables {
+        set deck [dict get [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12 -1e-9 1e-9] deck]
+        list [dict get $table stored] [dict get $table expect] [story $deck 1e-9]
+    }
+} -result {setup_rise {0 1 {0 1}} setup_fall {1 0 {1 0}} hold_rise {1 0 {1 0}} hold_fall {0 1 {0 1}} recovery_rise {0 1 {0 1}} removal_rise {0 0 {0 0}}}
+
+test deck-3 {every offset of the window leaves the preparing edges and the output room} -body {
+    set ctx [chartest::context $scratch]
+    set low -1.5465e-9
+    set high 1.5465e-9
+    dict map {name table} $tables {
+        set built [alcorn::constraint::deck $ctx $table 2.5074e-9 18.6e-12 $low $high]
+        set deck [dict get $built deck]
+        set pin [dict get $table pin]
+        set off [expr {[dict get $table side] eq "before" ? $high : $low}]
+        set points [chartest::points $deck $pin $off]
+        set start [lindex $points end-3]
+        set late [expr {[dict get $table side] eq "before" ? $low : $high}]
+        set end [lindex [chartest::points $deck $pin $late] end-1]
+        list [expr {$start >= $alcorn::constraint::ready}] [expr {[dict get $built stop] - max($end, [lindex [last $deck CLK 0] 0]) >= 2e-9}]
+    }
+} -result {setup_rise {1 1} setup_fall {1 1} hold_rise {1 1} hold_fall {1 1} recovery_rise {1 1} removal_rise {1 1}}
+
+# PULSES
+# 50 % width and peak of a pulse just under, at and over one ramp (31 ps)
+proc shape {level0 off} {
+    set alcorn::char::swing 0.6
+    set line [alcorn::constraint::pulse CLK CLK $level0 1e-9 18.6e-12 1.5]
+    set points [chartest::points $line CLK $off]
+    set crossings [chartest::crossings $points 0.75]
+    set extreme [expr {$level0 ? min([lindex $points 3], [lindex $points 5]) : max([lindex $points 3], [lindex $points 5])}]
+    list [format %.4g [expr {([lindex $crossings 1 0] - [lindex $crossings 0 0]) * 1e12}]] [format %.4g $extreme]
+}
+
+test pulse-1 {a high pulse is off wide at 50 %, a triangle below one ramp} -body {
+    lmap off {15.5e-12 30e-12 31e-12 32e-12 62e-12} {shape 0 $off}
+} -result {{15.5 1.125} {30 1.476} {31 1.5} {32 1.5} {62 1.5}}
+
+test pulse-2 {a low pulse the same way down} -body {
+    lmap off {15.5e-12 31e-12 62e-12} {shape 1 $off}
+} -result {{15.5 0.375} {31 0} {62 0}}
+
+test pulsedeck-1 {pulses are off wide, and the clock edge of each deck stores D high} -body {
+    set ctx [chartest::context $scratch]
+    set off 87e-12
+    set result {}
+    foreach {pin level node} {CLK high CLK CLK low CLK RESET_B low RESET_B} {
+        set deck [dict get [alcorn::constraint::pulsedeck $ctx $pin $level 18.6e-12 2e-9] deck]
+        set crossings [lrange [chartest::crossings [chartest::points $deck $node $off] 0.75] end-1 end]
+        lassign $crossings first second
+        lappend result [lindex $first 1] [format %.4g [expr {([lindex $second 0] - [lindex $first 0]) * 1e12}]] [lindex [story $deck $off] 1]
+    }
+    set result
+} -result {rise 87 1 fall 87 1 fall 87 1}
+
+test pulsedeck-2 {a RESET_B pulse finds Q at 1 and CLK and D in the side state} -body {
+    set ctx [chartest::context $scratch]
+    lmap side [alcorn::char::sides $ctx] {
+        set deck [dict get [alcorn::constraint::pulsedeck $ctx RESET_B low 18.6e-12 2e-9 $side] deck]
+        set clear [chartest::points $deck RESET_B 87e-12]
+        lassign [lindex [chartest::crossings $clear 0.75] end-1] time edge
+        set clock [chartest::points $deck CLK]
+        set first [lindex [chartest::crossings $clock 0.75] 0 0]
+        list $edge [expr {[chartest::at $clock $time] > 0.75}] [expr {[chartest::at [chartest::points $deck D] $time] > 0.75}] \
+            [expr {[chartest::at [chartest::points $deck D] $first] > 0.75 && [chartest::at $clear $first] > 0.75}]
+    }
+} -result {{fall 0 0 1} {fall 0 1 1} {fall 1 0 1} {fall 1 1 1}}
+
+# JOBS
+test jobs-1 {corner entries first, then the rest from the corners' prediction} -body {
+    set dir [file join $scratch jobs]
+    set ctx [chartest::context $dir "" {0.0186 0.5 1.263}]
+    set table [dict get $tables setup_rise]
+    set first [alcorn::constraint::jobs $ctx $table setup_rise]
+    set predict [list {0.0186 1.263} {0.0186 1.263} {{0.1 0.1} {0.1 0.1}}]
+    set second [alcorn::constraint::jobs $ctx $table setup_rise $predict]
+    set brackets [lmap folder [list [lindex $first 0] [lindex $second 0]] {
+        lmap value [dict get [alcorn::readfile [file join $folder job.tcl]] bracket] {format %.4g $value}
+    }]
+    list [lmap folder $first {file tail $folder}] [lmap folder $second {file tail $folder}] $brackets
+} -result {{e0_0 e0_2 e2_0 e2_2} {e0_1 e1_0 e1_1 e1_2 e2_1} {{-5.155e-10 5.155e-10} {6.8e-11 1.32e-10}}}
+
+# TRIALS
+test once-1 {an offset just past the deck's window is refused} -body {
+    flowerror {alcorn::constraint::once nochannel {low -1e-9 high 1e-9} /some/entry 1.000001e-9}
+} -result {/some/entry: offset 1.000001e-9 lies outside the deck's window}
+
+# A made-up flip-flop whose output ramps 10 ps long from 1.1 ns, pushed
+# out by 100 ps less off. The relaxed delay is 105 ps from the clock at
+# 1 ns, so the 10 % limit of 115.5 ps holds from off = 89.5 ps on.
+proc toy {dir deck} {
+    alcorn::writefile [file join $dir deck.sp] $deck
+    alcorn::session::spiceinit $dir
+    set measures [list {tran 1e-12 2e-9 0 5e-12} {meas tran final find v(Q) at=1.999e-9} \
+        {meas tran vmin min v(Q) from=0.9e-9 to=1.999e-9} {meas tran vmax max v(Q) from=0.9e-9 to=1.999e-9} \
+        {meas tran delay trig v(CLK) val=0.75 td=0.9e-9 rise=1 targ v(Q) val=0.75 td=0.9e-9 cross=1}]
+    alcorn::writefile [file join $dir job.tcl] [dict create rule flipflop bracket {0 200e-12} passing high \
+        relaxed 600e-12 expect 1 rail 0 low -1e-9 high 1e-9 vdd 1.5 stop 2e-9 commands $measures]
+    return $dir
+}
+
+set toydeck [join {
+    "* toy flip-flop"
+    ".param off=0"
+    "VCLK CLK 0 PWL(0 0 0.9845n 0 1.0155n 1.5)"
+    "BQ Q 0 V = 1.5 * min(1, max(0, (time - 1.1n - max(0, 100p - off)) / 10p))"
+    "RQ Q 0 1meg"
+    ".end"
+} \n]
+
+test trial-1 {a bisection on a made-up flip-flop against a hand calculation} -body {
+    set dir [toy [file join $scratch toy] $toydeck]
+    alcorn::cmd::trial $dir
+    set result [alcorn::readfile [file join $dir result.tcl]]
+    list [expr {[dict get $result value] >= 89.5e-12 && [dict get $result value] <= 90e-12}] \
+        [format %.4g [dict get $result relaxed relaxed]] [dict get $result halvings]
+} -result {1 1.05e-10 9}
+
+test trial-2 {a folder without job.tcl} -body {
+    file mkdir [file join $scratch nojob]
+    flowerror {alcorn::cmd::trial [file join $scratch nojob]}
+} -result "[file join $scratch nojob job.tcl]: cannot be read"
+
+test trial-3 {ngspice ending before the marker names the entry} -body {
+    set deck [string map {".end" ".control\ntran 1n 20u\nquit\n.endc\n.end"} $toydeck]
+    set dir [toy [file join $scratch quits] $deck]
+    flowerror {alcorn::cmd::trial $dir}
+} -match glob -result "*[file join $scratch quits]*ngspice ended before the marker*"
+
+test session-1 {a session whose ngspice has already ended fails as a flow error naming the deck} -body {
+    set dir [file join $scratch ended]
+    alcorn::writefile [file join $dir deck.sp] [string map {".end" ".control\nquit\n.endc\n.end"} $toydeck]
+    alcorn::session::spiceinit $dir
+    set channel [alcorn::session::open [file join $dir deck.sp]]
+    after 1000
+    set message [flowerror {alcorn::session::send $channel {{tran 1p 1n}}}]
+    alcorn::session::close $channel
+    set message
+} -match glob -result "*[file join $scratch ended deck.sp]*"
+
+# DIRECT SIMULATIONS
+# Recorded entries of a characterisation run of sg13g2_dfrbp_1 at
+# typ_1p50V_25C (slews 18.6 ps, ramps 31 ps, 1 fF loads), each checked by
+# a deck of our own 5 ps either side of the entry, next to a relaxed
+# offset. A flip-flop trial passes when Q settles at the expected rail with
+# a clock-to-Q delay no more than 10 % over the relaxed one, and a trial
+# that must leave Q low passes when Q stays within 10 % of VSS. The
+# RESET_B pulse was recorded with CLK low and D high, the state CLK0_D1.
+set direct {
+    setup_rise/e0_0 {
+        kind flipflop expect 1 relaxed 600e-12 from 1.4e-9 stop 2.7e-9 trigger 1
+        sources {
+            "VCLK CLK 0 PWL(0 0 1.4845n 0 1.5155n 1.5)"
+            "VD D 0 PWL(0 0 {1.4845n-off} 0 {1.5155n-off} 1.5)"
+            "VRESET_B RESET_B 0 PWL(0 0 0.1n 0 0.131n 1.5)"
+        }
+    }
+    hold_rise/e0_0 {
+        kind flipflop expect 0 relaxed 600e-12 from 1.9e-9 stop 3.2e-9 trigger 2
+        sources {
+            "VCLK CLK 0 PWL(0 0 0.5n 0 0.531n 1.5 1n 1.5 1.031n 0 1.9845n 0 2.0155n 1.5)"
+            "VD D 0 PWL(0 1.5 1.2n 1.5 1.231n 0 {1.9845n+off} 0 {2.0155n+off} 1.5)"
+            "VRESET_B RESET_B 0 PWL(0 0 0.1n 0 0.131n 1.5)"
+        }
+    }
+    recovery_rise/e0_0 {
+        kind flipflop expect 1 relaxed 600e-12 from 1.4e-9 stop 2.7e-9 trigger 1
+        sources {
+            "VCLK CLK 0 PWL(0 0 1.4845n 0 1.5155n 1.5)"
+            "VD D 0 1.5"
+            "VRESET_B RESET_B 0 PWL(0 0 {1.4845n-off} 0 {1.5155n-off} 1.5)"
+        }
+    }
+    removal_rise/e0_0 {
+        kind low from 1.4845e-9 stop 3e-9
+        sources {
+            "VCLK CLK 0 PWL(0 0 1.4845n 0 1.5155n 1.5)"
+            "VD D 0 1.5"
+            "VRESET_B RESET_B 0 PWL(0 0 {1.4845n+off} 0 {1.5155n+off} 1.5)"
+        }
+    }
+    pulse/CLK_high/s0 {
+        kind flipflop expect 1 relaxed 1e-9 from 1.4e-9 stop 3.5e-9 trigger 1
+        sources {
+            "VCLK CLK 0 PWL(0 0 1.4845n 0 1.5155n 1.5 {1.4845n+off} 1.5 {1.5155n+off} 0)"
+            "VD D 0 1.5"
+            "VRESET_B RESET_B 0 PWL(0 0 0.1n 0 0.131n 1.5)"
+        }
+    }
+    pulse/RESET_B_low/CLK0_D1/s0 {
+        kind low from 3e-9 stop 4e-9
+        sources {
+            "VCLK CLK 0 PWL(0 0 0.5n 0 0.531n 1.5 1n 1.5 1.031n 0)"
+            "VD D 0 1.5"
+            "VRESET_B RESET_B 0 PWL(0 0 0.1n 0 0.131n 1.5 1.4845n 1.5 1.5155n 0 {1.4845n+off} 0 {1.5155n+off} 1.5)"
+        }
+    }
+}
+
+proc directdeck {name spec} {
+    set value [alcorn::char::entry [file join $::recorded $name]]
+    set offsets [list [expr {$value + 5e-12}] [expr {$value - 5e-12}]]
+    if {[dict get $spec kind] eq "flipflop"} {
+        set offsets [linsert $offsets 0 [dict get $spec relaxed]]
+    }
+    set stop [dict get $spec stop]
+    set lines [list "* $name checked by hand" \
+        ".lib [alcorn::pdk libs.tech ngspice models cornerMOSlv.lib] mos_tt" \
+        ".include [file join $::casedir char sg13g2_dfrbp_1.spice]" \
+        ".temp 25" ".option method=gear reltol=1e-3 abstol=1e-12 chgtol=1e-16" \
+        ".param off=[lindex $offsets 0]" "VVDD VDD 0 1.5" "VVSS VSS 0 0" \
+        "X1 Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_1" {*}[dict get $spec sources] \
+        "CQ Q 0 1f" "CQ_N Q_N 0 1f" ".control"]
+    set index 0
+    foreach off $offsets {
+        if {$index > 0} {
+            lappend lines "alterparam off=$off" reset
+        }
+        lappend lines "tran 1p $stop 0 10p" [format "meas tran final_%d find v(Q) at=%g" $index [expr {$stop - 10e-12}]]
+        if {[dict get $spec kind] eq "flipflop"} {
+            lappend lines [format "meas tran delay_%d trig v(CLK) val=0.75 rise=%d targ v(Q) val=0.75 td=%g cross=1" \
+                $index [dict get $spec trigger] [dict get $spec from]]
+        } else {
+            lappend lines [format "meas tran vmax_%d max v(Q) from=%g to=%g" $index [dict get $spec from] [expr {$stop - 10e-12}]]
+        }
+        incr index
+    }
+    lappend lines .endc .end
+    set dir [file join $::scratch direct [string map {/ _} $name]]
+    alcorn::writefile [file join $dir deck.sp] "[join $lines \n]\n"
+    alcorn::session::spiceinit $dir
+    return $dir
+}
+
+# All decks run at once on first use; ngspice must be there and end cleanly.
+proc simulated {name} {
+    global simulations
+    if {![info exists simulations]} {
+        set simulations {}
+        set channels {}
+        dict for {entry spec} $::direct {
+            set dir [directdeck $entry $spec]
+            lappend channels $entry [open [list | sh -c "cd '$dir' && exec ngspice -b deck.sp" 2>@1] r]
+        }
+        foreach {entry channel} $channels {
+            set text [read $channel]
+            if {[catch {close $channel} message]} {
+                dict set simulations $entry [list error "ngspice failed on $entry: $message"]
+                continue
+            }
+            set figures {}
+            foreach {line key value} [regexp -all -inline -line {^(\w+_\d)\s*=\s*(\S+)} $text] {
+                dict set figures $key $value
+            }
+            dict set simulations $entry [list figures $figures]
+        }
+    }
+    set outcome [dict get $simulations $name]
+    if {[dict exists $outcome error]} {
+        error [dict get $outcome error]
+    }
+    return [dict get $outcome figures]
+}
+
+proc verdicts {name} {
+    set spec [dict get $::direct $name]
+    set figures [simulated $name]
+    set result {}
+    if {[dict get $spec kind] eq "flipflop"} {
+        if {![dict exists $figures delay_0]} {
+            error "$name: the relaxed trial has no output edge"
+        }
+        set limit [expr {1.1 * [dict get $figures delay_0]}]
+        set rail [expr {1.5 * [dict get $spec expect]}]
+        foreach index {1 2} {
+            if {![dict exists $figures final_$index]} {
+                error "$name: trial $index has no final value"
+            }
+            set settled [expr {abs([dict get $figures final_$index] - $rail) <= 0.15}]
+            set prompt [expr {[dict exists $figures delay_$index] && [dict get $figures delay_$index] <= $limit}]
+            lappend result [expr {$settled && $prompt ? "pass" : "fail"}]
+        }
+    } else {
+        foreach index {0 1} {
+            if {![dict exists $figures vmax_$index]} {
+                error "$name: trial $index has no maximum"
+            }
+            lappend result [expr {[dict get $figures vmax_$index] <= 0.15 ? "pass" : "fail"}]
+        }
+    }
+    return $result
+}
+
+test direct-1 {setup_rise entry: passes 5 ps above, fails 5 ps below} -body {
+    verdicts setup_rise/e0_0
+} -result {pass fail}
+
+test direct-2 {hold_rise entry: passes 5 ps above, fails 5 ps below} -body {
+    verdicts hold_rise/e0_0
+} -result {pass fail}
+
+test direct-3 {recovery_rise entry: passes 5 ps above, fails 5 ps below} -body {
+    verdicts recovery_rise/e0_0
+} -result {pass fail}
+
+test direct-4 {removal_rise entry: passes 5 ps above, fails 5 ps below} -body {
+    verdicts removal_rise/e0_0
+} -result {pass fail}
+
+test direct-5 {high CLK pulse width: passes 5 ps wider, fails 5 ps narrower} -body {
+    verdicts pulse/CLK_high/s0
+} -result {pass fail}
+
+test direct-6 {low RESET_B pulse width: passes 5 ps wider, fails 5 ps narrower} -body {
+    verdicts pulse/RESET_B_low/CLK0_D1/s0
+} -result {pass fail}
+
+# CLEANUP
+foreach name {last story shape toy directdeck simulated verdicts} {
+    rename $name {}
+}
+chartest::cleanup
+apply {{keep} {
+    foreach name [info globals] {
+        if {$name ni $keep} {
+            unset ::$name
+        }
+    }
+}} $globals
+cleanupTests

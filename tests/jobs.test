@@ -1,0 +1,106 @@
+source [file join [file dirname [info script]] helpers.tcl]
+set globals [info globals]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-jobs-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# A job folder whose run.sh counts its runs in the file 'runs'
+proc counting {name {status 0}} {
+    set dir [file join $::scratch $name]
+    alcorn::writefile [file join $dir run.sh] "echo run >> runs\nexit $status\n"
+    return $dir
+}
+
+proc runs {dir} {
+    set path [file join $dir runs]
+    expr {[file exists $path] ? [llength [split [string trim [alcorn::readfile $path]] \n]] : 0}
+}
+
+# A job as the characterisation writes it, counting its runs
+proc deckjob {name deck {extra {}}} {
+    alcorn::char::job [file join $::scratch $name] $deck "echo run >> runs" $extra
+}
+
+# RUNNING
+test run-1 {every job runs once and leaves its done file} -body {
+    set dirs [list [deckjob run1a "* a"] [deckjob run1b "* b"] [deckjob run1c "* c"]]
+    alcorn::jobs::run $dirs 2
+    lmap dir $dirs {list [runs $dir] [alcorn::jobs::finished $dir]}
+} -result {{1 1} {1 1} {1 1}}
+
+test run-2 {a finished job is skipped} -body {
+    set dir [counting skipped]
+    alcorn::writefile [file join $dir done] ""
+    alcorn::jobs::run [list $dir] 1
+    runs $dir
+} -result 0
+
+# RESUMING
+test resume-1 {a job with the same deck and settings is not run again} -body {
+    set dir [deckjob same "* deck" {job.tcl {rule flipflop}}]
+    alcorn::jobs::run [list $dir] 1
+    deckjob same "* deck" {job.tcl {rule flipflop}}
+    alcorn::jobs::run [list $dir] 1
+    runs $dir
+} -result 1
+
+test resume-2 {a job whose deck changed is run again} -body {
+    set dir [deckjob changed "* deck"]
+    alcorn::jobs::run [list $dir] 1
+    deckjob changed "* deck, second version"
+    list [alcorn::jobs::finished $dir] [alcorn::jobs::run [list $dir] 1] [runs $dir]
+} -result {0 {} 2}
+
+test resume-3 {a job whose settings changed is run again} -body {
+    set dir [deckjob settings "* deck" {job.tcl {relaxed 6.31e-10}}]
+    alcorn::jobs::run [list $dir] 1
+    deckjob settings "* deck" {job.tcl {relaxed 6.32e-10}}
+    alcorn::jobs::run [list $dir] 1
+    runs $dir
+} -result 2
+
+# FAILURES
+test fail-1 {a job that exits non-zero is reported by folder} -body {
+    set good [deckjob good "* good"]
+    set bad [counting bad 3]
+    flowerror {alcorn::jobs::run [list $good $bad] 2}
+} -match glob -result "1 of 2 jobs failed:\n[file join $scratch bad]: child process exited abnormally*"
+
+test fail-2 {a job that ends without its done file is reported by folder} -body {
+    set dir [counting nodone]
+    flowerror {alcorn::jobs::run [list $dir] 1}
+} -match glob -result "1 of 1 jobs failed:\n[file join $scratch nodone]: no done file*"
+
+test fail-3 {a job's own output tail is in the report} -body {
+    set dir [file join $scratch tail]
+    alcorn::writefile [file join $dir run.sh] "echo 'deck.sp: no such model' >&2\nexit 1\n"
+    flowerror {alcorn::jobs::run [list $dir] 1}
+} -match glob -result "*[file join $scratch tail]:*deck.sp: no such model"
+
+# A folder that cannot be entered is a failing job too. The run goes in a
+# child process with a time limit, because a hang must end the test.
+test fail-4 {a job folder that is missing is reported by folder} -body {
+    set script [file join $scratch missing.tcl]
+    alcorn::writefile $script [join [list \
+        [list lappend auto_path [file join $alcorn::root tcl]] \
+        "package require alcorn" \
+        [list catch [list alcorn::jobs::run [list [file join $scratch missing]] 1] message] \
+        {puts $message}] \n]
+    catch {exec timeout 5 tclsh $script 2>@1} output options
+    list [dict get $options -code] $output
+} -match glob -result "0 {1 of 1 jobs failed:\n[file join $scratch missing]: *}"
+
+# CLEANUP
+foreach name {counting runs deckjob} {
+    rename $name {}
+}
+file delete -force $scratch
+apply {{keep} {
+    foreach name [info globals] {
+        if {$name ni $keep} {
+            unset ::$name
+        }
+    }
+}} $globals
+cleanupTests
