@@ -36,14 +36,22 @@ proc alcorn::char::thresholds {spec} {
         high slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
     } {
         if {[dict get $spec $first] != [dict get $spec $second]} {
-            alcorn::fail "$source: $first and $second differ"
+            alcorn::fail "[alcorn::char::where $source $second]: $first and $second differ"
         }
         dict set levels $key [expr {[dict get $spec $first] / 100.0}]
     }
     if {[dict get $spec slew_derate_from_library] != 1} {
-        alcorn::fail "$source: slew_derate_from_library [dict get $spec slew_derate_from_library] is not supported"
+        alcorn::fail "[alcorn::char::where $source slew_derate_from_library]: slew_derate_from_library [dict get $spec slew_derate_from_library] is not supported"
     }
     return $levels
+}
+
+# FILE:LINE of a header attribute, for error messages
+proc alcorn::char::where {path attribute} {
+    if {[catch {alcorn::libhdr::read $path} header] || ![dict exists $header lines $attribute]} {
+        return $path
+    }
+    return "$path:[dict get $header lines $attribute]"
 }
 
 proc alcorn::char::template {spec name} {
@@ -182,6 +190,9 @@ proc alcorn::char::figures {dir} {
 # ngspice prints measure names in lower case
 proc alcorn::char::figure {figures name source} {
     set name [string tolower $name]
+    if {[file isdirectory $source]} {
+        set source [file join $source out.txt]
+    }
     if {![dict exists $figures $name]} {
         alcorn::fail "$source: no figure $name"
     }
@@ -279,10 +290,11 @@ proc alcorn::char::clockresults {ctx} {
             set c [expr {$load * 1e-12}]
             set e1 [energy $ctx [figure $figures c1_$j $dir] [figure $figures s1_$j $dir] [dict get $windows 1] $c]
             set e2 [energy $ctx [figure $figures c2_$j $dir] [figure $figures s2_$j $dir] [dict get $windows 2] $c]
-            dict lappend rows e_${q}_rise [expr {$e1 * 1e12}]
-            dict lappend rows e_${qn}_fall [expr {$e1 * 1e12}]
-            dict lappend rows e_${q}_fall [expr {$e2 * 1e12}]
-            dict lappend rows e_${qn}_rise [expr {$e2 * 1e12}]
+            # both outputs switch on one edge, so each books half of it
+            dict lappend rows e_${q}_rise [expr {$e1 * 0.5e12}]
+            dict lappend rows e_${qn}_fall [expr {$e1 * 0.5e12}]
+            dict lappend rows e_${q}_fall [expr {$e2 * 0.5e12}]
+            dict lappend rows e_${qn}_rise [expr {$e2 * 0.5e12}]
             incr j
         }
         dict for {name row} $rows {
@@ -441,9 +453,9 @@ proc alcorn::char::clearresults {ctx chosen} {
                         set dir [file join [dict get $ctx dir] clear [sidename $side] s$i]
                         set figures [figures $dir]
                         if {$kind eq "e"} {
-                            # the event charges the load of Q_N whichever pin it is booked on
+                            # the event charges the load of Q_N, and each output books half of it
                             set charged [expr {[lindex $loads $j] * 1e-12}]
-                            set value [expr {1e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window $charged]}]
+                            set value [expr {0.5e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window $charged]}]
                         } else {
                             set value [expr {1e9 * [figure $figures ${kind}_${pin}_${edge}_$j $dir]}]
                         }

@@ -307,7 +307,7 @@ proc alcorn::constraint::once {channel settings dir offset} {
     set commands [list "alterparam off=[format %.6g $offset]" reset]
     lappend commands {*}[dict get $settings commands]
     lappend commands {*}[alcorn::char::settle $stop]
-    set text [alcorn::session::send $channel $commands]
+    set text [alcorn::session::send $channel $commands "$dir offset $offset"]
     set parsed [alcorn::outcome::parse $text "$dir offset $offset"]
     return [dict get $parsed figures]
 }

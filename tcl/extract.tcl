@@ -98,7 +98,9 @@ proc alcorn::extract::assemble {rcpath cpath} {
         }
     }
     foreach port [dict get $rc ports] {
-        dict set weight $port $port 1.0
+        if {![dict exists $weight $port $port]} {
+            dict set weight $port $port 0.0
+        }
     }
     set anchor {}
     dict for {base pieces} $weight {
@@ -147,6 +149,9 @@ proc alcorn::extract::assemble {rcpath cpath} {
 }
 
 proc alcorn::extract::lvs {cell netlist workdir} {
+    if {![file readable $netlist]} {
+        alcorn::fail "$netlist: no netlist of $cell to compare"
+    }
     set kit [file join $workdir kit.spice]
     set text {}
     set inside 0

@@ -28,7 +28,9 @@ proc alcorn::jobs::run {dirs {workers 0}} {
             set queue [lrange $queue 1 end]
             start $dir
         }
-        vwait alcorn::jobs::running
+        if {$running > 0} {
+            vwait alcorn::jobs::running
+        }
     }
     if {[llength $failures] > 0} {
         set shown [lrange $failures 0 9]
@@ -38,6 +40,11 @@ proc alcorn::jobs::run {dirs {workers 0}} {
 
 proc alcorn::jobs::start {dir} {
     variable running
+    variable failures
+    if {![file exists [file join $dir run.sh]]} {
+        lappend failures "$dir: no run.sh"
+        return
+    }
     file delete -force [file join $dir done]
     set channel [open [list | sh -c "cd '$dir' && sh run.sh > run.out 2>&1" 2>@1] r]
     fconfigure $channel -blocking 0
@@ -53,7 +60,8 @@ proc alcorn::jobs::ended {channel dir} {
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
     if {$status || ![finished $dir]} {
-        set tail [string trim [string range [alcorn::readfile [file join $dir run.out]] end-400 end]]
+        set tail {}
+        catch {set tail [string trim [string range [alcorn::readfile [file join $dir run.out]] end-400 end]]}
         lappend failures "$dir: [expr {$status ? $message : {no done file}}] $tail"
     }
     incr running -1

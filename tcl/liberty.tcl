@@ -15,13 +15,22 @@ proc alcorn::liberty::unit {text kind} {
 }
 
 proc alcorn::liberty::scales {spec} {
-    lassign [dict get $spec capacitive_load_unit] number name
-    set capacitance [expr {$number * [unit "1$name" capacitance]}]
-    set time [unit [dict get $spec time_unit] time]
-    set voltage [unit [dict get $spec voltage_unit] voltage]
-    set power [unit [dict get $spec leakage_power_unit] power]
+    set source [dict get $spec source]
+    foreach {name attribute kind} {capacitance capacitive_load_unit capacitance time time_unit time
+        voltage voltage_unit voltage power leakage_power_unit power} {
+        set text [dict get $spec $attribute]
+        if {$attribute eq "capacitive_load_unit"} {
+            lassign $text number suffix
+            set text 1$suffix
+        }
+        if {[catch {unit $text $kind} value]} {
+            alcorn::fail "[alcorn::char::where $source $attribute]: $value"
+        }
+        set $name $value
+    }
+    set capacitance [expr {$number * $capacitance}]
     if {$voltage != 1} {
-        alcorn::fail "voltage_unit [dict get $spec voltage_unit] is not supported"
+        alcorn::fail "[alcorn::char::where $source voltage_unit]: voltage_unit [dict get $spec voltage_unit] is not supported"
     }
     # internal energy is in capacitance unit times voltage unit squared
     return [dict create time [expr {1e-9 / $time}] capacitance [expr {1e-12 / $capacitance}] \

@@ -22,16 +22,22 @@ proc alcorn::session::open {deck} {
         alcorn::fail "$deck: ngspice did not start: $channel"
     }
     fconfigure $channel -buffering line -translation lf
+    variable decks
+    set decks($channel) [file normalize $deck]
     return $channel
 }
 
 # Send commands and return everything printed up to the marker line.
-proc alcorn::session::send {channel commands {limit 200000}} {
+proc alcorn::session::send {channel commands {label ngspice} {limit 200000}} {
     variable marker
-    foreach command $commands {
-        puts $channel $command
+    if {$label eq "ngspice"} {
+        set label [deck $channel]
     }
-    puts $channel "echo $marker"
+    foreach command [concat $commands [list "echo $marker"]] {
+        if {[catch {puts $channel $command} message]} {
+            alcorn::fail "$label: ngspice ended before the marker ($message)"
+        }
+    }
     set text {}
     set count 0
     while {[gets $channel line] >= 0} {
@@ -40,13 +46,20 @@ proc alcorn::session::send {channel commands {limit 200000}} {
         }
         append text $line \n
         if {[incr count] > $limit} {
-            alcorn::fail "ngspice printed more than $limit lines without finishing"
+            alcorn::fail "$label: ngspice printed more than $limit lines without finishing"
         }
     }
-    alcorn::fail "ngspice ended before the marker:\n[string range $text end-2000 end]"
+    alcorn::fail "$label: ngspice ended before the marker:\n[string range $text end-2000 end]"
 }
 
 proc alcorn::session::close {channel} {
+    variable decks
     catch {puts $channel quit}
     catch {::close $channel}
+    unset -nocomplain decks($channel)
+}
+
+proc alcorn::session::deck {channel} {
+    variable decks
+    return [expr {[info exists decks($channel)] ? $decks($channel) : "ngspice"}]
 }

@@ -175,13 +175,14 @@ test clockresults-1 {delays and slews in ns, a row per slew and an entry per loa
     lmap name {d_Q_rise d_Q_fall d_Q_N_rise d_Q_N_fall t_Q_rise t_Q_N_fall} {tables $tables $name}
 } -result {{{0.136394 0.7257575}} {{0.1319199 0.611897}} {{0.1039238 0.7138356}} {{0.1044276 0.6272351}} {{0.01811408 0.8894346}} {{0.02643395 0.661534}}}
 
-# By hand from the recorded figures, in pJ:
-#   Q rise at 1 fF:   -1.5 * (-4.15089e-14 + 2.772324e-9 * 5.031e-9) - 1e-15 * 1.5^2   = 0.05999243
-#   Q fall at 300 fF: -1.5 * (-4.86738e-13 + 4.054388e-8 * 5.031e-9) - 3e-13 * 1.5^2   = 0.05480104
+# By hand from the recorded figures, in pJ, each output booking half of
+# the edge because Q and Q_N switch together:
+#   Q rise at 1 fF:   (-1.5 * (-4.15089e-14 + 2.772324e-9 * 5.031e-9) - 1e-15 * 1.5^2) / 2   = 0.02999621
+#   Q fall at 300 fF: (-1.5 * (-4.86738e-13 + 4.054388e-8 * 5.031e-9) - 3e-13 * 1.5^2) / 2   = 0.02740052
 test clockresults-2 {clock energy against a hand calculation} -body {
     set tables [alcorn::char::clockresults [recordedclock]]
     list [format %.7g [lindex [dict get $tables e_Q_rise] 0 0]] [format %.7g [lindex [dict get $tables e_Q_fall] 0 1]]
-} -result {0.05999243 0.05480104}
+} -result {0.02999621 0.02740052}
 
 # Q and Q_N switch on the same clock edge and a power tool adds the
 # internal power of both pins, so the two entries of one edge must add
@@ -270,17 +271,18 @@ proc clears {dir first second} {
     alcorn::char::clearresults $ctx {Q {{CLK 0 D 0} {CLK 1 D 1}} Q_N {{CLK 0 D 0}}}
 }
 
-# Energy by hand: -1.5 * -200e-15 - 1e-15 * 1.5^2 = 0.29775 pJ,
-# -1.5 * -300e-15 - 23.4e-15 * 1.5^2 = 0.39735 pJ
+# Energy by hand, half of the event on each output:
+# (-1.5 * -200e-15 - 1e-15 * 1.5^2) / 2 = 0.148875 pJ,
+# (-1.5 * -300e-15 - 23.4e-15 * 1.5^2) / 2 = 0.198675 pJ
 test clearresults-1 {each entry is the largest over the chosen states} -body {
     set tables [clears [file join $scratch clear1] {200 100} {150 300}]
     lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
-} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.29775 0.39735}}}
+} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.148875 0.198675}}}
 
 test clearresults-2 {the same with the states in the other order} -body {
     set tables [clears [file join $scratch clear2] {150 300} {200 100}]
     lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
-} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.29775 0.39735}}}
+} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.148875 0.198675}}}
 
 # CONSTRAINT AND PULSE ENTRIES
 test entry-1 {a recorded setup entry in ns} -body {
