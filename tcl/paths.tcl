@@ -114,10 +114,10 @@ proc alcorn::paths::spice {ctx events stop} {
 proc alcorn::paths::plan {} {
     # port, edge count, end pin, its edge, OpenSTA's path
     return {
-        {CLK rise 1 ff2_D rise 1 {-from CLK -rise_to ff2/D}}
-        {CLK rise 1 ff3_D fall 1 {-from CLK -fall_to ff3/D}}
-        {CLK rise 2 ff2_D fall 1 {-from CLK -fall_to ff2/D}}
-        {CLK rise 2 ff3_D rise 1 {-from CLK -rise_to ff3/D}}
+        {CLK rise 1 ff2_D rise 1 {-through ff1/CLK -rise_to ff2/D}}
+        {CLK rise 1 ff3_D fall 1 {-through ff1/CLK -fall_to ff3/D}}
+        {CLK rise 2 ff2_D fall 1 {-through ff1/CLK -fall_to ff2/D}}
+        {CLK rise 2 ff3_D rise 1 {-through ff1/CLK -rise_to ff3/D}}
         {RST fall 1 ff2_D fall 2 {-from RST -fall_to ff2/D}}
         {RST fall 1 ff3_D rise 2 {-from RST -rise_to ff3/D}}
     }
@@ -130,27 +130,56 @@ proc alcorn::paths::stascript {library spefpath} {
         "set_propagated_clock \[all_clocks\]" \
         "set_input_transition $inslew \[get_ports {CLK RST DIN}\]" \
         "set_input_delay 0 -clock clk \[get_ports {RST DIN}\]" \
-        "set_load 0.005 \[get_ports {Q2 Q3}\]"]
+        "set_load 0.005 \[get_ports {Q2 Q3}\]" \
+        "set sta_preset_clear_arcs_enabled 1"]
     set k 0
     foreach path [plan] {
         lappend lines "puts \"@@path $k\"" "report_checks -path_delay max [lindex $path 6] -format full -digits 5"
         incr k
     }
-    lappend lines exit
+    lappend lines "write_sdf -digits 5 block.sdf" exit
     return [join $lines \n]
+}
+
+# The SDF that OpenSTA wrote, read back on its own
+proc alcorn::paths::sdfscript {library} {
+    return [join [list "read_liberty $library" "read_verilog block.v" "link_design block" \
+        "read_sdf block.sdf" "create_clock -name clk -period 20 \[get_ports CLK\]" \
+        "report_checks -path_delay max -format full -digits 5" exit] \n]
 }
 
 # Data arrival of each reported path, in ns
 proc alcorn::paths::arrivals {text source} {
     set result {}
     set path {}
+    set opened {}
+    set required 0
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp {^@@path (\d+)$} $line -> path]} continue
-        if {[regexp {^\s*(\S+)\s+data arrival time\s*$} $line -> value]} {
-            if {$path eq {} || [dict exists $result $path]} {
+        if {[regexp {^@@path (\d+)$} $line -> next]} {
+            if {$path ne {} && ![dict exists $result $path]} {
+                alcorn::fail "$source:$opened: path $path has no arrival time"
+            }
+            set path $next
+            set opened $number
+            set required 0
+            continue
+        }
+        if {[regexp {data required time} $line]} {
+            set required 1
+        }
+        if {[regexp {data arrival time} $line]} {
+            if {$path eq {}} {
                 alcorn::fail "$source:$number: an arrival time outside a path"
+            }
+            # the slack summary repeats it negated, after the required time
+            if {[dict exists $result $path]} continue
+            if {$required} {
+                alcorn::fail "$source:$number: path $path shows its arrival only in the slack summary"
+            }
+            if {![regexp {^\s*(\S+)\s+data arrival time\s*$} $line -> value]} {
+                alcorn::fail "$source:$number: '[string trim $line]' holds no number"
             }
             if {![string is double -strict $value]} {
                 alcorn::fail "$source:$number: '$value' is not a number"
@@ -160,12 +189,16 @@ proc alcorn::paths::arrivals {text source} {
             alcorn::fail "$source:$number: OpenSTA: $line"
         }
     }
+    if {$path ne {} && ![dict exists $result $path]} {
+        alcorn::fail "$source:$opened: path $path has no arrival time"
+    }
     return $result
 }
 
 proc alcorn::paths::run {cellname corner library} {
     variable bound
     variable inslew
+    set library [file normalize $library]
     set ctx [alcorn::char::context $cellname $corner]
     set dir [alcorn::path build verify $corner $cellname paths]
     file mkdir $dir
@@ -177,6 +210,22 @@ proc alcorn::paths::run {cellname corner library} {
         alcorn::fail "$log: OpenSTA failed: $message"
     }
     set model [arrivals [alcorn::readfile $log] $log]
+    alcorn::writefile [file join $dir sdf.tcl] [sdfscript $library]
+    set sdflog [file join $dir sdf.log]
+    if {[catch {exec sh -c "cd '$dir' && sta -no_splash -exit sdf.tcl > sdf.log 2>&1"} message]} {
+        alcorn::fail "$sdflog: OpenSTA failed: $message"
+    }
+    set text [alcorn::readfile $sdflog]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^(Error|Warning)} $line]} {
+            alcorn::fail "$sdflog:$number: OpenSTA: $line"
+        }
+    }
+    if {![regexp {data arrival time} $text]} {
+        alcorn::fail "$sdflog: no path was timed with the SDF"
+    }
 
     # ngspice: store 1, store 0, store 1, then clear
     set slew [expr {$inslew * 1e-9}]
@@ -231,9 +280,13 @@ proc alcorn::cmd::paths {cellname corner args} {
             default {alcorn::fail "unknown option $option"}
         }
     }
+    set library [file normalize $library]
+    if {![file exists $library]} {
+        alcorn::fail "$library: no library to time"
+    }
     lassign [alcorn::paths::run $cellname $corner $library] failed rows
     set lines [list "# Timed paths at $corner" "" \
-        "Written by 'bin/alcorn paths $cellname $corner'. Three $cellname with star wires from one SPEF are timed by OpenSTA on [file tail $library] and simulated whole in ngspice on the extracted cells. A path passes within 10 %." "" \
+        "Written by 'bin/alcorn paths $cellname $corner'. Three $cellname with star wires from one SPEF are timed by OpenSTA on [file tail $library] and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none." "" \
         "| path | OpenSTA (ns) | ngspice (ns) | error | verdict |" "|---|---|---|---|---|" {*}$rows]
     set text "[join $lines \n]\n"
     alcorn::writefile [alcorn::path build verify $corner $cellname paths.md] $text

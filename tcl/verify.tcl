@@ -52,6 +52,9 @@ proc alcorn::verify::inside {low high} {
 proc alcorn::verify::worst {entries} {
     variable relative
     variable absolute
+    if {[llength $entries] == 0} {
+        alcorn::fail "unseen points: no entries to judge"
+    }
     set result {}
     set highest -1.0
     foreach entry $entries {
@@ -110,16 +113,24 @@ proc alcorn::verify::parsedcalc {text source} {
         incr number
         if {[regexp {^@@point (\S+) (\S+)$} $line -> slew load]} {
             set point [list $slew $load]
+            set arc {}
         } elseif {[regexp {^(\S+) ([v^]) -> (\S+) ([v^])$} $line -> from fromedge to toedge]} {
             set arc $from-$to-[expr {$toedge eq "^" ? "rise" : "fall"}]
-        } elseif {[regexp {^(Delay|Slew) = (\S+)$} $line -> kind value]} {
+        } elseif {[regexp {^(Delay|Slew)\M(.*)$} $line -> kind rest]} {
             if {$point eq {} || $arc eq {}} {
                 alcorn::fail "$source:$number: a value before its point or arc"
+            }
+            if {![regexp {^ = (\S+)$} $rest -> value]} {
+                alcorn::fail "$source:$number: '[string trim $line]' holds no number"
             }
             if {![string is double -strict $value]} {
                 alcorn::fail "$source:$number: '$value' is not a number"
             }
-            dict set result $point $arc [string tolower $kind] $value
+            set kind [string tolower $kind]
+            if {[dict exists $result $point $arc $kind]} {
+                alcorn::fail "$source:$number: a second $kind of $arc at $point"
+            }
+            dict set result $point $arc $kind $value
         } elseif {[regexp {^(Error|Warning)} $line]} {
             alcorn::fail "$source:$number: OpenSTA: $line"
         }
@@ -128,6 +139,7 @@ proc alcorn::verify::parsedcalc {text source} {
 }
 
 proc alcorn::verify::modelvalues {library cell points arcs dir} {
+    set library [file normalize $library]
     file mkdir $dir
     alcorn::writefile [file join $dir one.v] [verilog $cell]
     alcorn::writefile [file join $dir dcalc.tcl] [stascript $library $cell $points $arcs]
@@ -211,6 +223,9 @@ proc alcorn::verify::unseen {cellname corner library} {
                 lappend entries [list $point [dict get $model $point $table $kind] [dict get $direct $point $table $kind]]
             }
             lassign [worst $entries] label value reference ratio
+            if {$reference == 0} {
+                alcorn::fail "$table $kind at $label: the direct value is zero"
+            }
             set error [expr {100.0 * ($value - $reference) / $reference}]
             set verdict [expr {$ratio <= 1 ? "pass" : "FAIL"}]
             if {$ratio > 1} {
@@ -233,6 +248,7 @@ proc alcorn::cmd::verify {cellname corner args} {
             default {alcorn::fail "unknown option $option"}
         }
     }
+    set library [file normalize $library]
     if {![file exists $library]} {
         alcorn::fail "$library: no library to verify"
     }

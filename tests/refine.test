@@ -1,0 +1,160 @@
+source [file join [file dirname [info script]] helpers.tcl]
+set globals [info globals]
+
+# SIMULATOR STAND-IN
+# Fills every point that the cache lacks from one function per table and
+# keeps a list of the points it was asked for.
+set simulated {}
+
+proc analytic {functions index1 index2 points cache} {
+    foreach point $points {
+        if {[dict exists $cache $point]} continue
+        lappend ::simulated $point
+        lassign $point x y
+        dict for {table function} $functions {
+            dict set cache $point $table [{*}$function $x $y]
+        }
+    }
+    return $cache
+}
+
+# Leaves one point out, as a simulator that lost a run would
+proc forgetful {lost functions index1 index2 points cache} {
+    set points [lmap point $points {expr {$point eq $lost ? [continue] : $point}}]
+    return [analytic $functions $index1 $index2 $points $cache]
+}
+
+# TABLES
+# Bilinear terms are interpolated exactly, so only the bumps can miss.
+#            y=10  y=20  y=50
+#   x=1      1.8   2.1   3.0
+#   x=2      2.4   2.8   4.0
+#   x=4      3.6   4.2   6.0
+proc plane {x y} {
+    expr {1 + 0.5 * $x + 0.02 * $y + 0.01 * $x * $y}
+}
+
+# Bump in the last cell, quadratic in x and linear in y above y = 20. It
+# adds 0.2 at the upper edge midpoint (3, 50) and 0.1 at the centre (3, 35).
+proc ridge {x y} {
+    expr {[plane $x $y] + 0.2 * max(0.0, ($x - 2) * (4 - $x)) * max(0.0, $y - 20) / 30.0}
+}
+
+# The same bump turned onto axis 2: 0.2 at the edge midpoint (4, 35) and
+# 0.1 at the centre (3, 35).
+proc swell {x y} {
+    expr {[plane $x $y] + 0.2 * max(0.0, ($y - 20) * (50 - $y)) / 225.0 * max(0.0, $x - 2) / 2.0}
+}
+
+# Unit square with corners 1, 3, 4 and 7 and an arch 0.8 x (1 - x). On an
+# interval of length h every axis-1 edge midpoint and every centre misses
+# by 0.2 h^2, which is 0.2, 0.05 and 0.0125 in the three rounds and
+# 0.003125 after them.
+proc arch {x y} {
+    expr {1 + 2 * $x + 3 * $y + $x * $y + 0.8 * $x * (1 - $x)}
+}
+
+proc square {x y} {
+    expr {1 + 2 * $x + 3 * $y + $x * $y}
+}
+
+set wide {relative 0 absolute 0.15}
+
+# POINTS AND KEYS
+test gridpoints-1 {grid points, centres and edge midpoints of a 3 by 3 grid} -body {
+    # 9 grid points, 4 centres, 6 midpoints on axis-1 edges, 6 on axis-2 edges
+    set points [alcorn::refine::points {1 2 4} {10 20 50}]
+    list [llength $points] [llength [lsort -unique $points]] \
+        [lmap point {{3 50} {4 35} {1.5 15} {3 35} {4 50}} {expr {$point in $points}}]
+} -result {25 25 {1 1 1 1 1}}
+
+test gridpoints-2 {keys are six significant digits without trailing zeros} -body {
+    list [alcorn::refine::key 2.0 35.0] [alcorn::refine::key 0.0186000001 1e-3] [alcorn::refine::key 0.05757 0.2526]
+} -result {{2 35} {0.0186 0.001} {0.05757 0.2526}}
+
+test gridmerge-1 {added values join the index once, in order} -body {
+    alcorn::refine::merge {0.0186 0.0966} {0.0576 0.0186000001 0.0966}
+} -result {0.0186 0.0576 0.0966}
+
+test gridlookup-1 {a point the cache lacks names the table and the point} -body {
+    flowerror {alcorn::refine::lookup {{1 10} {ridge 1.8}} ridge 3 50.0}
+} -result {refinement: no direct value of ridge at 3 50}
+
+# ROUNDS
+test gridrun-1 {an edge midpoint in the last interval misses, its centre does not} -setup {
+    set simulated {}
+} -body {
+    # (3, 50) misses by 0.2 and adds 3 to axis 1; (3, 35) misses by 0.1
+    alcorn::refine::run ridge {1 2 4} {10 20 50} {analytic {ridge ridge}} $wide edge {}
+} -output "refine edge: round 1, 1 misses, now 4 by 3\n" -result {{1 2 3 4} {10 20 50}}
+
+test gridrun-2 {every point is simulated once over the rounds} -setup {
+    set simulated {}
+} -body {
+    # 25 points in the first round and 10 new ones on the 4 by 3 grid
+    alcorn::refine::run ridge {1 2 4} {10 20 50} {analytic {ridge ridge}} $wide edge {}
+    list [llength $simulated] [llength [lsort -unique $simulated]]
+} -output "refine edge: round 1, 1 misses, now 4 by 3\n" -result {35 35}
+
+test gridrun-3 {tables that share the grid add to both axes} -body {
+    # ridge adds 3 to axis 1, swell adds 35 to axis 2
+    alcorn::refine::run {ridge swell} {1 2 4} {10 20 50} {analytic {ridge ridge swell swell}} $wide both {}
+} -output "refine both: round 1, 2 misses, now 4 by 4\n" -result {{1 2 3 4} {10 20 35 50}}
+
+test gridrun-4 {a smooth table keeps its grid} -body {
+    alcorn::refine::run plane {1 2 4} {10 20 50} {analytic {plane plane}} {relative 0 absolute 1e-9} flat {}
+} -output "" -result {{1 2 4} {10 20 50}}
+
+test gridrun-5 {a table that needs exactly three rounds passes} -body {
+    # misses 0.2, 0.05 and 0.0125 lie above 0.004, then 0.003125 does not
+    alcorn::refine::run {square arch} {0 1} {0 1} {analytic {square square arch arch}} {relative 0 absolute 0.004} arch {}
+} -output [join {
+    "refine arch: round 1, 3 misses, now 3 by 3"
+    "refine arch: round 2, 10 misses, now 5 by 5"
+    "refine arch: round 3, 36 misses, now 9 by 9"
+} \n]\n -result {{0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1} {0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1}}
+
+test gridrun-6 {a table that needs a fourth round fails and names it} -body {
+    # 0.003125 still lies above 0.003: 8 x 9 edge midpoints and 64 centres.
+    # First shown: centre (1/16, 1/16), direct 1.31640625 + 0.046875 and
+    # table 1.31640625 + 0.04375.
+    flowerror {
+        alcorn::refine::run {square arch} {0 1} {0 1} {analytic {square square arch arch}} {relative 0 absolute 0.003} arch {}
+    }
+} -output [join {
+    "refine arch: round 1, 3 misses, now 3 by 3"
+    "refine arch: round 2, 10 misses, now 5 by 5"
+    "refine arch: round 3, 36 misses, now 9 by 9"
+} \n]\n -match glob -result "arch: 136 points still miss after 3 rounds:\narch at 0.0625 0.0625: direct 1.3633, table 1.3602\narch at 0.0625 0: *"
+
+test gridrun-7 {a point the simulator did not fill fails} -body {
+    flowerror {
+        alcorn::refine::run ridge {1 2 4} {10 20 50} {forgetful {3 50} {ridge ridge}} $wide edge {}
+    }
+} -result {refinement: no direct value of ridge at 3 50}
+
+test gridrun-8 {values already in the cache are not simulated again} -setup {
+    set simulated {}
+} -body {
+    set cache {}
+    foreach x {1 2 4} {
+        foreach y {10 20 50} {
+            dict set cache [alcorn::refine::key $x $y] ridge [ridge $x $y]
+        }
+    }
+    alcorn::refine::run ridge {1 2 4} {10 20 50} {analytic {ridge ridge}} $wide edge $cache
+    list [llength $simulated] [expr {{1 10} in $simulated || {4 50} in $simulated}]
+} -output "refine edge: round 1, 1 misses, now 4 by 3\n" -result {26 0}
+
+# CLEANUP
+foreach name {analytic forgetful plane ridge swell arch square} {
+    rename $name {}
+}
+apply {{keep} {
+    foreach name [info globals] {
+        if {$name ni $keep} {
+            unset ::$name
+        }
+    }
+}} $globals
+cleanupTests

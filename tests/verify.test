@@ -1,0 +1,216 @@
+source [file join [file dirname [info script]] helpers.tcl]
+set globals [info globals]
+
+set cases [file join $casedir verify]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-verify-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set recorded [alcorn::readfile [file join $cases dcalc.log]]
+
+# Index of the interval holding value strictly inside, or 'edge' or 'outside'
+proc interval {index value} {
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        set low [lindex $index $i]
+        set high [lindex $index $i+1]
+        if {$value == $low || $value == $high} {
+            return edge
+        }
+        if {$value > $low && $value < $high} {
+            return $i
+        }
+    }
+    return outside
+}
+
+proc intervals {index1 index2 points} {
+    set first {}
+    set second {}
+    foreach point $points {
+        lassign $point x y
+        lappend first [interval $index1 $x]
+        lappend second [interval $index2 $y]
+    }
+    return [list [lsort -dictionary -unique $first] [lsort -dictionary -unique $second]]
+}
+
+# The recorded log with one line replaced, or dropped for no replacement
+proc edited {number replacement} {
+    set lines [split $::recorded \n]
+    return [join [lreplace $lines $number-1 $number-1 {*}$replacement] \n]
+}
+
+# UNSEEN POINTS
+test unseen-1 {points lie strictly inside and cover every interval of both axes, the last ones included} -body {
+    set points [alcorn::verify::points {1 2 4} {10 20 50 100}]
+    list [llength $points] {*}[intervals {1 2 4} {10 20 50 100} $points]
+} -result {12 {0 1} {0 1 2}}
+
+test unseen-2 {more intervals than twelve raise the count} -body {
+    set index1 {}
+    set index2 {}
+    for {set i 0} {$i <= 15} {incr i} {
+        lappend index1 [expr {0.01 * $i * $i + 0.01}]
+    }
+    for {set i 0} {$i <= 14} {incr i} {
+        lappend index2 [expr {0.002 * $i + 0.001}]
+    }
+    set points [alcorn::verify::points $index1 $index2]
+    lassign [intervals $index1 $index2 $points] first second
+    list [llength $points] [llength $first] [lindex $first end] [llength $second] [lindex $second end]
+} -result {15 15 14 14 13}
+
+test unseen-3 {a larger count is honoured} -body {
+    llength [alcorn::verify::points {1 2 4} {10 20 50} 20]
+} -result 20
+
+test unseen-4 {the seed makes the points repeatable} -body {
+    set first [alcorn::verify::points {0.0186 0.0966 0.2526} {0.001 0.0234 0.108}]
+    expr {rand()}
+    set second [alcorn::verify::points {0.0186 0.0966 0.2526} {0.001 0.0234 0.108}]
+    expr {$first eq $second}
+} -result 1
+
+test unseen-5 {another seed gives other points} -setup {
+    set seed $alcorn::verify::seed
+} -body {
+    set first [alcorn::verify::points {0.0186 0.0966 0.2526} {0.001 0.0234 0.108}]
+    set alcorn::verify::seed [expr {$seed + 1}]
+    set second [alcorn::verify::points {0.0186 0.0966 0.2526} {0.001 0.0234 0.108}]
+    expr {$first ne $second}
+} -cleanup {
+    set alcorn::verify::seed $seed
+} -result 1
+
+test unseen-6 {a single entry on axis 1 fails} -body {
+    flowerror {alcorn::verify::points {0.0186} {0.001 0.0234}}
+} -result {unseen points need two entries on each axis}
+
+test unseen-7 {a single entry on axis 2 fails} -body {
+    flowerror {alcorn::verify::points {0.0186 0.0966} {0.001}}
+} -result {unseen points need two entries on each axis}
+
+# WORST POINT
+# The bound is max(5 % of the direct value, 2 ps). The ratio is the error
+# over the bound, and a ratio above 1 is a miss.
+test worst-1 {worked by hand} -body {
+    # a: 0.010 / 0.0155 = 0.645, b: 0.001 / 0.0025 = 0.4,
+    # c: 0.0025 / 0.002 = 1.25 (2 ps, because 5 % is only 0.5 ps)
+    lassign [alcorn::verify::worst {{a 0.30 0.31} {b 0.051 0.05} {c 0.0125 0.010}}] label model direct ratio
+    list $label $model $direct [format %.4f $ratio]
+} -result {c 0.0125 0.010 1.2500}
+
+test worst-2 {just inside and just past 5 %, above and below} -body {
+    # 5 % of 0.2 ns is 10 ps, more than 2 ps
+    lmap model {0.2099 0.2101 0.1901 0.1899} {
+        format %.2f [lindex [alcorn::verify::worst [list [list p $model 0.2]]] 3]
+    }
+} -result {0.99 1.01 0.99 1.01}
+
+test worst-3 {just inside and just past 2 ps where 5 % is less} -body {
+    # 5 % of 0.02 ns is 1 ps, so 1.9 ps passes on the absolute bound
+    lmap model {0.0219 0.0221 0.0181 0.0179} {
+        format %.2f [lindex [alcorn::verify::worst [list [list p $model 0.02]]] 3]
+    }
+} -result {0.95 1.05 0.95 1.05}
+
+# Ratios 1.2, 0.39 and 0.77
+test worst-4 {the largest first} -body {
+    lrange [alcorn::verify::worst {{a 0.106 0.1} {b 0.1 0.102} {c 0.1 0.104}}] 0 2
+} -result {a 0.106 0.1}
+
+test worst-5 {the largest last} -body {
+    lrange [alcorn::verify::worst {{a 0.1 0.102} {b 0.1 0.104} {c 0.106 0.1}}] 0 2
+} -result {c 0.106 0.1}
+
+test worst-6 {a value that is not a number names its point} -body {
+    flowerror {alcorn::verify::worst {{{0.1 0.01} 0.2 0.21} {{0.3 0.02} 0.2 n/a}}}
+} -result {unseen point 0.3 0.02: 'n/a' is not a number}
+
+# DCALC LOG
+test dcalc-1 {the recorded log, two points} -body {
+    set model [alcorn::verify::parsedcalc $recorded dcalc.log]
+    list [dict keys $model] [dict keys [dict get $model {0.0328078 0.166794}]] \
+        [dict get $model {0.0328078 0.166794} CLK-Q_N-fall] \
+        [dict get $model {0.0328078 0.166794} RESET_B-Q-fall] \
+        [dict get $model {0.142824 0.25464}]
+} -result {{{0.0328078 0.166794} {0.142824 0.25464}} {CLK-Q-rise CLK-Q-fall CLK-Q_N-rise CLK-Q_N-fall RESET_B-Q-fall RESET_B-Q_N-rise} {delay 0.463596 slew 0.433195} {delay 0.522748 slew 0.425962} {CLK-Q-rise {delay 0.718525 slew 0.823543}}}
+
+test dcalc-2 {an OpenSTA warning names the log and line} -body {
+    flowerror {alcorn::verify::parsedcalc [edited 2 {{Warning 366: dcalc.tcl line 5, port 'Q' not found.}}] dcalc.log}
+} -result {dcalc.log:2: OpenSTA: Warning 366: dcalc.tcl line 5, port 'Q' not found.}
+
+test dcalc-3 {an OpenSTA error names the log and line} -body {
+    flowerror {alcorn::verify::parsedcalc [edited 169 {{Error: 1570 No network has been linked.}}] dcalc.log}
+} -result {dcalc.log:169: OpenSTA: Error: 1570 No network has been linked.}
+
+test dcalc-4 {a garbled delay names the log and line} -body {
+    flowerror {alcorn::verify::parsedcalc [edited 95 {{Delay = 0.4635.96}}] dcalc.log}
+} -result {dcalc.log:95: '0.4635.96' is not a number}
+
+test dcalc-5 {a delay without its number names the log and line} -body {
+    flowerror {alcorn::verify::parsedcalc [edited 95 {{Delay = }}] dcalc.log}
+} -match glob -result {dcalc.log:95: *}
+
+test dcalc-6 {a value before the first point} -body {
+    flowerror {alcorn::verify::parsedcalc [edited 1 {}] dcalc.log}
+} -result {dcalc.log:15: a value before its point or arc}
+
+test dcalc-7 {a value of a new point before its arc line} -body {
+    # line 173 'CLK ^ -> Q ^' lost: the delay of the second point must not
+    # go to the last arc of the first
+    flowerror {alcorn::verify::parsedcalc [edited 173 {}] dcalc.log}
+} -match glob -result {dcalc.log:182: *}
+
+# SCRIPT AND NETLIST
+test onecell-1 {the one-cell netlist of sg13g2_dfrbp_1} -body {
+    alcorn::verify::verilog [alcorn::cell::load sg13g2_dfrbp_1]
+} -result "module one (CLK, D, RESET_B, Q, Q_N);\n  input CLK, D, RESET_B;\n  output Q, Q_N;\n  sg13g2_dfrbp_1 dut (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q), .Q_N(Q_N));\nendmodule\n"
+
+# OPENSTA ON A TINY LIBRARY
+# One inverter with 3 by 3 tables whose entries all differ. The first point
+# lies in the last interval of both axes at fractions 1/4, the second in
+# the first intervals at 1/4 and 4/9.
+set tinycell {name tiny outputs Y pins {A {direction input} Y {direction output}}}
+
+test onecell-2 {report_dcalc values against bilinear interpolation by hand} -body {
+    set model [alcorn::verify::modelvalues [file join $cases tiny.lib] $tinycell {{0.1 0.02} {0.02 0.005}} {{related A pin Y}} [file join $scratch tiny]]
+    # first point, fall: 0.75 * 0.75 * 0.07 + 0.25 * 0.75 * 0.11 + 0.75 * 0.25 * 0.2 + 0.25 * 0.25 * 0.26
+    # first point, rise: 0.75 * 0.75 * 0.08 + 0.25 * 0.75 * 0.12 + 0.75 * 0.25 * 0.22 + 0.25 * 0.25 * 0.29
+    # second point, fall: 0.75 * 5/9 * 0.02 + 0.25 * 5/9 * 0.03 + 0.75 * 4/9 * 0.05 + 0.25 * 4/9 * 0.07
+    list [dict get $model {0.1 0.02} A-Y-fall delay] [dict get $model {0.1 0.02} A-Y-rise delay] \
+        [dict get $model {0.02 0.005} A-Y-fall delay] [lsort [dict keys [dict get $model {0.1 0.02}]]]
+} -result {0.113750 0.126875 0.036944 {A-Y-fall A-Y-rise}}
+
+test onecell-3 {a missing library fails and names the log} -body {
+    flowerror {
+        alcorn::verify::modelvalues [file join $scratch nokit.lib] $tinycell {{0.1 0.02}} {{related A pin Y}} [file join $scratch nolibrary]
+    }
+} -match glob -result "[file join $scratch nolibrary dcalc.log]: OpenSTA failed: *"
+
+test onecell-4 {a library named relative to the working folder is found} -setup {
+    set workfolder [pwd]
+    cd $cases
+} -body {
+    set model [alcorn::verify::modelvalues tiny.lib $tinycell {{0.1 0.02}} {{related A pin Y}} [file join $scratch relative]]
+    dict get $model {0.1 0.02} A-Y-fall delay
+} -cleanup {
+    cd $workfolder
+} -result 0.113750
+
+test onecell-5 {the verify step refuses a missing library} -body {
+    flowerror {alcorn::cmd::verify sg13g2_dfrbp_1 typ_1p50V_125C --library [file join $scratch nokit.lib]}
+} -result "[file join $scratch nokit.lib]: no library to verify"
+
+# CLEANUP
+foreach name {interval intervals edited} {
+    rename $name {}
+}
+file delete -force $scratch
+apply {{keep} {
+    foreach name [info globals] {
+        if {$name ni $keep} {
+            unset ::$name
+        }
+    }
+}} $globals
+cleanupTests
