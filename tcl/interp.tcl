@@ -129,33 +129,42 @@ proc alcorn::interp::refine {index1 index2 values probe bound} {
             set y1 [lindex $index2 $j+1]
             set ym [expr {($y0 + $y1) / 2.0}]
 
-            foreach {x y axes} [list $xm $ym {1 2} $xm $y0 1 $xm $y1 1 $x0 $ym 2 $x1 $ym 2] {
-                if {[dict exists $probed [list $x $y]]} {
-                    continue
-                }
-                dict set probed [list $x $y] 1
-
-                set direct [{*}$probe $x $y]
-                if {![string is double -strict $direct]} {
-                    alcorn::fail "table refinement: probe at $x $y returned '$direct', not a number"
-                }
-                set interpolated [bilinear $index1 $index2 $values $x $y]
-                set miss [expr {abs($direct - $interpolated)}]
-                set allowed [expr {max($relative * abs($direct), $absolute)}]
-
-                if {$miss > $worstMiss} {
-                    set worstMiss $miss
-                    set worst [list $x $y $direct $interpolated]
-                }
-                if {$miss > $allowed} {
-                    lappend misses [list $x $y $direct $interpolated]
-                    if {1 in $axes} {
-                        lappend added1 $xm
+            # An edge midpoint shows which axis bends; a centre that misses
+            # while all four edges hold adds the midpoints of both axes.
+            set missed {}
+            foreach {x y role} [list $xm $ym centre $xm $y0 along1 $xm $y1 along1 $x0 $ym along2 $x1 $ym along2] {
+                set point [list $x $y]
+                if {![dict exists $probed $point]} {
+                    set direct [{*}$probe $x $y]
+                    if {![string is double -strict $direct]} {
+                        alcorn::fail "table refinement: probe at $x $y returned '$direct', not a number"
                     }
-                    if {2 in $axes} {
-                        lappend added2 $ym
+                    set interpolated [bilinear $index1 $index2 $values $x $y]
+                    set miss [expr {abs($direct - $interpolated)}]
+                    set allowed [expr {max($relative * abs($direct), $absolute)}]
+                    if {$miss > $worstMiss} {
+                        set worstMiss $miss
+                        set worst [list $x $y $direct $interpolated]
+                    }
+                    set outside [expr {$miss > $allowed}]
+                    dict set probed $point $outside
+                    if {$outside} {
+                        lappend misses [list $x $y $direct $interpolated]
                     }
                 }
+                if {[dict get $probed $point]} {
+                    dict set missed $role 1
+                }
+            }
+            if {[dict exists $missed along1]} {
+                lappend added1 $xm
+            }
+            if {[dict exists $missed along2]} {
+                lappend added2 $ym
+            }
+            if {[dict exists $missed centre] && ![dict exists $missed along1] && ![dict exists $missed along2]} {
+                lappend added1 $xm
+                lappend added2 $ym
             }
         }
     }

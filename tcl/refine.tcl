@@ -99,7 +99,7 @@ proc alcorn::refine::delaysim {ctx chosen index1 index2 points cache} {
     set states [lsort -unique [concat {*}[dict values $chosen]]]
     dict for {slew loads} $byslew {
         set loads [lsort -real -unique $loads]
-        set tag [string map {. p} s${slew}_[llength [glob -nocomplain -directory $base -type d *]]]
+        set tag [string map {. p} s${slew}_[format %08x [zlib crc32 $loads]]]
         set farads [lmap load $loads {expr {$load * 1e-12}}]
         lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] $farads] text
         set dir [alcorn::char::batch [file join $base $tag clock] $text]

@@ -49,7 +49,8 @@ proc swell {x y} {
 # Unit square with corners 1, 3, 4 and 7 and an arch 0.8 x (1 - x). On an
 # interval of length h every axis-1 edge midpoint and every centre misses
 # by 0.2 h^2, which is 0.2, 0.05 and 0.0125 in the three rounds and
-# 0.003125 after them.
+# 0.003125 after them. The arch bends along axis 1 only, so the edges
+# point there and axis 2 keeps its two entries.
 proc arch {x y} {
     expr {1 + 2 * $x + 3 * $y + $x * $y + 0.8 * $x * (1 - $x)}
 }
@@ -109,23 +110,23 @@ test gridrun-5 {a table that needs exactly three rounds passes} -body {
     # misses 0.2, 0.05 and 0.0125 lie above 0.004, then 0.003125 does not
     alcorn::refine::run {square arch} {0 1} {0 1} {analytic {square square arch arch}} {relative 0 absolute 0.004} arch {}
 } -output [join {
-    "refine arch: round 1, 3 misses, now 3 by 3"
-    "refine arch: round 2, 10 misses, now 5 by 5"
-    "refine arch: round 3, 36 misses, now 9 by 9"
-} \n]\n -result {{0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1} {0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1}}
+    "refine arch: round 1, 3 misses, now 3 by 2"
+    "refine arch: round 2, 6 misses, now 5 by 2"
+    "refine arch: round 3, 12 misses, now 9 by 2"
+} \n]\n -result {{0 0.125 0.25 0.375 0.5 0.625 0.75 0.875 1} {0 1}}
 
 test gridrun-6 {a table that needs a fourth round fails and names it} -body {
-    # 0.003125 still lies above 0.003: 8 x 9 edge midpoints and 64 centres.
-    # First shown: centre (1/16, 1/16), direct 1.31640625 + 0.046875 and
-    # table 1.31640625 + 0.04375.
+    # 0.003125 still lies above 0.003: 8 x 2 edge midpoints and 8 centres.
+    # First shown: centre (1/16, 1/2), direct 2.65625 + 0.046875 and table
+    # (2.5 + 2.9) / 2 = 2.7.
     flowerror {
         alcorn::refine::run {square arch} {0 1} {0 1} {analytic {square square arch arch}} {relative 0 absolute 0.003} arch {}
     }
 } -output [join {
-    "refine arch: round 1, 3 misses, now 3 by 3"
-    "refine arch: round 2, 10 misses, now 5 by 5"
-    "refine arch: round 3, 36 misses, now 9 by 9"
-} \n]\n -match glob -result "arch: 136 points still miss after 3 rounds:\narch at 0.0625 0.0625: direct 1.3633, table 1.3602\narch at 0.0625 0: *"
+    "refine arch: round 1, 3 misses, now 3 by 2"
+    "refine arch: round 2, 6 misses, now 5 by 2"
+    "refine arch: round 3, 12 misses, now 9 by 2"
+} \n]\n -match glob -result "arch: 24 points still miss after 3 rounds:\narch at 0.0625 0.5: direct 2.7031, table 2.7000\narch at 0.0625 0: *"
 
 test gridrun-7 {a point the simulator did not fill fails} -body {
     flowerror {
