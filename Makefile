@@ -35,6 +35,7 @@ HOT = typ_1p50V_125C
 verify:
 	$(ALCORN) verify $(CELL) $(HOT)
 	$(ALCORN) paths $(CELL) $(HOT)
+	for corner in $(SAMPLE_CORNERS); do $(ALCORN) mapping build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; done
 
 signoff:
 	signoff run signoff/sample.toml
