@@ -577,13 +577,7 @@ proc alcorn::char::run {cellname corner {workers 0}} {
 }
 
 proc alcorn::cmd::char {cellname corner args} {
-    set workers 0
-    foreach {option value} $args {
-        switch -- $option {
-            --jobs {set workers $value}
-            default {alcorn::fail "unknown option $option"}
-        }
-    }
-    set path [alcorn::char::run $cellname $corner $workers]
+    set options [alcorn::options $args {jobs 0}]
+    set path [alcorn::char::run $cellname $corner [dict get $options jobs]]
     puts "char $cellname $corner: tables in [file join {*}[lrange [file split $path] end-4 end]]"
 }

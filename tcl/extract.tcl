@@ -232,15 +232,7 @@ proc alcorn::extract::run {cell settings} {
 }
 
 proc alcorn::cmd::extract {cell args} {
-    set settings [alcorn::config extract]
-    foreach {option value} $args {
-        switch -- $option {
-            --cthresh {dict set settings cthresh $value}
-            --rthresh {dict set settings rthresh $value}
-            --halo {dict set settings halo $value}
-            default {alcorn::fail "unknown option $option"}
-        }
-    }
+    set settings [alcorn::options $args [alcorn::config extract]]
     dict for {name value} $settings {
         if {![string is double -strict $value] || $value < 0} {
             alcorn::fail "$name must be a number of zero or more, not '$value'"

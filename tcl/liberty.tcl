@@ -279,15 +279,9 @@ proc alcorn::liberty::library {corner results {name {}} {command {bin/alcorn lib
 }
 
 proc alcorn::cmd::liberty {corner args} {
-    set output [alcorn::path build liberty sg13g2_alcorn_$corner.lib]
-    set cells {}
-    foreach {option value} $args {
-        switch -- $option {
-            --cells {set cells $value}
-            --output {set output $value}
-            default {alcorn::fail "unknown option $option"}
-        }
-    }
+    set options [alcorn::options $args [list cells {} output [alcorn::path build liberty sg13g2_alcorn_$corner.lib]]]
+    set cells [dict get $options cells]
+    set output [dict get $options output]
     set results {}
     foreach cell $cells {
         set path [alcorn::path build char $corner $cell tables.tcl]

@@ -221,13 +221,8 @@ proc alcorn::refine::results {ctx} {
 # REFINE STEP
 # Writes config/grids.tcl with the kept vectors of the cell.
 proc alcorn::cmd::refine {cellname corner args} {
-    set names {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}
-    foreach {option value} $args {
-        switch -- $option {
-            --tables {set names $value}
-            default {alcorn::fail "unknown option $option"}
-        }
-    }
+    set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}}]
+    set names [dict get $options tables]
     set ctx [alcorn::char::context $cellname $corner]
     set kept [dict get $ctx grids]
     foreach name $names {

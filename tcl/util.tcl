@@ -58,6 +58,22 @@ proc alcorn::config {name} {
     return $result
 }
 
+# Command options: DEFAULTS maps each name (without --) to its value.
+proc alcorn::options {words defaults} {
+    set result $defaults
+    if {[llength $words] % 2} {
+        alcorn::fail "option [lindex $words end] has no value"
+    }
+    foreach {option value} $words {
+        set name [string range $option 2 end]
+        if {[string range $option 0 1] ne "--" || ![dict exists $defaults $name]} {
+            alcorn::fail "unknown option $option"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
 # SPICE NUMBERS
 # Engineering suffixes only; a trailing unit such as 'pF' is refused, because
 # Magic never writes one and a stray letter is more likely a garbled line.

@@ -239,16 +239,9 @@ proc alcorn::verify::unseen {cellname corner library} {
 }
 
 proc alcorn::cmd::verify {cellname corner args} {
-    set library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib]
-    set report {}
-    foreach {option value} $args {
-        switch -- $option {
-            --library {set library $value}
-            --report {set report $value}
-            default {alcorn::fail "unknown option $option"}
-        }
-    }
-    set library [file normalize $library]
+    set options [alcorn::options $args [list library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib] report {}]]
+    set library [file normalize [dict get $options library]]
+    set report [dict get $options report]
     if {![file exists $library]} {
         alcorn::fail "$library: no library to verify"
     }

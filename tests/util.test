@@ -16,4 +16,16 @@ test number-4 {a garbled value fails} -body {
     flowerror {alcorn::number 1..2p}
 } -result {not a number: '1..2p'}
 
+test options-1 {defaults and given values} -body {
+    alcorn::options {--halo 2} {cthresh 0.01 halo 1}
+} -result {cthresh 0.01 halo 2}
+
+test options-2 {an unknown option fails} -body {
+    flowerror {alcorn::options {--hallo 2} {halo 1}}
+} -result {unknown option --hallo}
+
+test options-3 {an option without its value fails} -body {
+    flowerror {alcorn::options {--halo} {halo 1}}
+} -result {option --halo has no value}
+
 cleanupTests
