@@ -170,12 +170,27 @@ proc alcorn::char::job {dir deck run {extra {}}} {
     dict for {name text} $extra {
         alcorn::writefile [file join $dir $name] $text
     }
-    alcorn::writefile [file join $dir run.sh] "$run && touch done\n"
+    # CPU seconds of the job go to cpu.txt, for the build's budget
+    alcorn::writefile [file join $dir run.sh] "/usr/bin/time -f '%U %S' -o cpu.txt $run && touch done\n"
     return $dir
 }
 
 proc alcorn::char::batch {dir deck} {
-    return [job $dir $deck "ngspice -b deck.sp > out.txt 2>&1"]
+    return [job $dir $deck "sh -c 'ngspice -b deck.sp > out.txt 2>&1'"]
+}
+
+# CPU minutes of the finished jobs below a folder, by the first level of
+# folders under it
+proc alcorn::char::cpu {dir} {
+    set result {}
+    foreach path [exec find $dir -name cpu.txt] {
+        set part [lindex [file split [string range $path [string length $dir]+1 end]] 0]
+        lassign [split [string trim [alcorn::readfile $path]]] user system
+        if {![string is double -strict $user] || ![string is double -strict $system]} continue
+        dict incr result $part 0
+        dict set result $part [expr {[dict get $result $part] + ($user + $system) / 60.0}]
+    }
+    return $result
 }
 
 proc alcorn::char::figures {dir} {
@@ -579,5 +594,14 @@ proc alcorn::char::run {cellname corner {workers 0}} {
 proc alcorn::cmd::char {cellname corner args} {
     set options [alcorn::options $args {jobs 0}]
     set path [alcorn::char::run $cellname $corner [dict get $options jobs]]
+    set parts [alcorn::char::cpu [file dirname $path]]
+    set total 0.0
+    set shares {}
+    foreach part [lsort [dict keys $parts]] {
+        set minutes [dict get $parts $part]
+        set total [expr {$total + $minutes}]
+        lappend shares [format "%s %.1f" $part $minutes]
+    }
     puts "char $cellname $corner: tables in [file join {*}[lrange [file split $path] end-4 end]]"
+    puts [format "char $cellname $corner: %.1f core-minutes in the run folders (%s)" $total [join $shares {, }]]
 }
