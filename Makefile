@@ -1,5 +1,7 @@
 CELL = sg13g2_dfrbp_1
 SAMPLE_CORNERS = typ_1p50V_25C typ_1p50V_125C
+# the sample's corner that the kit lacks
+HOT = typ_1p50V_125C
 ALCORN = bin/alcorn
 
 .PHONY: setup test sample corners extract check char liberty verify signoff
@@ -21,16 +23,15 @@ extract:
 check:
 	$(ALCORN) check $(CELL)
 
+# the hot corner's brackets start from the nominal corner's tables
 char:
-	for corner in $(SAMPLE_CORNERS); do $(ALCORN) char $(CELL) $$corner || exit 1; done
+	$(ALCORN) char $(CELL) typ_1p50V_25C
+	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C
 
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \
 	  $(ALCORN) liberty $$corner --cells $(CELL) --output build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; \
 	done
-
-# own checks at the new corner of the sample
-HOT = typ_1p50V_125C
 
 verify:
 	$(ALCORN) verify $(CELL) $(HOT)

@@ -556,22 +556,42 @@ proc alcorn::char::pulsevalues {ctx} {
 # Two waves: everything that needs no other result, then the clear arcs
 # in their slowest states and the constraint entries that the corner
 # entries predict. Finished jobs are skipped, so a stopped run resumes.
-proc alcorn::char::run {cellname corner {workers 0}} {
+# With FROM, the tables of another corner of the cell on the same grids
+# centre every constraint bracket, and no entry needs a wide one.
+proc alcorn::char::run {cellname corner {workers 0} {from {}}} {
     set ctx [context $cellname $corner]
     set cell [dict get $ctx cell]
     set tables [alcorn::constraint::tables $cell]
+    set reference {}
+    if {$from ne {}} {
+        set path [alcorn::path build char $from $cellname tables.tcl]
+        if {![file exists $path]} {
+            alcorn::fail "$path: no tables of $cellname at $from to start from"
+        }
+        set reference [alcorn::readfile $path]
+        if {[dict get $reference grids] ne [dict get $ctx grids]} {
+            alcorn::fail "$path: made on other index vectors than config/grids.tcl holds"
+        }
+    }
 
     set first [concat [clockjobs $ctx] [probejobs $ctx] [alcorn::power::passivejobs $ctx] \
         [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]]
     dict for {name table} $tables {
-        lappend first {*}[alcorn::constraint::jobs $ctx $table $name]
+        if {$reference eq {}} {
+            lappend first {*}[alcorn::constraint::jobs $ctx $table $name]
+        } else {
+            set predict [list {*}[dict get $ctx grids $name] [dict get $reference constraint $name]]
+            lappend first {*}[alcorn::constraint::jobs $ctx $table $name $predict all]
+        }
     }
     alcorn::jobs::run $first $workers
 
     set chosen [slowest $ctx]
     set second [clearjobs $ctx $chosen]
-    dict for {name table} $tables {
-        lappend second {*}[alcorn::constraint::jobs $ctx $table $name [corners $ctx $name]]
+    if {$reference eq {}} {
+        dict for {name table} $tables {
+            lappend second {*}[alcorn::constraint::jobs $ctx $table $name [corners $ctx $name]]
+        }
     }
     alcorn::jobs::run $second $workers
 
@@ -592,8 +612,8 @@ proc alcorn::char::run {cellname corner {workers 0}} {
 }
 
 proc alcorn::cmd::char {cellname corner args} {
-    set options [alcorn::options $args {jobs 0}]
-    set path [alcorn::char::run $cellname $corner [dict get $options jobs]]
+    set options [alcorn::options $args {jobs 0 from {}}]
+    set path [alcorn::char::run $cellname $corner [dict get $options jobs] [dict get $options from]]
     set parts [alcorn::char::cpu [file dirname $path]]
     set total 0.0
     set shares {}

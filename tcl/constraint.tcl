@@ -181,9 +181,10 @@ proc alcorn::constraint::job {ctx dir deck settings} {
 
 # One job per entry. With no prediction the bracket is wide and the
 # corner entries come first; the rest start from what the corners predict.
+# With WHICH all, every entry starts from PREDICT, another corner's table.
 # A wide bracket's deck has room for one doubling each way only, because
 # its window sets the length of every trial.
-proc alcorn::constraint::jobs {ctx table name {predict {}}} {
+proc alcorn::constraint::jobs {ctx table name {predict {}} {which {}}} {
     lassign [dict get $ctx grids $name] pinslews clockslews
     set dirs {}
     set last1 [expr {[llength $pinslews] - 1}]
@@ -193,7 +194,7 @@ proc alcorn::constraint::jobs {ctx table name {predict {}}} {
         set j 0
         foreach clockslew $clockslews {
             set corner [expr {($i == 0 || $i == $last1) && ($j == 0 || $j == $last2)}]
-            if {($predict eq {}) != !$corner} {
+            if {$which eq "all" || ($predict eq {}) != !$corner} {
                 set dir [file join [dict get $ctx dir] $name e${i}_$j]
                 lappend dirs [entryjob $ctx $table $pinslew $clockslew $predict $dir]
             }
