@@ -25,6 +25,64 @@ proc alcorn::constraint::relaxed {pinslew clockslew} {
 }
 
 # DECKS
+# Every trial starts from the state that the preparing edges leave at
+# READY: prep.sp runs them once and writes the node voltages with
+# wrnodev, and the trial deck starts there with uic, its times shifted by
+# READY. The preparing edges cost about half of a trial's time points.
+proc alcorn::constraint::staged {ctx title specs ready loads measures stop params} {
+    set vdd [dict get $ctx vdd]
+    set prep {}
+    set trial [list ".include prep.ic"]
+    foreach spec $specs {
+        lassign $spec name start edges
+        set early {}
+        set late {}
+        set level $start
+        foreach edge $edges {
+            lassign $edge begin dir slew
+            if {[llength $begin] == 1 && [string is double -strict $begin] && $begin < $ready} {
+                if {$begin + [alcorn::char::ramp $slew] > $ready - 0.3e-9} {
+                    alcorn::fail "$title: a preparing edge of $name ends too close to the trials"
+                }
+                lappend early $edge
+                set level [expr {$dir eq "rise"}]
+            } else {
+                lappend late [list [shifted $begin $ready] $dir $slew]
+            }
+        }
+        lappend prep [alcorn::char::pwl $name $name $start $early $vdd]
+        lappend trial [alcorn::char::pwl $name $name $level $late $vdd]
+    }
+    set control [list [format "tran 1e-12 %.6g 0 %g" $ready [dict get $ctx maxstep]] "wrnodev prep.ic"]
+    lappend control {*}[alcorn::char::settle $ready]
+    return [dict create \
+        prep [alcorn::char::deck $ctx "$title, preparing edges" $prep $loads $control] \
+        deck [alcorn::char::deck $ctx $title $trial $loads {} $params] \
+        stop [expr {$stop - $ready}] \
+        measures [lmap line $measures {shiftline $line $ready}]]
+}
+
+# A begin time less READY: a number, or {BASE SIGN} for BASE-off or BASE+off
+proc alcorn::constraint::shifted {begin ready} {
+    if {[llength $begin] == 2} {
+        lassign $begin base sign
+        return [format "%.6g%soff" [expr {$base - $ready}] $sign]
+    }
+    return [expr {$begin - $ready}]
+}
+
+# Times in at=, from=, to= and td= of a measure, less READY
+proc alcorn::constraint::shiftline {line ready} {
+    set words {}
+    foreach word $line {
+        if {[regexp {^(at|from|to|td)=(.+)$} $word -> key value]} {
+            set word [format "%s=%.6g" $key [expr {$value - $ready}]]
+        }
+        lappend words $word
+    }
+    return [join $words]
+}
+
 # The clock edge is centred at T, and the constrained edge at T-off
 # (before) or T+off (after); T leaves room for every offset the search
 # may try.
@@ -44,7 +102,7 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew low high} {
     set T [expr {$ready + 0.3e-9 + $rp + $span}]
     set stop [expr {$T + max($high, 0) + $rp + $rc + 2e-9}]
     set sign [expr {$side eq "before" ? "-" : "+"}]
-    set moving [list [format "%.6g%soff" [expr {$T - $rp / 2}] $sign] $edge $pinslew]
+    set moving [list [list [expr {$T - $rp / 2}] $sign] $edge $pinslew]
 
     # preparing edges
     set clockedges {}
@@ -64,15 +122,10 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew low high} {
             lappend dataedges [list 1e-9 rise $fast]
         }
         lappend dataedges $moving
-        set sources [list \
-            [alcorn::char::pwl $clock $clock 0 $clockedges $vdd] \
-            [alcorn::char::pwl $data $data $start $dataedges $vdd] \
-            [alcorn::char::pwl $clear $clear 0 [list [list 0.1e-9 rise $fast]] $vdd]]
+        set specs [list [list $clock 0 $clockedges] [list $data $start $dataedges] \
+            [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
     } else {
-        set sources [list \
-            [alcorn::char::pwl $clock $clock 0 $clockedges $vdd] \
-            [alcorn::char::pwl $data $data 1 {} $vdd] \
-            [alcorn::char::pwl $clear $clear 0 [list $moving] $vdd]]
+        set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
     }
     set in [alcorn::char::level $ctx in]
     set half [alcorn::char::level $ctx out]
@@ -85,29 +138,27 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew low high} {
             $clock $in $from $output $half $from]]
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
-    set text [alcorn::char::deck $ctx $title $sources $loads {} "off=0"]
-    return [dict create deck $text stop $stop measures $measures limit [list [expr {$T - $rp / 2 - $ready}]]]
+    return [staged $ctx $title $specs $ready $loads $measures $stop "off=0"]
 }
 
 # PULSES
 # A pulse of width off (50 % to 50 %) from level0 and back, starting its
 # first ramp at begin. Below one ramp length the pulse is a triangle that
 # peaks short of the rail, so the PWL corners are written with min and max.
-proc alcorn::constraint::pulse {name node level0 begin slew vdd {before {}}} {
+proc alcorn::constraint::pulse {name node level0 begin slew vdd} {
     set r [format %.6g [alcorn::char::ramp $slew]]
     set v0 [expr {$level0 ? $vdd : 0}]
     set sign [expr {$level0 ? "-" : "+"}]
     set peak "{$v0$sign$vdd*min(1,($r+off)/(2*$r))}"
-    set points [expr {$before eq {} ? [list 0 $v0] : $before}]
-    lappend points "{$begin}" $v0 "{$begin+min($r,($r+off)/2)}" $peak \
-        "{$begin+max(off,($r+off)/2+1e-15)}" $peak "{$begin+off+$r}" $v0
+    set points [list 0 $v0 "{$begin}" $v0 "{$begin+min($r,($r+off)/2)}" $peak \
+        "{$begin+max(off,($r+off)/2+1e-15)}" $peak "{$begin+off+$r}" $v0]
     return "V$name $node 0 PWL([join $points])"
 }
 
 # A high or low clock pulse must store D; a low RESET_B pulse must clear Q
-# for good. The width is the parameter off.
+# for good. The width is the parameter off. The preparing edges run once,
+# as for the constraints, and the pulse deck starts at READY.
 proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
-    variable ready
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set fast [dict get $ctx fast]
@@ -116,26 +167,17 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set clear [dict get $cell clear]
     set output [lindex [dict get $cell outputs] 0]
     set r [alcorn::char::ramp $slew]
-    set f [alcorn::char::ramp $fast]
-    set T [expr {$ready + $r + $high + 0.3e-9}]
     set in [alcorn::char::level $ctx in]
     set half [alcorn::char::level $ctx out]
-    set begin [format %.6g [expr {$T - $r / 2}]]
-    if {$pin eq $clock && $level eq "high"} {
-        set clocksource [pulse $clock $clock 0 $begin $slew $vdd]
-        set clearsource [alcorn::char::pwl $clear $clear 0 [list [list 0.1e-9 rise $fast]] $vdd]
-        set from [expr {$T - $r}]
-        set stop [expr {$T + $high + $r + 2e-9}]
-        set rule flipflop
-    } elseif {$pin eq $clock} {
-        # the clock rises at T, so the low pulse starts off earlier
-        set clocksource [pulse $clock $clock 1 "$begin-off" $slew $vdd]
-        set clearsource [alcorn::char::pwl $clear $clear 0 [list [list 0.1e-9 rise $fast]] $vdd]
-        set from [expr {$T - $r}]
-        set stop [expr {$T + $r + 2e-9}]
-        set rule flipflop
+    set clockedges {}
+    set dataedges {}
+    set clockstart 0
+    if {$pin eq $clock} {
+        set ready 0.5e-9
+        set clockstart [expr {$level eq "low"}]
     } else {
         # Q is clocked to 1, then CLK and D take the side state before the pulse
+        set ready 3.5e-9
         set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
         if {[dict exists $side $clock] && [dict get $side $clock]} {
             lappend clockedges [list 2.5e-9 rise $fast]
@@ -143,18 +185,30 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         if {[dict exists $side $data] && ![dict get $side $data]} {
             set dataedges [list [list 3e-9 fall $fast]]
         }
-        set T [expr {$T + 1e-9}]
-        set begin [format %.6g [expr {$T - $r / 2}]]
-        set clocksource [alcorn::char::pwl $clock $clock 0 $clockedges $vdd]
-        set clearsource [pulse $clear $clear 1 $begin $slew $vdd [list 0 0 0.1e-9 0 [format %.6g [expr {0.1e-9 + $f}]] $vdd]]
+    }
+    set specs [list [list $clock $clockstart $clockedges] [list $data 1 $dataedges] \
+        [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+
+    # the pulse, in the trial's own time
+    set T [expr {0.3e-9 + $r + $high}]
+    set begin [format %.6g [expr {$T - $r / 2}]]
+    if {$pin eq $clock && $level eq "high"} {
+        set pulsed [pulse $clock $clock 0 $begin $slew $vdd]
+        set from [expr {$T - $r}]
+        set stop [expr {$T + $high + $r + 2e-9}]
+        set rule flipflop
+    } elseif {$pin eq $clock} {
+        # the clock rises at T, so the low pulse starts off earlier
+        set pulsed [pulse $clock $clock 1 "$begin-off" $slew $vdd]
+        set from [expr {$T - $r}]
+        set stop [expr {$T + $r + 2e-9}]
+        set rule flipflop
+    } else {
+        set pulsed [pulse $clear $clear 1 $begin $slew $vdd]
         set from [expr {$T + $high + $r + 1e-9}]
         set stop [expr {$from + 2e-9}]
         set rule removal
     }
-    if {![info exists dataedges]} {
-        set dataedges {}
-    }
-    set sources [list $clocksource [alcorn::char::pwl $data $data 1 $dataedges $vdd] $clearsource]
     set measures [list \
         [format "meas tran final find v(%s) at=%.6g" $output [expr {$stop - 1e-12}]] \
         [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]] \
@@ -165,18 +219,27 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew $slew"
-    set text [alcorn::char::deck $ctx $title $sources $loads {} "off=1e-9"]
-    return [dict create deck $text stop $stop measures $measures rule $rule]
+
+    # the staged decks, with the pulsed source put in whole
+    set result [staged $ctx $title $specs $ready $loads {} 0 "off=1e-9"]
+    set name [expr {$pin eq $clock ? $clock : $clear}]
+    set lines [split [dict get $result deck] \n]
+    set index [lsearch -glob $lines "V$name $name 0 PWL(*"]
+    if {$index < 0} {
+        alcorn::fail "$title: no source of $name to replace"
+    }
+    set text [join [lreplace $lines $index $index $pulsed] \n]
+    return [dict create prep [dict get $result prep] deck $text stop $stop measures $measures rule $rule]
 }
 
 # JOBS
 proc alcorn::constraint::job {ctx dir deck settings} {
-    set run "tclsh [alcorn::path bin alcorn] trial ."
-    set tran [alcorn::char::tran $ctx [dict get $deck stop]]
+    set run "sh -c 'ngspice -b prep.sp > prep.txt 2>&1 && tclsh [alcorn::path bin alcorn] trial .'"
+    set tran "[alcorn::char::tran $ctx [dict get $deck stop]] uic"
     dict set settings commands [concat [list $tran] [dict get $deck measures]]
     dict set settings stop [dict get $deck stop]
     dict set settings vdd [dict get $ctx vdd]
-    return [alcorn::char::job $dir [dict get $deck deck] $run [dict create job.tcl $settings]]
+    return [alcorn::char::job $dir [dict get $deck deck] $run [dict create job.tcl $settings prep.sp [dict get $deck prep]]]
 }
 
 # One job per entry. With no prediction the bracket is wide and the
@@ -274,6 +337,11 @@ proc alcorn::constraint::pulsedir {ctx arc level side index} {
 # with alterparam and reset between trials.
 proc alcorn::cmd::trial {dir} {
     set settings [alcorn::readfile [file join $dir job.tcl]]
+    set prep [file join $dir prep.txt]
+    alcorn::outcome::parse [alcorn::readfile $prep] $prep
+    if {![file exists [file join $dir prep.ic]]} {
+        alcorn::fail "$dir: the preparing run wrote no prep.ic"
+    }
     set channel [alcorn::session::open [file join $dir deck.sp]]
     set trials {}
     try {

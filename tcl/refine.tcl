@@ -232,7 +232,12 @@ proc alcorn::cmd::refine {cellname corner args} {
             dict set kept $name [alcorn::refine::constraint $ctx $name]
         }
         puts "refine $cellname $corner: $name [join [lmap index [dict get $kept $name] {llength $index}] { by }]"
+        # written after every table, so a stopped run keeps what it found
+        alcorn::refine::keep $cellname $corner $kept
     }
+}
+
+proc alcorn::refine::keep {cellname corner kept} {
     set grids [alcorn::config grids]
     dict set grids $cellname $kept
     set lines [list "# Written by 'bin/alcorn refine $cellname $corner'; index vectors in ns and pF."]
