@@ -16,6 +16,7 @@ proc alcorn::char::context {cellname corner} {
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
     set constraint [alcorn::char::template $spec CONSTRAINT_4x4]
     set grids [alcorn::char::grids $cellname $delay $constraint]
+    dict set grids passive [list [passiveindex $spec]]
     set levels [alcorn::char::thresholds $spec]
     variable swing [expr {[dict get $levels high] - [dict get $levels low]}]
     return [dict create levels $levels cell $cell corner $corner spec $spec \
@@ -52,6 +53,18 @@ proc alcorn::char::where {path attribute} {
         return $path
     }
     return "$path:[dict get $header lines $attribute]"
+}
+
+# The slews of the kit's one-dimensional power template, which the
+# passive energy tables keep: energy moves smoothly with slew, so they
+# need no refined vector.
+proc alcorn::char::passiveindex {spec} {
+    dict for {name template} [dict get $spec templates] {
+        if {[dict get $template type] eq "power_lut_template" && [dict get $template variables] eq "input_transition_time"} {
+            return [lindex [dict get $template indices] 0]
+        }
+    }
+    alcorn::fail "[dict get $spec source]: no power template over input_transition_time alone"
 }
 
 proc alcorn::char::template {spec name} {

@@ -173,7 +173,7 @@ proc alcorn::liberty::cell {result scales} {
             set when [when $state $cell]
             lappend out "      internal_power () \{" "        when : \"$when\";"
             foreach edge {rise fall} {
-                lappend out [table 8 ${edge}_power passive input_transition_time [list $slews] [dict get $edges $edge] $energy]
+                lappend out [table 8 ${edge}_power passive input_transition_time [dict get $grids passive] [dict get $edges $edge] $energy]
             }
             lappend out "      \}"
         }

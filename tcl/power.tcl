@@ -120,7 +120,7 @@ proc alcorn::power::passivedeck {ctx pin state slews} {
 
 proc alcorn::power::passivejobs {ctx} {
     set cell [dict get $ctx cell]
-    set slews [lmap slew [lindex [dict get $ctx grids delay] 0] {expr {$slew * 1e-9}}]
+    set slews [lmap slew [lindex [dict get $ctx grids passive] 0] {expr {$slew * 1e-9}}]
     set dirs {}
     foreach pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
         foreach state [quiet $cell $pin] {
@@ -136,7 +136,7 @@ proc alcorn::power::passivejobs {ctx} {
 proc alcorn::power::passiveresults {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
-    set slews [lmap slew [lindex [dict get $ctx grids delay] 0] {expr {$slew * 1e-9}}]
+    set slews [lmap slew [lindex [dict get $ctx grids passive] 0] {expr {$slew * 1e-9}}]
     set result {}
     foreach pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
         set capacitance [dict create rise 0 fall 0]

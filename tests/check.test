@@ -387,4 +387,5 @@ test command-5 {a missing netlist} -setup {
 } -match glob -result {*/build/extract/c/sg13g2_dfrbp_1.spice: cannot be read}
 
 file delete -force $scratch
+unset -nocomplain text checkdir tolerance scratch clock repository
 cleanupTests

@@ -7,18 +7,23 @@ set recorded [file join $casedir char recorded]
 set cell [alcorn::cell::load sg13g2_dfrbp_1]
 set tables [alcorn::constraint::tables $cell]
 
-# Last crossing of the 50 % level by a source, as {time edge}
-proc last {deck node off} {
-    lindex [chartest::crossings [chartest::points $deck $node $off] 0.75] end
+# Last crossing of the 50 % level by a source over a staged trial, as
+# {time edge}
+proc last {built node off} {
+    set points [chartest::joined [dict get $built prep] [dict get $built deck] $node $off]
+    lindex [chartest::crossings $points 0.75] end
 }
 
-# What a deck stores before the trial clock edge (the value of the edge
-# before it, or the reset 0) and what the trial edge stores: a clock rise
-# stores D unless RESET_B is low.
-proc story {deck off} {
-    set clock [chartest::points $deck CLK $off]
-    set data [chartest::points $deck D $off]
-    set clear [chartest::points $deck RESET_B $off]
+# What a staged trial stores before its trial clock edge (the value of the
+# edge before it, or the reset 0) and what the trial edge stores: a clock
+# rise stores D unless RESET_B is low. The preparing deck and the shifted
+# trial deck are read as one waveform.
+proc story {built off} {
+    set prep [dict get $built prep]
+    set deck [dict get $built deck]
+    set clock [chartest::joined $prep $deck CLK $off]
+    set data [chartest::joined $prep $deck D $off]
+    set clear [chartest::joined $prep $deck RESET_B $off]
     set values {}
     foreach crossing [chartest::crossings $clock 0.75] {
         lassign $crossing time edge
@@ -42,42 +47,100 @@ test relaxed-1 {0.6 ns plus the mean of the two ramps} -body {
 test deck-1 {each table moves its own pin and edge to the right side of the clock} -body {
     set ctx [chartest::context $scratch]
     dict map {name table} $tables {
-        set deck [dict get [alcorn::constraint::deck $ctx $table 18.6e-12 60e-12 -1e-9 1e-9] deck]
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 60e-12 -1e-9 1e-9]
         set pin [dict get $table pin]
         set result [list $pin]
         foreach off {100e-12 -50e-12} {
-            lassign [last $deck CLK $off] clock
-            lassign [last $deck $pin $off] time edge
+            lassign [last $built CLK $off] clock
+            lassign [last $built $pin $off] time edge
             lappend result $edge [format %.4g [expr {($clock - $time) * 1e12}]]
         }
         set result
     }
 } -result {setup_rise {D rise 100 rise -50} setup_fall {D fall 100 fall -50} hold_rise {D rise -100 rise 50} hold_fall {D fall -100 fall 50} recovery_rise {RESET_B rise 100 rise -50} removal_rise {RESET_B rise -100 rise 50}}
 
+# The stored value comes from the preparing deck, so the story must carry
+# it across READY.
 test deck-2 {the stored value before the trial and the value a relaxed trial stores} -body {
     set ctx [chartest::context $scratch]
     dict map {name table} $tables {
-        set deck [dict get [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12 -1e-9 1e-9] deck]
-        list [dict get $table stored] [dict get $table expect] [story $deck 1e-9]
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12 -1e-9 1e-9]
+        list [dict get $table stored] [dict get $table expect] [story $built 1e-9]
     }
 } -result {setup_rise {0 1 {0 1}} setup_fall {1 0 {1 0}} hold_rise {1 0 {1 0}} hold_fall {0 1 {0 1}} recovery_rise {0 1 {0 1}} removal_rise {0 0 {0 0}}}
 
+# For every table the preparing edges end 0.3 ns before READY, the moving
+# edge starts after READY at the earliest offset, and 2 ns of the trial
+# follow the last edge at the latest offset.
 test deck-3 {every offset of the window leaves the preparing edges and the output room} -body {
     set ctx [chartest::context $scratch]
     set low -1.5465e-9
     set high 1.5465e-9
     dict map {name table} $tables {
         set built [alcorn::constraint::deck $ctx $table 2.5074e-9 18.6e-12 $low $high]
+        set prep [dict get $built prep]
         set deck [dict get $built deck]
+        set ready [chartest::ready $prep]
         set pin [dict get $table pin]
-        set off [expr {[dict get $table side] eq "before" ? $high : $low}]
-        set points [chartest::points $deck $pin $off]
-        set start [lindex $points end-3]
+        set quiet [expr {max([lindex [chartest::points $prep CLK] end-1], [lindex [chartest::points $prep D] end-1],
+            [lindex [chartest::points $prep RESET_B] end-1]) <= $ready - 0.3e-9}]
+        set early [expr {[dict get $table side] eq "before" ? $high : $low}]
+        set start [lindex [chartest::joined $prep $deck $pin $early] end-3]
         set late [expr {[dict get $table side] eq "before" ? $low : $high}]
-        set end [lindex [chartest::points $deck $pin $late] end-1]
-        list [expr {$start >= $alcorn::constraint::ready}] [expr {[dict get $built stop] - max($end, [lindex [last $deck CLK 0] 0]) >= 2e-9}]
+        set end [lindex [chartest::joined $prep $deck $pin $late] end-1]
+        set stop [expr {[dict get $built stop] + $ready}]
+        list $quiet [expr {$start >= $ready}] [expr {$stop - max($end, [lindex [last $built CLK 0] 0]) >= 2e-9}]
     }
-} -result {setup_rise {1 1} setup_fall {1 1} hold_rise {1 1} hold_fall {1 1} recovery_rise {1 1} removal_rise {1 1}}
+} -result {setup_rise {1 1 1} setup_fall {1 1 1} hold_rise {1 1 1} hold_fall {1 1 1} recovery_rise {1 1 1} removal_rise {1 1 1}}
+
+# STAGED DECKS
+test shifted-1 {a begin time moves back by READY, a number or an off expression} -body {
+    list [format %.6g [alcorn::constraint::shifted 4.3775e-9 2.5e-9]] \
+        [alcorn::constraint::shifted {4.3775e-9 -} 2.5e-9] [alcorn::constraint::shifted {4.3775e-9 +} 2.5e-9]
+} -result {1.8775e-09 1.8775e-09-off 1.8775e-09+off}
+
+test shiftline-1 {at, from, to and td move back by READY, every other word stays} -body {
+    lmap line {
+        "meas tran final find v(Q) at=6.892e-09"
+        "meas tran vmin min v(Q) from=3.8e-09 to=6.892e-09"
+        "meas tran delay trig v(CLK) val=0.75 td=3.8e-09 rise=1 targ v(Q) val=0.75 td=3.8e-09 cross=1"
+        "meas tran half when v(Q)=0.75 rise=1"
+    } {
+        alcorn::constraint::shiftline $line 2.5e-9
+    }
+} -result {{meas tran final find v(Q) at=4.392e-09} {meas tran vmin min v(Q) from=1.3e-09 to=4.392e-09} {meas tran delay trig v(CLK) val=0.75 td=1.3e-09 rise=1 targ v(Q) val=0.75 td=1.3e-09 cross=1} {meas tran half when v(Q)=0.75 rise=1}}
+
+# A preparing edge of 31 ps must end by 2.2 ns for a READY of 2.5 ns
+test staged-1 {a preparing edge that ends within 0.3 ns of READY fails naming the title} -body {
+    set ctx [chartest::context $scratch]
+    lmap begin {2.16e-9 2.2e-9 2.49e-9} {
+        set specs [list [list D 0 [list [list $begin rise 18.6e-12]]]]
+        flowerror {alcorn::constraint::staged $ctx "toy entry" $specs 2.5e-9 {} {} 5e-9 off=0}
+    }
+} -result {{no error} {toy entry: a preparing edge of D ends too close to the trials} {toy entry: a preparing edge of D ends too close to the trials}}
+
+test staged-2 {a source with no preparing edge keeps its start level in both decks} -body {
+    set ctx [chartest::context $scratch]
+    set specs [list [list D 1 {}] [list RESET_B 0 [list [list {4e-9 +} rise 18.6e-12]]] \
+        [list CLK 1 [list [list 3e-9 fall 18.6e-12]]]]
+    set built [alcorn::constraint::staged $ctx "toy entry" $specs 2.5e-9 {} {} 5e-9 off=0]
+    lmap node {D RESET_B CLK} {
+        list [chartest::points [dict get $built prep] $node] [lindex [chartest::points [dict get $built deck] $node] 1]
+    }
+} -result {{{0 1.5} 1.5} {{0 0.0} 0.0} {{0 1.5} 1.5}}
+
+test staged-3 {a source starts the trial at the level of its last preparing edge} -body {
+    set ctx [chartest::context $scratch]
+    set fast 18.6e-12
+    set specs [list \
+        [list CLK 0 [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast] [list 2e-9 rise $fast] [list 3e-9 fall $fast]]] \
+        [list D 1 [list [list 1e-9 fall $fast] [list {4e-9 -} rise $fast]]]]
+    set measures [list "meas tran final find v(Q) at=4.999e-09"]
+    set built [alcorn::constraint::staged $ctx "toy entry" $specs 2.5e-9 {} $measures 5e-9 off=0]
+    set deck [dict get $built deck]
+    list [lmap value [chartest::points $deck CLK] {format %.4g $value}] \
+        [regexp -inline -line {^VD .*$} $deck] [format %.4g [dict get $built stop]] [dict get $built measures]
+} -result {{0 1.5 5e-10 1.5 5.31e-10 0} {{VD D 0 PWL(0 0.0 {1.5e-09-off} 0.0 {1.5e-09-off+3.1e-11} 1.5)}} 2.5e-09 {{meas tran final find v(Q) at=2.499e-09}}}
 
 # PULSES
 # 50 % width and peak of a pulse just under, at and over one ramp (31 ps)
@@ -103,24 +166,29 @@ test pulsedeck-1 {pulses are off wide, and the clock edge of each deck stores D 
     set off 87e-12
     set result {}
     foreach {pin level node} {CLK high CLK CLK low CLK RESET_B low RESET_B} {
-        set deck [dict get [alcorn::constraint::pulsedeck $ctx $pin $level 18.6e-12 2e-9] deck]
-        set crossings [lrange [chartest::crossings [chartest::points $deck $node $off] 0.75] end-1 end]
-        lassign $crossings first second
-        lappend result [lindex $first 1] [format %.4g [expr {([lindex $second 0] - [lindex $first 0]) * 1e12}]] [lindex [story $deck $off] 1]
+        set built [alcorn::constraint::pulsedeck $ctx $pin $level 18.6e-12 2e-9]
+        set points [chartest::joined [dict get $built prep] [dict get $built deck] $node $off]
+        lassign [lrange [chartest::crossings $points 0.75] end-1 end] first second
+        lappend result [lindex $first 1] [format %.4g [expr {([lindex $second 0] - [lindex $first 0]) * 1e12}]] [lindex [story $built $off] 1]
     }
     set result
 } -result {rise 87 1 fall 87 1 fall 87 1}
 
+# The clock edge that stores the 1 lies in the preparing deck, the RESET_B
+# pulse in the trial deck.
 test pulsedeck-2 {a RESET_B pulse finds Q at 1 and CLK and D in the side state} -body {
     set ctx [chartest::context $scratch]
     lmap side [alcorn::char::sides $ctx] {
-        set deck [dict get [alcorn::constraint::pulsedeck $ctx RESET_B low 18.6e-12 2e-9 $side] deck]
-        set clear [chartest::points $deck RESET_B 87e-12]
+        set built [alcorn::constraint::pulsedeck $ctx RESET_B low 18.6e-12 2e-9 $side]
+        set prep [dict get $built prep]
+        set deck [dict get $built deck]
+        set clear [chartest::joined $prep $deck RESET_B 87e-12]
         lassign [lindex [chartest::crossings $clear 0.75] end-1] time edge
-        set clock [chartest::points $deck CLK]
+        set clock [chartest::joined $prep $deck CLK]
+        set data [chartest::joined $prep $deck D]
         set first [lindex [chartest::crossings $clock 0.75] 0 0]
-        list $edge [expr {[chartest::at $clock $time] > 0.75}] [expr {[chartest::at [chartest::points $deck D] $time] > 0.75}] \
-            [expr {[chartest::at [chartest::points $deck D] $first] > 0.75 && [chartest::at $clear $first] > 0.75}]
+        list $edge [expr {[chartest::at $clock $time] > 0.75}] [expr {[chartest::at $data $time] > 0.75}] \
+            [expr {[chartest::at $data $first] > 0.75 && [chartest::at $clear $first] > 0.75}]
     }
 } -result {{fall 0 0 1} {fall 0 1 1} {fall 1 0 1} {fall 1 1 1}}
 
@@ -143,32 +211,68 @@ test once-1 {an offset just past the deck's window is refused} -body {
     flowerror {alcorn::constraint::once nochannel {low -1e-9 high 1e-9} /some/entry 1.000001e-9}
 } -result {/some/entry: offset 1.000001e-9 lies outside the deck's window}
 
-# A made-up flip-flop whose output ramps 10 ps long from 1.1 ns, pushed
-# out by 100 ps less off. The relaxed delay is 105 ps from the clock at
-# 1 ns, so the 10 % limit of 115.5 ps holds from off = 89.5 ps on.
-proc toy {dir deck} {
-    alcorn::writefile [file join $dir deck.sp] $deck
-    alcorn::session::spiceinit $dir
-    set measures [list {tran 1e-12 2e-9 0 5e-12} {meas tran final find v(Q) at=1.999e-9} \
-        {meas tran vmin min v(Q) from=0.9e-9 to=1.999e-9} {meas tran vmax max v(Q) from=0.9e-9 to=1.999e-9} \
-        {meas tran delay trig v(CLK) val=0.75 td=0.9e-9 rise=1 targ v(Q) val=0.75 td=0.9e-9 cross=1}]
-    alcorn::writefile [file join $dir job.tcl] [dict create rule flipflop bracket {0 200e-12} passing high \
-        relaxed 600e-12 expect 1 rail 0 low -1e-9 high 1e-9 vdd 1.5 stop 2e-9 commands $measures]
-    return $dir
-}
+# A made-up flip-flop. Its preparing run closes switch SL while D is high,
+# so CM holds 1.5 V at READY (1 ns), and in the trial Q ramps 10 ps long
+# to v(M) from 1.1 ns, pushed out by 100 ps less off. Without the saved
+# state M starts at 0 V and Q never rises. The relaxed delay is 105 ps
+# from the clock at 1 ns, so the 10 % limit of 115.5 ps holds from
+# off = 89.5 ps on.
+set toyprep [join [list \
+    "* toy flip-flop, preparing edges" \
+    ".param off=0" \
+    ".model latch sw vt=0.75 ron=10 roff=1e12" \
+    "VCLK CLK 0 PWL(0 0)" \
+    "VD D 0 PWL(0 0 0.1n 0 0.131n 1.5)" \
+    "VL L 0 PWL(0 0 0.2n 0 0.231n 1.5 0.5n 1.5 0.531n 0)" \
+    "SL D M L 0 latch" \
+    "CM M 0 1p" \
+    "BQ Q 0 V = v(M) * min(1, max(0, (time - 1.1n - max(0, 100p - off)) / 10p))" \
+    "RQ Q 0 1meg" \
+    ".control" "tran 1e-12 1e-9 0 5e-12" "wrnodev prep.ic" {*}[alcorn::char::settle 1e-9] ".endc" \
+    ".end"] \n]
 
 set toydeck [join {
     "* toy flip-flop"
     ".param off=0"
+    ".model latch sw vt=0.75 ron=10 roff=1e12"
+    ".include prep.ic"
     "VCLK CLK 0 PWL(0 0 0.9845n 0 1.0155n 1.5)"
-    "BQ Q 0 V = 1.5 * min(1, max(0, (time - 1.1n - max(0, 100p - off)) / 10p))"
+    "VD D 0 PWL(0 1.5)"
+    "VL L 0 PWL(0 0)"
+    "SL D M L 0 latch"
+    "CM M 0 1p"
+    "BQ Q 0 V = v(M) * min(1, max(0, (time - 1.1n - max(0, 100p - off)) / 10p))"
     "RQ Q 0 1meg"
     ".end"
 } \n]
 
+# A job folder as the flow writes it, with a 5 ps step for the 10 ps ramp
+proc toy {dir deck} {
+    set measures [list {meas tran final find v(Q) at=1.999e-9} \
+        {meas tran vmin min v(Q) from=0.9e-9 to=1.999e-9} {meas tran vmax max v(Q) from=0.9e-9 to=1.999e-9} \
+        {meas tran delay trig v(CLK) val=0.75 td=0.9e-9 rise=1 targ v(Q) val=0.75 td=0.9e-9 cross=1}]
+    set decks [dict create prep $::toyprep deck $deck stop 2e-9 measures $measures]
+    set settings [dict create rule flipflop bracket {0 200e-12} passing high \
+        relaxed 600e-12 expect 1 rail 0 low -1e-9 high 1e-9]
+    alcorn::constraint::job {maxstep 5e-12 vdd 1.5} $dir $decks $settings
+}
+
+# The preparing run, as run.sh starts it
+proc prepared {dir} {
+    exec sh -c "cd '$dir' && ngspice -b prep.sp > prep.txt 2>&1"
+    return $dir
+}
+
+# The whole job through its run.sh, as the build runs it
+proc ran {dir} {
+    if {[catch {exec sh -c "cd '$dir' && sh run.sh > run.out 2>&1"} message]} {
+        error "$dir: run.sh failed: $message\n[alcorn::readfile [file join $dir run.out]]"
+    }
+    return $dir
+}
+
 test trial-1 {a bisection on a made-up flip-flop against a hand calculation} -body {
-    set dir [toy [file join $scratch toy] $toydeck]
-    alcorn::cmd::trial $dir
+    set dir [ran [toy [file join $scratch toy] $toydeck]]
     set result [alcorn::readfile [file join $dir result.tcl]]
     list [expr {[dict get $result value] >= 89.5e-12 && [dict get $result value] <= 90e-12}] \
         [format %.4g [dict get $result relaxed relaxed]] [dict get $result halvings]
@@ -181,14 +285,35 @@ test trial-2 {a folder without job.tcl} -body {
 
 test trial-3 {ngspice ending before the marker names the entry} -body {
     set deck [string map {".end" ".control\ntran 1n 20u\nquit\n.endc\n.end"} $toydeck]
-    set dir [toy [file join $scratch quits] $deck]
+    set dir [prepared [toy [file join $scratch quits] $deck]]
     flowerror {alcorn::cmd::trial $dir}
 } -match glob -result "*[file join $scratch quits]*ngspice ended before the marker*"
 
+# A folder whose preparing run went wrong never reaches its trials
+test trial-4 {a preparing run that printed an ngspice error} -body {
+    set dir [prepared [toy [file join $scratch preperror] $toydeck]]
+    set path [file join $dir prep.txt]
+    set text [string map [list "Node data saved" "doAnalyses: TRAN:  Timestep too small; time = 5.1e-10, timestep = 1.25e-22: trouble with node \"m\"\nNode data saved"] \
+        [alcorn::readfile $path]]
+    alcorn::writefile $path $text
+    flowerror {alcorn::cmd::trial $dir}
+} -match glob -result "[file join $scratch preperror prep.txt] line *: ngspice error: 'doAnalyses: TRAN:  Timestep too small*'"
+
+test trial-5 {a preparing run without the settle flag} -body {
+    set dir [prepared [toy [file join $scratch prepshort] $toydeck]]
+    set path [file join $dir prep.txt]
+    alcorn::writefile $path [string map [list "settled = 1\n" ""] [alcorn::readfile $path]]
+    flowerror {alcorn::cmd::trial $dir}
+} -match glob -result "[file join $scratch prepshort prep.txt] line *: block ends without the settle flag (settled = 1)"
+
+test trial-6 {a preparing run that left no prep.ic} -body {
+    set dir [prepared [toy [file join $scratch prepless] $toydeck]]
+    file delete [file join $dir prep.ic]
+    flowerror {alcorn::cmd::trial $dir}
+} -result "[file join $scratch prepless]: the preparing run wrote no prep.ic"
+
 test session-1 {a session whose ngspice has already ended fails as a flow error naming the deck} -body {
-    set dir [file join $scratch ended]
-    alcorn::writefile [file join $dir deck.sp] [string map {".end" ".control\nquit\n.endc\n.end"} $toydeck]
-    alcorn::session::spiceinit $dir
+    set dir [prepared [toy [file join $scratch ended] [string map {".end" ".control\nquit\n.endc\n.end"} $toydeck]]]
     set channel [alcorn::session::open [file join $dir deck.sp]]
     after 1000
     set message [flowerror {alcorn::session::send $channel {{tran 1p 1n}}}]
@@ -290,20 +415,16 @@ proc directdeck {name spec} {
     return $dir
 }
 
-# All decks run at once on first use; ngspice must be there and end cleanly.
+# All decks run on first use, one ngspice at a time; ngspice must be
+# there and end cleanly.
 proc simulated {name} {
     global simulations
     if {![info exists simulations]} {
         set simulations {}
-        set channels {}
         dict for {entry spec} $::direct {
             set dir [directdeck $entry $spec]
-            lappend channels $entry [open [list | sh -c "cd '$dir' && exec ngspice -b deck.sp" 2>@1] r]
-        }
-        foreach {entry channel} $channels {
-            set text [read $channel]
-            if {[catch {close $channel} message]} {
-                dict set simulations $entry [list error "ngspice failed on $entry: $message"]
+            if {[catch {exec sh -c "cd '$dir' && exec ngspice -b deck.sp" 2>@1} text]} {
+                dict set simulations $entry [list error "ngspice failed on $entry: $text"]
                 continue
             }
             set figures {}
@@ -373,8 +494,66 @@ test direct-6 {low RESET_B pulse width: passes 5 ps wider, fails 5 ps narrower} 
     verdicts pulse/RESET_B_low/CLK0_D1/s0
 } -result {pass fail}
 
+# STAGED AGAINST SINGLE DECK
+# The hold_rise entry at 18.6 ps and 18.6 ps is found by its staged job,
+# with the bracket centred on the recorded value. Then the staged trial
+# deck and one deck that runs the same edges from time 0 are each judged
+# 2 ps either side of the found value, against their own relaxed trial.
+proc judgements {deck settings offsets} {
+    set dir [file dirname $deck]
+    set channel [alcorn::session::open $deck]
+    try {
+        set params [dict create vdd [dict get $settings vdd] expect [dict get $settings expect] rail 0]
+        set figures [alcorn::constraint::once $channel $settings $dir [dict get $settings relaxed]]
+        if {![dict exists $figures delay]} {
+            error "$dir: the relaxed trial has no output edge"
+        }
+        dict set params relaxed [dict get $figures delay]
+        if {[alcorn::outcome::judge $figures [dict get $settings rule] $params] ne "pass"} {
+            error "$dir: the relaxed trial fails"
+        }
+        set result [lmap offset $offsets {
+            alcorn::outcome::judge [alcorn::constraint::once $channel $settings $dir $offset] [dict get $settings rule] $params
+        }]
+    } finally {
+        alcorn::session::close $channel
+    }
+    return $result
+}
+
+test single-1 {the staged trial and a single deck agree 2 ps either side of a hold_rise value} -body {
+    set ctx [chartest::context $scratch [file join $casedir char sg13g2_dfrbp_1.spice]]
+    set guess [expr {[alcorn::char::entry [file join $recorded hold_rise e0_0]] * 1e9}]
+    set predict [list {0.0186 1.263} {0.0186 1.263} [list [list $guess $guess] [list $guess $guess]]]
+    set dir [file join $scratch single hold_rise]
+    ran [alcorn::constraint::entryjob $ctx [dict get $tables hold_rise] 0.0186 0.0186 $predict $dir]
+    set value [alcorn::char::entry $dir]
+    set offsets [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
+    set settings [alcorn::readfile [file join $dir job.tcl]]
+    set staged [judgements [file join $dir deck.sp] $settings $offsets]
+
+    # the same edges from time 0
+    set prep [alcorn::readfile [file join $dir prep.sp]]
+    set ready [chartest::ready $prep]
+    set stop [expr {[dict get $settings stop] + $ready}]
+    lassign [dict get $settings commands] tran
+    if {![string match "tran * uic" $tran]} {
+        error "$dir: the trial commands do not begin with a tran uic line: '$tran'"
+    }
+    set commands [list [alcorn::char::tran $ctx $stop]]
+    foreach line [lrange [dict get $settings commands] 1 end] {
+        lappend commands [alcorn::constraint::shiftline $line [expr {-$ready}]]
+    }
+    dict set settings stop $stop
+    dict set settings commands $commands
+    set deck [file join $dir single deck.sp]
+    alcorn::writefile $deck [chartest::single $prep [alcorn::readfile [file join $dir deck.sp]]]
+    alcorn::session::spiceinit [file dirname $deck]
+    list $staged [judgements $deck $settings $offsets]
+} -result {{pass fail} {pass fail}}
+
 # CLEANUP
-foreach name {last story shape toy directdeck simulated verdicts} {
+foreach name {last story shape toy prepared ran directdeck simulated verdicts judgements} {
     rename $name {}
 }
 chartest::cleanup

@@ -17,7 +17,7 @@ proc square {first} {
 
 proc results {{capacitance {CLK {rise 0.0045 fall 0.0046} D {rise 0.0031 fall 0.003} RESET_B {rise 0.006 fall 0.0062}}}} {
     set slews {0.0186 0.5}
-    set grids [dict create delay [list $slews {0.001 0.3}]]
+    set grids [dict create delay [list $slews {0.001 0.3}] passive [list $slews]]
     set clock {}
     foreach {name first} {d_Q_rise 0.61 d_Q_fall 0.62 d_Q_N_rise 0.63 d_Q_N_fall 0.64
             t_Q_rise 0.71 t_Q_fall 0.72 t_Q_N_rise 0.73 t_Q_N_fall 0.74

@@ -28,7 +28,7 @@ proc chartest::cleanup {} {
 proc chartest::context {dir {netlist ""} {slews {0.0186}} {loads {0.001 0.0234}}} {
     set spice [alcorn::config spice]
     set alcorn::char::swing 0.6
-    set grids [dict create delay [list $slews $loads]]
+    set grids [dict create delay [list $slews $loads] passive [list $slews]]
     foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
         dict set grids $table [list $slews $slews]
     }
@@ -76,6 +76,63 @@ proc chartest::crossings {points level} {
         }
     }
     return $result
+}
+
+# STAGED DECKS
+# A staged trial is told by two decks: the preparing deck up to READY,
+# the stop time of its tran line, then the trial deck shifted by READY.
+proc chartest::ready {prep} {
+    if {![regexp -line {^tran \S+ (\S+)} $prep -> stop] || ![string is double -strict $stop]} {
+        error "no tran line with a stop time in the preparing deck"
+    }
+    return $stop
+}
+
+# Corner points of NODE over the whole story. A trial source that does not
+# start where its preparing source ends shows as a step at READY.
+proc chartest::joined {prep deck node {off 0}} {
+    set ready [ready $prep]
+    set result [points $prep $node]
+    foreach {time value} $result {
+        if {$time > $ready} {
+            error "a preparing point of $node at $time lies after READY ($ready)"
+        }
+    }
+    lappend result $ready [lindex $result end]
+    foreach {time value} [points $deck $node $off] {
+        lappend result [expr {$time + $ready}] $value
+    }
+    return $result
+}
+
+# One deck that runs the edges of a staged pair from time 0: every PWL
+# source of the trial deck follows its preparing source, with its times,
+# numbers or expressions in off, moved by READY. The saved state is left
+# out, so the flip-flop goes through the preparing edges itself.
+proc chartest::single {prep deck} {
+    set ready [ready $prep]
+    set lines {}
+    foreach line [split $deck \n] {
+        if {$line eq ".include prep.ic"} {
+            continue
+        }
+        if {[regexp {^V(\S+) (\S+) 0 PWL\((.*)\)$} $line -> name node late]} {
+            if {![regexp -line "^V$name $node 0 PWL\\((.*)\\)\$" $prep -> words]} {
+                error "no preparing source of $node"
+            }
+            foreach {time value} $late {
+                if {[string is double -strict $time]} {
+                    lappend words [format %.6g [expr {$time + $ready}]]
+                } else {
+                    lappend words "{$time+$ready}"
+                }
+                lappend words [expr {[string is double -strict $value] ? $value : "{$value}"}]
+            }
+            set line "V$name $node 0 PWL([join $words])"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }
 
 # FIGURES
