@@ -23,10 +23,16 @@ extract:
 check:
 	$(ALCORN) check $(CELL)
 
-# the hot corner's brackets start from the nominal corner's tables
+# The sample takes the refined delay vectors and keeps the kit's 4 by 4
+# constraint grid, because the refined constraint vectors hold 80 to 120
+# entries a table, more than two corners on two cores can bisect within
+# CI's hour (design review, finding 5). The release build takes them all.
+# The hot corner's brackets start from the nominal corner's tables.
+SAMPLE_REFINED = delay
+
 char:
-	$(ALCORN) char $(CELL) typ_1p50V_25C
-	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C
+	$(ALCORN) char $(CELL) typ_1p50V_25C --refined $(SAMPLE_REFINED)
+	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C --refined $(SAMPLE_REFINED)
 
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \

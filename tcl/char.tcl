@@ -5,7 +5,7 @@ namespace eval alcorn::char {
 }
 
 # CONTEXT
-proc alcorn::char::context {cellname corner} {
+proc alcorn::char::context {cellname corner {refined all}} {
     set cell [alcorn::cell::load $cellname]
     set spec [alcorn::corners::spec $corner]
     set spice [alcorn::config spice]
@@ -13,9 +13,16 @@ proc alcorn::char::context {cellname corner} {
     if {![file exists $netlist]} {
         alcorn::fail "$netlist: no RC netlist; run bin/alcorn extract $cellname first"
     }
+
+    # no simulation on a netlist that has not passed the check since it was written
+    set checked [alcorn::path build check $cellname.txt]
+    if {![file exists $checked] || [file mtime $checked] < [file mtime $netlist]
+        || ![string match "$cellname: pass*" [lindex [split [alcorn::readfile $checked] \n] 0]]} {
+        alcorn::fail "$checked: $cellname has not passed bin/alcorn check since its netlist was written"
+    }
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
     set constraint [alcorn::char::template $spec CONSTRAINT_4x4]
-    set grids [alcorn::char::grids $cellname $delay $constraint]
+    set grids [alcorn::char::grids $cellname $delay $constraint $refined]
     dict set grids passive [list [passiveindex $spec]]
     set levels [alcorn::char::thresholds $spec]
     variable swing [expr {[dict get $levels high] - [dict get $levels low]}]
@@ -75,8 +82,9 @@ proc alcorn::char::template {spec name} {
 }
 
 # Index vectors per table: the kit's, unless config/grids.tcl holds a
-# refined pair for this cell and table.
-proc alcorn::char::grids {cellname delay constraint} {
+# refined pair for this cell and table and REFINED names the table (or is
+# all).
+proc alcorn::char::grids {cellname delay constraint {refined all}} {
     set kept [alcorn::config grids]
     set result [dict create delay [lrange [dict get $delay indices] 0 1]]
     foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
@@ -87,7 +95,9 @@ proc alcorn::char::grids {cellname delay constraint} {
             if {[llength $pair] != 2} {
                 alcorn::fail "config/grids.tcl: $cellname $table needs two index vectors"
             }
-            dict set result $table $pair
+            if {$refined eq "all" || $table in $refined} {
+                dict set result $table $pair
+            }
         }
     }
     return $result
@@ -571,8 +581,8 @@ proc alcorn::char::pulsevalues {ctx} {
 # entries predict. Finished jobs are skipped, so a stopped run resumes.
 # With FROM, the tables of another corner of the cell on the same grids
 # centre every constraint bracket, and no entry needs a wide one.
-proc alcorn::char::run {cellname corner {workers 0} {from {}}} {
-    set ctx [context $cellname $corner]
+proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
+    set ctx [context $cellname $corner $refined]
     set cell [dict get $ctx cell]
     set tables [alcorn::constraint::tables $cell]
     set reference {}
@@ -625,8 +635,8 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}}} {
 }
 
 proc alcorn::cmd::char {cellname corner args} {
-    set options [alcorn::options $args {jobs 0 from {}}]
-    set path [alcorn::char::run $cellname $corner [dict get $options jobs] [dict get $options from]]
+    set options [alcorn::options $args {jobs 0 from {} refined all}]
+    set path [alcorn::char::run $cellname $corner [dict get $options jobs] [dict get $options from] [dict get $options refined]]
     set parts [alcorn::char::cpu [file dirname $path]]
     set total 0.0
     set shares {}

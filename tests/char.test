@@ -33,6 +33,7 @@ test context-1 {a missing RC netlist names the file and the step to run} -setup 
 test context-2 {levels, swing and grids come from the kit header} -setup {
     set alcorn::root [tree present]
     alcorn::writefile [file join $alcorn::root build extract rc sg13g2_dfrbp_1.spice] ""
+    alcorn::writefile [file join $alcorn::root build check sg13g2_dfrbp_1.txt] "sg13g2_dfrbp_1: pass, 34 devices\n"
 } -body {
     set ctx [alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C]
     list [dict get $ctx levels] [format %.6g $alcorn::char::swing] [dict get $ctx fast] [dict get $ctx section] \
@@ -41,6 +42,45 @@ test context-2 {levels, swing and grids come from the kit header} -setup {
     set alcorn::root $repository
     set alcorn::char::swing 0.6
 } -result {{in 0.5 out 0.5 low 0.2 high 0.8} 0.6 1.86e-11 mos_tt {7 7} 0.75}
+
+# CHECK BEFORE SIMULATION
+proc checked {name report {age 0}} {
+    set root [tree $name]
+    set netlist [file join $root build extract rc sg13g2_dfrbp_1.spice]
+    alcorn::writefile $netlist ""
+    if {$report ne ""} {
+        set path [file join $root build check sg13g2_dfrbp_1.txt]
+        alcorn::writefile $path $report
+        file mtime $path [expr {[file mtime $netlist] + $age}]
+    }
+    return $root
+}
+
+test context-3 {no check report stops the cell} -setup {
+    set alcorn::root [checked unchecked ""]
+} -body {
+    flowerror {alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result "*build/check/sg13g2_dfrbp_1.txt: sg13g2_dfrbp_1 has not passed bin/alcorn check*"
+
+test context-4 {a failed check stops the cell} -setup {
+    set alcorn::root [checked failed "sg13g2_dfrbp_1: 1 defects\n"]
+} -body {
+    flowerror {alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result "*has not passed bin/alcorn check*"
+
+test context-5 {a check older than the netlist stops the cell} -setup {
+    set alcorn::root [checked stale "sg13g2_dfrbp_1: pass, 34 devices\n" -10]
+} -body {
+    flowerror {alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result "*has not passed bin/alcorn check since its netlist was written"
+
+rename checked {}
 
 # THRESHOLDS
 # A copy of the kit header up to its first cell, with one attribute changed

@@ -28,4 +28,11 @@ test options-3 {an option without its value fails} -body {
     flowerror {alcorn::options {--halo} {halo 1}}
 } -result {option --halo has no value}
 
+# The sign-off runs must simulate with our options.
+test spice-1 {the [spice] options of the sample configuration are config/spice.tcl's} -body {
+    set text [alcorn::readfile [alcorn::path signoff sample.toml]]
+    regexp -line {^options = "([^"]*)"$} $text -> options
+    expr {$options eq [dict get [alcorn::config spice] options]}
+} -result 1
+
 cleanupTests
