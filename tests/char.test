@@ -35,13 +35,25 @@ test context-2 {levels, swing and grids come from the kit header} -setup {
     alcorn::writefile [file join $alcorn::root build extract rc sg13g2_dfrbp_1.spice] ""
     alcorn::writefile [file join $alcorn::root build check sg13g2_dfrbp_1.txt] "sg13g2_dfrbp_1: pass, 34 devices\n"
 } -body {
-    set ctx [alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C]
+    set ctx [alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C {}]
     list [dict get $ctx levels] [format %.6g $alcorn::char::swing] [dict get $ctx fast] [dict get $ctx section] \
         [lmap index [dict get $ctx grids delay] {llength $index}] [alcorn::char::level $ctx in]
 } -cleanup {
     set alcorn::root $repository
     set alcorn::char::swing 0.6
 } -result {{in 0.5 out 0.5 low 0.2 high 0.8} 0.6 1.86e-11 mos_tt {7 7} 0.75}
+
+test grids-1 {kept vectors apply to the tables named, the kit's to the rest} -body {
+    set spec [alcorn::corners::spec typ_1p50V_25C]
+    set delay [dict get $spec templates TIMING_DELAY_7x7ds1]
+    set constraint [dict get $spec templates CONSTRAINT_4x4]
+    set kept [dict get [alcorn::config grids] sg13g2_dfrbp_1]
+    set some [alcorn::char::grids sg13g2_dfrbp_1 $delay $constraint delay]
+    set all [alcorn::char::grids sg13g2_dfrbp_1 $delay $constraint all]
+    list [expr {[dict get $some delay] eq [dict get $kept delay]}] \
+        [expr {[dict get $some setup_rise] eq [lrange [dict get $constraint indices] 0 1]}] \
+        [expr {[dict get $all setup_rise] eq [dict get $kept setup_rise]}]
+} -result {1 1 1}
 
 # CHECK BEFORE SIMULATION
 proc checked {name report {age 0}} {
