@@ -32,11 +32,18 @@ Findings of the first review
        edge midpoints of every grid cell, against half of each table's own
        bound (2.5 ps for a constraint, 2.5 % or 1 ps for delay and slew),
        for at most three rounds; an interval still unmet fails the table.
-       The refined vectors of sg13g2_dfrbp_1 are kept in
-       ``config/grids.tcl``, so CI runs no rounds.
+       An edge midpoint that misses adds the midpoint of its own axis only,
+       so a table that bends along one axis does not grow along the other.
+       The kept vectors of sg13g2_dfrbp_1, refined at typ_1p50V_25C, are in
+       ``config/grids.tcl``: 12 slews by 9 loads for delay and slew, and 10
+       by 8 for the setup of D rising. Setup of D falling reads 110.5 ps at
+       18.6 ps and -60.9 ps at 2.507 ns of clock slew and bends all the way
+       (a 5 ps miss at the centre of the last interval), so the constraint
+       tables grow to 80 to 120 entries.
      - ``tests/refine.test`` (an edge midpoint that misses while the centre
-       holds) and ``tests/interp.test``. The check at unseen slew pairs is
-       not built yet (``verify:constraints``).
+       holds, three rounds passing and a fourth failing) and
+       ``tests/interp.test``. The check at unseen slew pairs is not built
+       yet (``verify:constraints``).
    * - 2
      - Removal of RESET_B has no output edge in a passing trial, and the
        latch setup of sg13g2_dlhq_1 has a negative GATE-to-Q delay, so a
@@ -73,8 +80,15 @@ Findings of the first review
      - high
      - CI builds sg13g2_dfrbp_1 alone at two corners. A bisection runs in
        one ngspice process per entry, from a bracket of plus and minus
-       32 ps around what the corner entries predict. Side states are probed
-       at the grid corners.
+       32 ps around what the corner entries predict, and at the hot corner
+       around the nominal corner's table. Every trial starts from a state
+       that the preparing edges leave once (``wrnodev``, then ``uic``),
+       which halves its cost (8.7 s against 17.3 s of CPU for ten trials).
+       Side states are probed at the grid corners. A trial still costs
+       about 0.9 s, so the refined constraint vectors (80 to 120 entries a
+       table) would need well over an hour on two cores; the sample keeps
+       the kit's 4 by 4 constraint grid with the refined delay vectors, and
+       the release build takes them all.
      - ``.ci/run`` prints its stage times; the timed run on two cores is
        given below.
    * - 6

@@ -561,7 +561,9 @@ proc alcorn::char::pulsevalues {ctx} {
             set row {}
             for {set i 0} {$i < [llength $slews]} {incr i} {
                 set widest {}
-                foreach side [alcorn::constraint::pulsesides $ctx $arc] {
+                set end [expr {$i == 0 || $i == [llength $slews] - 1}]
+                set sides [expr {$end ? [alcorn::constraint::pulsesides $ctx $arc] : [alcorn::constraint::pulsechosen $ctx $arc $level]}]
+                foreach side $sides {
                     set value [expr {1e9 * [entry [alcorn::constraint::pulsedir $ctx $arc $level $side $i]]}]
                     if {$widest eq {} || $value > $widest} {
                         set widest $value
@@ -610,7 +612,7 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     alcorn::jobs::run $first $workers
 
     set chosen [slowest $ctx]
-    set second [clearjobs $ctx $chosen]
+    set second [concat [clearjobs $ctx $chosen] [alcorn::constraint::pulsejobs $ctx rest]]
     if {$reference eq {}} {
         dict for {name table} $tables {
             lappend second {*}[alcorn::constraint::jobs $ctx $table $name [corners $ctx $name]]

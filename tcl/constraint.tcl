@@ -27,8 +27,11 @@ proc alcorn::constraint::relaxed {pinslew clockslew} {
 # DECKS
 # Every trial starts from the state that the preparing edges leave at
 # READY: prep.sp runs them once and writes the node voltages with
-# wrnodev, and the trial deck starts there with uic, its times shifted by
+# wrnodev, and the trial deck holds them as .ic, its times shifted by
 # READY. The preparing edges cost about half of a trial's time points.
+# The .ic values go through an operating point rather than uic, because
+# uic leaves the models' own internal nodes at zero and Q jumps by 0.3 V
+# in the first picoseconds.
 proc alcorn::constraint::staged {ctx title specs ready loads measures stop params} {
     set vdd [dict get $ctx vdd]
     set prep {}
@@ -235,7 +238,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
 # JOBS
 proc alcorn::constraint::job {ctx dir deck settings} {
     set run "sh -c 'ngspice -b prep.sp > prep.txt 2>&1 && tclsh [alcorn::path bin alcorn] trial .'"
-    set tran "[alcorn::char::tran $ctx [dict get $deck stop]] uic"
+    set tran [alcorn::char::tran $ctx [dict get $deck stop]]
     dict set settings commands [concat [list $tran] [dict get $deck measures]]
     dict set settings stop [dict get $deck stop]
     dict set settings vdd [dict get $ctx vdd]
@@ -291,28 +294,60 @@ proc alcorn::constraint::entryjob {ctx table pinslew clockslew predict dir} {
     return [job $ctx $dir $deck $settings]
 }
 
-proc alcorn::constraint::pulsejobs {ctx} {
+# Pulse widths in two waves, as the clear arcs: every side state at the
+# first and last slew, then the middle slews in the states that chose
+# themselves there (the widest at both ends, or all of them).
+proc alcorn::constraint::pulsejobs {ctx {wave ends}} {
     set cell [dict get $ctx cell]
     set slews [lindex [dict get $ctx grids setup_rise] 1]
+    set last [expr {[llength $slews] - 1}]
     set dirs {}
     foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
         foreach level [dict get $arc levels] {
-            foreach side [pulsesides $ctx $arc] {
-                set i 0
-                foreach slew $slews {
-                    set s [expr {$slew * 1e-9}]
-                    set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
-                    set high [expr {2 * $relaxed}]
+            for {set i 0} {$i <= $last} {incr i} {
+                set end [expr {$i == 0 || $i == $last}]
+                if {$end != ($wave eq "ends")} continue
+                set sides [expr {$end ? [pulsesides $ctx $arc] : [pulsechosen $ctx $arc $level]}]
+                set s [expr {[lindex $slews $i] * 1e-9}]
+                set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
+                set high [expr {2 * $relaxed}]
+                foreach side $sides {
                     set deck [pulsedeck $ctx [dict get $arc pin] $level $s $high $side]
                     set settings [dict create rule [dict get $deck rule] bracket [list 1e-12 $relaxed] passing high \
                         relaxed $relaxed expect 1 rail 0 low 0 high $high]
                     lappend dirs [job $ctx [pulsedir $ctx $arc $level $side $i] $deck $settings]
-                    incr i
                 }
             }
         }
     }
     return $dirs
+}
+
+# The states of the middle slews: the one widest at both end slews, or
+# every state where the ends disagree
+proc alcorn::constraint::pulsechosen {ctx arc level} {
+    set sides [pulsesides $ctx $arc]
+    if {[llength $sides] < 2} {
+        return $sides
+    }
+    set last [expr {[llength [lindex [dict get $ctx grids setup_rise] 1]] - 1}]
+    set winners {}
+    foreach i [list 0 $last] {
+        set best {}
+        set widest {}
+        foreach side $sides {
+            set value [alcorn::char::entry [pulsedir $ctx $arc $level $side $i]]
+            if {$widest eq {} || $value > $widest} {
+                set widest $value
+                set best $side
+            }
+        }
+        lappend winners $best
+    }
+    if {[lindex $winners 0] eq [lindex $winners 1]} {
+        return [list [lindex $winners 0]]
+    }
+    return $sides
 }
 
 # Side states of a pulse-width arc: every state of the pins it names, or

@@ -537,8 +537,8 @@ test single-1 {the staged trial and a single deck agree 2 ps either side of a ho
     set ready [chartest::ready $prep]
     set stop [expr {[dict get $settings stop] + $ready}]
     lassign [dict get $settings commands] tran
-    if {![string match "tran * uic" $tran]} {
-        error "$dir: the trial commands do not begin with a tran uic line: '$tran'"
+    if {![string match "tran *" $tran] || [string match "* uic" $tran]} {
+        error "$dir: the trial commands do not begin with a tran line without uic: '$tran'"
     }
     set commands [list [alcorn::char::tran $ctx $stop]]
     foreach line [lrange [dict get $settings commands] 1 end] {
@@ -551,6 +551,17 @@ test single-1 {the staged trial and a single deck agree 2 ps either side of a ho
     alcorn::session::spiceinit [file dirname $deck]
     list $staged [judgements $deck $settings $offsets]
 } -result {{pass fail} {pass fail}}
+
+# A trial starts from the saved state through an operating point: with
+# uic the models' own nodes would start at zero and Q would jump.
+test staged-4 {the trial tran line runs an operating point on the saved state} -body {
+    set ctx [chartest::context $scratch]
+    set built [alcorn::constraint::deck $ctx [dict get $tables removal_rise] 18.6e-12 2.5074e-9 -1e-9 2.7e-9]
+    set dir [alcorn::constraint::job $ctx [file join $scratch uicless] $built {rule removal bracket {0 1e-9} passing high relaxed 2.7e-9 expect 0 rail 0 low -1e-9 high 2.7e-9}]
+    set commands [dict get [alcorn::readfile [file join $dir job.tcl]] commands]
+    list [string match "tran *" [lindex $commands 0]] [string match "* uic" [lindex $commands 0]] \
+        [string match "*\n.include prep.ic\n*" [alcorn::readfile [file join $dir deck.sp]]]
+} -result {1 0 1}
 
 # CLEANUP
 foreach name {last story shape toy prepared ran directdeck simulated verdicts judgements} {
