@@ -105,7 +105,9 @@ proc alcorn::liberty::when {state cell} {
     return [join $terms &]
 }
 
-proc alcorn::liberty::cell {result scales} {
+# LEAVEOUT names timing types whose groups are not written, because a
+# measured miss stands against them in signoff/pending.
+proc alcorn::liberty::cell {result scales {leaveout {}}} {
     set name [dict get $result cell]
     set cell [alcorn::cell::load $name]
     set grids [dict get $result grids]
@@ -167,6 +169,10 @@ proc alcorn::liberty::cell {result scales} {
             "      fall_capacitance : [number [expr {[dict get $capacitance fall] * $cap}]];"
         foreach arc [dict get $cell arcs] {
             if {[dict get $arc pin] ne $pin} continue
+            if {[dict get $arc type] in $leaveout} {
+                lappend out "      /* [dict get $arc type] to [dict get $arc related] left out: it misses its bound between grid points */"
+                continue
+            }
             lappend out {*}[checkgroup $arc $result $time $constraintvars]
         }
         dict for {state edges} [dict get $result passive $pin energy] {
@@ -244,7 +250,7 @@ proc alcorn::liberty::checkgroup {arc result time variables} {
 }
 
 # LIBRARY
-proc alcorn::liberty::library {corner results {name {}} {command {bin/alcorn liberty}}} {
+proc alcorn::liberty::library {corner results {name {}} {command {bin/alcorn liberty}} {leaveout {}}} {
     variable templates
     set templates {}
     set spec [alcorn::corners::spec $corner]
@@ -252,7 +258,7 @@ proc alcorn::liberty::library {corner results {name {}} {command {bin/alcorn lib
     if {$name eq {}} {
         set name sg13g2_alcorn_$corner
     }
-    set cells [lmap result $results {cell $result $scales}]
+    set cells [lmap result $results {cell $result $scales $leaveout}]
     set vdd [dict get $spec vdd]
     set temp [dict get $spec temp]
     set lines [list \
@@ -279,9 +285,16 @@ proc alcorn::liberty::library {corner results {name {}} {command {bin/alcorn lib
 }
 
 proc alcorn::cmd::liberty {corner args} {
-    set options [alcorn::options $args [list cells {} output [alcorn::path build liberty sg13g2_alcorn_$corner.lib]]]
+    set options [alcorn::options $args [list cells {} output [alcorn::path build liberty sg13g2_alcorn_$corner.lib] leave-out {}]]
     set cells [dict get $options cells]
     set output [dict get $options output]
+    set leaveout [dict get $options leave-out]
+    set known {setup_rising hold_rising recovery_rising removal_rising min_pulse_width}
+    foreach type $leaveout {
+        if {$type ni $known} {
+            alcorn::fail "--leave-out: '$type' is no timing type of the cells"
+        }
+    }
     set results {}
     foreach cell $cells {
         set path [alcorn::path build char $corner $cell tables.tcl]
@@ -291,6 +304,6 @@ proc alcorn::cmd::liberty {corner args} {
         lappend results [alcorn::readfile $path]
     }
     set command [join [concat bin/alcorn liberty $corner $args]]
-    alcorn::writefile $output [alcorn::liberty::library $corner $results {} $command]
+    alcorn::writefile $output [alcorn::liberty::library $corner $results {} $command $leaveout]
     puts "liberty $corner: [llength $results] cells in $output"
 }

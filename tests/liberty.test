@@ -234,6 +234,22 @@ test command-2 {the command writes the library from the tables file} -setup {
     set alcorn::root $repository
 } -output "liberty typ_1p50V_25C: 1 cells in [file join $scratch command.lib]\n" -result 1
 
+# LEFT OUT
+test leaveout-1 {left-out check types are not written and say so} -body {
+    set text [alcorn::liberty::cell [results] [alcorn::liberty::scales $spec] {setup_rising hold_rising}]
+    list [regexp -all {timing_type : setup_rising;} $text] [regexp -all {timing_type : hold_rising;} $text] \
+        [regexp -all {timing_type : recovery_rising;} $text] [regexp -all {/\* setup_rising to CLK left out} $text]
+} -result {0 0 1 1}
+
+test leaveout-2 {nothing left out writes every check} -body {
+    set text [alcorn::liberty::cell [results] [alcorn::liberty::scales $spec]]
+    list [regexp -all {timing_type : setup_rising;} $text] [regexp -all {left out} $text]
+} -result {1 0}
+
+test leaveout-3 {a type that is no check of the cells fails} -body {
+    flowerror {alcorn::cmd::liberty typ_1p50V_25C --cells sg13g2_dfrbp_1 --leave-out {setup_rising rising_edge}}
+} -result {--leave-out: 'rising_edge' is no timing type of the cells}
+
 # CLEANUP
 foreach name {square results written timings attribute entry header} {
     rename $name {}
