@@ -157,7 +157,7 @@ proc alcorn::refine::delay {ctx} {
     lassign [dict get $ctx grids delay] index1 index2
 
     # the characterised grid seeds the cache
-    set result [results $ctx]
+    set result [results $ctx delay]
     set cache {}
     foreach table $tables {
         regexp {^(clock|clear)_(.*)$} $table -> group name
@@ -196,7 +196,7 @@ proc alcorn::refine::constraint {ctx name} {
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] $name]
     lassign [dict get $ctx grids $name] index1 index2
     set cache {}
-    foreach x $index1 row [dict get [results $ctx] constraint $name] {
+    foreach x $index1 row [dict get [results $ctx $name] constraint $name] {
         foreach y $index2 value $row {
             dict set cache [key $x $y] $name $value
         }
@@ -205,15 +205,16 @@ proc alcorn::refine::constraint {ctx name} {
     return [run [list $name] $index1 $index2 $simulate $constraintbound $name $cache]
 }
 
-# Result tables of the characterisation at this corner, on the same grid
-proc alcorn::refine::results {ctx} {
+# Result tables of the characterisation at this corner, with TABLE on
+# the grid that the refinement starts from
+proc alcorn::refine::results {ctx table} {
     set path [file join [dict get $ctx dir] tables.tcl]
     if {![file exists $path]} {
         alcorn::fail "$path: characterise the corner before refining its grid"
     }
     set result [alcorn::readfile $path]
-    if {[dict get $result grids] ne [dict get $ctx grids]} {
-        alcorn::fail "$path: made on other index vectors than config/grids.tcl holds"
+    if {[dict get $result grids $table] ne [dict get $ctx grids $table]} {
+        alcorn::fail "$path: $table was made on other index vectors than config/grids.tcl holds"
     }
     return $result
 }
