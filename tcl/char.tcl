@@ -104,6 +104,20 @@ proc alcorn::char::grids {cellname delay constraint {refined all}} {
 }
 
 # WAVEFORMS
+# Two sets of index vectors are the same when their numbers are
+proc alcorn::char::samegrid {first second} {
+    set canonical {apply {{grid} {lmap index $grid {lmap value $index {format %.6g $value}}}}}
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {[{*}$canonical $a] ne [{*}$canonical $b]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc alcorn::char::ramp {slew} {
     variable swing
     return [expr {$slew / $swing}]
@@ -594,8 +608,11 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
             alcorn::fail "$path: no tables of $cellname at $from to start from"
         }
         set reference [alcorn::readfile $path]
-        if {[dict get $reference grids] ne [dict get $ctx grids]} {
-            alcorn::fail "$path: made on other index vectors than config/grids.tcl holds"
+        dict for {table pair} [dict get $ctx grids] {
+            if {![dict exists $reference grids $table]
+                || ![alcorn::char::samegrid [list $pair] [list [dict get $reference grids $table]]]} {
+                alcorn::fail "$path: $table was made on other index vectors"
+            }
         }
     }
 

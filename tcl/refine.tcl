@@ -213,7 +213,7 @@ proc alcorn::refine::results {ctx table} {
         alcorn::fail "$path: characterise the corner before refining its grid"
     }
     set result [alcorn::readfile $path]
-    if {[dict get $result grids $table] ne [dict get $ctx grids $table]} {
+    if {![alcorn::char::samegrid [list [dict get $result grids $table]] [list [dict get $ctx grids $table]]]} {
         alcorn::fail "$path: $table was made on other index vectors than config/grids.tcl holds"
     }
     return $result
