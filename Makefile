@@ -34,9 +34,14 @@ char:
 	$(ALCORN) char $(CELL) typ_1p50V_25C --refined $(SAMPLE_REFINED)
 	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C --refined $(SAMPLE_REFINED)
 
+# Checks whose 4 by 4 tables miss a direct bisection between grid points
+# by more than 5 ps stay out of the sample, listed in signoff/pending.
+SAMPLE_LEFT_OUT = setup_rising hold_rising
+
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \
-	  $(ALCORN) liberty $$corner --cells $(CELL) --output build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; \
+	  $(ALCORN) liberty $$corner --cells $(CELL) --leave-out "$(SAMPLE_LEFT_OUT)" \
+	    --output build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; \
 	done
 
 verify:

@@ -223,8 +223,12 @@ proc alcorn::char::cpu {dir} {
     foreach path [exec find $dir -name cpu.txt] {
         set part [lindex [file split [string range $path [string length $dir]+1 end]] 0]
         lassign [split [string trim [alcorn::readfile $path]]] user system
-        if {![string is double -strict $user] || ![string is double -strict $system]} continue
-        dict incr result $part 0
+        if {![string is double -strict $user] || ![string is double -strict $system]} {
+            alcorn::fail "$path: no CPU seconds"
+        }
+        if {![dict exists $result $part]} {
+            dict set result $part 0.0
+        }
         dict set result $part [expr {[dict get $result $part] + ($user + $system) / 60.0}]
     }
     return $result

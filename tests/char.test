@@ -55,6 +55,22 @@ test grids-1 {kept vectors apply to the tables named, the kit's to the rest} -bo
         [expr {[dict get $all setup_rise] eq [dict get $kept setup_rise]}]
 } -result {1 1 1}
 
+# CPU BUDGET
+test cpu-1 {CPU minutes summed per part, fractions included} -body {
+    set dir [file join $scratch cpu]
+    alcorn::writefile [file join $dir clock s0 cpu.txt] "30.5 0.1\n"
+    alcorn::writefile [file join $dir clock s1 cpu.txt] "29.5 0.0\n"
+    alcorn::writefile [file join $dir setup_rise e0_0 cpu.txt] "6.03 0.03\n"
+    set parts [alcorn::char::cpu $dir]
+    list [format %.4f [dict get $parts clock]] [format %.4f [dict get $parts setup_rise]]
+} -result {1.0017 0.1010}
+
+test cpu-2 {a garbled CPU file fails naming it} -body {
+    set dir [file join $scratch cpu2]
+    alcorn::writefile [file join $dir clock s0 cpu.txt] "Command exited with non-zero status 1\n"
+    flowerror {alcorn::char::cpu $dir}
+} -match glob -result "*cpu2/clock/s0/cpu.txt: no CPU seconds"
+
 # CHECK BEFORE SIMULATION
 proc checked {name report {age 0}} {
     set root [tree $name]
