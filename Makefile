@@ -36,7 +36,7 @@ char:
 
 # Checks whose 4 by 4 tables miss a direct bisection between grid points
 # by more than 5 ps stay out of the sample, listed in signoff/pending.
-SAMPLE_LEFT_OUT = setup_rising hold_rising
+SAMPLE_LEFT_OUT = setup_rising hold_rising recovery_rising removal_rising
 
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \

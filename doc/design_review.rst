@@ -39,7 +39,12 @@ Findings of the first review
        by 8 for the setup of D rising. Setup of D falling reads 110.5 ps at
        18.6 ps and -60.9 ps at 2.507 ns of clock slew and bends all the way
        (a 5 ps miss at the centre of the last interval), so the constraint
-       tables grow to 80 to 120 entries.
+       tables grow to 80 to 156 entries, and the hold of D rising still
+       misses by 0.3 ps after three rounds. On the kit's 4 by 4 grid the
+       first round's bisections miss by 10.5 ps (removal) to 21.5 ps (setup
+       of D falling), so the sample, which CI can afford only on that grid,
+       leaves its setup, hold, recovery and removal groups out and lists
+       them with these errors in ``signoff/pending``.
      - ``tests/refine.test`` (an edge midpoint that misses while the centre
        holds, three rounds passing and a fourth failing) and
        ``tests/interp.test``. The check at unseen slew pairs is not built
@@ -84,11 +89,12 @@ Findings of the first review
        around the nominal corner's table. Every trial starts from a state
        that the preparing edges leave once (``wrnodev``, then ``uic``),
        which halves its cost (8.7 s against 17.3 s of CPU for ten trials).
-       Side states are probed at the grid corners. A trial still costs
-       about 0.9 s, so the refined constraint vectors (80 to 120 entries a
-       table) would need well over an hour on two cores; the sample keeps
-       the kit's 4 by 4 constraint grid with the refined delay vectors, and
-       the release build takes them all.
+       Side states are probed at the grid corners, those of a pulse width
+       at its end slews. A trial still costs about 0.9 s, so the refined
+       constraint vectors (80 to 156 entries a table) would need well over
+       an hour on two cores. The sample therefore bisects the kit's 4 by 4
+       constraint grid with the refined delay vectors, and the release
+       build takes them all.
      - ``.ci/run`` prints its stage times; the timed run on two cores is
        given below.
    * - 6
