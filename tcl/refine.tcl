@@ -245,6 +245,8 @@ proc alcorn::refine::keep {cellname corner kept} {
     dict for {cell tables} $grids {
         lappend lines "set $cell \{"
         dict for {name pair} $tables {
+            # the passive power slews are the kit's, never refined
+            if {$name eq "passive"} continue
             lappend lines "    $name \{"
             foreach index $pair {
                 lappend lines "        \{[join $index]\}"

@@ -158,4 +158,19 @@ apply {{keep} {
         }
     }
 }} $globals
+test keep-1 {kept vectors are written back, the passive slews never} -setup {
+    set saved $alcorn::root
+    set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-keep-[pid]]
+    file mkdir [file join $alcorn::root config]
+    alcorn::writefile [file join $alcorn::root config grids.tcl] ""
+} -body {
+    alcorn::refine::keep cellx typ_1p50V_25C {delay {{1 2 3} {4 5}} passive {{1 2}} setup_rise {{1 2} {3 4}}}
+    set grids [dict get [alcorn::config grids] cellx]
+    list [dict keys $grids] [lmap index [dict get $grids delay] {join $index}]
+} -cleanup {
+    file delete -force $alcorn::root
+    set alcorn::root $saved
+    unset saved grids
+} -result {{delay setup_rise} {{1 2 3} {4 5}}}
+
 cleanupTests
