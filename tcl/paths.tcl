@@ -134,7 +134,7 @@ proc alcorn::paths::stascript {library spefpath} {
         "set sta_preset_clear_arcs_enabled 1"]
     set k 0
     foreach path [plan] {
-        lappend lines "puts \"@@path $k\"" "report_checks -path_delay max [lindex $path 6] -format full -digits 5"
+        lappend lines "puts \"@@path $k\"" "report_checks -path_delay max -unconstrained [lindex $path 6] -format full -digits 5"
         incr k
     }
     lappend lines "write_sdf -digits 5 block.sdf" exit
@@ -145,7 +145,7 @@ proc alcorn::paths::stascript {library spefpath} {
 proc alcorn::paths::sdfscript {library} {
     return [join [list "read_liberty $library" "read_verilog block.v" "link_design block" \
         "read_sdf block.sdf" "create_clock -name clk -period 20 \[get_ports CLK\]" \
-        "report_checks -path_delay max -format full -digits 5" exit] \n]
+        "report_checks -path_delay max -unconstrained -format full -digits 5" exit] \n]
 }
 
 # Data arrival of each reported path, in ns

@@ -196,7 +196,7 @@ test blockspice-4 {each path of the script is numbered as in the plan} -body {
     set k 0
     foreach path [alcorn::paths::plan] {
         set at [lsearch -exact $lines "puts \"@@path $k\""]
-        if {$at < 0 || [lindex $lines $at+1] ne "report_checks -path_delay max [lindex $path 6] -format full -digits 5"} {
+        if {$at < 0 || [lindex $lines $at+1] ne "report_checks -path_delay max -unconstrained [lindex $path 6] -format full -digits 5"} {
             lappend problems $k
         }
         incr k
