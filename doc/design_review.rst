@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and nine findings came out of
-it. A second review of the plan added four cases. This table keeps our own
+The first design review of the plan, held before any design work, gave nine
+findings, and a second review added four cases. This table keeps our own
 record of each: the case that fails, how much it matters, what we did, and
 the test or run that covers it. Where the part is not built yet, the row
 says which part will cover it, and the item stands in ``signoff/pending``.
@@ -186,3 +186,28 @@ Cases of the second review
      - ``tests/check.test`` (capacitance-8 and -9: one net's capacitors
        lost; clean-1a: Magic's own RC netlist fails) and
        ``tests/extract.test`` (the assembled netlist matches per net).
+
+Measured figures
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Finding
+     - Figure
+     - Run
+   * - 4
+     - The hot-corner fault moves its item, the slew of CLK to Q falling at
+       485.1 ps and 12.2 fF, by -13.6 % against the 5 % bound, more than
+       twice the bound. The slews of Q and Q_N at typ_1p50V_125C differ
+       from those at typ_1p50V_25C by 9 % to 14 % at the items that
+       ``signoff`` drew.
+     - the ``hot_corner`` fault run of ``signoff run signoff/sample.toml``
+       in the CI run of commit f156cfd
+   * - 5
+     - 1698 s (28.3 minutes) on two cores in all, 1489 s of it the
+       characterisation of two corners (25.3 and 22.9 core-minutes), 137 s
+       ``signoff`` with both faults, 37 s the unit tests.
+     - ``.ci/run`` on a clean clone of commit f156cfd under
+       ``taskset -c 0,1``, ending in SIGNOFF PASS
