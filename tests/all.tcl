@@ -42,6 +42,12 @@ proc report {here log} {
         puts "tests were skipped or the summary is missing"
         exit 1
     }
+    # a file that stops while it loads runs none of its tests
+    set broken [regexp -all -inline -line {^Test file error: .*$} $text]
+    if {[llength $broken] > 0} {
+        puts "test files that could not run:\n[join $broken \n]"
+        exit 1
+    }
     exit [expr {[llength $unlisted] + [llength $stale] > 0}]
 }
 report $here $log

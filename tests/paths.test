@@ -8,7 +8,7 @@ file mkdir $scratch
 set repository $alcorn::root
 set searchpath $env(PATH)
 set workfolder [pwd]
-set recorded [alcorn::readfile [file join $cases paths.log]]
+set recorded [alcorn::readfile [file join $cases paths.out]]
 set library [file join $cases tiny.lib]
 set cell [alcorn::cell::load sg13g2_dfrbp_1]
 set blockctx [dict create cell $cell corner typ_1p50V_125C vdd 1.50 temp 125 section mos_tt \
@@ -63,10 +63,10 @@ proc fakesta {name pathslog sdflog} {
 
 proc fakeflow {name figures {pathslog {}} {sdflog {}}} {
     if {$pathslog eq {}} {
-        set pathslog [file join $::cases paths.log]
+        set pathslog [file join $::cases paths.out]
     }
     if {$sdflog eq {}} {
-        set sdflog [file join $::cases sdf.log]
+        set sdflog [file join $::cases sdf.out]
     }
     set root [file join $::scratch $name]
     file delete -force $root
@@ -279,7 +279,7 @@ test timed-5 {a path without an arrival is named} -setup {
 
 test timed-6 {a warning in the SDF read-back names the log and line} -setup {
     set logfile [file join $scratch sdfwarning.log]
-    alcorn::writefile $logfile "Warning 195: block.sdf line 7, instance ff4 not found.\n[alcorn::readfile [file join $cases sdf.log]]"
+    alcorn::writefile $logfile "Warning 195: block.sdf line 7, instance ff4 not found.\n[alcorn::readfile [file join $cases sdf.out]]"
     fakeflow sdfwarning $exact {} $logfile
 } -body {
     flowerror {alcorn::paths::run sg13g2_dfrbp_1 typ_1p50V_125C $library}

@@ -5,7 +5,7 @@ set cases [file join $casedir verify]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-verify-[pid]]
 file delete -force $scratch
 file mkdir $scratch
-set recorded [alcorn::readfile [file join $cases dcalc.log]]
+set recorded [alcorn::readfile [file join $cases dcalc.out]]
 
 # Index of the interval holding value strictly inside, or 'edge' or 'outside'
 proc interval {index value} {
