@@ -24,7 +24,7 @@ check:
 	$(ALCORN) check $(CELL)
 
 # The sample takes the refined delay vectors and keeps the kit's 4 by 4
-# constraint grid, because the refined constraint vectors hold 80 to 120
+# constraint grid, because the refined constraint vectors hold 56 to 130
 # entries a table, more than two corners on two cores can bisect within
 # CI's hour (design review, finding 5). The release build takes them all.
 # The hot corner's brackets start from the nominal corner's tables.

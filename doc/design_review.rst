@@ -39,8 +39,10 @@ Findings of the first review
        by 8 for the setup of D rising. Setup of D falling reads 110.5 ps at
        18.6 ps and -60.9 ps at 2.507 ns of clock slew and bends all the way
        (a 5 ps miss at the centre of the last interval), so the constraint
-       tables grow to 80 to 156 entries, and the hold of D rising still
-       misses by 0.3 ps after three rounds. On the kit's 4 by 4 grid the
+       tables grow to 56 to 130 entries. The hold of D rising (at 12 by
+       13) and the removal of RESET_B still miss at three points and one
+       point after three rounds, so those two tables fail the rule and keep
+       the kit's vectors. On the kit's 4 by 4 grid the
        first round's bisections miss by 10.5 ps (removal) to 21.5 ps (setup
        of D falling), so the sample, which CI can afford only on that grid,
        leaves its setup, hold, recovery and removal groups out and lists
@@ -87,11 +89,12 @@ Findings of the first review
        one ngspice process per entry, from a bracket of plus and minus
        32 ps around what the corner entries predict, and at the hot corner
        around the nominal corner's table. Every trial starts from a state
-       that the preparing edges leave once (``wrnodev``, then ``uic``),
-       which halves its cost (8.7 s against 17.3 s of CPU for ten trials).
+       that the preparing edges leave once (written by ``wrnodev`` and
+       read back as ``.ic`` through an operating point), which halves its
+       cost (8.7 s against 17.3 s of CPU for ten trials).
        Side states are probed at the grid corners, those of a pulse width
        at its end slews. A trial still costs about 0.9 s, so the refined
-       constraint vectors (80 to 156 entries a table) would need well over
+       constraint vectors (56 to 130 entries a table) would need well over
        an hour on two cores. The sample therefore bisects the kit's 4 by 4
        constraint grid with the refined delay vectors, and the release
        build takes them all.

@@ -18,7 +18,7 @@ The unseen points and timed paths in the two reports were run on the libraries o
 
 ## Left out
 
-The sample bisects its setup, hold, recovery and removal tables on the kit's 4 by 4 grid, because the refined constraint vectors (80 to 156 entries a table) cost more than CI's hour on two cores. On that grid the refinement's own bisections at typ_1p50V_25C miss by 10.5 ps (removal) to 21.5 ps (setup of D falling) between grid points, against a bound of 5 ps. So `setup_rising`, `hold_rising`, `recovery_rising` and `removal_rising` are left out of both sample libraries and stand in `signoff/pending` with these errors. The pulse widths are kept.
+The sample bisects its setup, hold, recovery and removal tables on the kit's 4 by 4 grid, because the refined constraint vectors (56 to 130 entries a table) cost more than CI's hour on two cores. On that grid the refinement's own bisections at typ_1p50V_25C miss by 10.5 ps (removal) to 21.5 ps (setup of D falling) between grid points, against a bound of 5 ps. So `setup_rising`, `hold_rising`, `recovery_rising` and `removal_rising` are left out of both sample libraries and stand in `signoff/pending` with these errors. The pulse widths are kept.
 
 ## Cost
 
