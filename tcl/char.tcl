@@ -255,6 +255,38 @@ proc alcorn::char::figure {figures name source} {
     return [dict get $figures $name]
 }
 
+# LOAD RUNS
+# One transient per load, both outputs loaded alike; MEASURES is called
+# with the load's index and returns its measure lines.
+proc alcorn::char::loadruns {ctx loads stop measures} {
+    set cell [dict get $ctx cell]
+    set control {}
+    set index 0
+    foreach load $loads {
+        foreach pin [dict get $cell outputs] {
+            lappend control "alter C$pin=$load"
+        }
+        lappend control [tran $ctx $stop]
+        lappend control {*}[{*}$measures $index]
+        incr index
+    }
+    return $control
+}
+
+# Delay from the related pin's COUNT-th EDGE to the output's first EDGE,
+# and the output's transition between the slew thresholds
+proc alcorn::char::edgemeasures {ctx related relatededge count pin edge index} {
+    set in [level $ctx in]
+    set half [level $ctx out]
+    set low [level $ctx low]
+    set high [level $ctx high]
+    set transition [expr {$edge eq "rise" ? "trig v($pin) val=$low rise=1 targ v($pin) val=$high rise=1"
+        : "trig v($pin) val=$high fall=1 targ v($pin) val=$low fall=1"}]
+    return [list \
+        "meas tran d_${pin}_${edge}_$index trig v($related) val=$in $relatededge=$count targ v($pin) val=$half $edge=1" \
+        "meas tran t_${pin}_${edge}_$index $transition"]
+}
+
 # CLOCK TO OUTPUT
 # Two clock edges in one transient: the first stores 1, the second 0, so
 # every edge of Q and Q_N is measured from one deck per slew.
@@ -277,32 +309,17 @@ proc alcorn::char::clockdeck {ctx slew loads} {
         [pwl $clock $clock 0 [list [list $rise1 rise $slew] [list $fall fall $slew] [list $rise2 rise $slew]] $vdd] \
         [pwl [dict get $cell data] [dict get $cell data] 1 [list [list $dchange fall $fast]] $vdd] \
         [pwl [dict get $cell clear] [dict get $cell clear] 0 [list [list $prep rise $fast]] $vdd]]
-    set in [level $ctx in]
-    set half [level $ctx out]
-    set low [level $ctx low]
-    set high [level $ctx high]
-    set control {}
-    set index 0
-    foreach load $loads {
-        foreach pin [list $q $qn] {
-            lappend control "alter C$pin=$load"
-        }
-        lappend control [tran $ctx $stop]
-        lappend control \
-            "meas tran d_${q}_rise_$index trig v($clock) val=$in rise=1 targ v($q) val=$half rise=1" \
-            "meas tran t_${q}_rise_$index trig v($q) val=$low rise=1 targ v($q) val=$high rise=1" \
-            "meas tran d_${qn}_fall_$index trig v($clock) val=$in rise=1 targ v($qn) val=$half fall=1" \
-            "meas tran t_${qn}_fall_$index trig v($qn) val=$high fall=1 targ v($qn) val=$low fall=1" \
-            "meas tran d_${q}_fall_$index trig v($clock) val=$in rise=2 targ v($q) val=$half fall=1" \
-            "meas tran t_${q}_fall_$index trig v($q) val=$high fall=1 targ v($q) val=$low fall=1" \
-            "meas tran d_${qn}_rise_$index trig v($clock) val=$in rise=2 targ v($qn) val=$half rise=1" \
-            "meas tran t_${qn}_rise_$index trig v($qn) val=$low rise=1 targ v($qn) val=$high rise=1" \
-            [format "meas tran c1_$index integ i(VVDD) from=%.6g to=%.6g" $rise1 $fall] \
-            [format "meas tran s1_$index find i(VVDD) at=%.6g" [expr {$fall - 1e-12}]] \
-            [format "meas tran c2_$index integ i(VVDD) from=%.6g to=%.6g" $rise2 $stop] \
-            [format "meas tran s2_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]
-        incr index
-    }
+    set control [loadruns $ctx $loads $stop [list apply {{ctx clock q qn windows index} {
+        concat \
+            [edgemeasures $ctx $clock rise 1 $q rise $index] \
+            [edgemeasures $ctx $clock rise 1 $qn fall $index] \
+            [edgemeasures $ctx $clock rise 2 $q fall $index] \
+            [edgemeasures $ctx $clock rise 2 $qn rise $index] \
+            [list [format "meas tran c1_$index integ i(VVDD) from=%.6g to=%.6g" {*}[lrange $windows 0 1]] \
+                [format "meas tran s1_$index find i(VVDD) at=%.6g" [expr {[lindex $windows 1] - 1e-12}]] \
+                [format "meas tran c2_$index integ i(VVDD) from=%.6g to=%.6g" {*}[lrange $windows 2 3]] \
+                [format "meas tran s2_$index find i(VVDD) at=%.6g" [expr {[lindex $windows 3] - 1e-12}]]]
+    } ::alcorn::char} $ctx $clock $q $qn [list $rise1 $fall $rise2 $stop]]]
     lappend control {*}[settle $stop]
     set windows [dict create 1 [expr {$fall - $rise1}] 2 [expr {$stop - $rise2}]]
     return [list [deck $ctx "[dict get $cell name] clock to output, slew $slew" $sources [loads $ctx [lindex $loads 0]] $control] $windows]
@@ -390,26 +407,13 @@ proc alcorn::char::cleardeck {ctx side slew loads} {
         [pwl $clock $clock 0 $clockedges $vdd] \
         [pwl $data $data 1 $dataedges $vdd] \
         [pwl $clear $clear 0 [list [list $prep rise $fast] [list $start fall $slew]] $vdd]]
-    set in [level $ctx in]
-    set half [level $ctx out]
-    set low [level $ctx low]
-    set high [level $ctx high]
-    set control {}
-    set index 0
-    foreach load $loads {
-        foreach pin [list $q $qn] {
-            lappend control "alter C$pin=$load"
-        }
-        lappend control [tran $ctx $stop]
-        lappend control \
-            "meas tran d_${q}_fall_$index trig v($clear) val=$in fall=1 targ v($q) val=$half fall=1" \
-            "meas tran t_${q}_fall_$index trig v($q) val=$high fall=1 targ v($q) val=$low fall=1" \
-            "meas tran d_${qn}_rise_$index trig v($clear) val=$in fall=1 targ v($qn) val=$half rise=1" \
-            "meas tran t_${qn}_rise_$index trig v($qn) val=$low rise=1 targ v($qn) val=$high rise=1" \
-            [format "meas tran c_$index integ i(VVDD) from=%.6g to=%.6g" $start $stop] \
-            [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]
-        incr index
-    }
+    set control [loadruns $ctx $loads $stop [list apply {{ctx clear q qn start stop index} {
+        concat \
+            [edgemeasures $ctx $clear fall 1 $q fall $index] \
+            [edgemeasures $ctx $clear fall 1 $qn rise $index] \
+            [list [format "meas tran c_$index integ i(VVDD) from=%.6g to=%.6g" $start $stop] \
+                [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]]
+    } ::alcorn::char} $ctx $clear $q $qn $start $stop]]
     lappend control {*}[settle $stop]
     set title "[dict get $cell name] $clear to output, side [join $side], slew $slew"
     return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0]] $control] [expr {$stop - $start}]]
