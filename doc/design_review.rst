@@ -207,10 +207,10 @@ Measured figures
        from those at typ_1p50V_25C by 9 % to 14 % at the items that
        ``signoff`` drew.
      - the ``hot_corner`` fault run of ``signoff run signoff/sample.toml``
-       in the CI run of commit f156cfd
+       in the CI run of commit 96aa94f
    * - 5
-     - 1698 s (28.3 minutes) on two cores in all, 1489 s of it the
-       characterisation of two corners (25.3 and 22.9 core-minutes), 137 s
-       ``signoff`` with both faults, 37 s the unit tests.
-     - ``.ci/run`` on a clean clone of commit f156cfd under
+     - 1747 s (29.1 minutes) on two cores in all, 1547 s of it the
+       characterisation of two corners (26.3 and 23.4 core-minutes), 142 s
+       ``signoff`` with both faults, 31 s the unit tests.
+     - ``.ci/run`` on a clean clone of commit 96aa94f under
        ``taskset -c 0,1``, ending in SIGNOFF PASS

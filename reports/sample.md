@@ -2,7 +2,7 @@
 
 The sample is sg13g2_dfrbp_1, extracted from the kit GDS with Magic 8.3.629, matched to the kit netlist by netgen, checked, and characterised in ngspice 45 at typ_1p50V_25C and typ_1p50V_125C. Its two libraries are committed in `liberty/sample/` and rebuilt by every CI run, which compares them with the committed ones.
 
-The figures below come from one run of `.ci/run` on a clean clone under `taskset -c 0,1` (commit f156cfd, 1698 s in all, ending in SIGNOFF PASS and `10 passed, 0 failed`), unless a row names another run.
+The figures below come from one run of `.ci/run` on a clean clone under `taskset -c 0,1` (commit 96aa94f, 1747 s in all, ending in SIGNOFF PASS and `10 passed, 0 failed`), unless a row names another run.
 
 ## Accuracy
 
@@ -25,12 +25,12 @@ The sample bisects its setup, hold, recovery and removal tables on the kit's 4 b
 | stage | time on two cores |
 |---|---|
 | setup, lock gates | 0 s |
-| unit tests (tcltest, 437 cases) | 37 s |
+| unit tests (tcltest, 482 cases) | 31 s |
 | corners, extraction with LVS, netlist check | 2 s |
-| characterisation, two corners | 1489 s |
+| characterisation, two corners | 1547 s |
 | Liberty | 0 s |
-| unseen points, timed paths, mapping | 32 s |
-| `signoff run`, both faults included | 137 s |
-| all | 1698 s |
+| unseen points, timed paths, mapping | 25 s |
+| `signoff run`, both faults included | 142 s |
+| all | 1747 s |
 
-The characterisation took 25.3 core-minutes at typ_1p50V_25C and 22.9 at typ_1p50V_125C in the run folders of that CI run. The bisected constraint tables are 15.3 and 12.2 of them, and the pulse widths 3.6 and 4.0. The pulse widths grow with slew (87 ps to 389 ps for CLK high at typ_1p50V_25C), because a pulse is timed 50 % to 50 % on ramps of the index slew, while the kit's are one figure for every slew. `signoff` lists this as a 266 % median difference of constraints from the kit's, which it does not judge.
+The characterisation took 26.3 core-minutes at typ_1p50V_25C and 23.4 at typ_1p50V_125C in the run folders of that CI run. The bisected constraint tables are about 15 and 12 of them, and the pulse widths about 4 each. The pulse widths grow with slew (87 ps to 389 ps for CLK high at typ_1p50V_25C), because a pulse is timed 50 % to 50 % on ramps of the index slew, while the kit's are one figure for every slew. `signoff` lists this as a 266 % median difference of constraints from the kit's, which it does not judge.
