@@ -281,12 +281,7 @@ proc alcorn::cmd::paths {cellname corner args} {
     set lines [list "# Timed paths at $corner" "" \
         "Written by 'bin/alcorn paths $cellname $corner'. Three $cellname with star wires from one SPEF are timed by OpenSTA on [file tail $library] and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none." "" \
         "| path | OpenSTA (ns) | ngspice (ns) | error | verdict |" "|---|---|---|---|---|" {*}$rows]
-    set text "[join $lines \n]\n"
-    alcorn::writefile [alcorn::path build verify $corner $cellname paths.md] $text
-    if {$report ne {}} {
-        alcorn::writefile $report $text
-    }
-    puts $text
+    alcorn::report [alcorn::path build verify $corner $cellname paths.md] $report "[join $lines \n]\n"
     if {$failed > 0} {
         alcorn::fail "$cellname $corner: $failed timed paths miss"
     }

@@ -58,6 +58,16 @@ proc alcorn::config {name} {
     return $result
 }
 
+# A check's Markdown report: kept under build/, copied to REPORT when one
+# is named, and printed.
+proc alcorn::report {built report text} {
+    alcorn::writefile $built $text
+    if {$report ne {}} {
+        alcorn::writefile $report $text
+    }
+    puts $text
+}
+
 # Command options: DEFAULTS maps each name (without --) to its value.
 proc alcorn::options {words defaults} {
     set result $defaults

@@ -250,12 +250,7 @@ proc alcorn::cmd::verify {cellname corner args} {
         "Written by 'bin/alcorn verify $cellname $corner' from $count seeded off-grid points per table, each simulated directly in ngspice and read from [file tail $library] by OpenSTA's report_dcalc. A table passes when its worst point is within 5 % or 2 ps." "" \
         "| table | points | worst point | model (ns) | ngspice (ns) | error | verdict |" \
         "|---|---|---|---|---|---|---|" {*}$rows]
-    set text "[join $lines \n]\n"
-    alcorn::writefile [alcorn::path build verify $corner $cellname unseen.md] $text
-    if {$report ne {}} {
-        alcorn::writefile $report $text
-    }
-    puts $text
+    alcorn::report [alcorn::path build verify $corner $cellname unseen.md] $report "[join $lines \n]\n"
     if {$failed > 0} {
         alcorn::fail "$cellname $corner: $failed tables miss at unseen points"
     }
