@@ -23,28 +23,20 @@ extract:
 check:
 	$(ALCORN) check $(CELL)
 
-# The sample takes the refined delay vectors and keeps the kit's 4 by 4
-# constraint grid, because the refined constraint vectors hold 56 to 130
-# entries a table, more than two corners on two cores can bisect within
-# CI's hour (design review, finding 5). The release build takes them all.
-# The hot corner's brackets start from the nominal corner's tables.
-SAMPLE_REFINED = delay
-
+# The hot corner's constraint predictions start from the nominal corner's
+# tables.
 char:
-	$(ALCORN) char $(CELL) typ_1p50V_25C --refined $(SAMPLE_REFINED)
-	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C --refined $(SAMPLE_REFINED)
-
-# Checks whose 4 by 4 tables miss a direct bisection between grid points
-# by more than 5 ps stay out of the sample, listed in signoff/pending.
-SAMPLE_LEFT_OUT = setup_rising hold_rising recovery_rising removal_rising
+	$(ALCORN) char $(CELL) typ_1p50V_25C
+	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C
 
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \
-	  $(ALCORN) liberty $$corner --cells $(CELL) --leave-out "$(SAMPLE_LEFT_OUT)" \
+	  $(ALCORN) liberty $$corner --cells $(CELL) \
 	    --output build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; \
 	done
 
 verify:
+	for corner in $(SAMPLE_CORNERS); do $(ALCORN) constraints $(CELL) $$corner || exit 1; done
 	$(ALCORN) verify $(CELL) $(HOT)
 	$(ALCORN) paths $(CELL) $(HOT)
 	for corner in $(SAMPLE_CORNERS); do $(ALCORN) mapping build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; done

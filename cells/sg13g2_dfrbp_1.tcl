@@ -20,6 +20,8 @@ set clear RESET_B
 set outputs {Q Q_N}
 
 # ARCS
+# A passing removal trial leaves Q at its rail with no edge to push out,
+# so its search is a bisection.
 set arcs {
     {pin Q   related CLK     type rising_edge sense non_unate}
     {pin Q_N related CLK     type rising_edge sense non_unate}
@@ -28,7 +30,7 @@ set arcs {
     {pin D       related CLK type setup_rising    rule flipflop}
     {pin D       related CLK type hold_rising     rule flipflop}
     {pin RESET_B related CLK type recovery_rising rule flipflop}
-    {pin RESET_B related CLK type removal_rising  rule removal}
+    {pin RESET_B related CLK type removal_rising  rule removal search bisection}
     {pin CLK     related CLK type min_pulse_width levels {high low} rule flipflop}
     {pin RESET_B related RESET_B type min_pulse_width levels {low} rule removal sides {CLK D}}
 }

@@ -2,7 +2,8 @@ Design review
 =============
 
 The first design review of the plan, held before any design work, gave nine
-findings, and a second review added four cases. This table keeps our own
+findings, a second review added four cases, and a review of the changed
+constraint method gave findings 10 to 14. This table keeps our own
 record of each: the case that fails, how much it matters, what we did, and
 the test or run that covers it. Where the part is not built yet, the row
 says which part will cover it, and the item stands in ``signoff/pending``.
@@ -29,28 +30,22 @@ Findings of the first review
        triggers above 100 ps.
      - high
      - ``bin/alcorn refine`` applies the rule at the centre and the four
-       edge midpoints of every grid cell, against half of each table's own
-       bound (2.5 ps for a constraint, 2.5 % or 1 ps for delay and slew),
-       for at most three rounds; an interval still unmet fails the table.
-       An edge midpoint that misses adds the midpoint of its own axis only,
-       so a table that bends along one axis does not grow along the other.
-       The kept vectors of sg13g2_dfrbp_1, refined at typ_1p50V_25C, are in
-       ``config/grids.tcl``: 12 slews by 9 loads for delay and slew, and 10
-       by 8 for the setup of D rising. Setup of D falling reads 110.5 ps at
-       18.6 ps and -60.9 ps at 2.507 ns of clock slew and bends all the way
-       (a 5 ps miss at the centre of the last interval), so the constraint
-       tables grow to 56 to 130 entries. The hold of D rising (at 12 by
-       13) and the removal of RESET_B still miss at three points and one
-       point after three rounds, so those two tables fail the rule and keep
-       the kit's vectors. On the kit's 4 by 4 grid the
-       first round's bisections miss by 10.5 ps (removal) to 21.5 ps (setup
-       of D falling), so the sample, which CI can afford only on that grid,
-       leaves its setup, hold, recovery and removal groups out and lists
-       them with these errors in ``signoff/pending``.
+       edge midpoints of every grid cell, for at most three rounds, and an
+       interval still unmet fails the table. An edge midpoint that misses
+       adds the midpoint of its own axis only. Delay and slew tables are
+       refined against half their bound (2.5 % or 1 ps) once for the
+       family and keep 12 slews by 9 loads. Each constraint table has its
+       own pair of vectors at each corner, kept under CELL/CORNER in
+       ``config/grids.tcl`` with the run that made them. They start from
+       seven points spaced as the square of a uniform step (18.6 ps,
+       87.7 ps, 295 ps, 641 ps, 1.125 ns, 1.747 ns, 2.507 ns), and are
+       refined against 3.5 ps, the 5 ps bound less a margin of 1.5 ps
+       (see finding 10). The check at unseen slew pairs then judges every
+       interval of both axes at each corner.
      - ``tests/refine.test`` (an edge midpoint that misses while the centre
-       holds, three rounds passing and a fourth failing) and
-       ``tests/interp.test``. The check at unseen slew pairs is not built
-       yet (``verify:constraints``).
+       holds, three rounds passing and a fourth failing),
+       ``tests/interp.test``, and ``bin/alcorn constraints`` at both sample
+       corners in every CI run.
    * - 2
      - Removal of RESET_B has no output edge in a passing trial, and the
        latch setup of sg13g2_dlhq_1 has a negative GATE-to-Q delay, so a

@@ -13,16 +13,7 @@ proc alcorn::bisect::around {predicted {half 32e-12}} {
 }
 
 proc alcorn::bisect::search {trial low high options} {
-    set settings [dict create passing {} tolerance 0.5e-12 halvings 16 widenings 4]
-    if {[catch {dict size $options}]} {
-        alcorn::fail "bisection: options are not a dict: '$options'"
-    }
-    dict for {key value} $options {
-        if {![dict exists $settings $key]} {
-            alcorn::fail "bisection: unknown option '$key'"
-        }
-        dict set settings $key $value
-    }
+    set settings [Options bisection {passing {} tolerance 0.5e-12 halvings 16 widenings 4 known {}} $options]
     dict with settings {}
 
     # CHECK SETTINGS
@@ -47,9 +38,19 @@ proc alcorn::bisect::search {trial low high options} {
         alcorn::fail "bisection: low end $low is not below high end $high"
     }
 
+    if {[catch {dict size $known}]} {
+        alcorn::fail "bisection: known outcomes are not a dict: '$known'"
+    }
+    set known [dict map {offset result} $known {
+        if {![string is double -strict $offset] || $result ni {pass fail}} {
+            alcorn::fail "bisection: known outcome '$offset $result' is not an offset and pass or fail"
+        }
+        set result
+    }]
+    set known [concat {*}[lmap {offset result} $known {list [format %.9g $offset] $result}]]
     set trials 0
-    set lowResult [Run $trial $low trials]
-    set highResult [Run $trial $high trials]
+    set lowResult [Run $trial $low trials $known]
+    set highResult [Run $trial $high trials $known]
 
     # WIDEN UNTIL THE BRACKET HOLDS
     # An end on the wrong side moves outward by the current width, which
@@ -64,11 +65,11 @@ proc alcorn::bisect::search {trial low high options} {
         set width [expr {$high - $low}]
         if {$lowResult ne [lindex $wanted 0]} {
             set low [expr {$low - $width}]
-            set lowResult [Run $trial $low trials]
+            set lowResult [Run $trial $low trials $known]
         }
         if {$highResult ne [lindex $wanted 1]} {
             set high [expr {$high + $width}]
-            set highResult [Run $trial $high trials]
+            set highResult [Run $trial $high trials $known]
         }
         incr widened
     }
@@ -81,7 +82,7 @@ proc alcorn::bisect::search {trial low high options} {
                 after $halved halvings, over the tolerance of $tolerance"
         }
         set middle [expr {($low + $high) / 2.0}]
-        set result [Run $trial $middle trials]
+        set result [Run $trial $middle trials $known]
         if {($result eq "pass") == ($passing eq "high")} {
             set high $middle
         } else {
@@ -98,16 +99,174 @@ proc alcorn::bisect::search {trial low high options} {
         halvings $halved]
 }
 
+# DEFAULTS with OPTIONS over them; an unknown key fails
+proc alcorn::bisect::Options {who defaults options} {
+    if {[catch {dict size $options}]} {
+        alcorn::fail "$who: options are not a dict: '$options'"
+    }
+    dict for {key value} $options {
+        if {![dict exists $defaults $key]} {
+            alcorn::fail "$who: unknown option '$key'"
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 proc alcorn::bisect::Ends {low high} {
     format "%.6g %.6g" $low $high
 }
 
-proc alcorn::bisect::Run {trial offset countName} {
+# An outcome already known at exactly this offset is not run again.
+proc alcorn::bisect::Run {trial offset countName {known {}}} {
     upvar 1 $countName count
+    set key [format %.9g $offset]
+    if {[dict exists $known $key]} {
+        return [dict get $known $key]
+    }
     incr count
     set result [{*}$trial $offset]
     if {$result ni {pass fail}} {
         alcorn::fail "bisection: trial at offset $offset returned '$result', not pass or fail"
     }
     return $result
+}
+
+# SECANT
+# Near the boundary the logarithm of the push-out is close to linear in
+# the offset. The first trial sits at the prediction, the second one a
+# Newton step away with a typical slope, and the secant through the two
+# gives the estimate. It stands only when a trial half a resolution to
+# the passing side of it, rounded to the grain on that side, passes and
+# one a resolution further to the failing side fails, so the boundary is
+# bracketed as closely as by the bisection. Anything else goes to the
+# bisection, which starts from the closest pass and fail seen so far
+# inside the bracket.
+#
+# TRIAL returns {outcome pass|fail pushout SECONDS}, the push-out empty
+# when the output did not cross. TARGET is the push-out that the pass
+# rule allows.
+proc alcorn::bisect::secant {trial predicted low high target options} {
+    set settings [Options secant {passing {} resolution 0.5e-12 grain 0.1e-12 slope 0.095e12 \
+        least 2e-12 most 16e-12 bisection {}} $options]
+    dict with settings {}
+    if {$passing ni {high low}} {
+        alcorn::fail "secant: option passing must be high or low, not '$passing'"
+    }
+    foreach {name value} [list predicted $predicted low $low high $high target $target resolution $resolution \
+        grain $grain slope $slope least $least most $most] {
+        if {![string is double -strict $value]} {
+            alcorn::fail "secant: $name is not a number: '$value'"
+        }
+    }
+    if {$low >= $high} {
+        alcorn::fail "secant: low end $low is not below high end $high"
+    }
+    if {$target <= 0 || $resolution <= 0 || $grain <= 0 || $slope <= 0 || $least <= 0 || $most < $least} {
+        alcorn::fail "secant: target, resolution, grain, slope and steps must be positive, with least <= most"
+    }
+    # toward the passing side
+    set sign [expr {$passing eq "high" ? 1 : -1}]
+    set seen {}
+    set trials 0
+
+    set reason {}
+    set estimate {}
+    set x1 [expr {min(max($predicted, $low), $high)}]
+    set first [Measured $trial $x1 seen trials]
+    set p1 [dict get $first pushout]
+    if {$p1 eq {} || $p1 <= 0} {
+        set reason "no growing push-out at the prediction"
+    } else {
+        set step [expr {$sign * (log($p1) - log($target)) / $slope}]
+        set size [expr {min(max(abs($step), $least), $most)}]
+        set direction [expr {$step > 0 ? 1 : ($step < 0 ? -1 : $sign)}]
+        set x2 [expr {$x1 + $direction * $size}]
+        if {$x2 < $low || $x2 > $high} {
+            set reason "second trial outside the bracket"
+        } else {
+            set p2 [dict get [Measured $trial $x2 seen trials] pushout]
+            if {$p2 eq {} || $p2 <= 0} {
+                set reason "no growing push-out at the second trial"
+            } elseif {($p2 - $p1) * $sign * ($x2 - $x1) >= 0} {
+                set reason "push-out does not grow toward the failing side"
+            } else {
+                set estimate [expr {$x1 + (log($target) - log($p1)) * ($x2 - $x1) / (log($p2) - log($p1))}]
+                set centred [expr {$estimate + $sign * $resolution / 2}]
+                set rounded [expr {$sign > 0 ? ceil($centred / $grain) * $grain : floor($centred / $grain) * $grain}]
+                set beyond [expr {$rounded - $sign * $resolution}]
+                if {$rounded < $low || $rounded > $high || $beyond < $low || $beyond > $high} {
+                    set reason "estimate outside the bracket"
+                } elseif {[Outcome $trial $rounded seen trials] ne "pass"} {
+                    set reason "trial at the estimate fails"
+                } elseif {[Outcome $trial $beyond seen trials] ne "fail"} {
+                    set reason "trial a resolution past the estimate passes"
+                } else {
+                    return [dict create value $rounded method secant trials $trials \
+                        bracket [lsort -real [list $rounded $beyond]]]
+                }
+            }
+        }
+    }
+
+    # FALLBACK
+    # The closest pass and fail already seen start the bisection, and the
+    # seen outcomes are not run again.
+    set pass {}
+    dict for {offset result} $seen {
+        if {[dict get $result outcome] eq "pass" && $offset >= $low && $offset <= $high
+            && ($pass eq {} || $sign * $offset < $sign * $pass)} {
+            set pass $offset
+        }
+    }
+    set fail {}
+    dict for {offset result} $seen {
+        if {[dict get $result outcome] eq "fail" && $offset >= $low && $offset <= $high
+            && ($pass eq {} || $sign * $offset < $sign * $pass)
+            && ($fail eq {} || $sign * $offset > $sign * $fail)} {
+            set fail $offset
+        }
+    }
+    set ends [list $low $high]
+    if {$pass ne {}} {
+        lset ends [expr {$sign > 0 ? 1 : 0}] $pass
+    }
+    if {$fail ne {}} {
+        lset ends [expr {$sign > 0 ? 0 : 1}] $fail
+    }
+    set known [dict map {offset result} $seen {dict get $result outcome}]
+    set search [dict merge $bisection [dict create passing $passing tolerance $resolution known $known]]
+    set result [search [list alcorn::bisect::Outcomeonly $trial] {*}$ends $search]
+    dict set result trials [expr {$trials + [dict get $result trials]}]
+    dict set result method bisection
+    dict set result reason $reason
+    if {$estimate ne {}} {
+        dict set result estimate $estimate
+    }
+    return $result
+}
+
+proc alcorn::bisect::Measured {trial offset seenName countName} {
+    upvar 1 $seenName seen $countName count
+    incr count
+    set result [{*}$trial $offset]
+    if {[catch {dict get $result outcome} outcome] || $outcome ni {pass fail}
+        || [catch {dict get $result pushout} pushout] || ($pushout ne {} && ![string is double -strict $pushout])} {
+        alcorn::fail "secant: trial at offset $offset returned '$result', not an outcome and a push-out"
+    }
+    dict set seen $offset $result
+    return $result
+}
+
+proc alcorn::bisect::Outcome {trial offset seenName countName} {
+    upvar 1 $seenName seen $countName count
+    return [dict get [Measured $trial $offset seen count] outcome]
+}
+
+proc alcorn::bisect::Outcomeonly {trial offset} {
+    set result [{*}$trial $offset]
+    if {[catch {dict get $result outcome} outcome]} {
+        alcorn::fail "secant: trial at offset $offset returned '$result', not an outcome"
+    }
+    return $outcome
 }

@@ -2,6 +2,7 @@ namespace eval alcorn::char {
     variable settle 5e-9     ;# s, time for an output to come to rest after an edge
     variable prep 0.1e-9     ;# s, reset release at the start of every deck
     variable swing 0.6       ;# share of a ramp between the slew thresholds
+    variable bendpoints 7    ;# points per axis of a constraint table before refinement
 }
 
 # CONTEXT
@@ -21,8 +22,7 @@ proc alcorn::char::context {cellname corner {refined all}} {
         alcorn::fail "$checked: $cellname has not passed bin/alcorn check since its netlist was written"
     }
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
-    set constraint [alcorn::char::template $spec CONSTRAINT_4x4]
-    set grids [alcorn::char::grids $cellname $delay $constraint $refined]
+    set grids [alcorn::char::grids $cellname $corner $delay $refined]
     dict set grids passive [list [passiveindex $spec]]
     set levels [alcorn::char::thresholds $spec]
     variable swing [expr {[dict get $levels high] - [dict get $levels low]}]
@@ -81,25 +81,54 @@ proc alcorn::char::template {spec name} {
     return [dict get $spec templates $name]
 }
 
-# Index vectors per table: the kit's, unless config/grids.tcl holds a
-# refined pair for this cell and table and REFINED names the table (or is
-# all).
-proc alcorn::char::grids {cellname delay constraint {refined all}} {
+# Index vectors per table. Delay and slew take the kit's vectors, or the
+# ones config/grids.tcl keeps for the cell's process family. Each
+# constraint table has its own pair per corner, kept under CELL/CORNER,
+# and starts from points spaced by the bend where none is kept. REFINED
+# names the tables whose kept vectors are used (or is all).
+proc alcorn::char::grids {cellname corner delay {refined all}} {
+    variable bendpoints
     set kept [alcorn::config grids]
+    set slews [lindex [dict get $delay indices] 0]
     set result [dict create delay [lrange [dict get $delay indices] 0 1]]
+    set start [bend [lindex $slews 0] [lindex $slews end] $bendpoints]
     foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
-        dict set result $table [lrange [dict get $constraint indices] 0 1]
+        dict set result $table [list $start $start]
     }
-    if {[dict exists $kept $cellname]} {
-        dict for {table pair} [dict get $kept $cellname] {
+    foreach {key tables} [list $cellname {delay} $cellname/$corner {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}] {
+        if {![dict exists $kept $key]} continue
+        dict for {table pair} [dict get $kept $key] {
+            if {$table eq "run"} continue
+            if {$table ni $tables} {
+                alcorn::fail "config/grids.tcl: $key holds an unknown table '$table'"
+            }
             if {[llength $pair] != 2} {
-                alcorn::fail "config/grids.tcl: $cellname $table needs two index vectors"
+                alcorn::fail "config/grids.tcl: $key $table needs two index vectors"
             }
             if {$refined eq "all" || $table in $refined} {
                 dict set result $table $pair
             }
         }
     }
+    return $result
+}
+
+# COUNT points from FIRST to LAST spaced as the square of a uniform step,
+# so they crowd where constraint tables bend, at small slews
+proc alcorn::char::bend {first last count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        alcorn::fail "bend: a vector needs at least two points, not '$count'"
+    }
+    if {![string is double -strict $first] || ![string is double -strict $last] || $first >= $last} {
+        alcorn::fail "bend: '$first' to '$last' is not an increasing range"
+    }
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set share [expr {double($k) / ($count - 1)}]
+        lappend result [format %.4g [expr {$first + ($last - $first) * $share * $share}]]
+    }
+    lset result 0 $first
+    lset result end $last
     return $result
 }
 
@@ -557,22 +586,6 @@ proc alcorn::char::constraintvalues {ctx name} {
     return $rows
 }
 
-# The corner entries of a table as a 2 by 2 table for prediction
-proc alcorn::char::corners {ctx name} {
-    lassign [dict get $ctx grids $name] pinslews clockslews
-    set last1 [expr {[llength $pinslews] - 1}]
-    set last2 [expr {[llength $clockslews] - 1}]
-    set values {}
-    foreach i [list 0 $last1] {
-        set row {}
-        foreach j [list 0 $last2] {
-            lappend row [expr {1e9 * [entry [file join [dict get $ctx dir] $name e${i}_$j]]}]
-        }
-        lappend values $row
-    }
-    return [list [list [lindex $pinslews 0] [lindex $pinslews end]] [list [lindex $clockslews 0] [lindex $clockslews end]] $values]
-}
-
 # Each entry is the widest over the side states.
 proc alcorn::char::pulsevalues {ctx} {
     set cell [dict get $ctx cell]
@@ -600,50 +613,43 @@ proc alcorn::char::pulsevalues {ctx} {
 }
 
 # RUN
-# Two waves: everything that needs no other result, then the clear arcs
-# in their slowest states and the constraint entries that the corner
-# entries predict. Finished jobs are skipped, so a stopped run resumes.
-# With FROM, the tables of another corner of the cell on the same grids
-# centre every constraint bracket, and no entry needs a wide one.
+# Everything that needs no other result first, then the clear arcs in
+# their slowest states and the middle pulse widths, then the constraint
+# tables by diagonal waves. Finished jobs are skipped, so a stopped run
+# resumes. With FROM, the tables of another corner of the cell steer
+# every constraint prediction.
 proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     set ctx [context $cellname $corner $refined]
     set cell [dict get $ctx cell]
     set tables [alcorn::constraint::tables $cell]
-    set reference {}
+    set references {}
     if {$from ne {}} {
         set path [alcorn::path build char $from $cellname tables.tcl]
         if {![file exists $path]} {
             alcorn::fail "$path: no tables of $cellname at $from to start from"
         }
         set reference [alcorn::readfile $path]
-        dict for {table pair} [dict get $ctx grids] {
-            if {![dict exists $reference grids $table]
-                || ![alcorn::char::samegrid [list $pair] [list [dict get $reference grids $table]]]} {
-                alcorn::fail "$path: $table was made on other index vectors"
-            }
-        }
-    }
-
-    set first [concat [clockjobs $ctx] [probejobs $ctx] [alcorn::power::passivejobs $ctx] \
-        [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]]
-    dict for {name table} $tables {
-        if {$reference eq {}} {
-            lappend first {*}[alcorn::constraint::jobs $ctx $table $name]
-        } else {
-            set predict [list {*}[dict get $ctx grids $name] [dict get $reference constraint $name]]
-            lappend first {*}[alcorn::constraint::jobs $ctx $table $name $predict all]
-        }
-    }
-    alcorn::jobs::run $first $workers
-
-    set chosen [slowest $ctx]
-    set second [concat [clearjobs $ctx $chosen] [alcorn::constraint::pulsejobs $ctx rest]]
-    if {$reference eq {}} {
         dict for {name table} $tables {
-            lappend second {*}[alcorn::constraint::jobs $ctx $table $name [corners $ctx $name]]
+            if {![dict exists $reference constraint $name] || ![dict exists $reference grids $name]} {
+                alcorn::fail "$path: no $name table to start from"
+            }
+            dict set references $name [list {*}[dict get $reference grids $name] [dict get $reference constraint $name]]
         }
     }
-    alcorn::jobs::run $second $workers
+    set names [concat {clock passive leakage clear pulse} [dict keys $tables]]
+    set progress [list alcorn::char::progress $ctx $names]
+
+    alcorn::jobs::run [concat [clockjobs $ctx] [probejobs $ctx] [alcorn::power::passivejobs $ctx] \
+        [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]] $workers
+    foreach name {clock passive leakage} {
+        {*}$progress $name
+    }
+    set chosen [slowest $ctx]
+    alcorn::jobs::run [concat [clearjobs $ctx $chosen] [alcorn::constraint::pulsejobs $ctx rest]] $workers
+    foreach name {clear pulse} {
+        {*}$progress $name
+    }
+    alcorn::constraint::grid $ctx $tables $references $workers $progress
 
     # TABLES
     set result [dict create cell $cellname corner $corner vdd [dict get $ctx vdd] temp [dict get $ctx temp] \
@@ -661,13 +667,36 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     return $path
 }
 
-proc alcorn::cmd::char {cellname corner args} {
+# One line as each table finishes, with the core-minutes spent so far
+proc alcorn::char::progress {ctx names name} {
+    variable finished
+    if {![info exists finished] || [lindex $finished 0] ne [dict get $ctx dir]} {
+        set finished [list [dict get $ctx dir]]
+    }
+    lappend finished $name
+    set minutes 0.0
+    foreach {part value} [cpu [dict get $ctx dir]] {
+        if {$part eq "refine"} continue
+        set minutes [expr {$minutes + $value}]
+    }
+    puts [format "char %s %s: %s done, %d of %d tables, %.1f core-minutes so far" \
+        [dict get $ctx cell name] [dict get $ctx corner] $name [expr {[llength $finished] - 1}] [llength $names] $minutes]
+    flush stdout
+}
+
+proc alcorn::cmd::char {args} {
+    if {[llength $args] < 2} {
+        alcorn::usage
+    }
+    set args [lassign $args cellname corner]
     set options [alcorn::options $args {jobs 0 from {} refined all}]
     set path [alcorn::char::run $cellname $corner [dict get $options jobs] [dict get $options from] [dict get $options refined]]
     set parts [alcorn::char::cpu [file dirname $path]]
     set total 0.0
     set shares {}
+    # the refinement's own folders belong to another step
     foreach part [lsort [dict keys $parts]] {
+        if {$part eq "refine"} continue
         set minutes [dict get $parts $part]
         set total [expr {$total + $minutes}]
         lappend shares [format "%s %.1f" $part $minutes]

@@ -365,7 +365,7 @@ proc alcorn::check::schematic {cell} {
 # COMMAND
 proc alcorn::cmd::check {args} {
     if {[llength $args] != 1} {
-        alcorn::fail "usage: alcorn check CELL"
+        alcorn::usage
     }
     set cell [lindex $args 0]
     foreach kind {lvs c rc} {

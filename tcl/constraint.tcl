@@ -1,27 +1,56 @@
 namespace eval alcorn::constraint {
     variable ready 2.5e-9    ;# s, end of the preparing edges
+    variable lead 0.3e-9     ;# s, quiet time before the first trial edge
+    variable rest 2e-9       ;# s, after the last trial edge
+    variable half 32e-12     ;# s, half width of a predicted bracket
     variable reach 960e-12   ;# s, how far four doublings of a 64 ps bracket move an end
 }
 
 # TABLES
 # Per constraint table: the constrained pin and edge, whether its edge
 # comes before (setup, recovery) or after (hold, removal) the clock, the
-# stored value before the trial, and the pass rule.
+# stored value before the trial, and the pass rule and search of its arc
+# in the cell description.
 proc alcorn::constraint::tables {cell} {
     set data [dict get $cell data]
     set clear [dict get $cell clear]
-    return [dict create \
-        setup_rise    [dict create pin $data  edge rise side before stored 0 expect 1 rule flipflop type setup_rising] \
-        setup_fall    [dict create pin $data  edge fall side before stored 1 expect 0 rule flipflop type setup_rising] \
-        hold_rise     [dict create pin $data  edge rise side after  stored 1 expect 0 rule flipflop type hold_rising] \
-        hold_fall     [dict create pin $data  edge fall side after  stored 0 expect 1 rule flipflop type hold_rising] \
-        recovery_rise [dict create pin $clear edge rise side before stored 0 expect 1 rule flipflop type recovery_rising] \
-        removal_rise  [dict create pin $clear edge rise side after  stored 0 expect 0 rule removal  type removal_rising]]
+    set result {}
+    foreach {name pin edge side stored expect type} [list         setup_rise    $data  rise before 0 1 setup_rising \
+        setup_fall    $data  fall before 1 0 setup_rising \
+        hold_rise     $data  rise after  1 0 hold_rising \
+        hold_fall     $data  fall after  0 1 hold_rising \
+        recovery_rise $clear rise before 0 1 recovery_rising \
+        removal_rise  $clear rise after  0 0 removal_rising] {
+        set arc [lindex [alcorn::cell::arcs $cell $type] 0]
+        if {$arc eq {} || ![dict exists $arc rule]} {
+            alcorn::fail "[dict get $cell name]: the $type arc has no pass rule"
+        }
+        set search [expr {[dict exists $arc search] ? [dict get $arc search] : "secant"}]
+        if {$search ni {secant bisection}} {
+            alcorn::fail "[dict get $cell name]: the $type arc has search '$search', not secant or bisection"
+        }
+        dict set result $name [dict create pin $pin edge $edge side $side stored $stored expect $expect \
+            rule [dict get $arc rule] search $search type $type]
+    }
+    return $result
 }
 
 # The offset at which a constraint is surely met
 proc alcorn::constraint::relaxed {pinslew clockslew} {
     return [expr {0.6e-9 + ([alcorn::char::ramp $pinslew] + [alcorn::char::ramp $clockslew]) / 2}]
+}
+
+# The relaxed trial is shared by the entries whose reference delay starts
+# at the same pin and slew: the clock slew (a column) for the flip-flop
+# and clock-gate classes, the data slew (a row) for latch setup, whose
+# reference is D to Q. Classes judged on the output's rail have none.
+proc alcorn::constraint::relaxedkey {table pinslew clockslew} {
+    switch -- [dict get $table rule] {
+        flipflop - setup - hold - recovery - clockgate {return [list clock $clockslew]}
+        latch_setup {return [list pin $pinslew]}
+        removal - latch_hold {return {}}
+        default {alcorn::fail "no relaxed trial is known for rule [dict get $table rule]"}
+    }
 }
 
 # DECKS
@@ -65,11 +94,15 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
         measures [lmap line $measures {shiftline $line $ready}]]
 }
 
-# A begin time less READY: a number, or {BASE SIGN} for BASE-off or BASE+off
+# A begin time less READY: a number, or {BASE SIGN} for BASE-off or
+# BASE+off. Any other text is already in the trial's own time.
 proc alcorn::constraint::shifted {begin ready} {
     if {[llength $begin] == 2} {
         lassign $begin base sign
         return [format "%.6g%soff" [expr {$base - $ready}] $sign]
+    }
+    if {![string is double -strict $begin]} {
+        return $begin
     }
     return [expr {$begin - $ready}]
 }
@@ -86,33 +119,30 @@ proc alcorn::constraint::shiftline {line ready} {
     return [join $words]
 }
 
-# The clock edge is centred at T, and the constrained edge at T-off
-# (before) or T+off (after); T leaves room for every offset the search
-# may try.
-proc alcorn::constraint::deck {ctx table pinslew clockslew low high} {
+# The trial deck places the clock edge centred at tc and the constrained
+# edge at tc-off (before) or tc+off (after). Both are parameters, so each
+# trial starts its edges LEAD after the saved state and stops REST after
+# the last one, whatever the offset.
+proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     variable ready
     set cell [dict get $ctx cell]
-    set vdd [dict get $ctx vdd]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
-    set output [lindex [dict get $cell outputs] 0]
     dict with table {}
     set rp [alcorn::char::ramp $pinslew]
     set rc [alcorn::char::ramp $clockslew]
-    set span [expr {max(abs($low), abs($high))}]
-    set T [expr {$ready + 0.3e-9 + $rp + $span}]
-    set stop [expr {$T + max($high, 0) + $rp + $rc + 2e-9}]
     set sign [expr {$side eq "before" ? "-" : "+"}]
-    set moving [list [list [expr {$T - $rp / 2}] $sign] $edge $pinslew]
+    set moving [list [format "tc%soff-%.6g" $sign [expr {$rp / 2}]] $edge $pinslew]
+    set clocking [list [format "tc-%.6g" [expr {$rc / 2}]] rise $clockslew]
 
     # preparing edges
     set clockedges {}
     if {$stored} {
         lappend clockedges [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]
     }
-    lappend clockedges [list [expr {$T - $rc / 2}] rise $clockslew]
+    lappend clockedges $clocking
     if {$pin eq $data} {
         set start [expr {$edge eq "rise" ? 0 : 1}]
         set dataedges {}
@@ -130,18 +160,41 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew low high} {
     } else {
         set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
     }
-    set in [alcorn::char::level $ctx in]
-    set half [alcorn::char::level $ctx out]
-    set from [expr {$T - $rc}]
-    set measures [list \
-        [format "meas tran final find v(%s) at=%.6g" $output [expr {$stop - 1e-12}]] \
-        [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]] \
-        [format "meas tran vmax max v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]] \
-        [format "meas tran delay trig v(%s) val=%g td=%.6g rise=1 targ v(%s) val=%g td=%.6g cross=1" \
-            $clock $in $from $output $half $from]]
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
-    return [staged $ctx $title $specs $ready $loads $measures $stop "off=0"]
+    set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
+    set window [dict create pinramp $rp clockramp $rc side $side \
+        clock $clock output [lindex [dict get $cell outputs] 0] \
+        in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out]]
+    return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
+}
+
+# Clock centre, stop and the start of the judged window of a trial at
+# OFFSET, in the trial's own time
+proc alcorn::constraint::timing {window offset} {
+    variable lead
+    variable rest
+    dict with window {}
+    set s [expr {$side eq "before" ? -1 : 1}]
+    set tc [expr {$lead + max($clockramp / 2, $pinramp / 2 - $s * $offset)}]
+    set stop [expr {max($tc + $clockramp / 2, $tc + $s * $offset + $pinramp / 2) + $rest}]
+    return [list $tc $stop [expr {$tc - $clockramp}]]
+}
+
+# The commands of one trial: parameters, reset, transient, the facts that
+# the pass rules read, and the settle flag
+proc alcorn::constraint::commands {window offset step} {
+    lassign [timing $window $offset] tc stop from
+    dict with window {}
+    set end [expr {$stop - 1e-12}]
+    return [list [format "alterparam off=%.6g" $offset] [format "alterparam tc=%.6g" $tc] reset \
+        [format "tran 1e-12 %.6g 0 %g" $stop $step] \
+        [format "meas tran final find v(%s) at=%.6g" $output $end] \
+        [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from $end] \
+        [format "meas tran vmax max v(%s) from=%.6g to=%.6g" $output $from $end] \
+        [format "meas tran delay trig v(%s) val=%s td=%.6g rise=1 targ v(%s) val=%s td=%.6g cross=1" \
+            $clock $in $from $output $half $from] \
+        {*}[alcorn::char::settle $stop]]
 }
 
 # PULSES
@@ -245,53 +298,225 @@ proc alcorn::constraint::job {ctx dir deck settings} {
     return [alcorn::char::job $dir [dict get $deck deck] $run [dict create job.tcl $settings prep.sp [dict get $deck prep]]]
 }
 
-# One job per entry. With no prediction the bracket is wide and the
-# corner entries come first; the rest start from what the corners predict.
-# With WHICH all, every entry starts from PREDICT, another corner's table.
-# A wide bracket's deck has room for one doubling each way only, because
-# its window sets the length of every trial.
-proc alcorn::constraint::jobs {ctx table name {predict {}} {which {}}} {
-    lassign [dict get $ctx grids $name] pinslews clockslews
-    set dirs {}
-    set last1 [expr {[llength $pinslews] - 1}]
-    set last2 [expr {[llength $clockslews] - 1}]
-    set i 0
-    foreach pinslew $pinslews {
-        set j 0
-        foreach clockslew $clockslews {
-            set corner [expr {($i == 0 || $i == $last1) && ($j == 0 || $j == $last2)}]
-            if {$which eq "all" || ($predict eq {}) != !$corner} {
-                set dir [file join [dict get $ctx dir] $name e${i}_$j]
-                lappend dirs [entryjob $ctx $table $pinslew $clockslew $predict $dir]
-            }
-            incr j
-        }
-        incr i
-    }
-    return $dirs
+# ENTRY JOBS
+# Per table and corner, BASE holds a preparing run (prep), the shared
+# relaxed trials (relaxed/KEY) and the entries. The preparing edges are
+# the same for every entry of a table, so each job takes a copy of the
+# saved state and stays self-contained.
+proc alcorn::constraint::prepjob {ctx table base} {
+    set fast [dict get $ctx fast]
+    set built [deck $ctx $table $fast $fast]
+    return [alcorn::char::batch [file join $base prep] [dict get $built prep]]
 }
 
-# One entry at slews in ns; PREDICT is a table {index1 index2 values} in
-# ns whose bilinear value centres the bracket, or empty for a wide one.
-proc alcorn::constraint::entryjob {ctx table pinslew clockslew predict dir} {
+proc alcorn::constraint::saved {base} {
+    set dir [file join $base prep]
+    alcorn::char::figures $dir
+    set path [file join $dir prep.ic]
+    if {![file exists $path]} {
+        alcorn::fail "$dir: the preparing run wrote no prep.ic"
+    }
+    return [alcorn::readfile $path]
+}
+
+proc alcorn::constraint::relaxeddir {base key} {
+    lassign $key kind slew
+    return [file join $base relaxed [string map {. p} ${kind}_[format %.6g $slew]]]
+}
+
+# The relaxed trial of KEY runs at the fast edge on the other axis.
+proc alcorn::constraint::relaxedjob {ctx table base key} {
+    set fast [dict get $ctx fast]
+    lassign $key kind slew
+    set slew [expr {$slew * 1e-9}]
+    lassign [expr {$kind eq "clock" ? [list $fast $slew] : [list $slew $fast]}] pinslew clockslew
+    set built [deck $ctx $table $pinslew $clockslew]
+    set settings [dict create mode relaxed rule [dict get $table rule] expect [dict get $table expect] rail 0 \
+        vdd [dict get $ctx vdd] window [dict get $built window] step [dict get $ctx maxstep]]
+    set offset [relaxed $pinslew $clockslew]
+    dict set settings offset $offset
+    dict set settings low $offset
+    dict set settings high $offset
+    return [trialjob [relaxeddir $base $key] [dict get $built deck] $settings [saved $base]]
+}
+
+proc alcorn::constraint::relaxedof {base key} {
+    set path [file join [relaxeddir $base $key] result.tcl]
+    set result [alcorn::readfile $path]
+    if {![dict exists $result delay]} {
+        alcorn::fail "$path: no relaxed delay"
+    }
+    return [dict get $result delay]
+}
+
+# One entry at slews in ns. PREDICTED is the value in ns that centres a
+# bracket of 64 ps, or empty for a wide bracket and a bisection.
+proc alcorn::constraint::entryjob {ctx table base pinslew clockslew predicted dir} {
+    variable half
+    variable reach
     set sp [expr {$pinslew * 1e-9}]
     set sc [expr {$clockslew * 1e-9}]
-    set relaxed [relaxed $sp $sc]
-    if {$predict eq {}} {
+    set search [dict get $table search]
+    if {$predicted eq {}} {
         set wide [expr {0.5e-9 + [alcorn::char::ramp $sp] / 2}]
         set bracket [list [expr {-$wide}] $wide]
-        set reach [expr {2 * $wide}]
+        set guess 0.0
+        set far [expr {2 * $wide}]
+        set search bisection
     } else {
-        set guess [expr {1e-9 * [alcorn::interp::bilinear {*}$predict $pinslew $clockslew]}]
-        set bracket [alcorn::bisect::around $guess]
-        set reach $alcorn::constraint::reach
+        set guess [expr {1e-9 * $predicted}]
+        set bracket [alcorn::bisect::around $guess $half]
+        set far $reach
     }
-    set low [expr {min([lindex $bracket 0] - $reach, 0)}]
-    set high [expr {max([lindex $bracket 1] + $reach, $relaxed)}]
-    set deck [deck $ctx $table $sp $sc $low $high]
-    set settings [dict create rule [dict get $table rule] bracket $bracket passing high \
-        relaxed $relaxed expect [dict get $table expect] rail 0 low $low high $high]
-    return [job $ctx $dir $deck $settings]
+    set key [relaxedkey $table $pinslew $clockslew]
+    set delay [expr {$key eq {} ? {} : [relaxedof $base $key]}]
+    set built [deck $ctx $table $sp $sc]
+    set settings [dict create mode search search $search rule [dict get $table rule] \
+        expect [dict get $table expect] rail 0 vdd [dict get $ctx vdd] relaxed $delay \
+        predicted $guess bracket $bracket passing high \
+        low [expr {[lindex $bracket 0] - $far}] high [expr {[lindex $bracket 1] + $far}] \
+        window [dict get $built window] step [dict get $ctx maxstep]]
+    return [trialjob $dir [dict get $built deck] $settings [saved $base]]
+}
+
+proc alcorn::constraint::trialjob {dir deck settings saved} {
+    set run "tclsh [alcorn::path bin alcorn] trial ."
+    return [alcorn::char::job $dir $deck $run [dict create job.tcl $settings prep.ic $saved]]
+}
+
+# PREDICTION
+# An entry is predicted from its finished neighbours: the plane through
+# the three below and beside it, or the line through the two before it on
+# its edge of the grid. With a reference table (another corner), the
+# neighbours' departure from it is extrapolated instead, which is far
+# smoother. DONE maps {i j} to values in ns.
+proc alcorn::constraint::predict {index1 index2 done i j {reference {}}} {
+    set base [list apply {{index1 index2 reference i j} {
+        if {$reference eq {}} {
+            return 0.0
+        }
+        alcorn::interp::bilinear {*}$reference [lindex $index1 $i] [lindex $index2 $j]
+    }} $index1 $index2 $reference]
+    set r [list apply {{done base i j} {
+        if {![dict exists $done [list $i $j]]} {
+            alcorn::fail "prediction: entry $i $j is not done"
+        }
+        expr {[dict get $done [list $i $j]] - [{*}$base $i $j]}
+    }} $done $base]
+    if {$i > 0 && $j > 0} {
+        set value [expr {[{*}$r [expr {$i - 1}] $j] + [{*}$r $i [expr {$j - 1}]] - [{*}$r [expr {$i - 1}] [expr {$j - 1}]]}]
+    } elseif {$i > 0 || $j > 0} {
+        # along the edge, by the axis that moves
+        set axis [expr {$i > 0 ? $index1 : $index2}]
+        set k [expr {max($i, $j)}]
+        set at [list apply {{r i j k} {
+            {*}$r [expr {$i > 0 ? $k : 0}] [expr {$i > 0 ? 0 : $k}]
+        }} $r $i $j]
+        set v1 [{*}$at [expr {$k - 1}]]
+        if {$k == 1} {
+            set value $v1
+        } else {
+            set v2 [{*}$at [expr {$k - 2}]]
+            set x0 [lindex $axis $k]
+            set x1 [lindex $axis $k-1]
+            set x2 [lindex $axis $k-2]
+            set value [expr {$v1 + ($v1 - $v2) * ($x0 - $x1) / ($x1 - $x2)}]
+        }
+    } elseif {$reference ne {}} {
+        set value 0.0
+    } else {
+        return {}
+    }
+    return [expr {$value + [{*}$base $i $j]}]
+}
+
+# DIAGONAL WAVES
+# Entries run by diagonals of the grid, i + j = k, each wave predicted by
+# the waves before it, across all tables at once so that every worker has
+# a job. PROGRESS is called with each table name as it finishes.
+proc alcorn::constraint::grid {ctx tables references workers progress} {
+    set dir [dict get $ctx dir]
+
+    set dirs {}
+    dict for {name table} $tables {
+        lappend dirs [prepjob $ctx $table [file join $dir $name]]
+    }
+    alcorn::jobs::run $dirs $workers
+
+    set dirs {}
+    dict for {name table} $tables {
+        lassign [dict get $ctx grids $name] pinslews clockslews
+        set keys {}
+        foreach pinslew $pinslews {
+            foreach clockslew $clockslews {
+                set key [relaxedkey $table $pinslew $clockslew]
+                if {$key ne {} && $key ni $keys} {
+                    lappend keys $key
+                    lappend dirs [relaxedjob $ctx $table [file join $dir $name] $key]
+                }
+            }
+        }
+    }
+    alcorn::jobs::run $dirs $workers
+
+    set done [dict map {name table} $tables {list}]
+    set last [::tcl::mathfunc::max {*}[lmap {name table} $tables {
+        expr {[llength [lindex [dict get $ctx grids $name] 0]] + [llength [lindex [dict get $ctx grids $name] 1]] - 2}
+    }]]
+    for {set k 0} {$k <= $last} {incr k} {
+        set dirs {}
+        set plan {}
+        dict for {name table} $tables {
+            lassign [dict get $ctx grids $name] pinslews clockslews
+            set reference [expr {[dict exists $references $name] ? [dict get $references $name] : {}}]
+            for {set i [expr {max(0, $k - [llength $clockslews] + 1)}]} {$i <= min($k, [llength $pinslews] - 1)} {incr i} {
+                set j [expr {$k - $i}]
+                set predicted [predict $pinslews $clockslews [dict get $done $name] $i $j $reference]
+                set entry [file join $dir $name e${i}_$j]
+                lappend dirs [entryjob $ctx $table [file join $dir $name] \
+                    [lindex $pinslews $i] [lindex $clockslews $j] $predicted $entry]
+                lappend plan $name $i $j $entry
+            }
+        }
+        alcorn::jobs::run $dirs $workers
+        foreach {name i j entry} $plan {
+            dict set done $name [list $i $j] [expr {1e9 * [alcorn::char::entry $entry]}]
+        }
+        dict for {name table} $tables {
+            lassign [dict get $ctx grids $name] pinslews clockslews
+            if {$k == [llength $pinslews] + [llength $clockslews] - 2} {
+                {*}$progress $name
+            }
+        }
+    }
+}
+
+# Entries at any slew pairs, each predicted by PREDICT (a command given
+# the pair in ns, returning ns), under BASE; returns values in ns by pair.
+proc alcorn::constraint::solve {ctx table base pairs predict workers} {
+    alcorn::jobs::run [list [prepjob $ctx $table $base]] $workers
+    set keys {}
+    set dirs {}
+    foreach pair $pairs {
+        set key [relaxedkey $table {*}$pair]
+        if {$key ne {} && $key ni $keys} {
+            lappend keys $key
+            lappend dirs [relaxedjob $ctx $table $base $key]
+        }
+    }
+    alcorn::jobs::run $dirs $workers
+    set dirs {}
+    foreach pair $pairs {
+        lassign $pair x y
+        set dir [file join $base [string map {. p} p[format %.6g $x]_[format %.6g $y]]]
+        lappend dirs [entryjob $ctx $table $base $x $y [{*}$predict $x $y] $dir]
+    }
+    alcorn::jobs::run $dirs $workers
+    set result {}
+    foreach pair $pairs dir $dirs {
+        dict set result $pair [expr {1e9 * [alcorn::char::entry $dir]}]
+    }
+    return $result
 }
 
 # Pulse widths in two waves, as the clear arcs: every side state at the
@@ -368,49 +593,135 @@ proc alcorn::constraint::pulsedir {ctx arc level side index} {
 }
 
 # TRIALS
-# One ngspice process per entry: the relaxed trial, then the bisection,
-# with alterparam and reset between trials.
-proc alcorn::cmd::trial {dir} {
+# One ngspice process per job, with alterparam and reset between trials.
+# A relaxed job runs one trial; an entry searches with the secant or by
+# bisection against the relaxed delay in its settings. A pulse job, and
+# the check's decide and bisect jobs, run their own relaxed trial first.
+proc alcorn::cmd::trial {args} {
+    if {[llength $args] != 1} {
+        alcorn::usage
+    }
+    set dir [lindex $args 0]
     set settings [alcorn::readfile [file join $dir job.tcl]]
-    set prep [file join $dir prep.txt]
-    alcorn::outcome::parse [alcorn::readfile $prep] $prep
+    set mode [expr {[dict exists $settings mode] ? [dict get $settings mode] : "pulse"}]
+    if {$mode eq "pulse"} {
+        set prep [file join $dir prep.txt]
+        alcorn::outcome::parse [alcorn::readfile $prep] $prep
+    }
     if {![file exists [file join $dir prep.ic]]} {
         alcorn::fail "$dir: the preparing run wrote no prep.ic"
     }
+    set rule [dict get $settings rule]
+    set params [dict create vdd [dict get $settings vdd] expect [dict get $settings expect] \
+        rail [dict get $settings rail] source $dir]
     set channel [alcorn::session::open [file join $dir deck.sp]]
-    set trials {}
     try {
         set run [list alcorn::constraint::once $channel $settings $dir]
-        set params [dict create vdd [dict get $settings vdd] expect [dict get $settings expect] \
-            rail [dict get $settings rail]]
-        set figures [{*}$run [dict get $settings relaxed]]
-        if {[dict get $settings rule] ne "removal"} {
-            if {![dict exists $figures delay]} {
-                alcorn::fail "$dir: the relaxed trial has no output edge"
+        switch -- $mode {
+            relaxed {
+                set result [alcorn::constraint::relaxedtrial $run $rule $params [dict get $settings offset] $dir]
             }
-            dict set params relaxed [dict get $figures delay]
+            search {
+                if {[dict get $settings relaxed] ne {}} {
+                    dict set params relaxed [dict get $settings relaxed]
+                }
+                set result [alcorn::constraint::search $run $rule $params $settings]
+                dict set result relaxed [dict get $settings relaxed]
+            }
+            decide - bisect {
+                set relaxed [alcorn::constraint::relaxedtrial $run $rule $params [dict get $settings offset] $dir]
+                if {[dict exists $relaxed delay]} {
+                    dict set params relaxed [dict get $relaxed delay]
+                }
+                set judge [list alcorn::constraint::judged $run $rule $params]
+                if {$mode eq "decide"} {
+                    set result [dict create outcomes [lmap offset [dict get $settings trials] {{*}$judge $offset}]]
+                } else {
+                    set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] \
+                        [dict create passing [dict get $settings passing]]]
+                }
+                dict set result relaxed $relaxed
+            }
+            pulse {
+                set relaxed [alcorn::constraint::relaxedtrial $run $rule $params [dict get $settings relaxed] $dir]
+                if {[dict exists $relaxed delay]} {
+                    dict set params relaxed [dict get $relaxed delay]
+                }
+                set judge [list alcorn::constraint::judged $run $rule $params]
+                set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] \
+                    [dict create passing [dict get $settings passing]]]
+                dict set result relaxed $params
+            }
+            default {
+                alcorn::fail "$dir: unknown job mode '$mode'"
+            }
         }
-        if {[alcorn::outcome::judge $figures [dict get $settings rule] $params] ne "pass"} {
-            alcorn::fail "$dir: the relaxed trial fails"
-        }
-        set judge [list alcorn::constraint::judged $run [dict get $settings rule] $params]
-        set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] \
-            [dict create passing [dict get $settings passing]]]
-        dict set result relaxed $params
     } finally {
         alcorn::session::close $channel
     }
     alcorn::writefile [file join $dir result.tcl] $result
 }
 
+# A relaxed trial must pass; a class with a reference delay must also
+# show the output edge that gives it.
+proc alcorn::constraint::relaxedtrial {run rule params offset dir} {
+    set figures [{*}$run $offset]
+    set result [dict create figures $figures]
+    if {$rule ni {removal latch_hold}} {
+        if {![dict exists $figures delay]} {
+            alcorn::fail "$dir: the relaxed trial has no output edge"
+        }
+        dict set params relaxed [dict get $figures delay]
+        dict set result delay [dict get $figures delay]
+    }
+    if {[alcorn::outcome::judge $figures $rule $params] ne "pass"} {
+        alcorn::fail "$dir: the relaxed trial fails"
+    }
+    return $result
+}
+
+# The search of one entry; a class with no reference delay, or a job
+# marked so, bisects.
+proc alcorn::constraint::search {run rule params settings} {
+    set judge [list alcorn::constraint::judged $run $rule $params]
+    set passing [dict get $settings passing]
+    lassign [dict get $settings bracket] low high
+    if {[dict get $settings search] eq "bisection" || ![dict exists $params relaxed]} {
+        set result [alcorn::bisect::search $judge $low $high [dict create passing $passing]]
+        dict set result method bisection
+        return $result
+    }
+    set relaxed [dict get $params relaxed]
+    set measured [list alcorn::constraint::measured $run $rule $params]
+    return [alcorn::bisect::secant $measured [dict get $settings predicted] $low $high \
+        [expr {0.1 * $relaxed}] [dict create passing $passing]]
+}
+
+# The outcome of a trial and its push-out over the relaxed delay, empty
+# when the output did not reach the expected rail with an edge
+proc alcorn::constraint::measured {run rule params offset} {
+    set figures [{*}$run $offset]
+    set outcome [alcorn::outcome::judge $figures $rule $params]
+    set pushout {}
+    set rail [expr {[dict get $params expect] * [dict get $params vdd]}]
+    if {[dict exists $figures delay] && abs([dict get $figures final] - $rail) <= 0.1 * [dict get $params vdd]} {
+        set pushout [expr {[dict get $figures delay] - [dict get $params relaxed]}]
+    }
+    return [dict create outcome $outcome pushout $pushout]
+}
+
 proc alcorn::constraint::once {channel settings dir offset} {
     if {$offset < [dict get $settings low] || $offset > [dict get $settings high]} {
-        alcorn::fail "$dir: offset $offset lies outside the deck's window"
+        alcorn::fail "$dir: offset $offset lies outside the search's range"
     }
-    set stop [dict get $settings stop]
-    set commands [list "alterparam off=[format %.6g $offset]" reset]
-    lappend commands {*}[dict get $settings commands]
-    lappend commands {*}[alcorn::char::settle $stop]
+    if {[dict exists $settings window]} {
+        set commands [commands [dict get $settings window] $offset [dict get $settings step]]
+    } else {
+        set stop [dict get $settings stop]
+        set commands [list "alterparam off=[format %.6g $offset]" reset]
+        lappend commands {*}[dict get $settings commands]
+        lappend commands {*}[alcorn::char::settle $stop]
+    }
     set text [alcorn::session::send $channel $commands "$dir offset $offset"]
     set parsed [alcorn::outcome::parse $text "$dir offset $offset"]
     return [dict get $parsed figures]

@@ -169,11 +169,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             "      fall_capacitance : [number [expr {[dict get $capacitance fall] * $cap}]];"
         foreach arc [dict get $cell arcs] {
             if {[dict get $arc pin] ne $pin} continue
-            if {[dict get $arc type] in $leaveout} {
-                lappend out "      /* [dict get $arc type] to [dict get $arc related] left out: it misses its bound between grid points */"
-                continue
-            }
-            lappend out {*}[checkgroup $arc $result $time $constraintvars]
+            lappend out {*}[checkgroup $arc $result $time $constraintvars $leaveout]
         }
         dict for {state edges} [dict get $result passive $pin energy] {
             set when [when $state $cell]
@@ -225,10 +221,16 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     return [join $out \n]
 }
 
-# Constraint and pulse-width groups on an input pin
-proc alcorn::liberty::checkgroup {arc result time variables} {
+# Constraint and pulse-width groups on an input pin. LEAVEOUT names timing
+# types, or constraint tables such as hold_rise, that are not written
+# because a measured miss stands against them in signoff/pending.
+proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
     set type [dict get $arc type]
     set grids [dict get $result grids]
+    set left "      /* $type to [dict get $arc related] left out: it misses its bound between grid points */"
+    if {$type in $leaveout} {
+        return [list $left]
+    }
     set out [list "      timing () \{" "        related_pin : \"[dict get $arc related]\";" "        timing_type : $type;"]
     if {$type eq "min_pulse_width"} {
         foreach level [dict get $arc levels] {
@@ -238,11 +240,20 @@ proc alcorn::liberty::checkgroup {arc result time variables} {
         }
     } else {
         set base [lindex [split $type _] 0]
+        set written 0
         foreach edge {rise fall} {
             set name ${base}_$edge
             if {![dict exists $result constraint $name]} continue
+            if {$name in $leaveout} {
+                lappend out "        /* $name left out: it misses its bound between grid points */"
+                continue
+            }
             lappend out [table 8 ${edge}_constraint constraint $variables [dict get $grids $name] \
                 [dict get $result constraint $name] $time]
+            incr written
+        }
+        if {$written == 0} {
+            return [list $left]
         }
     }
     lappend out "      \}"
@@ -289,10 +300,11 @@ proc alcorn::cmd::liberty {corner args} {
     set cells [dict get $options cells]
     set output [dict get $options output]
     set leaveout [dict get $options leave-out]
-    set known {setup_rising hold_rising recovery_rising removal_rising min_pulse_width}
+    set known {setup_rising hold_rising recovery_rising removal_rising min_pulse_width
+        setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}
     foreach type $leaveout {
         if {$type ni $known} {
-            alcorn::fail "--leave-out: '$type' is no timing type of the cells"
+            alcorn::fail "--leave-out: '$type' is no timing type or constraint table of the cells"
         }
     }
     set results {}

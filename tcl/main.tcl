@@ -1,7 +1,30 @@
 namespace eval alcorn::cmd {}
 
+namespace eval alcorn {
+    # arguments of each step, for its usage line
+    variable usages {
+        corners  {[KIT]}
+        extract  {CELL [--cthresh FF] [--rthresh OHM] [--halo UM]}
+        check    {CELL}
+        char     {CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]}
+        liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
+        refine   {CELL CORNER [--tables TABLES] [--jobs N]}
+        verify   {CELL CORNER [--library FILE] [--report FILE]}
+        constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N]}
+        paths    {CELL CORNER [--library FILE] [--report FILE]}
+        mapping  {LIBRARY [--report FILE]}
+        trial    {DIR}
+    }
+}
+
+# A wrong call of a step: main prints the message and the step's usage.
+proc alcorn::usage {{message {wrong arguments}}} {
+    return -code error -errorcode {ALCORN USAGE} $message
+}
+
 # Each step is a proc alcorn::cmd::STEP taking the words after its name.
 proc alcorn::main {argv} {
+    variable usages
     set steps [lsort [lmap name [info procs ::alcorn::cmd::*] {namespace tail $name}]]
     if {[llength $argv] == 0 || [lindex $argv 0] ni $steps} {
         puts stderr "usage: alcorn STEP ARGS...\nsteps: [join $steps {, }]"
@@ -9,7 +32,18 @@ proc alcorn::main {argv} {
     }
     set step [lindex $argv 0]
     if {[catch {alcorn::cmd::$step {*}[lrange $argv 1 end]} message options]} {
-        if {[dict get $options -errorcode] eq "ALCORN"} {
+        set code [dict get $options -errorcode]
+        set wrongargs [expr {[lrange $code 0 1] eq {TCL WRONGARGS}
+            && [string match "wrong # args: should be \"alcorn::cmd::$step*" $message]}]
+        if {$code eq {ALCORN USAGE} || $wrongargs} {
+            if {!$wrongargs} {
+                puts stderr "alcorn $step: $message"
+            }
+            set text [expr {[dict exists $usages $step] ? [dict get $usages $step] : "ARGS..."}]
+            puts stderr "usage: alcorn $step $text"
+            return 2
+        }
+        if {[lindex $code 0] eq "ALCORN"} {
             puts stderr "alcorn $step: $message"
         } else {
             puts stderr [dict get $options -errorinfo]

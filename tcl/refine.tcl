@@ -1,7 +1,7 @@
 namespace eval alcorn::refine {
     variable rounds 3
     variable delaybound {relative 0.025 absolute 0.001}      ;# half of 5 % or 2 ps, in ns
-    variable constraintbound {relative 0 absolute 0.0025}    ;# half of 5 ps, in ns
+    variable constraintbound {relative 0 absolute 0.0035}    ;# 5 ps less a margin of 1.5 ps, in ns
 }
 
 proc alcorn::refine::key {x y} {
@@ -51,24 +51,39 @@ proc alcorn::refine::merge {index added} {
 # Rounds of the rule on tables that share one pair of index vectors;
 # SIMULATE fills the cache for a list of points. After the last round the
 # grid is judged once more, and an interval still unmet fails.
-proc alcorn::refine::run {tables index1 index2 simulate bound label cache} {
+# With OUTCOME, the name of a variable, a grid still unmet after the last
+# round is returned as it stands and the variable gets its misses, the
+# worst probe and the rounds; without it the grid fails.
+proc alcorn::refine::run {tables index1 index2 simulate bound label cache {outcome {}}} {
     variable rounds
+    if {$outcome ne {}} {
+        upvar 1 $outcome summary
+    }
     for {set round 0} {$round <= $rounds} {incr round} {
         set cache [{*}$simulate $index1 $index2 [points $index1 $index2] $cache]
         set added1 {}
         set added2 {}
         set misses {}
+        set worst {}
         foreach table $tables {
             set values [grid $cache $table $index1 $index2]
-            set outcome [alcorn::interp::refine $index1 $index2 $values \
+            set result [alcorn::interp::refine $index1 $index2 $values \
                 [list alcorn::refine::lookup $cache $table] $bound]
-            foreach miss [dict get $outcome misses] {
+            foreach miss [dict get $result misses] {
                 lappend misses [list $table {*}$miss]
             }
-            lappend added1 {*}[lrange [dict get $outcome index1] 0 end]
-            lappend added2 {*}[lrange [dict get $outcome index2] 0 end]
+            lassign [dict get $result worst] x y direct interpolated
+            if {$x ne {} && ($worst eq {} || abs($direct - $interpolated) > abs([lindex $worst 3] - [lindex $worst 4]))} {
+                set worst [list $table $x $y $direct $interpolated]
+            }
+            lappend added1 {*}[lrange [dict get $result index1] 0 end]
+            lappend added2 {*}[lrange [dict get $result index2] 0 end]
         }
+        set summary [dict create rounds $round misses $misses worst $worst]
         if {[llength $misses] == 0} {
+            return [list $index1 $index2]
+        }
+        if {$round == $rounds && $outcome ne {}} {
             return [list $index1 $index2]
         }
         if {$round == $rounds} {
@@ -171,26 +186,21 @@ proc alcorn::refine::delay {ctx} {
 }
 
 # CONSTRAINT GRIDS
-# Each point is a bisection whose bracket the current table predicts.
+# Each probe is an entry whose prediction is the current table, so
+# nearly every one takes the secant.
 proc alcorn::refine::constraintsim {ctx name table index1 index2 points cache} {
-    set dirs {}
-    set plan {}
     set predict [list $index1 $index2 [grid $cache $name $index1 $index2]]
+    set missing [lmap point $points {expr {[dict exists $cache $point] ? [continue] : $point}}]
     set base [file join [dict get $ctx dir] refine $name]
-    foreach point $points {
-        if {[dict exists $cache $point]} continue
-        lassign $point x y
-        set dir [file join $base [string map {. p} p${x}_$y]]
-        lappend dirs [alcorn::constraint::entryjob $ctx $table $x $y $predict $dir]
-        lappend plan $point $dir
-    }
-    alcorn::jobs::run $dirs
-    foreach {point dir} $plan {
-        dict set cache $point $name [expr {1e9 * [alcorn::char::entry $dir]}]
+    set values [alcorn::constraint::solve $ctx $table $base $missing \
+        [list apply {{predict x y} {alcorn::interp::bilinear {*}$predict $x $y}} $predict] 0]
+    foreach point $missing {
+        dict set cache $point $name [dict get $values $point]
     }
     return $cache
 }
 
+# The refined pair of a constraint table, and its outcome
 proc alcorn::refine::constraint {ctx name} {
     variable constraintbound
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] $name]
@@ -202,7 +212,8 @@ proc alcorn::refine::constraint {ctx name} {
         }
     }
     set simulate [list alcorn::refine::constraintsim $ctx $name $table]
-    return [run [list $name] $index1 $index2 $simulate $constraintbound $name $cache]
+    set pair [run [list $name] $index1 $index2 $simulate $constraintbound $name $cache outcome]
+    return [list $pair $outcome]
 }
 
 # Result tables of the characterisation at this corner, with TABLE on
@@ -220,36 +231,61 @@ proc alcorn::refine::results {ctx table} {
 }
 
 # REFINE STEP
-# Writes config/grids.tcl with the kept vectors of the cell.
-proc alcorn::cmd::refine {cellname corner args} {
-    set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}}]
+# Writes config/grids.tcl: the delay pair under the cell, for its process
+# family, and each constraint pair under CELL/CORNER with the run.
+proc alcorn::cmd::refine {args} {
+    if {[llength $args] < 2} {
+        alcorn::usage
+    }
+    set args [lassign $args cellname corner]
+    set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} jobs 0}]
+    if {[dict get $options jobs] > 0} {
+        set ::env(ALCORN_JOBS) [dict get $options jobs]
+    }
     set names [dict get $options tables]
     set ctx [alcorn::char::context $cellname $corner]
-    set kept [dict get $ctx grids]
+    set grids [alcorn::config grids]
+    set bound [expr {1000 * [dict get $alcorn::refine::constraintbound absolute]}]
     foreach name $names {
         if {$name eq "delay"} {
-            dict set kept delay [alcorn::refine::delay $ctx]
+            set pair [alcorn::refine::delay $ctx]
+            dict set grids $cellname delay $pair
+            set note {}
         } else {
-            dict set kept $name [alcorn::refine::constraint $ctx $name]
+            lassign [alcorn::refine::constraint $ctx $name] pair outcome
+            set key $cellname/$corner
+            set worst [dict get $outcome worst]
+            set rounds [dict get $outcome rounds]
+            set grown [expr {$rounds == 0 ? "kept as started" : $rounds == 1 ? "grown once" : "grown $rounds times"}]
+            set note [format "%s: %s against %.1f ps, worst probe %.1f ps at %s %s ns" $name $grown $bound \
+                [expr {1000 * abs([lindex $worst 3] - [lindex $worst 4])}] [lindex $worst 1] [lindex $worst 2]]
+            if {[llength [dict get $outcome misses]] > 0} {
+                append note ", unmet at [llength [dict get $outcome misses]] probes"
+            }
+            dict set grids $key $name $pair
+            set runs [expr {[dict exists $grids $key run] ? [dict get $grids $key run] : {}}]
+            set runs [lmap line $runs {expr {[string match "$name: *" $line] ? [continue] : $line}}]
+            lappend runs "$note (bin/alcorn refine $cellname $corner, [clock format [clock seconds] -format %Y-%m-%d -gmt 1])"
+            dict set grids $key run $runs
         }
-        puts "refine $cellname $corner: $name [join [lmap index [dict get $kept $name] {llength $index}] { by }]"
+        puts "refine $cellname $corner: $name [join [lmap index $pair {llength $index}] { by }] $note"
         # written after every table, so a stopped run keeps what it found
-        alcorn::refine::keep $cellname $corner $kept
+        alcorn::refine::keep $grids
     }
 }
 
-proc alcorn::refine::keep {cellname corner kept} {
-    set grids [alcorn::config grids]
-    dict set grids $cellname $kept
-    set lines [list "# Written by 'bin/alcorn refine $cellname $corner'; index vectors in ns and pF."]
-    dict for {cell tables} $grids {
-        lappend lines "set $cell \{"
+proc alcorn::refine::keep {grids} {
+    set lines [list "# Written by 'bin/alcorn refine'; index vectors in ns and pF. Delay and" \
+        "# slew vectors are kept per cell for the process family, constraint" \
+        "# vectors per cell and corner with the run that made them."]
+    dict for {key tables} $grids {
+        lappend lines "set $key \{"
         dict for {name pair} $tables {
             # the passive power slews are the kit's, never refined
             if {$name eq "passive"} continue
             lappend lines "    $name \{"
-            foreach index $pair {
-                lappend lines "        \{[join $index]\}"
+            foreach item $pair {
+                lappend lines "        \{[join $item]\}"
             }
             lappend lines "    \}"
         }

@@ -72,12 +72,12 @@ proc alcorn::report {built report text} {
 proc alcorn::options {words defaults} {
     set result $defaults
     if {[llength $words] % 2} {
-        alcorn::fail "option [lindex $words end] has no value"
+        alcorn::usage "option [lindex $words end] has no value"
     }
     foreach {option value} $words {
         set name [string range $option 2 end]
         if {[string range $option 0 1] ne "--" || ![dict exists $defaults $name]} {
-            alcorn::fail "unknown option $option"
+            alcorn::usage "unknown option $option"
         }
         dict set result $name $value
     }

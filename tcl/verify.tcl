@@ -1,4 +1,5 @@
 namespace eval alcorn::verify {
+    variable margin 5e-12      ;# s, constraint check either side of the model value
     variable seed 20261219
     variable count 12          ;# off-grid points per table, at least
     variable relative 0.05     ;# allowed error of a model value
@@ -9,7 +10,7 @@ namespace eval alcorn::verify {
 # Off-grid points that cover every interval of both axes, the last ones
 # included: point k lies in interval k mod (n1-1) of the first axis and
 # in a shuffled interval of the second, at a seeded random place inside.
-proc alcorn::verify::points {index1 index2 {count 0}} {
+proc alcorn::verify::points {index1 index2 {count 0} {offset 0}} {
     variable seed
     if {$count <= 0} {
         set count $alcorn::verify::count
@@ -20,7 +21,7 @@ proc alcorn::verify::points {index1 index2 {count 0}} {
         alcorn::fail "unseen points need two entries on each axis"
     }
     set count [expr {max($count, $intervals1, $intervals2)}]
-    expr {srand($seed)}
+    expr {srand($seed + $offset)}
     set order {}
     while {[llength $order] < $count} {
         set round {}
@@ -138,15 +139,20 @@ proc alcorn::verify::parsedcalc {text source} {
     return $result
 }
 
-proc alcorn::verify::modelvalues {library cell points arcs dir} {
-    set library [file normalize $library]
+# OpenSTA on a one-cell netlist with SCRIPT as NAME.tcl; returns its log
+proc alcorn::verify::sta {cell dir name script} {
     file mkdir $dir
     alcorn::writefile [file join $dir one.v] [verilog $cell]
-    alcorn::writefile [file join $dir dcalc.tcl] [stascript $library $cell $points $arcs]
-    set log [file join $dir dcalc.log]
-    if {[catch {exec sh -c "cd '$dir' && sta -no_splash -exit dcalc.tcl > dcalc.log 2>&1"} message]} {
+    alcorn::writefile [file join $dir $name.tcl] $script
+    set log [file join $dir $name.log]
+    if {[catch {exec sh -c "cd '$dir' && sta -no_splash -exit $name.tcl > $name.log 2>&1"} message]} {
         alcorn::fail "$log: OpenSTA failed: $message"
     }
+    return $log
+}
+
+proc alcorn::verify::modelvalues {library cell points arcs dir} {
+    set log [sta $cell $dir dcalc [stascript [file normalize $library] $cell $points $arcs]]
     return [parsedcalc [alcorn::readfile $log] $log]
 }
 
@@ -253,5 +259,278 @@ proc alcorn::cmd::verify {cellname corner args} {
     alcorn::report [alcorn::path build verify $corner $cellname unseen.md] $report "[join $lines \n]\n"
     if {$failed > 0} {
         alcorn::fail "$cellname $corner: $failed tables miss at unseen points"
+    }
+}
+
+# CONSTRAINTS AT UNSEEN PAIRS
+# Seeded off-grid slew pairs cover every interval of both axes of each
+# constraint table. At each pair, with its own relaxed trial, the model
+# value that OpenSTA reads moved MARGIN to the passing side must pass and
+# moved MARGIN to the failing side must fail. A pair that misses, and the
+# first pair of each table, is bisected in full for its error.
+
+# Timing check type and constrained edge of each table, as OpenSTA names
+# them
+proc alcorn::verify::checkkind {table} {
+    set type [dict get $table type]
+    if {![regexp {^(setup|hold|recovery|removal)_rising$} $type -> kind]} {
+        alcorn::fail "constraint check: no OpenSTA check for $type"
+    }
+    return [list $kind [dict get $table edge]]
+}
+
+proc alcorn::verify::checkscript {library cell tables pairs} {
+    set clock [dict get $cell clock]
+    set others [lmap pin [dict keys [dict get $cell pins]] {
+        expr {[dict get $cell pins $pin direction] eq "input" && $pin ne $clock ? $pin : [continue]}
+    }]
+    set lines [list "read_liberty $library" "read_verilog one.v" "link_design one" \
+        "set sta_recovery_removal_checks_enabled 1" \
+        "create_clock -name clk -period 20 \[get_ports $clock\]" \
+        "set_input_delay 0 -clock clk \[get_ports {$others}\]"]
+    dict for {name table} $tables {
+        lassign [checkkind $table] kind edge
+        set pin [dict get $table pin]
+        set delay [expr {$kind in {setup recovery} ? "max" : "min"}]
+        foreach pair [dict get $pairs $name] {
+            lassign $pair pinslew clockslew
+            lappend lines "puts \"@@pair $name $pinslew $clockslew\"" \
+                "set_input_transition $pinslew \[get_ports $pin\]" \
+                "set_clock_transition $clockslew \[get_clocks clk\]" \
+                "report_checks -${edge}_to \[get_pins dut/$pin\] -path_delay $delay -digits 6"
+        }
+    }
+    lappend lines exit
+    return [join $lines \n]
+}
+
+# Model values in ns by table and pair. OpenSTA prints a setup or
+# recovery time as minus the table value and a hold or removal time as
+# the value itself.
+proc alcorn::verify::parsechecks {text source tables} {
+    set result {}
+    set name {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^@@pair (\S+) (\S+) (\S+)$} $line -> name pinslew clockslew]} {
+            if {![dict exists $tables $name]} {
+                alcorn::fail "$source:$number: no table $name"
+            }
+            set pair [list $pinslew $clockslew]
+        } elseif {[regexp {^\s*(\S+)\s+\S+\s+library (setup|hold|recovery|removal) time$} $line -> value kind]} {
+            if {$name eq {}} {
+                alcorn::fail "$source:$number: a check before its pair"
+            }
+            if {![string is double -strict $value]} {
+                alcorn::fail "$source:$number: '$value' is not a number"
+            }
+            if {$kind ne [lindex [checkkind [dict get $tables $name]] 0]} {
+                alcorn::fail "$source:$number: a $kind time for $name"
+            }
+            if {[dict exists $result $name $pair]} {
+                alcorn::fail "$source:$number: a second $kind time of $name at $pair"
+            }
+            dict set result $name $pair [expr {$kind in {setup recovery} ? -$value : $value}]
+        } elseif {[regexp {^(Error|Warning)} $line]} {
+            alcorn::fail "$source:$number: OpenSTA: $line"
+        }
+    }
+    return $result
+}
+
+proc alcorn::verify::modelchecks {library cell tables pairs dir} {
+    set log [sta $cell $dir checks [checkscript [file normalize $library] $cell $tables $pairs]]
+    set values [parsechecks [alcorn::readfile $log] $log $tables]
+    dict for {name list} $pairs {
+        foreach pair $list {
+            if {![dict exists $values $name $pair]} {
+                alcorn::fail "$log: OpenSTA gave no value of $name at $pair"
+            }
+        }
+    }
+    return $values
+}
+
+# Whether a library's cell has a timing group of TYPE on PIN with GROUP
+proc alcorn::verify::carries {text cellname pin type group} {
+    set start [string first "cell ($cellname)" $text]
+    if {$start < 0} {
+        return 0
+    }
+    set next [string first "\n  cell (" $text $start+1]
+    set cell [string range $text $start [expr {$next < 0 ? "end" : $next}]]
+    set start [string first "pin ($pin)" $cell]
+    if {$start < 0} {
+        return 0
+    }
+    set next [string first "pin (" $cell $start+1]
+    set body [string range $cell $start [expr {$next < 0 ? "end" : $next}]]
+    foreach {whole groups} [regexp -all -inline "timing_type : $type;((?:\\s*\\w+ \\(\\w*\\) \\{\[^\}\]*\\})+)" $body] {
+        if {[regexp "\\m$group \\(" $groups]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The figure {pair error model direct} whose error is largest in size
+proc alcorn::verify::largest {figures} {
+    if {[llength $figures] == 0} {
+        alcorn::fail "constraint check: no bisected pair to report"
+    }
+    set worst {}
+    foreach figure $figures {
+        set error [lindex $figure 1]
+        if {![string is double -strict $error]} {
+            alcorn::fail "constraint check: error '$error' is not a number"
+        }
+        if {$worst eq {} || abs($error) > abs([lindex $worst 1])} {
+            set worst $figure
+        }
+    }
+    return $worst
+}
+
+# Within when the passing trial passes and the failing one fails
+proc alcorn::verify::decide {passing failing} {
+    foreach outcome [list $passing $failing] {
+        if {$outcome ni {pass fail}} {
+            alcorn::fail "constraint check: '$outcome' is not a trial outcome"
+        }
+    }
+    return [expr {$passing eq "pass" && $failing eq "fail" ? "within" : "miss"}]
+}
+
+# A job of plain trials at one pair: its own relaxed trial, then either
+# the two trials of the decision or a bisection around the model value.
+proc alcorn::verify::pairjob {ctx table base pinslew clockslew model kind dir} {
+    variable margin
+    set sp [expr {$pinslew * 1e-9}]
+    set sc [expr {$clockslew * 1e-9}]
+    set value [expr {$model * 1e-9}]
+    set relaxed [alcorn::constraint::relaxed $sp $sc]
+    set bracket [alcorn::bisect::around $value]
+    set built [alcorn::constraint::deck $ctx $table $sp $sc]
+    set settings [dict create mode $kind rule [dict get $table rule] expect [dict get $table expect] rail 0 \
+        vdd [dict get $ctx vdd] offset $relaxed passing high bracket $bracket \
+        trials [list [expr {$value + $margin}] [expr {$value - $margin}]] \
+        low [expr {min($relaxed, [lindex $bracket 0] - $alcorn::constraint::reach)}] \
+        high [expr {max($relaxed, [lindex $bracket 1] + $alcorn::constraint::reach)}] \
+        window [dict get $built window] step [dict get $ctx maxstep]]
+    return [alcorn::constraint::trialjob $dir [dict get $built deck] $settings [alcorn::constraint::saved $base]]
+}
+
+proc alcorn::verify::constraints {cellname corner library jobs} {
+    set ctx [alcorn::char::context $cellname $corner]
+    set cell [dict get $ctx cell]
+    set dir [alcorn::path build verify $corner $cellname constraints]
+    file delete -force $dir
+
+    # tables that the library carries
+    set text [alcorn::readfile $library]
+    set present {}
+    set absent {}
+    set index 0
+    dict for {name table} [alcorn::constraint::tables $cell] {
+        incr index
+        if {[carries $text $cellname [dict get $table pin] [dict get $table type] [dict get $table edge]_constraint]} {
+            dict set present $name $table
+            lassign [dict get $ctx grids $name] index1 index2
+            dict set pairs $name [points $index1 $index2 0 $index]
+        } else {
+            lappend absent $name
+        }
+    }
+    if {[dict size $present] == 0} {
+        alcorn::fail "$library: no constraint table of $cellname to check"
+    }
+    set model [modelchecks $library $cell $present $pairs $dir]
+
+    # decisions
+    set dirs {}
+    dict for {name table} $present {
+        lappend dirs [alcorn::constraint::prepjob $ctx $table [file join $dir $name]]
+    }
+    alcorn::jobs::run $dirs $jobs
+    set dirs {}
+    dict for {name table} $present {
+        set k 0
+        foreach pair [dict get $pairs $name] {
+            lappend dirs [pairjob $ctx $table [file join $dir $name] {*}$pair [dict get $model $name $pair] \
+                decide [file join $dir $name d$k]]
+            incr k
+        }
+    }
+    alcorn::jobs::run $dirs $jobs
+    set outcomes {}
+    set bisect {}
+    dict for {name table} $present {
+        set k 0
+        foreach pair [dict get $pairs $name] {
+            set result [alcorn::readfile [file join $dir $name d$k result.tcl]]
+            set verdict [decide {*}[dict get $result outcomes]]
+            dict set outcomes $name $k $verdict
+            if {$k == 0 || $verdict eq "miss"} {
+                lappend bisect $name $k
+            }
+            incr k
+        }
+    }
+
+    # full bisections for the figures
+    set dirs {}
+    foreach {name k} $bisect {
+        set pair [lindex [dict get $pairs $name] $k]
+        lappend dirs [pairjob $ctx [dict get $present $name] [file join $dir $name] {*}$pair \
+            [dict get $model $name $pair] bisect [file join $dir $name b$k]]
+    }
+    alcorn::jobs::run $dirs $jobs
+    set rows {}
+    set failed 0
+    dict for {name table} $present {
+        set pairlist [dict get $pairs $name]
+        set within [llength [lmap {k verdict} [dict get $outcomes $name] {expr {$verdict eq "within" ? $k : [continue]}}]]
+        set figures {}
+        foreach {bname k} $bisect {
+            if {$bname ne $name} continue
+            set pair [lindex $pairlist $k]
+            set direct [expr {1e9 * [alcorn::char::entry [file join $dir $name b$k]]}]
+            lappend figures [list $pair [expr {1000 * ([dict get $model $name $pair] - $direct)}] \
+                [dict get $model $name $pair] $direct]
+        }
+        set worst [largest $figures]
+        set verdict [expr {$within == [llength $pairlist] ? "pass" : "FAIL"}]
+        if {$verdict ne "pass"} {
+            incr failed
+        }
+        lassign $worst pair error value direct
+        lappend rows [format "| %s | %d | %d | %s ns | %.4f | %.4f | %+.1f ps | %s |" $name [llength $pairlist] $within \
+            [join $pair {, }] $value $direct $error $verdict]
+    }
+    foreach name $absent {
+        lappend rows "| $name | left out of the library | | | | | | |"
+    }
+    return [list $failed $rows]
+}
+
+proc alcorn::cmd::constraints {args} {
+    if {[llength $args] < 2} {
+        alcorn::usage
+    }
+    set args [lassign $args cellname corner]
+    set options [alcorn::options $args [list library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib] report {} jobs 0]]
+    set library [file normalize [dict get $options library]]
+    if {![file exists $library]} {
+        alcorn::fail "$library: no library to check"
+    }
+    lassign [alcorn::verify::constraints $cellname $corner $library [dict get $options jobs]] failed rows
+    set lines [list "# Constraints of $cellname at $corner at unseen slew pairs" "" \
+        "Written by 'bin/alcorn constraints $cellname $corner' from [file tail $library]. At each seeded off-grid pair (constrained slew, clock slew) the value that OpenSTA reads is checked by two ngspice trials 5 ps to either side of it, after the pair's own relaxed trial. A table passes when every pair passes. The first pair of each table, and every pair that misses, is bisected to 0.5 ps, and the largest of these errors is given." "" \
+        "| table | pairs | within 5 ps | bisected pair | model (ns) | ngspice (ns) | error | verdict |" \
+        "|---|---|---|---|---|---|---|---|" {*}$rows]
+    alcorn::report [alcorn::path build verify $corner $cellname constraints.md] [dict get $options report] "[join $lines \n]\n"
+    if {$failed > 0} {
+        alcorn::fail "$cellname $corner: $failed constraint tables miss at unseen pairs"
     }
 }

@@ -43,17 +43,56 @@ test context-2 {levels, swing and grids come from the kit header} -setup {
     set alcorn::char::swing 0.6
 } -result {{in 0.5 out 0.5 low 0.2 high 0.8} 0.6 1.86e-11 mos_tt {7 7} 0.75}
 
-test grids-1 {kept vectors apply to the tables named, the kit's to the rest} -body {
-    set spec [alcorn::corners::spec typ_1p50V_25C]
-    set delay [dict get $spec templates TIMING_DELAY_7x7ds1]
-    set constraint [dict get $spec templates CONSTRAINT_4x4]
-    set kept [dict get [alcorn::config grids] sg13g2_dfrbp_1]
-    set some [alcorn::char::grids sg13g2_dfrbp_1 $delay $constraint delay]
-    set all [alcorn::char::grids sg13g2_dfrbp_1 $delay $constraint all]
-    list [expr {[dict get $some delay] eq [dict get $kept delay]}] \
-        [expr {[dict get $some setup_rise] eq [lrange [dict get $constraint indices] 0 1]}] \
-        [expr {[dict get $all setup_rise] eq [dict get $kept setup_rise]}]
-} -result {1 1 1}
+# A kept file of our own: the delay pair of the family, and one corner's
+# setup_rise pair
+proc keptgrids {text script} {
+    set saved $alcorn::root
+    set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-grids-[pid]]
+    file mkdir [file join $alcorn::root config]
+    alcorn::writefile [file join $alcorn::root config grids.tcl] $text
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        file delete -force $alcorn::root
+        set alcorn::root $saved
+    }
+}
+set keptfile {
+set sg13g2_dfrbp_1 {
+    delay {{0.0186 1 2.5074} {0.001 0.3}}
+}
+set sg13g2_dfrbp_1/typ_1p50V_25C {
+    run {{setup_rise: by hand}}
+    setup_rise {{0.0186 0.5 2.5074} {0.0186 2.5074}}
+}
+}
+
+test grids-1 {kept vectors apply to their corner and the tables named, the bend to the rest} -body {
+    set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
+    keptgrids $keptfile {
+        set all [alcorn::char::grids sg13g2_dfrbp_1 typ_1p50V_25C $delay all]
+        set some [alcorn::char::grids sg13g2_dfrbp_1 typ_1p50V_25C $delay delay]
+        set other [alcorn::char::grids sg13g2_dfrbp_1 typ_1p50V_125C $delay all]
+    }
+    list [dict get $all delay] [dict get $all setup_rise] [lindex [dict get $all setup_fall] 0] \
+        [lindex [dict get $some setup_rise] 0] [lindex [dict get $other setup_rise] 1] [dict get $some delay]
+} -result {{{0.0186 1 2.5074} {0.001 0.3}} {{0.0186 0.5 2.5074} {0.0186 2.5074}} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {{0.0186 1 2.5074} {0.001 0.3}}}
+
+test grids-2 {an unknown table under a corner fails naming it} -body {
+    set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
+    keptgrids "set sg13g2_dfrbp_1/typ_1p50V_25C {setup_sideways {{1 2} {3 4}}}" {
+        flowerror {alcorn::char::grids sg13g2_dfrbp_1 typ_1p50V_25C $delay all}
+    }
+} -result {config/grids.tcl: sg13g2_dfrbp_1/typ_1p50V_25C holds an unknown table 'setup_sideways'}
+
+# Seven points from 18.6 ps to 2.5074 ns at the squares of 0, 1/6 ... 1
+test bend-1 {points spaced as the square of a uniform step, ends kept} -body {
+    list [alcorn::char::bend 0.0186 2.5074 7] [alcorn::char::bend 0 1 3]
+} -result {{0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0 0.25 1}}
+
+test bend-2 {one point, or a range that does not increase, fails} -body {
+    list [flowerror {alcorn::char::bend 0 1 1}] [flowerror {alcorn::char::bend 1 1 3}]
+} -result {{bend: a vector needs at least two points, not '1'} {bend: '1' to '1' is not an increasing range}}
 
 # CPU BUDGET
 test cpu-1 {CPU minutes summed per part, fractions included} -body {

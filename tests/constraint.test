@@ -7,10 +7,19 @@ set recorded [file join $casedir char recorded]
 set cell [alcorn::cell::load sg13g2_dfrbp_1]
 set tables [alcorn::constraint::tables $cell]
 
+# The clock centre of a trial at OFF, in the trial's own time; a pulse
+# deck has none
+proc centre {built off} {
+    if {![dict exists $built window]} {
+        return 0
+    }
+    lindex [alcorn::constraint::timing [dict get $built window] $off] 0
+}
+
 # Last crossing of the 50 % level by a source over a staged trial, as
 # {time edge}
 proc last {built node off} {
-    set points [chartest::joined [dict get $built prep] [dict get $built deck] $node $off]
+    set points [chartest::joined [dict get $built prep] [dict get $built deck] $node $off [centre $built $off]]
     lindex [chartest::crossings $points 0.75] end
 }
 
@@ -21,9 +30,10 @@ proc last {built node off} {
 proc story {built off} {
     set prep [dict get $built prep]
     set deck [dict get $built deck]
-    set clock [chartest::joined $prep $deck CLK $off]
-    set data [chartest::joined $prep $deck D $off]
-    set clear [chartest::joined $prep $deck RESET_B $off]
+    set tc [centre $built $off]
+    set clock [chartest::joined $prep $deck CLK $off $tc]
+    set data [chartest::joined $prep $deck D $off $tc]
+    set clear [chartest::joined $prep $deck RESET_B $off $tc]
     set values {}
     foreach crossing [chartest::crossings $clock 0.75] {
         lassign $crossing time edge
@@ -47,7 +57,7 @@ test relaxed-1 {0.6 ns plus the mean of the two ramps} -body {
 test deck-1 {each table moves its own pin and edge to the right side of the clock} -body {
     set ctx [chartest::context $scratch]
     dict map {name table} $tables {
-        set built [alcorn::constraint::deck $ctx $table 18.6e-12 60e-12 -1e-9 1e-9]
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 60e-12]
         set pin [dict get $table pin]
         set result [list $pin]
         foreach off {100e-12 -50e-12} {
@@ -64,34 +74,46 @@ test deck-1 {each table moves its own pin and edge to the right side of the cloc
 test deck-2 {the stored value before the trial and the value a relaxed trial stores} -body {
     set ctx [chartest::context $scratch]
     dict map {name table} $tables {
-        set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12 -1e-9 1e-9]
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12]
         list [dict get $table stored] [dict get $table expect] [story $built 1e-9]
     }
 } -result {setup_rise {0 1 {0 1}} setup_fall {1 0 {1 0}} hold_rise {1 0 {1 0}} hold_fall {0 1 {0 1}} recovery_rise {0 1 {0 1}} removal_rise {0 0 {0 0}}}
 
-# For every table the preparing edges end 0.3 ns before READY, the moving
-# edge starts after READY at the earliest offset, and 2 ns of the trial
-# follow the last edge at the latest offset.
-test deck-3 {every offset of the window leaves the preparing edges and the output room} -body {
+# For every table and offset the preparing edges end 0.3 ns before READY,
+# both trial edges start 0.3 ns after it at the earliest, the later of
+# them at exactly 0.3 ns, and 2 ns of the trial follow the last edge.
+test deck-3 {every offset leaves the preparing edges and the output room, and no more} -body {
     set ctx [chartest::context $scratch]
-    set low -1.5465e-9
-    set high 1.5465e-9
     dict map {name table} $tables {
-        set built [alcorn::constraint::deck $ctx $table 2.5074e-9 18.6e-12 $low $high]
+        set built [alcorn::constraint::deck $ctx $table 2.5074e-9 18.6e-12]
         set prep [dict get $built prep]
         set deck [dict get $built deck]
         set ready [chartest::ready $prep]
         set pin [dict get $table pin]
         set quiet [expr {max([lindex [chartest::points $prep CLK] end-1], [lindex [chartest::points $prep D] end-1],
             [lindex [chartest::points $prep RESET_B] end-1]) <= $ready - 0.3e-9}]
-        set early [expr {[dict get $table side] eq "before" ? $high : $low}]
-        set start [lindex [chartest::joined $prep $deck $pin $early] end-3]
-        set late [expr {[dict get $table side] eq "before" ? $low : $high}]
-        set end [lindex [chartest::joined $prep $deck $pin $late] end-1]
-        set stop [expr {[dict get $built stop] + $ready}]
-        list $quiet [expr {$start >= $ready}] [expr {$stop - max($end, [lindex [last $built CLK 0] 0]) >= 2e-9}]
+        set room {}
+        foreach off {-1.5e-9 -0.2e-9 0 0.2e-9 1.5e-9} {
+            lassign [alcorn::constraint::timing [dict get $built window] $off] tc stop
+            set clock [chartest::joined $prep $deck CLK $off $tc]
+            set moving [chartest::joined $prep $deck $pin $off $tc]
+            set starts [list [lindex $clock end-3] [lindex $moving end-3]]
+            set ends [list [lindex $clock end-1] [lindex $moving end-1]]
+            lappend room [expr {abs(min([lindex $starts 0], [lindex $starts 1]) - $ready - 0.3e-9) < 1e-15
+                && abs($stop + $ready - max([lindex $ends 0], [lindex $ends 1]) - 2e-9) < 1e-15}]
+        }
+        list $quiet [lsort -unique $room]
     }
-} -result {setup_rise {1 1 1} setup_fall {1 1 1} hold_rise {1 1 1} hold_fall {1 1 1} recovery_rise {1 1 1} removal_rise {1 1 1}}
+} -result {setup_rise {1 1} setup_fall {1 1} hold_rise {1 1} hold_fall {1 1} recovery_rise {1 1} removal_rise {1 1}}
+
+# The commands of a trial at 100 ps on a table of 31 ps ramps: the clock
+# centre at 0.3 ns plus half a ramp plus the offset, and the window of
+# the facts from one clock ramp before it to 1 ps before the stop.
+test commands-1 {a trial's parameters, transient and measures by hand} -body {
+    set ctx [chartest::context $scratch]
+    set built [alcorn::constraint::deck $ctx [dict get $tables setup_rise] 18.6e-12 18.6e-12]
+    alcorn::constraint::commands [dict get $built window] 100e-12 50e-12
+} -result {{alterparam off=1e-10} {alterparam tc=4.155e-10} reset {tran 1e-12 2.431e-09 0 5e-11} {meas tran final find v(Q) at=2.43e-09} {meas tran vmin min v(Q) from=3.845e-10 to=2.43e-09} {meas tran vmax max v(Q) from=3.845e-10 to=2.43e-09} {meas tran delay trig v(CLK) val=0.75 td=3.845e-10 rise=1 targ v(Q) val=0.75 td=3.845e-10 cross=1} {let tlast = time[length(time)-1]} {if tlast ge 2.430997569e-09} {echo settled = 1} end}
 
 # STAGED DECKS
 test shifted-1 {a begin time moves back by READY, a number or an off expression} -body {
@@ -193,23 +215,100 @@ test pulsedeck-2 {a RESET_B pulse finds Q at 1 and CLK and D in the side state} 
 } -result {{fall 0 0 1} {fall 0 1 1} {fall 1 0 1} {fall 1 1 1}}
 
 # JOBS
-test jobs-1 {corner entries first, then the rest from the corners' prediction} -body {
-    set dir [file join $scratch jobs]
-    set ctx [chartest::context $dir "" {0.0186 0.5 1.263}]
-    set table [dict get $tables setup_rise]
-    set first [alcorn::constraint::jobs $ctx $table setup_rise]
-    set predict [list {0.0186 1.263} {0.0186 1.263} {{0.1 0.1} {0.1 0.1}}]
-    set second [alcorn::constraint::jobs $ctx $table setup_rise $predict]
-    set brackets [lmap folder [list [lindex $first 0] [lindex $second 0]] {
-        lmap value [dict get [alcorn::readfile [file join $folder job.tcl]] bracket] {format %.4g $value}
-    }]
-    list [lmap folder $first {file tail $folder}] [lmap folder $second {file tail $folder}] $brackets
-} -result {{e0_0 e0_2 e2_0 e2_2} {e0_1 e1_0 e1_1 e1_2 e2_1} {{-5.155e-10 5.155e-10} {6.8e-11 1.32e-10}}}
+# PREDICTION
+# A table whose entries lie on a plane with every corner different, so the
+# plane through three neighbours and the line along an edge are exact.
+set axis1 {0.02 0.1 0.3 0.7}
+set axis2 {0.02 0.05 0.2}
+proc flat {x y} {expr {0.11 + 0.4 * $x - 0.3 * $y}}
+proc finished {function} {
+    set done {}
+    foreach i {0 1 2 3} x $::axis1 {
+        foreach j {0 1 2} y $::axis2 {
+            dict set done [list $i $j] [{*}$function $x $y]
+        }
+    }
+    return $done
+}
+
+# The first step along an edge has one neighbour and repeats its value,
+# which misses the plane by its slope times the step.
+test predict-1 {neighbours predict an entry of a plane exactly, inside and on both edges} -body {
+    set done [finished flat]
+    lmap {i j} {3 2 1 1 0 2 3 0 0 1 1 0} {
+        set miss [expr {[alcorn::constraint::predict $axis1 $axis2 $done $i $j] - [dict get $done [list $i $j]]}]
+        expr {abs($miss) < 1e-12 ? "exact" : [format %.3f $miss]}
+    }
+} -result {exact exact exact exact 0.009 -0.032}
+
+test predict-2 {the first entry has no prediction without a reference} -body {
+    alcorn::constraint::predict $axis1 $axis2 {} 0 0
+} -result {}
+
+# With a reference that departs from the table by a plane, the departure
+# is extrapolated and the bend of the reference is kept: here the table is
+# the reference (a bowl in the first slew) plus the plane. The first
+# entry takes the reference's own value, 0.2742. Without the reference
+# the line along the edge gives 0.511 where the entry is 0.631.
+proc bowl {x y} {expr {0.2 + 0.5 * ($x - 0.4) * ($x - 0.4) + 0.1 * $y}}
+test predict-3 {a reference keeps the bend and the neighbours give the shift} -body {
+    set reference [list $axis1 $axis2 [lmap x $axis1 {lmap y $axis2 {bowl $x $y}}]]
+    set done [finished {apply {{x y} {expr {[bowl $x $y] + [flat $x $y]}}}}]
+    list [format %.6f [expr {[alcorn::constraint::predict $axis1 $axis2 $done 3 2 $reference] - [dict get $done {3 2}]}]] \
+        [format %.4f [alcorn::constraint::predict $axis1 $axis2 {} 0 0 $reference]] \
+        [format %.4f [alcorn::constraint::predict $axis1 $axis2 $done 3 0]]
+} -result {0.000000 0.2742 0.5110}
+
+test predict-4 {a neighbour that is not done fails} -body {
+    flowerror {alcorn::constraint::predict $axis1 $axis2 {{0 0} 0.1} 1 1}
+} -result {prediction: entry 0 1 is not done}
+
+# RELAXED TRIALS
+# Flip-flop classes share the relaxed trial of a clock slew, latch setup
+# the one of a data slew, and rail-judged classes have none.
+test relaxedkey-1 {the key of each class} -body {
+    lmap rule {flipflop latch_setup removal latch_hold clockgate} {
+        alcorn::constraint::relaxedkey [dict create rule $rule] 0.1 2.5
+    }
+} -result {{clock 2.5} {pin 0.1} {} {} {clock 2.5}}
+
+test relaxedkey-2 {an unknown rule fails} -body {
+    flowerror {alcorn::constraint::relaxedkey {rule nokit} 0.1 2.5}
+} -result {no relaxed trial is known for rule nokit}
+
+# A latch setup table whose rows have different relaxed delays: D to Q is
+# 120.7 ps at the first data slew and 261.0 ps at the last, so each row
+# must carry its own, and every entry of a row the same.
+test relaxed-latch {each row of a latch setup table takes its own relaxed delay} -body {
+    set ctx [chartest::context [file join $scratch latch] "" {0.0186 2.5074}]
+    set table [dict merge [dict get $tables setup_rise] {rule latch_setup search secant}]
+    set base [file join $scratch latch setup_rise]
+    alcorn::writefile [file join $base prep out.txt] "settled = 1\n"
+    alcorn::writefile [file join $base prep prep.ic] ".ic v(x1.net1)=0\n"
+    alcorn::writefile [file join $base relaxed pin_0p0186 result.tcl] "delay 1.207e-10"
+    alcorn::writefile [file join $base relaxed pin_2p5074 result.tcl] "delay 2.61e-10"
+    set result {}
+    foreach pinslew {0.0186 2.5074} i {0 1} {
+        foreach clockslew {0.0186 2.5074} j {0 1} {
+            set dir [alcorn::constraint::entryjob $ctx $table $base $pinslew $clockslew 0.1 [file join $base e${i}_$j]]
+            lappend result [dict get [alcorn::readfile [file join $dir job.tcl]] relaxed]
+        }
+    }
+    set result
+} -result {1.207e-10 1.207e-10 2.61e-10 2.61e-10}
+
+test relaxed-missing {an entry whose relaxed trial has not run fails} -body {
+    set ctx [chartest::context [file join $scratch lone] "" {0.0186}]
+    set base [file join $scratch lone setup_rise]
+    alcorn::writefile [file join $base prep out.txt] "settled = 1\n"
+    alcorn::writefile [file join $base prep prep.ic] ".ic v(x1.net1)=0\n"
+    flowerror {alcorn::constraint::entryjob $ctx [dict get $tables setup_rise] $base 0.0186 0.0186 0.1 [file join $base e0_0]}
+} -result "[file join $scratch lone setup_rise relaxed clock_0p0186 result.tcl]: cannot be read"
 
 # TRIALS
-test once-1 {an offset just past the deck's window is refused} -body {
+test once-1 {an offset just past the search's range is refused} -body {
     flowerror {alcorn::constraint::once nochannel {low -1e-9 high 1e-9} /some/entry 1.000001e-9}
-} -result {/some/entry: offset 1.000001e-9 lies outside the deck's window}
+} -result {/some/entry: offset 1.000001e-9 lies outside the search's range}
 
 # A made-up flip-flop. Its preparing run closes switch SL while D is high,
 # so CM holds 1.5 V at READY (1 ns), and in the trial Q ramps 10 ps long
@@ -277,6 +376,26 @@ test trial-1 {a bisection on a made-up flip-flop against a hand calculation} -bo
     list [expr {[dict get $result value] >= 89.5e-12 && [dict get $result value] <= 90e-12}] \
         [format %.4g [dict get $result relaxed relaxed]] [dict get $result halvings]
 } -result {1 1.05e-10 9}
+
+# THE CHECK'S DECISION
+# The toy's boundary lies at 89.5 ps. The check's trials sit 5 ps to
+# either side of a model value, after the job's own relaxed trial.
+proc decided {model} {
+    set dir [file join $::scratch decide [format %.0f [expr {$model * 1e12}]]]
+    set measures [list {meas tran final find v(Q) at=1.999e-9} \
+        {meas tran vmin min v(Q) from=0.9e-9 to=1.999e-9} {meas tran vmax max v(Q) from=0.9e-9 to=1.999e-9} \
+        {meas tran delay trig v(CLK) val=0.75 td=0.9e-9 rise=1 targ v(Q) val=0.75 td=0.9e-9 cross=1}]
+    set decks [dict create prep $::toyprep deck $::toydeck stop 2e-9 measures $measures]
+    set settings [dict create mode decide rule flipflop offset 600e-12 passing high bracket {0 200e-12} \
+        trials [list [expr {$model + 5e-12}] [expr {$model - 5e-12}]] expect 1 rail 0 low -1e-9 high 1e-9]
+    ran [alcorn::constraint::job {maxstep 5e-12 vdd 1.5} $dir $decks $settings]
+    set outcomes [dict get [alcorn::readfile [file join $dir result.tcl]] outcomes]
+    list $outcomes [alcorn::verify::decide {*}$outcomes]
+}
+
+test decide-toy {models 4.5 ps to either side of the boundary are within, 5.5 ps are not} -body {
+    lmap model {85e-12 84e-12 94e-12 95e-12} {decided $model}
+} -result {{{pass fail} within} {{fail fail} miss} {{pass fail} within} {{pass pass} miss}}
 
 test trial-2 {a folder without job.tcl} -body {
     file mkdir [file join $scratch nojob]
@@ -499,12 +618,27 @@ test direct-6 {low RESET_B pulse width: passes 5 ps wider, fails 5 ps narrower} 
 # with the bracket centred on the recorded value. Then the staged trial
 # deck and one deck that runs the same edges from time 0 are each judged
 # 2 ps either side of the found value, against their own relaxed trial.
-proc judgements {deck settings offsets} {
+# MOVED is how far the single deck lies behind the trial's own time.
+proc judgements {deck settings offsets moved} {
     set dir [file dirname $deck]
     set channel [alcorn::session::open $deck]
+    set run [list apply {{channel settings dir moved offset} {
+        set commands {}
+        foreach line [alcorn::constraint::commands [dict get $settings window] $offset [dict get $settings step]] {
+            if {[regexp {^tran (\S+) (\S+) (.*)$} $line -> first stop rest]} {
+                set stop [expr {$stop + $moved}]
+                set line "tran $first [format %.6g $stop] $rest"
+            } elseif {[string match "if tlast ge *" $line]} {
+                set line [lindex [alcorn::char::settle $stop] 1]
+            }
+            lappend commands [alcorn::constraint::shiftline $line [expr {-$moved}]]
+        }
+        set text [alcorn::session::send $channel $commands "$dir offset $offset"]
+        dict get [alcorn::outcome::parse $text "$dir offset $offset"] figures
+    }} $channel $settings $dir $moved]
     try {
         set params [dict create vdd [dict get $settings vdd] expect [dict get $settings expect] rail 0]
-        set figures [alcorn::constraint::once $channel $settings $dir [dict get $settings relaxed]]
+        set figures [{*}$run [alcorn::constraint::relaxed 18.6e-12 18.6e-12]]
         if {![dict exists $figures delay]} {
             error "$dir: the relaxed trial has no output edge"
         }
@@ -513,7 +647,7 @@ proc judgements {deck settings offsets} {
             error "$dir: the relaxed trial fails"
         }
         set result [lmap offset $offsets {
-            alcorn::outcome::judge [alcorn::constraint::once $channel $settings $dir $offset] [dict get $settings rule] $params
+            alcorn::outcome::judge [{*}$run $offset] [dict get $settings rule] $params
         }]
     } finally {
         alcorn::session::close $channel
@@ -524,47 +658,37 @@ proc judgements {deck settings offsets} {
 test single-1 {the staged trial and a single deck agree 2 ps either side of a hold_rise value} -body {
     set ctx [chartest::context $scratch [file join $casedir char sg13g2_dfrbp_1.spice]]
     set guess [expr {[alcorn::char::entry [file join $recorded hold_rise e0_0]] * 1e9}]
-    set predict [list {0.0186 1.263} {0.0186 1.263} [list [list $guess $guess] [list $guess $guess]]]
-    set dir [file join $scratch single hold_rise]
-    ran [alcorn::constraint::entryjob $ctx [dict get $tables hold_rise] 0.0186 0.0186 $predict $dir]
+    set table [dict get $tables hold_rise]
+    set base [file join $scratch single hold_rise]
+    ran [alcorn::constraint::prepjob $ctx $table $base]
+    ran [alcorn::constraint::relaxedjob $ctx $table $base {clock 0.0186}]
+    set dir [ran [alcorn::constraint::entryjob $ctx $table $base 0.0186 0.0186 $guess [file join $base e0_0]]]
     set value [alcorn::char::entry $dir]
     set offsets [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
     set settings [alcorn::readfile [file join $dir job.tcl]]
-    set staged [judgements [file join $dir deck.sp] $settings $offsets]
+    set staged [judgements [file join $dir deck.sp] $settings $offsets 0]
 
     # the same edges from time 0
-    set prep [alcorn::readfile [file join $dir prep.sp]]
+    set prep [alcorn::readfile [file join $base prep deck.sp]]
     set ready [chartest::ready $prep]
-    set stop [expr {[dict get $settings stop] + $ready}]
-    lassign [dict get $settings commands] tran
-    if {![string match "tran *" $tran] || [string match "* uic" $tran]} {
-        error "$dir: the trial commands do not begin with a tran line without uic: '$tran'"
-    }
-    set commands [list [alcorn::char::tran $ctx $stop]]
-    foreach line [lrange [dict get $settings commands] 1 end] {
-        lappend commands [alcorn::constraint::shiftline $line [expr {-$ready}]]
-    }
-    dict set settings stop $stop
-    dict set settings commands $commands
     set deck [file join $dir single deck.sp]
     alcorn::writefile $deck [chartest::single $prep [alcorn::readfile [file join $dir deck.sp]]]
     alcorn::session::spiceinit [file dirname $deck]
-    list $staged [judgements $deck $settings $offsets]
+    list $staged [judgements $deck $settings $offsets $ready]
 } -result {{pass fail} {pass fail}}
 
 # A trial starts from the saved state through an operating point: with
 # uic the models' own nodes would start at zero and Q would jump.
 test staged-4 {the trial tran line runs an operating point on the saved state} -body {
     set ctx [chartest::context $scratch]
-    set built [alcorn::constraint::deck $ctx [dict get $tables removal_rise] 18.6e-12 2.5074e-9 -1e-9 2.7e-9]
-    set dir [alcorn::constraint::job $ctx [file join $scratch uicless] $built {rule removal bracket {0 1e-9} passing high relaxed 2.7e-9 expect 0 rail 0 low -1e-9 high 2.7e-9}]
-    set commands [dict get [alcorn::readfile [file join $dir job.tcl]] commands]
-    list [string match "tran *" [lindex $commands 0]] [string match "* uic" [lindex $commands 0]] \
-        [string match "*\n.include prep.ic\n*" [alcorn::readfile [file join $dir deck.sp]]]
+    set built [alcorn::constraint::deck $ctx [dict get $tables removal_rise] 18.6e-12 2.5074e-9]
+    set tran [lsearch -inline -glob [alcorn::constraint::commands [dict get $built window] 1e-10 5e-11] "tran *"]
+    list [string match "tran *" $tran] [string match "* uic" $tran] \
+        [string match "*\n.include prep.ic\n*" [dict get $built deck]]
 } -result {1 0 1}
 
 # CLEANUP
-foreach name {last story shape toy prepared ran directdeck simulated verdicts judgements} {
+foreach name {centre last story shape toy decided prepared ran directdeck simulated verdicts judgements flat finished bowl} {
     rename $name {}
 }
 chartest::cleanup

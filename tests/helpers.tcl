@@ -10,7 +10,7 @@ proc flowerror {script} {
     if {![catch {uplevel 1 $script} message options]} {
         return "no error"
     }
-    if {[dict get $options -errorcode] ne "ALCORN"} {
+    if {[lindex [dict get $options -errorcode] 0] ne "ALCORN"} {
         return "tcl error: $message"
     }
     return $message

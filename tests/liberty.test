@@ -248,7 +248,15 @@ test leaveout-2 {nothing left out writes every check} -body {
 
 test leaveout-3 {a type that is no check of the cells fails} -body {
     flowerror {alcorn::cmd::liberty typ_1p50V_25C --cells sg13g2_dfrbp_1 --leave-out {setup_rising rising_edge}}
-} -result {--leave-out: 'rising_edge' is no timing type of the cells}
+} -result {--leave-out: 'rising_edge' is no timing type or constraint table of the cells}
+
+test leaveout-4 {a left-out table drops its edge only, and both edges drop the group} -body {
+    set one [alcorn::liberty::cell [results] [alcorn::liberty::scales $spec] {hold_rise}]
+    set both [alcorn::liberty::cell [results] [alcorn::liberty::scales $spec] {hold_rise hold_fall}]
+    set group {timing_type : hold_rising;(?:\s*/\*[^*]*\*/)?\s*(rise|fall)_constraint}
+    list [lindex [regexp -inline $group $one] 1] [regexp -all {/\* hold_rise left out} $one] \
+        [regexp -all {timing_type : hold_rising;} $both] [regexp -all {/\* hold_rising to CLK left out} $both]
+} -result {fall 1 0 1}
 
 # CLEANUP
 foreach name {square results written timings attribute entry header} {

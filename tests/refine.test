@@ -158,19 +158,21 @@ apply {{keep} {
         }
     }
 }} $globals
-test keep-1 {kept vectors are written back, the passive slews never} -setup {
+test keep-1 {kept vectors are written back by cell and corner with the run, the passive slews never} -setup {
     set saved $alcorn::root
     set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-keep-[pid]]
     file mkdir [file join $alcorn::root config]
     alcorn::writefile [file join $alcorn::root config grids.tcl] ""
 } -body {
-    alcorn::refine::keep cellx typ_1p50V_25C {delay {{1 2 3} {4 5}} passive {{1 2}} setup_rise {{1 2} {3 4}}}
-    set grids [dict get [alcorn::config grids] cellx]
-    list [dict keys $grids] [lmap index [dict get $grids delay] {join $index}]
+    alcorn::refine::keep {cellx {delay {{1 2 3} {4 5}} passive {{1 2}}} cellx/typ_1p50V_25C {run {{setup_rise: 1 round}} setup_rise {{1 2} {3 4}}}}
+    set grids [alcorn::config grids]
+    set corner [dict get $grids cellx/typ_1p50V_25C]
+    list [lsort [dict keys $grids]] [dict keys [dict get $grids cellx]] [lmap index [dict get $grids cellx delay] {join $index}] \
+        [lmap line [dict get $corner run] {set line}] [lmap index [dict get $corner setup_rise] {join $index}]
 } -cleanup {
     file delete -force $alcorn::root
     set alcorn::root $saved
-    unset saved grids
-} -result {{delay setup_rise} {{1 2 3} {4 5}}}
+    unset saved grids corner
+} -result {{cellx cellx/typ_1p50V_25C} delay {{1 2 3} {4 5}} {{setup_rise: 1 round}} {{1 2} {3 4}}}
 
 cleanupTests

@@ -35,4 +35,35 @@ test spice-1 {the [spice] options of the sample configuration are config/spice.t
     expr {$options eq [dict get [alcorn::config spice] options]}
 } -result 1
 
+# USAGE
+# Every step called with wrong arguments prints its own usage line and
+# exits with 2, with no Tcl stack trace.
+set bin [file join [file dirname [file dirname [file normalize [info script]]]] bin alcorn]
+
+test usage-1 {each step without its arguments, or with one too many, prints its usage} -body {
+    lmap words {char check extract refine verify constraints paths mapping liberty trial {corners a b} {char c d --nokit 1}} {
+        set status [catch {exec tclsh $bin {*}$words} output options]
+        set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+        list $code [lindex [split $output \n] end] [regexp {while executing} $output]
+    }
+} -result {{2 {usage: alcorn char CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]} 0} {2 {usage: alcorn check CELL} 0} {2 {usage: alcorn extract CELL [--cthresh FF] [--rthresh OHM] [--halo UM]} 0} {2 {usage: alcorn refine CELL CORNER [--tables TABLES] [--jobs N]} 0} {2 {usage: alcorn verify CELL CORNER [--library FILE] [--report FILE]} 0} {2 {usage: alcorn constraints CELL CORNER [--library FILE] [--report FILE] [--jobs N]} 0} {2 {usage: alcorn paths CELL CORNER [--library FILE] [--report FILE]} 0} {2 {usage: alcorn mapping LIBRARY [--report FILE]} 0} {2 {usage: alcorn liberty CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]} 0} {2 {usage: alcorn trial DIR} 0} {2 {usage: alcorn corners [KIT]} 0} {2 {usage: alcorn char CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]} 0}}
+
+test usage-2 {no step, or an unknown one, lists the steps} -body {
+    set status [catch {exec tclsh $bin nokit} output options]
+    list [lindex [dict get $options -errorcode] end] [lindex [split $output \n] 0]
+} -result {2 {usage: alcorn STEP ARGS...}}
+
+# PROGRESS
+test progress-1 {a line as each table finishes, with the core-minutes so far} -body {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-progress-[pid]]
+    alcorn::writefile [file join $dir clock s0 cpu.txt] "60 30\n"
+    alcorn::writefile [file join $dir setup_rise e0_0 cpu.txt] "12 0\n"
+    set ctx [dict create dir $dir cell {name sg13g2_dfrbp_1} corner typ_1p50V_25C]
+    set names {clock setup_rise}
+    alcorn::char::progress $ctx $names clock
+    alcorn::char::progress $ctx $names setup_rise
+    file delete -force $dir
+} -output "char sg13g2_dfrbp_1 typ_1p50V_25C: clock done, 1 of 2 tables, 1.7 core-minutes so far\nchar sg13g2_dfrbp_1 typ_1p50V_25C: setup_rise done, 2 of 2 tables, 1.7 core-minutes so far\n"
+
+unset bin
 cleanupTests

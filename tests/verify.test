@@ -201,6 +201,95 @@ test onecell-5 {the verify step refuses a missing library} -body {
     flowerror {alcorn::cmd::verify sg13g2_dfrbp_1 typ_1p50V_125C --library [file join $scratch nokit.lib]}
 } -result "[file join $scratch nokit.lib]: no library to verify"
 
+# CONSTRAINT CHECK
+# OpenSTA's reading of the hand-made library tinyff.lib at a pair in the
+# last interval of both axes, a quarter into the constrained slews (0.1 to
+# 1 ns) and three quarters into the clock slews (0.2 to 2 ns), and at a
+# pair a quarter into the first interval of each. By hand, the four
+# corner values weighted 3/16, 1/16, 9/16 and 3/16 (first pair) and 9/16,
+# 3/16, 3/16 and 1/16 (second pair).
+test checks-hand {the model values that OpenSTA reads, against a hand calculation} -body {
+    set cell [alcorn::cell::load sg13g2_dfrbp_1]
+    set tables [alcorn::constraint::tables $cell]
+    set pairs [dict map {name table} $tables {list {0.325 1.55} {0.0325 0.065}}]
+    set values [alcorn::verify::modelchecks [file join $cases tinyff.lib] $cell $tables $pairs [file join $scratch checks]]
+    dict map {name list} $values {
+        lmap pair [dict keys $list] {format %.6f [dict get $list $pair]}
+    }
+} -result {setup_rise {0.081250 0.099375} setup_fall {0.091250 0.105625} hold_rise {-0.051875 -0.018125} hold_fall {-0.061875 -0.028125} recovery_rise {0.165000 0.205625} removal_rise {0.007500 -0.050625}}
+
+set checklog [alcorn::readfile [file join $cases checks.out]]
+set checktables [alcorn::constraint::tables [alcorn::cell::load sg13g2_dfrbp_1]]
+
+proc checkedited {from to} {
+    string map [list $from $to] $::checklog
+}
+
+test parsechecks-1 {the recorded log gives a signed value per table and pair} -body {
+    set values [alcorn::verify::parsechecks $checklog checks.out $checktables]
+    dict map {name list} $values {format %.6f [dict get $list {0.325 1.55}]}
+} -result {setup_rise 0.081250 setup_fall 0.091250 hold_rise -0.051875 hold_fall -0.061875 recovery_rise 0.165000 removal_rise 0.007500}
+
+test parsechecks-2 {a garbled number fails naming the line} -body {
+    flowerror {alcorn::verify::parsechecks [checkedited "-0.081250   19.918751" "-0.0812x0   19.918751"] checks.out $checktables}
+} -match glob -result {checks.out:*: '-0.0812x0' is not a number}
+
+test parsechecks-3 {a check of the wrong kind fails} -body {
+    flowerror {alcorn::verify::parsechecks [checkedited "library setup time" "library hold time"] checks.out $checktables}
+} -match glob -result {checks.out:*: a hold time for setup_rise}
+
+test parsechecks-4 {an OpenSTA warning fails} -body {
+    flowerror {alcorn::verify::parsechecks "$checklog\nWarning: one.v line 3, module nokit not found" checks.out $checktables}
+} -match glob -result {checks.out:*: OpenSTA: Warning: one.v line 3, module nokit not found}
+
+test parsechecks-5 {a second value for one pair fails} -body {
+    set line [lindex [regexp -inline -line {^.*library setup time$} $checklog] 0]
+    flowerror {alcorn::verify::parsechecks [checkedited $line "$line\n$line"] checks.out $checktables}
+} -match glob -result {checks.out:*: a second setup time of setup_rise at 0.325 1.55}
+
+# A pair that OpenSTA left without a value, as with a table missing from
+# the library, fails the check rather than passing it
+test modelchecks-missing {a library without the hold tables fails for want of a value} -body {
+    set cell [alcorn::cell::load sg13g2_dfrbp_1]
+    set text [alcorn::readfile [file join $cases tinyff.lib]]
+    set hold [string first "timing_type : hold_rising;" $text]
+    set cut [string last "      timing () " $text $hold]
+    set end [string first "    pin (RESET_B)" $text]
+    set library [file join $scratch nohold.lib]
+    alcorn::writefile $library "[string range $text 0 $cut-1]    \}\n[string range $text $end end]"
+    flowerror {alcorn::verify::modelchecks $library $cell $checktables [dict map {name table} $checktables {list {0.325 1.55}}] [file join $scratch nohold]}
+} -match glob -result {*checks.log: OpenSTA gave no value of hold_rise at 0.325 1.55}
+
+test largest-1 {the largest error in size, in both orders, a negative one included} -body {
+    set a {{0.1 0.2} 1.5 0.1015 0.1}
+    set b {{0.3 0.4} -2.5 0.0975 0.1}
+    list [lindex [alcorn::verify::largest [list $a $b]] 1] [lindex [alcorn::verify::largest [list $b $a]] 1]
+} -result {-2.5 -2.5}
+
+test largest-2 {no figure, or a garbled one, fails} -body {
+    list [flowerror {alcorn::verify::largest {}}] [flowerror {alcorn::verify::largest {{{0.1 0.2} 1.5x 0 0}}}]
+} -result {{constraint check: no bisected pair to report} {constraint check: error '1.5x' is not a number}}
+
+test decide-1 {both orders of the two outcomes, and both alike} -body {
+    list [alcorn::verify::decide pass fail] [alcorn::verify::decide fail pass] \
+        [alcorn::verify::decide pass pass] [alcorn::verify::decide fail fail]
+} -result {within miss miss miss}
+
+test decide-2 {an outcome that is neither pass nor fail stops the check} -body {
+    flowerror {alcorn::verify::decide pass {}}
+} -result {constraint check: '' is not a trial outcome}
+
+test carries-1 {a table is found on its own pin and edge, and a left-out edge is not} -body {
+    set text [alcorn::readfile [file join $cases tinyff.lib]]
+    set at [string first "rise_constraint" $text [string first "timing_type : recovery_rising;" $text]]
+    set cut [string replace $text $at $at+3 fall]
+    list [alcorn::verify::carries $text sg13g2_dfrbp_1 D setup_rising fall_constraint] \
+        [alcorn::verify::carries $text sg13g2_dfrbp_1 RESET_B setup_rising rise_constraint] \
+        [alcorn::verify::carries $text sg13g2_dfrbp_1 RESET_B recovery_rising rise_constraint] \
+        [alcorn::verify::carries $cut sg13g2_dfrbp_1 RESET_B recovery_rising rise_constraint] \
+        [alcorn::verify::carries $text nokit D setup_rising rise_constraint]
+} -result {1 0 1 0 0}
+
 # CLEANUP
 foreach name {interval intervals edited} {
     rename $name {}

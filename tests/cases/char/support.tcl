@@ -40,14 +40,14 @@ proc chartest::context {dir {netlist ""} {slews {0.0186}} {loads {0.001 0.0234}}
 
 # WAVEFORMS
 # Corner points {time value ...} of the PWL source of NODE in a deck, with
-# every expression evaluated at the given off.
-proc chartest::points {deck node {off 0}} {
+# every expression evaluated at the given off and tc.
+proc chartest::points {deck node {off 0} {tc 0}} {
     if {![regexp -line "^V$node $node 0 PWL\\((.*)\\)\$" $deck -> text]} {
         error "no PWL source for $node"
     }
     set result {}
     foreach word $text {
-        lappend result [expr [string map [list off ($off)] $word]]
+        lappend result [expr [string map [list tc ($tc) off ($off)] $word]]
     }
     return $result
 }
@@ -90,7 +90,7 @@ proc chartest::ready {prep} {
 
 # Corner points of NODE over the whole story. A trial source that does not
 # start where its preparing source ends shows as a step at READY.
-proc chartest::joined {prep deck node {off 0}} {
+proc chartest::joined {prep deck node {off 0} {tc 0}} {
     set ready [ready $prep]
     set result [points $prep $node]
     foreach {time value} $result {
@@ -99,7 +99,7 @@ proc chartest::joined {prep deck node {off 0}} {
         }
     }
     lappend result $ready [lindex $result end]
-    foreach {time value} [points $deck $node $off] {
+    foreach {time value} [points $deck $node $off $tc] {
         lappend result [expr {$time + $ready}] $value
     }
     return $result

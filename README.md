@@ -7,7 +7,7 @@ ALCORN characterises the sequential cells of IHP's sg13g2_stdcell again, from th
     make setup sample signoff     # set up, build the sample (sg13g2_dfrbp_1 at typ_1p50V_25C and typ_1p50V_125C) and sign it off
     make setup test               # set up and run the unit tests
 
-`make sample` runs the steps of `bin/alcorn` in turn: `corners`, `extract`, `check`, `char` and `liberty`. Each step reads and writes files under `build/`, so it can be rerun alone, and a characterisation that stops resumes from the run folders it finished. `make verify` runs our own checks at the sample's hot corner: unseen points against OpenSTA's view of the library, timed paths with SPEF and SDF, and mapping with Yosys. `bin/alcorn refine CELL CORNER` refines the index vectors and keeps them in `config/grids.tcl`; it belongs to the release build, and CI never runs it.
+`make sample` runs the steps of `bin/alcorn` in turn: `corners`, `extract`, `check`, `char` and `liberty`. Each step reads and writes files under `build/`, so it can be rerun alone, and a characterisation that stops resumes from the run folders it finished. It prints a line as each table finishes. `make verify` runs our own checks: the constraints at unseen slew pairs at both sample corners, and at the hot corner the unseen points against OpenSTA's view of the library, timed paths with SPEF and SDF, and mapping with Yosys. `bin/alcorn refine CELL CORNER` refines the index vectors and keeps them in `config/grids.tcl`, the constraint vectors per corner; CI never runs it. Every step prints its usage line when its arguments are wrong.
 
 ## Tools
 
