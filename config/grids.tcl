@@ -1,12 +1,6 @@
 # Written by 'bin/alcorn refine'; index vectors in ns and pF. Delay and
 # slew vectors are kept per cell for the process family, constraint
 # vectors per cell and corner with the run that made them.
-set sg13g2_dfrbp_1 {
-    delay {
-        {0.0186 0.0966 0.1353 0.174 0.2517 0.3294 0.4851 0.6408 0.9519 1.263 1.8852 2.5074}
-        {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
-    }
-}
 set sg13g2_dfrbp_1/typ_1p50V_25C {
     setup_rise {
         {0.0186 0.08773 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
@@ -35,6 +29,46 @@ set sg13g2_dfrbp_1/typ_1p50V_25C {
     recovery_rise {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    removal_rise {
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+}
+set sg13g2_dfrbp_1 {
+    delay {
+        {0.0186 0.0966 0.1353 0.174 0.2517 0.3294 0.4851 0.6408 0.9519 1.263 1.8852 2.5074}
+        {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    }
+}
+set sg13g2_dfrbp_1/typ_1p50V_125C {
+    setup_rise {
+        {0.0186 0.053165 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {setup_rise: grown once against 3.5 ps, worst probe 3.1 ps at 0.46795 0.08773 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p50V_125C, 2026-12-20)}
+        {setup_fall: grown once against 3.5 ps, worst probe 3.4 ps at 0.46795 0.191415 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p50V_125C, 2026-12-20)}
+        {hold_rise: grown once against 3.5 ps, worst probe 3.3 ps at 0.8829 0.8829 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p50V_125C, 2026-12-20)}
+        {hold_fall: grown once against 3.5 ps, worst probe 3.1 ps at 0.46795 0.2951 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p50V_125C, 2026-12-20)}
+        {recovery_rise: grown once against 3.5 ps, worst probe 1.8 ps at 0.08773 0.053165 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p50V_125C, 2026-12-20)}
+        {removal_rise: kept as started against 3.5 ps, worst probe 2.0 ps at 0.053165 0.191415 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p50V_125C, 2026-12-20)}
+    }
+    setup_fall {
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    hold_rise {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    hold_fall {
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    recovery_rise {
+        {0.0186 0.053165 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
     }
     removal_rise {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}

@@ -95,6 +95,8 @@ proc alcorn::char::grids {cellname corner delay {refined all}} {
     foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
         dict set result $table [list $start $start]
     }
+    # pulse widths grow smoothly with slew, so they keep the start points
+    dict set result pulse [list $start]
     foreach {key tables} [list $cellname {delay} $cellname/$corner {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}] {
         if {![dict exists $kept $key]} continue
         dict for {table pair} [dict get $kept $key] {
@@ -589,7 +591,7 @@ proc alcorn::char::constraintvalues {ctx name} {
 # Each entry is the widest over the side states.
 proc alcorn::char::pulsevalues {ctx} {
     set cell [dict get $ctx cell]
-    set slews [lindex [dict get $ctx grids setup_rise] 1]
+    set slews [lindex [dict get $ctx grids pulse] 0]
     set result {}
     foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
         foreach level [dict get $arc levels] {

@@ -524,7 +524,7 @@ proc alcorn::constraint::solve {ctx table base pairs predict workers} {
 # themselves there (the widest at both ends, or all of them).
 proc alcorn::constraint::pulsejobs {ctx {wave ends}} {
     set cell [dict get $ctx cell]
-    set slews [lindex [dict get $ctx grids setup_rise] 1]
+    set slews [lindex [dict get $ctx grids pulse] 0]
     set last [expr {[llength $slews] - 1}]
     set dirs {}
     foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
@@ -555,7 +555,7 @@ proc alcorn::constraint::pulsechosen {ctx arc level} {
     if {[llength $sides] < 2} {
         return $sides
     }
-    set last [expr {[llength [lindex [dict get $ctx grids setup_rise] 1]] - 1}]
+    set last [expr {[llength [lindex [dict get $ctx grids pulse] 0]] - 1}]
     set winners {}
     foreach i [list 0 $last] {
         set best {}

@@ -258,7 +258,8 @@ proc alcorn::cmd::refine {args} {
             set rounds [dict get $outcome rounds]
             set grown [expr {$rounds == 0 ? "kept as started" : $rounds == 1 ? "grown once" : "grown $rounds times"}]
             set note [format "%s: %s against %.1f ps, worst probe %.1f ps at %s %s ns" $name $grown $bound \
-                [expr {1000 * abs([lindex $worst 3] - [lindex $worst 4])}] [lindex $worst 1] [lindex $worst 2]]
+                [expr {1000 * abs([lindex $worst 3] - [lindex $worst 4])}] \
+                [format %.6g [lindex $worst 1]] [format %.6g [lindex $worst 2]]]
             if {[llength [dict get $outcome misses]] > 0} {
                 append note ", unmet at [llength [dict get $outcome misses]] probes"
             }

@@ -32,6 +32,7 @@ proc chartest::context {dir {netlist ""} {slews {0.0186}} {loads {0.001 0.0234}}
     foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
         dict set grids $table [list $slews $slews]
     }
+    dict set grids pulse [list $slews]
     return [dict create cell [alcorn::cell::load sg13g2_dfrbp_1] corner typ_1p50V_25C \
         vdd 1.50 temp 25 section mos_tt levels {in 0.5 out 0.5 low 0.2 high 0.8} \
         netlist $netlist options [dict get $spice options] maxstep [dict get $spice maxstep] \
