@@ -80,19 +80,15 @@ Findings of the first review
      - CI with one cell of each group at two corners needs about 88 minutes
        on 2 cores.
      - high
-     - CI builds sg13g2_dfrbp_1 alone at two corners. A bisection runs in
-       one ngspice process per entry, from a bracket of plus and minus
-       32 ps around what the corner entries predict, and at the hot corner
-       around the nominal corner's table. Every trial starts from a state
-       that the preparing edges leave once (written by ``wrnodev`` and
-       read back as ``.ic`` through an operating point), which halves its
-       cost (8.7 s against 17.3 s of CPU for ten trials).
+     - CI builds sg13g2_dfrbp_1 alone at two corners. Every trial starts
+       from a state that the preparing edges leave once per table (written
+       by ``wrnodev`` and read back as ``.ic`` through an operating point),
+       and its window follows the offset, so it starts 0.3 ns after the
+       saved state and stops 2 ns after its last edge. An entry runs in one
+       ngspice process with ``alterparam`` and ``reset`` between trials.
        Side states are probed at the grid corners, those of a pulse width
-       at its end slews. A trial still costs about 0.9 s, so the refined
-       constraint vectors (56 to 130 entries a table) would need well over
-       an hour on two cores. The sample therefore bisects the kit's 4 by 4
-       constraint grid with the refined delay vectors, and the release
-       build takes them all.
+       at its end slews. Constraint entries take the secant of finding 14
+       and so about 4 trials where a bisection took 12 to 16.
      - ``.ci/run`` prints its stage times; the timed run on two cores is
        given below.
    * - 6
@@ -167,11 +163,13 @@ Cases of the second review
    * - 3
      - Constraint coverage pooled over corners leaves an interval unchecked
        at the corner where it misses.
-     - not built
-     - The constraint check at unseen slew pairs is not built. Its row in
-       ``signoff/pending`` carries the rule: every interval of both axes at
-       every corner.
-     - ``verify:constraints`` in ``signoff/pending``.
+     - fixed
+     - Each constraint table has its own index vectors at each corner,
+       refined there, and ``bin/alcorn constraints`` checks every interval
+       of both axes of every table at each sample corner on its own.
+     - ``bin/alcorn constraints`` at typ_1p50V_25C and typ_1p50V_125C in
+       every CI run; ``tests/verify.test`` (the pairs cover every interval,
+       the last included).
    * - 4
      - An RC netlist that lost the capacitors of one net passes every rule.
      - fixed
@@ -184,6 +182,84 @@ Cases of the second review
      - ``tests/check.test`` (capacitance-8 and -9: one net's capacitors
        lost; clean-1a: Magic's own RC netlist fails) and
        ``tests/extract.test`` (the assembled netlist matches per net).
+
+Findings of the constraint review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 10
+     - The CI count left out the constraint check, and a full bisection at
+       each unseen pair would take most of CI's hour.
+     - high
+     - ``bin/alcorn constraints`` decides each pair with three plain
+       trials in one ngspice process: the pair's own relaxed trial, the
+       value that OpenSTA reads moved 5 ps to the passing side, which must
+       pass, and moved 5 ps to the failing side, which must fail. Only a
+       pair that misses, and the first pair of each table, is bisected.
+       The check reads the model value from OpenSTA's ``report_checks``
+       (library setup, hold, recovery and removal time) on a one-cell
+       netlist. It is an accuracy gate of ``.ci/run`` and never stands in
+       ``signoff/pending``.
+     - ``tests/constraint.test`` (decide-toy: a model 4.5 ps inside the
+       boundary on either side is within, 5.5 ps is not),
+       ``tests/verify.test`` (both orders of the two outcomes, OpenSTA's
+       values against a hand calculation, a value OpenSTA does not give
+       fails), and the check at both corners in every CI run.
+   * - 11
+     - The release count of 170 core-minutes a corner ignores the 44
+       constraint tables of the six cells.
+     - high
+     - The characterisation prints the core-minutes of each table and of
+       the corner, and CI prints its stage times. The release build, which
+       starts each corner from the kept vectors of the nearest refined
+       corner of its family, is not built yet.
+     - The figures of the sample below; the release itself stands in
+       ``signoff/pending`` (``alcorn:liberty:*/present``).
+   * - 12
+     - A relaxed trial shared per clock slew breaks latch setup, whose
+       reference delay is D to Q and moves with the D slew.
+     - high
+     - The shared relaxed trial is keyed by the pin and slew where the
+       class's reference delay starts: the clock slew for the flip-flop and
+       clock-gate classes, the D slew for latch setup. Rail-judged classes
+       (removal, latch hold) have none.
+     - ``tests/constraint.test`` (relaxedkey-1, and relaxed-latch: a latch
+       setup table whose rows carry 120.7 ps and 261.0 ps).
+   * - 13
+     - Removal, latch hold and the clock gate's disabled case pass with no
+       output edge, which the secant cannot use.
+     - medium
+     - The deck prints facts and the class rule alone decides. The removal
+       arc of sg13g2_dfrbp_1 is marked ``search bisection`` in its cell
+       description, and an entry of a class without a reference delay is
+       bisected. The non-sequential tables of sg13g2_sdfbbp_1 come with
+       that cell (``flow:cells``).
+     - ``tests/outcome.test`` (one passing and one failing trial per class)
+       and ``tests/constraint.test`` (removal entries by bisection).
+   * - 14
+     - One passing trial cannot confirm a secant estimate.
+     - medium
+     - The first trial sits at the prediction and the second a Newton step
+       away with a typical slope (0.095 per ps). The estimate is moved half
+       the resolution (0.25 ps) to the passing side and rounded there to
+       0.1 ps. It stands only when that trial passes and one 0.5 ps to the
+       failing side fails, so the result brackets the boundary as closely
+       as the bisection. Anything else goes to the bisection, which starts
+       from the closest pass and fail already seen.
+     - ``tests/bisect.test`` on the recorded push-out sweep of the setup of
+       D falling at 0.25 ns and 0.25 ns: the secant lands within the
+       resolution from either side; a second trial that reads 1.5 ps short
+       puts the estimate 2.0 ps to the passing side and the bisection is
+       taken; a prediction in the dip, or where Q does not capture, goes to
+       the bisection; a bracket that never holds and a crashed trial fail.
 
 Measured figures
 ----------------

@@ -23,6 +23,8 @@ proc alcorn::char::context {cellname corner {refined all}} {
     }
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
     set grids [alcorn::char::grids $cellname $corner $delay $refined]
+    # pulse widths grow smoothly with slew, so they keep the kit's four
+    dict set grids pulse [lrange [dict get [alcorn::char::template $spec CONSTRAINT_4x4] indices] 1 1]
     dict set grids passive [list [passiveindex $spec]]
     set levels [alcorn::char::thresholds $spec]
     variable swing [expr {[dict get $levels high] - [dict get $levels low]}]
@@ -95,8 +97,6 @@ proc alcorn::char::grids {cellname corner delay {refined all}} {
     foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
         dict set result $table [list $start $start]
     }
-    # pulse widths grow smoothly with slew, so they keep the start points
-    dict set result pulse [list $start]
     foreach {key tables} [list $cellname {delay} $cellname/$corner {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}] {
         if {![dict exists $kept $key]} continue
         dict for {table pair} [dict get $kept $key] {

@@ -386,10 +386,11 @@ proc alcorn::constraint::trialjob {dir deck settings saved} {
 
 # PREDICTION
 # An entry is predicted from its finished neighbours: the plane through
-# the three below and beside it, or the line through the two before it on
-# its edge of the grid. With a reference table (another corner), the
-# neighbours' departure from it is extrapolated instead, which is far
-# smoother. DONE maps {i j} to values in ns.
+# the three below and beside it, or along an edge of the grid the line
+# through the two before it. The points crowd where the tables bend, so
+# the line is taken over the index, not the slew. With a reference table
+# (another corner), the neighbours' departure from it is extrapolated
+# instead, which is far smoother. DONE maps {i j} to values in ns.
 proc alcorn::constraint::predict {index1 index2 done i j {reference {}}} {
     set base [list apply {{index1 index2 reference i j} {
         if {$reference eq {}} {
@@ -406,21 +407,13 @@ proc alcorn::constraint::predict {index1 index2 done i j {reference {}}} {
     if {$i > 0 && $j > 0} {
         set value [expr {[{*}$r [expr {$i - 1}] $j] + [{*}$r $i [expr {$j - 1}]] - [{*}$r [expr {$i - 1}] [expr {$j - 1}]]}]
     } elseif {$i > 0 || $j > 0} {
-        # along the edge, by the axis that moves
-        set axis [expr {$i > 0 ? $index1 : $index2}]
         set k [expr {max($i, $j)}]
-        set at [list apply {{r i j k} {
+        set at [list apply {{r i k} {
             {*}$r [expr {$i > 0 ? $k : 0}] [expr {$i > 0 ? 0 : $k}]
-        }} $r $i $j]
-        set v1 [{*}$at [expr {$k - 1}]]
-        if {$k == 1} {
-            set value $v1
-        } else {
-            set v2 [{*}$at [expr {$k - 2}]]
-            set x0 [lindex $axis $k]
-            set x1 [lindex $axis $k-1]
-            set x2 [lindex $axis $k-2]
-            set value [expr {$v1 + ($v1 - $v2) * ($x0 - $x1) / ($x1 - $x2)}]
+        }} $r $i]
+        set value [{*}$at [expr {$k - 1}]]
+        if {$k > 1} {
+            set value [expr {2 * $value - [{*}$at [expr {$k - 2}]]}]
         }
     } elseif {$reference ne {}} {
         set value 0.0

@@ -10,7 +10,7 @@ namespace eval alcorn {
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
         refine   {CELL CORNER [--tables TABLES] [--jobs N]}
         verify   {CELL CORNER [--library FILE] [--report FILE]}
-        constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N]}
+        constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]}
         paths    {CELL CORNER [--library FILE] [--report FILE]}
         mapping  {LIBRARY [--report FILE]}
         trial    {DIR}

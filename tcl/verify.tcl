@@ -421,7 +421,15 @@ proc alcorn::verify::pairjob {ctx table base pinslew clockslew model kind dir} {
     return [alcorn::constraint::trialjob $dir [dict get $built deck] $settings [alcorn::constraint::saved $base]]
 }
 
-proc alcorn::verify::constraints {cellname corner library jobs} {
+# COUNT pairs a table (at least its intervals); EVERY bisects all of them
+# ONLY, when given, limits the check to the tables it names.
+proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}}} {
+    set all [alcorn::constraint::tables [alcorn::cell::load $cellname]]
+    foreach name $only {
+        if {![dict exists $all $name]} {
+            alcorn::fail "constraint check: $cellname has no table $name"
+        }
+    }
     set ctx [alcorn::char::context $cellname $corner]
     set cell [dict get $ctx cell]
     set dir [alcorn::path build verify $corner $cellname constraints]
@@ -432,12 +440,13 @@ proc alcorn::verify::constraints {cellname corner library jobs} {
     set present {}
     set absent {}
     set index 0
-    dict for {name table} [alcorn::constraint::tables $cell] {
+    dict for {name table} $all {
         incr index
+        if {$only ne {} && $name ni $only} continue
         if {[carries $text $cellname [dict get $table pin] [dict get $table type] [dict get $table edge]_constraint]} {
             dict set present $name $table
             lassign [dict get $ctx grids $name] index1 index2
-            dict set pairs $name [points $index1 $index2 0 $index]
+            dict set pairs $name [points $index1 $index2 $count $index]
         } else {
             lappend absent $name
         }
@@ -471,7 +480,7 @@ proc alcorn::verify::constraints {cellname corner library jobs} {
             set result [alcorn::readfile [file join $dir $name d$k result.tcl]]
             set verdict [decide {*}[dict get $result outcomes]]
             dict set outcomes $name $k $verdict
-            if {$k == 0 || $verdict eq "miss"} {
+            if {$k == 0 || $every || $verdict eq "miss"} {
                 lappend bisect $name $k
             }
             incr k
@@ -519,14 +528,26 @@ proc alcorn::cmd::constraints {args} {
         alcorn::usage
     }
     set args [lassign $args cellname corner]
-    set options [alcorn::options $args [list library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib] report {} jobs 0]]
+    set options [alcorn::options $args [list library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib] \
+        report {} jobs 0 pairs 0 bisect first tables {}]]
     set library [file normalize [dict get $options library]]
     if {![file exists $library]} {
         alcorn::fail "$library: no library to check"
     }
-    lassign [alcorn::verify::constraints $cellname $corner $library [dict get $options jobs]] failed rows
+    set count [dict get $options pairs]
+    if {![string is integer -strict $count] || $count < 0} {
+        alcorn::usage "--pairs must be a count, not '$count'"
+    }
+    if {[dict get $options bisect] ni {first all}} {
+        alcorn::usage "--bisect must be first or all, not '[dict get $options bisect]'"
+    }
+    set every [expr {[dict get $options bisect] eq "all"}]
+    lassign [alcorn::verify::constraints $cellname $corner $library [dict get $options jobs] $count $every \
+        [dict get $options tables]] failed rows
+    set which [expr {$every ? "Every pair is bisected to 0.5 ps" :
+        "The first pair of each table, and every pair that misses, is bisected to 0.5 ps"}]
     set lines [list "# Constraints of $cellname at $corner at unseen slew pairs" "" \
-        "Written by 'bin/alcorn constraints $cellname $corner' from [file tail $library]. At each seeded off-grid pair (constrained slew, clock slew) the value that OpenSTA reads is checked by two ngspice trials 5 ps to either side of it, after the pair's own relaxed trial. A table passes when every pair passes. The first pair of each table, and every pair that misses, is bisected to 0.5 ps, and the largest of these errors is given." "" \
+        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. At each seeded off-grid pair (constrained slew, clock slew) the value that OpenSTA reads is checked by two ngspice trials 5 ps to either side of it, after the pair's own relaxed trial. A table passes when every pair passes. $which, and the largest of these errors is given." "" \
         "| table | pairs | within 5 ps | bisected pair | model (ns) | ngspice (ns) | error | verdict |" \
         "|---|---|---|---|---|---|---|---|" {*}$rows]
     alcorn::report [alcorn::path build verify $corner $cellname constraints.md] [dict get $options report] "[join $lines \n]\n"

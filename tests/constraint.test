@@ -216,11 +216,15 @@ test pulsedeck-2 {a RESET_B pulse finds Q at 1 and CLK and D in the side state} 
 
 # JOBS
 # PREDICTION
-# A table whose entries lie on a plane with every corner different, so the
-# plane through three neighbours and the line along an edge are exact.
+# A table whose entries lie on a plane in the slews, with every corner
+# different, and one that is linear in the index of its points, as a
+# table is where the points are spaced by its bend.
 set axis1 {0.02 0.1 0.3 0.7}
 set axis2 {0.02 0.05 0.2}
 proc flat {x y} {expr {0.11 + 0.4 * $x - 0.3 * $y}}
+proc stepped {x y} {
+    expr {0.11 + 0.02 * [lsearch -exact $::axis1 $x] - 0.03 * [lsearch -exact $::axis2 $y]}
+}
 proc finished {function} {
     set done {}
     foreach i {0 1 2 3} x $::axis1 {
@@ -230,34 +234,43 @@ proc finished {function} {
     }
     return $done
 }
-
-# The first step along an edge has one neighbour and repeats its value,
-# which misses the plane by its slope times the step.
-test predict-1 {neighbours predict an entry of a plane exactly, inside and on both edges} -body {
-    set done [finished flat]
-    lmap {i j} {3 2 1 1 0 2 3 0 0 1 1 0} {
-        set miss [expr {[alcorn::constraint::predict $axis1 $axis2 $done $i $j] - [dict get $done [list $i $j]]}]
-        expr {abs($miss) < 1e-12 ? "exact" : [format %.3f $miss]}
+proc misses {done pairs} {
+    lmap {i j} $pairs {
+        set miss [expr {[alcorn::constraint::predict $::axis1 $::axis2 $done $i $j] - [dict get $done [list $i $j]]}]
+        if {abs($miss) < 1e-12} {
+            set miss exact
+        } else {
+            format %.3f $miss
+        }
     }
-} -result {exact exact exact exact 0.009 -0.032}
+}
+
+# Inside the grid the plane through three neighbours is exact for any
+# table bilinear in the slews. Along an edge the line over the index is
+# exact for a table linear in the index, and the first step repeats its
+# one neighbour, missing by the step.
+test predict-1 {neighbours predict inside and on both edges} -body {
+    list [misses [finished flat] {3 2 1 1 2 1}] [misses [finished stepped] {0 2 3 0 0 1 1 0}]
+} -result {{exact exact exact} {exact exact 0.030 -0.020}}
 
 test predict-2 {the first entry has no prediction without a reference} -body {
     alcorn::constraint::predict $axis1 $axis2 {} 0 0
 } -result {}
 
-# With a reference that departs from the table by a plane, the departure
-# is extrapolated and the bend of the reference is kept: here the table is
-# the reference (a bowl in the first slew) plus the plane. The first
-# entry takes the reference's own value, 0.2742. Without the reference
-# the line along the edge gives 0.511 where the entry is 0.631.
+# With a reference, the departure from it is extrapolated and the bend
+# of the reference is kept: here the table is the reference (a bowl in the
+# first slew) plus a plane. Inside, the plane of departures is exact. On
+# the edge the line over the index misses the plane's departure by
+# 0.080, where without the reference it misses the whole entry by 0.160.
+# The first entry takes the reference's own value, 0.2742.
 proc bowl {x y} {expr {0.2 + 0.5 * ($x - 0.4) * ($x - 0.4) + 0.1 * $y}}
 test predict-3 {a reference keeps the bend and the neighbours give the shift} -body {
     set reference [list $axis1 $axis2 [lmap x $axis1 {lmap y $axis2 {bowl $x $y}}]]
     set done [finished {apply {{x y} {expr {[bowl $x $y] + [flat $x $y]}}}}]
-    list [format %.6f [expr {[alcorn::constraint::predict $axis1 $axis2 $done 3 2 $reference] - [dict get $done {3 2}]}]] \
-        [format %.4f [alcorn::constraint::predict $axis1 $axis2 {} 0 0 $reference]] \
-        [format %.4f [alcorn::constraint::predict $axis1 $axis2 $done 3 0]]
-} -result {0.000000 0.2742 0.5110}
+    list [format %.3f [expr {[alcorn::constraint::predict $axis1 $axis2 $done 3 2 $reference] - [dict get $done {3 2}]}]] \
+        [format %.3f [expr {[alcorn::constraint::predict $axis1 $axis2 $done 3 0 $reference] - [dict get $done {3 0}]}]] \
+        [misses $done {3 0}] [format %.4f [alcorn::constraint::predict $axis1 $axis2 {} 0 0 $reference]]
+} -result {0.000 -0.080 -0.160 0.2742}
 
 test predict-4 {a neighbour that is not done fails} -body {
     flowerror {alcorn::constraint::predict $axis1 $axis2 {{0 0} 0.1} 1 1}
@@ -304,6 +317,19 @@ test relaxed-missing {an entry whose relaxed trial has not run fails} -body {
     alcorn::writefile [file join $base prep prep.ic] ".ic v(x1.net1)=0\n"
     flowerror {alcorn::constraint::entryjob $ctx [dict get $tables setup_rise] $base 0.0186 0.0186 0.1 [file join $base e0_0]}
 } -result "[file join $scratch lone setup_rise relaxed clock_0p0186 result.tcl]: cannot be read"
+
+# SEARCH
+# A removal entry has no reference delay, so it bisects. A stand-in run
+# disturbs Q below 50 ps of offset.
+proc removalrun {offset} {
+    dict create settled 1 final 0 vmin 0 vmax [expr {$offset < 50e-12 ? 1.5 : 0.01}]
+}
+
+test search-removal {a class without a reference delay bisects to 0.5 ps} -body {
+    set result [alcorn::constraint::search removalrun removal {vdd 1.5 expect 0 rail 0} \
+        {search secant passing high bracket {0 100e-12} predicted 40e-12}]
+    list [dict get $result method] [expr {[dict get $result value] >= 50e-12 && [dict get $result value] < 50.5e-12}]
+} -result {bisection 1}
 
 # TRIALS
 test once-1 {an offset just past the search's range is refused} -body {
@@ -688,7 +714,7 @@ test staged-4 {the trial tran line runs an operating point on the saved state} -
 } -result {1 0 1}
 
 # CLEANUP
-foreach name {centre last story shape toy decided prepared ran directdeck simulated verdicts judgements flat finished bowl} {
+foreach name {centre last story shape toy decided removalrun prepared ran directdeck simulated verdicts judgements flat stepped finished misses bowl} {
     rename $name {}
 }
 chartest::cleanup

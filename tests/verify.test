@@ -270,6 +270,10 @@ test largest-2 {no figure, or a garbled one, fails} -body {
     list [flowerror {alcorn::verify::largest {}}] [flowerror {alcorn::verify::largest {{{0.1 0.2} 1.5x 0 0}}}]
 } -result {{constraint check: no bisected pair to report} {constraint check: error '1.5x' is not a number}}
 
+test constraints-only {a table the cell does not have fails before any run} -body {
+    flowerror {alcorn::verify::constraints sg13g2_dfrbp_1 typ_1p50V_25C nokit.lib 1 0 0 {setup_rise setup_sideways}}
+} -result {constraint check: sg13g2_dfrbp_1 has no table setup_sideways}
+
 test decide-1 {both orders of the two outcomes, and both alike} -body {
     list [alcorn::verify::decide pass fail] [alcorn::verify::decide fail pass] \
         [alcorn::verify::decide pass pass] [alcorn::verify::decide fail fail]
