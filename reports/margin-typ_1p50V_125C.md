@@ -9,4 +9,4 @@ Written by 'bin/alcorn constraints sg13g2_dfrbp_1 typ_1p50V_125C --jobs 6 --pair
 | hold_rise | 36 | 36 | 0.890921, 0.883888 ns | -0.1391 | -0.1426 | +3.5 ps | pass |
 | hold_fall | 36 | 36 | 0.489548, 0.118834 ns | -0.1214 | -0.1239 | +2.5 ps | pass |
 | recovery_rise | 36 | 36 | 0.0811518, 0.059086 ns | 0.1416 | 0.1396 | +2.0 ps | pass |
-| removal_rise | 36 | 36 | 0.109922, 0.182274 ns | -0.1016 | -0.1001 | -1.5 ps | pass |
+| removal_rise | 36 | 36 | 0.0479572, 0.249368 ns | -0.0834 | -0.0819 | -1.5 ps | pass |
