@@ -12,7 +12,7 @@ namespace eval alcorn {
         verify   {CELL CORNER [--library FILE] [--report FILE]}
         constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]}
         paths    {CELL CORNER [--library FILE] [--report FILE]}
-        mapping  {LIBRARY [--report FILE]}
+        mapping  {LIBRARY}
         trial    {DIR}
     }
 }

@@ -44,8 +44,62 @@ proc alcorn::mapping::judge {counts cells flops source} {
     return $mapped
 }
 
-proc alcorn::cmd::mapping {library args} {
-    set library [file normalize $library]
+# TIMING CHECKS
+# Timing checks that OpenSTA reports on a mapped design, by kind
+proc alcorn::mapping::checks {text source} {
+    set result [dict create setup 0 hold 0 recovery 0 removal 0]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*\S+\s+\S+\s+library (setup|hold|recovery|removal) time$} $line -> kind]} {
+            dict incr result $kind
+        } elseif {[regexp {^(Error|Warning)} $line]} {
+            alcorn::fail "$source:$number: OpenSTA: $line"
+        }
+    }
+    return $result
+}
+
+# Every flip-flop must carry a check of each kind, so that a library
+# whose flip-flops lack constraints cannot pass a design silently.
+proc alcorn::mapping::covered {checks flops source} {
+    foreach kind {setup hold recovery removal} {
+        set count [dict get $checks $kind]
+        if {$count != $flops} {
+            alcorn::fail "$source: OpenSTA times $count $kind checks where $flops flip-flops need one each"
+        }
+    }
+    return $flops
+}
+
+# A design of the project's flip-flops alone, mapped by Yosys and timed by
+# OpenSTA on the library by itself
+proc alcorn::mapping::shift {library dir} {
+    set stat [file join $dir shift-stat.txt]
+    set netlist [file join $dir shift.v]
+    file delete $stat $netlist
+    set fields [list @DESIGN@ [alcorn::path synth shift.v] @TOP@ shift @LIBERTY@ $library \
+        @STAT@ $stat @NETLIST@ $netlist]
+    alcorn::writefile [file join $dir shift.ys] [string map $fields [alcorn::readfile [alcorn::path synth shift.ys]]]
+    set log [file join $dir shift-yosys.log]
+    if {[catch {exec yosys -q -l $log -s [file join $dir shift.ys] >& /dev/null} message]} {
+        alcorn::fail "$log: Yosys failed: $message"
+    }
+    set cells [lmap {whole name} [regexp -all -inline {cell \((\S+)\)} [alcorn::readfile $library]] {set name}]
+    set flops [judge [counts [alcorn::readfile $stat] $stat] $cells 4 $stat]
+    alcorn::writefile [file join $dir shift.tcl] [string map $fields [alcorn::readfile [alcorn::path synth shift.sta]]]
+    set log [file join $dir shift-sta.log]
+    if {[catch {exec sh -c "cd '$dir' && sta -no_splash -exit shift.tcl > shift-sta.log 2>&1"} message]} {
+        alcorn::fail "$log: OpenSTA failed: $message"
+    }
+    return [covered [checks [alcorn::readfile $log] $log] $flops $log]
+}
+
+proc alcorn::cmd::mapping {args} {
+    if {[llength $args] != 1} {
+        alcorn::usage
+    }
+    set library [file normalize [lindex $args 0]]
     if {![file exists $library]} {
         alcorn::fail "$library: no library to map with"
     }
@@ -71,4 +125,6 @@ proc alcorn::cmd::mapping {library args} {
     set cells [lmap {whole name} $cells {set name}]
     set mapped [alcorn::mapping::judge [alcorn::mapping::counts [alcorn::readfile $stat] $stat] $cells 4 $stat]
     puts "mapping $corner: the counter maps its $mapped flip-flops to [join [lsort -unique $cells] {, }]"
+    set timed [alcorn::mapping::shift $library $dir]
+    puts "mapping $corner: OpenSTA times a setup, hold, recovery and removal check on each of the shift register's $timed flip-flops"
 }

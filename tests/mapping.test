@@ -43,5 +43,52 @@ test command-1 {a library that is missing fails} -body {
     flowerror {alcorn::cmd::mapping /nonexistent/sg13g2_alcorn_typ_1p50V_25C.lib}
 } -result {/nonexistent/sg13g2_alcorn_typ_1p50V_25C.lib: no library to map with}
 
+# TIMING CHECKS
+set shiftlog [alcorn::readfile [file join $casedir mapping shift-sta.out]]
+
+test checks-1 {the recorded log holds four checks of each kind} -body {
+    alcorn::mapping::checks $shiftlog shift-sta.out
+} -result {setup 4 hold 4 recovery 4 removal 4}
+
+test checks-2 {an OpenSTA warning fails naming the line} -body {
+    flowerror {alcorn::mapping::checks "$shiftlog\nWarning: shift.v line 9, module nokit not found." shift-sta.out}
+} -match glob -result {shift-sta.out:*: OpenSTA: Warning: shift.v line 9, module nokit not found.}
+
+test covered-1 {each kind once per flip-flop} -body {
+    alcorn::mapping::covered {setup 4 hold 4 recovery 4 removal 4} 4 log
+} -result 4
+
+test covered-2 {a kind short, and one over, fail} -body {
+    list [flowerror {alcorn::mapping::covered {setup 4 hold 3 recovery 4 removal 4} 4 log}] \
+        [flowerror {alcorn::mapping::covered {setup 4 hold 4 recovery 5 removal 4} 4 log}]
+} -result {{log: OpenSTA times 3 hold checks where 4 flip-flops need one each} {log: OpenSTA times 5 recovery checks where 4 flip-flops need one each}}
+
+# The committed sample library with its setup, hold, recovery and removal
+# groups taken out, as the sample libraries were before they carried
+# them: the shift register maps, and OpenSTA times no check at all.
+test shift-unconstrained {a library whose flip-flops carry no constraints fails} -body {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-shift-[pid]]
+    file mkdir $dir
+    set lines {}
+    set skip 0
+    foreach line [split [alcorn::readfile [file join [file dirname $casedir] .. liberty sample sg13g2_alcorn_typ_1p50V_25C.lib]] \n] {
+        if {[regexp {^        timing_type : (setup|hold|recovery|removal)_rising;$} $line]} {
+            set skip 1
+            set lines [lrange $lines 0 end-2]
+        }
+        if {!$skip} {
+            lappend lines $line
+        } elseif {$line eq "      \}"} {
+            set skip 0
+        }
+    }
+    set library [file join $dir sg13g2_alcorn_typ_1p50V_25C.lib]
+    alcorn::writefile $library [join $lines \n]
+    set message [flowerror {alcorn::mapping::shift $library $dir}]
+    file delete -force $dir
+    set message
+} -match glob -result {*shift-sta.log: OpenSTA times 0 setup checks where 4 flip-flops need one each}
+
+unset shiftlog
 unset stat
 cleanupTests

@@ -5,13 +5,9 @@
 set cases [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname [file dirname [file dirname $cases]]] tcl]
 package require alcorn
+source [file join $cases support.tcl]
 
-set spice [alcorn::config spice]
-set ctx [dict create cell [alcorn::cell::load sg13g2_dfrbp_1] vdd 1.50 temp 25 section mos_tt \
-    levels {in 0.5 out 0.5 low 0.2 high 0.8} netlist [file join $cases sg13g2_dfrbp_1.spice] \
-    options [dict get $spice options] maxstep [dict get $spice maxstep] \
-    grids {delay {{0.0186} {0.001 0.3}}} fast 18.6e-12 dir $cases]
-set alcorn::char::swing 0.6
+set ctx [chartest::context $cases [file join $cases sg13g2_dfrbp_1.spice]]
 set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] setup_fall]
 
 # one session over the sweep, from the saved preparing state
