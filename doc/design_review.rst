@@ -280,8 +280,29 @@ Measured figures
      - the ``hot_corner`` fault run of ``signoff run signoff/sample.toml``
        in the CI run of commit 96aa94f
    * - 5
-     - 1747 s (29.1 minutes) on two cores in all, 1547 s of it the
-       characterisation of two corners (26.3 and 23.4 core-minutes), 142 s
-       ``signoff`` with both faults, 31 s the unit tests.
-     - ``.ci/run`` on a clean clone of commit 96aa94f under
+     - 2194 s (36.6 minutes) on two cores in all, 1739 s of it the
+       characterisation of two corners (27.0 and 27.7 core-minutes, of
+       which the six constraint tables took 17.9 at each corner), 191 s
+       our own checks, 222 s ``signoff`` with three faults, 39 s the unit
+       tests.
+     - ``.ci/run`` on a clean clone of commit 2fc7d0d under
        ``taskset -c 0,1``, ending in SIGNOFF PASS
+   * - 10
+     - The check decides 12 pairs a table, 72 a corner, and every pair is
+       within 5 ps at both corners; the bisected errors run from -0.5 ps
+       to +2.0 ps. With 36 pairs a table, every one bisected, the largest
+       error is 3.0 ps at typ_1p50V_25C (hold of D falling) and 3.5 ps at
+       typ_1p50V_125C (hold of D rising), against 3.3 ps at the
+       refinement's worst probe of those tables, which is how the margin
+       of 1.5 ps below the bound was judged.
+     - ``bin/alcorn constraints`` in the CI run of commit 2fc7d0d, and
+       ``reports/margin-typ_1p50V_25C.md`` and
+       ``reports/margin-typ_1p50V_125C.md`` on the libraries of commit
+       7982cc4, which that run rebuilt equal
+   * - 14
+     - 4.43 to 4.63 trials an entry at typ_1p50V_25C, where 90 % to 93 %
+       of the secant entries stand and the rest, mostly along the fast
+       edges of a table, are bisected; 4.00 at typ_1p50V_125C, every one
+       by the secant. Removal takes 9.2 to 9.3 by bisection. The kit's
+       4 by 4 grid of the previous sample took 12 to 16 an entry.
+     - the characterisation of the CI run of commit 2fc7d0d

@@ -15,7 +15,8 @@ proc alcorn::constraint::tables {cell} {
     set data [dict get $cell data]
     set clear [dict get $cell clear]
     set result {}
-    foreach {name pin edge side stored expect type} [list         setup_rise    $data  rise before 0 1 setup_rising \
+    foreach {name pin edge side stored expect type} [list \
+        setup_rise    $data  rise before 0 1 setup_rising \
         setup_fall    $data  fall before 1 0 setup_rising \
         hold_rise     $data  rise after  1 0 hold_rising \
         hold_fall     $data  fall after  0 1 hold_rising \

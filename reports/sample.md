@@ -1,36 +1,65 @@
 # The CI sample
 
-The sample is sg13g2_dfrbp_1, extracted from the kit GDS with Magic 8.3.629, matched to the kit netlist by netgen, checked, and characterised in ngspice 45 at typ_1p50V_25C and typ_1p50V_125C. Its two libraries are committed in `liberty/sample/` and rebuilt by every CI run, which compares them with the committed ones.
+The sample is sg13g2_dfrbp_1, extracted from the kit GDS with Magic 8.3.629, matched to the kit netlist by netgen, checked, and characterised in ngspice 45 at typ_1p50V_25C and typ_1p50V_125C. Its two libraries are committed in `liberty/sample/` and rebuilt by every CI run, which compares them with the committed ones. Both carry every table of the cell: delay, slew and energy of the clock and clear arcs, setup and hold of D on both edges, recovery and removal of RESET_B, the pulse widths, capacitance and leakage.
 
-The figures below come from one run of `.ci/run` on a clean clone under `taskset -c 0,1` (commit 96aa94f, 1747 s in all, ending in SIGNOFF PASS and `10 passed, 0 failed`), unless a row names another run.
+The figures below come from one run of `.ci/run` on a clean clone under `taskset -c 0,1` (commit 2fc7d0d, 2194 s in all, ending in SIGNOFF PASS and `10 passed, 0 failed`), unless a row names another run. The constraint reports were written by `bin/alcorn constraints` from the committed libraries of commit 7982cc4, which that CI run rebuilt equal.
 
 ## Accuracy
 
 | figure | value | made by |
 |---|---|---|
 | kit median error of delays and slews, typ_1p50V_25C | 6.63 % (at most 10 %) | `signoff run signoff/sample.toml`, reference |
-| worst delay or slew error that `signoff` printed | -1.09 % (-0.33 ps), slew of CLK to Q_N rising between grid points at typ_1p50V_25C; 78 of 78 arc items pass | `signoff run signoff/sample.toml`, arcs |
+| arc items that `signoff` judged, both corners | 90 of 90 pass (delays, slews, constraints, pulse widths, capacitance, leakage, energy); the largest delay or slew error is -1.09 % (-0.33 ps), the slew of CLK to Q_N rising between grid points at typ_1p50V_25C | `signoff run signoff/sample.toml`, arcs |
+| constraints at 12 unseen slew pairs a table, typ_1p50V_25C | every pair within 5 ps; bisected errors -0.5 ps to +2.0 ps | `reports/constraints-typ_1p50V_25C.md` |
+| constraints at 12 unseen slew pairs a table, typ_1p50V_125C | every pair within 5 ps; bisected errors -0.5 ps to +1.5 ps | `reports/constraints-typ_1p50V_125C.md` |
+| constraints at 36 unseen slew pairs a table, every pair bisected | largest error 3.0 ps at typ_1p50V_25C (hold of D falling), 3.5 ps at typ_1p50V_125C (hold of D rising) | `reports/margin-typ_1p50V_25C.md`, `reports/margin-typ_1p50V_125C.md` |
 | worst unseen point, 12 tables of 12 points, typ_1p50V_125C | -1.34 % (slew of CLK to Q_N falling) | `bin/alcorn verify`, in `reports/unseen-typ_1p50V_125C.md` |
-| timed paths, six paths of three cells with SPEF wires, typ_1p50V_125C | +0.63 % to +4.01 % | `bin/alcorn paths`, in `reports/paths-typ_1p50V_125C.md` |
+| timed paths, six paths of three cells with SPEF wires, typ_1p50V_125C | +0.63 % to +4.00 % | `bin/alcorn paths`, in `reports/paths-typ_1p50V_125C.md` |
+| checks that OpenSTA times on a shift register of four sg13g2_dfrbp_1 | one setup, hold, recovery and removal check on each flip-flop, at both corners | `bin/alcorn mapping` |
 | hot-corner fault at its item (slew of CLK to Q falling, 485.1 ps, 12.2 fF) | -13.6 % against a bound of 5 % | the `hot_corner` fault of `signoff run` |
+| setup swap fault (rise and fall tables of setup_rising exchanged) | caught by `bin/alcorn constraints` at typ_1p50V_25C | the `setup_swap` fault of `signoff run` |
 
-The unseen points and timed paths in the two reports were run on the libraries of `make sample` on this machine before that CI run, with the same code and index vectors, and that CI run repeated both with the same figures (+4.01 % against +4.00 % on one path).
+`signoff` compares constraints and pulse widths with the cell only roughly (it works 5 % past the value and is disturbed 30 % short of it), and notes them as the project's to prove. Our own bound is 5 ps at unseen slew pairs.
 
-## Left out
+## Constraint tables
 
-The sample bisects its setup, hold, recovery and removal tables on the kit's 4 by 4 grid, because the refined constraint vectors (56 to 130 entries a table) cost more than CI's hour on two cores. On that grid the refinement's own bisections at typ_1p50V_25C miss by 10.5 ps (removal) to 21.5 ps (setup of D falling) between grid points, against a bound of 5 ps. So `setup_rising`, `hold_rising`, `recovery_rising` and `removal_rising` are left out of both sample libraries and stand in `signoff/pending` with these errors. The pulse widths are kept.
+Each table has its own index vectors at each corner (constrained slew by clock slew). They start from seven points spaced as the square of a uniform step and were refined by `bin/alcorn refine` at each corner against 3.5 ps, the 5 ps bound less a margin of 1.5 ps. The margin covers the 0.5 ps resolution of each grid value and of each probe, and the bend between the probed midpoints. At 36 seeded pairs a table, every one bisected, the largest error is 3.0 ps at typ_1p50V_25C and 3.5 ps at typ_1p50V_125C, against 3.3 ps at the refinement's worst probe of the same two tables, so the bend between the probes adds no more than the resolution.
+
+| table | typ_1p50V_25C | typ_1p50V_125C |
+|---|---|---|
+| setup_rise (D rising) | 8 by 8 | 8 by 8 |
+| setup_fall (D falling) | 8 by 8 | 7 by 8 |
+| hold_rise | 10 by 9 | 9 by 8 |
+| hold_fall | 8 by 7 | 8 by 7 |
+| recovery_rise (RESET_B) | 7 by 7 | 8 by 8 |
+| removal_rise (RESET_B) | 7 by 7 | 7 by 7 |
+| entries | 372 | 361 |
+
+An entry is found by a secant on the logarithm of the clock-to-Q push-out and confirmed by a passing trial and a failing one 0.5 ps apart. Removal, whose passing trial has no output edge, is bisected. At typ_1p50V_25C the entries are predicted from their finished neighbours, and those along the fast edges of a table often fall back to the bisection; at typ_1p50V_125C the nominal corner's tables steer the prediction and every secant entry took four trials. The kit's 4 by 4 grid of the previous sample took 12 to 16 trials an entry, about 11 s of CPU each.
+
+| table | trials an entry, typ_1p50V_25C | core-minutes | trials an entry, typ_1p50V_125C | core-minutes |
+|---|---|---|---|---|
+| setup_rise | 4.48 (58 of 64 by the secant) | 2.9 | 4.00 (all 64) | 3.0 |
+| setup_fall | 4.55 (58 of 64) | 2.8 | 4.00 (all 56) | 2.5 |
+| hold_rise | 4.43 (83 of 90) | 3.7 | 4.00 (all 72) | 2.9 |
+| hold_fall | 4.45 (52 of 56) | 2.2 | 4.00 (all 56) | 2.4 |
+| recovery_rise | 4.63 (44 of 49) | 2.3 | 4.00 (all 64) | 2.9 |
+| removal_rise | 9.31 (bisection) | 4.0 | 9.20 (bisection) | 4.3 |
+| six constraint tables | | 17.9 | | 17.9 |
+
+The trial counts leave out the shared relaxed trial of each clock slew and the preparing run of each table, whose core-minutes are in the figures. The other tables of a corner (clock and clear arcs with their side-state probes, pulse widths, passive energy, leakage) took 9.1 and 9.8 core-minutes.
 
 ## Cost
 
 | stage | time on two cores |
 |---|---|
 | setup, lock gates | 0 s |
-| unit tests (tcltest, 482 cases) | 31 s |
-| corners, extraction with LVS, netlist check | 2 s |
-| characterisation, two corners | 1547 s |
+| unit tests (tcltest, 529 cases) | 39 s |
+| corners, extraction with LVS, netlist check | 3 s |
+| characterisation, two corners | 1739 s |
 | Liberty | 0 s |
-| unseen points, timed paths, mapping | 25 s |
-| `signoff run`, both faults included | 142 s |
-| all | 1747 s |
+| constraints at unseen pairs (both corners), unseen points, timed paths, mapping | 191 s |
+| `signoff run`, three faults included | 222 s |
+| all | 2194 s |
 
-The characterisation took 26.3 core-minutes at typ_1p50V_25C and 23.4 at typ_1p50V_125C in the run folders of that CI run. The bisected constraint tables are about 15 and 12 of them, and the pulse widths about 4 each. The pulse widths grow with slew (87 ps to 389 ps for CLK high at typ_1p50V_25C), because a pulse is timed 50 % to 50 % on ramps of the index slew, while the kit's are one figure for every slew. `signoff` lists this as a 266 % median difference of constraints from the kit's, which it does not judge.
+The characterisation took 27.0 core-minutes at typ_1p50V_25C and 27.7 at typ_1p50V_125C in the run folders of that CI run. The pulse widths grow with slew (on the kit's four constraint slews), because a pulse is timed 50 % to 50 % on ramps of the index slew, while the kit's are one figure for every slew. `signoff` lists this with the constraints as a difference from the kit's tables that it does not judge.
