@@ -23,7 +23,7 @@ proc alcorn::char::context {cellname corner {refined all}} {
     }
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
     set grids [alcorn::char::grids $cellname $corner $delay $refined]
-    # pulse widths grow smoothly with slew, so they keep the kit's four
+    # pulse widths grow smoothly with slew, so they keep the kit's four slews
     dict set grids pulse [lrange [dict get [alcorn::char::template $spec CONSTRAINT_4x4] indices] 1 1]
     dict set grids passive [list [passiveindex $spec]]
     set levels [alcorn::char::thresholds $spec]
