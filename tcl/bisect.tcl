@@ -41,13 +41,15 @@ proc alcorn::bisect::search {trial low high options} {
     if {[catch {dict size $known}]} {
         alcorn::fail "bisection: known outcomes are not a dict: '$known'"
     }
-    set known [dict map {offset result} $known {
+    # keyed as Run looks them up
+    set byoffset {}
+    dict for {offset result} $known {
         if {![string is double -strict $offset] || $result ni {pass fail}} {
             alcorn::fail "bisection: known outcome '$offset $result' is not an offset and pass or fail"
         }
-        set result
-    }]
-    set known [concat {*}[lmap {offset result} $known {list [format %.9g $offset] $result}]]
+        dict set byoffset [format %.9g $offset] $result
+    }
+    set known $byoffset
     set trials 0
     set lowResult [Run $trial $low trials $known]
     set highResult [Run $trial $high trials $known]

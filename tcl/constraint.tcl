@@ -341,6 +341,20 @@ proc alcorn::constraint::relaxedjob {ctx table base key} {
     return [trialjob [relaxeddir $base $key] [dict get $built deck] $settings [saved $base]]
 }
 
+# One relaxed job for each key that the slew pairs need
+proc alcorn::constraint::relaxedjobs {ctx table base pairs} {
+    set keys {}
+    set dirs {}
+    foreach pair $pairs {
+        set key [relaxedkey $table {*}$pair]
+        if {$key ne {} && $key ni $keys} {
+            lappend keys $key
+            lappend dirs [relaxedjob $ctx $table $base $key]
+        }
+    }
+    return $dirs
+}
+
 proc alcorn::constraint::relaxedof {base key} {
     set path [file join [relaxeddir $base $key] result.tcl]
     set result [alcorn::readfile $path]
@@ -440,16 +454,8 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
     set dirs {}
     dict for {name table} $tables {
         lassign [dict get $ctx grids $name] pinslews clockslews
-        set keys {}
-        foreach pinslew $pinslews {
-            foreach clockslew $clockslews {
-                set key [relaxedkey $table $pinslew $clockslew]
-                if {$key ne {} && $key ni $keys} {
-                    lappend keys $key
-                    lappend dirs [relaxedjob $ctx $table [file join $dir $name] $key]
-                }
-            }
-        }
+        set pairs [concat {*}[lmap x $pinslews {lmap y $clockslews {list $x $y}}]]
+        lappend dirs {*}[relaxedjobs $ctx $table [file join $dir $name] $pairs]
     }
     alcorn::jobs::run $dirs $workers
 
@@ -489,16 +495,7 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
 # the pair in ns, returning ns), under BASE; returns values in ns by pair.
 proc alcorn::constraint::solve {ctx table base pairs predict workers} {
     alcorn::jobs::run [list [prepjob $ctx $table $base]] $workers
-    set keys {}
-    set dirs {}
-    foreach pair $pairs {
-        set key [relaxedkey $table {*}$pair]
-        if {$key ne {} && $key ni $keys} {
-            lappend keys $key
-            lappend dirs [relaxedjob $ctx $table $base $key]
-        }
-    }
-    alcorn::jobs::run $dirs $workers
+    alcorn::jobs::run [relaxedjobs $ctx $table $base $pairs] $workers
     set dirs {}
     foreach pair $pairs {
         lassign $pair x y
@@ -622,8 +619,10 @@ proc alcorn::cmd::trial {args} {
                 set result [alcorn::constraint::search $run $rule $params $settings]
                 dict set result relaxed [dict get $settings relaxed]
             }
-            decide - bisect {
-                set relaxed [alcorn::constraint::relaxedtrial $run $rule $params [dict get $settings offset] $dir]
+            decide - bisect - pulse {
+                # a pulse job keeps its relaxed width under the name relaxed
+                set offset [dict get $settings [expr {$mode eq "pulse" ? "relaxed" : "offset"}]]
+                set relaxed [alcorn::constraint::relaxedtrial $run $rule $params $offset $dir]
                 if {[dict exists $relaxed delay]} {
                     dict set params relaxed [dict get $relaxed delay]
                 }
@@ -634,16 +633,6 @@ proc alcorn::cmd::trial {args} {
                     set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] \
                         [dict create passing [dict get $settings passing]]]
                 }
-                dict set result relaxed $relaxed
-            }
-            pulse {
-                set relaxed [alcorn::constraint::relaxedtrial $run $rule $params [dict get $settings relaxed] $dir]
-                if {[dict exists $relaxed delay]} {
-                    dict set params relaxed [dict get $relaxed delay]
-                }
-                set judge [list alcorn::constraint::judged $run $rule $params]
-                set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] \
-                    [dict create passing [dict get $settings passing]]]
                 dict set result relaxed $params
             }
             default {

@@ -72,26 +72,34 @@ proc alcorn::mapping::covered {checks flops source} {
     return $flops
 }
 
+# Cells of a library
+proc alcorn::mapping::cells {library} {
+    return [lmap {whole name} [regexp -all -inline {cell \((\S+)\)} [alcorn::readfile $library]] {set name}]
+}
+
+# A design mapped by Yosys from a script in synth/ with its fields filled;
+# returns how many of its cells are the library's, which must be FLOPS.
+proc alcorn::mapping::synthesise {dir name fields library flops} {
+    set stat [dict get $fields @STAT@]
+    file delete $stat
+    alcorn::writefile [file join $dir $name.ys] [string map $fields [alcorn::readfile [alcorn::path synth $name.ys]]]
+    set log [file join $dir $name-yosys.log]
+    if {[catch {exec yosys -q -l $log -s [file join $dir $name.ys] >& /dev/null} message]} {
+        alcorn::fail "$log: Yosys failed: $message"
+    }
+    return [judge [counts [alcorn::readfile $stat] $stat] [cells $library] $flops $stat]
+}
+
 # A design of the project's flip-flops alone, mapped by Yosys and timed by
 # OpenSTA on the library by itself
 proc alcorn::mapping::shift {library dir} {
-    set stat [file join $dir shift-stat.txt]
     set netlist [file join $dir shift.v]
-    file delete $stat $netlist
+    file delete $netlist
     set fields [list @DESIGN@ [alcorn::path synth shift.v] @TOP@ shift @LIBERTY@ $library \
-        @STAT@ $stat @NETLIST@ $netlist]
-    alcorn::writefile [file join $dir shift.ys] [string map $fields [alcorn::readfile [alcorn::path synth shift.ys]]]
-    set log [file join $dir shift-yosys.log]
-    if {[catch {exec yosys -q -l $log -s [file join $dir shift.ys] >& /dev/null} message]} {
-        alcorn::fail "$log: Yosys failed: $message"
-    }
-    set cells [lmap {whole name} [regexp -all -inline {cell \((\S+)\)} [alcorn::readfile $library]] {set name}]
-    set flops [judge [counts [alcorn::readfile $stat] $stat] $cells 4 $stat]
-    alcorn::writefile [file join $dir shift.tcl] [string map $fields [alcorn::readfile [alcorn::path synth shift.sta]]]
-    set log [file join $dir shift-sta.log]
-    if {[catch {exec sh -c "cd '$dir' && sta -no_splash -exit shift.tcl > shift-sta.log 2>&1"} message]} {
-        alcorn::fail "$log: OpenSTA failed: $message"
-    }
+        @STAT@ [file join $dir shift-stat.txt] @NETLIST@ $netlist]
+    set flops [synthesise $dir shift $fields $library 4]
+    alcorn::writefile [file join $dir shift-sta.tcl] [string map $fields [alcorn::readfile [alcorn::path synth shift.sta]]]
+    set log [alcorn::verify::runsta $dir shift-sta]
     return [covered [checks [alcorn::readfile $log] $log] $flops $log]
 }
 
@@ -112,19 +120,10 @@ proc alcorn::cmd::mapping {args} {
     set kit [dict get [alcorn::corners::spec $corner] source]
     set dir [alcorn::path build mapping $corner]
     file mkdir $dir
-    set stat [file join $dir stat.txt]
-    file delete $stat
-    set script [string map [list @DESIGN@ [alcorn::path synth counter.v] @TOP@ counter \
-        @LIBERTY@ $library @KIT@ $kit @STAT@ $stat] [alcorn::readfile [alcorn::path synth map.ys]]]
-    alcorn::writefile [file join $dir map.ys] $script
-    set log [file join $dir yosys.log]
-    if {[catch {exec yosys -q -l $log -s [file join $dir map.ys] >& /dev/null} message]} {
-        alcorn::fail "$log: Yosys failed: $message"
-    }
-    set cells [regexp -all -inline {cell \((\S+)\)} [alcorn::readfile $library]]
-    set cells [lmap {whole name} $cells {set name}]
-    set mapped [alcorn::mapping::judge [alcorn::mapping::counts [alcorn::readfile $stat] $stat] $cells 4 $stat]
-    puts "mapping $corner: the counter maps its $mapped flip-flops to [join [lsort -unique $cells] {, }]"
+    set fields [list @DESIGN@ [alcorn::path synth counter.v] @TOP@ counter \
+        @LIBERTY@ $library @KIT@ $kit @STAT@ [file join $dir stat.txt]]
+    set mapped [alcorn::mapping::synthesise $dir map $fields $library 4]
+    puts "mapping $corner: the counter maps its $mapped flip-flops to [join [lsort -unique [alcorn::mapping::cells $library]] {, }]"
     set timed [alcorn::mapping::shift $library $dir]
     puts "mapping $corner: OpenSTA times a setup, hold, recovery and removal check on each of the shift register's $timed flip-flops"
 }

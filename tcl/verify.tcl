@@ -144,6 +144,11 @@ proc alcorn::verify::sta {cell dir name script} {
     file mkdir $dir
     alcorn::writefile [file join $dir one.v] [verilog $cell]
     alcorn::writefile [file join $dir $name.tcl] $script
+    return [runsta $dir $name]
+}
+
+# OpenSTA on NAME.tcl in DIR, its log in NAME.log
+proc alcorn::verify::runsta {dir name} {
     set log [file join $dir $name.log]
     if {[catch {exec sh -c "cd '$dir' && sta -no_splash -exit $name.tcl > $name.log 2>&1"} message]} {
         alcorn::fail "$log: OpenSTA failed: $message"

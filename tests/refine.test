@@ -147,6 +147,17 @@ test gridrun-8 {values already in the cache are not simulated again} -setup {
     list [llength $simulated] [expr {{1 10} in $simulated || {4 50} in $simulated}]
 } -output "refine edge: round 1, 1 misses, now 4 by 3\n" -result {26 0}
 
+# The worst probe over tables, in both orders of the tables. The ridge
+# misses by 0.2 at (3, 50), so 3 joins axis 1, and then by 0.05 at
+# (2.5, 50); the plane misses nowhere.
+test worst-1 {the worst probe names the table that misses most, in either order} -body {
+    lmap tables {{ridge plane} {plane ridge}} {
+        alcorn::refine::run $tables {1 2 4} {10 20 50} {analytic {ridge ridge plane plane}} $wide worst {} summary
+        lassign [dict get $summary worst] table x y direct interpolated
+        list $table $x $y [format %.3f [expr {$direct - $interpolated}]] [dict get $summary rounds]
+    }
+} -result {{ridge 2.5 50 0.050 1} {ridge 2.5 50 0.050 1}}
+
 # CLEANUP
 foreach name {analytic forgetful plane ridge swell arch square} {
     rename $name {}
