@@ -1,4 +1,6 @@
 CELL = sg13g2_dfrbp_1
+CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
+TAU = 0.01p 0.1p 1p
 SAMPLE_CORNERS = typ_1p50V_25C typ_1p50V_125C
 # the sample's corner that the kit lacks
 HOT = typ_1p50V_125C
@@ -17,11 +19,13 @@ sample: corners extract check char liberty
 corners:
 	$(ALCORN) corners
 
+# Every cell is extracted and checked, with a reduced netlist per tau.
 extract:
-	$(ALCORN) extract $(CELL)
+	for cell in $(CELLS); do $(ALCORN) extract $$cell --tau '$(TAU)' || exit 1; done
 
 check:
-	$(ALCORN) check $(CELL)
+	for cell in $(CELLS); do $(ALCORN) check $$cell || exit 1; done
+	$(ALCORN) extraction $(CELLS)
 
 # The hot corner's constraint predictions start from the nominal corner's
 # tables.
@@ -36,6 +40,7 @@ liberty:
 	done
 
 verify:
+	$(ALCORN) playback $(CELL) typ_1p50V_25C --tau '$(TAU)'
 	for corner in $(SAMPLE_CORNERS); do $(ALCORN) constraints $(CELL) $$corner || exit 1; done
 	$(ALCORN) verify $(CELL) $(HOT)
 	$(ALCORN) paths $(CELL) $(HOT)

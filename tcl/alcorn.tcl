@@ -2,7 +2,7 @@ package require Tcl 8.6
 
 namespace eval alcorn {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable parts {util main spice libhdr corners extract check interp outcome bisect session jobs cell char constraint power refine liberty verify paths mapping}
+    variable parts {util main spice libhdr corners extract ticer check interp outcome bisect session jobs cell char constraint power refine liberty verify paths mapping playback}
 }
 
 foreach part $alcorn::parts {

@@ -15,12 +15,7 @@ proc alcorn::char::context {cellname corner {refined all}} {
         alcorn::fail "$netlist: no RC netlist; run bin/alcorn extract $cellname first"
     }
 
-    # no simulation on a netlist that has not passed the check since it was written
-    set checked [alcorn::path build check $cellname.txt]
-    if {![file exists $checked] || [file mtime $checked] < [file mtime $netlist]
-        || ![string match "$cellname: pass*" [lindex [split [alcorn::readfile $checked] \n] 0]]} {
-        alcorn::fail "$checked: $cellname has not passed bin/alcorn check since its netlist was written"
-    }
+    alcorn::check::passed $cellname $netlist
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
     set grids [alcorn::char::grids $cellname $corner $delay $refined]
     # pulse widths grow smoothly with slew, so they keep the kit's four slews

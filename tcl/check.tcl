@@ -9,17 +9,18 @@ proc alcorn::check::netlists {lvs c rc {order {}}} {
 # defaults to the LVS netlist's own.
 proc alcorn::check::compare {lvs c rc {order {}}} {
     set settings [alcorn::config check]
+    set defects [concat [rules $lvs $c $order $settings] [rules $lvs $rc $order $settings]]
+    lappend defects {*}[totals $lvs $c $rc [dict get $settings capacitance_tolerance]]
+    return $defects
+}
+
+# The rules of one extracted netlist against the LVS netlist
+proc alcorn::check::rules {lvs netlist order settings} {
     if {[llength $order] == 0} {
         set order [dict get $lvs ports]
     }
-    set defects {}
-    foreach netlist [list $c $rc] {
-        lappend defects {*}[devices $lvs $netlist [dict get $settings device_tolerance]]
-        lappend defects {*}[ports $lvs $netlist $order]
-        lappend defects {*}[connections $lvs $netlist]
-    }
-    lappend defects {*}[totals $lvs $c $rc [dict get $settings capacitance_tolerance]]
-    return $defects
+    return [concat [devices $lvs $netlist [dict get $settings device_tolerance]] \
+        [ports $lvs $netlist $order] [connections $lvs $netlist]]
 }
 
 proc alcorn::check::lookup {dictionary key default} {
@@ -362,19 +363,46 @@ proc alcorn::check::schematic {cell} {
     return [lrange [regexp -all -inline {\S+} $card] 2 end]
 }
 
+# No simulation or report on a netlist that has not passed the check
+# since it was written
+proc alcorn::check::passed {cell netlist} {
+    set checked [alcorn::path build check $cell.txt]
+    if {![file exists $checked] || [file mtime $checked] < [file mtime $netlist]
+        || ![string match "$cell: pass*" [lindex [split [alcorn::readfile $checked] \n] 0]]} {
+        alcorn::fail "$checked: $cell has not passed bin/alcorn check since its netlist was written"
+    }
+}
+
 # COMMAND
 proc alcorn::cmd::check {args} {
     if {[llength $args] != 1} {
         alcorn::usage
     }
     set cell [lindex $args 0]
-    foreach kind {lvs c rc} {
-        dict set netlists $kind [alcorn::spice::read [alcorn::path build extract $kind $cell.spice]]
+    set settings [alcorn::config check]
+    set order [alcorn::check::schematic $cell]
+
+    # Every netlist the extraction listed; the RC and reduced ones also
+    # keep the C-only netlist's capacitance per net
+    set netlists {}
+    foreach entry [alcorn::extract::written $cell] {
+        lassign $entry mode label path
+        dict set netlists [list $mode $label] [alcorn::spice::read [alcorn::path $path]]
     }
-    set lvs [dict get $netlists lvs]
-    set c [dict get $netlists c]
-    set rc [dict get $netlists rc]
-    set defects [alcorn::check::compare $lvs $c $rc [alcorn::check::schematic $cell]]
+    set lvs [dict get $netlists {lvs -}]
+    set c [dict get $netlists {c -}]
+    set defects [alcorn::check::rules $lvs $c $order $settings]
+    set lines {}
+    dict for {key netlist} $netlists {
+        lassign $key mode label
+        if {$mode eq "lvs"} continue
+        if {$mode ne "c"} {
+            lappend defects {*}[alcorn::check::rules $lvs $netlist $order $settings]
+            lappend defects {*}[alcorn::check::totals $lvs $c $netlist [dict get $settings capacitance_tolerance]]
+        }
+        lappend lines [alcorn::check::summary [expr {$label eq "-" ? $mode : "$mode $label"}] $netlist]
+    }
+    set rc [expr {[dict exists $netlists {rc -}] ? [dict get $netlists {rc -}] : $c}]
 
     # SUMMARY
     set count {X 0 M 0 R 0 C 0}
@@ -405,7 +433,7 @@ proc alcorn::cmd::check {args} {
         lappend table [format "%-16s %10s %10s" $net {*}$values]
     }
 
-    set report [join [concat [list $summary] $defects [list ""] $table] \n]
+    set report [join [concat [list $summary] $defects [list ""] $lines [list ""] $table] \n]
     alcorn::writefile [alcorn::path build check $cell.txt] $report\n
     if {[llength $defects] > 0} {
         foreach defect $defects {
@@ -414,4 +442,95 @@ proc alcorn::cmd::check {args} {
         alcorn::fail "$cell: [llength $defects] defects"
     }
     puts $summary
+    puts [join $lines \n]
+}
+
+# Devices, nodes, resistors, capacitors and total capacitance of a netlist
+proc alcorn::check::counts {netlist} {
+    set count {X 0 M 0 R 0 C 0}
+    set total 0.0
+    set nodes {}
+    foreach element [dict get $netlist elements] {
+        dict incr count [dict get $element kind]
+        if {[dict get $element kind] eq "C"} {
+            set total [expr {$total + [dict get $element value]}]
+        }
+        foreach node [dict get $element nodes] {
+            dict set nodes $node 1
+        }
+    }
+    return [list [expr {[dict get $count X] + [dict get $count M]}] [dict size $nodes] \
+        [dict get $count R] [dict get $count C] $total]
+}
+
+# One line of counts and capacitance of a netlist
+proc alcorn::check::summary {name netlist} {
+    lassign [counts $netlist] devices nodes resistors capacitors total
+    format "%-12s %3d devices, %4d nodes, %4d resistors, %4d capacitors, %.4g fF" $name \
+        $devices $nodes $resistors $capacitors [expr {$total * 1e15}]
+}
+
+# EXTRACTION REPORT
+# Counts and capacitance of every netlist that the extraction listed for
+# each cell, and the playback figures where a run left them
+proc alcorn::cmd::extraction {args} {
+    set first [lsearch -glob $args --*]
+    set cells [expr {$first < 0 ? $args : [lrange $args 0 $first-1]}]
+    set options [alcorn::options [expr {$first < 0 ? {} : [lrange $args $first end]}] {report {} corner typ_1p50V_25C}]
+    if {[llength $cells] == 0} {
+        alcorn::usage "no cell named"
+    }
+    set corner [dict get $options corner]
+    set rows {}
+    set playback {}
+    set version {}
+    foreach cell $cells {
+        set lvs {}
+        foreach entry [alcorn::extract::written $cell] {
+            lassign $entry mode label path
+            set netlist [alcorn::spice::read [alcorn::path $path]]
+            alcorn::check::passed $cell [alcorn::path $path]
+            if {$mode eq "lvs"} {
+                set lvs $netlist
+                regexp {Magic (\S+)} [alcorn::readfile [alcorn::path $path]] -> version
+                continue
+            }
+            set largest {}
+            dict for {net value} [alcorn::check::capacitance $lvs $netlist] {
+                if {$net in {VDD VSS}} continue
+                if {$largest eq {} || $value > [lindex $largest 1]} {
+                    set largest [list $net $value]
+                }
+            }
+            lassign [alcorn::check::counts $netlist] devices nodes resistors capacitors total
+            lappend rows [format "| %s | %s | %d | %d | %d | %d | %d | %.3f | %s %.3f |" $cell \
+                [expr {$label eq "-" ? $mode : "$mode $label"}] $devices \
+                [llength [lsort -unique [dict values [alcorn::check::netmap $lvs]]]] $nodes \
+                $resistors $capacitors [expr {$total * 1e15}] \
+                [lindex $largest 0] [expr {[lindex $largest 1] * 1e15}]]
+        }
+        set path [alcorn::path build playback $corner $cell.tcl]
+        if {[file exists $path]} {
+            dict set playback $cell [alcorn::readfile $path]
+        }
+    }
+
+    set lines [list "# Extraction of the cells" "" \
+        "Written by 'bin/alcorn extraction [join $cells] --corner $corner' from the netlists of 'bin/alcorn extract CELL --tau \"0.01p 0.1p 1p\"' (Magic $version, thresholds as in config/extract.tcl), each of which passed 'bin/alcorn check CELL' (device classes and totals, ports, port reach, stray nodes and, for the RC and reduced netlists, each net's capacitance against the C-only netlist). Nets are those of the LVS netlist; nodes are every node the netlist's elements name. Total capacitance sums every capacitor once. The largest net leaves out VDD and VSS, which carry the grounded capacitors." "" \
+        "| cell | netlist | devices | nets | nodes | resistors | capacitors | total (fF) | largest net (fF) |" \
+        "|---|---|---|---|---|---|---|---|---|" {*}$rows]
+    dict for {cell figures} $playback {
+        lappend lines "" "## Playback of $cell at [dict get $figures corner]" "" \
+            [format "From 'bin/alcorn playback %s %s': %d ngspice decks, %.1f core-minutes. Each reduced netlist's delay and transition at the four corner entries of every table, the clear arcs in every side state, against the RC netlist's; the bound is 2 %% or 1 ps." \
+                $cell [dict get $figures corner] [dict get $figures decks] [dict get $figures minutes]] "" \
+            "| tau | figures | worst figure | reduced (ns) | RC (ns) | difference | misses |" "|---|---|---|---|---|---|---|"
+        dict for {label tau} [dict get $figures tau] {
+            set rc [dict get $tau rc]
+            set reduced [dict get $tau reduced]
+            lappend lines [format "| %s | %d | %s | %.6g | %.6g | %+.2f ps (%+.2f %%) | %d |" $label \
+                [dict get $tau figures] [dict get $tau worst] $reduced $rc [expr {($reduced - $rc) * 1e3}] \
+                [expr {100.0 * ($reduced - $rc) / $rc}] [dict get $tau misses]]
+        }
+    }
+    alcorn::report [alcorn::path build check extraction.md] [dict get $options report] "[join $lines \n]\n"
 }

@@ -20,7 +20,7 @@ proc alcorn::extract::kitports {cell} {
 proc alcorn::extract::magicscript {cell settings} {
     set gds [alcorn::pdk libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
     dict with settings {}
-    return [string map [list @GDS@ $gds @CELL@ $cell @CTHRESH@ $cthresh @RTHRESH@ $rthresh @HALO@ $halo] {
+    set script {
 gds readonly true
 gds flatten true
 gds read @GDS@
@@ -39,7 +39,9 @@ ext2spice lvs
 ext2spice cthresh @CTHRESH@
 ext2spice rthresh @RTHRESH@
 ext2spice -p ext -o c.spice
-
+}
+    if {$mode eq "rc"} {
+        append script {
 # RC
 extresist all
 ext2spice lvs
@@ -47,8 +49,10 @@ ext2spice cthresh @CTHRESH@
 ext2spice rthresh @RTHRESH@
 ext2spice extresist on
 ext2spice -p ext -o rc.spice
-quit -noprompt
-}]
+}
+    }
+    append script "quit -noprompt\n"
+    return [string map [list @GDS@ $gds @CELL@ $cell @CTHRESH@ $cthresh @RTHRESH@ $rthresh @HALO@ $halo] $script]
 }
 
 # Put the header lines first and the subcircuit ports in the kit's order.
@@ -132,20 +136,7 @@ proc alcorn::extract::assemble {rcpath cpath} {
         incr count
     }
 
-    # Magic's lines but its capacitors
-    set lines {}
-    set skip 0
-    foreach line [split [alcorn::readfile $rcpath] \n] {
-        set first [string toupper [string index [string trim $line] 0]]
-        if {$first eq "+" && $skip} continue
-        set skip [expr {$first eq "C"}]
-        if {$skip} continue
-        if {[regexp -nocase {^\s*\.ends} $line]} {
-            lappend lines {*}$capacitors
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
+    return [alcorn::spice::replace $rcpath C $capacitors]
 }
 
 proc alcorn::extract::lvs {cell netlist workdir} {
@@ -178,14 +169,47 @@ proc alcorn::extract::lvs {cell netlist workdir} {
     return $report
 }
 
+# Netlists that a run may leave: one per mode and one per tau, with the
+# list of what the run wrote, which the check reads
+proc alcorn::extract::outputs {cell} {
+    set build [alcorn::path build extract]
+    set paths [list [file join $build $cell.list]]
+    foreach mode {lvs c rc} {
+        lappend paths [file join $build $mode $cell.spice]
+    }
+    lappend paths {*}[glob -nocomplain -directory [file join $build ticer] -- [file join * $cell.spice]]
+    return $paths
+}
+
+# The list of written netlists: one line of mode, tau label and path
+proc alcorn::extract::written {cell} {
+    set path [alcorn::path build extract $cell.list]
+    set result {}
+    set number 0
+    foreach line [split [alcorn::readfile $path] \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 3 || [lindex $line 0] ni {lvs c rc ticer}} {
+            alcorn::fail "$path:$number: cannot parse '$line'"
+        }
+        lappend result $line
+    }
+    if {[lsearch -index 0 $result lvs] < 0 || [lsearch -index 0 $result c] < 0} {
+        alcorn::fail "$path: no LVS or C-only netlist listed"
+    }
+    return $result
+}
+
 proc alcorn::extract::run {cell settings} {
     set build [alcorn::path build extract]
     set workdir [file join $build work $cell]
     file delete -force $workdir
     file mkdir [file join $workdir ext]
-    foreach mode {lvs c rc} {
-        file delete -force [file join $build $mode $cell.spice]
+    foreach path [outputs $cell] {
+        file delete -force $path
     }
+    dict with settings {}
+    set modes [expr {$mode eq "c" ? {lvs c} : {lvs c rc}}]
 
     # MAGIC
     set rcfile [alcorn::pdk libs.tech magic ihp-sg13g2.magicrc]
@@ -195,9 +219,9 @@ proc alcorn::extract::run {cell settings} {
     cd $workdir
     set status [catch {exec magic -dnull -noconsole -rcfile $rcfile extract.tcl >& $log} message]
     cd $here
-    foreach mode {lvs c rc} {
-        if {![file exists [file join $workdir $mode.spice]]} {
-            alcorn::fail "$cell: Magic wrote no $mode netlist ($message); see $log"
+    foreach name $modes {
+        if {![file exists [file join $workdir $name.spice]]} {
+            alcorn::fail "$cell: Magic wrote no $name netlist ($message); see $log"
         }
     }
     set version unknown
@@ -210,34 +234,70 @@ proc alcorn::extract::run {cell settings} {
     lvs $cell [file join $workdir lvs.spice] $workdir
 
     # NETLISTS
-    alcorn::writefile [file join $workdir rc.spice] \
-        [assemble [file join $workdir rc.spice] [file join $workdir c.spice]]
     set ports [kitports $cell]
-    dict with settings {}
-    foreach mode {lvs c rc} {
-        set header [list \
-            "* $cell, $mode netlist extracted by Magic $version from the kit GDS" \
-            "* cthresh $cthresh fF, rthresh $rthresh ohm, halo $halo um" \
-            "* written by bin/alcorn extract"]
-        if {$mode eq "rc"} {
+    set thresholds "* cthresh $cthresh fF, rthresh $rthresh ohm, halo $halo um"
+    if {"rc" in $modes} {
+        alcorn::writefile [file join $workdir rc.spice] \
+            [assemble [file join $workdir rc.spice] [file join $workdir c.spice]]
+    }
+    set netlists {}
+    foreach name $modes {
+        set header [list "* $cell, $name netlist extracted by Magic $version from the kit GDS" \
+            $thresholds "* written by bin/alcorn extract"]
+        if {$name eq "rc"} {
             lappend header "* capacitors from the C-only netlist, on the pieces of Magic's resistor network"
         }
-        set text [rewrite [file join $workdir $mode.spice] $ports $header]
-        set netlists($mode) $text
+        dict set netlists [list $name -] [rewrite [file join $workdir $name.spice] $ports $header]
     }
-    foreach mode {lvs c rc} {
-        alcorn::writefile [file join $build $mode $cell.spice] $netlists($mode)
+
+    # REDUCTION
+    foreach value $tau {
+        set label [alcorn::ticer::label $value]
+        lassign [alcorn::ticer::netlist [file join $workdir rc.spice] $value] text eliminated
+        set reduced [file join $workdir ticer-$label.spice]
+        alcorn::writefile $reduced $text
+        set header [list "* $cell, rc netlist reduced at tau $label ([format %g $value] s): $eliminated inner nodes eliminated" \
+            $thresholds "* written by bin/alcorn extract from Magic $version's extraction of the kit GDS"]
+        dict set netlists [list ticer $label] [rewrite $reduced $ports $header]
     }
+
+    # Written last, each through a temporary name, the list after the netlists
+    set listed {}
+    dict for {key text} $netlists {
+        lassign $key name label
+        set path [expr {$name eq "ticer" ? [file join $build ticer $label $cell.spice] : [file join $build $name $cell.spice]}]
+        alcorn::writefile $path $text
+        lappend listed [list $name $label [file join build extract {*}[lrange [file split $path] end-[expr {$name eq "ticer" ? 2 : 1}] end]]]
+    }
+    alcorn::writefile [file join $build $cell.list] [join $listed \n]\n
     return $version
 }
 
 proc alcorn::cmd::extract {cell args} {
     set settings [alcorn::options $args [alcorn::config extract]]
-    dict for {name value} $settings {
+    foreach name {cthresh rthresh halo} {
+        set value [dict get $settings $name]
         if {![string is double -strict $value] || $value < 0} {
-            alcorn::fail "$name must be a number of zero or more, not '$value'"
+            alcorn::usage "--$name must be a number of zero or more, not '$value'"
         }
     }
+    if {[dict get $settings mode] ni {c rc}} {
+        alcorn::usage "--mode must be c or rc, not '[dict get $settings mode]'"
+    }
+    set taus {}
+    foreach text [dict get $settings tau] {
+        if {[catch {alcorn::ticer::tau $text} value]} {
+            alcorn::usage $value
+        }
+        lappend taus $value
+    }
+    if {[llength $taus] > 0 && [dict get $settings mode] ne "rc"} {
+        alcorn::usage "--tau reduces the RC netlist, so it needs --mode rc"
+    }
+    dict set settings tau $taus
     set version [alcorn::extract::run $cell $settings]
-    puts "extract $cell: Magic $version, LVS unique match, netlists in build/extract/{lvs,c,rc}"
+    set names [lmap line [alcorn::extract::written $cell] {
+        expr {[lindex $line 0] eq "ticer" ? "ticer [lindex $line 1]" : [lindex $line 0]}
+    }]
+    puts "extract $cell: Magic $version, LVS unique match, netlists [join $names {, }] in build/extract"
 }

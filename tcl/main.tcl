@@ -4,8 +4,9 @@ namespace eval alcorn {
     # arguments of each step, for its usage line
     variable usages {
         corners  {[KIT]}
-        extract  {CELL [--cthresh FF] [--rthresh OHM] [--halo UM]}
+        extract  {CELL [--mode c|rc] [--cthresh FF] [--rthresh OHM] [--halo UM] [--tau SECONDS...]}
         check    {CELL}
+        extraction {CELL... [--corner CORNER] [--report FILE]}
         char     {CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]}
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
         refine   {CELL CORNER [--tables TABLES] [--jobs N]}
@@ -13,6 +14,7 @@ namespace eval alcorn {
         constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]}
         paths    {CELL CORNER [--library FILE] [--report FILE]}
         mapping  {LIBRARY}
+        playback {CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]}
         trial    {DIR}
     }
 }

@@ -161,3 +161,21 @@ proc alcorn::spice::element {words} {
     return [dict create name $name kind $kind nodes $nodes model $model \
         parameters $parameters value $value]
 }
+
+# The lines of a netlist file without its cards of KINDS (continuations
+# included), with LINES put in before .ends
+proc alcorn::spice::replace {path kinds lines} {
+    set result {}
+    set skip 0
+    foreach line [split [alcorn::readfile $path] \n] {
+        set first [string toupper [string index [string trim $line] 0]]
+        if {$first eq "+" && $skip} continue
+        set skip [expr {$first in $kinds}]
+        if {$skip} continue
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            lappend result {*}$lines
+        }
+        lappend result $line
+    }
+    return [join $result \n]
+}

@@ -49,12 +49,17 @@ proc alcorn::verify::inside {low high} {
 }
 
 # The worst of a list of {label model direct} by the error against the
-# bound, in ns
-proc alcorn::verify::worst {entries} {
-    variable relative
-    variable absolute
+# bound, in ns; the bound and the name in messages are the unseen
+# points' unless given
+proc alcorn::verify::worst {entries {relative {}} {absolute {}} {what "unseen point"}} {
+    if {$relative eq {}} {
+        set relative $alcorn::verify::relative
+    }
+    if {$absolute eq {}} {
+        set absolute $alcorn::verify::absolute
+    }
     if {[llength $entries] == 0} {
-        alcorn::fail "unseen points: no entries to judge"
+        alcorn::fail "${what}s: no entries to judge"
     }
     set result {}
     set highest -1.0
@@ -62,7 +67,7 @@ proc alcorn::verify::worst {entries} {
         lassign $entry label model direct
         foreach value [list $model $direct] {
             if {![string is double -strict $value]} {
-                alcorn::fail "unseen point $label: '$value' is not a number"
+                alcorn::fail "$what $label: '$value' is not a number"
             }
         }
         set allowed [expr {max($relative * abs($direct), $absolute)}]

@@ -328,7 +328,9 @@ proc tree {lvs c rc} {
         if {$text ne ""} {
             alcorn::writefile [file join $root build extract $name sg13g2_dfrbp_1.spice] $text
         }
+        lappend listed [list $name - build/extract/$name/sg13g2_dfrbp_1.spice]
     }
+    alcorn::writefile [file join $root build extract sg13g2_dfrbp_1.list] [join $listed \n]\n
     return $root
 }
 
@@ -346,7 +348,7 @@ test command-1 {a consistent set passes and prints the summary} -setup {
     lindex [split [alcorn::readfile [alcorn::path build check sg13g2_dfrbp_1.txt]] \n] 0
 } -cleanup {
     set alcorn::root $repository
-} -output "sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 0 resistors, 65 capacitors\n" \
+} -output "sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 0 resistors, 65 capacitors\nc             34 devices,   22 nodes,    0 resistors,   65 capacitors, 16.49 fF\nrc            34 devices,   22 nodes,    0 resistors,   65 capacitors, 16.49 fF\n" \
   -result {sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 0 resistors, 65 capacitors}
 
 test command-2 {the recorded set in the kit's order passes} -setup {
@@ -355,7 +357,7 @@ test command-2 {the recorded set in the kit's order passes} -setup {
     flowerror {alcorn::cmd::check sg13g2_dfrbp_1}
 } -cleanup {
     set alcorn::root $repository
-} -output "sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 128 resistors, 65 capacitors\n" \
+} -output "sg13g2_dfrbp_1: pass, 34 devices, 22 nets, 128 resistors, 65 capacitors\nc             34 devices,   22 nodes,    0 resistors,   65 capacitors, 16.49 fF\nrc            34 devices,  130 nodes,  128 resistors,   65 capacitors, 16.49 fF\n" \
   -result {no error}
 
 test command-3 {defects go to stderr and the report} -setup {
@@ -385,6 +387,67 @@ test command-5 {a missing netlist} -setup {
 } -cleanup {
     set alcorn::root $repository
 } -match glob -result {*/build/extract/c/sg13g2_dfrbp_1.spice: cannot be read}
+
+# REDUCED NETLISTS
+# A reduced netlist that the extraction lists is checked like the RC one.
+proc reduced {text} {
+    set root [tree [kit $::text(lvs)] [kit $::text(c)] [kit $::text(assembled)]]
+    alcorn::writefile [file join $root build extract ticer 0.1p sg13g2_dfrbp_1.spice] $text
+    set list [file join $root build extract sg13g2_dfrbp_1.list]
+    alcorn::writefile $list "[alcorn::readfile $list]ticer 0.1p build/extract/ticer/0.1p/sg13g2_dfrbp_1.spice\n"
+    return $root
+}
+
+test reduced-1 {a clean reduction passes and is counted} -setup {
+    set path [variant assembled.spice [kit $text(assembled)]]
+    set alcorn::root [reduced [lindex [alcorn::ticer::netlist $path 1e-13] 0]]
+} -body {
+    alcorn::cmd::check sg13g2_dfrbp_1
+    lindex [split [alcorn::readfile [alcorn::path build check sg13g2_dfrbp_1.txt]] \n] 4
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -output "*\nticer 0.1p    34 devices,   84 nodes,  130 resistors,  263 capacitors, 16.49 fF\n" \
+  -result {ticer 0.1p    34 devices,   84 nodes,  130 resistors,  263 capacitors, 16.49 fF}
+
+test reduced-2 {a reduction that lost a capacitor fails by name} -setup {
+    set path [variant assembled.spice [kit $text(assembled)]]
+    set text(reduced) [lindex [alcorn::ticer::netlist $path 1e-13] 0]
+    regsub -line {^C0 .*$} $text(reduced) "" text(reduced)
+    set alcorn::root [reduced $text(reduced)]
+} -body {
+    flowerror {alcorn::cmd::check sg13g2_dfrbp_1}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result {sg13g2_dfrbp_1: * defects} \
+  -errorOutput "capacitance: */ticer/0.1p/sg13g2_dfrbp_1.spice: *"
+
+test list-1 {a garbled line of the extraction's list names the file and line} -setup {
+    set alcorn::root [tree [kit $text(lvs)] [kit $text(c)] [kit $text(c)]]
+    set list [file join $alcorn::root build extract sg13g2_dfrbp_1.list]
+    alcorn::writefile $list "[alcorn::readfile $list]ticer build/extract/ticer/x.spice\n"
+} -body {
+    flowerror {alcorn::cmd::check sg13g2_dfrbp_1}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result {*/build/extract/sg13g2_dfrbp_1.list:4: cannot parse 'ticer build/extract/ticer/x.spice'}
+
+test list-2 {a list without the C-only netlist} -setup {
+    set alcorn::root [tree [kit $text(lvs)] [kit $text(c)] [kit $text(c)]]
+    alcorn::writefile [file join $alcorn::root build extract sg13g2_dfrbp_1.list] "lvs - build/extract/lvs/sg13g2_dfrbp_1.spice\n"
+} -body {
+    flowerror {alcorn::cmd::check sg13g2_dfrbp_1}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result {*/build/extract/sg13g2_dfrbp_1.list: no LVS or C-only netlist listed}
+
+test list-3 {no list at all} -setup {
+    set alcorn::root [tree [kit $text(lvs)] [kit $text(c)] [kit $text(c)]]
+    file delete [file join $alcorn::root build extract sg13g2_dfrbp_1.list]
+} -body {
+    flowerror {alcorn::cmd::check sg13g2_dfrbp_1}
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -result {*/build/extract/sg13g2_dfrbp_1.list: cannot be read}
 
 file delete -force $scratch
 unset -nocomplain text checkdir tolerance scratch clock repository
