@@ -12,12 +12,21 @@ proc alcorn::cell::load {name} {
         alcorn::fail "$path: $message"
     }
     set result [dict create name $name]
-    foreach key {group ports pins ff clock data clear outputs arcs states} {
+    if {[catch {$interp eval {set group}} group] || $group ni {ff latch}} {
+        interp delete $interp
+        alcorn::fail "$path: 'group' must be ff or latch"
+    }
+    foreach key [list group ports pins $group clock data clear outputs arcs states] {
         if {[catch {$interp eval [list set $key]} value]} {
             interp delete $interp
             alcorn::fail "$path: '$key' is not set"
         }
         dict set result $key $value
+    }
+    # optional: the cell whose kept index vectors this one starts from
+    dict set result like {}
+    if {![catch {$interp eval {set like}} value]} {
+        dict set result like $value
     }
     interp delete $interp
     foreach arc [dict get $result arcs] {
@@ -28,6 +37,13 @@ proc alcorn::cell::load {name} {
         }
     }
     return $result
+}
+
+# The signal inputs: clock (or enable), data and clear where the cell has one
+proc alcorn::cell::inputs {cell} {
+    return [lmap pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
+        expr {$pin eq {} ? [continue] : $pin}
+    }]
 }
 
 # Arcs of one timing type

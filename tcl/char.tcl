@@ -17,7 +17,7 @@ proc alcorn::char::context {cellname corner {refined all}} {
 
     alcorn::check::passed $cellname $netlist
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
-    set grids [alcorn::char::grids $cellname $corner $delay $refined]
+    set grids [alcorn::char::grids $cellname $corner $delay $refined [dict get $cell like]]
     # pulse widths grow smoothly with slew, so they keep the kit's four slews
     dict set grids pulse [lrange [dict get [alcorn::char::template $spec CONSTRAINT_4x4] indices] 1 1]
     dict set grids passive [list [passiveindex $spec]]
@@ -80,20 +80,27 @@ proc alcorn::char::template {spec name} {
 
 # Index vectors per table. Delay and slew take the kit's vectors, or the
 # ones config/grids.tcl keeps for the cell's process family. Each
-# constraint table has its own pair per corner, kept under CELL/CORNER,
-# and starts from points spaced by the bend where none is kept. REFINED
-# names the tables whose kept vectors are used (or is all).
-proc alcorn::char::grids {cellname corner delay {refined all}} {
+# constraint table has its own pair per corner, kept under CELL/CORNER;
+# a corner with none starts from the nearest kept corner of the cell,
+# and a cell with none from the cell its description names as like, or
+# else from points spaced by the bend. REFINED names the tables whose kept
+# vectors are used (or is all).
+proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
     variable bendpoints
     set kept [alcorn::config grids]
     set slews [lindex [dict get $delay indices] 0]
     set result [dict create delay [lrange [dict get $delay indices] 0 1]]
     set start [bend [lindex $slews 0] [lindex $slews end] $bendpoints]
-    foreach table {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} {
+    set constraints {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}
+    foreach table $constraints {
         dict set result $table [list $start $start]
     }
-    foreach {key tables} [list $cellname {delay} $cellname/$corner {setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}] {
-        if {![dict exists $kept $key]} continue
+    set source $cellname
+    if {$like ne {} && ![dict exists $kept $cellname] && [nearest $cellname $corner $kept] eq {}} {
+        set source $like
+    }
+    foreach {key tables} [list $source {delay} [nearest $source $corner $kept] $constraints] {
+        if {$key eq {} || ![dict exists $kept $key]} continue
         dict for {table pair} [dict get $kept $key] {
             if {$table eq "run"} continue
             if {$table ni $tables} {
@@ -108,6 +115,27 @@ proc alcorn::char::grids {cellname corner delay {refined all}} {
         }
     }
     return $result
+}
+
+# The kept CELL/CORNER key nearest to CORNER: the same process first,
+# then the nearest temperature, then the nearest supply, then by name
+proc alcorn::char::nearest {cellname corner kept} {
+    if {$cellname eq {}} {
+        return {}
+    }
+    lassign [alcorn::corners::parse $corner] process vdd temp
+    set ranked {}
+    foreach key [dict keys $kept $cellname/*] {
+        lassign [alcorn::corners::parse [lindex [split $key /] 1]] otherprocess othervdd othertemp
+        lappend ranked [list [expr {$otherprocess ne $process}] [expr {abs($othertemp - $temp)}] \
+            [expr {abs($othervdd - $vdd)}] $key]
+    }
+    # lsort is stable, so the last sort decides first
+    set ranked [lsort -index 3 $ranked]
+    set ranked [lsort -real -index 2 $ranked]
+    set ranked [lsort -real -index 1 $ranked]
+    set ranked [lsort -integer -index 0 $ranked]
+    return [lindex $ranked 0 3]
 }
 
 # COUNT points from FIRST to LAST spaced as the square of a uniform step,
@@ -633,17 +661,28 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
             dict set references $name [list {*}[dict get $reference grids $name] [dict get $reference constraint $name]]
         }
     }
-    set names [concat {clock passive leakage clear pulse} [dict keys $tables]]
+    set latch [expr {[dict get $cell group] eq "latch"}]
+    set delays [expr {$latch ? {enable data} : {clock clear}}]
+    set names [concat [lindex $delays 0] {passive leakage} [lrange $delays 1 end] pulse [dict keys $tables]]
     set progress [list alcorn::char::progress $ctx $names]
 
-    alcorn::jobs::run [concat [clockjobs $ctx] [probejobs $ctx] [alcorn::power::passivejobs $ctx] \
+    # A latch has no side states to probe: its arcs start from the
+    # enable and from D.
+    set first [expr {$latch ? [concat [alcorn::latch::jobs $ctx enable] [alcorn::latch::jobs $ctx data]]
+        : [concat [clockjobs $ctx] [probejobs $ctx]]}]
+    alcorn::jobs::run [concat $first [alcorn::power::passivejobs $ctx] \
         [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]] $workers
-    foreach name {clock passive leakage} {
+    foreach name [concat [lindex $delays 0] {passive leakage} [expr {$latch ? "data" : {}}]] {
         {*}$progress $name
     }
-    set chosen [slowest $ctx]
-    alcorn::jobs::run [concat [clearjobs $ctx $chosen] [alcorn::constraint::pulsejobs $ctx rest]] $workers
-    foreach name {clear pulse} {
+    set chosen {}
+    set rest {}
+    if {!$latch} {
+        set chosen [slowest $ctx]
+        set rest [clearjobs $ctx $chosen]
+    }
+    alcorn::jobs::run [concat $rest [alcorn::constraint::pulsejobs $ctx rest]] $workers
+    foreach name [concat [expr {$latch ? {} : "clear"}] pulse] {
         {*}$progress $name
     }
     alcorn::constraint::grid $ctx $tables $references $workers $progress
@@ -651,8 +690,13 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     # TABLES
     set result [dict create cell $cellname corner $corner vdd [dict get $ctx vdd] temp [dict get $ctx temp] \
         grids [dict get $ctx grids] sides $chosen]
-    dict set result clock [clockresults $ctx]
-    dict set result clear [clearresults $ctx $chosen]
+    if {$latch} {
+        dict set result enable [alcorn::latch::results $ctx enable]
+        dict set result data [alcorn::latch::results $ctx data]
+    } else {
+        dict set result clock [clockresults $ctx]
+        dict set result clear [clearresults $ctx $chosen]
+    }
     dict for {name table} $tables {
         dict set result constraint $name [constraintvalues $ctx $name]
     }

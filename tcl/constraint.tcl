@@ -15,13 +15,20 @@ proc alcorn::constraint::tables {cell} {
     set data [dict get $cell data]
     set clear [dict get $cell clear]
     set result {}
-    foreach {name pin edge side stored expect type} [list \
+    # A latch closes on the enable's falling edge and already shows the
+    # value it stores, so its hold keeps that value.
+    set list [expr {[dict get $cell group] eq "latch" ? [list \
+        setup_rise    $data  rise before 0 1 setup_falling \
+        setup_fall    $data  fall before 1 0 setup_falling \
+        hold_rise     $data  rise after  0 0 hold_falling \
+        hold_fall     $data  fall after  1 1 hold_falling] : [list \
         setup_rise    $data  rise before 0 1 setup_rising \
         setup_fall    $data  fall before 1 0 setup_rising \
         hold_rise     $data  rise after  1 0 hold_rising \
         hold_fall     $data  fall after  0 1 hold_rising \
         recovery_rise $clear rise before 0 1 recovery_rising \
-        removal_rise  $clear rise after  0 0 removal_rising] {
+        removal_rise  $clear rise after  0 0 removal_rising]}]
+    foreach {name pin edge side stored expect type} $list {
         set arc [lindex [alcorn::cell::arcs $cell $type] 0]
         if {$arc eq {} || ![dict exists $arc rule]} {
             alcorn::fail "[dict get $cell name]: the $type arc has no pass rule"
@@ -34,6 +41,12 @@ proc alcorn::constraint::tables {cell} {
             rule [dict get $arc rule] search $search type $type]
     }
     return $result
+}
+
+# The rail a rail-judged trial must keep: a latch holds the value it
+# stored, a removal trial the cleared 0
+proc alcorn::constraint::rail {table} {
+    return [expr {[dict get $table rule] eq "latch_hold" ? [dict get $table expect] : 0}]
 }
 
 # The offset at which a constraint is surely met
@@ -138,6 +151,24 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     set moving [list [format "tc%soff-%.6g" $sign [expr {$rp / 2}]] $edge $pinslew]
     set clocking [list [format "tc-%.6g" [expr {$rc / 2}]] rise $clockslew]
 
+    # A latch is open from the start with D at the stored value, and
+    # closes at tc.
+    if {[dict get $cell group] eq "latch"} {
+        set closing [list [format "tc-%.6g" [expr {$rc / 2}]] fall $clockslew]
+        set specs [list [list $clock 1 [list $closing]] [list $data $stored [list $moving]]]
+        set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
+        set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
+        set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
+        set window [dict create pinramp $rp clockramp $rc side $side \
+            clock $clock output [lindex [dict get $cell outputs] 0] \
+            in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out]]
+        if {$rule eq "latch_setup"} {
+            dict set window trigger $pin
+            dict set window trigedge $edge
+        }
+        return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
+    }
+
     # preparing edges
     set clockedges {}
     if {$stored} {
@@ -179,7 +210,12 @@ proc alcorn::constraint::timing {window offset} {
     set s [expr {$side eq "before" ? -1 : 1}]
     set tc [expr {$lead + max($clockramp / 2, $pinramp / 2 - $s * $offset)}]
     set stop [expr {max($tc + $clockramp / 2, $tc + $s * $offset + $pinramp / 2) + $rest}]
-    return [list $tc $stop [expr {$tc - $clockramp}]]
+    set from [expr {$tc - $clockramp}]
+    if {[info exists trigger]} {
+        # the delay starts at the constrained edge, which may come earlier
+        set from [expr {min($from, $tc + $s * $offset - $pinramp / 2 - 1e-12)}]
+    }
+    return [list $tc $stop $from]
 }
 
 # The commands of one trial: parameters, reset, transient, the facts that
@@ -193,8 +229,9 @@ proc alcorn::constraint::commands {window offset step} {
         [format "meas tran final find v(%s) at=%.6g" $output $end] \
         [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from $end] \
         [format "meas tran vmax max v(%s) from=%.6g to=%.6g" $output $from $end] \
-        [format "meas tran delay trig v(%s) val=%s td=%.6g rise=1 targ v(%s) val=%s td=%.6g cross=1" \
-            $clock $in $from $output $half $from] \
+        [format "meas tran delay trig v(%s) val=%s td=%.6g %s=1 targ v(%s) val=%s td=%.6g cross=1" \
+            {*}[expr {[info exists trigger] ? [list $trigger $in $from $trigedge] : [list $clock $in $from rise]}] \
+            $output $half $from] \
         {*}[alcorn::char::settle $stop]]
 }
 
@@ -229,7 +266,13 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set clockedges {}
     set dataedges {}
     set clockstart 0
-    if {$pin eq $clock} {
+    if {[dict get $cell group] eq "latch"} {
+        # the open latch stores 0, closes, and D rises before the pulse
+        set ready 1e-9
+        set clockstart 1
+        set clockedges [list [list 0.2e-9 fall $fast]]
+        set dataedges [list [list 0.5e-9 rise $fast]]
+    } elseif {$pin eq $clock} {
         set ready 0.5e-9
         set clockstart [expr {$level eq "low"}]
     } else {
@@ -245,6 +288,9 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     }
     set specs [list [list $clock $clockstart $clockedges] [list $data 1 $dataedges] \
         [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+    if {$clear eq {}} {
+        set specs [list [list $clock $clockstart $clockedges] [list $data 0 $dataedges]]
+    }
 
     # the pulse, in the trial's own time
     set T [expr {0.3e-9 + $r + $high}]
@@ -332,7 +378,7 @@ proc alcorn::constraint::relaxedjob {ctx table base key} {
     set slew [expr {$slew * 1e-9}]
     lassign [expr {$kind eq "clock" ? [list $fast $slew] : [list $slew $fast]}] pinslew clockslew
     set built [deck $ctx $table $pinslew $clockslew]
-    set settings [dict create mode relaxed rule [dict get $table rule] expect [dict get $table expect] rail 0 \
+    set settings [dict create mode relaxed rule [dict get $table rule] expect [dict get $table expect] rail [rail $table] \
         vdd [dict get $ctx vdd] window [dict get $built window] step [dict get $ctx maxstep]]
     set offset [relaxed $pinslew $clockslew]
     dict set settings offset $offset
@@ -387,7 +433,7 @@ proc alcorn::constraint::entryjob {ctx table base pinslew clockslew predicted di
     set delay [expr {$key eq {} ? {} : [relaxedof $base $key]}]
     set built [deck $ctx $table $sp $sc]
     set settings [dict create mode search search $search rule [dict get $table rule] \
-        expect [dict get $table expect] rail 0 vdd [dict get $ctx vdd] relaxed $delay \
+        expect [dict get $table expect] rail [rail $table] vdd [dict get $ctx vdd] relaxed $delay \
         predicted $guess bracket $bracket passing high \
         low [expr {[lindex $bracket 0] - $far}] high [expr {[lindex $bracket 1] + $far}] \
         window [dict get $built window] step [dict get $ctx maxstep]]

@@ -122,8 +122,8 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
-    lassign [dict get $cell outputs] q qn
-    set ff [dict get $cell ff]
+    set group [dict get $cell group]
+    set storage [dict get $cell $group]
 
     set out {}
     lappend out "  cell ($name) \{"
@@ -146,14 +146,16 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     }
     lappend out "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
         "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}"
-    lappend out "    ff ([dict get $ff state], [dict get $ff inverse]) \{" \
-        "      clocked_on : \"[dict get $ff clocked_on]\";" \
-        "      next_state : \"[dict get $ff next_state]\";" \
-        "      clear : \"[dict get $ff clear]\";" \
-        "    \}"
+    lappend out "    $group ([dict get $storage state], [dict get $storage inverse]) \{"
+    foreach attribute {clocked_on next_state enable data_in clear} {
+        if {[dict exists $storage $attribute]} {
+            lappend out "      $attribute : \"[dict get $storage $attribute]\";"
+        }
+    }
+    lappend out "    \}"
 
     # INPUTS
-    foreach pin [list $clock $data $clear] {
+    foreach pin [alcorn::cell::inputs $cell] {
         set attributes [dict get $cell pins $pin]
         set capacitance [dict get $result passive $pin capacitance]
         lappend out "    pin ($pin) \{" "      direction : input;"
@@ -183,7 +185,10 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     }
 
     # OUTPUTS
-    foreach pin [list $q $qn] function [list [dict get $ff state] [dict get $ff inverse]] {
+    # The first output falls on clear, any second one rises.
+    set q [lindex [dict get $cell outputs] 0]
+    foreach pin [dict get $cell outputs] {
+        set function [dict get $cell pins $pin function]
         lappend out "    pin ($pin) \{" "      direction : output;" "      function : \"$function\";" \
             "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
             "      max_capacitance : [number [expr {[lindex $loads end] * $cap * 1e-12 / 1e-12}]];"
@@ -192,7 +197,13 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             set type [dict get $arc type]
             lappend out "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                 "        timing_type : $type;" "        timing_sense : [dict get $arc sense];"
-            if {$type eq "rising_edge"} {
+            if {$type eq "rising_edge" && $group eq "latch"} {
+                set source [dict get $result enable]
+                set edges {rise fall}
+            } elseif {$type eq "combinational"} {
+                set source [dict get $result data]
+                set edges {rise fall}
+            } elseif {$type eq "rising_edge"} {
                 lappend out "        when : \"$clear\";" "        sdf_cond : \"$clear == 1'b1\";"
                 set source [dict get $result clock]
                 set edges {rise fall}
@@ -206,15 +217,15 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             }
             lappend out "      \}"
         }
-        lappend out "      internal_power () \{" "        related_pin : \"$clock\";"
-        foreach edge {rise fall} {
-            lappend out [table 8 ${edge}_power energy $energyvars $delayindex [dict get $result clock e_${pin}_$edge] $energy]
+        set powers [expr {$group eq "latch" ? [list $clock enable {rise fall} $data data {rise fall}]
+            : [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]]}]
+        foreach {related source edges} $powers {
+            lappend out "      internal_power () \{" "        related_pin : \"$related\";"
+            foreach edge $edges {
+                lappend out [table 8 ${edge}_power energy $energyvars $delayindex [dict get $result $source e_${pin}_$edge] $energy]
+            }
+            lappend out "      \}"
         }
-        lappend out "      \}"
-        set edge [expr {$pin eq $q ? "fall" : "rise"}]
-        lappend out "      internal_power () \{" "        related_pin : \"$clear\";" \
-            [table 8 ${edge}_power energy $energyvars $delayindex [dict get $result clear e_${pin}_$edge] $energy] \
-            "      \}"
         lappend out "    \}"
     }
     lappend out "  \}"
@@ -300,7 +311,7 @@ proc alcorn::cmd::liberty {corner args} {
     set cells [dict get $options cells]
     set output [dict get $options output]
     set leaveout [dict get $options leave-out]
-    set known {setup_rising hold_rising recovery_rising removal_rising min_pulse_width
+    set known {setup_rising hold_rising recovery_rising removal_rising setup_falling hold_falling min_pulse_width
         setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise}
     foreach type $leaveout {
         if {$type ni $known} {

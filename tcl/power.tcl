@@ -4,6 +4,9 @@ namespace eval alcorn::power {}
 # Per input, the states of the other inputs and the stored value in
 # which an edge of that input moves no output.
 proc alcorn::power::quiet {cell pin} {
+    if {[dict get $cell group] eq "latch"} {
+        return [latchquiet $cell $pin]
+    }
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
@@ -24,6 +27,26 @@ proc alcorn::power::quiet {cell pin} {
     return $result
 }
 
+# A latch's enable moves nothing while D equals the stored value, and
+# its D moves nothing while the latch is closed.
+proc alcorn::power::latchquiet {cell pin} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set result {}
+    if {$pin eq $clock} {
+        foreach q {0 1} {
+            lappend result [dict create $data $q IQ $q]
+        }
+    } elseif {$pin eq $data} {
+        foreach q {0 1} {
+            lappend result [dict create $clock 0 IQ $q]
+        }
+    } else {
+        alcorn::fail "[dict get $cell name]: no quiet states of $pin"
+    }
+    return $result
+}
+
 proc alcorn::power::statename {state} {
     return [join [lmap {pin level} $state {string cat $pin $level}] _]
 }
@@ -33,6 +56,9 @@ proc alcorn::power::statename {state} {
 # and CLK moved to their levels.
 proc alcorn::power::prepare {ctx state {skip {}}} {
     set cell [dict get $ctx cell]
+    if {[dict get $cell group] eq "latch"} {
+        return [latchprepare $ctx $state]
+    }
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
@@ -71,6 +97,24 @@ proc alcorn::power::prepare {ctx state {skip {}}} {
         $clear [list 0 $clearedges]]
 }
 
+# A latch starts transparent with D at the stored value, closes at
+# 0.5 ns unless the state keeps it open, and D moves to its level at 1 ns.
+proc alcorn::power::latchprepare {ctx state} {
+    set cell [dict get $ctx cell]
+    set fast [dict get $ctx fast]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set q [dict get $state IQ]
+    set c [expr {[dict exists $state $clock] ? [dict get $state $clock] : 0}]
+    set d [expr {[dict exists $state $data] ? [dict get $state $data] : $q}]
+    if {$c && $d != $q} {
+        alcorn::fail "[dict get $cell name]: state [statename $state] cannot be held, as the open latch passes D"
+    }
+    set clockedges [expr {$c ? {} : [list [list 0.5e-9 fall $fast]]}]
+    set dataedges [expr {$d == $q ? {} : [list [list 1e-9 [expr {$d ? "rise" : "fall"}] $fast]]}]
+    return [dict create $clock [list 1 $clockedges] $data [list $q $dataedges]]
+}
+
 # PASSIVE EDGES
 # One deck per input and quiet state loops over the slews: after the
 # preparing edges the input toggles at 3 ns and back 3 ns later, and the
@@ -86,7 +130,7 @@ proc alcorn::power::passivedeck {ctx pin state slews} {
     set vdd [dict get $ctx vdd]
     set prepared [prepare $ctx $state]
     set sources {}
-    foreach name [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
+    foreach name [alcorn::cell::inputs $cell] {
         lassign [dict get $prepared $name] start edges
         lappend sources [alcorn::char::pwl $name $name $start $edges $vdd]
     }
@@ -122,7 +166,7 @@ proc alcorn::power::passivejobs {ctx} {
     set cell [dict get $ctx cell]
     set slews [lmap slew [lindex [dict get $ctx grids passive] 0] {expr {$slew * 1e-9}}]
     set dirs {}
-    foreach pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
+    foreach pin [alcorn::cell::inputs $cell] {
         foreach state [quiet $cell $pin] {
             set deck [passivedeck $ctx $pin $state $slews]
             lappend dirs [alcorn::char::batch [file join [dict get $ctx dir] passive $pin [statename $state]] $deck]
@@ -138,7 +182,7 @@ proc alcorn::power::passiveresults {ctx} {
     set vdd [dict get $ctx vdd]
     set slews [lmap slew [lindex [dict get $ctx grids passive] 0] {expr {$slew * 1e-9}}]
     set result {}
-    foreach pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
+    foreach pin [alcorn::cell::inputs $cell] {
         set capacitance [dict create rise 0 fall 0]
         foreach state [quiet $cell $pin] {
             set dir [file join [dict get $ctx dir] passive $pin [statename $state]]
@@ -173,7 +217,7 @@ proc alcorn::power::passiveresults {ctx} {
 proc alcorn::power::leakagejob {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
-    set inputs [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]]
+    set inputs [alcorn::cell::inputs $cell]
     set stop 200e-9
     set control {}
     set first {}
@@ -203,7 +247,7 @@ proc alcorn::power::leakagejob {ctx} {
 # Power delivered by every source, in pW per state
 proc alcorn::power::leakageresults {ctx} {
     set cell [dict get $ctx cell]
-    set inputs [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]]
+    set inputs [alcorn::cell::inputs $cell]
     set dir [file join [dict get $ctx dir] leakage]
     set figures [alcorn::char::figures $dir]
     set result {}

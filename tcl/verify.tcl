@@ -169,6 +169,9 @@ proc alcorn::verify::modelvalues {library cell points arcs dir} {
 # Direct values at the points, from the same decks as the tables
 proc alcorn::verify::direct {ctx points chosen dir} {
     set cell [dict get $ctx cell]
+    if {[dict get $cell group] eq "latch"} {
+        return [latchdirect $ctx $points $dir]
+    }
     lassign [dict get $cell outputs] q qn
     set states [lsort -unique [concat {*}[dict values $chosen]]]
     set dirs {}
@@ -213,15 +216,48 @@ proc alcorn::verify::direct {ctx points chosen dir} {
     return $result
 }
 
+# A latch's points from its enable and data decks
+proc alcorn::verify::latchdirect {ctx points dir} {
+    set cell [dict get $ctx cell]
+    set output [lindex [dict get $cell outputs] 0]
+    set dirs {}
+    set k 0
+    foreach point $points {
+        lassign $point slew load
+        foreach kind {enable data} {
+            set text [alcorn::latch::deck $ctx $kind [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]]
+            lappend dirs [alcorn::char::batch [file join $dir p$k $kind] $text]
+        }
+        incr k
+    }
+    alcorn::jobs::run $dirs
+    set result {}
+    set k 0
+    foreach point $points {
+        foreach kind {enable data} related [list [dict get $cell clock] [dict get $cell data]] {
+            set run [file join $dir p$k $kind]
+            set figures [alcorn::char::figures $run]
+            foreach edge {rise fall} {
+                foreach {prefix name} {d delay t slew} {
+                    dict set result $point $related-$output-$edge $name \
+                        [expr {1e9 * [alcorn::char::figure $figures ${prefix}_${output}_${edge}_0 $run]}]
+                }
+            }
+        }
+        incr k
+    }
+    return $result
+}
+
 proc alcorn::verify::unseen {cellname corner library} {
     set ctx [alcorn::char::context $cellname $corner]
     set cell [dict get $ctx cell]
     set dir [alcorn::path build verify $corner $cellname unseen]
     lassign [dict get $ctx grids delay] index1 index2
     set points [points $index1 $index2]
-    set chosen [alcorn::char::slowest $ctx]
+    set chosen [expr {[dict get $cell group] eq "latch" ? {} : [alcorn::char::slowest $ctx]}]
     set arcs [lmap arc [dict get $cell arcs] {
-        expr {[dict get $arc type] in {rising_edge clear preset} ? $arc : [continue]}
+        expr {[dict get $arc type] in {rising_edge clear preset combinational} ? $arc : [continue]}
     }]
     set model [modelvalues $library $cell $points $arcs $dir]
     set direct [direct $ctx $points $chosen $dir]
@@ -283,7 +319,7 @@ proc alcorn::cmd::verify {cellname corner args} {
 # them
 proc alcorn::verify::checkkind {table} {
     set type [dict get $table type]
-    if {![regexp {^(setup|hold|recovery|removal)_rising$} $type -> kind]} {
+    if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $type -> kind]} {
         alcorn::fail "constraint check: no OpenSTA check for $type"
     }
     return [list $kind [dict get $table edge]]
@@ -316,7 +352,8 @@ proc alcorn::verify::checkscript {library cell tables pairs} {
 
 # Model values in ns by table and pair. OpenSTA prints a setup or
 # recovery time as minus the table value and a hold or removal time as
-# the value itself.
+# the value itself; a latch's setup time stands in its time-borrowing
+# lines, also as minus the table value.
 proc alcorn::verify::parsechecks {text source tables} {
     set result {}
     set name {}
@@ -328,7 +365,8 @@ proc alcorn::verify::parsechecks {text source tables} {
                 alcorn::fail "$source:$number: no table $name"
             }
             set pair [list $pinslew $clockslew]
-        } elseif {[regexp {^\s*(\S+)\s+\S+\s+library (setup|hold|recovery|removal) time$} $line -> value kind]} {
+        } elseif {[regexp {^\s*(\S+)\s+\S+\s+library (setup|hold|recovery|removal) time$} $line -> value kind]
+                  || [regexp {^library (setup) time\s+(\S+)$} $line -> kind value]} {
             if {$name eq {}} {
                 alcorn::fail "$source:$number: a check before its pair"
             }
@@ -422,7 +460,7 @@ proc alcorn::verify::pairjob {ctx table base pinslew clockslew model kind dir} {
     set relaxed [alcorn::constraint::relaxed $sp $sc]
     set bracket [alcorn::bisect::around $value]
     set built [alcorn::constraint::deck $ctx $table $sp $sc]
-    set settings [dict create mode $kind rule [dict get $table rule] expect [dict get $table expect] rail 0 \
+    set settings [dict create mode $kind rule [dict get $table rule] expect [dict get $table expect] rail [alcorn::constraint::rail $table] \
         vdd [dict get $ctx vdd] offset $relaxed passing high bracket $bracket \
         trials [list [expr {$value + $margin}] [expr {$value - $margin}]] \
         low [expr {min($relaxed, [lindex $bracket 0] - $alcorn::constraint::reach)}] \

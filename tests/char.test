@@ -67,7 +67,7 @@ set sg13g2_dfrbp_1/typ_1p50V_25C {
 }
 }
 
-test grids-1 {kept vectors apply to their corner and the tables named, the bend to the rest} -body {
+test grids-1 {kept vectors apply to the tables named, the bend to the rest, the nearest corner's to another corner} -body {
     set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
     keptgrids $keptfile {
         set all [alcorn::char::grids sg13g2_dfrbp_1 typ_1p50V_25C $delay all]
@@ -76,7 +76,45 @@ test grids-1 {kept vectors apply to their corner and the tables named, the bend 
     }
     list [dict get $all delay] [dict get $all setup_rise] [lindex [dict get $all setup_fall] 0] \
         [lindex [dict get $some setup_rise] 0] [lindex [dict get $other setup_rise] 1] [dict get $some delay]
-} -result {{{0.0186 1 2.5074} {0.001 0.3}} {{0.0186 0.5 2.5074} {0.0186 2.5074}} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {{0.0186 1 2.5074} {0.001 0.3}}}
+} -result {{{0.0186 1 2.5074} {0.001 0.3}} {{0.0186 0.5 2.5074} {0.0186 2.5074}} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074} {0.0186 2.5074} {{0.0186 1 2.5074} {0.001 0.3}}}
+
+test grids-1a {a cell with no kept vectors starts from the cell it is like} -body {
+    set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
+    keptgrids $keptfile {
+        set like [alcorn::char::grids sg13g2_dfrbp_2 typ_1p20V_25C $delay all sg13g2_dfrbp_1]
+        set alone [alcorn::char::grids sg13g2_dfrbp_2 typ_1p20V_25C $delay all]
+    }
+    list [dict get $like delay] [dict get $like setup_rise] [lindex [dict get $alone delay] 1] [lindex [dict get $alone setup_rise] 1 1]
+} -result {{{0.0186 1 2.5074} {0.001 0.3}} {{0.0186 0.5 2.5074} {0.0186 2.5074}} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3} 0.08773}
+
+# NEAREST KEPT CORNER
+# Same process first, then temperature, then supply; each case with the
+# kept keys in both orders.
+proc nearest {corner keys} {
+    set first [alcorn::char::nearest cell $corner [dict create {*}[concat {*}[lmap key $keys {list cell/$key {}}]]]]
+    set second [alcorn::char::nearest cell $corner [dict create {*}[concat {*}[lmap key [lreverse $keys] {list cell/$key {}}]]]]
+    expr {$first eq $second ? $first : "order matters: $first $second"}
+}
+
+test nearest-1 {another process: the nearest temperature} -body {
+    list [nearest slow_1p08V_125C {typ_1p50V_25C typ_1p50V_125C}] [nearest fast_1p32V_m40C {typ_1p50V_25C typ_1p50V_125C}]
+} -result {cell/typ_1p50V_125C cell/typ_1p50V_25C}
+
+test nearest-2 {the same process before a nearer temperature} -body {
+    nearest slow_1p08V_125C {typ_1p20V_125C slow_1p35V_m40C}
+} -result cell/slow_1p35V_m40C
+
+test nearest-3 {the same temperature before a nearer supply} -body {
+    nearest typ_1p20V_m40C {typ_1p20V_25C typ_1p50V_m40C}
+} -result cell/typ_1p50V_m40C
+
+test nearest-4 {then the nearer supply} -body {
+    nearest typ_1p32V_25C {typ_1p50V_25C typ_1p20V_25C}
+} -result cell/typ_1p20V_25C
+
+test nearest-5 {no kept corner} -body {
+    alcorn::char::nearest cell typ_1p20V_25C {other/typ_1p20V_25C {}}
+} -result {}
 
 test grids-2 {an unknown table under a corner fails naming it} -body {
     set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
@@ -480,4 +518,5 @@ apply {{keep} {
         }
     }
 }} $globals
+rename nearest {}
 cleanupTests

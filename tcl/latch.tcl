@@ -1,0 +1,119 @@
+namespace eval alcorn::latch {}
+
+# EVENT DECKS
+# Two measured events in one transient per load. Each event is
+# {related relatededge count edge begin end}: the delay from the related
+# pin's COUNT-th edge to the output's first EDGE after it, the output's
+# transition, and the supply charge from BEGIN to END.
+proc alcorn::latch::eventdeck {ctx title sources events stop loads} {
+    set output [lindex [dict get $ctx cell outputs] 0]
+    set control [alcorn::char::loadruns $ctx $loads $stop [list apply {{ctx output events index} {
+        set lines {}
+        set k 1
+        foreach event $events {
+            lassign $event related relatededge count edge begin end
+            lappend lines {*}[alcorn::char::edgemeasures $ctx $related $relatededge $count $output $edge $index] \
+                [format "meas tran c${k}_$index integ i(VVDD) from=%.6g to=%.6g" $begin $end] \
+                [format "meas tran s${k}_$index find i(VVDD) at=%.6g" [expr {$end - 1e-12}]]
+            incr k
+        }
+        return $lines
+    }} $ctx $output $events]]
+    lappend control {*}[alcorn::char::settle $stop]
+    return [alcorn::char::deck $ctx $title $sources [alcorn::char::loads $ctx [lindex $loads 0]] $control]
+}
+
+# ENABLE TO OUTPUT
+# The latch closes early, D rises while it is closed, and the enable
+# opens (Q rises); it closes again, D falls, and it opens (Q falls).
+proc alcorn::latch::enableevents {ctx slew} {
+    variable ::alcorn::char::settle
+    set r [alcorn::char::ramp $slew]
+    set rise1 1.5e-9
+    set fall1 [expr {$rise1 + $r + $settle}]
+    set dchange [expr {$fall1 + $r + 1e-9}]
+    set rise2 [expr {$dchange + 1e-9}]
+    set stop [expr {$rise2 + $r + $settle}]
+    set clock [dict get $ctx cell clock]
+    set data [dict get $ctx cell data]
+    set fast [dict get $ctx fast]
+    set vdd [dict get $ctx vdd]
+    set sources [list \
+        [alcorn::char::pwl $clock $clock 1 [list [list 0.3e-9 fall $fast] [list $rise1 rise $slew] \
+            [list $fall1 fall $slew] [list $rise2 rise $slew]] $vdd] \
+        [alcorn::char::pwl $data $data 0 [list [list 0.8e-9 rise $fast] [list $dchange fall $fast]] $vdd]]
+    set events [list [list $clock rise 1 rise $rise1 $fall1] [list $clock rise 2 fall $rise2 $stop]]
+    return [list $sources $events $stop]
+}
+
+# DATA TO OUTPUT
+# The latch stays open; D rises and, once Q has settled, falls.
+proc alcorn::latch::dataevents {ctx slew} {
+    variable ::alcorn::char::settle
+    set r [alcorn::char::ramp $slew]
+    set rise 0.5e-9
+    set fall [expr {$rise + $r + $settle}]
+    set stop [expr {$fall + $r + $settle}]
+    set clock [dict get $ctx cell clock]
+    set data [dict get $ctx cell data]
+    set vdd [dict get $ctx vdd]
+    set sources [list [alcorn::char::pwl $clock $clock 1 {} $vdd] \
+        [alcorn::char::pwl $data $data 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd]]
+    set events [list [list $data rise 1 rise $rise $fall] [list $data fall 1 fall $fall $stop]]
+    return [list $sources $events $stop]
+}
+
+proc alcorn::latch::deck {ctx kind slew loads} {
+    lassign [${kind}events $ctx $slew] sources events stop
+    set related [lindex $events 0 0]
+    return [eventdeck $ctx "[dict get $ctx cell name] $related to output, slew $slew" $sources $events $stop $loads]
+}
+
+# One deck per slew and kind (enable, data), looping over the loads
+proc alcorn::latch::jobs {ctx kind} {
+    lassign [dict get $ctx grids delay] slews loads
+    set dirs {}
+    set index 0
+    foreach slew $slews {
+        set text [deck $ctx $kind [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]]
+        lappend dirs [alcorn::char::batch [file join [dict get $ctx dir] $kind s$index] $text]
+        incr index
+    }
+    return $dirs
+}
+
+# Delay and transition rows in ns, energy in pJ. The rising output takes
+# its load's charge from the supply, which the energy leaves out.
+proc alcorn::latch::results {ctx kind} {
+    lassign [dict get $ctx grids delay] slews loads
+    set output [lindex [dict get $ctx cell outputs] 0]
+    set tables {}
+    set i 0
+    foreach slew $slews {
+        set dir [file join [dict get $ctx dir] $kind s$i]
+        set figures [alcorn::char::figures $dir]
+        lassign [${kind}events $ctx [expr {$slew * 1e-9}]] sources events
+        set rows {}
+        set j 0
+        foreach load $loads {
+            set k 1
+            foreach event $events {
+                lassign $event related relatededge count edge begin end
+                foreach name [list d_${output}_$edge t_${output}_$edge] {
+                    dict lappend rows $name [expr {[alcorn::char::figure $figures ${name}_$j $dir] * 1e9}]
+                }
+                set charged [expr {$edge eq "rise" ? $load * 1e-12 : 0.0}]
+                set energy [alcorn::char::energy $ctx [alcorn::char::figure $figures c${k}_$j $dir] \
+                    [alcorn::char::figure $figures s${k}_$j $dir] [expr {$end - $begin}] $charged]
+                dict lappend rows e_${output}_$edge [expr {$energy * 1e12}]
+                incr k
+            }
+            incr j
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+        incr i
+    }
+    return $tables
+}

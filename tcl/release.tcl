@@ -1,0 +1,101 @@
+namespace eval alcorn::release {}
+
+# ONE CELL
+# Its tables (resumed from the run folders), a library of its own, and
+# the own checks on that library. The verdict is a dict of status (pass
+# or miss), the check rows that missed, and core-minutes.
+proc alcorn::release::cell {cellname corner workers from} {
+    if {$from eq $corner || ($from ne {} && ![file exists [alcorn::path build char $from $cellname tables.tcl]])} {
+        set from {}
+    }
+    set tables [alcorn::char::run $cellname $corner $workers $from]
+
+    # checks already made on these very tables are not made again
+    set kept [alcorn::path build release $corner $cellname.verdict]
+    if {[file exists $kept]} {
+        set verdict [alcorn::readfile $kept]
+        if {[dict exists $verdict text] && [dict get $verdict text] eq [alcorn::readfile $tables]} {
+            return $verdict
+        }
+    }
+    set library [alcorn::path build release $corner $cellname.lib]
+    alcorn::writefile $library [alcorn::liberty::library $corner [list [alcorn::readfile $tables]] \
+        sg13g2_alcorn_${corner}_$cellname "bin/alcorn release $corner"]
+
+    lassign [alcorn::verify::constraints $cellname $corner $library $workers 0 0 {}] constraintmisses constraintrows
+    lassign [alcorn::verify::unseen $cellname $corner $library] unseenmisses unseenrows
+    set missed [lsearch -all -inline [concat $constraintrows $unseenrows] {*| FAIL |}]
+
+    set minutes [dict create char 0.0 checks 0.0]
+    foreach {part dir} [list char [file dirname $tables] checks [alcorn::path build verify $corner $cellname]] {
+        dict for {name value} [alcorn::char::cpu $dir] {
+            if {$name eq "refine"} continue
+            dict set minutes $part [expr {[dict get $minutes $part] + $value}]
+        }
+    }
+    set status [expr {$constraintmisses + $unseenmisses == 0 ? "pass" : "miss"}]
+    set verdict [dict create status $status missed $missed minutes $minutes tables $tables \
+        constraints $constraintrows unseen $unseenrows text [alcorn::readfile $tables]]
+    alcorn::writefile $kept $verdict
+    return $verdict
+}
+
+# ASSEMBLY
+# The library of the cells that passed, and a pending row for each cell
+# that missed, naming its measured errors. Returns {library rows}; the
+# library is empty when no cell passed.
+proc alcorn::release::assemble {corner verdicts command} {
+    set results {}
+    set rows {}
+    dict for {cellname verdict} $verdicts {
+        if {[dict get $verdict status] eq "pass"} {
+            lappend results [alcorn::readfile [dict get $verdict tables]]
+            continue
+        }
+        if {[dict get $verdict status] ne "miss" || [llength [dict get $verdict missed]] == 0} {
+            alcorn::fail "$cellname at $corner: verdict '[dict get $verdict status]' is neither a pass nor a miss that names its checks"
+        }
+        set errors [lmap row [dict get $verdict missed] {
+            set cells [lmap cell [split [string trim $row |] |] {string trim $cell}]
+            format "%s %s" [lindex $cells 0] [lindex $cells end-1]
+        }]
+        lappend rows "alcorn:liberty:$cellname/$corner/present  left out of $corner by our own checks: [join $errors {; }]"
+    }
+    if {[llength $results] == 0} {
+        return [list {} [concat $rows [list "alcorn:liberty:$corner/present  no cell of $corner passed our own checks"]]]
+    }
+    return [list [alcorn::liberty::library $corner $results {} $command] $rows]
+}
+
+proc alcorn::cmd::release {corner args} {
+    set options [alcorn::options $args [list cells {} jobs 0 from {} \
+        output [alcorn::path liberty sg13g2_alcorn_$corner.lib]]]
+    set cells [dict get $options cells]
+    if {[llength $cells] == 0} {
+        alcorn::usage "--cells names no cell"
+    }
+    set verdicts {}
+    foreach cellname $cells {
+        set verdict [alcorn::release::cell $cellname $corner [dict get $options jobs] [dict get $options from]]
+        dict set verdicts $cellname $verdict
+        puts [format "release %s %s: %s, %.1f core-minutes (tables %.1f, own checks %.1f)" $corner $cellname \
+            [dict get $verdict status] [tcl::mathop::+ {*}[dict values [dict get $verdict minutes]]] \
+            [dict get $verdict minutes char] [dict get $verdict minutes checks]]
+        flush stdout
+    }
+
+    set command [join [concat bin/alcorn release $corner $args]]
+    lassign [alcorn::release::assemble $corner $verdicts $command] library rows
+    set output [dict get $options output]
+    if {$library ne {}} {
+        alcorn::writefile $output $library
+        puts "release $corner: [expr {[dict size $verdicts] - [llength $rows]}] cells in $output"
+    } else {
+        file delete -force $output
+        puts "release $corner: no library written"
+    }
+    alcorn::writefile [alcorn::path build release $corner pending] [join $rows \n]\n
+    foreach row $rows {
+        puts "pending: $row"
+    }
+}

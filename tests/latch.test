@@ -1,0 +1,219 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set latchdir [file join $casedir latch]
+set cell [alcorn::cell::load sg13g2_dlhq_1]
+set spice [alcorn::config spice]
+set ctx [dict create cell $cell vdd 1.50 temp 25 section mos_tt \
+    levels {in 0.5 out 0.5 low 0.2 high 0.8} netlist [file join $latchdir sg13g2_dlhq_1.spice] \
+    options [dict get $spice options] maxstep [dict get $spice maxstep] \
+    grids {delay {{0.0186} {0.001 0.3}}} fast 18.6e-12 dir $latchdir]
+set alcorn::char::swing 0.6
+
+# DESCRIPTION
+test cell-1 {the latch's group, storage and inputs} -body {
+    list [dict get $cell group] [dict get $cell latch] [alcorn::cell::inputs $cell]
+} -result {latch {state IQ inverse IQN enable GATE data_in D} {GATE D}}
+
+set root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-latch-[pid]]
+test cell-2 {a group other than ff or latch fails} -setup {
+    alcorn::writefile [file join $root cells nocell.tcl] "set group mux\n"
+    set saved $alcorn::root
+    set alcorn::root $root
+} -body {
+    flowerror {alcorn::cell::load nocell}
+} -cleanup {
+    set alcorn::root $saved
+    file delete -force $root
+} -result "[file join $root cells nocell.tcl]: 'group' must be ff or latch"
+
+# TABLES
+test tables-1 {setup and hold to the closing edge, the hold by bisection on the stored rail} -body {
+    dict map {name table} [alcorn::constraint::tables $cell] {
+        list [dict get $table type] [dict get $table side] [dict get $table stored] [dict get $table expect] \
+            [dict get $table rule] [dict get $table search] [alcorn::constraint::rail $table]
+    }
+} -result {setup_rise {setup_falling before 0 1 latch_setup secant 0} setup_fall {setup_falling before 1 0 latch_setup secant 0} hold_rise {hold_falling after 0 0 latch_hold bisection 0} hold_fall {hold_falling after 1 1 latch_hold bisection 1}}
+
+test tables-2 {the latch setup's relaxed trial is keyed by the D slew} -body {
+    alcorn::constraint::relaxedkey [dict get [alcorn::constraint::tables $cell] setup_rise] 0.5 0.1
+} -result {pin 0.5}
+
+# A setup trial's delay starts at D, which moves before the closing edge
+# and may come before the clock window: with ramps of 0.1 and 0.2 ns and
+# D 0.4 ns early, tc = 0.3 + 0.45 = 0.75 ns and D starts at 0.3 ns.
+test window-1 {the judged window opens before the D edge} -body {
+    set window {pinramp 0.1e-9 clockramp 0.2e-9 side before trigger D trigedge rise}
+    lmap value [alcorn::constraint::timing $window 0.4e-9] {format %.4g $value}
+} -result {7.5e-10 2.85e-09 2.99e-10}
+
+test window-2 {without a trigger the window opens one clock ramp before tc} -body {
+    set window {pinramp 0.1e-9 clockramp 0.2e-9 side before}
+    lmap value [alcorn::constraint::timing $window 0.4e-9] {format %.4g $value}
+} -result {7.5e-10 2.85e-09 5.5e-10}
+
+test window-3 {the setup trial's delay runs from D's own edge} -body {
+    set window {pinramp 0.1e-9 clockramp 0.2e-9 side before clock GATE output Q in 0.75 half 0.75 trigger D trigedge fall}
+    lsearch -inline [alcorn::constraint::commands $window 0.4e-9 1e-11] {meas tran delay*}
+} -result {meas tran delay trig v(D) val=0.75 td=2.99e-10 fall=1 targ v(Q) val=0.75 td=2.99e-10 cross=1}
+
+# POWER STATES
+test quiet-1 {the enable moves nothing while D equals the stored value} -body {
+    alcorn::power::quiet $cell GATE
+} -result {{D 0 IQ 0} {D 1 IQ 1}}
+
+test quiet-2 {D moves nothing while the latch is closed} -body {
+    alcorn::power::quiet $cell D
+} -result {{GATE 0 IQ 0} {GATE 0 IQ 1}}
+
+test prepare-1 {a closed latch storing 1 with D low: close, then D falls} -body {
+    alcorn::power::prepare $ctx {GATE 0 D 0 IQ 1}
+} -result {GATE {1 {{0.5e-9 fall 18.6e-12}}} D {1 {{1e-9 fall 18.6e-12}}}}
+
+test prepare-2 {an open latch keeps its edges to none} -body {
+    alcorn::power::prepare $ctx {GATE 1 D 1 IQ 1}
+} -result {GATE {1 {}} D {1 {}}}
+
+test prepare-3 {an open latch cannot hold a value other than D} -body {
+    flowerror {alcorn::power::prepare $ctx {GATE 1 D 0 IQ 1}}
+} -result {sg13g2_dlhq_1: state GATE1_D0_IQ1 cannot be held, as the open latch passes D}
+
+# DELAY DECKS
+# The enable deck moves D only while the latch is closed.
+test events-1 {D changes between a closing and the next opening edge} -body {
+    lassign [alcorn::latch::enableevents $ctx 0.5e-9] sources events stop
+    lassign $events first second
+    set r [expr {0.5e-9 / 0.6}]
+    list [lrange $first 0 3] [lrange $second 0 3] [regexp -all {PWL} [join $sources]] \
+        [expr {[lindex $second 4] - ([lindex $first 5] + $r) > 1e-9}]
+} -result {{GATE rise 1 rise} {GATE rise 2 fall} 2 1}
+
+test events-2 {the data deck keeps the latch open} -body {
+    lassign [alcorn::latch::dataevents $ctx 18.6e-12] sources events stop
+    list [lindex $sources 0] [lmap event $events {lrange $event 0 3}]
+} -result {{VGATE GATE 0 PWL(0 1.5)} {{D rise 1 rise} {D fall 1 fall}}}
+
+# ENERGY
+# From the recorded data deck at 300 fF (data/s0/out.txt): the rising Q
+# event integrates -4.72003e-13 C from 0.5 to 5.531 ns with a static
+# current of -4.455069e-08 A, so -1.5 * (-4.72003e-13 + 4.455069e-08 *
+# 5.031e-9) less the load's 300 fF * 1.5 V * 1.5 V is 0.03267 pJ. The
+# falling event (-2.84082e-14 C, -1.092753e-08 A, 5.031 ns) charges no
+# load: 0.04253 pJ.
+test energy-1 {the rising output's load charge is left out, the falling one has none} -body {
+    set tables [alcorn::latch::results $ctx data]
+    list [format %.4g [lindex [dict get $tables e_Q_rise] 0 1]] [format %.4g [lindex [dict get $tables e_Q_fall] 0 1]] \
+        [format %.4g [lindex [dict get $tables d_Q_rise] 0 0]] [format %.4g [lindex [dict get $tables d_Q_fall] 0 0]]
+} -result {0.03267 0.04253 0.146 0.1261}
+
+# TRIALS
+# Recorded by record.tcl at the fastest slews: setup_rise at its relaxed
+# offset, 0.12 ns and 0.04 ns; hold_rise at 1 ns, 0 and -0.15 ns. The
+# setup boundary lies between 0.04 and 0.12 ns, far from the relaxed
+# 0.637 ns, because the reference is D to Q.
+proc trials {name} {
+    set channel [open [file join $::latchdir $name.out]]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set block {}
+    foreach line [split $text \n] {
+        append block $line \n
+        if {$line eq "@@end@@"} {
+            lappend result [dict get [alcorn::outcome::parse $block $name.out] figures]
+            set block {}
+        }
+    }
+    return $result
+}
+
+test trial-1 {latch setup: the relaxed trial gives D to Q, 0.12 ns passes, 0.04 ns fails} -body {
+    lassign [trials setup_rise] relaxed near far
+    set params [dict create vdd 1.5 expect 1 relaxed [dict get $relaxed delay]]
+    list [format %.4g [dict get $relaxed delay]] \
+        [lmap figures [list $relaxed $near $far] {alcorn::outcome::judge $figures latch_setup $params}]
+} -result {1.46e-10 {pass pass fail}}
+
+test trial-2 {latch hold: Q keeps 0 with D rising 1 ns and 0 after closing, not 0.15 ns before} -body {
+    lmap figures [trials hold_rise] {alcorn::outcome::judge $figures latch_hold {vdd 1.5 rail 0}}
+} -result {pass pass fail}
+
+# OPENSTA
+# OpenSTA prints a latch's setup time among its time-borrowing lines.
+test checks-1 {a latch's setup and hold as OpenSTA reads them} -body {
+    set tables [alcorn::constraint::tables $cell]
+    set path [file join $casedir verify latch-checks.out]
+    set values [alcorn::verify::parsechecks [alcorn::readfile $path] $path $tables]
+    list [dict get $values setup_rise {0.0186 0.0186}] [dict get $values setup_fall {0.5 1.0}] \
+        [dict get $values hold_rise {0.0186 0.0186}] [dict get $values hold_fall {0.5 1.0}]
+} -result {0.080547 -0.034253 -0.076016 0.041733}
+
+# LIBERTY
+# Hand-written tables whose first entries name them, as in liberty.test
+proc square {first} {
+    list [list $first [expr {$first + 0.001}]] [list [expr {$first + 0.002}] [expr {$first + 0.003}]]
+}
+
+proc latchresults {} {
+    set slews {0.0186 0.5}
+    set grids [dict create delay [list $slews {0.001 0.3}] passive [list $slews]]
+    foreach {kind first} {enable 0.6 data 0.7} {
+        set k 0
+        foreach name {d_Q_rise d_Q_fall t_Q_rise t_Q_fall e_Q_rise e_Q_fall} {
+            dict set $kind $name [square [expr {$first + 0.01 * [incr k]}]]
+        }
+    }
+    foreach {name first} {setup_rise 0.11 setup_fall 0.12 hold_rise 0.21 hold_fall 0.22} {
+        dict set grids $name [list $slews $slews]
+        dict set constraint $name [square $first]
+    }
+    foreach pin {GATE D} {
+        foreach state [alcorn::power::quiet $::cell $pin] {
+            dict set passive $pin energy $state {rise {0.0301 0.031} fall {0.0302 0.031}}
+        }
+        dict set passive $pin capacitance {rise 0.003 fall 0.0031}
+    }
+    set leakage [concat {*}[lmap state [dict get $::cell states] {list $state 1000.0}]]
+    dict create cell sg13g2_dlhq_1 corner typ_1p50V_25C vdd 1.50 temp 25 grids $grids sides {} \
+        enable $enable data $data constraint $constraint pulse [dict create GATE_high [list $slews {0.51 0.6}]] \
+        passive $passive leakage $leakage
+}
+
+set written [alcorn::liberty::cell [latchresults] [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+
+test liberty-1 {a latch group with its enable and data} -body {
+    regexp -inline {latch \(IQ, IQN\) \{[^\}]*\}} $written
+} -result {{latch (IQ, IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }}}
+
+# Timing groups on Q: related pin, type, whether a when is written, first
+# delay entry
+test liberty-2 {D to Q is combinational, GATE to Q a rising edge without a condition, each from its own tables} -body {
+    set q [string range $written [string first "pin (Q)" $written] end]
+    lmap {whole body} [regexp -all -inline {timing \(\) \{(.*?)\n      \}} $q] {
+        regexp {related_pin : "(\w+)"} $body -> related
+        regexp {timing_type : (\w+)} $body -> type
+        regexp {cell_rise \(\w+\) \{\s*values \("([0-9.]+)} $body -> first
+        list $related $type [regexp {when} $body] $first
+    }
+} -result {{D combinational 0 0.71} {GATE rising_edge 0 0.61}}
+
+test liberty-3 {Q's internal power related to GATE from the enable tables and to D from the data tables} -body {
+    set q [string range $written [string first "pin (Q)" $written] end]
+    lmap {whole related first} [regexp -all -inline {related_pin : "(\w+)";\s*rise_power \(\w+\) \{\s*values \("([0-9.]+)} $q] {
+        list $related $first
+    }
+} -result {{GATE 0.65} {D 0.75}}
+
+test liberty-4 {setup and hold of D to the falling enable} -body {
+    set d [string range $written [string first "pin (D)" $written] [string first "pin (Q)" $written]]
+    regexp -all -inline {timing_type : \w+} $d
+} -result {{timing_type : setup_falling} {timing_type : hold_falling}}
+
+rename trials {}
+rename square {}
+rename latchresults {}
+unset written
+unset -nocomplain latchdir cell spice ctx root
+cleanupTests

@@ -1,0 +1,67 @@
+source [file join [file dirname [info script]] helpers.tcl]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-release-[pid]]
+file delete -force $scratch
+set cell [alcorn::cell::load sg13g2_dfrbp_1]
+source [file join $casedir liberty tables.tcl]
+
+# Tables of a cell in scratch, and a verdict that points at them
+proc verdict {cellname status {missed {}}} {
+    set path [file join $::scratch $cellname tables.tcl]
+    alcorn::writefile $path [dict replace [results] cell $cellname]
+    dict create status $status missed $missed tables $path
+}
+
+set failrow {| setup_rise | 12 | 11 of 12 | 0.3 0.2 | 0.1234 | 0.1301 | +6.7 ps | FAIL |}
+
+proc cells {library} {
+    lmap {whole name} [regexp -all -inline {\n  cell \((\S+)\)} $library] {set name}
+}
+
+# FINDING 9
+test assemble-1 {a cell that missed is left out and its pending row names its error} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [verdict sg13g2_dfrbp_1 pass] \
+        sg13g2_dfrbp_2 [verdict sg13g2_dfrbp_2 miss [list $failrow]]] "bin/alcorn release typ_1p50V_25C"] library rows
+    list [cells $library] $rows
+} -result {sg13g2_dfrbp_1 {{alcorn:liberty:sg13g2_dfrbp_2/typ_1p50V_25C/present  left out of typ_1p50V_25C by our own checks: setup_rise +6.7 ps}}}
+
+test assemble-2 {the same with the cells the other way round} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [verdict sg13g2_dfrbp_1 miss [list $failrow]] \
+        sg13g2_dfrbp_2 [verdict sg13g2_dfrbp_2 pass]] "bin/alcorn release typ_1p50V_25C"] library rows
+    list [cells $library] [lindex $rows 0 0]
+} -result {sg13g2_dfrbp_2 alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present}
+
+test assemble-3 {both cells pass} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [verdict sg13g2_dfrbp_1 pass] sg13g2_dfrbp_2 [verdict sg13g2_dfrbp_2 pass]] x] library rows
+    list [cells $library] $rows
+} -result {{sg13g2_dfrbp_1 sg13g2_dfrbp_2} {}}
+
+test assemble-4 {no cell passed: no library, and the corner stands pending} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [verdict sg13g2_dfrbp_1 miss [list $failrow]]] x] library rows
+    list $library [lmap row $rows {lindex $row 0}]
+} -result {{} {alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present alcorn:liberty:typ_1p50V_25C/present}}
+
+test assemble-5 {a miss without a missed check fails} -body {
+    flowerror {alcorn::release::assemble typ_1p50V_25C [dict create sg13g2_dfrbp_1 [verdict sg13g2_dfrbp_1 miss]] x}
+} -result {sg13g2_dfrbp_1 at typ_1p50V_25C: verdict 'miss' is neither a pass nor a miss that names its checks}
+
+test assemble-6 {an unknown status fails} -body {
+    flowerror {alcorn::release::assemble typ_1p50V_25C [dict create sg13g2_dfrbp_1 [verdict sg13g2_dfrbp_1 maybe [list $failrow]]] x}
+} -result {sg13g2_dfrbp_1 at typ_1p50V_25C: verdict 'maybe' is neither a pass nor a miss that names its checks}
+
+test assemble-7 {a passing cell without its tables fails by path} -body {
+    set verdict [verdict sg13g2_dfrbp_1 pass]
+    file delete [dict get $verdict tables]
+    flowerror {alcorn::release::assemble typ_1p50V_25C [dict create sg13g2_dfrbp_1 $verdict] x}
+} -result "[file join $scratch sg13g2_dfrbp_1 tables.tcl]: cannot be read"
+
+file delete -force $scratch
+foreach name {verdict cells square results} {
+    rename $name {}
+}
+unset -nocomplain scratch cell failrow
+cleanupTests
