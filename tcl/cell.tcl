@@ -12,9 +12,9 @@ proc alcorn::cell::load {name} {
         alcorn::fail "$path: $message"
     }
     set result [dict create name $name]
-    if {[catch {$interp eval {set group}} group] || $group ni {ff latch}} {
+    if {[catch {$interp eval {set group}} group] || $group ni {ff latch clockgate}} {
         interp delete $interp
-        alcorn::fail "$path: 'group' must be ff or latch"
+        alcorn::fail "$path: 'group' must be ff, latch or clockgate"
     }
     foreach key [list group ports pins $group clock data clear outputs arcs states] {
         if {[catch {$interp eval [list set $key]} value]} {

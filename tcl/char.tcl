@@ -661,28 +661,28 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
             dict set references $name [list {*}[dict get $reference grids $name] [dict get $reference constraint $name]]
         }
     }
-    set latch [expr {[dict get $cell group] eq "latch"}]
-    set delays [expr {$latch ? {enable data} : {clock clear}}]
+    set ff [expr {[dict get $cell group] eq "ff"}]
+    set delays [expr {$ff ? {clock clear} : [dict keys [alcorn::latch::kinds $cell]]}]
     set names [concat [lindex $delays 0] {passive leakage} [lrange $delays 1 end] pulse [dict keys $tables]]
     set progress [list alcorn::char::progress $ctx $names]
 
-    # A latch has no side states to probe: its arcs start from the
-    # enable and from D.
-    set first [expr {$latch ? [concat [alcorn::latch::jobs $ctx enable] [alcorn::latch::jobs $ctx data]]
-        : [concat [clockjobs $ctx] [probejobs $ctx]]}]
+    # Latches and clock gates have no side states to probe: their arcs
+    # start from the enable, the data or the clock alone.
+    set first [expr {$ff ? [concat [clockjobs $ctx] [probejobs $ctx]]
+        : [concat {*}[lmap kind $delays {alcorn::latch::jobs $ctx $kind}]]}]
     alcorn::jobs::run [concat $first [alcorn::power::passivejobs $ctx] \
         [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]] $workers
-    foreach name [concat [lindex $delays 0] {passive leakage} [expr {$latch ? "data" : {}}]] {
+    foreach name [concat [lindex $delays 0] {passive leakage} [expr {$ff ? {} : [lrange $delays 1 end]}]] {
         {*}$progress $name
     }
     set chosen {}
     set rest {}
-    if {!$latch} {
+    if {$ff} {
         set chosen [slowest $ctx]
         set rest [clearjobs $ctx $chosen]
     }
     alcorn::jobs::run [concat $rest [alcorn::constraint::pulsejobs $ctx rest]] $workers
-    foreach name [concat [expr {$latch ? {} : "clear"}] pulse] {
+    foreach name [concat [expr {$ff ? "clear" : {}}] pulse] {
         {*}$progress $name
     }
     alcorn::constraint::grid $ctx $tables $references $workers $progress
@@ -690,12 +690,13 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     # TABLES
     set result [dict create cell $cellname corner $corner vdd [dict get $ctx vdd] temp [dict get $ctx temp] \
         grids [dict get $ctx grids] sides $chosen]
-    if {$latch} {
-        dict set result enable [alcorn::latch::results $ctx enable]
-        dict set result data [alcorn::latch::results $ctx data]
-    } else {
+    if {$ff} {
         dict set result clock [clockresults $ctx]
         dict set result clear [clearresults $ctx $chosen]
+    } else {
+        foreach kind $delays {
+            dict set result $kind [alcorn::latch::results $ctx $kind]
+        }
     }
     dict for {name table} $tables {
         dict set result constraint $name [constraintvalues $ctx $name]

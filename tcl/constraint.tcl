@@ -17,7 +17,14 @@ proc alcorn::constraint::tables {cell} {
     set result {}
     # A latch closes on the enable's falling edge and already shows the
     # value it stores, so its hold keeps that value.
-    set list [expr {[dict get $cell group] eq "latch" ? [list \
+    # A clock gate's GATE decides whether GCLK pulses: a pulse after GATE
+    # rose in time or fell too late, none after it fell in time or rose
+    # too late.
+    set list [expr {[dict get $cell group] eq "clockgate" ? [list \
+        setup_rise    $data  rise before 0 1 setup_rising \
+        setup_fall    $data  fall before 1 0 setup_rising \
+        hold_rise     $data  rise after  0 0 hold_rising \
+        hold_fall     $data  fall after  1 1 hold_rising] : [dict get $cell group] eq "latch" ? [list \
         setup_rise    $data  rise before 0 1 setup_falling \
         setup_fall    $data  fall before 1 0 setup_falling \
         hold_rise     $data  rise after  0 0 hold_falling \
@@ -49,6 +56,25 @@ proc alcorn::constraint::rail {table} {
     return [expr {[dict get $table rule] eq "latch_hold" ? [dict get $table expect] : 0}]
 }
 
+# Whether a class's passing trial shows an output edge that it is judged
+# by: the clock gate only where it asks for a pulse
+proc alcorn::constraint::referenced {rule expect} {
+    switch -- $rule {
+        removal - latch_hold {return 0}
+        clockgate {return $expect}
+        default {return 1}
+    }
+}
+
+# The reference a judged trial needs from its relaxed trial: the delay,
+# or for the clock gate the pulse's delay and width
+proc alcorn::constraint::reference {rule figures} {
+    if {$rule eq "clockgate"} {
+        return [dict create delay [dict get $figures delay] width [dict get $figures width]]
+    }
+    return [dict get $figures delay]
+}
+
 # The offset at which a constraint is surely met
 proc alcorn::constraint::relaxed {pinslew clockslew} {
     return [expr {0.6e-9 + ([alcorn::char::ramp $pinslew] + [alcorn::char::ramp $clockslew]) / 2}]
@@ -60,7 +86,8 @@ proc alcorn::constraint::relaxed {pinslew clockslew} {
 # reference is D to Q. Classes judged on the output's rail have none.
 proc alcorn::constraint::relaxedkey {table pinslew clockslew} {
     switch -- [dict get $table rule] {
-        flipflop - setup - hold - recovery - clockgate {return [list clock $clockslew]}
+        flipflop - setup - hold - recovery {return [list clock $clockslew]}
+        clockgate {return [expr {[dict get $table expect] ? [list clock $clockslew] : {}}]}
         latch_setup {return [list pin $pinslew]}
         removal - latch_hold {return {}}
         default {alcorn::fail "no relaxed trial is known for rule [dict get $table rule]"}
@@ -151,6 +178,21 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     set moving [list [format "tc%soff-%.6g" $sign [expr {$rp / 2}]] $edge $pinslew]
     set clocking [list [format "tc-%.6g" [expr {$rc / 2}]] rise $clockslew]
 
+    # A clock gate's CLK rises at tc and falls 1 ns after its ramp, with
+    # GATE moving to either side of the rising edge.
+    if {[dict get $cell group] eq "clockgate"} {
+        set high 1e-9
+        set clockedges [list $clocking [list [format "tc+%.6g" [expr {$rc / 2 + $high}]] fall $clockslew]]
+        set specs [list [list $clock 0 $clockedges] [list $data $stored [list $moving]]]
+        set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
+        set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
+        set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
+        set window [dict create pinramp $rp clockramp $rc side $side \
+            clock $clock output [lindex [dict get $cell outputs] 0] \
+            in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out] high $high]
+        return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
+    }
+
     # A latch is open from the start with D at the stored value, and
     # closes at tc.
     if {[dict get $cell group] eq "latch"} {
@@ -210,6 +252,10 @@ proc alcorn::constraint::timing {window offset} {
     set s [expr {$side eq "before" ? -1 : 1}]
     set tc [expr {$lead + max($clockramp / 2, $pinramp / 2 - $s * $offset)}]
     set stop [expr {max($tc + $clockramp / 2, $tc + $s * $offset + $pinramp / 2) + $rest}]
+    if {[info exists high]} {
+        # past the clock's falling edge
+        set stop [expr {max($stop, $tc + 1.5 * $clockramp + $high + $rest)}]
+    }
     set from [expr {$tc - $clockramp}]
     if {[info exists trigger]} {
         # the delay starts at the constrained edge, which may come earlier
@@ -232,6 +278,8 @@ proc alcorn::constraint::commands {window offset step} {
         [format "meas tran delay trig v(%s) val=%s td=%.6g %s=1 targ v(%s) val=%s td=%.6g cross=1" \
             {*}[expr {[info exists trigger] ? [list $trigger $in $from $trigedge] : [list $clock $in $from rise]}] \
             $output $half $from] \
+        {*}[expr {[info exists high] ? [list [format "meas tran width trig v(%s) val=%s td=%.6g rise=1 targ v(%s) val=%s td=%.6g fall=1" \
+            $output $half $from $output $half $from]] : {}}] \
         {*}[alcorn::char::settle $stop]]
 }
 
@@ -407,7 +455,7 @@ proc alcorn::constraint::relaxedof {base key} {
     if {![dict exists $result delay]} {
         alcorn::fail "$path: no relaxed delay"
     }
-    return [dict get $result delay]
+    return [reference [expr {[dict exists $result width] ? "clockgate" : "flipflop"}] $result]
 }
 
 # One entry at slews in ns. PREDICTED is the value in ns that centres a
@@ -670,7 +718,7 @@ proc alcorn::cmd::trial {args} {
                 set offset [dict get $settings [expr {$mode eq "pulse" ? "relaxed" : "offset"}]]
                 set relaxed [alcorn::constraint::relaxedtrial $run $rule $params $offset $dir]
                 if {[dict exists $relaxed delay]} {
-                    dict set params relaxed [dict get $relaxed delay]
+                    dict set params relaxed [alcorn::constraint::reference $rule $relaxed]
                 }
                 set judge [list alcorn::constraint::judged $run $rule $params]
                 if {$mode eq "decide"} {
@@ -696,12 +744,14 @@ proc alcorn::cmd::trial {args} {
 proc alcorn::constraint::relaxedtrial {run rule params offset dir} {
     set figures [{*}$run $offset]
     set result [dict create figures $figures]
-    if {$rule ni {removal latch_hold}} {
-        if {![dict exists $figures delay]} {
-            alcorn::fail "$dir: the relaxed trial has no output edge"
+    if {[referenced $rule [dict get $params expect]]} {
+        foreach name [expr {$rule eq "clockgate" ? {delay width} : {delay}}] {
+            if {![dict exists $figures $name]} {
+                alcorn::fail "$dir: the relaxed trial has no output edge ($name)"
+            }
+            dict set result $name [dict get $figures $name]
         }
-        dict set params relaxed [dict get $figures delay]
-        dict set result delay [dict get $figures delay]
+        dict set params relaxed [reference $rule $figures]
     }
     if {[alcorn::outcome::judge $figures $rule $params] ne "pass"} {
         alcorn::fail "$dir: the relaxed trial fails"
@@ -752,7 +802,8 @@ proc alcorn::constraint::once {channel settings dir offset} {
         lappend commands {*}[alcorn::char::settle $stop]
     }
     set text [alcorn::session::send $channel $commands "$dir offset $offset"]
-    set parsed [alcorn::outcome::parse $text "$dir offset $offset"]
+    set crossings [expr {[dict get $settings rule] eq "clockgate" ? {delay width} : {delay}}]
+    set parsed [alcorn::outcome::parse $text "$dir offset $offset" $crossings]
     return [dict get $parsed figures]
 }
 

@@ -63,6 +63,33 @@ proc alcorn::latch::dataevents {ctx slew} {
     return [list $sources $events $stop]
 }
 
+# CLOCK TO GATED CLOCK
+# GATE stays high, so the latch passes it while CLK is low; CLK rises and,
+# once GCLK has settled, falls.
+proc alcorn::latch::gateevents {ctx slew} {
+    variable ::alcorn::char::settle
+    set r [alcorn::char::ramp $slew]
+    set rise 0.5e-9
+    set fall [expr {$rise + $r + $settle}]
+    set stop [expr {$fall + $r + $settle}]
+    set clock [dict get $ctx cell clock]
+    set data [dict get $ctx cell data]
+    set vdd [dict get $ctx vdd]
+    set sources [list [alcorn::char::pwl $clock $clock 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd] \
+        [alcorn::char::pwl $data $data 1 {} $vdd]]
+    set events [list [list $clock rise 1 rise $rise $fall] [list $clock fall 1 fall $fall $stop]]
+    return [list $sources $events $stop]
+}
+
+# The delay decks of a latch (enable, data) or a clock gate (gate), each
+# with the pin its arcs start from
+proc alcorn::latch::kinds {cell} {
+    if {[dict get $cell group] eq "clockgate"} {
+        return [list gate [dict get $cell clock]]
+    }
+    return [list enable [dict get $cell clock] data [dict get $cell data]]
+}
+
 proc alcorn::latch::deck {ctx kind slew loads} {
     lassign [${kind}events $ctx $slew] sources events stop
     set related [lindex $events 0 0]

@@ -94,10 +94,16 @@ proc alcorn::liberty::templatetext {} {
 }
 
 # CELL
+# IQ is written as the first output, which shows it; a clock gate's
+# GCLK shows its latched enable only while CLK is high.
 proc alcorn::liberty::when {state cell} {
     set terms {}
+    set clock [dict get $cell clock]
     dict for {pin level} $state {
         if {$pin eq "IQ"} {
+            if {[dict get $cell group] eq "clockgate" && !([dict exists $state $clock] && [dict get $state $clock])} {
+                continue
+            }
             set pin [lindex [dict get $cell outputs] 0]
         }
         lappend terms [expr {$level ? $pin : "!$pin"}]
@@ -146,13 +152,21 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     }
     lappend out "    pg_pin (VDD) \{" "      voltage_name : VDD;" "      pg_type : primary_power;" "    \}" \
         "    pg_pin (VSS) \{" "      voltage_name : VSS;" "      pg_type : primary_ground;" "    \}"
-    lappend out "    $group ([dict get $storage state], [dict get $storage inverse]) \{"
-    foreach attribute {clocked_on next_state enable data_in clear} {
-        if {[dict exists $storage $attribute]} {
-            lappend out "      $attribute : \"[dict get $storage $attribute]\";"
+    if {$group eq "clockgate"} {
+        set internal [dict get $storage internal]
+        lappend out "    clock_gating_integrated_cell : \"[dict get $storage kind]\";" \
+            "    statetable (\"[dict get $storage inputs]\", \"$internal\") \{" \
+            "      table : \"[dict get $storage table]\";" "    \}" \
+            "    pin ($internal) \{" "      direction : internal;" "      internal_node : \"$internal\";" "    \}"
+    } else {
+        lappend out "    $group ([dict get $storage state], [dict get $storage inverse]) \{"
+        foreach attribute {clocked_on next_state enable data_in clear} {
+            if {[dict exists $storage $attribute]} {
+                lappend out "      $attribute : \"[dict get $storage $attribute]\";"
+            }
         }
+        lappend out "    \}"
     }
-    lappend out "    \}"
 
     # INPUTS
     foreach pin [alcorn::cell::inputs $cell] {
@@ -164,6 +178,11 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
         }
         if {[dict exists $attributes nextstate_type]} {
             lappend out "      nextstate_type : [dict get $attributes nextstate_type];"
+        }
+        foreach attribute {clock_gate_clock_pin clock_gate_enable_pin} {
+            if {[dict exists $attributes $attribute]} {
+                lappend out "      $attribute : true;"
+            }
         }
         lappend out "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
             "      capacitance : [number [expr {max([dict get $capacitance rise], [dict get $capacitance fall]) * $cap}]];" \
@@ -188,10 +207,15 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     # The first output falls on clear, any second one rises.
     set q [lindex [dict get $cell outputs] 0]
     foreach pin [dict get $cell outputs] {
-        set function [dict get $cell pins $pin function]
-        lappend out "    pin ($pin) \{" "      direction : output;" "      function : \"$function\";" \
+        set attributes [dict get $cell pins $pin]
+        set function [expr {[dict exists $attributes function] ? "function : \"[dict get $attributes function]\";"
+            : "state_function : \"[dict get $attributes state_function]\";"}]
+        lappend out "    pin ($pin) \{" "      direction : output;" "      $function" \
             "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
             "      max_capacitance : [number [expr {[lindex $loads end] * $cap * 1e-12 / 1e-12}]];"
+        if {[dict exists $attributes clock_gate_out_pin]} {
+            lappend out "      clock_gate_out_pin : true;"
+        }
         foreach arc [dict get $cell arcs] {
             if {[dict get $arc pin] ne $pin} continue
             set type [dict get $arc type]
@@ -201,7 +225,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
                 set source [dict get $result enable]
                 set edges {rise fall}
             } elseif {$type eq "combinational"} {
-                set source [dict get $result data]
+                set source [dict get $result [expr {$group eq "clockgate" ? "gate" : "data"}]]
                 set edges {rise fall}
             } elseif {$type eq "rising_edge"} {
                 lappend out "        when : \"$clear\";" "        sdf_cond : \"$clear == 1'b1\";"
@@ -217,8 +241,10 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             }
             lappend out "      \}"
         }
-        set powers [expr {$group eq "latch" ? [list $clock enable {rise fall} $data data {rise fall}]
-            : [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]]}]
+        set powers [dict get [dict create \
+            latch [list $clock enable {rise fall} $data data {rise fall}] \
+            clockgate [list $clock gate {rise fall}] \
+            ff [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]]] $group]
         foreach {related source edges} $powers {
             lappend out "      internal_power () \{" "        related_pin : \"$related\";"
             foreach edge $edges {

@@ -7,6 +7,9 @@ proc alcorn::power::quiet {cell pin} {
     if {[dict get $cell group] eq "latch"} {
         return [latchquiet $cell $pin]
     }
+    if {[dict get $cell group] eq "clockgate"} {
+        return [gatequiet $cell $pin]
+    }
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
@@ -47,6 +50,20 @@ proc alcorn::power::latchquiet {cell pin} {
     return $result
 }
 
+# A clock gate's CLK moves nothing while the latched enable is 0, and its
+# GATE moves no output while CLK is high, nor while CLK is low, when it
+# moves only the latch inside.
+proc alcorn::power::gatequiet {cell pin} {
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    if {$pin eq $clock} {
+        return [list [dict create $data 0 IQ 0]]
+    } elseif {$pin eq $data} {
+        return [list [dict create $clock 0 IQ 0] [dict create $clock 1 IQ 0] [dict create $clock 1 IQ 1]]
+    }
+    alcorn::fail "[dict get $cell name]: no quiet states of $pin"
+}
+
 proc alcorn::power::statename {state} {
     return [join [lmap {pin level} $state {string cat $pin $level}] _]
 }
@@ -58,6 +75,9 @@ proc alcorn::power::prepare {ctx state {skip {}}} {
     set cell [dict get $ctx cell]
     if {[dict get $cell group] eq "latch"} {
         return [latchprepare $ctx $state]
+    }
+    if {[dict get $cell group] eq "clockgate"} {
+        return [gateprepare $ctx $state]
     }
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
@@ -113,6 +133,25 @@ proc alcorn::power::latchprepare {ctx state} {
     set clockedges [expr {$c ? {} : [list [list 0.5e-9 fall $fast]]}]
     set dataedges [expr {$d == $q ? {} : [list [list 1e-9 [expr {$d ? "rise" : "fall"}] $fast]]}]
     return [dict create $clock [list 1 $clockedges] $data [list $q $dataedges]]
+}
+
+# A clock gate starts with CLK low and GATE at the value to latch; CLK
+# rises at 0.5 ns where the state asks, and GATE then moves to its level
+# at 1 ns.
+proc alcorn::power::gateprepare {ctx state} {
+    set cell [dict get $ctx cell]
+    set fast [dict get $ctx fast]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set q [dict get $state IQ]
+    set c [expr {[dict exists $state $clock] ? [dict get $state $clock] : 0}]
+    set d [expr {[dict exists $state $data] ? [dict get $state $data] : $q}]
+    if {!$c && $d != $q} {
+        alcorn::fail "[dict get $cell name]: state [statename $state] cannot be held, as the latch passes GATE while CLK is low"
+    }
+    set clockedges [expr {$c ? [list [list 0.5e-9 rise $fast]] : {}}]
+    set dataedges [expr {$d == $q ? {} : [list [list 1e-9 [expr {$d ? "rise" : "fall"}] $fast]]}]
+    return [dict create $clock [list 0 $clockedges] $data [list $q $dataedges]]
 }
 
 # PASSIVE EDGES

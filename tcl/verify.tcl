@@ -169,7 +169,7 @@ proc alcorn::verify::modelvalues {library cell points arcs dir} {
 # Direct values at the points, from the same decks as the tables
 proc alcorn::verify::direct {ctx points chosen dir} {
     set cell [dict get $ctx cell]
-    if {[dict get $cell group] eq "latch"} {
+    if {[dict get $cell group] ne "ff"} {
         return [latchdirect $ctx $points $dir]
     }
     lassign [dict get $cell outputs] q qn
@@ -216,7 +216,8 @@ proc alcorn::verify::direct {ctx points chosen dir} {
     return $result
 }
 
-# A latch's points from its enable and data decks
+# A latch's points from its enable and data decks, a clock gate's from
+# its clock deck
 proc alcorn::verify::latchdirect {ctx points dir} {
     set cell [dict get $ctx cell]
     set output [lindex [dict get $cell outputs] 0]
@@ -224,7 +225,7 @@ proc alcorn::verify::latchdirect {ctx points dir} {
     set k 0
     foreach point $points {
         lassign $point slew load
-        foreach kind {enable data} {
+        foreach kind [dict keys [alcorn::latch::kinds $cell]] {
             set text [alcorn::latch::deck $ctx $kind [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]]
             lappend dirs [alcorn::char::batch [file join $dir p$k $kind] $text]
         }
@@ -234,7 +235,7 @@ proc alcorn::verify::latchdirect {ctx points dir} {
     set result {}
     set k 0
     foreach point $points {
-        foreach kind {enable data} related [list [dict get $cell clock] [dict get $cell data]] {
+        foreach {kind related} [alcorn::latch::kinds $cell] {
             set run [file join $dir p$k $kind]
             set figures [alcorn::char::figures $run]
             foreach edge {rise fall} {
@@ -255,7 +256,7 @@ proc alcorn::verify::unseen {cellname corner library} {
     set dir [alcorn::path build verify $corner $cellname unseen]
     lassign [dict get $ctx grids delay] index1 index2
     set points [points $index1 $index2]
-    set chosen [expr {[dict get $cell group] eq "latch" ? {} : [alcorn::char::slowest $ctx]}]
+    set chosen [expr {[dict get $cell group] ne "ff" ? {} : [alcorn::char::slowest $ctx]}]
     set arcs [lmap arc [dict get $cell arcs] {
         expr {[dict get $arc type] in {rising_edge clear preset combinational} ? $arc : [continue]}
     }]

@@ -279,11 +279,11 @@ test predict-4 {a neighbour that is not done fails} -body {
 # RELAXED TRIALS
 # Flip-flop classes share the relaxed trial of a clock slew, latch setup
 # the one of a data slew, and rail-judged classes have none.
-test relaxedkey-1 {the key of each class} -body {
-    lmap rule {flipflop latch_setup removal latch_hold clockgate} {
-        alcorn::constraint::relaxedkey [dict create rule $rule] 0.1 2.5
+test relaxedkey-1 {the key of each class; a clock gate asking for no pulse has none} -body {
+    lmap rule {flipflop latch_setup removal latch_hold clockgate clockgate} expect {1 1 0 1 1 0} {
+        alcorn::constraint::relaxedkey [dict create rule $rule expect $expect] 0.1 2.5
     }
-} -result {{clock 2.5} {pin 0.1} {} {} {clock 2.5}}
+} -result {{clock 2.5} {pin 0.1} {} {} {clock 2.5} {}}
 
 test relaxedkey-2 {an unknown rule fails} -body {
     flowerror {alcorn::constraint::relaxedkey {rule nokit} 0.1 2.5}

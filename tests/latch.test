@@ -15,7 +15,7 @@ test cell-1 {the latch's group, storage and inputs} -body {
 } -result {latch {state IQ inverse IQN enable GATE data_in D} {GATE D}}
 
 set root [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] alcorn-latch-[pid]]
-test cell-2 {a group other than ff or latch fails} -setup {
+test cell-2 {a group other than ff, latch or clockgate fails} -setup {
     alcorn::writefile [file join $root cells nocell.tcl] "set group mux\n"
     set saved $alcorn::root
     set alcorn::root $root
@@ -24,7 +24,7 @@ test cell-2 {a group other than ff or latch fails} -setup {
 } -cleanup {
     set alcorn::root $saved
     file delete -force $root
-} -result "[file join $root cells nocell.tcl]: 'group' must be ff or latch"
+} -result "[file join $root cells nocell.tcl]: 'group' must be ff, latch or clockgate"
 
 # TABLES
 test tables-1 {setup and hold to the closing edge, the hold by bisection on the stored rail} -body {
