@@ -172,7 +172,10 @@ proc latchresults {} {
         }
         dict set passive $pin capacitance {rise 0.003 fall 0.0031}
     }
-    set leakage [concat {*}[lmap state [dict get $::cell states] {list $state 1000.0}]]
+    set leakage {}
+    foreach state [dict get $::cell states] {
+        lappend leakage $state 1000.0
+    }
     dict create cell sg13g2_dlhq_1 corner typ_1p50V_25C vdd 1.50 temp 25 grids $grids sides {} \
         enable $enable data $data constraint $constraint pulse [dict create GATE_high [list $slews {0.51 0.6}]] \
         passive $passive leakage $leakage

@@ -21,25 +21,33 @@ file mkdir [file join $cases data s0]
 file copy -force [file join $dir out.txt] [file join $cases data s0 out.txt]
 
 # TRIALS
-# The relaxed trial, then a passing and a failing offset of each table,
-# one block each, as the trial step reads them.
-set tables [alcorn::constraint::tables [dict get $ctx cell]]
-foreach {name offsets} {setup_rise {0.637e-9 0.12e-9 0.04e-9} hold_rise {1.0e-9 0.0 -0.15e-9}} {
-    set built [alcorn::constraint::deck $ctx [dict get $tables $name] 18.6e-12 18.6e-12]
-    set dir [file join $scratch $name]
-    file mkdir $dir
-    alcorn::writefile [file join $dir prep.sp] [dict get $built prep]
-    alcorn::writefile [file join $dir deck.sp] [dict get $built deck]
-    alcorn::session::spiceinit $dir
-    exec sh -c "cd '$dir' && ngspice -b prep.sp > prep.txt 2>&1"
-    set channel [alcorn::session::open [file join $dir deck.sp]]
-    set text {}
-    foreach offset $offsets {
-        append text [alcorn::session::send $channel \
-            [alcorn::constraint::commands [dict get $built window] $offset [dict get $ctx maxstep]] "$name $offset"]
-        append text "@@end@@\n"
+# The relaxed trial where the class has one, then a passing and a failing
+# offset of each table, one block each, as the trial step reads them.
+# The clock gate runs on its own netlist beside this file.
+set plan [list sg13g2_dlhq_1 {setup_rise {0.637e-9 0.12e-9 0.04e-9} hold_rise {1.0e-9 0.0 -0.15e-9}} \
+    sg13g2_lgcp_1 {setup_rise {0.637e-9 0.15e-9 0.03e-9} setup_fall {0.637e-9 0.1e-9 0.0}}]
+foreach {cellname runs} $plan {
+    dict set ctx cell [alcorn::cell::load $cellname]
+    dict set ctx netlist [file join $cases $cellname.spice]
+    set tables [alcorn::constraint::tables [dict get $ctx cell]]
+    foreach {name offsets} $runs {
+        set built [alcorn::constraint::deck $ctx [dict get $tables $name] 18.6e-12 18.6e-12]
+        set dir [file join $scratch $cellname $name]
+        file mkdir $dir
+        alcorn::writefile [file join $dir prep.sp] [dict get $built prep]
+        alcorn::writefile [file join $dir deck.sp] [dict get $built deck]
+        alcorn::session::spiceinit $dir
+        exec sh -c "cd '$dir' && ngspice -b prep.sp > prep.txt 2>&1"
+        set channel [alcorn::session::open [file join $dir deck.sp]]
+        set text {}
+        foreach offset $offsets {
+            append text [alcorn::session::send $channel \
+                [alcorn::constraint::commands [dict get $built window] $offset [dict get $ctx maxstep]] "$name $offset"]
+            append text "@@end@@\n"
+        }
+        alcorn::session::close $channel
+        set prefix [expr {$cellname eq "sg13g2_dlhq_1" ? "" : "$cellname-"}]
+        alcorn::writefile [file join $cases $prefix$name.out] $text
     }
-    alcorn::session::close $channel
-    alcorn::writefile [file join $cases $name.out] $text
 }
 file delete -force $scratch
