@@ -6,7 +6,12 @@ SAMPLE_CORNERS = typ_1p50V_25C typ_1p50V_125C
 HOT = typ_1p50V_125C
 ALCORN = bin/alcorn
 
-.PHONY: setup test sample corners extract check char liberty verify signoff
+# The release cells and the shipped corners, built corner by corner; a
+# stopped build resumes from the run folders under build/.
+RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_lgcp_1
+SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
+
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff
 
 setup:
 	sh .ci/setup
@@ -48,3 +53,12 @@ verify:
 
 signoff:
 	signoff run signoff/sample.toml
+
+# Each corner's predictions start from the nominal corner's tables.
+release: corners extract check
+	for corner in $(SHIPPED); do \
+	  $(ALCORN) release $$corner --cells '$(RELEASE_CELLS)' --from typ_1p50V_25C || exit 1; \
+	done
+
+release-signoff:
+	signoff run signoff/alcorn.toml

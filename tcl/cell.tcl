@@ -23,10 +23,17 @@ proc alcorn::cell::load {name} {
         }
         dict set result $key $value
     }
-    # optional: the cell whose kept index vectors this one starts from
-    dict set result like {}
-    if {![catch {$interp eval {set like}} value]} {
-        dict set result like $value
+    # optional: the cell whose kept index vectors this one starts from,
+    # and the enable edge that opens a latch
+    foreach {key default} {like {} opening rise} {
+        dict set result $key $default
+        if {![catch {$interp eval [list set $key]} value]} {
+            dict set result $key $value
+        }
+    }
+    if {[dict get $result opening] ni {rise fall}} {
+        interp delete $interp
+        alcorn::fail "$path: 'opening' must be rise or fall"
     }
     interp delete $interp
     foreach arc [dict get $result arcs] {

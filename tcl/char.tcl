@@ -440,6 +440,9 @@ proc alcorn::char::cleardeck {ctx side slew loads} {
     variable settle
     variable prep
     set cell [dict get $ctx cell]
+    if {[dict get $cell group] eq "latch"} {
+        return [alcorn::latch::cleardeck $ctx $side $slew $loads]
+    }
     set vdd [dict get $ctx vdd]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
@@ -475,13 +478,23 @@ proc alcorn::char::cleardeck {ctx side slew loads} {
 
 proc alcorn::char::sides {ctx} {
     set cell [dict get $ctx cell]
+    set latch [expr {[dict get $cell group] eq "latch"}]
     set result {}
     foreach c {0 1} {
         foreach d {0 1} {
+            # an open latch with D low holds no 1 to clear
+            if {$latch && $c == [alcorn::latch::openlevel $cell] && !$d} continue
             lappend result [dict create [dict get $cell clock] $c [dict get $cell data] $d]
         }
     }
     return $result
+}
+
+# The output edges that a clear gives: the first output falls, any
+# second one rises
+proc alcorn::char::cleared {cell} {
+    lassign [dict get $cell outputs] q qn
+    return [concat [list $q fall] [expr {$qn eq {} ? {} : [list $qn rise]}]]
 }
 
 proc alcorn::char::sidename {side} {
@@ -505,9 +518,8 @@ proc alcorn::char::probejobs {ctx} {
 # corners, else all of them.
 proc alcorn::char::slowest {ctx} {
     set cell [dict get $ctx cell]
-    lassign [dict get $cell outputs] q qn
     set chosen {}
-    foreach {pin edge} [list $q fall $qn rise] {
+    foreach {pin edge} [cleared $cell] {
         set winners {}
         foreach end {0 1} {
             foreach load {0 1} {
@@ -552,9 +564,9 @@ proc alcorn::char::clearjobs {ctx chosen} {
 proc alcorn::char::clearresults {ctx chosen} {
     set cell [dict get $ctx cell]
     lassign [dict get $ctx grids delay] slews loads
-    lassign [dict get $cell outputs] q qn
+    set single [expr {[llength [dict get $cell outputs]] == 1}]
     set tables {}
-    foreach {pin edge} [list $q fall $qn rise] {
+    foreach {pin edge} [cleared $cell] {
         foreach kind {d t e} {
             set rows {}
             set i 0
@@ -566,7 +578,10 @@ proc alcorn::char::clearresults {ctx chosen} {
                     foreach side [dict get $chosen $pin] {
                         set dir [file join [dict get $ctx dir] clear [sidename $side] s$i]
                         set figures [figures $dir]
-                        if {$kind eq "e"} {
+                        if {$kind eq "e" && $single} {
+                            # a lone falling output charges no load and books the whole event
+                            set value [expr {1e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window 0]}]
+                        } elseif {$kind eq "e"} {
                             # the event charges the load of Q_N, and each output books half of it
                             set charged [expr {[lindex $loads $j] * 1e-12}]
                             set value [expr {0.5e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window $charged]}]
@@ -662,27 +677,32 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
         }
     }
     set ff [expr {[dict get $cell group] eq "ff"}]
-    set delays [expr {$ff ? {clock clear} : [dict keys [alcorn::latch::kinds $cell]]}]
-    set names [concat [lindex $delays 0] {passive leakage} [lrange $delays 1 end] pulse [dict keys $tables]]
+    set cleared [expr {[dict get $cell clear] ne {}}]
+    set kinds [expr {$ff ? {clock} : [dict keys [alcorn::latch::kinds $cell]]}]
+    set names [concat [lindex $kinds 0] {passive leakage} [lrange $kinds 1 end] \
+        [expr {$cleared ? "clear" : {}}] pulse [dict keys $tables]]
     set progress [list alcorn::char::progress $ctx $names]
 
-    # Latches and clock gates have no side states to probe: their arcs
-    # start from the enable, the data or the clock alone.
-    set first [expr {$ff ? [concat [clockjobs $ctx] [probejobs $ctx]]
-        : [concat {*}[lmap kind $delays {alcorn::latch::jobs $ctx $kind}]]}]
+    # The clear arcs are probed in every side state first; latches and
+    # clock gates start their other arcs from the enable, the data or the
+    # clock alone.
+    set first [expr {$ff ? [clockjobs $ctx] : [concat {*}[lmap kind $kinds {alcorn::latch::jobs $ctx $kind}]]}]
+    if {$cleared} {
+        lappend first {*}[probejobs $ctx]
+    }
     alcorn::jobs::run [concat $first [alcorn::power::passivejobs $ctx] \
         [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]] $workers
-    foreach name [concat [lindex $delays 0] {passive leakage} [expr {$ff ? {} : [lrange $delays 1 end]}]] {
+    foreach name [concat [lindex $kinds 0] {passive leakage} [lrange $kinds 1 end]] {
         {*}$progress $name
     }
     set chosen {}
     set rest {}
-    if {$ff} {
+    if {$cleared} {
         set chosen [slowest $ctx]
         set rest [clearjobs $ctx $chosen]
     }
     alcorn::jobs::run [concat $rest [alcorn::constraint::pulsejobs $ctx rest]] $workers
-    foreach name [concat [expr {$ff ? "clear" : {}}] pulse] {
+    foreach name [concat [expr {$cleared ? "clear" : {}}] pulse] {
         {*}$progress $name
     }
     alcorn::constraint::grid $ctx $tables $references $workers $progress
@@ -692,11 +712,13 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
         grids [dict get $ctx grids] sides $chosen]
     if {$ff} {
         dict set result clock [clockresults $ctx]
-        dict set result clear [clearresults $ctx $chosen]
     } else {
-        foreach kind $delays {
+        foreach kind $kinds {
             dict set result $kind [alcorn::latch::results $ctx $kind]
         }
+    }
+    if {$cleared} {
+        dict set result clear [clearresults $ctx $chosen]
     }
     dict for {name table} $tables {
         dict set result constraint $name [constraintvalues $ctx $name]

@@ -15,8 +15,10 @@ proc alcorn::constraint::tables {cell} {
     set data [dict get $cell data]
     set clear [dict get $cell clear]
     set result {}
-    # A latch closes on the enable's falling edge and already shows the
-    # value it stores, so its hold keeps that value.
+    # A latch closes on the edge opposite its opening one and already
+    # shows the value it stores, so its hold keeps that value. Its clear
+    # released before closing lets D through, released after it leaves 0.
+    set closed [expr {[dict get $cell opening] eq "rise" ? "falling" : "rising"}]
     # A clock gate's GATE decides whether GCLK pulses: a pulse after GATE
     # rose in time or fell too late, none after it fell in time or rose
     # too late.
@@ -25,10 +27,13 @@ proc alcorn::constraint::tables {cell} {
         setup_fall    $data  fall before 1 0 setup_rising \
         hold_rise     $data  rise after  0 0 hold_rising \
         hold_fall     $data  fall after  1 1 hold_rising] : [dict get $cell group] eq "latch" ? [list \
-        setup_rise    $data  rise before 0 1 setup_falling \
-        setup_fall    $data  fall before 1 0 setup_falling \
-        hold_rise     $data  rise after  0 0 hold_falling \
-        hold_fall     $data  fall after  1 1 hold_falling] : [list \
+        setup_rise    $data  rise before 0 1 setup_$closed \
+        setup_fall    $data  fall before 1 0 setup_$closed \
+        hold_rise     $data  rise after  0 0 hold_$closed \
+        hold_fall     $data  fall after  1 1 hold_$closed \
+        {*}[expr {$clear eq {} ? {} : [list \
+        recovery_rise $clear rise before 0 1 recovery_$closed \
+        removal_rise  $clear rise after  0 0 removal_$closed]}]] : [list \
         setup_rise    $data  rise before 0 1 setup_rising \
         setup_fall    $data  fall before 1 0 setup_rising \
         hold_rise     $data  rise after  1 0 hold_rising \
@@ -196,8 +201,17 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     # A latch is open from the start with D at the stored value, and
     # closes at tc.
     if {[dict get $cell group] eq "latch"} {
-        set closing [list [format "tc-%.6g" [expr {$rc / 2}]] fall $clockslew]
-        set specs [list [list $clock 1 [list $closing]] [list $data $stored [list $moving]]]
+        set closing [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]
+        set open [alcorn::latch::openlevel $cell]
+        if {$pin eq $data} {
+            set specs [list [list $clock $open [list $closing]] [list $data $stored [list $moving]]]
+            if {$clear ne {}} {
+                lappend specs [list $clear 1 {}]
+            }
+        } else {
+            # the clear moves with D high, from the cleared 0
+            set specs [list [list $clock $open [list $closing]] [list $data 1 {}] [list $clear 0 [list $moving]]]
+        }
         set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
         set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
         set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]

@@ -23,6 +23,24 @@ proc alcorn::latch::eventdeck {ctx title sources events stop loads} {
     return [alcorn::char::deck $ctx $title $sources [alcorn::char::loads $ctx [lindex $loads 0]] $control]
 }
 
+# The enable's level while the latch is open, and the edge that closes it
+proc alcorn::latch::openlevel {cell} {
+    return [expr {[dict get $cell opening] eq "rise"}]
+}
+
+proc alcorn::latch::closing {cell} {
+    return [expr {[dict get $cell opening] eq "rise" ? "fall" : "rise"}]
+}
+
+# A clear held inactive, where the cell has one
+proc alcorn::latch::held {ctx} {
+    set clear [dict get $ctx cell clear]
+    if {$clear eq {}} {
+        return {}
+    }
+    return [list [alcorn::char::pwl $clear $clear 1 {} [dict get $ctx vdd]]]
+}
+
 # ENABLE TO OUTPUT
 # The latch closes early, D rises while it is closed, and the enable
 # opens (Q rises); it closes again, D falls, and it opens (Q falls).
@@ -34,15 +52,19 @@ proc alcorn::latch::enableevents {ctx slew} {
     set dchange [expr {$fall1 + $r + 1e-9}]
     set rise2 [expr {$dchange + 1e-9}]
     set stop [expr {$rise2 + $r + $settle}]
-    set clock [dict get $ctx cell clock]
-    set data [dict get $ctx cell data]
+    set cell [dict get $ctx cell]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
     set fast [dict get $ctx fast]
     set vdd [dict get $ctx vdd]
+    set opening [dict get $cell opening]
+    set closing [closing $cell]
     set sources [list \
-        [alcorn::char::pwl $clock $clock 1 [list [list 0.3e-9 fall $fast] [list $rise1 rise $slew] \
-            [list $fall1 fall $slew] [list $rise2 rise $slew]] $vdd] \
-        [alcorn::char::pwl $data $data 0 [list [list 0.8e-9 rise $fast] [list $dchange fall $fast]] $vdd]]
-    set events [list [list $clock rise 1 rise $rise1 $fall1] [list $clock rise 2 fall $rise2 $stop]]
+        [alcorn::char::pwl $clock $clock [openlevel $cell] [list [list 0.3e-9 $closing $fast] [list $rise1 $opening $slew] \
+            [list $fall1 $closing $slew] [list $rise2 $opening $slew]] $vdd] \
+        [alcorn::char::pwl $data $data 0 [list [list 0.8e-9 rise $fast] [list $dchange fall $fast]] $vdd] \
+        {*}[held $ctx]]
+    set events [list [list $clock $opening 1 rise $rise1 $fall1] [list $clock $opening 2 fall $rise2 $stop]]
     return [list $sources $events $stop]
 }
 
@@ -57,8 +79,9 @@ proc alcorn::latch::dataevents {ctx slew} {
     set clock [dict get $ctx cell clock]
     set data [dict get $ctx cell data]
     set vdd [dict get $ctx vdd]
-    set sources [list [alcorn::char::pwl $clock $clock 1 {} $vdd] \
-        [alcorn::char::pwl $data $data 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd]]
+    set sources [list [alcorn::char::pwl $clock $clock [openlevel [dict get $ctx cell]] {} $vdd] \
+        [alcorn::char::pwl $data $data 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd] \
+        {*}[held $ctx]]
     set events [list [list $data rise 1 rise $rise $fall] [list $data fall 1 fall $fall $stop]]
     return [list $sources $events $stop]
 }
@@ -143,4 +166,36 @@ proc alcorn::latch::results {ctx kind} {
         incr i
     }
     return $tables
+}
+
+# CLEAR TO OUTPUT
+# The open latch stores 1, the enable and D take the side state, and the
+# clear falls at 2 ns. An open latch with D low has nothing left to clear,
+# so that side state is not offered.
+proc alcorn::latch::cleardeck {ctx side slew loads} {
+    variable ::alcorn::char::settle
+    set cell [dict get $ctx cell]
+    set vdd [dict get $ctx vdd]
+    set fast [dict get $ctx fast]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    set output [lindex [dict get $cell outputs] 0]
+    set open [openlevel $cell]
+    set clockedges [expr {[dict get $side $clock] == $open ? {} : [list [list 0.5e-9 [closing $cell] $fast]]}]
+    set dataedges [expr {[dict get $side $data] ? {} : [list [list 1e-9 fall $fast]]}]
+    set start 2e-9
+    set stop [expr {$start + [alcorn::char::ramp $slew] + $settle}]
+    set sources [list [alcorn::char::pwl $clock $clock $open $clockedges $vdd] \
+        [alcorn::char::pwl $data $data 1 $dataedges $vdd] \
+        [alcorn::char::pwl $clear $clear 1 [list [list $start fall $slew]] $vdd]]
+    set control [alcorn::char::loadruns $ctx $loads $stop [list apply {{ctx clear output start stop index} {
+        concat [alcorn::char::edgemeasures $ctx $clear fall 1 $output fall $index] \
+            [list [format "meas tran c_$index integ i(VVDD) from=%.6g to=%.6g" $start $stop] \
+                [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]]
+    }} $ctx $clear $output $start $stop]]
+    lappend control {*}[alcorn::char::settle $stop]
+    set title "[dict get $cell name] $clear to output, side [join $side], slew $slew"
+    return [list [alcorn::char::deck $ctx $title $sources [alcorn::char::loads $ctx [lindex $loads 0]] $control] \
+        [expr {$stop - $start}]]
 }

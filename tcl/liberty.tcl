@@ -221,7 +221,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             set type [dict get $arc type]
             lappend out "      timing () \{" "        related_pin : \"[dict get $arc related]\";" \
                 "        timing_type : $type;" "        timing_sense : [dict get $arc sense];"
-            if {$type eq "rising_edge" && $group eq "latch"} {
+            if {$type in {rising_edge falling_edge} && $group eq "latch"} {
                 set source [dict get $result enable]
                 set edges {rise fall}
             } elseif {$type eq "combinational"} {
@@ -242,7 +242,8 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             lappend out "      \}"
         }
         set powers [dict get [dict create \
-            latch [list $clock enable {rise fall} $data data {rise fall}] \
+            latch [concat [list $clock enable {rise fall} $data data {rise fall}] \
+                [expr {$clear eq {} ? {} : [list $clear clear fall]}]] \
             clockgate [list $clock gate {rise fall}] \
             ff [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]]] $group]
         foreach {related source edges} $powers {

@@ -30,20 +30,27 @@ proc alcorn::power::quiet {cell pin} {
     return $result
 }
 
-# A latch's enable moves nothing while D equals the stored value, and
-# its D moves nothing while the latch is closed.
+# A latch's enable moves nothing while D equals the stored value, its D
+# moves nothing while the latch is closed, and its clear moves nothing
+# while the closed latch holds 0. The clear, where there is one, is held
+# inactive in the other pins' states.
 proc alcorn::power::latchquiet {cell pin} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    set closed [expr {![alcorn::latch::openlevel $cell]}]
+    set held [expr {$clear eq {} ? {} : [list $clear 1]}]
     set result {}
     if {$pin eq $clock} {
         foreach q {0 1} {
-            lappend result [dict create $data $q IQ $q]
+            lappend result [dict create $data $q {*}$held IQ $q]
         }
     } elseif {$pin eq $data} {
         foreach q {0 1} {
-            lappend result [dict create $clock 0 IQ $q]
+            lappend result [dict create $clock $closed {*}$held IQ $q]
         }
+    } elseif {$pin eq $clear && $clear ne {}} {
+        lappend result [dict create $clock $closed IQ 0]
     } else {
         alcorn::fail "[dict get $cell name]: no quiet states of $pin"
     }
@@ -117,22 +124,34 @@ proc alcorn::power::prepare {ctx state {skip {}}} {
         $clear [list 0 $clearedges]]
 }
 
-# A latch starts transparent with D at the stored value, closes at
-# 0.5 ns unless the state keeps it open, and D moves to its level at 1 ns.
+# A latch starts open with D at the stored value and its clear high,
+# closes at 0.5 ns unless the state keeps it open, D moves to its level at
+# 1 ns, and a clear the state asks for falls at 1.5 ns.
 proc alcorn::power::latchprepare {ctx state} {
     set cell [dict get $ctx cell]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    set open [alcorn::latch::openlevel $cell]
     set q [dict get $state IQ]
-    set c [expr {[dict exists $state $clock] ? [dict get $state $clock] : 0}]
+    set c [expr {[dict exists $state $clock] ? [dict get $state $clock] : !$open}]
     set d [expr {[dict exists $state $data] ? [dict get $state $data] : $q}]
-    if {$c && $d != $q} {
+    set r [expr {$clear ne {} && [dict exists $state $clear] ? [dict get $state $clear] : 1}]
+    if {!$r && $q} {
+        alcorn::fail "[dict get $cell name]: state [statename $state] cannot be held, as the clear forces 0"
+    }
+    if {$r && $c == $open && $d != $q} {
         alcorn::fail "[dict get $cell name]: state [statename $state] cannot be held, as the open latch passes D"
     }
-    set clockedges [expr {$c ? {} : [list [list 0.5e-9 fall $fast]]}]
-    set dataedges [expr {$d == $q ? {} : [list [list 1e-9 [expr {$d ? "rise" : "fall"}] $fast]]}]
-    return [dict create $clock [list 1 $clockedges] $data [list $q $dataedges]]
+    set start [expr {$r ? $q : $d}]
+    set clockedges [expr {$c == $open ? {} : [list [list 0.5e-9 [alcorn::latch::closing $cell] $fast]]}]
+    set dataedges [expr {$d == $start ? {} : [list [list 1e-9 [expr {$d ? "rise" : "fall"}] $fast]]}]
+    set result [dict create $clock [list $open $clockedges] $data [list $start $dataedges]]
+    if {$clear ne {}} {
+        dict set result $clear [list 1 [expr {$r ? {} : [list [list 1.5e-9 fall $fast]]}]]
+    }
+    return $result
 }
 
 # A clock gate starts with CLK low and GATE at the value to latch; CLK

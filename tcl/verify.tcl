@@ -231,10 +231,37 @@ proc alcorn::verify::latchdirect {ctx points dir} {
         }
         incr k
     }
+
+    # the clear arcs, each point the largest over the chosen states
+    set chosen [expr {[dict get $cell clear] eq {} ? {} : [alcorn::char::slowest $ctx]}]
+    set states [lsort -unique [concat {*}[dict values $chosen]]]
+    set k 0
+    foreach point $points {
+        lassign $point slew load
+        foreach side $states {
+            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
+            lappend dirs [alcorn::char::batch [file join $dir p$k [alcorn::char::sidename $side]] $text]
+        }
+        incr k
+    }
     alcorn::jobs::run $dirs
+
     set result {}
     set k 0
     foreach point $points {
+        dict for {pin sides} $chosen {
+            foreach {kind name} {d delay t slew} {
+                set worst {}
+                foreach side $sides {
+                    set run [file join $dir p$k [alcorn::char::sidename $side]]
+                    set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $run] ${kind}_${pin}_fall_0 $run]}]
+                    if {$worst eq {} || $value > $worst} {
+                        set worst $value
+                    }
+                }
+                dict set result $point [dict get $cell clear]-$pin-fall $name $worst
+            }
+        }
         foreach {kind related} [alcorn::latch::kinds $cell] {
             set run [file join $dir p$k $kind]
             set figures [alcorn::char::figures $run]
@@ -256,9 +283,9 @@ proc alcorn::verify::unseen {cellname corner library} {
     set dir [alcorn::path build verify $corner $cellname unseen]
     lassign [dict get $ctx grids delay] index1 index2
     set points [points $index1 $index2]
-    set chosen [expr {[dict get $cell group] ne "ff" ? {} : [alcorn::char::slowest $ctx]}]
+    set chosen [expr {[dict get $cell clear] eq {} ? {} : [alcorn::char::slowest $ctx]}]
     set arcs [lmap arc [dict get $cell arcs] {
-        expr {[dict get $arc type] in {rising_edge clear preset combinational} ? $arc : [continue]}
+        expr {[dict get $arc type] in {rising_edge falling_edge clear preset combinational} ? $arc : [continue]}
     }]
     set model [modelvalues $library $cell $points $arcs $dir]
     set direct [direct $ctx $points $chosen $dir]

@@ -166,7 +166,7 @@ proc latchresults {} {
         dict set grids $name [list $slews $slews]
         dict set constraint $name [square $first]
     }
-    foreach pin {GATE D} {
+    foreach pin [lrange [alcorn::cell::inputs $::cell] 0 1] {
         foreach state [alcorn::power::quiet $::cell $pin] {
             dict set passive $pin energy $state {rise {0.0301 0.031} fall {0.0302 0.031}}
         }
@@ -214,9 +214,91 @@ test liberty-4 {setup and hold of D to the falling enable} -body {
     regexp -all -inline {timing_type : \w+} $d
 } -result {{timing_type : setup_falling} {timing_type : hold_falling}}
 
+# A LATCH WITH A CLEAR
+# sg13g2_dllrq_1 opens on GATE_N falling and closes on it rising.
+set reset [alcorn::cell::load sg13g2_dllrq_1]
+set resetctx [dict replace $ctx cell $reset netlist [file join $latchdir sg13g2_dllrq_1.spice]]
+
+test reset-1 {the enable's open level and closing edge} -body {
+    list [dict get $reset opening] [alcorn::latch::openlevel $reset] [alcorn::latch::closing $reset] \
+        [alcorn::latch::openlevel $cell] [alcorn::latch::closing $cell]
+} -result {fall 0 rise 1 fall}
+
+test reset-2 {setup and hold to GATE_N rising, recovery and removal of RESET_B} -body {
+    dict map {name table} [alcorn::constraint::tables $reset] {
+        list [dict get $table pin] [dict get $table type] [dict get $table side] [dict get $table stored] \
+            [dict get $table expect] [dict get $table rule] [alcorn::constraint::rail $table]
+    }
+} -result {setup_rise {D setup_rising before 0 1 latch_setup 0} setup_fall {D setup_rising before 1 0 latch_setup 0} hold_rise {D hold_rising after 0 0 latch_hold 0} hold_fall {D hold_rising after 1 1 latch_hold 1} recovery_rise {RESET_B recovery_rising before 0 1 latch_setup 0} removal_rise {RESET_B removal_rising after 0 0 latch_hold 0}}
+
+test reset-3 {the clear's side states leave out an open latch with D low} -body {
+    alcorn::char::sides $resetctx
+} -result {{GATE_N 0 D 1} {GATE_N 1 D 0} {GATE_N 1 D 1}}
+
+test reset-4 {the enable deck opens on GATE_N falling with RESET_B held high} -body {
+    lassign [alcorn::latch::enableevents $resetctx 18.6e-12] sources events
+    list [lrange [split [lindex $sources 0] " ()"] 4 9] [lindex $sources 2] [lmap event $events {lrange $event 0 3}]
+} -result {{0 0.0 3e-10 0.0 3.31e-10 1.5} {VRESET_B RESET_B 0 PWL(0 1.5)} {{GATE_N fall 1 rise} {GATE_N fall 2 fall}}}
+
+test reset-5 {a clear trial starts cleared with D high, a D trial with RESET_B held high} -body {
+    set tables [alcorn::constraint::tables $reset]
+    lmap name {setup_rise recovery_rise} {
+        set deck [dict get [alcorn::constraint::deck $resetctx [dict get $tables $name] 18.6e-12 18.6e-12] prep]
+        lsearch -all -inline -glob [split $deck \n] {V[DR]* PWL*}
+    }
+} -result {{{VD D 0 PWL(0 0.0)} {VRESET_B RESET_B 0 PWL(0 1.5)}} {{VD D 0 PWL(0 1.5)} {VRESET_B RESET_B 0 PWL(0 0.0)}}}
+
+test reset-6 {the quiet states of each pin, the clear held high for the others} -body {
+    lmap pin {GATE_N D RESET_B} {alcorn::power::quiet $reset $pin}
+} -result {{{D 0 RESET_B 1 IQ 0} {D 1 RESET_B 1 IQ 1}} {{GATE_N 1 RESET_B 1 IQ 0} {GATE_N 1 RESET_B 1 IQ 1}} {{GATE_N 1 IQ 0}}}
+
+test reset-7 {a state with the clear low: D at its level, the clear falling at 1.5 ns} -body {
+    alcorn::power::prepare $resetctx {GATE_N 0 D 1 RESET_B 0 IQ 0}
+} -result {GATE_N {0 {}} D {1 {}} RESET_B {1 {{1.5e-9 fall 18.6e-12}}}}
+
+test reset-8 {the clear cannot leave a 1 stored} -body {
+    flowerror {alcorn::power::prepare $resetctx {GATE_N 1 D 1 RESET_B 0 IQ 1}}
+} -result {sg13g2_dllrq_1: state GATE_N1_D1_RESET_B0_IQ1 cannot be held, as the clear forces 0}
+
+# From the recorded clear deck at 300 fF (clear/GATE_N1_D1/s0/out.txt):
+# -2.29272e-14 C from 2 to 7.031 ns with a static current of -2.97788e-9 A
+# gives -1.5 * (-2.29272e-14 + 2.97788e-9 * 5.031e-9) = 0.03437 pJ. The
+# lone output falls, so no load charge is left out and it books the
+# whole event.
+test reset-9 {the clear event's energy, whole and with no load charge} -body {
+    set tables [alcorn::char::clearresults $resetctx {Q {{GATE_N 1 D 1}}}]
+    list [format %.4g [lindex [dict get $tables e_Q_fall] 0 1]] [format %.4g [lindex [dict get $tables d_Q_fall] 0 0]] \
+        [lsort [dict keys $tables]]
+} -result {0.03437 0.05174 {d_Q_fall e_Q_fall t_Q_fall}}
+
+test reset-10 {Liberty: GATE_N to Q a falling edge, RESET_B to Q a clear, and the clear's energy} -body {
+    set saved $cell
+    set cell $reset
+    set result [latchresults]
+    set cell $saved
+    dict set result cell sg13g2_dllrq_1
+    dict set result clear [dict create d_Q_fall [square 0.81] t_Q_fall [square 0.91] e_Q_fall [square 0.0201]]
+    foreach name {recovery_rise removal_rise} first {0.31 0.41} {
+        dict set result grids $name [dict get $result grids setup_rise]
+        dict set result constraint $name [square $first]
+    }
+    dict set result passive RESET_B [dict create energy [dict create {GATE_N 1 IQ 0} {rise {0.0301 0.031} fall {0.0302 0.031}}] \
+        capacitance {rise 0.003 fall 0.0031}]
+    set text [alcorn::liberty::cell $result [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+    set q [string range $text [string first "pin (Q)" $text] end]
+    set arcs [lmap {whole body} [regexp -all -inline {timing \(\) \{(.*?)\n      \}} $q] {
+        regexp {related_pin : "(\w+)"} $body -> related
+        regexp {timing_type : (\w+)} $body -> type
+        regexp {cell_(?:rise|fall) \(\w+\) \{\s*values \("([0-9.]+)} $body -> first
+        list $related $type $first
+    }]
+    regexp {related_pin : "RESET_B";\s*fall_power \(\w+\) \{\s*values \("([0-9.]+)} $q -> energy
+    list [regexp -inline {clear : "!RESET_B";} $text] $arcs $energy
+} -result {{{clear : "!RESET_B";}} {{D combinational 0.71} {GATE_N falling_edge 0.61} {RESET_B clear 0.81}} 0.0201}
+
 rename trials {}
 rename square {}
 rename latchresults {}
 unset written
-unset -nocomplain latchdir cell spice ctx root
+unset -nocomplain latchdir cell spice ctx root reset resetctx
 cleanupTests
