@@ -184,76 +184,64 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     set clocking [list [format "tc-%.6g" [expr {$rc / 2}]] rise $clockslew]
 
     # A clock gate's CLK rises at tc and falls 1 ns after its ramp, with
-    # GATE moving to either side of the rising edge.
-    if {[dict get $cell group] eq "clockgate"} {
-        set high 1e-9
-        set clockedges [list $clocking [list [format "tc+%.6g" [expr {$rc / 2 + $high}]] fall $clockslew]]
-        set specs [list [list $clock 0 $clockedges] [list $data $stored [list $moving]]]
-        set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
-        set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
-        set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
-        set window [dict create pinramp $rp clockramp $rc side $side \
-            clock $clock output [lindex [dict get $cell outputs] 0] \
-            in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out] high $high]
-        return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
-    }
-
-    # A latch is open from the start with D at the stored value, and
-    # closes at tc.
-    if {[dict get $cell group] eq "latch"} {
-        set closing [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]
-        set open [alcorn::latch::openlevel $cell]
-        if {$pin eq $data} {
-            set specs [list [list $clock $open [list $closing]] [list $data $stored [list $moving]]]
-            if {$clear ne {}} {
-                lappend specs [list $clear 1 {}]
+    # GATE moving to either side of the rising edge. A latch is open from
+    # the start with D at the stored value, and closes at tc.
+    set extra {}
+    switch -- [dict get $cell group] {
+        clockgate {
+            set high 1e-9
+            set clockedges [list $clocking [list [format "tc+%.6g" [expr {$rc / 2 + $high}]] fall $clockslew]]
+            set specs [list [list $clock 0 $clockedges] [list $data $stored [list $moving]]]
+            set extra [list high $high]
+        }
+        latch {
+            set closing [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]
+            set open [alcorn::latch::openlevel $cell]
+            if {$pin eq $data} {
+                set specs [list [list $clock $open [list $closing]] [list $data $stored [list $moving]]]
+                if {$clear ne {}} {
+                    lappend specs [list $clear 1 {}]
+                }
+            } else {
+                # the clear moves with D high, from the cleared 0
+                set specs [list [list $clock $open [list $closing]] [list $data 1 {}] [list $clear 0 [list $moving]]]
             }
-        } else {
-            # the clear moves with D high, from the cleared 0
-            set specs [list [list $clock $open [list $closing]] [list $data 1 {}] [list $clear 0 [list $moving]]]
+            if {$rule eq "latch_setup"} {
+                set extra [list trigger $pin trigedge $edge]
+            }
         }
-        set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
-        set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
-        set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
-        set window [dict create pinramp $rp clockramp $rc side $side \
-            clock $clock output [lindex [dict get $cell outputs] 0] \
-            in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out]]
-        if {$rule eq "latch_setup"} {
-            dict set window trigger $pin
-            dict set window trigedge $edge
+        default {
+            # preparing edges
+            set clockedges {}
+            if {$stored} {
+                lappend clockedges [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]
+            }
+            lappend clockedges $clocking
+            if {$pin eq $data} {
+                set start [expr {$edge eq "rise" ? 0 : 1}]
+                set dataedges {}
+                if {$stored && !$start} {
+                    # stored 1 with D starting low needs a high D at the first edge
+                    set start 1
+                    lappend dataedges [list 2e-9 fall $fast]
+                } elseif {!$stored && $start && $side eq "after"} {
+                    set start 0
+                    lappend dataedges [list 1e-9 rise $fast]
+                }
+                lappend dataedges $moving
+                set specs [list [list $clock 0 $clockedges] [list $data $start $dataedges] \
+                    [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+            } else {
+                set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
+            }
         }
-        return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
-    }
-
-    # preparing edges
-    set clockedges {}
-    if {$stored} {
-        lappend clockedges [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]
-    }
-    lappend clockedges $clocking
-    if {$pin eq $data} {
-        set start [expr {$edge eq "rise" ? 0 : 1}]
-        set dataedges {}
-        if {$stored && !$start} {
-            # stored 1 with D starting low needs a high D at the first edge
-            set start 1
-            lappend dataedges [list 2e-9 fall $fast]
-        } elseif {!$stored && $start && $side eq "after"} {
-            set start 0
-            lappend dataedges [list 1e-9 rise $fast]
-        }
-        lappend dataedges $moving
-        set specs [list [list $clock 0 $clockedges] [list $data $start $dataedges] \
-            [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
-    } else {
-        set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
     set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
     set window [dict create pinramp $rp clockramp $rc side $side \
         clock $clock output [lindex [dict get $cell outputs] 0] \
-        in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out]]
+        in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out] {*}$extra]
     return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
 }
 

@@ -198,20 +198,28 @@ proc alcorn::verify::direct {ctx points chosen dir} {
                 dict set result $point [dict get $cell clock]-$pin-$edge slew [expr {1e9 * [alcorn::char::figure $figures t_${pin}_${edge}_0 $run]}]
             }
         }
-        foreach {pin edge} [list $q fall $qn rise] {
-            foreach {kind name} {d delay t slew} {
-                set worst {}
-                foreach side [dict get $chosen $pin] {
-                    set run [file join $dir p$k [alcorn::char::sidename $side]]
-                    set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $run] ${kind}_${pin}_${edge}_0 $run]}]
-                    if {$worst eq {} || $value > $worst} {
-                        set worst $value
-                    }
-                }
-                dict set result $point [dict get $cell clear]-$pin-$edge $name $worst
-            }
-        }
+        dict set result $point [dict merge [dict get $result $point] [clearpoint $cell $chosen [file join $dir p$k]]]
         incr k
+    }
+    return $result
+}
+
+# The clear arcs at one point, whose runs lie in DIR by side state: each
+# figure the largest over the states chosen for its output
+proc alcorn::verify::clearpoint {cell chosen dir} {
+    set result {}
+    foreach {pin edge} [alcorn::char::cleared $cell] {
+        foreach {kind name} {d delay t slew} {
+            set worst {}
+            foreach side [dict get $chosen $pin] {
+                set run [file join $dir [alcorn::char::sidename $side]]
+                set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $run] ${kind}_${pin}_${edge}_0 $run]}]
+                if {$worst eq {} || $value > $worst} {
+                    set worst $value
+                }
+            }
+            dict set result [dict get $cell clear]-$pin-$edge $name $worst
+        }
     }
     return $result
 }
@@ -249,19 +257,7 @@ proc alcorn::verify::latchdirect {ctx points dir} {
     set result {}
     set k 0
     foreach point $points {
-        dict for {pin sides} $chosen {
-            foreach {kind name} {d delay t slew} {
-                set worst {}
-                foreach side $sides {
-                    set run [file join $dir p$k [alcorn::char::sidename $side]]
-                    set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $run] ${kind}_${pin}_fall_0 $run]}]
-                    if {$worst eq {} || $value > $worst} {
-                        set worst $value
-                    }
-                }
-                dict set result $point [dict get $cell clear]-$pin-fall $name $worst
-            }
-        }
+        dict set result $point [expr {$chosen eq {} ? {} : [clearpoint $cell $chosen [file join $dir p$k]]}]
         foreach {kind related} [alcorn::latch::kinds $cell] {
             set run [file join $dir p$k $kind]
             set figures [alcorn::char::figures $run]
