@@ -55,9 +55,13 @@ Findings of the first review
        clock gate), named per arc in the cell description. Removal judges
        the output's extremes over the window and needs no edge.
      - ``tests/outcome.test``: one passing and one failing trial per class.
-       The latch and clock-gate cells are not written yet
-       (``flow:cells``), so the latch setup of sg13g2_dlhq_1 is not
-       measured.
+       ``tests/latch.test`` and ``tests/clockgate.test`` judge recorded
+       ngspice trials of sg13g2_dlhq_1 (latch setup and hold) and
+       sg13g2_lgcp_1 (a pulse asked for and none asked for), one passing
+       and one failing each. The setup of D rising on sg13g2_dlhq_1 at
+       typ_1p50V_25C lands at 80.5 ps at the fastest slews, between the
+       recorded passing 0.12 ns and failing 0.04 ns trials and far from
+       the relaxed 0.637 ns.
    * - 3
      - A failing setup trial prints "measure failed" and no delay, and an
        aborted run ("timestep too small") was read as a failing trial.
@@ -108,8 +112,9 @@ Findings of the first review
        whose deck or settings changed runs again, so a stopped build
        resumes and loses at most the jobs in flight.
      - ``tests/jobs.test`` (a finished job is skipped, a changed deck runs
-       again). The release build itself is not built yet
-       (``alcorn:liberty:*/present``).
+       again). ``bin/alcorn release`` resumes each cell from its run
+       folders and keeps its verdict, so checks made on the same tables
+       are not made again.
    * - 8
      - A locked limits file that holds ``[library] cells`` or ``lib`` makes
        ``signoff validate`` fail as the sample grows.
@@ -121,12 +126,13 @@ Findings of the first review
      - A cell that misses an own check or ``signoff`` is already written
        into the library, and nothing leaves it out.
      - medium
-     - The writer takes only the cells it is given, from their result
-       tables, after the own checks. The release assembly that leaves out a
-       failing cell is part of the release build, not built yet.
-     - Not covered yet; the release build (``alcorn:liberty:*/present``)
-       will carry the test in which one cell's check fails and the library
-       lacks it.
+     - ``bin/alcorn release`` writes a library of each cell alone, runs
+       our own checks on it, and assembles the corner's library from the
+       cells that passed; a cell that missed gets a pending row with its
+       measured errors.
+     - ``tests/release.test``: one cell's check fails, in both orders of
+       the cells, and the assembled library lacks it while its row names
+       the miss.
 
 Cases of the second review
 --------------------------
@@ -157,8 +163,9 @@ Cases of the second review
      - Every constraint and pulse deck prints the output's minimum and
        maximum over the judged window, and clock-gate decks the GCLK width.
        Removal and latch hold are judged on the extremes, and a clock gate
-       fails a runt where no pulse is expected. The clock-gate cell itself
-       is not built (``flow:cells``).
+       fails a runt where no pulse is expected. The clock gate
+       sg13g2_lgcp_1 is characterised with this rule, every search a
+       bisection.
      - ``tests/outcome.test`` on recorded pulses: full pulse, runt, no pulse.
    * - 3
      - Constraint coverage pooled over corners leaves an interval unchecked
