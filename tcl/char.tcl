@@ -99,8 +99,14 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
     if {$like ne {} && ![dict exists $kept $cellname] && [nearest $cellname $corner $kept] eq {}} {
         set source $like
     }
-    foreach {key tables} [list $source {delay} [nearest $source $corner $kept] $constraints] {
-        if {$key eq {} || ![dict exists $kept $key]} continue
+    # the farthest kept corner first, so each table ends with the nearest
+    # corner that keeps it
+    set keys [list $source {delay}]
+    foreach key [lreverse [ranked $source $corner $kept]] {
+        lappend keys $key $constraints
+    }
+    foreach {key tables} $keys {
+        if {![dict exists $kept $key]} continue
         dict for {table pair} [dict get $kept $key] {
             if {$table eq "run"} continue
             if {$table ni $tables} {
@@ -120,6 +126,11 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
 # The kept CELL/CORNER key nearest to CORNER: the same process first,
 # then the nearest temperature, then the nearest supply, then by name
 proc alcorn::char::nearest {cellname corner kept} {
+    return [lindex [ranked $cellname $corner $kept] 0]
+}
+
+# Every kept CELL/CORNER key, the nearest first
+proc alcorn::char::ranked {cellname corner kept} {
     if {$cellname eq {}} {
         return {}
     }
@@ -135,7 +146,7 @@ proc alcorn::char::nearest {cellname corner kept} {
     set ranked [lsort -real -index 2 $ranked]
     set ranked [lsort -real -index 1 $ranked]
     set ranked [lsort -integer -index 0 $ranked]
-    return [lindex $ranked 0 3]
+    return [lmap entry $ranked {lindex $entry 3}]
 }
 
 # COUNT points from FIRST to LAST spaced as the square of a uniform step,

@@ -112,6 +112,17 @@ test nearest-4 {then the nearer supply} -body {
     nearest typ_1p32V_25C {typ_1p50V_25C typ_1p20V_25C}
 } -result cell/typ_1p20V_25C
 
+test nearest-6 {a table the nearest corner lacks comes from the next nearest} -body {
+    set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
+    keptgrids {
+        set sg13g2_dfrbp_1/typ_1p50V_25C {setup_rise {{0.0186 0.3 2.5074} {0.0186 2.5074}} hold_rise {{0.0186 0.4 2.5074} {0.0186 2.5074}}}
+        set sg13g2_dfrbp_1/typ_1p20V_25C {hold_rise {{0.0186 0.2 2.5074} {0.0186 2.5074}}}
+    } {
+        set grids [alcorn::char::grids sg13g2_dfrbp_1 typ_1p20V_25C $delay all]
+    }
+    list [lindex [dict get $grids setup_rise] 0 1] [lindex [dict get $grids hold_rise] 0 1] [llength [lindex [dict get $grids hold_fall] 0]]
+} -result {0.3 0.2 7}
+
 test nearest-5 {no kept corner} -body {
     alcorn::char::nearest cell typ_1p20V_25C {other/typ_1p20V_25C {}}
 } -result {}
