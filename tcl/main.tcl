@@ -9,6 +9,7 @@ namespace eval alcorn {
         extraction {CELL... [--corner CORNER] [--report FILE]}
         char     {CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]}
         release  {CORNER --cells CELLS [--jobs N] [--from CORNER] [--output FILE]}
+        summary  {[--corners CORNERS] [--cells CELLS] [--report FILE]}
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
         refine   {CELL CORNER [--tables TABLES] [--jobs N]}
         verify   {CELL CORNER [--library FILE] [--report FILE]}

@@ -99,3 +99,55 @@ proc alcorn::cmd::release {corner args} {
         puts "pending: $row"
     }
 }
+
+# SUMMARY
+# Per corner and cell: the verdict of our own checks, the largest
+# bisected constraint error and unseen-point error, and the core-minutes
+# that the tables and the checks took
+proc alcorn::cmd::summary {args} {
+    set options [alcorn::options $args {report {} corners {} cells {}}]
+    set rows {}
+    set totals {}
+    foreach corner [dict get $options corners] {
+        foreach cellname [dict get $options cells] {
+            set path [alcorn::path build release $corner $cellname.verdict]
+            if {![file exists $path]} {
+                lappend rows "| $corner | $cellname | not built | | | |"
+                continue
+            }
+            set verdict [alcorn::readfile $path]
+            set constraint [alcorn::release::largest [dict get $verdict constraints] {[-+][0-9.]+ ps}]
+            set unseen [alcorn::release::largest [dict get $verdict unseen] {[-+][0-9.]+ %}]
+            set char [dict get $verdict minutes char]
+            set checks [dict get $verdict minutes checks]
+            dict set totals $corner [expr {([dict exists $totals $corner] ? [dict get $totals $corner] : 0) + $char + $checks}]
+            lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f |" $corner $cellname [dict get $verdict status] \
+                $constraint $unseen $char $checks]
+        }
+    }
+    set lines [list "# Release build" "" \
+        "Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL --from typ_1p50V_25C' under build/release. Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks)." "" \
+        "| corner | cell | own checks | constraint error | unseen error | core-minutes |" \
+        "|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes |" "|---|---|"]
+    dict for {corner minutes} $totals {
+        lappend lines [format "| %s | %.1f |" $corner $minutes]
+    }
+    alcorn::report [alcorn::path build release summary.md] [dict get $options report] "[join $lines \n]\n"
+}
+
+# The figure of largest size that PATTERN finds in a list of table rows
+proc alcorn::release::largest {rows pattern} {
+    set worst {}
+    foreach row $rows {
+        foreach match [regexp -all -inline $pattern $row] {
+            set value [lindex $match 0]
+            if {$worst eq {} || abs($value) > abs([lindex $worst 0])} {
+                set worst $match
+            }
+        }
+    }
+    if {$worst eq {}} {
+        alcorn::fail "release summary: no figure in the check rows"
+    }
+    return $worst
+}

@@ -59,6 +59,16 @@ test assemble-7 {a passing cell without its tables fails by path} -body {
     flowerror {alcorn::release::assemble typ_1p50V_25C [dict create sg13g2_dfrbp_1 $verdict] x}
 } -result "[file join $scratch sg13g2_dfrbp_1 tables.tcl]: cannot be read"
 
+# SUMMARY
+test largest-1 {the largest error in size, in both orders of the rows} -body {
+    set rows {{| a | +1.0 ps | pass |} {| b | -7.5 ps | FAIL |} {| c | +2.0 ps | pass |}}
+    list [alcorn::release::largest $rows {[-+][0-9.]+ ps}] [alcorn::release::largest [lreverse $rows] {[-+][0-9.]+ ps}]
+} -result {{-7.5 ps} {-7.5 ps}}
+
+test largest-2 {rows without a figure fail} -body {
+    flowerror {alcorn::release::largest {{| a | n/a | pass |}} {[-+][0-9.]+ ps}}
+} -result {release summary: no figure in the check rows}
+
 file delete -force $scratch
 foreach name {verdict cells square results} {
     rename $name {}
