@@ -68,40 +68,43 @@ proc alcorn::latch::enableevents {ctx slew} {
     return [list $sources $events $stop]
 }
 
-# DATA TO OUTPUT
-# The latch stays open; D rises and, once Q has settled, falls.
-proc alcorn::latch::dataevents {ctx slew} {
+# ONE PIN TOGGLED
+# The pin marked move in LEVELS rises at 0.5 ns and, once the output has
+# settled, falls; the others hold their levels. The pins keep their order.
+proc alcorn::latch::toggle {ctx slew levels} {
     variable ::alcorn::char::settle
     set r [alcorn::char::ramp $slew]
     set rise 0.5e-9
     set fall [expr {$rise + $r + $settle}]
     set stop [expr {$fall + $r + $settle}]
-    set clock [dict get $ctx cell clock]
-    set data [dict get $ctx cell data]
     set vdd [dict get $ctx vdd]
-    set sources [list [alcorn::char::pwl $clock $clock [openlevel [dict get $ctx cell]] {} $vdd] \
-        [alcorn::char::pwl $data $data 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd] \
-        {*}[held $ctx]]
-    set events [list [list $data rise 1 rise $rise $fall] [list $data fall 1 fall $fall $stop]]
+    set sources {}
+    foreach {pin level} $levels {
+        if {$level eq "move"} {
+            set moving $pin
+            lappend sources [alcorn::char::pwl $pin $pin 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd]
+        } else {
+            lappend sources [alcorn::char::pwl $pin $pin $level {} $vdd]
+        }
+    }
+    set events [list [list $moving rise 1 rise $rise $fall] [list $moving fall 1 fall $fall $stop]]
     return [list $sources $events $stop]
 }
 
+# DATA TO OUTPUT
+# The latch stays open, its clear held high.
+proc alcorn::latch::dataevents {ctx slew} {
+    set cell [dict get $ctx cell]
+    set clear [dict get $cell clear]
+    return [toggle $ctx $slew [list [dict get $cell clock] [openlevel $cell] [dict get $cell data] move \
+        {*}[expr {$clear eq {} ? {} : [list $clear 1]}]]]
+}
+
 # CLOCK TO GATED CLOCK
-# GATE stays high, so the latch passes it while CLK is low; CLK rises and,
-# once GCLK has settled, falls.
+# GATE stays high, so the latch passes it while CLK is low.
 proc alcorn::latch::gateevents {ctx slew} {
-    variable ::alcorn::char::settle
-    set r [alcorn::char::ramp $slew]
-    set rise 0.5e-9
-    set fall [expr {$rise + $r + $settle}]
-    set stop [expr {$fall + $r + $settle}]
-    set clock [dict get $ctx cell clock]
-    set data [dict get $ctx cell data]
-    set vdd [dict get $ctx vdd]
-    set sources [list [alcorn::char::pwl $clock $clock 0 [list [list $rise rise $slew] [list $fall fall $slew]] $vdd] \
-        [alcorn::char::pwl $data $data 1 {} $vdd]]
-    set events [list [list $clock rise 1 rise $rise $fall] [list $clock fall 1 fall $fall $stop]]
-    return [list $sources $events $stop]
+    set cell [dict get $ctx cell]
+    return [toggle $ctx $slew [list [dict get $cell clock] move [dict get $cell data] 1]]
 }
 
 # The delay decks of a latch (enable, data) or a clock gate (gate), each

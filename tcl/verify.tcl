@@ -180,13 +180,9 @@ proc alcorn::verify::direct {ctx points chosen dir} {
         lassign $point slew load
         lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
         lappend dirs [alcorn::char::batch [file join $dir p$k clock] $text]
-        foreach side $states {
-            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
-            lappend dirs [alcorn::char::batch [file join $dir p$k [alcorn::char::sidename $side]] $text]
-        }
         incr k
     }
-    alcorn::jobs::run $dirs
+    alcorn::jobs::run [concat $dirs [clearruns $ctx $points $states $dir]]
     set result {}
     set k 0
     foreach point $points {
@@ -202,6 +198,22 @@ proc alcorn::verify::direct {ctx points chosen dir} {
         incr k
     }
     return $result
+}
+
+# Run folders of the clear decks at every point in every state, under
+# DIR/pK/STATE
+proc alcorn::verify::clearruns {ctx points states dir} {
+    set dirs {}
+    set k 0
+    foreach point $points {
+        lassign $point slew load
+        foreach side $states {
+            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
+            lappend dirs [alcorn::char::batch [file join $dir p$k [alcorn::char::sidename $side]] $text]
+        }
+        incr k
+    }
+    return $dirs
 }
 
 # The clear arcs at one point, whose runs lie in DIR by side state: each
@@ -243,16 +255,7 @@ proc alcorn::verify::latchdirect {ctx points dir} {
     # the clear arcs, each point the largest over the chosen states
     set chosen [expr {[dict get $cell clear] eq {} ? {} : [alcorn::char::slowest $ctx]}]
     set states [lsort -unique [concat {*}[dict values $chosen]]]
-    set k 0
-    foreach point $points {
-        lassign $point slew load
-        foreach side $states {
-            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
-            lappend dirs [alcorn::char::batch [file join $dir p$k [alcorn::char::sidename $side]] $text]
-        }
-        incr k
-    }
-    alcorn::jobs::run $dirs
+    alcorn::jobs::run [concat $dirs [clearruns $ctx $points $states $dir]]
 
     set result {}
     set k 0
