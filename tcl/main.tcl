@@ -8,7 +8,7 @@ namespace eval alcorn {
         check    {CELL}
         extraction {CELL... [--corner CORNER] [--report FILE]}
         char     {CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]}
-        release  {CORNER --cells CELLS [--jobs N] [--from CORNER] [--output FILE]}
+        release  {CORNER --cells CELLS [--jobs N] [--from CORNER] [--assemble 0|1] [--output FILE]}
         summary  {[--corners CORNERS] [--cells CELLS] [--report FILE]}
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
         refine   {CELL CORNER [--tables TABLES] [--jobs N]}

@@ -67,16 +67,34 @@ proc alcorn::release::assemble {corner verdicts command} {
     return [list [alcorn::liberty::library $corner $results {} $command] $rows]
 }
 
+# With ASSEMBLE, the library is put together from the verdicts already
+# made, and a cell without one stands pending as not built.
 proc alcorn::cmd::release {corner args} {
-    set options [alcorn::options $args [list cells {} jobs 0 from {} \
+    set options [alcorn::options $args [list cells {} jobs 0 from {} assemble 0 \
         output [alcorn::path liberty sg13g2_alcorn_$corner.lib]]]
     set cells [dict get $options cells]
     if {[llength $cells] == 0} {
         alcorn::usage "--cells names no cell"
     }
+    if {[dict get $options assemble] ni {0 1}} {
+        alcorn::usage "--assemble must be 0 or 1, not '[dict get $options assemble]'"
+    }
     set verdicts {}
+    set unbuilt {}
     foreach cellname $cells {
-        set verdict [alcorn::release::cell $cellname $corner [dict get $options jobs] [dict get $options from]]
+        set path [alcorn::path build release $corner $cellname.verdict]
+        if {[dict get $options assemble]} {
+            if {![file exists $path]} {
+                lappend unbuilt "alcorn:liberty:$cellname/$corner/present  not built at $corner yet"
+                continue
+            }
+            set verdict [alcorn::readfile $path]
+            if {![dict exists $verdict text] || [alcorn::readfile [dict get $verdict tables]] ne [dict get $verdict text]} {
+                alcorn::fail "$path: the tables of $cellname at $corner changed after their checks"
+            }
+        } else {
+            set verdict [alcorn::release::cell $cellname $corner [dict get $options jobs] [dict get $options from]]
+        }
         dict set verdicts $cellname $verdict
         puts [format "release %s %s: %s, %.1f core-minutes (tables %.1f, own checks %.1f)" $corner $cellname \
             [dict get $verdict status] [tcl::mathop::+ {*}[dict values [dict get $verdict minutes]]] \
@@ -85,11 +103,18 @@ proc alcorn::cmd::release {corner args} {
     }
 
     set command [join [concat bin/alcorn release $corner $args]]
-    lassign [alcorn::release::assemble $corner $verdicts $command] library rows
+    if {[dict size $verdicts] == 0} {
+        set library {}
+        set rows [concat $unbuilt [list "alcorn:liberty:$corner/present  no cell of $corner is built yet"]]
+    } else {
+        lassign [alcorn::release::assemble $corner $verdicts $command] library rows
+        set rows [concat $rows $unbuilt]
+    }
     set output [dict get $options output]
     if {$library ne {}} {
         alcorn::writefile $output $library
-        puts "release $corner: [expr {[dict size $verdicts] - [llength $rows]}] cells in $output"
+        set passed [llength [lmap {name verdict} $verdicts {expr {[dict get $verdict status] eq "pass" ? 1 : [continue]}}]]
+        puts "release $corner: $passed cells in $output"
     } else {
         file delete -force $output
         puts "release $corner: no library written"
