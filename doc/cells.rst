@@ -1,0 +1,66 @@
+Cell classes
+============
+
+Each cell description in ``cells/`` names its storage group, and the
+characterisation follows the group. The pass rule of each constraint class
+is given in the architecture; this note records how the decks are set up
+for each group and what is not characterised yet.
+
+Flip-flops
+----------
+
+sg13g2_dfrbp_1 and sg13g2_dfrbp_2 share one description apart from their
+output stages (sg13g2_dfrbp_2 has two-finger output inverters). CLK to Q
+and Q_N come from one deck per clock slew with two clock edges, RESET_B to
+Q and Q_N from the slowest side state of CLK and D, probed at the four
+corners of the grid. Setup, hold and recovery use the flip-flop rule,
+removal the removal rule by bisection.
+
+Latches
+-------
+
+sg13g2_dlhq_1 is open while GATE is high, sg13g2_dllrq_1 while GATE_N is
+low (``opening fall`` in its description); the setup and hold of D are
+taken to the closing edge, so their timing types are ``setup_falling`` and
+``hold_falling`` on sg13g2_dlhq_1 and ``setup_rising`` and ``hold_rising``
+on sg13g2_dllrq_1.
+
+- The enable arc (GATE to Q, GATE_N to Q) is measured from the opening edge:
+  D moves while the latch is closed, and the opening edge carries it to Q,
+  once rising and once falling.
+- D to Q is measured with the latch held open, as a ``combinational`` arc.
+- The latch setup's reference delay is D to Q with D 0.6 ns before the
+  closing edge, shared along each D-slew row. A trial passes when Q holds
+  the new value and D to Q is at most 10 % over the reference. The hold
+  keeps the stored value through the closed phase and is bisected.
+- On sg13g2_dllrq_1 RESET_B to Q (``clear``) is taken in the slowest side
+  state of GATE_N and D; an open latch with D low has no 1 to clear, so
+  that state is not offered. The recovery of RESET_B lets D (held high)
+  through before the closing edge and uses the latch setup rule with
+  RESET_B to Q as its delay; the removal keeps Q at 0 and is bisected.
+
+Clock gate
+----------
+
+sg13g2_lgcp_1 is written with its ``statetable`` and internal pin
+int_GATE, ``clock_gating_integrated_cell : "latch_posedge"`` and the
+clock-gate pin attributes. CLK to GCLK is measured with GATE held high.
+The setup and hold of GATE to CLK rising use the clock-gate rule on a CLK
+pulse of 1 ns: where a pulse is asked for, GCLK must reach its rail with
+at least 90 % of the relaxed width and at most 10 % more delay; where none
+is asked for, GCLK must stay below 10 % of the supply. Every search is a
+bisection, because a trial that asks for no pulse has no edge to push out.
+
+Not characterised yet
+---------------------
+
+These stand in ``signoff/pending``:
+
+- sg13g2_sdfbbp_1 (scan mux, set and reset, and the non-sequential SET_B
+  to RESET_B constraint) has no description yet.
+- The pulse widths of sg13g2_lgcp_1 (CLK) and sg13g2_dllrq_1 (GATE_N low,
+  RESET_B low) are not characterised, and no ``min_pulse_width`` group is
+  written for them.
+- The release of RESET_B on sg13g2_dllrq_1 while the latch is open with D
+  high raises Q (a ``preset``-type arc of RESET_B to Q rising); it is not
+  characterised.
