@@ -269,14 +269,16 @@ proc alcorn::power::passiveresults {ctx} {
 }
 
 # LEAKAGE
-# One transient per state, each source's current read at 200 ns. The
+# One transient per state, each source's current read at 2 us. The
 # long hold lets the step grow, so no capacitor current is left in the
-# reading (at 6 ns it still showed up to 15 times the leakage).
+# reading: at 6 ns it still showed up to 15 times the leakage, and at
+# 200 ns a stored 1 of sg13g2_dfrbp_1 still read 29 % high at 1.5 V and
+# 64 % high at 1.2 V against its operating point; 2 us reads within 1 %.
 proc alcorn::power::leakagejob {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set inputs [alcorn::cell::inputs $cell]
-    set stop 200e-9
+    set stop 2e-6
     set control {}
     set first {}
     set index 0

@@ -40,6 +40,12 @@ proc alcorn::release::cell {cellname corner workers from} {
     return $verdict
 }
 
+# Tables that our own checks judged alike: equal but for leakage, which
+# no own check reads
+proc alcorn::release::same {tables checked} {
+    return [expr {[dict remove $tables leakage] eq [dict remove $checked leakage]}]
+}
+
 # ASSEMBLY
 # The library of the cells that passed, and a pending row for each cell
 # that missed, naming its measured errors. Returns {library rows}; the
@@ -89,7 +95,7 @@ proc alcorn::cmd::release {corner args} {
                 continue
             }
             set verdict [alcorn::readfile $path]
-            if {![dict exists $verdict text] || [alcorn::readfile [dict get $verdict tables]] ne [dict get $verdict text]} {
+            if {![dict exists $verdict text] || ![alcorn::release::same [alcorn::readfile [dict get $verdict tables]] [dict get $verdict text]]} {
                 alcorn::fail "$path: the tables of $cellname at $corner changed after their checks"
             }
         } else {

@@ -59,6 +59,12 @@ test assemble-7 {a passing cell without its tables fails by path} -body {
     flowerror {alcorn::release::assemble typ_1p50V_25C [dict create sg13g2_dfrbp_1 $verdict] x}
 } -result "[file join $scratch sg13g2_dfrbp_1 tables.tcl]: cannot be read"
 
+test same-1 {tables that differ in leakage alone were checked alike, others not} -body {
+    set tables [results]
+    list [alcorn::release::same [dict replace $tables leakage {a 1.0}] $tables] \
+        [alcorn::release::same [dict replace $tables constraint {}] $tables]
+} -result {1 0}
+
 # SUMMARY
 test largest-1 {the largest error in size, in both orders of the rows} -body {
     set rows {{| a | +1.0 ps | pass |} {| b | -7.5 ps | FAIL |} {| c | +2.0 ps | pass |}}
