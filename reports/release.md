@@ -6,7 +6,7 @@ Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER 
 |---|---|---|---|---|---|
 | typ_1p20V_25C | sg13g2_dfrbp_1 | pass | +2.0 ps | +1.88 % | 43.4 + 4.5 |
 | typ_1p20V_25C | sg13g2_dfrbp_2 | pass | +1.5 ps | -1.16 % | 47.3 + 6.1 |
-| typ_1p20V_25C | sg13g2_dlhq_1 | pass | +2.0 ps | +0.86 % | 16.1 + 1.7 |
+| typ_1p20V_25C | sg13g2_dlhq_1 | pass | +2.0 ps | +0.86 % | 18.8 + 1.7 |
 | typ_1p20V_25C | sg13g2_dllrq_1 | pass | -2.0 ps | -1.83 % | 24.2 + 2.5 |
 | typ_1p20V_25C | sg13g2_lgcp_1 | pass | +1.0 ps | -1.93 % | 28.7 + 2.3 |
 | typ_1p50V_25C | sg13g2_dfrbp_1 | pass | +2.0 ps | +1.59 % | 42.5 + 5.3 |
@@ -19,12 +19,12 @@ Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER 
 | slow_1p08V_125C | sg13g2_dlhq_1 | pass | +1.5 ps | +0.70 % | 18.2 + 1.9 |
 | slow_1p08V_125C | sg13g2_dllrq_1 | pass | -2.0 ps | -1.52 % | 25.3 + 2.5 |
 | slow_1p08V_125C | sg13g2_lgcp_1 | miss | +5.0 ps | -1.32 % | 29.6 + 2.3 |
-| slow_1p35V_125C | sg13g2_dfrbp_1 | pass | -1.0 ps | +1.86 % | 37.3 + 4.8 |
+| slow_1p35V_125C | sg13g2_dfrbp_1 | pass | -1.0 ps | +1.86 % | 40.9 + 4.7 |
 | slow_1p35V_125C | sg13g2_dfrbp_2 | pass | -0.8 ps | -1.58 % | 53.5 + 6.4 |
 | slow_1p35V_125C | sg13g2_dlhq_1 | pass | +1.5 ps | +0.76 % | 20.8 + 1.9 |
 | slow_1p35V_125C | sg13g2_dllrq_1 | pass | -1.5 ps | -1.66 % | 24.8 + 3.1 |
 | slow_1p35V_125C | sg13g2_lgcp_1 | pass | +1.5 ps | -1.72 % | 31.9 + 2.2 |
-| fast_1p32V_m40C | sg13g2_dfrbp_1 | pass | +2.0 ps | +1.57 % | 37.8 + 5.0 |
+| fast_1p32V_m40C | sg13g2_dfrbp_1 | pass | +2.0 ps | +1.57 % | 40.3 + 4.8 |
 | fast_1p32V_m40C | sg13g2_dfrbp_2 | pass | +2.0 ps | -1.38 % | 50.1 + 5.8 |
 | fast_1p32V_m40C | sg13g2_dlhq_1 | pass | +1.5 ps | -0.68 % | 20.4 + 1.7 |
 | fast_1p32V_m40C | sg13g2_dllrq_1 | pass | -1.0 ps | -1.78 % | 24.3 + 2.6 |
@@ -37,9 +37,9 @@ Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER 
 
 | corner | core-minutes |
 |---|---|
-| typ_1p20V_25C | 176.9 |
+| typ_1p20V_25C | 179.5 |
 | typ_1p50V_25C | 185.7 |
 | slow_1p08V_125C | 127.7 |
-| slow_1p35V_125C | 186.8 |
-| fast_1p32V_m40C | 181.5 |
+| slow_1p35V_125C | 190.3 |
+| fast_1p32V_m40C | 183.8 |
 | fast_1p65V_m40C | 185.7 |
