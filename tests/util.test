@@ -65,5 +65,19 @@ test progress-1 {a line as each table finishes, with the core-minutes so far} -b
     file delete -force $dir
 } -output "char sg13g2_dfrbp_1 typ_1p50V_25C: clock done, 1 of 2 tables, 1.7 core-minutes so far\nchar sg13g2_dfrbp_1 typ_1p50V_25C: setup_rise done, 2 of 2 tables, 1.7 core-minutes so far\n"
 
+# FAULTS
+# Every planted fault of the sample's configuration still applies to the
+# code it is planted in.
+test faults-1 {each fault patch applies cleanly} -body {
+    set config [alcorn::readfile [alcorn::path signoff sample.toml]]
+    set result {}
+    foreach {whole path} [regexp -all -inline -line {^patch = "([^"]+)"} $config] {
+        set status [catch {exec patch -p1 --dry-run --batch -d $alcorn::root < [alcorn::path $path]} output]
+        lappend result [file tail $path] $status
+    }
+    set result
+} -result {hot_corner.patch 0 clock_resistor.patch 0 setup_swap.patch 0}
+
 unset bin
 cleanupTests
+
