@@ -8,7 +8,7 @@ ALCORN = bin/alcorn
 
 # The release cells and the shipped corners, built corner by corner; a
 # stopped build resumes from the run folders under build/.
-RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
+RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
 .PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff

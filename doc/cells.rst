@@ -16,6 +16,28 @@ Q and Q_N from the slowest side state of CLK and D, probed at the four
 corners of the grid. Setup, hold and recovery use the flip-flop rule,
 removal the removal rule by bisection.
 
+Scan flip-flop
+--------------
+
+sg13g2_sdfbbp_1 adds a scan mux, whose output is D while SCE is low and
+SCD while it is high, and a low-active SET_B that forces a stored 1 over a
+low RESET_B (``clear_preset_var1 : H``). Pins a deck does not move are
+held at the levels the description names (SCE and SCD low, SET_B high),
+so the D, clock and clear decks are those of sg13g2_dfrbp_1.
+
+- SET_B to Q (``preset``) and Q_N (``clear``) are taken as RESET_B is,
+  with Q first clocked to 0 and the slowest side state of CLK and D.
+- SCD is constrained with SCE high and D low. SCE moves the mux only where
+  D and SCD differ, one way with D low and SCD high, the other way with D
+  high and SCD low. Both are characterised, as the views SCE_D0 and
+  SCE_D1 on one grid, and each library entry is the larger of the two.
+  The constraint check joins them in the same way: at a slew pair the
+  trial on the passing side must pass in both views, and the one on the
+  failing side must fail in at least one.
+- The recovery of SET_B lets a low D through at the clock edge (the
+  flip-flop rule, Q falling from the preset 1); its removal keeps Q at 1
+  and is bisected with the removal rule.
+
 Latches
 -------
 
@@ -56,8 +78,9 @@ Not characterised yet
 
 These stand in ``signoff/pending``:
 
-- sg13g2_sdfbbp_1 (scan mux, set and reset, and the non-sequential SET_B
-  to RESET_B constraint) has no description yet.
+- The non-sequential SET_B to RESET_B checks of sg13g2_sdfbbp_1
+  (``non_seq_setup_rising`` and ``non_seq_hold_rising``) have no pass rule
+  yet and are not written, nor is the SET_B pulse width.
 - The pulse widths of sg13g2_lgcp_1 (CLK) and sg13g2_dllrq_1 (GATE_N low,
   RESET_B low) are not characterised, and no ``min_pulse_width`` group is
   written for them.

@@ -24,8 +24,10 @@ proc alcorn::cell::load {name} {
         dict set result $key $value
     }
     # optional: the cell whose kept index vectors this one starts from,
-    # and the enable edge that opens a latch
-    foreach {key default} {like {} opening rise} {
+    # the enable edge that opens a latch, a preset, the pins held at a
+    # level wherever a deck does not drive them, further data views of
+    # a flip-flop and the quiet states of pins the group does not know
+    foreach {key default} {like {} opening rise preset {} held {} views {} quiet {}} {
         dict set result $key $default
         if {![catch {$interp eval [list set $key]} value]} {
             dict set result $key $value
@@ -36,6 +38,27 @@ proc alcorn::cell::load {name} {
         alcorn::fail "$path: 'opening' must be rise or fall"
     }
     interp delete $interp
+    set inputs [lmap {pin attributes} [dict get $result pins] {
+        expr {[dict get $attributes direction] eq "input" ? $pin : [continue]}
+    }]
+    set levels [dict get $result held]
+    dict for {view spec} [dict get $result views] {
+        if {![dict exists $spec pin]} {
+            alcorn::fail "$path: view $view names no pin"
+        }
+        lappend levels [dict get $spec pin] 0
+        if {[dict exists $spec held]} {
+            lappend levels {*}[dict get $spec held]
+        }
+    }
+    foreach {pin level} $levels {
+        if {$pin ni $inputs} {
+            alcorn::fail "$path: '$pin' is held or viewed but is no input pin"
+        }
+        if {$level ni {0 1}} {
+            alcorn::fail "$path: '$pin' is held at '$level', not 0 or 1"
+        }
+    }
     foreach arc [dict get $result arcs] {
         foreach key {pin related type} {
             if {![dict exists $arc $key]} {
@@ -46,11 +69,18 @@ proc alcorn::cell::load {name} {
     return $result
 }
 
-# The signal inputs: clock (or enable), data and clear where the cell has one
+# The signal inputs: clock (or enable), data and clear where the cell has
+# one, then the other inputs in the order of the description
 proc alcorn::cell::inputs {cell} {
-    return [lmap pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
+    set result [lmap pin [list [dict get $cell clock] [dict get $cell data] [dict get $cell clear]] {
         expr {$pin eq {} ? [continue] : $pin}
     }]
+    dict for {pin attributes} [dict get $cell pins] {
+        if {[dict get $attributes direction] eq "input" && $pin ni $result} {
+            lappend result $pin
+        }
+    }
+    return $result
 }
 
 # Arcs of one timing type

@@ -21,6 +21,12 @@ proc alcorn::char::context {cellname corner {refined all}} {
     # pulse widths grow smoothly with slew, so they keep the kit's four slews
     dict set grids pulse [lrange [dict get [alcorn::char::template $spec CONSTRAINT_4x4] indices] 1 1]
     dict set grids passive [list [passiveindex $spec]]
+    # a view or preset table without kept vectors takes those of its family
+    dict for {name table} [alcorn::constraint::tables $cell] {
+        if {![dict exists $grids $name]} {
+            dict set grids $name [dict get $grids [dict get $table family]]
+        }
+    }
     set levels [alcorn::char::thresholds $spec]
     variable swing [expr {[dict get $levels high] - [dict get $levels low]}]
     return [dict create levels $levels cell $cell corner $corner spec $spec \
@@ -81,9 +87,9 @@ proc alcorn::char::template {spec name} {
 # Index vectors per table. Delay and slew take the kit's vectors, or the
 # ones config/grids.tcl keeps for the cell's process family. Each
 # constraint table has its own pair per corner, kept under CELL/CORNER;
-# a corner with none starts from the nearest kept corner of the cell,
-# and a cell with none from the cell its description names as like, or
-# else from points spaced by the bend. REFINED names the tables whose kept
+# a table takes the pair of the nearest kept corner of the cell, or else
+# of the cell its description names as like, or else points spaced by
+# the bend. REFINED names the tables whose kept
 # vectors are used (or is all).
 proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
     variable bendpoints
@@ -95,15 +101,18 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
     foreach table $constraints {
         dict set result $table [list $start $start]
     }
-    set source $cellname
-    if {$like ne {} && ![dict exists $kept $cellname] && [nearest $cellname $corner $kept] eq {}} {
-        set source $like
+    # the like cell's keys first and the cell's own last, each from the
+    # farthest kept corner, so each table ends with the nearest corner of
+    # the cell itself that keeps it, or else of the like cell
+    set sources [concat $like $cellname]
+    set keys {}
+    foreach source $sources {
+        lappend keys $source {delay}
     }
-    # the farthest kept corner first, so each table ends with the nearest
-    # corner that keeps it
-    set keys [list $source {delay}]
-    foreach key [lreverse [ranked $source $corner $kept]] {
-        lappend keys $key $constraints
+    foreach source $sources {
+        foreach key [lreverse [ranked $source $corner $kept]] {
+            lappend keys $key $constraints
+        }
     }
     foreach {key tables} $keys {
         if {![dict exists $kept $key]} continue
@@ -215,6 +224,7 @@ proc alcorn::char::pwl {name node start edges vdd} {
 # DECKS
 proc alcorn::char::deck {ctx title sources loads control {params {}}} {
     set cell [dict get $ctx cell]
+    lappend sources {*}[heldsources $ctx $sources]
     set template [alcorn::readfile [alcorn::path decks cell.sp]]
     set fields [list \
         @TITLE@ $title \
@@ -231,6 +241,23 @@ proc alcorn::char::deck {ctx title sources loads control {params {}}} {
         @LOADS@ [join $loads \n] \
         @CONTROL@ [join $control \n]]
     return [string map $fields $template]
+}
+
+# Sources of the held pins that SOURCES do not drive
+proc alcorn::char::heldsources {ctx sources} {
+    set driven {}
+    foreach line $sources {
+        if {[regexp {^V\S+\s+(\S+)} $line -> node]} {
+            lappend driven $node
+        }
+    }
+    set result {}
+    dict for {pin level} [dict get $ctx cell held] {
+        if {$pin ni $driven} {
+            lappend result [format "V%s %s 0 %s" $pin $pin [expr {$level ? [dict get $ctx vdd] : 0}]]
+        }
+    }
+    return $result
 }
 
 proc alcorn::char::loads {ctx value} {
@@ -444,10 +471,10 @@ proc alcorn::char::clockresults {ctx} {
     return $tables
 }
 
-# CLEAR TO OUTPUT
-# Q is first clocked to 1, the side state of CLK and D is set, and then
-# RESET_B falls.
-proc alcorn::char::cleardeck {ctx side slew loads} {
+# CLEAR AND PRESET TO OUTPUT
+# Q is first clocked to 1 (0 for a preset), the side state of CLK and D
+# is set, and then RESET_B (SET_B) falls.
+proc alcorn::char::cleardeck {ctx side slew loads {which clear}} {
     variable settle
     variable prep
     set cell [dict get $ctx cell]
@@ -459,31 +486,36 @@ proc alcorn::char::cleardeck {ctx side slew loads} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
-    lassign [dict get $cell outputs] q qn
+    set async [dict get $cell $which]
+    set stored [expr {$which eq "clear"}]
     set r [ramp $slew]
     set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
     if {[dict get $side $clock]} {
         lappend clockedges [list 2.5e-9 rise $fast]
     }
     set dataedges {}
-    if {![dict get $side $data]} {
-        lappend dataedges [list 3e-9 fall $fast]
+    if {[dict get $side $data] != $stored} {
+        lappend dataedges [list 3e-9 [expr {$stored ? "fall" : "rise"}] $fast]
     }
     set start 4e-9
     set stop [expr {$start + $r + $settle}]
-    set sources [list \
-        [pwl $clock $clock 0 $clockedges $vdd] \
-        [pwl $data $data 1 $dataedges $vdd] \
-        [pwl $clear $clear 0 [list [list $prep rise $fast] [list $start fall $slew]] $vdd]]
-    set control [loadruns $ctx $loads $stop [list apply {{ctx clear q qn start stop index} {
+    set asyncedges [list [list $start fall $slew]]
+    if {$async eq $clear} {
+        set asyncedges [linsert $asyncedges 0 [list $prep rise $fast]]
+        set sources [list [pwl $clock $clock 0 $clockedges $vdd] [pwl $data $data $stored $dataedges $vdd] \
+            [pwl $clear $clear 0 $asyncedges $vdd]]
+    } else {
+        set sources [list [pwl $clock $clock 0 $clockedges $vdd] [pwl $data $data $stored $dataedges $vdd] \
+            [pwl $clear $clear 0 [list [list $prep rise $fast]] $vdd] [pwl $async $async 1 $asyncedges $vdd]]
+    }
+    set control [loadruns $ctx $loads $stop [list apply {{ctx async edges start stop index} {
         concat \
-            [edgemeasures $ctx $clear fall 1 $q fall $index] \
-            [edgemeasures $ctx $clear fall 1 $qn rise $index] \
+            {*}[lmap {pin edge} $edges {edgemeasures $ctx $async fall 1 $pin $edge $index}] \
             [list [format "meas tran c_$index integ i(VVDD) from=%.6g to=%.6g" $start $stop] \
                 [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]]
-    } ::alcorn::char} $ctx $clear $q $qn $start $stop]]
+    } ::alcorn::char} $ctx $async [cleared $cell $which] $start $stop]]
     lappend control {*}[settle $stop]
-    set title "[dict get $cell name] $clear to output, side [join $side], slew $slew"
+    set title "[dict get $cell name] $async to output, side [join $side], slew $slew"
     return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0]] $control] [expr {$stop - $start}]]
 }
 
@@ -502,10 +534,17 @@ proc alcorn::char::sides {ctx} {
 }
 
 # The output edges that a clear gives: the first output falls, any
-# second one rises
-proc alcorn::char::cleared {cell} {
+# second one rises; a preset the other way round
+proc alcorn::char::cleared {cell {which clear}} {
     lassign [dict get $cell outputs] q qn
-    return [concat [list $q fall] [expr {$qn eq {} ? {} : [list $qn rise]}]]
+    lassign [expr {$which eq "clear" ? {fall rise} : {rise fall}}] first second
+    return [concat [list $q $first] [expr {$qn eq {} ? {} : [list $qn $second]}]]
+}
+
+# Run folders of the clear and the preset arcs
+proc alcorn::char::asyncdir {ctx which kind} {
+    set name [expr {$which eq "clear" ? $kind : "${kind}_$which"}]
+    return [file join [dict get $ctx dir] $name]
 }
 
 proc alcorn::char::sidename {side} {
@@ -513,13 +552,13 @@ proc alcorn::char::sidename {side} {
 }
 
 # Probe every side state at the four corners of the grid.
-proc alcorn::char::probejobs {ctx} {
+proc alcorn::char::probejobs {ctx {which clear}} {
     lassign [dict get $ctx grids delay] slews loads
     set dirs {}
     foreach side [sides $ctx] {
         foreach end {0 1} slew [list [lindex $slews 0] [lindex $slews end]] {
-            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]]] text
-            lappend dirs [batch [file join [dict get $ctx dir] probe [sidename $side] s$end] $text]
+            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]] $which] text
+            lappend dirs [batch [file join [asyncdir $ctx $which probe] [sidename $side] s$end] $text]
         }
     }
     return $dirs
@@ -527,17 +566,17 @@ proc alcorn::char::probejobs {ctx} {
 
 # The states to characterise per output: one if it is slowest at all four
 # corners, else all of them.
-proc alcorn::char::slowest {ctx} {
+proc alcorn::char::slowest {ctx {which clear}} {
     set cell [dict get $ctx cell]
     set chosen {}
-    foreach {pin edge} [cleared $cell] {
+    foreach {pin edge} [cleared $cell $which] {
         set winners {}
         foreach end {0 1} {
             foreach load {0 1} {
                 set best {}
                 set worst -1
                 foreach side [sides $ctx] {
-                    set dir [file join [dict get $ctx dir] probe [sidename $side] s$end]
+                    set dir [file join [asyncdir $ctx $which probe] [sidename $side] s$end]
                     set value [figure [figures $dir] d_${pin}_${edge}_$load $dir]
                     if {$value > $worst} {
                         set worst $value
@@ -556,15 +595,15 @@ proc alcorn::char::slowest {ctx} {
     return $chosen
 }
 
-proc alcorn::char::clearjobs {ctx chosen} {
+proc alcorn::char::clearjobs {ctx chosen {which clear}} {
     lassign [dict get $ctx grids delay] slews loads
     set dirs {}
     set states [lsort -unique [concat {*}[dict values $chosen]]]
     foreach side $states {
         set i 0
         foreach slew $slews {
-            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]] text
-            lappend dirs [batch [file join [dict get $ctx dir] clear [sidename $side] s$i] $text]
+            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}] $which] text
+            lappend dirs [batch [file join [asyncdir $ctx $which clear] [sidename $side] s$i] $text]
             incr i
         }
     }
@@ -572,28 +611,28 @@ proc alcorn::char::clearjobs {ctx chosen} {
 }
 
 # Each entry is the largest over the chosen states.
-proc alcorn::char::clearresults {ctx chosen} {
+proc alcorn::char::clearresults {ctx chosen {which clear}} {
     set cell [dict get $ctx cell]
     lassign [dict get $ctx grids delay] slews loads
     set single [expr {[llength [dict get $cell outputs]] == 1}]
     set tables {}
-    foreach {pin edge} [cleared $cell] {
+    foreach {pin edge} [cleared $cell $which] {
         foreach kind {d t e} {
             set rows {}
             set i 0
             foreach slew $slews {
                 set row {}
-                lassign [cleardeck $ctx [lindex [dict get $chosen $pin] 0] [expr {$slew * 1e-9}] [list 0]] text window
+                lassign [cleardeck $ctx [lindex [dict get $chosen $pin] 0] [expr {$slew * 1e-9}] [list 0] $which] text window
                 for {set j 0} {$j < [llength $loads]} {incr j} {
                     set worst {}
                     foreach side [dict get $chosen $pin] {
-                        set dir [file join [dict get $ctx dir] clear [sidename $side] s$i]
+                        set dir [file join [asyncdir $ctx $which clear] [sidename $side] s$i]
                         set figures [figures $dir]
                         if {$kind eq "e" && $single} {
                             # a lone falling output charges no load and books the whole event
                             set value [expr {1e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window 0]}]
                         } elseif {$kind eq "e"} {
-                            # the event charges the load of Q_N, and each output books half of it
+                            # the event charges the load of the rising output, and each output books half of it
                             set charged [expr {[lindex $loads $j] * 1e-12}]
                             set value [expr {0.5e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window $charged]}]
                         } else {
@@ -689,17 +728,18 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     }
     set ff [expr {[dict get $cell group] eq "ff"}]
     set cleared [expr {[dict get $cell clear] ne {}}]
+    set asyncs [concat [expr {$cleared ? "clear" : {}}] [expr {[dict get $cell preset] ne {} ? "preset" : {}}]]
     set kinds [expr {$ff ? {clock} : [dict keys [alcorn::latch::kinds $cell]]}]
     set names [concat [lindex $kinds 0] {passive leakage} [lrange $kinds 1 end] \
-        [expr {$cleared ? "clear" : {}}] pulse [dict keys $tables]]
+        $asyncs pulse [dict keys $tables]]
     set progress [list alcorn::char::progress $ctx $names]
 
     # The clear arcs are probed in every side state first; latches and
     # clock gates start their other arcs from the enable, the data or the
     # clock alone.
     set first [expr {$ff ? [clockjobs $ctx] : [concat {*}[lmap kind $kinds {alcorn::latch::jobs $ctx $kind}]]}]
-    if {$cleared} {
-        lappend first {*}[probejobs $ctx]
+    foreach which $asyncs {
+        lappend first {*}[probejobs $ctx $which]
     }
     alcorn::jobs::run [concat $first [alcorn::power::passivejobs $ctx] \
         [list [alcorn::power::leakagejob $ctx]] [alcorn::constraint::pulsejobs $ctx]] $workers
@@ -708,19 +748,22 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     }
     set chosen {}
     set rest {}
-    if {$cleared} {
-        set chosen [slowest $ctx]
-        set rest [clearjobs $ctx $chosen]
+    foreach which $asyncs {
+        dict set chosen $which [slowest $ctx $which]
+        lappend rest {*}[clearjobs $ctx [dict get $chosen $which] $which]
     }
     alcorn::jobs::run [concat $rest [alcorn::constraint::pulsejobs $ctx rest]] $workers
-    foreach name [concat [expr {$cleared ? "clear" : {}}] pulse] {
+    foreach name [concat $asyncs pulse] {
         {*}$progress $name
     }
     alcorn::constraint::grid $ctx $tables $references $workers $progress
 
     # TABLES
     set result [dict create cell $cellname corner $corner vdd [dict get $ctx vdd] temp [dict get $ctx temp] \
-        grids [dict get $ctx grids] sides $chosen]
+        grids [dict get $ctx grids] sides [expr {$cleared ? [dict get $chosen clear] : {}}]]
+    if {"preset" in $asyncs} {
+        dict set result presetsides [dict get $chosen preset]
+    }
     if {$ff} {
         dict set result clock [clockresults $ctx]
     } else {
@@ -728,8 +771,8 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
             dict set result $kind [alcorn::latch::results $ctx $kind]
         }
     }
-    if {$cleared} {
-        dict set result clear [clearresults $ctx $chosen]
+    foreach which $asyncs {
+        dict set result $which [clearresults $ctx [dict get $chosen $which] $which]
     }
     dict for {name table} $tables {
         dict set result constraint $name [constraintvalues $ctx $name]

@@ -40,24 +40,62 @@ proc alcorn::constraint::tables {cell} {
         hold_fall     $data  fall after  0 1 hold_rising \
         recovery_rise $clear rise before 0 1 recovery_rising \
         removal_rise  $clear rise after  0 0 removal_rising]}]
+    set views {}
+    if {[dict get $cell group] eq "ff"} {
+        # A view's pin moves the mux as D would, or the other way round
+        # where it is inverted. A preset stores 1, and its recovery lets
+        # a low D through.
+        dict for {view spec} [dict get $cell views] {
+            set inverted [expr {[dict exists $spec inverted] && [dict get $spec inverted]}]
+            foreach {family edge side stored expect type} {
+                setup_rise rise before 0 1 setup_rising
+                setup_fall fall before 1 0 setup_rising
+                hold_rise  rise after  1 0 hold_rising
+                hold_fall  fall after  0 1 hold_rising
+            } {
+                if {$inverted} {
+                    lassign [list [expr {!$stored}] [expr {!$expect}]] stored expect
+                }
+                lappend list ${family}_$view [dict get $spec pin] $edge $side $stored $expect $type
+                dict set views ${family}_$view [dict create family $family \
+                    held [expr {[dict exists $spec held] ? [dict get $spec held] : {}}] inverted $inverted]
+            }
+        }
+        set preset [dict get $cell preset]
+        if {$preset ne {}} {
+            lappend list recovery_rise_$preset $preset rise before 1 0 recovery_rising \
+                removal_rise_$preset $preset rise after 1 1 removal_rising
+            foreach family {recovery_rise removal_rise} {
+                dict set views ${family}_$preset [dict create family $family rail 1]
+            }
+        }
+    }
     foreach {name pin edge side stored expect type} $list {
-        set arc [lindex [alcorn::cell::arcs $cell $type] 0]
+        set arc [lindex [lmap arc [alcorn::cell::arcs $cell $type] {
+            expr {[dict get $arc pin] eq $pin ? $arc : [continue]}
+        }] 0]
         if {$arc eq {} || ![dict exists $arc rule]} {
-            alcorn::fail "[dict get $cell name]: the $type arc has no pass rule"
+            alcorn::fail "[dict get $cell name]: the $type arc of $pin has no pass rule"
         }
         set search [expr {[dict exists $arc search] ? [dict get $arc search] : "secant"}]
         if {$search ni {secant bisection}} {
-            alcorn::fail "[dict get $cell name]: the $type arc has search '$search', not secant or bisection"
+            alcorn::fail "[dict get $cell name]: the $type arc of $pin has search '$search', not secant or bisection"
         }
         dict set result $name [dict create pin $pin edge $edge side $side stored $stored expect $expect \
-            rule [dict get $arc rule] search $search type $type]
+            rule [dict get $arc rule] search $search type $type family $name held {} inverted 0]
+        if {[dict exists $views $name]} {
+            dict set result $name [dict merge [dict get $result $name] [dict get $views $name]]
+        }
     }
     return $result
 }
 
 # The rail a rail-judged trial must keep: a latch holds the value it
-# stored, a removal trial the cleared 0
+# stored, a removal trial the cleared 0 or the preset 1
 proc alcorn::constraint::rail {table} {
+    if {[dict exists $table rail]} {
+        return [dict get $table rail]
+    }
     return [expr {[dict get $table rule] eq "latch_hold" ? [dict get $table expect] : 0}]
 }
 
@@ -213,24 +251,36 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
         default {
             # preparing edges
             set clockedges {}
-            if {$stored} {
+            if {$stored && $pin ne [dict get $cell preset]} {
                 lappend clockedges [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]
             }
             lappend clockedges $clocking
-            if {$pin eq $data} {
-                set start [expr {$edge eq "rise" ? 0 : 1}]
+            if {$pin eq [dict get $cell preset]} {
+                # the preset moves with D low, from the preset 1
+                set specs [list [list $clock 0 $clockedges] [list $data 0 {}] \
+                    [list $clear 0 [list [list 0.1e-9 rise $fast]]] [list $pin 0 [list $moving]]]
+            } elseif {$pin ne $clear} {
+                # the level of the mux output, which the pin follows or
+                # inverts
+                set flip [list apply {{inverted dir} {
+                    expr {!$inverted ? $dir : $dir eq "rise" ? "fall" : "rise"}
+                }} $inverted]
+                set start [expr {[{*}$flip $edge] eq "rise" ? 0 : 1}]
                 set dataedges {}
                 if {$stored && !$start} {
                     # stored 1 with D starting low needs a high D at the first edge
                     set start 1
-                    lappend dataedges [list 2e-9 fall $fast]
+                    lappend dataedges [list 2e-9 [{*}$flip fall] $fast]
                 } elseif {!$stored && $start && $side eq "after"} {
                     set start 0
-                    lappend dataedges [list 1e-9 rise $fast]
+                    lappend dataedges [list 1e-9 [{*}$flip rise] $fast]
                 }
                 lappend dataedges $moving
-                set specs [list [list $clock 0 $clockedges] [list $data $start $dataedges] \
+                set specs [list [list $clock 0 $clockedges] [list $pin [expr {$start != $inverted}] $dataedges] \
                     [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+                foreach {other level} $held {
+                    lappend specs [list $other $level {}]
+                }
             } else {
                 set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
             }
@@ -300,8 +350,9 @@ proc alcorn::constraint::pulse {name node level0 begin slew vdd} {
 }
 
 # A high or low clock pulse must store D; a low RESET_B pulse must clear Q
-# for good. The width is the parameter off. The preparing edges run once,
-# as for the constraints, and the pulse deck starts at READY.
+# for good, and a low SET_B pulse set it. The width is the parameter off.
+# The preparing edges run once, as for the constraints, and the pulse deck
+# starts at READY.
 proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
@@ -309,6 +360,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
+    set preset [expr {$pin ne {} && $pin eq [dict get $cell preset]}]
     set output [lindex [dict get $cell outputs] 0]
     set r [alcorn::char::ramp $slew]
     set in [alcorn::char::level $ctx in]
@@ -326,18 +378,22 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         set ready 0.5e-9
         set clockstart [expr {$level eq "low"}]
     } else {
-        # Q is clocked to 1, then CLK and D take the side state before the pulse
+        # Q is clocked to 1 (0 before a preset pulse), then CLK and D take
+        # the side state before the pulse
         set ready 3.5e-9
         set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
         if {[dict exists $side $clock] && [dict get $side $clock]} {
             lappend clockedges [list 2.5e-9 rise $fast]
         }
-        if {[dict exists $side $data] && ![dict get $side $data]} {
-            set dataedges [list [list 3e-9 fall $fast]]
+        if {[dict exists $side $data] && [dict get $side $data] == $preset} {
+            set dataedges [list [list 3e-9 [expr {$preset ? "rise" : "fall"}] $fast]]
         }
     }
-    set specs [list [list $clock $clockstart $clockedges] [list $data 1 $dataedges] \
+    set specs [list [list $clock $clockstart $clockedges] [list $data [expr {!$preset}] $dataedges] \
         [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+    if {$preset} {
+        lappend specs [list $pin 1 {}]
+    }
     if {$clear eq {}} {
         set specs [list [list $clock $clockstart $clockedges] [list $data 0 $dataedges]]
     }
@@ -357,7 +413,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         set stop [expr {$T + $r + 2e-9}]
         set rule flipflop
     } else {
-        set pulsed [pulse $clear $clear 1 $begin $slew $vdd]
+        set pulsed [pulse $pin $pin 1 $begin $slew $vdd]
         set from [expr {$T + $high + $r + 1e-9}]
         set stop [expr {$from + 2e-9}]
         set rule removal
@@ -375,7 +431,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
 
     # the staged decks, with the pulsed source put in whole
     set result [staged $ctx $title $specs $ready $loads {} 0 "off=1e-9"]
-    set name [expr {$pin eq $clock ? $clock : $clear}]
+    set name [expr {$pin eq $clock ? $clock : $pin}]
     set lines [split [dict get $result deck] \n]
     set index [lsearch -glob $lines "V$name $name 0 PWL(*"]
     if {$index < 0} {
@@ -626,7 +682,7 @@ proc alcorn::constraint::pulsejobs {ctx {wave ends}} {
                 foreach side $sides {
                     set deck [pulsedeck $ctx [dict get $arc pin] $level $s $high $side]
                     set settings [dict create rule [dict get $deck rule] bracket [list 1e-12 $relaxed] passing high \
-                        relaxed $relaxed expect 1 rail 0 low 0 high $high]
+                        relaxed $relaxed expect 1 rail [expr {[dict get $arc pin] eq [dict get $cell preset]}] low 0 high $high]
                     lappend dirs [job $ctx [pulsedir $ctx $arc $level $side $i] $deck $settings]
                 }
             }

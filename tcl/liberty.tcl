@@ -128,6 +128,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
+    set preset [dict get $cell preset]
     set group [dict get $cell group]
     set storage [dict get $cell $group]
 
@@ -160,7 +161,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             "    pin ($internal) \{" "      direction : internal;" "      internal_node : \"$internal\";" "    \}"
     } else {
         lappend out "    $group ([dict get $storage state], [dict get $storage inverse]) \{"
-        foreach attribute {clocked_on next_state enable data_in clear} {
+        foreach attribute {clocked_on next_state enable data_in clear preset clear_preset_var1 clear_preset_var2} {
             if {[dict exists $storage $attribute]} {
                 lappend out "      $attribute : \"[dict get $storage $attribute]\";"
             }
@@ -228,9 +229,14 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
                 set source [dict get $result [expr {$group eq "clockgate" ? "gate" : "data"}]]
                 set edges {rise fall}
             } elseif {$type eq "rising_edge"} {
-                lappend out "        when : \"$clear\";" "        sdf_cond : \"$clear == 1'b1\";"
+                set released [concat $clear $preset]
+                lappend out "        when : \"[join $released &]\";" \
+                    "        sdf_cond : \"[join [lmap name $released {string cat $name " == 1'b1"}] { \&\& }]\";"
                 set source [dict get $result clock]
                 set edges {rise fall}
+            } elseif {[dict get $arc related] eq $preset} {
+                set source [dict get $result preset]
+                set edges [expr {$pin eq $q ? "rise" : "fall"}]
             } else {
                 set source [dict get $result clear]
                 set edges [expr {$pin eq $q ? "fall" : "rise"}]
@@ -245,7 +251,8 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             latch [concat [list $clock enable {rise fall} $data data {rise fall}] \
                 [expr {$clear eq {} ? {} : [list $clear clear fall]}]] \
             clockgate [list $clock gate {rise fall}] \
-            ff [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]]] $group]
+            ff [concat [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]] \
+                [expr {$preset eq {} ? {} : [list $preset preset [expr {$pin eq $q ? "rise" : "fall"}]]}]]] $group]
         foreach {related source edges} $powers {
             lappend out "      internal_power () \{" "        related_pin : \"$related\";"
             foreach edge $edges {
@@ -277,17 +284,23 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
             lappend out [table 8 $group pulse related_pin_transition [list $slews] $row $time]
         }
     } else {
-        set base [lindex [split $type _] 0]
+        set tables [alcorn::constraint::tables [alcorn::cell::load [dict get $result cell]]]
         set written 0
         foreach edge {rise fall} {
-            set name ${base}_$edge
-            if {![dict exists $result constraint $name]} continue
-            if {$name in $leaveout} {
-                lappend out "        /* $name left out: it misses its bound between grid points */"
+            # the tables of this pin, type and edge; views of one pin give
+            # each entry as the larger of theirs
+            set names [lmap {name table} $tables {
+                expr {[dict get $table pin] eq [dict get $arc pin] && [dict get $table type] eq $type
+                    && [dict get $table edge] eq $edge && [dict exists $result constraint $name] ? $name : [continue]}
+            }]
+            if {$names eq {}} continue
+            set missed [lmap name $names {expr {$name in $leaveout ? $name : [continue]}}]
+            if {$missed ne {}} {
+                lappend out "        /* [join $missed {, }] left out: it misses its bound between grid points */"
                 continue
             }
-            lappend out [table 8 ${edge}_constraint constraint $variables [dict get $grids $name] \
-                [dict get $result constraint $name] $time]
+            lappend out [table 8 ${edge}_constraint constraint $variables [dict get $grids [lindex $names 0]] \
+                [larger $result $names] $time]
             incr written
         }
         if {$written == 0} {
@@ -296,6 +309,21 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
     }
     lappend out "      \}"
     return $out
+}
+
+# Entry by entry the largest of constraint tables on one grid
+proc alcorn::liberty::larger {result names} {
+    set first [lindex $names 0]
+    set rows [dict get $result constraint $first]
+    foreach name [lrange $names 1 end] {
+        if {![alcorn::char::samegrid [dict get $result grids $name] [dict get $result grids $first]]} {
+            alcorn::fail "[dict get $result cell]: $name and $first lie on different grids"
+        }
+        set rows [lmap row $rows other [dict get $result constraint $name] {
+            lmap value $row value2 $other {expr {max($value, $value2)}}
+        }]
+    }
+    return $rows
 }
 
 # LIBRARY

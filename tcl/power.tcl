@@ -4,6 +4,9 @@ namespace eval alcorn::power {}
 # Per input, the states of the other inputs and the stored value in
 # which an edge of that input moves no output.
 proc alcorn::power::quiet {cell pin} {
+    if {[dict exists $cell quiet $pin]} {
+        return [dict get $cell quiet $pin]
+    }
     if {[dict get $cell group] eq "latch"} {
         return [latchquiet $cell $pin]
     }
@@ -118,10 +121,22 @@ proc alcorn::power::prepare {ctx state {skip {}}} {
             }
         }
     }
-    return [dict create \
+    set result [dict create \
         $clock [list [expr {$r ? 0 : $c}] $clockedges] \
         $data [list $datastart $dataedges] \
         $clear [list 0 $clearedges]]
+
+    # the other inputs keep their held levels through the storing edge
+    foreach pin [alcorn::cell::inputs $cell] {
+        if {[dict exists $result $pin]} continue
+        set level [expr {[dict exists $cell held $pin] ? [dict get $cell held $pin] : 0}]
+        set edges {}
+        if {[dict exists $state $pin] && [dict get $state $pin] != $level} {
+            set edges [list [list 2.2e-9 [expr {$level ? "fall" : "rise"}] $fast]]
+        }
+        dict set result $pin [list $level $edges]
+    }
+    return $result
 }
 
 # A latch starts open with D at the stored value and its clear high,

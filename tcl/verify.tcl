@@ -182,6 +182,12 @@ proc alcorn::verify::direct {ctx points chosen dir} {
         lappend dirs [alcorn::char::batch [file join $dir p$k clock] $text]
         incr k
     }
+    set presets {}
+    if {[dict get $cell preset] ne {}} {
+        set presets [alcorn::char::slowest $ctx preset]
+        set presetstates [lsort -unique [concat {*}[dict values $presets]]]
+        lappend dirs {*}[clearruns $ctx $points $presetstates $dir preset]
+    }
     alcorn::jobs::run [concat $dirs [clearruns $ctx $points $states $dir]]
     set result {}
     set k 0
@@ -195,6 +201,10 @@ proc alcorn::verify::direct {ctx points chosen dir} {
             }
         }
         dict set result $point [dict merge [dict get $result $point] [clearpoint $cell $chosen [file join $dir p$k]]]
+        if {$presets ne {}} {
+            dict set result $point [dict merge [dict get $result $point] \
+                [clearpoint $cell $presets [file join $dir p$k preset] preset]]
+        }
         incr k
     }
     return $result
@@ -202,14 +212,15 @@ proc alcorn::verify::direct {ctx points chosen dir} {
 
 # Run folders of the clear decks at every point in every state, under
 # DIR/pK/STATE
-proc alcorn::verify::clearruns {ctx points states dir} {
+proc alcorn::verify::clearruns {ctx points states dir {which clear}} {
     set dirs {}
     set k 0
     foreach point $points {
         lassign $point slew load
         foreach side $states {
-            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
-            lappend dirs [alcorn::char::batch [file join $dir p$k [alcorn::char::sidename $side]] $text]
+            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]] $which] text
+            set folder [file join $dir p$k [expr {$which eq "clear" ? {} : $which}] [alcorn::char::sidename $side]]
+            lappend dirs [alcorn::char::batch $folder $text]
         }
         incr k
     }
@@ -218,9 +229,9 @@ proc alcorn::verify::clearruns {ctx points states dir} {
 
 # The clear arcs at one point, whose runs lie in DIR by side state: each
 # figure the largest over the states chosen for its output
-proc alcorn::verify::clearpoint {cell chosen dir} {
+proc alcorn::verify::clearpoint {cell chosen dir {which clear}} {
     set result {}
-    foreach {pin edge} [alcorn::char::cleared $cell] {
+    foreach {pin edge} [alcorn::char::cleared $cell $which] {
         foreach {kind name} {d delay t slew} {
             set worst {}
             foreach side [dict get $chosen $pin] {
@@ -230,7 +241,7 @@ proc alcorn::verify::clearpoint {cell chosen dir} {
                     set worst $value
                 }
             }
-            dict set result [dict get $cell clear]-$pin-$edge $name $worst
+            dict set result [dict get $cell $which]-$pin-$edge $name $worst
         }
     }
     return $result
@@ -467,6 +478,35 @@ proc alcorn::verify::largest {figures} {
     return $worst
 }
 
+# The outcomes of views that share one model value: its passing trial
+# passes only where it passes in every view, and its failing trial fails
+# where it fails in any
+proc alcorn::verify::joined {outcomes} {
+    if {[llength $outcomes] == 0} {
+        alcorn::fail "constraint check: no outcomes to join"
+    }
+    set passing pass
+    set failing pass
+    foreach pair $outcomes {
+        if {[llength $pair] != 2} {
+            alcorn::fail "constraint check: '$pair' is not a passing and a failing outcome"
+        }
+        lassign $pair one two
+        foreach outcome $pair {
+            if {$outcome ni {pass fail}} {
+                alcorn::fail "constraint check: '$outcome' is not a trial outcome"
+            }
+        }
+        if {$one eq "fail"} {
+            set passing fail
+        }
+        if {$two eq "fail"} {
+            set failing fail
+        }
+    }
+    return [list $passing $failing]
+}
+
 # Within when the passing trial passes and the failing one fails
 proc alcorn::verify::decide {passing failing} {
     foreach outcome [list $passing $failing] {
@@ -510,18 +550,27 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
     set dir [alcorn::path build verify $corner $cellname constraints]
     file delete -force $dir
 
-    # tables that the library carries
+    # tables that the library carries; the views of one pin, type and
+    # edge share one library table, its pairs and its verdict
     set text [alcorn::readfile $library]
     set present {}
     set absent {}
+    set groups {}
     set index 0
     dict for {name table} $all {
         incr index
         if {$only ne {} && $name ni $only} continue
         if {[carries $text $cellname [dict get $table pin] [dict get $table type] [dict get $table edge]_constraint]} {
             dict set present $name $table
-            lassign [dict get $ctx grids $name] index1 index2
-            dict set pairs $name [points $index1 $index2 $count $index]
+            set key [list [dict get $table pin] [dict get $table type] [dict get $table edge]]
+            if {![dict exists $groups $key]} {
+                lassign [dict get $ctx grids $name] index1 index2
+                set shared [points $index1 $index2 $count $index]
+            } else {
+                set shared [dict get $pairs [lindex [dict get $groups $key] 0]]
+            }
+            dict lappend groups $key $name
+            dict set pairs $name $shared
         } else {
             lappend absent $name
         }
@@ -549,14 +598,16 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
     alcorn::jobs::run $dirs $jobs
     set outcomes {}
     set bisect {}
-    dict for {name table} $present {
+    dict for {key names} $groups {
         set k 0
-        foreach pair [dict get $pairs $name] {
-            set result [alcorn::readfile [file join $dir $name d$k result.tcl]]
-            set verdict [decide {*}[dict get $result outcomes]]
-            dict set outcomes $name $k $verdict
+        foreach pair [dict get $pairs [lindex $names 0]] {
+            set results [lmap name $names {alcorn::readfile [file join $dir $name d$k result.tcl]}]
+            set verdict [decide {*}[joined [lmap result $results {dict get $result outcomes}]]]
+            dict set outcomes $key $k $verdict
             if {$k == 0 || $every || $verdict eq "miss"} {
-                lappend bisect $name $k
+                foreach name $names {
+                    lappend bisect $name $k
+                }
             }
             incr k
         }
@@ -572,14 +623,18 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
     alcorn::jobs::run $dirs $jobs
     set rows {}
     set failed 0
-    dict for {name table} $present {
+    dict for {key names} $groups {
+        set name [lindex $names 0]
         set pairlist [dict get $pairs $name]
-        set within [llength [lmap {k verdict} [dict get $outcomes $name] {expr {$verdict eq "within" ? $k : [continue]}}]]
+        set within [llength [lmap {k verdict} [dict get $outcomes $key] {expr {$verdict eq "within" ? $k : [continue]}}]]
         set figures {}
         foreach {bname k} $bisect {
             if {$bname ne $name} continue
             set pair [lindex $pairlist $k]
-            set direct [expr {1e9 * [alcorn::char::entry [file join $dir $name b$k]]}]
+            # the boundary of a shared table is the largest of its views'
+            set direct [::tcl::mathfunc::max {*}[lmap view $names {
+                expr {1e9 * [alcorn::char::entry [file join $dir $view b$k]]}
+            }]]
             lappend figures [list $pair [expr {1000 * ([dict get $model $name $pair] - $direct)}] \
                 [dict get $model $name $pair] $direct]
         }
@@ -589,7 +644,7 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
             incr failed
         }
         lassign $worst pair error value direct
-        lappend rows [format "| %s | %d | %d | %s ns | %.4f | %.4f | %+.1f ps | %s |" $name [llength $pairlist] $within \
+        lappend rows [format "| %s | %d | %d | %s ns | %.4f | %.4f | %+.1f ps | %s |" [join $names " and "] [llength $pairlist] $within \
             [join $pair {, }] $value $direct $error $verdict]
     }
     foreach name $absent {

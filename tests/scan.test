@@ -1,0 +1,248 @@
+source [file join [file dirname [info script]] helpers.tcl]
+source [file join $casedir char support.tcl]
+set globals [info globals]
+
+set scratch [chartest::scratch scan]
+set repository [alcorn::path]
+set cell [alcorn::cell::load sg13g2_sdfbbp_1]
+set tables [alcorn::constraint::tables $cell]
+
+proc scancontext {} {
+    set ctx [chartest::context $::scratch]
+    dict set ctx cell $::cell
+    dict for {name table} $::tables {
+        dict set ctx grids $name {{0.0186} {0.0186}}
+    }
+    return $ctx
+}
+
+# Level of NODE at TIME over a staged trial: its PWL story, or the DC
+# level of a held source
+proc levelat {built node off time} {
+    set prep [dict get $built prep]
+    if {[regexp -line "^V$node $node 0 (\\S+)\$" $prep -> value]} {
+        return $value
+    }
+    set tc [lindex [alcorn::constraint::timing [dict get $built window] $off] 0]
+    chartest::at [chartest::joined $prep [dict get $built deck] $node $off $tc] $time
+}
+
+# What a staged trial stores before its trial clock edge and what that
+# edge stores, read from the circuit: a low SET_B stores 1 over a low
+# RESET_B, and a clock rise takes SCD while SCE is high, else D. The
+# stored value is the one at READY, the end of the preparing edges.
+proc story {built off} {
+    set prep [dict get $built prep]
+    set ready [chartest::ready $prep]
+    set tc [lindex [alcorn::constraint::timing [dict get $built window] $off] 0]
+    set clock [chartest::joined $prep [dict get $built deck] CLK $off $tc]
+    set value {apply {{built off time q} {
+        lassign [lmap pin {SET_B RESET_B SCE SCD D} {expr {[levelat $built $pin $off $time] > 0.75}}] set reset select scan data
+        expr {!$set ? 1 : !$reset ? 0 : $q eq "edge" ? ($select ? $scan : $data) : $q}
+    }}}
+    set q 0
+    set stored {}
+    foreach crossing [chartest::crossings $clock 0.75] {
+        lassign $crossing time edge
+        if {$stored eq {} && $time > $ready} {
+            set stored [{*}$value $built $off $ready $q]
+        }
+        if {$edge eq "rise"} {
+            set q [{*}$value $built $off $time edge]
+        }
+    }
+    list $stored $q
+}
+
+# TABLES
+test tables-1 {the scan views, the inverted SCE view and the preset tables} -body {
+    dict map {name table} $tables {
+        list [dict get $table pin] [dict get $table edge] [dict get $table stored] [dict get $table expect] \
+            [alcorn::constraint::rail $table] [dict get $table family]
+    }
+} -result {setup_rise {D rise 0 1 0 setup_rise} setup_fall {D fall 1 0 0 setup_fall} hold_rise {D rise 1 0 0 hold_rise} hold_fall {D fall 0 1 0 hold_fall} recovery_rise {RESET_B rise 0 1 0 recovery_rise} removal_rise {RESET_B rise 0 0 0 removal_rise} setup_rise_SCD {SCD rise 0 1 0 setup_rise} setup_fall_SCD {SCD fall 1 0 0 setup_fall} hold_rise_SCD {SCD rise 1 0 0 hold_rise} hold_fall_SCD {SCD fall 0 1 0 hold_fall} setup_rise_SCE_D0 {SCE rise 0 1 0 setup_rise} setup_fall_SCE_D0 {SCE fall 1 0 0 setup_fall} hold_rise_SCE_D0 {SCE rise 1 0 0 hold_rise} hold_fall_SCE_D0 {SCE fall 0 1 0 hold_fall} setup_rise_SCE_D1 {SCE rise 1 0 0 setup_rise} setup_fall_SCE_D1 {SCE fall 0 1 0 setup_fall} hold_rise_SCE_D1 {SCE rise 0 1 0 hold_rise} hold_fall_SCE_D1 {SCE fall 1 0 0 hold_fall} recovery_rise_SET_B {SET_B rise 1 0 1 recovery_rise} removal_rise_SET_B {SET_B rise 1 1 1 removal_rise}}
+
+# Each deck, read through the cell's own logic, must store the table's
+# value before the trial, and at a relaxed offset the value it expects.
+test deck-1 {every table stores its stored value first and its expected value at a relaxed trial} -body {
+    set ctx [scancontext]
+    set wrong {}
+    dict for {name table} $tables {
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12]
+        set story [story $built 1e-9]
+        if {$story ne [list [dict get $table stored] [dict get $table expect]]} {
+            lappend wrong $name $story
+        }
+    }
+    set wrong
+} -result {}
+
+test deck-2 {the moving pin of each view crosses on its own edge} -body {
+    set ctx [scancontext]
+    dict map {name table} $tables {
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12]
+        set pin [dict get $table pin]
+        set tc [lindex [alcorn::constraint::timing [dict get $built window] 1e-9] 0]
+        lindex [chartest::crossings [chartest::joined [dict get $built prep] [dict get $built deck] $pin 1e-9 $tc] 0.75] end 1
+    }
+} -result {setup_rise rise setup_fall fall hold_rise rise hold_fall fall recovery_rise rise removal_rise rise setup_rise_SCD rise setup_fall_SCD fall hold_rise_SCD rise hold_fall_SCD fall setup_rise_SCE_D0 rise setup_fall_SCE_D0 fall hold_rise_SCE_D0 rise hold_fall_SCE_D0 fall setup_rise_SCE_D1 rise setup_fall_SCE_D1 fall hold_rise_SCE_D1 rise hold_fall_SCE_D1 fall recovery_rise_SET_B rise removal_rise_SET_B rise}
+
+# HELD PINS
+test held-1 {a held pin that no source drives is put in at its level, a driven one is left} -body {
+    set ctx [scancontext]
+    alcorn::char::heldsources $ctx [list "VSCE SCE 0 PWL(0 1.5)" "VD D 0 PWL(0 0)"]
+} -result {{VSCD SCD 0 0} {VSET_B SET_B 0 1.5}}
+
+test held-2 {a cell with nothing held gets no source} -body {
+    set ctx [chartest::context $scratch]
+    alcorn::char::heldsources $ctx {}
+} -result {}
+
+# The clear and preset decks hold the pins the other one does not move.
+test held-3 {the preset deck drives SET_B, the clear deck holds it high} -body {
+    set ctx [scancontext]
+    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15}] clear
+    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15} preset] preset
+    list [lsearch -all -inline -regexp [split $clear \n] {^VSET_B|^VSCE}] \
+        [regexp -line {^VSET_B SET_B 0 PWL\(0 1.5 4e-09 1.5 } $preset] \
+        [llength [regexp -all -inline -line {^VSET_B } $preset]]
+} -result {{{VSCE SCE 0 0} {VSET_B SET_B 0 1.5}} 1 1}
+
+test cleared-1 {a clear drops Q and raises Q_N, a preset the other way round} -body {
+    list [alcorn::char::cleared $cell] [alcorn::char::cleared $cell preset]
+} -result {{Q fall Q_N rise} {Q rise Q_N fall}}
+
+# SET_B PULSE
+# Q is clocked to 0 in every side state before SET_B is pulsed low, and
+# the pulse must leave Q at 1.
+test pulse-1 {the SET_B pulse starts from a stored 0 in each side state} -body {
+    set ctx [scancontext]
+    lmap side {{CLK 0 D 0} {CLK 0 D 1} {CLK 1 D 0} {CLK 1 D 1}} {
+        set built [alcorn::constraint::pulsedeck $ctx SET_B low 18.6e-12 1e-9 $side]
+        set prep [dict get $built prep]
+        set ready [chartest::ready $prep]
+        set clock [chartest::points $prep CLK]
+        set data [chartest::points $prep D]
+        set stored [lmap crossing [chartest::crossings $clock 0.75] {
+            expr {[lindex $crossing 1] eq "rise" ? [chartest::at $data [lindex $crossing 0]] > 0.75 : [continue]}
+        }]
+        list [lindex $stored end] [expr {[chartest::at $clock $ready] > 0.75}] [expr {[chartest::at $data $ready] > 0.75}] \
+            [regexp -line {^VSET_B SET_B 0 PWL\(0 1.5 \{} [dict get $built deck]] [dict get $built rule]
+    }
+} -result {{0 0 0 1 removal} {0 0 1 1 removal} {0 1 0 1 removal} {0 1 1 1 removal}}
+
+# The preset's removal and pulse keep Q at the preset 1: just inside and
+# just past 10 % of the rail below it, and a Q that the clear took.
+test presetrule-1 {Q kept at 1 passes, dipping past 10 % or held at 0 fails} -body {
+    set params {vdd 1.5 expect 1 rail 1}
+    lmap vmin {1.36 1.34 0.0} {
+        alcorn::outcome::judge [dict create settled 1 final [expr {max($vmin, 1.5 * ($vmin > 1))}] vmin $vmin vmax 1.5] removal $params
+    }
+} -result {pass fail fail}
+
+# SHARED TABLES
+# Two views on one grid whose entries each win somewhere
+set views [dict create cell sg13g2_sdfbbp_1 \
+    grids {one {{0.1 0.2} {0.1 0.3}} two {{0.1 0.2} {0.1 0.3}} three {{0.1 0.4} {0.1 0.3}}} \
+    constraint {one {{0.05 -0.02} {0.11 0.07}} two {{0.04 0.01} {0.12 0.06}} three {{0 0} {0 0}}}]
+
+test larger-1 {entry by entry the larger of two views} -body {
+    alcorn::liberty::larger $views {one two}
+} -result {{0.05 0.01} {0.12 0.07}}
+
+test larger-2 {the same in the other order} -body {
+    alcorn::liberty::larger $views {two one}
+} -result {{0.05 0.01} {0.12 0.07}}
+
+test larger-3 {one view is written as it is} -body {
+    alcorn::liberty::larger $views {one}
+} -result {{0.05 -0.02} {0.11 0.07}}
+
+test larger-4 {views on different grids fail} -body {
+    flowerror {alcorn::liberty::larger $views {one three}}
+} -result "sg13g2_sdfbbp_1: three and one lie on different grids"
+
+# A shared model value is within when its passing trial passes in every
+# view and its failing trial fails in at least one.
+test joined-1 {the passing trial fails in one view, first or last} -body {
+    list [alcorn::verify::joined {{fail fail} {pass pass}}] [alcorn::verify::joined {{pass pass} {fail fail}}]
+} -result {{fail fail} {fail fail}}
+
+test joined-2 {the failing trial fails in one view, first or last} -body {
+    list [alcorn::verify::joined {{pass fail} {pass pass}}] [alcorn::verify::joined {{pass pass} {pass fail}}]
+} -result {{pass fail} {pass fail}}
+
+test joined-3 {a single view is its own outcome} -body {
+    alcorn::verify::decide {*}[alcorn::verify::joined {{pass pass}}]
+} -result miss
+
+test joined-4 {a garbled outcome fails} -body {
+    flowerror {alcorn::verify::joined {{pass maybe}}}
+} -result "constraint check: 'maybe' is not a trial outcome"
+
+test joined-5 {a view with one outcome fails} -body {
+    flowerror {alcorn::verify::joined {{pass fail} {pass}}}
+} -result "constraint check: 'pass' is not a passing and a failing outcome"
+
+test joined-6 {no view fails} -body {
+    flowerror {alcorn::verify::joined {}}
+} -result "constraint check: no outcomes to join"
+
+# DESCRIPTIONS
+proc description {name map} {
+    set root [file join $::scratch cells-$name]
+    file mkdir [file join $root cells]
+    set text [alcorn::readfile [file join $::repository cells sg13g2_sdfbbp_1.tcl]]
+    alcorn::writefile [file join $root cells $name.tcl] [string map $map $text]
+    return $root
+}
+
+test description-1 {a held pin that is no input names the file} -setup {
+    set alcorn::root [description noheld {"set held \{SCE 0" "set held \{Q 0"}]
+} -body {
+    flowerror {alcorn::cell::load noheld}
+} -cleanup {
+    set alcorn::root $repository
+} -result "[file join $scratch cells-noheld cells noheld.tcl]: 'Q' is held or viewed but is no input pin"
+
+test description-2 {a held level that is no logic level names the file} -setup {
+    set alcorn::root [description nolevel {"held \{SCE 1 D 0\}" "held \{SCE 2 D 0\}"}]
+} -body {
+    flowerror {alcorn::cell::load nolevel}
+} -cleanup {
+    set alcorn::root $repository
+} -result "[file join $scratch cells-nolevel cells nolevel.tcl]: 'SCE' is held at '2', not 0 or 1"
+
+test description-3 {a view without its pin names the file} -setup {
+    set alcorn::root [description nopin {"SCD    \{pin SCD held" "SCD    \{held"}]
+} -body {
+    flowerror {alcorn::cell::load nopin}
+} -cleanup {
+    set alcorn::root $repository
+} -result "[file join $scratch cells-nopin cells nopin.tcl]: view SCD names no pin"
+
+test description-4 {a view's table without a pass rule names the cell, type and pin} -setup {
+    set alcorn::root [description norule {"\{pin SCE     related CLK type hold_rising     rule flipflop\}" ""}]
+} -body {
+    flowerror {alcorn::constraint::tables [alcorn::cell::load norule]}
+} -cleanup {
+    set alcorn::root $repository
+} -result "norule: the hold_rising arc of SCE has no pass rule"
+
+test inputs-1 {every input, the roles first} -body {
+    alcorn::cell::inputs $cell
+} -result {CLK D RESET_B SCD SCE SET_B}
+
+# CLEANUP
+foreach name {scancontext levelat story description} {
+    rename $name {}
+}
+chartest::cleanup
+apply {{keep} {
+    foreach name [info globals] {
+        if {$name ni $keep} {
+            unset ::$name
+        }
+    }
+}} $globals
+cleanupTests
