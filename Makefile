@@ -11,7 +11,7 @@ ALCORN = bin/alcorn
 RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff release-mapping
 
 setup:
 	sh .ci/setup
@@ -59,6 +59,10 @@ release: corners extract check
 	for corner in $(SHIPPED); do \
 	  $(ALCORN) release $$corner --cells '$(RELEASE_CELLS)' --from typ_1p50V_25C || exit 1; \
 	done
+
+# Yosys maps the counter and the latch design with every committed library
+release-mapping:
+	for corner in $(SHIPPED); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
 
 release-signoff:
 	signoff run signoff/alcorn.toml

@@ -126,4 +126,29 @@ proc alcorn::cmd::mapping {args} {
     puts "mapping $corner: the counter maps its $mapped flip-flops to [join [lsort -unique [alcorn::mapping::cells $library]] {, }]"
     set timed [alcorn::mapping::shift $library $dir]
     puts "mapping $corner: OpenSTA times a setup, hold, recovery and removal check on each of the shift register's $timed flip-flops"
+
+    # latches, where the library holds any
+    set latches [alcorn::mapping::latches $library]
+    if {$latches eq {}} {
+        puts "mapping $corner: the library holds no latch, so the latch design is not mapped"
+        return
+    }
+    set fields [list @DESIGN@ [alcorn::path synth latches.v] @TOP@ latches \
+        @LIBERTY@ $library @KIT@ $kit @STAT@ [file join $dir latches-stat.txt]]
+    set mapped [alcorn::mapping::synthesise $dir map $fields $library 2]
+    puts "mapping $corner: the latch design maps its $mapped latches to the library's [join $latches {, }]"
+}
+
+# Cells of a library whose storage is a latch group
+proc alcorn::mapping::latches {library} {
+    set result {}
+    set name {}
+    foreach line [split [alcorn::readfile $library] \n] {
+        if {[regexp {^  cell \((\S+)\)} $line -> found]} {
+            set name $found
+        } elseif {$name ne {} && [regexp {^    latch \(} $line]} {
+            lappend result $name
+        }
+    }
+    return $result
 }

@@ -89,6 +89,37 @@ test shift-unconstrained {a library whose flip-flops carry no constraints fails}
     set message
 } -match glob -result {*shift-sta.log: OpenSTA times 0 setup checks where 4 flip-flops need one each}
 
+# LATCHES
+proc latchlibrary {cells} {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-latches-[pid]]
+    set lines [list "library (x) \{"]
+    foreach {name group} $cells {
+        lappend lines "  cell ($name) \{" "    area : 1;" "    $group (IQ, IQN) \{" "    \}" "  \}"
+    }
+    lappend lines "\}"
+    alcorn::writefile [file join $dir x.lib] [join $lines \n]
+    return [file join $dir x.lib]
+}
+
+test latches-1 {the cells with a latch group, first or last} -body {
+    list [alcorn::mapping::latches [latchlibrary {sg13g2_dfrbp_1 ff sg13g2_dlhq_1 latch}]] \
+        [alcorn::mapping::latches [latchlibrary {sg13g2_dllrq_1 latch sg13g2_dfrbp_1 ff}]]
+} -result {sg13g2_dlhq_1 sg13g2_dllrq_1}
+
+test latches-2 {a library of flip-flops alone holds none} -body {
+    alcorn::mapping::latches [latchlibrary {sg13g2_dfrbp_1 ff sg13g2_dfrbp_2 ff}]
+} -result {}
+
+test latches-3 {a missing library fails} -body {
+    flowerror {alcorn::mapping::latches /nonexistent/x.lib}
+} -match glob -result {/nonexistent/x.lib*}
+
+test latches-4 {a latch left unmapped fails by name} -body {
+    flowerror {alcorn::mapping::judge {sg13g2_dlhq_1 1 $_DLATCH_NN0_ 1} sg13g2_dlhq_1 2 latches-stat.txt}
+} -result {latches-stat.txt: 1 unmapped $_DLATCH_NN0_}
+
+file delete -force [file dirname [latchlibrary {}]]
+rename latchlibrary {}
 unset shiftlog
 unset stat
 cleanupTests

@@ -65,6 +65,70 @@ test same-1 {tables that differ in leakage alone were checked alike, others not}
         [alcorn::release::same [dict replace $tables constraint {}] $tables]
 } -result {1 0}
 
+# ASSEMBLY FROM KEPT VERDICTS
+# A scratch root with the real cell descriptions, one kept verdict of
+# sg13g2_dfrbp_1 and none of sg13g2_dfrbp_2
+proc keptroot {} {
+    set root [file join $::scratch root]
+    file mkdir [file join $root build release typ_1p50V_25C]
+    if {![file exists [file join $root cells]]} {
+        file link -symbolic [file join $root cells] [file join $::repository cells]
+    }
+    set verdict [verdict sg13g2_dfrbp_1 pass]
+    dict set verdict minutes {char 1.0 checks 0.5}
+    dict set verdict text [alcorn::readfile [dict get $verdict tables]]
+    alcorn::writefile [file join $root build release typ_1p50V_25C sg13g2_dfrbp_1.verdict] $verdict
+    return $root
+}
+set repository [alcorn::path]
+
+test kept-1 {a cell with no verdict stands pending as not built, the other is assembled} -setup {
+    set alcorn::root [keptroot]
+} -body {
+    set output [file join $scratch kept-1.lib]
+    alcorn::cmd::release typ_1p50V_25C --cells {sg13g2_dfrbp_1 sg13g2_dfrbp_2} --assemble 1 --output $output
+    list [cells [alcorn::readfile $output]] [alcorn::readfile [alcorn::path build release typ_1p50V_25C pending]]
+} -cleanup {
+    set alcorn::root $repository
+} -output "release typ_1p50V_25C sg13g2_dfrbp_1: pass, 1.5 core-minutes (tables 1.0, own checks 0.5)
+release typ_1p50V_25C: 1 cells in [file join $scratch kept-1.lib]
+pending: alcorn:liberty:sg13g2_dfrbp_2/typ_1p50V_25C/present  not built at typ_1p50V_25C yet
+" -result {sg13g2_dfrbp_1 {alcorn:liberty:sg13g2_dfrbp_2/typ_1p50V_25C/present  not built at typ_1p50V_25C yet
+}}
+
+test kept-2 {tables changed after their checks are refused, naming the verdict} -setup {
+    set alcorn::root [keptroot]
+    set path [file join $scratch sg13g2_dfrbp_1 tables.tcl]
+    alcorn::writefile $path [dict replace [alcorn::readfile $path] constraint {}]
+} -body {
+    flowerror {alcorn::cmd::release typ_1p50V_25C --cells sg13g2_dfrbp_1 --assemble 1 --output [file join $scratch kept-2.lib]}
+} -cleanup {
+    set alcorn::root $repository
+} -result "[file join $scratch root build release typ_1p50V_25C sg13g2_dfrbp_1.verdict]: the tables of sg13g2_dfrbp_1 at typ_1p50V_25C changed after their checks"
+
+test kept-3 {tables whose leakage alone changed are assembled} -setup {
+    set alcorn::root [keptroot]
+    set path [file join $scratch sg13g2_dfrbp_1 tables.tcl]
+    alcorn::writefile $path [dict replace [alcorn::readfile $path] leakage {{CLK 0 D 0 RESET_B 0 IQ 0} 1.0}]
+} -body {
+    set output [file join $scratch kept-3.lib]
+    alcorn::cmd::release typ_1p50V_25C --cells sg13g2_dfrbp_1 --assemble 1 --output $output
+    cells [alcorn::readfile $output]
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -output "*1 cells in*" -result sg13g2_dfrbp_1
+
+test kept-4 {no verdict at all: no library, and the corner stands pending} -setup {
+    set alcorn::root [keptroot]
+    file delete [alcorn::path build release typ_1p50V_25C sg13g2_dfrbp_1.verdict]
+} -body {
+    set output [file join $scratch kept-4.lib]
+    alcorn::cmd::release typ_1p50V_25C --cells sg13g2_dfrbp_1 --assemble 1 --output $output
+    list [file exists $output] [lmap row [split [string trim [alcorn::readfile [alcorn::path build release typ_1p50V_25C pending]]] \n] {lindex $row 0}]
+} -cleanup {
+    set alcorn::root $repository
+} -match glob -output "*no library written*" -result {0 {alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present alcorn:liberty:typ_1p50V_25C/present}}
+
 # SUMMARY
 test largest-1 {the largest error in size, in both orders of the rows} -body {
     set rows {{| a | +1.0 ps | pass |} {| b | -7.5 ps | FAIL |} {| c | +2.0 ps | pass |}}
@@ -76,8 +140,8 @@ test largest-2 {rows without a figure fail} -body {
 } -result {release summary: no figure in the check rows}
 
 file delete -force $scratch
-foreach name {verdict cells square results} {
+foreach name {verdict cells square results keptroot} {
     rename $name {}
 }
-unset -nocomplain scratch cell failrow
+unset -nocomplain scratch cell failrow repository
 cleanupTests
