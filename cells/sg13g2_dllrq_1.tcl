@@ -25,8 +25,9 @@ set outputs {Q}
 # ARCS
 # The closing edge is GATE_N rising. RESET_B released before it lets Q
 # take D, which gives the recovery its reference delay; released after
-# it, Q stays 0, so the removal is judged on that rail by bisection. The
-# pulse widths are not characterised yet.
+# it, Q stays 0, so the removal is judged on that rail by bisection. A
+# low GATE_N pulse must pass D to Q; a low RESET_B pulse must clear the
+# closed latch for good.
 set arcs {
     {pin Q       related D       type combinational sense positive_unate}
     {pin Q       related GATE_N  type falling_edge  sense non_unate}
@@ -35,6 +36,8 @@ set arcs {
     {pin D       related GATE_N  type hold_rising     rule latch_hold search bisection}
     {pin RESET_B related GATE_N  type recovery_rising rule latch_setup}
     {pin RESET_B related GATE_N  type removal_rising  rule latch_hold search bisection}
+    {pin GATE_N  related GATE_N  type min_pulse_width levels {low} rule flipflop}
+    {pin RESET_B related RESET_B type min_pulse_width levels {low} rule removal}
 }
 
 # LEAKAGE STATES

@@ -60,6 +60,11 @@ on sg13g2_dllrq_1.
   that state is not offered. The recovery of RESET_B lets D (held high)
   through before the closing edge and uses the latch setup rule with
   RESET_B to Q as its delay; the removal keeps Q at 0 and is bisected.
+- The enable's pulse width is taken with the latch closed, 0 stored and D
+  high: a pulse to the open level must pass D to Q, with the delay from
+  its opening edge at most 10 % over that of a wide pulse. The low pulse
+  of RESET_B on sg13g2_dllrq_1 is taken on the closed latch holding 1,
+  which must end at 0 and stay there.
 
 Clock gate
 ----------
@@ -81,9 +86,8 @@ These stand in ``signoff/pending``:
 - The non-sequential SET_B to RESET_B checks of sg13g2_sdfbbp_1
   (``non_seq_setup_rising`` and ``non_seq_hold_rising``) have no pass rule
   yet and are not written, nor is the SET_B pulse width.
-- The pulse widths of sg13g2_lgcp_1 (CLK) and sg13g2_dllrq_1 (GATE_N low,
-  RESET_B low) are not characterised, and no ``min_pulse_width`` group is
-  written for them.
+- The pulse width of CLK on sg13g2_lgcp_1 is not characterised, and no
+  ``min_pulse_width`` group is written for it.
 - The release of RESET_B on sg13g2_dllrq_1 while the latch is open with D
   high raises Q (a ``preset``-type arc of RESET_B to Q rising); it is not
   characterised.

@@ -368,12 +368,22 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set clockedges {}
     set dataedges {}
     set clockstart 0
-    if {[dict get $cell group] eq "latch"} {
+    set datastart [expr {!$preset}]
+    set latch [expr {[dict get $cell group] eq "latch"}]
+    if {$latch && $pin eq $clock} {
         # the open latch stores 0, closes, and D rises before the pulse
         set ready 1e-9
-        set clockstart 1
-        set clockedges [list [list 0.2e-9 fall $fast]]
+        set clockstart [alcorn::latch::openlevel $cell]
+        set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
         set dataedges [list [list 0.5e-9 rise $fast]]
+        set datastart 0
+    } elseif {$latch} {
+        # the open latch takes 1 once its clear is released, closes, and D
+        # falls before the clear pulse
+        set ready 1.2e-9
+        set clockstart [alcorn::latch::openlevel $cell]
+        set clockedges [list [list 0.6e-9 [alcorn::latch::closing $cell] $fast]]
+        set dataedges [list [list 0.8e-9 fall $fast]]
     } elseif {$pin eq $clock} {
         set ready 0.5e-9
         set clockstart [expr {$level eq "low"}]
@@ -389,7 +399,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
             set dataedges [list [list 3e-9 [expr {$preset ? "rise" : "fall"}] $fast]]
         }
     }
-    set specs [list [list $clock $clockstart $clockedges] [list $data [expr {!$preset}] $dataedges] \
+    set specs [list [list $clock $clockstart $clockedges] [list $data $datastart $dataedges] \
         [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
     if {$preset} {
         lappend specs [list $pin 1 {}]
@@ -401,7 +411,15 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     # the pulse, in the trial's own time
     set T [expr {0.3e-9 + $r + $high}]
     set begin [format %.6g [expr {$T - $r / 2}]]
-    if {$pin eq $clock && $level eq "high"} {
+    set trigger rise
+    if {$latch && $pin eq $clock} {
+        # the enable leaves its closed level at T and opens the latch for off
+        set pulsed [pulse $clock $clock [expr {![alcorn::latch::openlevel $cell]}] $begin $slew $vdd]
+        set from [expr {$T - $r}]
+        set stop [expr {$T + $high + $r + 2e-9}]
+        set rule flipflop
+        set trigger [dict get $cell opening]
+    } elseif {$pin eq $clock && $level eq "high"} {
         set pulsed [pulse $clock $clock 0 $begin $slew $vdd]
         set from [expr {$T - $r}]
         set stop [expr {$T + $high + $r + 2e-9}]
@@ -423,8 +441,8 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]] \
         [format "meas tran vmax max v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]]]
     if {$rule eq "flipflop"} {
-        lappend measures [format "meas tran delay trig v(%s) val=%g td=%.6g rise=1 targ v(%s) val=%g td=%.6g cross=1" \
-            $clock $in $from $output $half $from]
+        lappend measures [format "meas tran delay trig v(%s) val=%g td=%.6g %s=1 targ v(%s) val=%g td=%.6g cross=1" \
+            $clock $in $from $trigger $output $half $from]
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew $slew"

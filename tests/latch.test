@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] helpers.tcl]
+source [file join $casedir char support.tcl]
 
 set latchdir [file join $casedir latch]
 set cell [alcorn::cell::load sg13g2_dlhq_1]
@@ -284,6 +285,7 @@ test reset-10 {Liberty: GATE_N to Q a falling edge, RESET_B to Q a clear, and th
     }
     dict set result passive RESET_B [dict create energy [dict create {GATE_N 1 IQ 0} {rise {0.0301 0.031} fall {0.0302 0.031}}] \
         capacitance {rise 0.003 fall 0.0031}]
+    dict set result pulse [dict create GATE_N_low {{0.0186 2.5074} {0.12 0.5}} RESET_B_low {{0.0186 2.5074} {0.14 0.6}}]
     set text [alcorn::liberty::cell $result [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
     set q [string range $text [string first "pin (Q)" $text] end]
     set arcs [lmap {whole body} [regexp -all -inline {timing \(\) \{(.*?)\n      \}} $q] {
@@ -296,6 +298,45 @@ test reset-10 {Liberty: GATE_N to Q a falling edge, RESET_B to Q a clear, and th
     list [regexp -inline {clear : "!RESET_B";} $text] $arcs $energy
 } -result {{{clear : "!RESET_B";}} {{D combinational 0.71} {GATE_N falling_edge 0.61} {RESET_B clear 0.81}} 0.0201}
 
+# PULSE WIDTHS
+# Each pulse deck, read through a plain latch (open at the enable's open
+# level, Q follows D, a low RESET_B forces 0): the value stored at READY,
+# the enable's level and D there, and the edge the delay starts from.
+proc pulsestory {ctx pin level} {
+    set cell [dict get $ctx cell]
+    set built [alcorn::constraint::pulsedeck $ctx $pin $level 18.6e-12 1e-9]
+    set prep [dict get $built prep]
+    set ready [chartest::ready $prep]
+    set enable [chartest::points $prep [dict get $cell clock]]
+    set data [chartest::points $prep D]
+    set clear [expr {[dict get $cell clear] eq {} ? {0 1.5} : [chartest::points $prep RESET_B]}]
+    set open [alcorn::latch::openlevel $cell]
+    set q 0
+    for {set t 0.0} {$t <= $ready} {set t [expr {$t + 1e-12}]} {
+        if {[chartest::at $clear $t] < 0.75} {
+            set q 0
+        } elseif {([chartest::at $enable $t] > 0.75) == $open} {
+            set q [expr {[chartest::at $data $t] > 0.75}]
+        }
+    }
+    set trigger [lindex [regexp -inline {trig v\(\w+\) val=\S+ td=\S+ (\w+)=1} [dict get $built measures]] 1]
+    list $q [expr {[chartest::at $enable $ready] > 0.75}] [expr {[chartest::at $data $ready] > 0.75}] $trigger [dict get $built rule]
+}
+
+test pulse-1 {a high GATE pulse of sg13g2_dlhq_1 starts closed with 0 stored and D high, from its rise} -body {
+    pulsestory $ctx GATE high
+} -result {0 0 1 rise flipflop}
+
+test pulse-2 {a low GATE_N pulse of sg13g2_dllrq_1 starts closed with 0 stored and D high, from its fall} -body {
+    pulsestory $resetctx GATE_N low
+} -result {0 1 1 fall flipflop}
+
+test pulse-3 {a low RESET_B pulse of sg13g2_dllrq_1 starts closed with 1 stored, judged on the rail} -body {
+    pulsestory $resetctx RESET_B low
+} -result {1 1 0 {} removal}
+
+rename pulsestory {}
+chartest::cleanup
 rename trials {}
 rename square {}
 rename latchresults {}
