@@ -260,13 +260,19 @@ Findings of the constraint review
        0.1 ps. It stands only when that trial passes and one 0.5 ps to the
        failing side fails, so the result brackets the boundary as closely
        as the bisection. Anything else goes to the bisection, which starts
-       from the closest pass and fail already seen.
+       from the closest pass and fail already seen. Where only fails were
+       seen, that start can lie so close to the bracket's end that four
+       widenings do not reach the boundary (the recovery of SET_B on
+       sg13g2_sdfbbp_1 at a SET_B slew of 0.64 ns), so a start that does not
+       hold is given up for the bracket's own ends.
      - ``tests/bisect.test`` on the recorded push-out sweep of the setup of
        D falling at 0.25 ns and 0.25 ns: the secant lands within the
        resolution from either side; a second trial that reads 1.5 ps short
        puts the estimate 2.0 ps to the passing side and the bisection is
        taken; a prediction in the dip, or where Q does not capture, goes to
-       the bisection; a bracket that never holds and a crashed trial fail.
+       the bisection; a bracket that never holds and a crashed trial fail;
+       a start from one side too close to widen to a boundary 155 ps past
+       the bracket is dropped for the bracket's own ends.
 
 Measured figures
 ----------------

@@ -237,8 +237,20 @@ proc alcorn::bisect::secant {trial predicted low high target options} {
         lset ends [expr {$sign > 0 ? 0 : 1}] $fail
     }
     set known [dict map {offset result} $seen {dict get $result outcome}]
+    set Outcomeonly::count 0
     set search [dict merge $bisection [dict create passing $passing tolerance $resolution known $known]]
-    set result [search [list alcorn::bisect::Outcomeonly $trial] {*}$ends $search]
+    if {[catch {search [list alcorn::bisect::Outcomeonly $trial] {*}$ends $search} result options]} {
+        set Outcomeonly::last $Outcomeonly::count
+        # Ends drawn from the outcomes of one side can lie so close that
+        # their widenings never reach the boundary; the bracket's own ends
+        # are widened next, with what was seen kept.
+        if {$ends eq [list $low $high] || ![string match "bisection: bracket * does not hold *" $result]} {
+            return -options $options $result
+        }
+        set result [search [list alcorn::bisect::Outcomeonly $trial] $low $high $search]
+        set reason "$reason, ends from one side too close"
+        dict set result trials [expr {[dict get $result trials] + $Outcomeonly::last}]
+    }
     dict set result trials [expr {$trials + [dict get $result trials]}]
     dict set result method bisection
     dict set result reason $reason
@@ -265,7 +277,15 @@ proc alcorn::bisect::Outcome {trial offset seenName countName} {
     return [dict get [Measured $trial $offset seen count] outcome]
 }
 
+# Trials run by the fallback's searches, counted so that a search given
+# up on still counts its trials
+namespace eval alcorn::bisect::Outcomeonly {
+    variable count 0
+    variable last 0
+}
+
 proc alcorn::bisect::Outcomeonly {trial offset} {
+    incr Outcomeonly::count
     set result [{*}$trial $offset]
     if {[catch {dict get $result outcome} outcome]} {
         alcorn::fail "secant: trial at offset $offset returned '$result', not an outcome"

@@ -236,6 +236,26 @@ test secant-bracket {a bracket that never holds fails} -body {
     flowerror {alcorn::bisect::secant {apply {{x} {list outcome pass pushout 1e-12}}} 0 -32e-12 32e-12 10e-12 {passing high}}
 } -match glob -result {bisection: bracket * does not hold after 4 widenings*}
 
+# The recovery of SET_B on sg13g2_sdfbbp_1 at typ_1p50V_25C (SET_B slew
+# 0.64 ns) was predicted at 113 ps and lies far above; a second trial past
+# the bracket leaves a single failing trial 5.4 ps below its high end, too
+# close for four widenings to reach 300 ps.
+proc farTrial {offset} {
+    lappend ::calls $offset
+    list outcome [expr {$offset >= 300e-12 ? "pass" : "fail"}] pushout [expr {20e-12 * exp((300e-12 - $offset) / 100e-12)}]
+}
+
+test secant-far {ends from one side too close to widen are dropped for the bracket's own} -body {
+    set calls {}
+    set result [alcorn::bisect::secant farTrial 140e-12 81.4e-12 145.4e-12 20e-12 {passing high}]
+    list [dict get $result method] [dict get $result reason] \
+        [expr {abs([dict get $result value] - 300e-12) <= 0.5e-12}] [expr {[dict get $result trials] == [llength $calls]}]
+} -result {bisection {second trial outside the bracket, ends from one side too close} 1 1}
+
+test secant-far-never {the bracket's own ends that never hold still fail} -body {
+    flowerror {alcorn::bisect::secant farTrial 140e-12 81.4e-12 145.4e-12 20e-12 {passing high bisection {widenings 1}}}
+} -match glob -result {bisection: bracket 8.14e-11 2.094e-10 does not hold after 1 widenings*}
+
 test secant-crash {a trial that fails as a job stops the search} -body {
     flowerror {alcorn::bisect::secant brokenTrial 0 -32e-12 32e-12 10e-12 {passing high}}
 } -result {pipe.sp line 12: ngspice error: 'tran simulation(s) aborted'}
@@ -268,4 +288,5 @@ test search-known {known outcomes are not run again} -body {
     list [summary $result 10.3e-12] [llength $calls]
 } -result {{200 1 7 0 7} 7}
 
+rename farTrial {}
 cleanupTests
