@@ -314,7 +314,12 @@ proc alcorn::char::cpu {dir} {
     set result {}
     foreach path [exec find $dir -name cpu.txt] {
         set part [lindex [file split [string range $path [string length $dir]+1 end]] 0]
-        lassign [split [string trim [alcorn::readfile $path]]] user system
+        # a job that failed is counted too, below the exit line of time
+        set lines [split [string trim [alcorn::readfile $path]] \n]
+        if {[llength $lines] == 2 && [regexp {^Command exited with non-zero status \d+$} [lindex $lines 0]]} {
+            set lines [lrange $lines 1 end]
+        }
+        lassign [expr {[llength $lines] == 1 ? [split [lindex $lines 0]] : {}}] user system
         if {![string is double -strict $user] || ![string is double -strict $system]} {
             alcorn::fail "$path: no CPU seconds"
         }

@@ -168,6 +168,18 @@ test cpu-1 {CPU minutes summed per part, fractions included} -body {
     list [format %.4f [dict get $parts clock]] [format %.4f [dict get $parts setup_rise]]
 } -result {1.0017 0.1010}
 
+test cpu-3 {a job that failed counts its CPU seconds below the exit line} -body {
+    set dir [file join $scratch cpu3]
+    alcorn::writefile [file join $dir setup_rise e3_0 cpu.txt] "Command exited with non-zero status 1\n8.28 0.10\n"
+    format %.3f [dict get [alcorn::char::cpu $dir] setup_rise]
+} -result 0.140
+
+test cpu-4 {any other first line fails naming the file} -body {
+    set dir [file join $scratch cpu4]
+    alcorn::writefile [file join $dir clock s0 cpu.txt] "Killed\n8.28 0.10\n"
+    flowerror {alcorn::char::cpu $dir}
+} -result "[file join $scratch cpu4 clock s0 cpu.txt]: no CPU seconds"
+
 test cpu-2 {a garbled CPU file fails naming it} -body {
     set dir [file join $scratch cpu2]
     alcorn::writefile [file join $dir clock s0 cpu.txt] "Command exited with non-zero status 1\n"
