@@ -10,6 +10,15 @@ set sg13g2_dfrbp_1/slow_1p08V_125C {
         {hold_rise: grown once against 3.5 ps, worst probe 3.3 ps at 0.76185 1.2805 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p08V_125C, 2026-12-20)}
     }
 }
+set sg13g2_dfrbp_1/typ_1p20V_25C {
+    hold_rise {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {hold_rise: grown once against 3.5 ps, worst probe 2.8 ps at 0.554375 0.76185 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p20V_25C, 2026-12-20)}
+    }
+}
 set sg13g2_dfrbp_1/typ_1p50V_25C {
     setup_rise {
         {0.0186 0.08773 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
@@ -84,12 +93,12 @@ set sg13g2_dfrbp_1/typ_1p50V_125C {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
     }
 }
-set sg13g2_dfrbp_1/typ_1p20V_25C {
-    hold_rise {
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+set sg13g2_lgcp_1/slow_1p08V_125C {
+    hold_fall {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.2805 1.436 1.747 2.1272 2.5074}
+        {0.0186 0.08773 0.139572 0.191415 0.243257 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
-        {hold_rise: grown once against 3.5 ps, worst probe 2.8 ps at 0.554375 0.76185 ns (bin/alcorn refine sg13g2_dfrbp_1 typ_1p20V_25C, 2026-12-20)}
+        {hold_fall: grown 3 times against 3.5 ps, worst probe 3.3 ps at 2.1272 1.436 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p08V_125C, 2026-12-20)}
     }
 }

@@ -87,10 +87,10 @@ proc alcorn::char::template {spec name} {
 # Index vectors per table. Delay and slew take the kit's vectors, or the
 # ones config/grids.tcl keeps for the cell's process family. Each
 # constraint table has its own pair per corner, kept under CELL/CORNER;
-# a table takes the pair of the nearest kept corner of the cell, or else
-# of the cell its description names as like, or else points spaced by
-# the bend. REFINED names the tables whose kept
-# vectors are used (or is all).
+# a table takes the pair of the nearest kept corner that keeps it, of the
+# cell or of the cell its description names as like (the cell's own on
+# the same corner), or else points spaced by the bend. REFINED names the
+# tables whose kept vectors are used (or is all).
 proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
     variable bendpoints
     set kept [alcorn::config grids]
@@ -101,18 +101,14 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
     foreach table $constraints {
         dict set result $table [list $start $start]
     }
-    # the like cell's keys first and the cell's own last, each from the
-    # farthest kept corner, so each table ends with the nearest corner of
-    # the cell itself that keeps it, or else of the like cell
-    set sources [concat $like $cellname]
+    # the farthest kept corner first, so each table ends with the nearest
+    # corner that keeps it
     set keys {}
-    foreach source $sources {
+    foreach source [concat $like $cellname] {
         lappend keys $source {delay}
     }
-    foreach source $sources {
-        foreach key [lreverse [ranked $source $corner $kept]] {
-            lappend keys $key $constraints
-        }
+    foreach key [lreverse [ranked [concat $cellname $like] $corner $kept]] {
+        lappend keys $key $constraints
     }
     foreach {key tables} $keys {
         if {![dict exists $kept $key]} continue
@@ -138,20 +134,23 @@ proc alcorn::char::nearest {cellname corner kept} {
     return [lindex [ranked $cellname $corner $kept] 0]
 }
 
-# Every kept CELL/CORNER key, the nearest first
-proc alcorn::char::ranked {cellname corner kept} {
-    if {$cellname eq {}} {
-        return {}
-    }
+# Every kept CELL/CORNER key of the cells named, the nearest first; on
+# one corner the cell named first comes first
+proc alcorn::char::ranked {cellnames corner kept} {
     lassign [alcorn::corners::parse $corner] process vdd temp
     set ranked {}
-    foreach key [dict keys $kept $cellname/*] {
-        lassign [alcorn::corners::parse [lindex [split $key /] 1]] otherprocess othervdd othertemp
-        lappend ranked [list [expr {$otherprocess ne $process}] [expr {abs($othertemp - $temp)}] \
-            [expr {abs($othervdd - $vdd)}] $key]
+    set preference 0
+    foreach cellname $cellnames {
+        foreach key [dict keys $kept $cellname/*] {
+            lassign [alcorn::corners::parse [lindex [split $key /] 1]] otherprocess othervdd othertemp
+            lappend ranked [list [expr {$otherprocess ne $process}] [expr {abs($othertemp - $temp)}] \
+                [expr {abs($othervdd - $vdd)}] $key $preference]
+        }
+        incr preference
     }
     # lsort is stable, so the last sort decides first
     set ranked [lsort -index 3 $ranked]
+    set ranked [lsort -integer -index 4 $ranked]
     set ranked [lsort -real -index 2 $ranked]
     set ranked [lsort -real -index 1 $ranked]
     set ranked [lsort -integer -index 0 $ranked]

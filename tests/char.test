@@ -87,20 +87,23 @@ test grids-1a {a cell with no kept vectors starts from the cell it is like} -bod
     list [dict get $like delay] [dict get $like setup_rise] [lindex [dict get $alone delay] 1] [lindex [dict get $alone setup_rise] 1 1]
 } -result {{{0.0186 1 2.5074} {0.001 0.3}} {{0.0186 0.5 2.5074} {0.0186 2.5074}} {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3} 0.08773}
 
-# The cell's own kept corner wins over a nearer one of the like cell, and
-# the tables it does not keep still come from the like cell.
-test grids-1b {own kept tables and the like cell's for the rest} -body {
+# Each table comes from the nearest corner that keeps it, the cell's own
+# or the like cell's; on one corner the cell's own wins.
+test grids-1b {own kept tables and the like cell's, the nearest corner for each} -body {
     set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
     keptgrids {
         set sg13g2_dfrbp_1/typ_1p20V_25C {setup_rise {{0.0186 0.3 2.5074} {0.0186 2.5074}} hold_fall {{0.0186 0.4 2.5074} {0.0186 2.5074}}}
         set sg13g2_lgcp_1/slow_1p08V_125C {hold_fall {{0.0186 0.6 2.5074} {0.0186 2.5074}}}
+        set sg13g2_dfrbp_1/slow_1p08V_125C {hold_fall {{0.0186 0.7 2.5074} {0.0186 2.5074}}}
     } {
         set near [alcorn::char::grids sg13g2_lgcp_1 slow_1p08V_125C $delay all sg13g2_dfrbp_1]
+        set slow [alcorn::char::grids sg13g2_lgcp_1 slow_1p35V_125C $delay all sg13g2_dfrbp_1]
         set far [alcorn::char::grids sg13g2_lgcp_1 typ_1p20V_25C $delay all sg13g2_dfrbp_1]
     }
     list [lindex [dict get $near hold_fall] 0 1] [lindex [dict get $near setup_rise] 0 1] \
+        [lindex [dict get $slow hold_fall] 0 1] \
         [lindex [dict get $far hold_fall] 0 1] [lindex [dict get $far setup_rise] 0 1] [llength [lindex [dict get $far hold_rise] 0]]
-} -result {0.6 0.3 0.6 0.3 7}
+} -result {0.6 0.3 0.6 0.4 0.3 7}
 
 # NEAREST KEPT CORNER
 # Same process first, then temperature, then supply; each case with the
