@@ -225,11 +225,15 @@ Findings of the constraint review
        constraint tables of the six cells.
      - high
      - The characterisation prints the core-minutes of each table and of
-       the corner, and CI prints its stage times. The release build, which
-       starts each corner from the kept vectors of the nearest refined
-       corner of its family, is not built yet.
-     - The figures of the sample below; the release itself stands in
-       ``signoff/pending`` (``alcorn:liberty:*/present``).
+       the corner, and CI prints its stage times. The release build takes
+       each constraint table from the nearest kept corner that keeps it
+       (the same process first, then temperature, then supply), of the cell
+       itself or of the cell its description names as ``like``, the cell's
+       own winning on one corner. A refinement at one corner therefore
+       moves the vectors of the corners that have none nearer.
+     - The figures of the sample below and ``reports/release.md`` for the
+       shipped corners; the corners the kit does not ship stand in
+       ``signoff/pending`` (``alcorn:liberty:CORNER/present``).
    * - 12
      - A relaxed trial shared per clock slew breaks latch setup, whose
        reference delay is D to Q and moves with the D slew.
