@@ -231,7 +231,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             } elseif {$type eq "rising_edge"} {
                 set released [concat $clear $preset]
                 lappend out "        when : \"[join $released &]\";" \
-                    "        sdf_cond : \"[join [lmap name $released {string cat $name " == 1'b1"}] { \&\& }]\";"
+                    "        sdf_cond : \"[join [lmap name $released {string cat $name " == 1'b1"}] { && }]\";"
                 set source [dict get $result clock]
                 set edges {rise fall}
             } elseif {[dict get $arc related] eq $preset} {

@@ -188,6 +188,84 @@ test joined-6 {no view fails} -body {
     flowerror {alcorn::verify::joined {}}
 } -result "constraint check: no outcomes to join"
 
+# LIBERTY
+# The sg13g2_dfrbp_1 fixture grown to the scan flip-flop: each new table
+# starts with its own value, and the SCE_D1 view wins at two entries.
+source [file join $casedir liberty tables.tcl]
+proc scanresults {} {
+    set saved $::cell
+    set ::cell [alcorn::cell::load sg13g2_dfrbp_1]
+    set result [results]
+    set ::cell $saved
+    dict set result cell sg13g2_sdfbbp_1
+    set preset {}
+    foreach {name first} {d_Q_rise 0.85 t_Q_rise 0.95 e_Q_rise 0.0205 d_Q_N_fall 0.86 t_Q_N_fall 0.96 e_Q_N_fall 0.0206} {
+        dict set preset $name [square $first]
+    }
+    dict set result preset $preset
+    set slews [lindex [dict get $result grids delay] 0]
+    foreach {name first} {setup_rise_SCD 0.13 setup_fall_SCD 0.14 hold_rise_SCD 0.23 hold_fall_SCD 0.24
+            setup_rise_SCE_D0 0.15 setup_fall_SCE_D0 0.16 hold_rise_SCE_D0 0.25 hold_fall_SCE_D0 0.26
+            setup_rise_SCE_D1 0.151 setup_fall_SCE_D1 0.159 hold_rise_SCE_D1 0.249 hold_fall_SCE_D1 0.261
+            recovery_rise_SET_B 0.33 removal_rise_SET_B 0.43} {
+        dict set result grids $name [list $slews $slews]
+        dict set result constraint $name [square $first]
+    }
+    dict set result pulse SET_B_low [list $slews {0.54 0.6}]
+    foreach pin {SCD SCE SET_B} {
+        foreach state [alcorn::power::quiet $::cell $pin] {
+            dict set result passive $pin energy $state {rise {0.0301 0.031} fall {0.0302 0.031}}
+        }
+        dict set result passive $pin capacitance {rise 0.002 fall 0.0021}
+    }
+    set leakage {}
+    foreach state [dict get $::cell states] {
+        lappend leakage $state 1000.0
+    }
+    dict set result leakage $leakage
+    return $result
+}
+
+# The timing groups of a pin, each as its related pin, type and the first
+# value of each table in it
+proc groups {text pin} {
+    set start [string first "    pin ($pin) \{" $text]
+    set end [string first "\n    \}" $text $start]
+    set result {}
+    set body [string range $text $start $end]
+    set power [string first "      internal_power () \{" $body]
+    set body [string range $body 0 [expr {$power < 0 ? "end" : $power - 1}]]
+    foreach chunk [lrange [split [string map [list "      timing () \{" \x01] $body] \x01] 1 end] {
+        regexp {related_pin : "(\w+)";} $chunk -> related
+        regexp {timing_type : (\w+);} $chunk -> type
+        set firsts [lmap {whole group first} [regexp -all -inline {(\w+) \(\w+\) \{[^\}]*?values \("([0-9.]+)} $chunk] {list $group $first}]
+        lappend result [list $related $type {*}$firsts]
+    }
+    return $result
+}
+
+test liberty-1 {the ff group with its preset, and CLK to Q only with both asynchronous pins released} -body {
+    set text [alcorn::liberty::cell [scanresults] [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+    regexp {ff \(IQ, IQN\) \{([^\}]*)\}} $text -> ff
+    list [regsub -all {\s+} [string trim $ff] { }] [lsort -unique [regexp -all -inline {when : "RESET_B&SET_B";} $text]] \
+        [lsort -unique [regexp -all -inline {sdf_cond : "[^"]*";} $text]]
+} -result {{clocked_on : "CLK"; next_state : "(D&!SCE)|(SCD&SCE)"; clear : "!RESET_B"; preset : "!SET_B"; clear_preset_var1 : "H"; clear_preset_var2 : "L";} {{when : "RESET_B&SET_B";}} {{sdf_cond : "RESET_B == 1'b1 && SET_B == 1'b1";}}}
+
+test liberty-2 {SET_B raises Q as a preset and drops Q_N as a clear} -body {
+    set text [alcorn::liberty::cell [scanresults] [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+    lmap pin {Q Q_N} {
+        lmap group [groups $text $pin] {lrange $group 0 2}
+    }
+} -result {{{CLK rising_edge {cell_rise 0.61}} {RESET_B clear {cell_fall 0.81}} {SET_B preset {cell_rise 0.85}}} {{CLK rising_edge {cell_rise 0.63}} {RESET_B preset {cell_rise 0.82}} {SET_B clear {cell_fall 0.86}}}}
+
+# The SCE tables are the larger of the two views entry by entry: 0.151
+# over 0.15 at the first entry of setup_rise, 0.16 over 0.159 at that of
+# setup_fall, and the same for hold.
+test liberty-3 {each constraint of SCE is the larger of its two views} -body {
+    set text [alcorn::liberty::cell [scanresults] [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+    list [groups $text SCE] [lrange [groups $text SET_B] 0 1]
+} -result {{{CLK setup_rising {rise_constraint 0.151} {fall_constraint 0.16}} {CLK hold_rising {rise_constraint 0.25} {fall_constraint 0.261}}} {{CLK recovery_rising {rise_constraint 0.33}} {CLK removal_rising {rise_constraint 0.43}}}}
+
 # DESCRIPTIONS
 proc description {name map} {
     set root [file join $::scratch cells-$name]
@@ -234,7 +312,7 @@ test inputs-1 {every input, the roles first} -body {
 } -result {CLK D RESET_B SCD SCE SET_B}
 
 # CLEANUP
-foreach name {scancontext levelat story description} {
+foreach name {scancontext levelat story description scanresults square results groups} {
     rename $name {}
 }
 chartest::cleanup
