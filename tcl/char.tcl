@@ -17,7 +17,8 @@ proc alcorn::char::context {cellname corner {refined all}} {
 
     alcorn::check::passed $cellname $netlist
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
-    set grids [alcorn::char::grids $cellname $corner $delay $refined [dict get $cell like]]
+    set names [dict keys [alcorn::constraint::tables $cell]]
+    set grids [alcorn::char::grids $cellname $corner $delay $refined [dict get $cell like] $names]
     # pulse widths grow smoothly with slew, so they keep the kit's four slews
     dict set grids pulse [lrange [dict get [alcorn::char::template $spec CONSTRAINT_4x4] indices] 1 1]
     dict set grids passive [list [passiveindex $spec]]
@@ -90,8 +91,9 @@ proc alcorn::char::template {spec name} {
 # a table takes the pair of the nearest kept corner that keeps it, of the
 # cell or of the cell its description names as like (the cell's own on
 # the same corner), or else points spaced by the bend. REFINED names the
-# tables whose kept vectors are used (or is all).
-proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
+# tables whose kept vectors are used (or is all); NAMES are the cell's own
+# tables that a kept corner may hold besides the six of a flip-flop.
+proc alcorn::char::grids {cellname corner delay {refined all} {like {}} {names {}}} {
     variable bendpoints
     set kept [alcorn::config grids]
     set slews [lindex [dict get $delay indices] 0]
@@ -108,7 +110,7 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}}} {
         lappend keys $source {delay}
     }
     foreach key [lreverse [ranked [concat $cellname $like] $corner $kept]] {
-        lappend keys $key $constraints
+        lappend keys $key [lsort -unique [concat $constraints $names]]
     }
     foreach {key tables} $keys {
         if {![dict exists $kept $key]} continue

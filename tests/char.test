@@ -145,6 +145,17 @@ test nearest-5 {no kept corner} -body {
     alcorn::char::nearest cell typ_1p20V_25C {other/typ_1p20V_25C {}}
 } -result {}
 
+test grids-3 {a table of the cell's own beyond the six is taken from its kept corner} -body {
+    set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
+    keptgrids {
+        set sg13g2_sdfbbp_1/typ_1p50V_25C {recovery_rise_SET_B {{0.0186 0.7 2.5074} {0.0186 2.5074}}}
+    } {
+        set grids [alcorn::char::grids sg13g2_sdfbbp_1 typ_1p20V_25C $delay all sg13g2_dfrbp_1 {recovery_rise_SET_B}]
+        set message [flowerror {alcorn::char::grids sg13g2_sdfbbp_1 typ_1p20V_25C $delay all sg13g2_dfrbp_1}]
+    }
+    list [lindex [dict get $grids recovery_rise_SET_B] 0 1] [llength [lindex [dict get $grids recovery_rise] 0]] $message
+} -result {0.7 7 {config/grids.tcl: sg13g2_sdfbbp_1/typ_1p50V_25C holds an unknown table 'recovery_rise_SET_B'}}
+
 test grids-2 {an unknown table under a corner fails naming it} -body {
     set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
     keptgrids "set sg13g2_dfrbp_1/typ_1p50V_25C {setup_sideways {{1 2} {3 4}}}" {
