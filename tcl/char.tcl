@@ -315,8 +315,11 @@ proc alcorn::char::cpu {dir} {
     set result {}
     foreach path [exec find $dir -name cpu.txt] {
         set part [lindex [file split [string range $path [string length $dir]+1 end]] 0]
-        # a job that failed is counted too, below the exit line of time
-        set lines [split [string trim [alcorn::readfile $path]] \n]
+        # a job that failed is counted too, below the exit line of time; a
+        # job stopped before time wrote anything is run again and counted then
+        set text [string trim [alcorn::readfile $path]]
+        if {$text eq {} && ![file exists [file join [file dirname $path] done]]} continue
+        set lines [split $text \n]
         if {[llength $lines] == 2 && [regexp {^Command exited with non-zero status \d+$} [lindex $lines 0]]} {
             set lines [lrange $lines 1 end]
         }

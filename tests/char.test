@@ -188,6 +188,15 @@ test cpu-3 {a job that failed counts its CPU seconds below the exit line} -body 
     format %.3f [dict get [alcorn::char::cpu $dir] setup_rise]
 } -result 0.140
 
+test cpu-5 {an empty CPU file of a stopped job is not counted, of a finished one it fails} -body {
+    set dir [file join $scratch cpu5]
+    alcorn::writefile [file join $dir clock s0 cpu.txt] "30.5 0.1\n"
+    alcorn::writefile [file join $dir clock s1 cpu.txt] ""
+    set stopped [format %.4f [dict get [alcorn::char::cpu $dir] clock]]
+    alcorn::writefile [file join $dir clock s1 done] ""
+    list $stopped [flowerror {alcorn::char::cpu $dir}]
+} -result [list 0.5100 "[file join $scratch cpu5 clock s1 cpu.txt]: no CPU seconds"]
+
 test cpu-4 {any other first line fails naming the file} -body {
     set dir [file join $scratch cpu4]
     alcorn::writefile [file join $dir clock s0 cpu.txt] "Killed\n8.28 0.10\n"
