@@ -115,6 +115,10 @@ proc alcorn::liberty::when {state cell} {
 # measured miss stands against them in signoff/pending.
 proc alcorn::liberty::cell {result scales {leaveout {}}} {
     set name [dict get $result cell]
+    # tables the release leaves out of this cell alone
+    if {[dict exists $result leaveout]} {
+        lappend leaveout {*}[dict get $result leaveout]
+    }
     set cell [alcorn::cell::load $name]
     set grids [dict get $result grids]
     set time [dict get $scales time]

@@ -48,8 +48,10 @@ proc alcorn::release::same {tables checked} {
 
 # ASSEMBLY
 # The library of the cells that passed, and a pending row for each cell
-# that missed, naming its measured errors. Returns {library rows}; the
-# library is empty when no cell passed.
+# that missed, naming its measured errors. A cell whose misses are all
+# constraint tables is written without them, and each stands pending as
+# an arc. Returns {library rows}; the library is empty when no cell is
+# written.
 proc alcorn::release::assemble {corner verdicts command} {
     set results {}
     set rows {}
@@ -63,14 +65,45 @@ proc alcorn::release::assemble {corner verdicts command} {
         }
         set errors [lmap row [dict get $verdict missed] {
             set cells [lmap cell [split [string trim $row |] |] {string trim $cell}]
-            format "%s %s" [lindex $cells 0] [lindex $cells end-1]
+            list [lindex $cells 0] [lindex $cells end-1]
         }]
-        lappend rows "alcorn:liberty:$cellname/$corner/present  left out of $corner by our own checks: [join $errors {; }]"
+        set tables [arcmisses $verdict]
+        if {$tables ne {}} {
+            set result [alcorn::readfile [dict get $verdict tables]]
+            dict set result leaveout $tables
+            lappend results $result
+            foreach error $errors {
+                lassign $error names figure
+                lappend rows "arc:$cellname/$corner/[lindex [split $names] 0]  left out of $corner by our own checks: $names $figure"
+            }
+            continue
+        }
+        lappend rows "alcorn:liberty:$cellname/$corner/present  left out of $corner by our own checks: [join [lmap error $errors {join $error}] {; }]"
     }
     if {[llength $results] == 0} {
         return [list {} [concat $rows [list "alcorn:liberty:$corner/present  no cell of $corner passed our own checks"]]]
     }
     return [list [alcorn::liberty::library $corner $results {} $command] $rows]
+}
+
+# The constraint tables of a missed verdict, when its misses are all
+# constraint rows; else none, and the whole cell is left out
+proc alcorn::release::arcmisses {verdict} {
+    if {![dict exists $verdict constraints] || ![dict exists $verdict unseen]} {
+        return {}
+    }
+    if {[lsearch -all -inline [dict get $verdict unseen] {*| FAIL |}] ne {}} {
+        return {}
+    }
+    set tables {}
+    foreach row [dict get $verdict missed] {
+        if {$row ni [dict get $verdict constraints]} {
+            return {}
+        }
+        set name [string trim [lindex [split [string trim $row |] |] 0]]
+        lappend tables {*}[lmap word [split $name { }] {expr {$word eq "and" || $word eq {} ? [continue] : $word}}]
+    }
+    return $tables
 }
 
 # With ASSEMBLE, the library is put together from the verdicts already
@@ -119,8 +152,8 @@ proc alcorn::cmd::release {corner args} {
     set output [dict get $options output]
     if {$library ne {}} {
         alcorn::writefile $output $library
-        set passed [llength [lmap {name verdict} $verdicts {expr {[dict get $verdict status] eq "pass" ? 1 : [continue]}}]]
-        puts "release $corner: $passed cells in $output"
+        set written [regexp -all -line {^  cell \(} $library]
+        puts "release $corner: $written cells in $output"
     } else {
         file delete -force $output
         puts "release $corner: no library written"

@@ -59,6 +59,39 @@ test assemble-7 {a passing cell without its tables fails by path} -body {
     flowerror {alcorn::release::assemble typ_1p50V_25C [dict create sg13g2_dfrbp_1 $verdict] x}
 } -result "[file join $scratch sg13g2_dfrbp_1 tables.tcl]: cannot be read"
 
+# ARCS LEFT OUT
+# A verdict whose own check rows are given, with the rows that failed
+proc checked {cellname constraints unseen} {
+    set verdict [verdict $cellname miss [lsearch -all -inline [concat $constraints $unseen] {*| FAIL |}]]
+    dict set verdict constraints $constraints
+    dict set verdict unseen $unseen
+    return $verdict
+}
+set passrow {| setup_rise | 12 | 12 | 0.3 0.2 | 0.1234 | 0.1230 | +0.4 ps | pass |}
+set recoveryrow {| recovery_rise | 12 | 9 | 0.87 0.06 | 0.2021 | 0.1938 | +8.3 ps | FAIL |}
+set viewsrow {| setup_rise and setup_fall | 12 | 11 | 0.05 1.8 | 0.0518 | 0.0458 | +6.0 ps | FAIL |}
+set unseenpass {| CLK-Q-rise delay | 12 | 0.3 ns, 0.1 pF | 0.3 | 0.3 | +0.10 % | pass |}
+set unseenfail {| CLK-Q-rise delay | 12 | 0.3 ns, 0.1 pF | 0.33 | 0.3 | +10.00 % | FAIL |}
+
+test arc-1 {a cell that misses a constraint table alone is written without it, and the table stands pending} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $passrow $recoveryrow] [list $unseenpass]]] x] library rows
+    list [cells $library] [regexp -inline {/\* recovery_rising to CLK left out[^*]*\*/} $library] \
+        [regexp -all {timing_type : setup_rising;} $library] $rows
+} -result {sg13g2_dfrbp_1 {{/* recovery_rising to CLK left out: it misses its bound between grid points */}} 1 {{arc:sg13g2_dfrbp_1/typ_1p50V_25C/recovery_rise  left out of typ_1p50V_25C by our own checks: recovery_rise +8.3 ps}}}
+
+test arc-2 {a missed unseen point leaves the whole cell out} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $recoveryrow] [list $unseenfail]]] x] library rows
+    list $library [lmap row $rows {lindex $row 0}]
+} -result {{} {alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present alcorn:liberty:typ_1p50V_25C/present}}
+
+test arc-3 {tables that share a library table are left out together} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $viewsrow] [list $unseenpass]]] x] library rows
+    list [regexp -all {timing_type : setup_rising;} $library] [regexp -inline {/\* setup_rising to CLK left out[^*]*\*/} $library] $rows
+} -result {0 {{/* setup_rising to CLK left out: it misses its bound between grid points */}} {{arc:sg13g2_dfrbp_1/typ_1p50V_25C/setup_rise  left out of typ_1p50V_25C by our own checks: setup_rise and setup_fall +6.0 ps}}}
+
 test same-1 {tables that differ in leakage alone were checked alike, others not} -body {
     set tables [results]
     list [alcorn::release::same [dict replace $tables leakage {a 1.0}] $tables] \
@@ -140,8 +173,8 @@ test largest-2 {rows without a figure fail} -body {
 } -result {release summary: no figure in the check rows}
 
 file delete -force $scratch
-foreach name {verdict cells square results keptroot} {
+foreach name {verdict cells square results keptroot checked} {
     rename $name {}
 }
-unset -nocomplain scratch cell failrow repository
+unset -nocomplain scratch cell failrow repository passrow recoveryrow viewsrow unseenpass unseenfail
 cleanupTests
