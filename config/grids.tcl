@@ -1,6 +1,15 @@
 # Written by 'bin/alcorn refine'; index vectors in ns and pF. Delay and
 # slew vectors are kept per cell for the process family, constraint
 # vectors per cell and corner with the run that made them.
+set sg13g2_lgcp_1/slow_1p08V_125C {
+    hold_fall {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.2805 1.436 1.747 2.1272 2.5074}
+        {0.0186 0.08773 0.139572 0.191415 0.243257 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {hold_fall: grown 3 times against 3.5 ps, worst probe 3.3 ps at 2.1272 1.436 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p08V_125C, 2026-12-20)}
+    }
+}
 set sg13g2_dfrbp_1/slow_1p08V_125C {
     hold_rise {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
@@ -93,12 +102,12 @@ set sg13g2_dfrbp_1/typ_1p50V_125C {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
     }
 }
-set sg13g2_lgcp_1/slow_1p08V_125C {
-    hold_fall {
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.2805 1.436 1.747 2.1272 2.5074}
-        {0.0186 0.08773 0.139572 0.191415 0.243257 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+set sg13g2_sdfbbp_1/typ_1p50V_25C {
+    recovery_rise_SET_B {
+        {0.0186 0.08773 0.2951 0.6408 0.76185 0.8829 1.00395 1.125 1.2805 1.436 1.5915 1.747 1.9371 2.1272 2.3173 2.5074}
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.381525 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
     }
     run {
-        {hold_fall: grown 3 times against 3.5 ps, worst probe 3.3 ps at 2.1272 1.436 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p08V_125C, 2026-12-20)}
+        {recovery_rise_SET_B: grown 2 times against 3.5 ps, worst probe 3.2 ps at 0.46795 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_25C, 2026-12-20)}
     }
 }
