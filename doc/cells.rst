@@ -36,7 +36,11 @@ so the D, clock and clear decks are those of sg13g2_dfrbp_1.
   failing side must fail in at least one.
 - The recovery of SET_B lets a low D through at the clock edge (the
   flip-flop rule, Q falling from the preset 1); its removal keeps Q at 1
-  and is bisected with the removal rule.
+  and is bisected with the removal rule. While a slow SET_B is still
+  rising, Q falls late, so the recovery climbs steeply with the SET_B
+  slew: on the vectors of RESET_B it missed by 8.2 ps between grid points
+  at typ_1p50V_25C, and its own vectors (16 by 14) were refined there.
+- The SET_B pulse starts from a stored 0, and Q must end at 1 and stay.
 
 Latches
 -------
@@ -83,6 +87,7 @@ Not characterised yet
 
 These stand in ``signoff/pending``:
 
+- sg13g2_sdfbbp_1 is not built at fast_1p32V_m40C and fast_1p65V_m40C.
 - The non-sequential SET_B to RESET_B checks of sg13g2_sdfbbp_1
   (``non_seq_setup_rising`` and ``non_seq_hold_rising``) have no pass rule
   yet and are not written, nor is the SET_B pulse width.
