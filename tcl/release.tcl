@@ -74,7 +74,7 @@ proc alcorn::release::assemble {corner verdicts command} {
             lappend results $result
             foreach error $errors {
                 lassign $error names figure
-                lappend rows "arc:$cellname/$corner/[lindex [split $names] 0]  left out of $corner by our own checks: $names $figure"
+                lappend rows "flow:cells:$cellname/$corner/[lindex [split $names] 0]  left out of $corner by our own checks: $names $figure"
             }
             continue
         }

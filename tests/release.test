@@ -78,7 +78,7 @@ test arc-1 {a cell that misses a constraint table alone is written without it, a
         sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $passrow $recoveryrow] [list $unseenpass]]] x] library rows
     list [cells $library] [regexp -inline {/\* recovery_rising to CLK left out[^*]*\*/} $library] \
         [regexp -all {timing_type : setup_rising;} $library] $rows
-} -result {sg13g2_dfrbp_1 {{/* recovery_rising to CLK left out: it misses its bound between grid points */}} 1 {{arc:sg13g2_dfrbp_1/typ_1p50V_25C/recovery_rise  left out of typ_1p50V_25C by our own checks: recovery_rise +8.3 ps}}}
+} -result {sg13g2_dfrbp_1 {{/* recovery_rising to CLK left out: it misses its bound between grid points */}} 1 {{flow:cells:sg13g2_dfrbp_1/typ_1p50V_25C/recovery_rise  left out of typ_1p50V_25C by our own checks: recovery_rise +8.3 ps}}}
 
 test arc-2 {a missed unseen point leaves the whole cell out} -body {
     lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
@@ -90,7 +90,7 @@ test arc-3 {tables that share a library table are left out together} -body {
     lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
         sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $viewsrow] [list $unseenpass]]] x] library rows
     list [regexp -all {timing_type : setup_rising;} $library] [regexp -inline {/\* setup_rising to CLK left out[^*]*\*/} $library] $rows
-} -result {0 {{/* setup_rising to CLK left out: it misses its bound between grid points */}} {{arc:sg13g2_dfrbp_1/typ_1p50V_25C/setup_rise  left out of typ_1p50V_25C by our own checks: setup_rise and setup_fall +6.0 ps}}}
+} -result {0 {{/* setup_rising to CLK left out: it misses its bound between grid points */}} {{flow:cells:sg13g2_dfrbp_1/typ_1p50V_25C/setup_rise  left out of typ_1p50V_25C by our own checks: setup_rise and setup_fall +6.0 ps}}}
 
 test same-1 {tables that differ in leakage alone were checked alike, others not} -body {
     set tables [results]
