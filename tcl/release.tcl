@@ -190,7 +190,7 @@ proc alcorn::cmd::summary {args} {
         }
     }
     set lines [list "# Release build" "" \
-        "Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL --from typ_1p50V_25C' under build/release. Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks)." "" \
+        "Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release, most of them run with '--from typ_1p50V_25C'. Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint tables alone is written without them, and signoff/pending names each." "" \
         "| corner | cell | own checks | constraint error | unseen error | core-minutes |" \
         "|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes |" "|---|---|"]
     dict for {corner minutes} $totals {
