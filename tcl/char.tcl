@@ -1,5 +1,6 @@
 namespace eval alcorn::char {
     variable settle 5e-9     ;# s, time for an output to come to rest after an edge
+    variable quiet 5e-9      ;# s, from the end of the last preparing ramp to a measured edge
     variable prep 0.1e-9     ;# s, reset release at the start of every deck
     variable swing 0.6       ;# share of a ramp between the slew thresholds
     variable bendpoints 7    ;# points per axis of a constraint table before refinement
@@ -196,6 +197,19 @@ proc alcorn::char::samegrid {first second} {
 proc alcorn::char::ramp {slew} {
     variable swing
     return [expr {$slew / $swing}]
+}
+
+# The earliest start of a measured edge after EDGES {begin dir slew}:
+# the end of the last of their ramps and the quiet time. A flip-flop
+# still carries a preparing edge 0.8 ns after it at 1.08 V and 125 C.
+proc alcorn::char::rested {edges} {
+    variable quiet
+    set end 0.0
+    foreach edge $edges {
+        lassign $edge begin dir slew
+        set end [expr {max($end, $begin + [ramp $slew])}]
+    }
+    return [expr {double([format %.6g [expr {$end + $quiet}]])}]
 }
 
 # Threshold voltages of a context: in, out, low and high
@@ -398,11 +412,11 @@ proc alcorn::char::clockdeck {ctx slew loads} {
     set vdd [dict get $ctx vdd]
     set fast [dict get $ctx fast]
     set r [ramp $slew]
-    set rise1 0.5e-9
+    set rise1 [rested [list [list $prep rise $fast]]]
     set fall [expr {$rise1 + $r + $settle}]
-    set rise2 [expr {$fall + $r + 2e-9}]
-    set stop [expr {$rise2 + $r + $settle}]
     set dchange [expr {$rise1 + $r + 1.5e-9}]
+    set rise2 [rested [list [list $fall fall $slew] [list $dchange fall $fast]]]
+    set stop [expr {$rise2 + $r + $settle}]
     set clock [dict get $cell clock]
     lassign [dict get $cell outputs] q qn
 
@@ -506,7 +520,7 @@ proc alcorn::char::cleardeck {ctx side slew loads {which clear}} {
     if {[dict get $side $data] != $stored} {
         lappend dataedges [list 3e-9 [expr {$stored ? "fall" : "rise"}] $fast]
     }
-    set start 4e-9
+    set start [rested [concat [list [list $prep rise $fast]] $clockedges $dataedges]]
     set stop [expr {$start + $r + $settle}]
     set asyncedges [list [list $start fall $slew]]
     if {$async eq $clear} {

@@ -1,6 +1,5 @@
 namespace eval alcorn::constraint {
-    variable ready 2.5e-9    ;# s, end of the preparing edges
-    variable lead 0.3e-9     ;# s, quiet time before the first trial edge
+    variable lead 0.3e-9     ;# s, from the saved state to the first trial edge
     variable rest 2e-9       ;# s, after the last trial edge
     variable half 32e-12     ;# s, half width of a predicted bracket
     variable reach 960e-12   ;# s, how far four doublings of a 64 ps bracket move an end
@@ -146,6 +145,7 @@ proc alcorn::constraint::relaxedkey {table pinslew clockslew} {
 # uic leaves the models' own internal nodes at zero and Q jumps by 0.3 V
 # in the first picoseconds.
 proc alcorn::constraint::staged {ctx title specs ready loads measures stop params} {
+    variable lead
     set vdd [dict get $ctx vdd]
     set prep {}
     set trial [list ".include prep.ic"]
@@ -157,8 +157,9 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
         foreach edge $edges {
             lassign $edge begin dir slew
             if {[llength $begin] == 1 && [string is double -strict $begin] && $begin < $ready} {
-                if {$begin + [alcorn::char::ramp $slew] > $ready - 0.3e-9} {
-                    alcorn::fail "$title: a preparing edge of $name ends too close to the trials"
+                # the trials start LEAD after READY
+                if {[alcorn::char::rested [list $edge]] > $ready + $lead * (1 + 1e-6)} {
+                    alcorn::fail "$title: a preparing edge of $name leaves less than [format %g [expr {1e9 * $alcorn::char::quiet}]] ns of quiet time before the trials"
                 }
                 lappend early $edge
                 set level [expr {$dir eq "rise"}]
@@ -176,6 +177,22 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
         deck [alcorn::char::deck $ctx $title $trial $loads {} $params] \
         stop [expr {$stop - $ready}] \
         measures [lmap line $measures {shiftline $line $ready}]]
+}
+
+# The saved state of SPECS: the end of their preparing edges, which are
+# those at a plain time, and the quiet time, less LEAD
+proc alcorn::constraint::ready {specs} {
+    variable lead
+    set edges {}
+    foreach spec $specs {
+        foreach edge [lindex $spec 2] {
+            set begin [lindex $edge 0]
+            if {[llength $begin] == 1 && [string is double -strict $begin]} {
+                lappend edges $edge
+            }
+        }
+    }
+    return [expr {[alcorn::char::rested $edges] - $lead}]
 }
 
 # A begin time less READY: a number, or {BASE SIGN} for BASE-off or
@@ -208,7 +225,6 @@ proc alcorn::constraint::shiftline {line ready} {
 # trial starts its edges LEAD after the saved state and stops REST after
 # the last one, whatever the offset.
 proc alcorn::constraint::deck {ctx table pinslew clockslew} {
-    variable ready
     set cell [dict get $ctx cell]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
@@ -288,6 +304,7 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
+    set ready [ready $specs]
     set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
     set window [dict create pinramp $rp clockramp $rc side $side \
         clock $clock output [lindex [dict get $cell outputs] 0] \
@@ -372,7 +389,6 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set latch [expr {[dict get $cell group] eq "latch"}]
     if {$latch && $pin eq $clock} {
         # the open latch stores 0, closes, and D rises before the pulse
-        set ready 1e-9
         set clockstart [alcorn::latch::openlevel $cell]
         set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
         set dataedges [list [list 0.5e-9 rise $fast]]
@@ -380,17 +396,14 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     } elseif {$latch} {
         # the open latch takes 1 once its clear is released, closes, and D
         # falls before the clear pulse
-        set ready 1.2e-9
         set clockstart [alcorn::latch::openlevel $cell]
         set clockedges [list [list 0.6e-9 [alcorn::latch::closing $cell] $fast]]
         set dataedges [list [list 0.8e-9 fall $fast]]
     } elseif {$pin eq $clock} {
-        set ready 0.5e-9
         set clockstart [expr {$level eq "low"}]
     } else {
         # Q is clocked to 1 (0 before a preset pulse), then CLK and D take
         # the side state before the pulse
-        set ready 3.5e-9
         set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
         if {[dict exists $side $clock] && [dict get $side $clock]} {
             lappend clockedges [list 2.5e-9 rise $fast]
@@ -409,7 +422,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     }
 
     # the pulse, in the trial's own time
-    set T [expr {0.3e-9 + $r + $high}]
+    set T [expr {$alcorn::constraint::lead + $r + $high}]
     set begin [format %.6g [expr {$T - $r / 2}]]
     set trigger rise
     if {$latch && $pin eq $clock} {
@@ -448,7 +461,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew $slew"
 
     # the staged decks, with the pulsed source put in whole
-    set result [staged $ctx $title $specs $ready $loads {} 0 "off=1e-9"]
+    set result [staged $ctx $title $specs [ready $specs] $loads {} 0 "off=1e-9"]
     set name [expr {$pin eq $clock ? $clock : $pin}]
     set lines [split [dict get $result deck] \n]
     set index [lsearch -glob $lines "V$name $name 0 PWL(*"]
@@ -769,7 +782,9 @@ proc alcorn::cmd::trial {args} {
         set prep [file join $dir prep.txt]
         alcorn::outcome::parse [alcorn::readfile $prep] $prep
     }
-    if {![file exists [file join $dir prep.ic]]} {
+    # the check's jobs start from rest and save no state
+    set saved [expr {![dict exists $settings saved] || [dict get $settings saved]}]
+    if {$saved && ![file exists [file join $dir prep.ic]]} {
         alcorn::fail "$dir: the preparing run wrote no prep.ic"
     }
     set rule [dict get $settings rule]
@@ -800,8 +815,11 @@ proc alcorn::cmd::trial {args} {
                 if {$mode eq "decide"} {
                     set result [dict create outcomes [lmap offset [dict get $settings trials] {{*}$judge $offset}]]
                 } else {
-                    set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] \
-                        [dict create passing [dict get $settings passing]]]
+                    set options [dict create passing [dict get $settings passing]]
+                    if {[dict exists $settings tolerance]} {
+                        dict set options tolerance [dict get $settings tolerance]
+                    }
+                    set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] $options]
                 }
                 dict set result relaxed $params
             }

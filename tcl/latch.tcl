@@ -46,12 +46,6 @@ proc alcorn::latch::held {ctx} {
 # opens (Q rises); it closes again, D falls, and it opens (Q falls).
 proc alcorn::latch::enableevents {ctx slew} {
     variable ::alcorn::char::settle
-    set r [alcorn::char::ramp $slew]
-    set rise1 1.5e-9
-    set fall1 [expr {$rise1 + $r + $settle}]
-    set dchange [expr {$fall1 + $r + 1e-9}]
-    set rise2 [expr {$dchange + 1e-9}]
-    set stop [expr {$rise2 + $r + $settle}]
     set cell [dict get $ctx cell]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
@@ -59,6 +53,12 @@ proc alcorn::latch::enableevents {ctx slew} {
     set vdd [dict get $ctx vdd]
     set opening [dict get $cell opening]
     set closing [closing $cell]
+    set r [alcorn::char::ramp $slew]
+    set rise1 [alcorn::char::rested [list [list 0.3e-9 $closing $fast] [list 0.8e-9 rise $fast]]]
+    set fall1 [expr {$rise1 + $r + $settle}]
+    set dchange [expr {$fall1 + $r + 1e-9}]
+    set rise2 [alcorn::char::rested [list [list $fall1 $closing $slew] [list $dchange fall $fast]]]
+    set stop [expr {$rise2 + $r + $settle}]
     set sources [list \
         [alcorn::char::pwl $clock $clock [openlevel $cell] [list [list 0.3e-9 $closing $fast] [list $rise1 $opening $slew] \
             [list $fall1 $closing $slew] [list $rise2 $opening $slew]] $vdd] \
@@ -173,7 +173,7 @@ proc alcorn::latch::results {ctx kind} {
 
 # CLEAR TO OUTPUT
 # The open latch stores 1, the enable and D take the side state, and the
-# clear falls at 2 ns. An open latch with D low has nothing left to clear,
+# clear falls once they have rested. An open latch with D low has nothing left to clear,
 # so that side state is not offered.
 proc alcorn::latch::cleardeck {ctx side slew loads} {
     variable ::alcorn::char::settle
@@ -187,7 +187,7 @@ proc alcorn::latch::cleardeck {ctx side slew loads} {
     set open [openlevel $cell]
     set clockedges [expr {[dict get $side $clock] == $open ? {} : [list [list 0.5e-9 [closing $cell] $fast]]}]
     set dataedges [expr {[dict get $side $data] ? {} : [list [list 1e-9 fall $fast]]}]
-    set start 2e-9
+    set start [alcorn::char::rested [concat $clockedges $dataedges]]
     set stop [expr {$start + [alcorn::char::ramp $slew] + $settle}]
     set sources [list [alcorn::char::pwl $clock $clock $open $clockedges $vdd] \
         [alcorn::char::pwl $data $data 1 $dataedges $vdd] \

@@ -132,14 +132,15 @@ test shiftline-1 {at, from, to and td move back by READY, every other word stays
     }
 } -result {{meas tran final find v(Q) at=4.392e-09} {meas tran vmin min v(Q) from=1.3e-09 to=4.392e-09} {meas tran delay trig v(CLK) val=0.75 td=1.3e-09 rise=1 targ v(Q) val=0.75 td=1.3e-09 cross=1} {meas tran half when v(Q)=0.75 rise=1}}
 
-# A preparing edge of 31 ps must end by 2.2 ns for a READY of 2.5 ns
-test staged-1 {a preparing edge that ends within 0.3 ns of READY fails naming the title} -body {
+# A preparing edge of 31 ps must end by 2.8 ns for a READY of 7.5 ns,
+# 5 ns before the trials start 0.3 ns after READY
+test staged-1 {a preparing edge that leaves less than 5 ns of quiet time fails naming the title} -body {
     set ctx [chartest::context $scratch]
-    lmap begin {2.16e-9 2.2e-9 2.49e-9} {
+    lmap begin {2.76e-9 2.77e-9 7.49e-9} {
         set specs [list [list D 0 [list [list $begin rise 18.6e-12]]]]
-        flowerror {alcorn::constraint::staged $ctx "toy entry" $specs 2.5e-9 {} {} 5e-9 off=0}
+        flowerror {alcorn::constraint::staged $ctx "toy entry" $specs 7.5e-9 {} {} 10e-9 off=0}
     }
-} -result {{no error} {toy entry: a preparing edge of D ends too close to the trials} {toy entry: a preparing edge of D ends too close to the trials}}
+} -result {{no error} {toy entry: a preparing edge of D leaves less than 5 ns of quiet time before the trials} {toy entry: a preparing edge of D leaves less than 5 ns of quiet time before the trials}}
 
 test staged-2 {a source with no preparing edge keeps its start level in both decks} -body {
     set ctx [chartest::context $scratch]
@@ -155,10 +156,10 @@ test staged-3 {a source starts the trial at the level of its last preparing edge
     set ctx [chartest::context $scratch]
     set fast 18.6e-12
     set specs [list \
-        [list CLK 0 [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast] [list 2e-9 rise $fast] [list 3e-9 fall $fast]]] \
-        [list D 1 [list [list 1e-9 fall $fast] [list {4e-9 -} rise $fast]]]]
-    set measures [list "meas tran final find v(Q) at=4.999e-09"]
-    set built [alcorn::constraint::staged $ctx "toy entry" $specs 2.5e-9 {} $measures 5e-9 off=0]
+        [list CLK 0 [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast] [list 2e-9 rise $fast] [list 8e-9 fall $fast]]] \
+        [list D 1 [list [list 1e-9 fall $fast] [list {9e-9 -} rise $fast]]]]
+    set measures [list "meas tran final find v(Q) at=9.999e-09"]
+    set built [alcorn::constraint::staged $ctx "toy entry" $specs 7.5e-9 {} $measures 10e-9 off=0]
     set deck [dict get $built deck]
     list [lmap value [chartest::points $deck CLK] {format %.4g $value}] \
         [regexp -inline -line {^VD .*$} $deck] [format %.4g [dict get $built stop]] [dict get $built measures]

@@ -104,7 +104,7 @@ test held-3 {the preset deck drives SET_B, the clear deck holds it high} -body {
     lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15}] clear
     lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15} preset] preset
     list [lsearch -all -inline -regexp [split $clear \n] {^VSET_B|^VSCE}] \
-        [regexp -line {^VSET_B SET_B 0 PWL\(0 1.5 4e-09 1.5 } $preset] \
+        [regexp -line {^VSET_B SET_B 0 PWL\(0 1.5 8.031e-09 1.5 } $preset] \
         [llength [regexp -all -inline -line {^VSET_B } $preset]]
 } -result {{{VSCE SCE 0 0} {VSET_B SET_B 0 1.5}} 1 1}
 
