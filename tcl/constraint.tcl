@@ -823,6 +823,27 @@ proc alcorn::cmd::trial {args} {
                 }
                 dict set result relaxed $params
             }
+            probe {
+                # figures at fixed steps from a boundary, given or bisected
+                set relaxed [alcorn::constraint::relaxedtrial $run $rule $params [dict get $settings offset] $dir]
+                if {[dict exists $relaxed delay]} {
+                    dict set params relaxed [alcorn::constraint::reference $rule $relaxed]
+                }
+                set result [dict create relaxed $relaxed]
+                if {[dict exists $settings boundary]} {
+                    set boundary [dict get $settings boundary]
+                } else {
+                    set found [alcorn::bisect::search [list alcorn::constraint::judged $run $rule $params] \
+                        {*}[dict get $settings bracket] [dict create passing [dict get $settings passing]]]
+                    set boundary [dict get $found value]
+                    dict set result search $found
+                }
+                dict set result boundary $boundary
+                dict set result probes [lmap step [dict get $settings steps] {
+                    set figures [{*}$run [expr {$boundary + $step}]]
+                    list $step $figures [alcorn::outcome::judge $figures $rule $params]
+                }]
+            }
             default {
                 alcorn::fail "$dir: unknown job mode '$mode'"
             }

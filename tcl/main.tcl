@@ -17,6 +17,7 @@ namespace eval alcorn {
         paths    {CELL CORNER [--library FILE] [--report FILE]}
         mapping  {LIBRARY}
         playback {CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]}
+        settle   {CELL CORNER [--tables TABLES] [--jobs N] [--sweep SECONDS...] [--report FILE]}
         trial    {DIR}
     }
 }

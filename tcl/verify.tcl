@@ -348,10 +348,12 @@ proc alcorn::cmd::verify {cellname corner args} {
 
 # CONSTRAINTS AT UNSEEN PAIRS
 # Seeded off-grid slew pairs cover every interval of both axes of each
-# constraint table. At each pair, with its own relaxed trial, the model
+# constraint table, and four seeded slews every interval of each
+# pulse-width table. Every trial runs from rest on the check's own decks
+# (recheck.tcl). At each point, with its own relaxed trial, the model
 # value that OpenSTA reads moved MARGIN to the passing side must pass and
-# moved MARGIN to the failing side must fail. A pair that misses, and the
-# first pair of each table, is bisected in full for its error.
+# moved MARGIN to the failing side must fail. The first point of a table
+# and its first miss on each side are bisected for their errors.
 
 # Timing check type and constrained edge of each table, as OpenSTA names
 # them
@@ -517,45 +519,53 @@ proc alcorn::verify::decide {passing failing} {
     return [expr {$passing eq "pass" && $failing eq "fail" ? "within" : "miss"}]
 }
 
-# A job of plain trials at one pair: its own relaxed trial, then either
-# the two trials of the decision or a bisection around the model value.
-proc alcorn::verify::pairjob {ctx table base pinslew clockslew model kind dir} {
-    variable margin
-    set sp [expr {$pinslew * 1e-9}]
-    set sc [expr {$clockslew * 1e-9}]
-    set value [expr {$model * 1e-9}]
-    set relaxed [alcorn::constraint::relaxed $sp $sc]
-    set bracket [alcorn::bisect::around $value]
-    set built [alcorn::constraint::deck $ctx $table $sp $sc]
-    set settings [dict create mode $kind rule [dict get $table rule] expect [dict get $table expect] rail [alcorn::constraint::rail $table] \
-        vdd [dict get $ctx vdd] offset $relaxed passing high bracket $bracket \
-        trials [list [expr {$value + $margin}] [expr {$value - $margin}]] \
-        low [expr {min($relaxed, [lindex $bracket 0] - $alcorn::constraint::reach)}] \
-        high [expr {max($relaxed, [lindex $bracket 1] + $alcorn::constraint::reach)}] \
-        window [dict get $built window] step [dict get $ctx maxstep]]
-    return [alcorn::constraint::trialjob $dir [dict get $built deck] $settings [alcorn::constraint::saved $base]]
+# The job of one view at one point: a constraint table at a slew pair,
+# or a pulse-width table in one side state at a slew
+proc alcorn::verify::checkjob {ctx view point model kind dir} {
+    if {[dict get $view kind] eq "pulse"} {
+        return [alcorn::recheck::pulsejob $ctx [dict get $view pin] [dict get $view level] [dict get $view side] \
+            [lindex $point 0] $model $kind $dir]
+    }
+    return [alcorn::recheck::constraintjob $ctx [dict get $view table] $point $model $kind $dir]
 }
 
-# COUNT pairs a table (at least its intervals); EVERY bisects all of them
-# ONLY, when given, limits the check to the tables it names.
+proc alcorn::verify::checkresult {dir name} {
+    set path [file join $dir result.tcl]
+    set result [alcorn::readfile $path]
+    if {[catch {dict exists $result $name} exists] || !$exists} {
+        alcorn::fail "$path: no $name"
+    }
+    return [dict get $result $name]
+}
+
+# COUNT pairs a table (at least its intervals); EVERY bisects all of them.
+# ONLY, when given, limits the check to the tables it names: constraint
+# tables by name, pulse-width tables as PIN_LEVEL (CLK_high).
 proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}}} {
-    set all [alcorn::constraint::tables [alcorn::cell::load $cellname]]
+    set cell [alcorn::cell::load $cellname]
+    set all [alcorn::constraint::tables $cell]
+    set pulsenames {}
+    foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
+        foreach level [dict get $arc levels] {
+            lappend pulsenames [dict get $arc pin]_$level
+        }
+    }
     foreach name $only {
-        if {![dict exists $all $name]} {
+        if {![dict exists $all $name] && $name ni $pulsenames} {
             alcorn::fail "constraint check: $cellname has no table $name"
         }
     }
     set ctx [alcorn::char::context $cellname $corner]
-    set cell [dict get $ctx cell]
     set dir [alcorn::path build verify $corner $cellname constraints]
     file delete -force $dir
 
-    # tables that the library carries; the views of one pin, type and
-    # edge share one library table, its pairs and its verdict
+    # constraint tables that the library carries; the views of one pin,
+    # type and edge share one library table, its pairs and its verdict
     set text [alcorn::readfile $library]
     set present {}
     set absent {}
     set groups {}
+    set pairs {}
     set index 0
     dict for {name table} $all {
         incr index
@@ -575,80 +585,109 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
             lappend absent $name
         }
     }
-    if {[dict size $present] == 0} {
-        alcorn::fail "$library: no constraint table of $cellname to check"
+
+    # pulse-width tables, four slews each; the side states of one table
+    # are its views
+    set pulses {}
+    set slews {}
+    foreach {name table} [alcorn::recheck::pulsetables $ctx] {
+        incr index
+        if {$only ne {} && $name ni $only} continue
+        set group [expr {[dict get $table level] eq "high" ? "rise_constraint" : "fall_constraint"}]
+        if {[carries $text $cellname [dict get $table pin] min_pulse_width $group]} {
+            dict set pulses $name $table
+            dict set slews $name [lmap point [points [lindex [dict get $ctx grids pulse] 0] {0 1} 4 $index] {lindex $point 0}]
+        } else {
+            lappend absent $name
+        }
     }
-    set model [modelchecks $library $cell $present $pairs $dir]
+    if {[dict size $present] + [dict size $pulses] == 0} {
+        alcorn::fail "$library: no constraint or pulse-width table of $cellname to check"
+    }
+
+    # model values that OpenSTA reads
+    set checks {}
+    if {[dict size $present] > 0} {
+        set model [modelchecks $library $cell $present $pairs $dir]
+        dict for {key names} $groups {
+            set first [lindex $names 0]
+            set views {}
+            foreach name $names {
+                dict set views $name [dict create kind constraint table [dict get $present $name] dir [file join $dir $name]]
+            }
+            dict set checks $key [dict create label [join $names " and "] points [dict get $pairs $first] \
+                models [lmap pair [dict get $pairs $first] {dict get $model $first $pair}] views $views]
+        }
+    }
+    if {[dict size $pulses] > 0} {
+        set widths [alcorn::recheck::modelpulses $library $cell $pulses $slews $dir]
+        dict for {name table} $pulses {
+            set views {}
+            foreach side [dict get $table sides] {
+                set folder [file join $dir pulse $name {*}[expr {$side eq {} ? {} : [alcorn::char::sidename $side]}]]
+                dict set views [list $name $side] [dict create kind pulse pin [dict get $table pin] \
+                    level [dict get $table level] side $side dir $folder]
+            }
+            dict set checks $name [dict create label "min_pulse_width $name" \
+                points [lmap slew [dict get $slews $name] {list $slew}] \
+                models [lmap slew [dict get $slews $name] {dict get $widths $name $slew}] views $views]
+        }
+    }
 
     # decisions
     set dirs {}
-    dict for {name table} $present {
-        lappend dirs [alcorn::constraint::prepjob $ctx $table [file join $dir $name]]
-    }
-    alcorn::jobs::run $dirs $jobs
-    set dirs {}
-    dict for {name table} $present {
+    dict for {key check} $checks {
         set k 0
-        foreach pair [dict get $pairs $name] {
-            lappend dirs [pairjob $ctx $table [file join $dir $name] {*}$pair [dict get $model $name $pair] \
-                decide [file join $dir $name d$k]]
-            incr k
-        }
-    }
-    alcorn::jobs::run $dirs $jobs
-    set outcomes {}
-    set bisect {}
-    dict for {key names} $groups {
-        set k 0
-        foreach pair [dict get $pairs [lindex $names 0]] {
-            set results [lmap name $names {alcorn::readfile [file join $dir $name d$k result.tcl]}]
-            set verdict [decide {*}[joined [lmap result $results {dict get $result outcomes}]]]
-            dict set outcomes $key $k $verdict
-            if {$k == 0 || $every || $verdict eq "miss"} {
-                foreach name $names {
-                    lappend bisect $name $k
-                }
+        foreach point [dict get $check points] value [dict get $check models] {
+            dict for {name view} [dict get $check views] {
+                lappend dirs [checkjob $ctx $view $point $value decide [file join [dict get $view dir] d$k]]
             }
             incr k
         }
     }
+    alcorn::jobs::run $dirs $jobs
+    set plans {}
+    dict for {key check} $checks {
+        set outcomes {}
+        for {set k 0} {$k < [llength [dict get $check points]]} {incr k} {
+            lappend outcomes [lmap view [dict values [dict get $check views]] {
+                checkresult [file join [dict get $view dir] d$k] outcomes
+            }]
+        }
+        dict set plans $key [alcorn::recheck::plan $outcomes $every]
+    }
 
-    # full bisections for the figures
+    # bisections, a few per table
     set dirs {}
-    foreach {name k} $bisect {
-        set pair [lindex [dict get $pairs $name] $k]
-        lappend dirs [pairjob $ctx [dict get $present $name] [file join $dir $name] {*}$pair \
-            [dict get $model $name $pair] bisect [file join $dir $name b$k]]
+    dict for {key check} $checks {
+        foreach k [dict get $plans $key bisect] {
+            dict for {name view} [dict get $check views] {
+                lappend dirs [checkjob $ctx $view [lindex [dict get $check points] $k] [lindex [dict get $check models] $k] \
+                    bisect [file join [dict get $view dir] b$k]]
+            }
+        }
     }
     alcorn::jobs::run $dirs $jobs
+
+    # the boundary of a shared table is the largest of its views'
     set rows {}
     set failed 0
-    dict for {key names} $groups {
-        set name [lindex $names 0]
-        set pairlist [dict get $pairs $name]
-        set within [llength [lmap {k verdict} [dict get $outcomes $key] {expr {$verdict eq "within" ? $k : [continue]}}]]
-        set figures {}
-        foreach {bname k} $bisect {
-            if {$bname ne $name} continue
-            set pair [lindex $pairlist $k]
-            # the boundary of a shared table is the largest of its views'
-            set direct [::tcl::mathfunc::max {*}[lmap view $names {
-                expr {1e9 * [alcorn::char::entry [file join $dir $view b$k]]}
+    dict for {key check} $checks {
+        set figures [lmap k [dict get $plans $key bisect] {
+            set value [lindex [dict get $check models] $k]
+            set direct [::tcl::mathfunc::max {*}[lmap view [dict values [dict get $check views]] {
+                expr {1e9 * [checkresult [file join [dict get $view dir] b$k] value]}
             }]]
-            lappend figures [list $pair [expr {1000 * ([dict get $model $name $pair] - $direct)}] \
-                [dict get $model $name $pair] $direct]
-        }
-        set worst [largest $figures]
-        set verdict [expr {$within == [llength $pairlist] ? "pass" : "FAIL"}]
-        if {$verdict ne "pass"} {
+            list [lindex [dict get $check points] $k] [expr {1000 * ($value - $direct)}] $value $direct
+        }]
+        set row [alcorn::recheck::row [dict get $check label] [dict get $plans $key] [dict get $check points] $figures]
+        if {[string match {*| FAIL |} $row]} {
             incr failed
         }
-        lassign $worst pair error value direct
-        lappend rows [format "| %s | %d | %d | %s ns | %.4f | %.4f | %+.1f ps | %s |" [join $names " and "] [llength $pairlist] $within \
-            [join $pair {, }] $value $direct $error $verdict]
+        lappend rows $row
     }
     foreach name $absent {
-        lappend rows "| $name | left out of the library | | | | | | |"
+        lappend rows "| $name | left out of the library | | | | | | | |"
     }
     return [list $failed $rows]
 }
@@ -674,12 +713,12 @@ proc alcorn::cmd::constraints {args} {
     set every [expr {[dict get $options bisect] eq "all"}]
     lassign [alcorn::verify::constraints $cellname $corner $library [dict get $options jobs] $count $every \
         [dict get $options tables]] failed rows
-    set which [expr {$every ? "Every pair is bisected to 0.5 ps" :
-        "The first pair of each table, and every pair that misses, is bisected to 0.5 ps"}]
+    set which [expr {$every ? "Every pair is bisected to 1 ps." :
+        "The first pair of each table is bisected to 1 ps for its figure, and so is the first missed pair on each side of the model (the passing side where the passing trial failed, the failing side where the failing trial passed). Other misses are listed with the outcomes of their passing and failing trials."}]
     set lines [list "# Constraints of $cellname at $corner at unseen slew pairs" "" \
-        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. At each seeded off-grid pair (constrained slew, clock slew) the value that OpenSTA reads is checked by two ngspice trials 5 ps to either side of it, after the pair's own relaxed trial. A table passes when every pair passes. $which, and the largest of these errors is given." "" \
-        "| table | pairs | within 5 ps | bisected pair | model (ns) | ngspice (ns) | error | verdict |" \
-        "|---|---|---|---|---|---|---|---|" {*}$rows]
+        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. Every trial is a transient of its own from time zero, with no saved state and at least 10 ns of quiet time between the last preparing ramp and the first trial ramp. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at four seeded slews of a pulse-width table, the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. Where a table is the larger of several views or side states, the passing trial must pass in each and the failing trial must fail in one. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. $which The largest error of the bisections is given." "" \
+        "| table | points | within 5 ps | missed, not bisected | bisected point | model (ns) | ngspice (ns) | error | verdict |" \
+        "|---|---|---|---|---|---|---|---|---|" {*}$rows]
     alcorn::report [alcorn::path build verify $corner $cellname constraints.md] [dict get $options report] "[join $lines \n]\n"
     if {$failed > 0} {
         alcorn::fail "$cellname $corner: $failed constraint tables miss at unseen pairs"

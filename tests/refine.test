@@ -186,4 +186,34 @@ test keep-1 {kept vectors are written back by cell and corner with the run, the 
     unset saved grids corner
 } -result {{cellx cellx/typ_1p50V_25C} delay {{1 2 3} {4 5}} {{setup_rise: 1 round}} {{1 2} {3 4}}}
 
+# UNSEEN PAIRS
+# The check draws its pairs inside each interval, a tenth or more away
+# from its ends, with its own seed; the refinement probes grid points,
+# centres and edge midpoints. On every kept constraint grid the two must
+# share no point, or the check's pairs would not be unseen.
+test unseen-apart {no pair of the constraint check is a probe of the refinement on any kept grid} -body {
+    set shared {}
+    dict for {key tables} [alcorn::config grids] {
+        if {![string match */* $key]} continue
+        set index 0
+        dict for {name grid} $tables {
+            incr index
+            if {$name eq "run"} continue
+            lassign $grid index1 index2
+            set probes [lmap point [alcorn::refine::points $index1 $index2] {alcorn::refine::key {*}$point}]
+            foreach pair [alcorn::verify::points $index1 $index2 0 $index] {
+                if {[alcorn::refine::key {*}$pair] in $probes} {
+                    lappend shared $key $name $pair
+                }
+            }
+        }
+    }
+    set shared
+} -result {}
+
+test unseen-probe {a pair placed on an edge midpoint would be seen} -body {
+    set probes [lmap point [alcorn::refine::points {0.0186 0.5} {0.0186 0.5}] {alcorn::refine::key {*}$point}]
+    expr {[alcorn::refine::key 0.2593 0.0186] in $probes}
+} -result 1
+
 cleanupTests

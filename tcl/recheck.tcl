@@ -1,0 +1,571 @@
+namespace eval alcorn::recheck {
+    variable quiet 10e-9       ;# s, least rest from the last preparing ramp to the first trial ramp
+    variable rest 2e-9         ;# s, after the last trial ramp
+    variable half 32e-12       ;# s, half width of a bisection bracket around the model value
+    variable reach 1e-9        ;# s, past the 960 ps that four doublings of that bracket move an end
+    variable tolerance 1e-12   ;# s, width at which a bisection stops
+    variable gatehigh 1e-9     ;# s, a clock gate's CLK stays high after its rising ramp
+}
+
+# SOURCES
+# A source is {pin start preparing trial}. A preparing edge is
+# {begin dir slew} at a fixed time. A trial item is {edge base sign dir
+# slew}, which begins at base + sign * off, or {pulse base slew}, a pulse
+# of width off (50 % to 50 %) leaving the level that the preparing edges
+# left at base. While a deck is planned, the bases count from the clock
+# edge tc (from the pulse in a pulse deck), and place turns them into times.
+proc alcorn::recheck::place {sources tc} {
+    lmap source $sources {
+        lassign $source pin start preparing trial
+        list $pin $start $preparing [lmap item $trial {
+            lset item 1 [expr {[lindex $item 1] + $tc}]
+        }]
+    }
+}
+
+# End of the last preparing ramp, zero where nothing is prepared
+proc alcorn::recheck::prepared {sources} {
+    set end 0.0
+    foreach source $sources {
+        foreach edge [lindex $source 2] {
+            lassign $edge begin dir slew
+            set end [expr {max($end, $begin + [alcorn::char::ramp $slew])}]
+        }
+    }
+    return $end
+}
+
+# Start of the first trial ramp and end of the last one at offset OFF
+proc alcorn::recheck::span {sources off} {
+    set first {}
+    set last {}
+    foreach source $sources {
+        foreach item [lindex $source 3] {
+            if {[lindex $item 0] eq "pulse"} {
+                lassign $item kind base slew
+                set start $base
+                set end [expr {$base + $off + [alcorn::char::ramp $slew]}]
+            } else {
+                lassign $item kind base sign dir slew
+                set start [expr {$base + $sign * $off}]
+                set end [expr {$start + [alcorn::char::ramp $slew]}]
+            }
+            if {$first eq {} || $start < $first} {
+                set first $start
+            }
+            if {$last eq {} || $end > $last} {
+                set last $end
+            }
+        }
+    }
+    if {$first eq {}} {
+        alcorn::fail "check deck: no trial edge"
+    }
+    return [list $first $last]
+}
+
+# The quiet time at both ends of the offset range must reach the least
+# one. Times are written with twelve digits, so a femtosecond covers the
+# rounding.
+proc alcorn::recheck::guard {title sources low high} {
+    variable quiet
+    set end [prepared $sources]
+    foreach off [list $low $high] {
+        set gap [expr {[lindex [span $sources $off] 0] - $end}]
+        if {$gap < $quiet - 1e-15} {
+            alcorn::fail [format "%s: %.4f ns of quiet time at offset %.4f ns, less than %.4g ns" \
+                $title [expr {$gap * 1e9}] [expr {$off * 1e9}] [expr {$quiet * 1e9}]]
+        }
+    }
+}
+
+proc alcorn::recheck::stamp {value} {
+    return [format %.12g $value]
+}
+
+proc alcorn::recheck::wave {pin start preparing trial vdd} {
+    set level [expr {$start ? $vdd : 0.0}]
+    set points [list 0 $level]
+    foreach edge $preparing {
+        lassign $edge begin dir slew
+        set next [expr {$dir eq "rise" ? $vdd : 0.0}]
+        lappend points [stamp $begin] $level [stamp [expr {$begin + [alcorn::char::ramp $slew]}]] $next
+        set level $next
+    }
+    foreach item $trial {
+        if {[lindex $item 0] eq "pulse"} {
+            # Below one ramp length the pulse is a triangle that peaks
+            # short of the rail, so its corners are written with min and max.
+            lassign $item kind base slew
+            set r [stamp [alcorn::char::ramp $slew]]
+            set b [stamp $base]
+            set sign [expr {$level > 0 ? "-" : "+"}]
+            set peak "{$level$sign$vdd*min(1,($r+off)/(2*$r))}"
+            lappend points $b $level "{$b+min($r,($r+off)/2)}" $peak \
+                "{$b+max(off,($r+off)/2+1e-15)}" $peak "{$b+off+$r}" $level
+            continue
+        }
+        lassign $item kind base sign dir slew
+        set next [expr {$dir eq "rise" ? $vdd : 0.0}]
+        set length [stamp [alcorn::char::ramp $slew]]
+        if {$sign == 0} {
+            lappend points [stamp $base] $level [stamp [expr {$base + $length}]] $next
+        } else {
+            set moved "[stamp $base][expr {$sign > 0 ? "+" : "-"}]off"
+            lappend points "{$moved}" $level "{$moved+$length}" $next
+        }
+        set level $next
+    }
+    return "V$pin $pin 0 PWL([join $points])"
+}
+
+# The deck, the stop time and the commands of one trial (transient and
+# measures). FROM is where the judged window and the delay start.
+proc alcorn::recheck::build {ctx title sources stop from output trigger width low} {
+    set vdd [dict get $ctx vdd]
+    set stop [expr {double([format %.6g $stop])}]    ;# as the tran line writes it
+    set lines [lmap source $sources {wave {*}$source $vdd}]
+    set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
+    set deck [alcorn::char::deck $ctx $title $lines $loads {} "off=[format %.6g $low]"]
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.(ic|nodeset)\M|\muic\M} $line]} {
+            alcorn::fail "$title: the deck holds saved state: '$line'"
+        }
+    }
+    set in [alcorn::char::level $ctx in]
+    set half [alcorn::char::level $ctx out]
+    set end [expr {$stop - 1e-12}]
+    set measures [list \
+        [format "meas tran final find v(%s) at=%.9g" $output $end] \
+        [format "meas tran vmin min v(%s) from=%.9g to=%.9g" $output $from $end] \
+        [format "meas tran vmax max v(%s) from=%.9g to=%.9g" $output $from $end]]
+    if {$trigger ne {}} {
+        lassign $trigger pin edge
+        lappend measures [format "meas tran delay trig v(%s) val=%s td=%.9g %s=1 targ v(%s) val=%s td=%.9g cross=1" \
+            $pin $in $from $edge $output $half $from]
+    }
+    if {$width} {
+        lappend measures [format "meas tran width trig v(%s) val=%s td=%.9g rise=1 targ v(%s) val=%s td=%.9g fall=1" \
+            $output $half $from $output $half $from]
+    }
+    return [dict create deck $deck stop $stop commands [concat [list [alcorn::char::tran $ctx $stop]] $measures]]
+}
+
+# CONSTRAINT DECKS
+# The sources of one constraint trial. The clock edge is centred at tc
+# and the constrained edge at tc-off (before) or tc+off (after); the
+# preparing edges store the table's value long before.
+proc alcorn::recheck::sources {ctx table pinslew clockslew} {
+    variable gatehigh
+    set cell [dict get $ctx cell]
+    set fast [dict get $ctx fast]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    set preset [dict get $cell preset]
+    set pin [dict get $table pin]
+    set edge [dict get $table edge]
+    set stored [dict get $table stored]
+    set rp [alcorn::char::ramp $pinslew]
+    set rc [alcorn::char::ramp $clockslew]
+    set sign [expr {[dict get $table side] eq "before" ? -1 : 1}]
+    set moving [list edge [expr {-$rp / 2}] $sign $edge $pinslew]
+    set clocking [list edge [expr {-$rc / 2}] 0 rise $clockslew]
+    set trigger [list $clock rise]
+    set release [list [list 0.1e-9 rise $fast]]
+
+    switch -- [dict get $cell group] {
+        clockgate {
+            set falling [list edge [expr {$rc / 2 + $gatehigh}] 0 fall $clockslew]
+            set sources [list [list $clock 0 {} [list $clocking $falling]] [list $data $stored {} [list $moving]]]
+        }
+        latch {
+            # An open latch already shows the stored value at the
+            # operating point, so nothing is prepared.
+            set closing [list edge [expr {-$rc / 2}] 0 [alcorn::latch::closing $cell] $clockslew]
+            set open [alcorn::latch::openlevel $cell]
+            if {$pin eq $data} {
+                set sources [list [list $clock $open {} [list $closing]] [list $data $stored {} [list $moving]]]
+                if {$clear ne {}} {
+                    lappend sources [list $clear 1 {} {}]
+                }
+            } else {
+                set sources [list [list $clock $open {} [list $closing]] [list $data 1 {} {}] [list $clear 0 {} [list $moving]]]
+            }
+            if {[dict get $table rule] eq "latch_setup"} {
+                set trigger [list $pin $edge]
+            }
+        }
+        default {
+            if {$pin eq $preset} {
+                # the preset moves with D low, from the preset 1
+                set sources [list [list $clock 0 {} [list $clocking]] [list $data 0 {} {}] \
+                    [list $clear 0 $release {}] [list $pin 0 {} [list $moving]]]
+            } elseif {$pin eq $clear} {
+                set sources [list [list $clock 0 {} [list $clocking]] [list $data 1 {} {}] [list $clear 0 {} [list $moving]]]
+            } else {
+                # The mux output follows the pin, or inverts it in an
+                # inverted view. A stored 1 is clocked in with the mux high.
+                set inverted [dict get $table inverted]
+                set pinedge [list apply {{inverted dir} {
+                    expr {!$inverted ? $dir : $dir eq "rise" ? "fall" : "rise"}
+                }} $inverted]
+                set start [expr {[{*}$pinedge $edge] eq "rise" ? 0 : 1}]
+                set dataedges {}
+                if {$stored && !$start} {
+                    set start 1
+                    lappend dataedges [list 2e-9 [{*}$pinedge fall] $fast]
+                } elseif {!$stored && $start && $sign > 0} {
+                    set start 0
+                    lappend dataedges [list 1e-9 [{*}$pinedge rise] $fast]
+                }
+                set clockedges [expr {$stored ? [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]] : {}}]
+                set sources [list [list $clock 0 $clockedges [list $clocking]] \
+                    [list $pin [expr {$start != $inverted}] $dataedges [list $moving]] [list $clear 0 $release {}]]
+                foreach {other level} [dict get $table held] {
+                    lappend sources [list $other $level {} {}]
+                }
+            }
+        }
+    }
+    return [dict create sources $sources trigger $trigger width [expr {[dict get $cell group] eq "clockgate"}]]
+}
+
+# A deck for every offset from LOW to HIGH: the clock edge is placed so
+# that the earliest trial ramp of the range starts LEAD after the last
+# preparing ramp, and the stop lies REST after the latest trial ramp.
+proc alcorn::recheck::deck {ctx table pinslew clockslew low high {lead {}}} {
+    variable quiet
+    variable rest
+    if {$lead eq {}} {
+        set lead $quiet
+    }
+    if {$low > $high} {
+        alcorn::fail "check deck: offset range $low to $high is empty"
+    }
+    set cell [dict get $ctx cell]
+    set title "[dict get $cell name] [dict get $table type] [dict get $table pin] [dict get $table edge], slews [format %.6g $pinslew] [format %.6g $clockslew], from rest"
+    set planned [sources $ctx $table $pinslew $clockslew]
+    set relative [dict get $planned sources]
+    set first {}
+    set last {}
+    foreach off [list $low $high] {
+        lassign [span $relative $off] start end
+        set first [expr {$first eq {} ? $start : min($first, $start)}]
+        set last [expr {$last eq {} ? $end : max($last, $end)}]
+    }
+    set tc [expr {[prepared $relative] + $lead - $first}]
+    set placed [place $relative $tc]
+    guard $title $placed $low $high
+    set built [build $ctx $title $placed [expr {$tc + $last + $rest}] [expr {$tc + $first - 1e-12}] \
+        [lindex [dict get $cell outputs] 0] [dict get $planned trigger] [dict get $planned width] $low]
+    dict set built tc $tc
+    dict set built sources $placed
+    return $built
+}
+
+# PULSE DECKS
+# A high or low clock pulse must store D, an enable pulse must pass D to
+# Q, and a low clear or preset pulse must clear (set) Q for good. The
+# pulse leaves its level LEAD after the last preparing ramp and is off
+# wide; HIGH is the widest pulse of the job.
+proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}} {
+    variable quiet
+    variable rest
+    if {$lead eq {}} {
+        set lead $quiet
+    }
+    set cell [dict get $ctx cell]
+    set fast [dict get $ctx fast]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    set preset [expr {$pin eq [dict get $cell preset]}]
+    set latch [expr {[dict get $cell group] eq "latch"}]
+    set r [alcorn::char::ramp $slew]
+    set release [list [list 0.1e-9 rise $fast]]
+    set clockstart 0
+    set clockedges {}
+    set datastart 1
+    set dataedges {}
+    set rule removal
+    set trigger {}
+
+    if {$latch && $pin eq $clock} {
+        # the open latch stores 0 and closes, then D rises
+        set clockstart [alcorn::latch::openlevel $cell]
+        set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
+        set datastart 0
+        set dataedges [list [list 0.5e-9 rise $fast]]
+        set rule flipflop
+        set trigger [list $clock [dict get $cell opening]]
+    } elseif {$latch} {
+        # the open latch takes 1 once its clear is released, closes, and D falls
+        set clockstart [alcorn::latch::openlevel $cell]
+        set clockedges [list [list 0.6e-9 [alcorn::latch::closing $cell] $fast]]
+        set dataedges [list [list 0.8e-9 fall $fast]]
+    } elseif {$pin eq $clock} {
+        # a low pulse stores D on its trailing edge
+        set clockstart [expr {$level eq "low"}]
+        set rule flipflop
+        set trigger [list $clock rise]
+    } else {
+        # Q is clocked to 1 (0 before a preset pulse), then CLK and D take
+        # the side state
+        set datastart [expr {!$preset}]
+        set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
+        if {[dict exists $side $clock] && [dict get $side $clock]} {
+            lappend clockedges [list 2.5e-9 rise $fast]
+        }
+        if {[dict exists $side $data] && [dict get $side $data] == $preset} {
+            set dataedges [list [list 3e-9 [expr {$preset ? "rise" : "fall"}] $fast]]
+        }
+    }
+    set relative [list [list $clock $clockstart $clockedges {}] [list $data $datastart $dataedges {}]]
+    if {$clear ne {}} {
+        lappend relative [list $clear 0 $release {}]
+    }
+    if {$preset} {
+        lappend relative [list $pin 1 {} {}]
+    }
+
+    # the pulsed pin keeps its preparing edges
+    set index [lsearch -index 0 $relative $pin]
+    lset relative $index 3 [list [list pulse 0.0 $slew]]
+    set begin [expr {[prepared $relative] + $lead}]
+    set placed [place $relative $begin]
+    set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew [format %.6g $slew], from rest"
+    guard $title $placed $low $high
+    if {$rule eq "flipflop"} {
+        set from [expr {$begin - 1e-12}]
+        set stop [expr {$begin + $high + $r + $rest}]
+    } else {
+        set from [expr {$begin + $high + $r + 1e-9}]
+        set stop [expr {$from + $rest}]
+    }
+    set built [build $ctx $title $placed $stop $from [lindex [dict get $cell outputs] 0] $trigger 0 $low]
+    dict set built rule $rule
+    dict set built rail $preset
+    dict set built sources $placed
+    return $built
+}
+
+# JOBS
+# One ngspice process per job, run by 'bin/alcorn trial' from rest with
+# no saved state. Every job first runs its own relaxed trial; a decide
+# job then runs the trials 5 ps (the verify margin) to either side of
+# the model value, a bisect job bisects around it to TOLERANCE. Both kinds of one pair use
+# the same deck, whose range covers the bisection's widenings.
+proc alcorn::recheck::range {model relaxed {least {}}} {
+    variable half
+    variable reach
+    set margin $alcorn::verify::margin
+    set bracket [alcorn::bisect::around $model $half]
+    if {$least ne {}} {
+        lset bracket 0 [expr {max($least, [lindex $bracket 0])}]
+    }
+    set low [expr {min($relaxed, $model - $margin, [lindex $bracket 0] - $reach)}]
+    if {$least ne {}} {
+        set low [expr {max($least, $low)}]
+    }
+    set high [expr {max($relaxed, $model + $margin, [lindex $bracket 1] + $reach)}]
+    return [list $bracket $low $high]
+}
+
+proc alcorn::recheck::settings {ctx built kind model relaxed bracket low high rule expect rail} {
+    variable tolerance
+    set margin $alcorn::verify::margin
+    set round {apply {{value} {expr {double([format %.9g $value])}}}}
+    foreach name {model relaxed low high} {
+        set $name [{*}$round [set $name]]
+    }
+    set bracket [lmap value $bracket {{*}$round $value}]
+    set settings [dict create mode $kind saved 0 rule $rule expect $expect rail $rail vdd [dict get $ctx vdd] \
+        offset $relaxed passing high low $low high $high stop [dict get $built stop] commands [dict get $built commands]]
+    switch -- $kind {
+        decide {
+            dict set settings trials [list [{*}$round [expr {$model + $margin}]] [{*}$round [expr {$model - $margin}]]]
+        }
+        bisect {
+            dict set settings bracket $bracket
+            dict set settings tolerance $tolerance
+        }
+        default {
+            alcorn::fail "check job: unknown kind '$kind'"
+        }
+    }
+    return $settings
+}
+
+proc alcorn::recheck::job {dir deck settings} {
+    return [alcorn::char::job $dir $deck "tclsh [alcorn::path bin alcorn] trial ." [dict create job.tcl $settings]]
+}
+
+# A constraint job at a pair {pinslew clockslew} in ns, MODEL in ns
+proc alcorn::recheck::constraintjob {ctx table pair model kind dir} {
+    lassign $pair pinslew clockslew
+    set sp [expr {$pinslew * 1e-9}]
+    set sc [expr {$clockslew * 1e-9}]
+    set value [expr {$model * 1e-9}]
+    set relaxed [alcorn::constraint::relaxed $sp $sc]
+    lassign [range $value $relaxed] bracket low high
+    set built [deck $ctx $table $sp $sc $low $high]
+    set settings [settings $ctx $built $kind $value $relaxed $bracket $low $high \
+        [dict get $table rule] [dict get $table expect] [alcorn::constraint::rail $table]]
+    return [job $dir [dict get $built deck] $settings]
+}
+
+# A pulse-width job at SLEW in ns, MODEL in ns. Widths stay above 1 ps.
+proc alcorn::recheck::pulsejob {ctx pin level side slew model kind dir} {
+    set s [expr {$slew * 1e-9}]
+    set value [expr {$model * 1e-9}]
+    set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
+    lassign [range $value $relaxed 1e-12] bracket low high
+    set built [pulsedeck $ctx $pin $level $s $low $high $side]
+    set settings [settings $ctx $built $kind $value $relaxed $bracket $low $high \
+        [dict get $built rule] 1 [dict get $built rail]]
+    return [job $dir [dict get $built deck] $settings]
+}
+
+# PULSE TABLES
+# Every min_pulse_width table of the cell by PIN_LEVEL: its pin, level
+# and side states (every state where the arc names sides)
+proc alcorn::recheck::pulsetables {ctx} {
+    set cell [dict get $ctx cell]
+    set result {}
+    foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
+        set sides [expr {[dict exists $arc sides] ? [alcorn::char::sides $ctx] : [list {}]}]
+        foreach level [dict get $arc levels] {
+            dict set result [dict get $arc pin]_$level [dict create pin [dict get $arc pin] level $level sides $sides]
+        }
+    }
+    return $result
+}
+
+# OpenSTA checks pulse widths on clock pins only, so every pulsed pin,
+# an asynchronous one too, gets a clock of its own. The width it then
+# requires is the library's table at that clock's transition.
+proc alcorn::recheck::pulsescript {library tables slews} {
+    set lines [list "read_liberty $library" "read_verilog one.v" "link_design one"]
+    set pins [lsort -unique [lmap {name table} $tables {dict get $table pin}]]
+    foreach pin $pins {
+        lappend lines "create_clock -name $pin -period 20 \[get_ports $pin\]"
+    }
+    dict for {name table} $tables {
+        foreach slew [dict get $slews $name] {
+            lappend lines "puts \"@@pulse $name $slew\""
+            foreach pin $pins {
+                lappend lines "set_clock_transition $slew \[get_clocks $pin\]"
+            }
+            lappend lines "report_check_types -min_pulse_width -verbose -max_count 100 -digits 6"
+        }
+    }
+    lappend lines exit
+    return [join $lines \n]
+}
+
+# Required widths in ns by table and slew
+proc alcorn::recheck::parsepulses {text source tables} {
+    set result {}
+    set name {}
+    set pin {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^@@pulse (\S+) (\S+)$} $line -> name slew]} {
+            if {![dict exists $tables $name]} {
+                alcorn::fail "$source:$number: no pulse-width table $name"
+            }
+            set pin {}
+        } elseif {[regexp {^Pin: dut/(\S+)$} $line -> pin]} {
+            if {$name eq {}} {
+                alcorn::fail "$source:$number: a pin before its slew"
+            }
+        } elseif {[regexp {^\s*(\S+)\s+required pulse width \((high|low)\)\s*$} $line -> value level]} {
+            if {$pin eq {}} {
+                alcorn::fail "$source:$number: a pulse width before its pin"
+            }
+            if {![string is double -strict $value]} {
+                alcorn::fail "$source:$number: '$value' is not a number"
+            }
+            if {[dict get $tables $name pin] eq $pin && [dict get $tables $name level] eq $level} {
+                if {[dict exists $result $name $slew]} {
+                    alcorn::fail "$source:$number: a second $level pulse width of $pin at $slew"
+                }
+                dict set result $name $slew $value
+            }
+            set pin {}
+        } elseif {[regexp {^(Error|Warning)} $line]} {
+            alcorn::fail "$source:$number: OpenSTA: $line"
+        }
+    }
+    return $result
+}
+
+proc alcorn::recheck::modelpulses {library cell tables slews dir} {
+    set log [alcorn::verify::sta $cell $dir pulses [pulsescript [file normalize $library] $tables $slews]]
+    set values [parsepulses [alcorn::readfile $log] $log $tables]
+    dict for {name list} $slews {
+        foreach slew $list {
+            if {![dict exists $values $name $slew]} {
+                alcorn::fail "$log: OpenSTA gave no pulse width of $name at $slew"
+            }
+        }
+    }
+    return $values
+}
+
+# DECISIONS
+# OUTCOMES holds per point the {passing failing} outcomes of each view.
+# The passing trial passes where it passes in every view, the failing
+# trial fails where it fails in any. The first point is bisected for the
+# report's figure, and so is the first miss on each side: side passing
+# where the passing trial failed, side failing where only the failing
+# trial passed. Every other miss is listed. EVERY bisects all points.
+proc alcorn::recheck::plan {outcomes {every 0}} {
+    set verdicts {}
+    set decisions {}
+    set sides {}
+    set bisect {}
+    set taken {}
+    set k 0
+    foreach views $outcomes {
+        set decision [alcorn::verify::joined $views]
+        set verdict [alcorn::verify::decide {*}$decision]
+        set side {}
+        if {$verdict eq "miss"} {
+            set side [expr {[lindex $decision 0] eq "fail" ? "passing" : "failing"}]
+        }
+        if {$k == 0 || $every || ($side ne {} && $side ni $taken)} {
+            lappend bisect $k
+            if {$side ne {}} {
+                lappend taken $side
+            }
+        }
+        lappend verdicts $verdict
+        lappend decisions $decision
+        lappend sides $side
+        incr k
+    }
+    set listed [lmap k [lsearch -all -exact $verdicts miss] {expr {$k in $bisect ? [continue] : $k}}]
+    return [dict create verdicts $verdicts decisions $decisions sides $sides bisect $bisect listed $listed]
+}
+
+# The listed misses of a plan, each as its point in ns and the outcomes of
+# its passing and failing trials
+proc alcorn::recheck::listed {plan points} {
+    set entries [lmap k [dict get $plan listed] {
+        format "%s ns: %s" [join [lindex $points $k] {, }] [join [lindex [dict get $plan decisions] $k] {, }]
+    }]
+    return [expr {$entries eq {} ? "none" : [join $entries {; }]}]
+}
+
+# The report row of one table from its plan and its bisected figures
+# {point error model direct}
+proc alcorn::recheck::row {label plan points figures} {
+    set within [llength [lsearch -all -exact [dict get $plan verdicts] within]]
+    set verdict [expr {$within == [llength $points] ? "pass" : "FAIL"}]
+    lassign [alcorn::verify::largest $figures] point error model direct
+    return [format "| %s | %d | %d | %s | %s ns | %.4f | %.4f | %+.1f ps | %s |" $label [llength $points] $within \
+        [listed $plan $points] [join $point {, }] $model $direct $error $verdict]
+}
