@@ -3,7 +3,8 @@ Design review
 
 The first design review of the plan, held before any design work, gave nine
 findings, a second review added four cases, and a review of the changed
-constraint method gave findings 10 to 14. This table keeps our own
+constraint method gave findings 10 to 14, and a review of the settled
+constraint decks gave findings 15 to 19. This table keeps our own
 record of each: the case that fails, how much it matters, what we did, and
 the test or run that covers it. Where the part is not built yet, the row
 says which part will cover it, and the item stands in ``signoff/pending``.
@@ -277,6 +278,88 @@ Findings of the constraint review
        the bisection; a bracket that never holds and a crashed trial fail;
        a start from one side too close to widen to a boundary 155 ps past
        the bracket is dropped for the bracket's own ends.
+
+Findings of the review of the settled decks
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 15
+     - The refinement ran until the constraint check passed, so the
+       check's pairs steered the grid and were no longer unseen, and a
+       deck bias that no added point removes would have looped without a
+       count.
+     - high
+     - ``bin/alcorn refine`` probes only grid points, centres and edge
+       midpoints, at most three rounds, and CI never runs it. The check
+       runs once per table and corner, draws its pairs with its own seed a
+       tenth or more inside each interval, and a miss is reported and the
+       table left out, never fed back into the grid.
+     - ``tests/refine.test`` (unseen-apart: no pair of the check is a
+       probe of the refinement on any kept grid; unseen-probe: a pair on
+       an edge midpoint would be seen).
+   * - 16
+     - A check from rest costs about twice a staged trial, and bisecting
+       every missed pair in full has no bound, so a biased deck would
+       time CI out before the errors were written.
+     - medium
+     - A table's full bisections are the first pair, for the report's
+       figure, and the first missed pair on each side of the model, to
+       1 ps. Every other miss is counted and listed in the report row with
+       its two outcomes. The cost is counted in the budget rows below.
+     - ``tests/recheck.test`` (plan-many, plan-first, row-many: a table
+       with many misses bisects only the allowed pairs and lists the rest).
+   * - 17
+     - A rest counted between 50 % points left 5.8 ns at the largest
+       slews, and the delay and pulse-width decks had no rest rule at all.
+     - medium
+     - Quiet time runs from the end of the last preparing ramp to the
+       start of the first trial ramp: 5 ns in every characterisation deck
+       (delay, clear and preset, constraint, pulse width) and 10 ns in the
+       check, at every offset that a job can try. A deck builder refuses a
+       deck that falls short.
+     - ``tests/quiet.test`` (every characterisation deck of the six cells
+       at the largest slews) and ``tests/recheck.test`` (quiet-CELL, every
+       check deck; quiet-short: 1 ps short is refused).
+   * - 18
+     - Doubling the rest to show that 5 ns is enough cannot be judged on
+       boundaries, which are known to 0.5 ps.
+     - open
+     - ``bin/alcorn settle`` compares clock-to-Q at the boundary and 5 ps
+       to either side after 5 ns and 10 ns of quiet time, at the four
+       corner entries of every constraint table, and reports the
+       largest-slew and flattest entries. On sg13g2_dfrbp_1 the setup,
+       recovery and removal tables move by 0.015 ps or less, but the hold
+       tables do not come to rest: at slow_1p08V_125C hold of D rising
+       moves by 2.3 ps at the largest slews (0.05 ps allowed) and keeps
+       moving by about 3 ps with every further doubling of the rest, up to
+       the 80 ns measured. In an 80 ns transient of the preparing deck the
+       nodes that still move are two NMOS stack nodes (a_1489_191 and
+       a_612_127), which float between the preparing edges and the trial
+       and leak towards their DC levels. 5 ns therefore is not rest, and
+       the check with its 10 ns sees the difference. The measurement
+       stands in ``signoff/pending`` (``flow:settle``).
+     - ``reports/settle-slow_1p08V_125C.md`` and ``tests/settle.test``
+       (a move just inside and just past 0.05 ps, the flattest entry in
+       both orders, an edge in one run only).
+   * - 19
+     - At a pair where the two SCE views of sg13g2_sdfbbp_1 differ by more
+       than 10 ps, the failing-side trial still passes in the less critical
+       view, so three trials in one view cannot decide the joined table.
+     - medium
+     - The passing-side trial must pass in every view or side state and
+       the failing-side trial must fail in at least one, each view with
+       its own relaxed trial. Pulse widths with side states are judged
+       the same way.
+     - ``tests/recheck.test`` (plan-views: one view fails on the failing
+       side, in both orders, and one fails on the passing side).
 
 Measured figures
 ----------------

@@ -20,8 +20,10 @@ proc alcorn::char::context {cellname corner {refined all}} {
     set delay [alcorn::char::template $spec TIMING_DELAY_7x7ds1]
     set names [dict keys [alcorn::constraint::tables $cell]]
     set grids [alcorn::char::grids $cellname $corner $delay $refined [dict get $cell like] $names]
-    # pulse widths grow smoothly with slew, so they keep the kit's four slews
-    dict set grids pulse [lrange [dict get [alcorn::char::template $spec CONSTRAINT_4x4] indices] 1 1]
+    # Pulse widths bend at small slews as the constraints do: on the kit's
+    # four slews the independent check missed by 8.5 to 12 ps between them.
+    set slews [lindex [dict get $delay indices] 0]
+    dict set grids pulse [list [bend [lindex $slews 0] [lindex $slews end] $alcorn::char::bendpoints]]
     dict set grids passive [list [passiveindex $spec]]
     # a view or preset table without kept vectors takes those of its family
     dict for {name table} [alcorn::constraint::tables $cell] {
