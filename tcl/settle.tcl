@@ -66,8 +66,7 @@ proc alcorn::settle::run {cellname corner names workers {sweep {}}} {
             alcorn::fail "settle: a sweep time must be a number of seconds above [lindex $quiets end], not '$quiet'"
         }
     }
-    set ctx [alcorn::char::context $cellname $corner]
-    set all [alcorn::constraint::tables [dict get $ctx cell]]
+    set all [alcorn::constraint::tables [alcorn::cell::load $cellname]]
     if {$names eq {}} {
         set names [dict keys $all]
     }
@@ -76,6 +75,7 @@ proc alcorn::settle::run {cellname corner names workers {sweep {}}} {
             alcorn::fail "settle: $cellname has no table $name"
         }
     }
+    set ctx [alcorn::char::context $cellname $corner]
     set root [alcorn::path build settle $corner $cellname]
     set fast [dict get $ctx fast]
 

@@ -50,7 +50,7 @@ proc quietest {ramps} {
 # Every deck at the largest slews of its table, at both ends of its job's
 # offset range: the shortest quiet time, and the tables that break a rule
 proc survey {cellname} {
-    set ctx [alcorn::char::context $cellname slow_1p08V_125C]
+    set ctx [chartest::corner $cellname slow_1p08V_125C]
     set jobs {}
     dict for {name table} [alcorn::constraint::tables [dict get $ctx cell]] {
         lassign [dict get $ctx grids $name] index1 index2
@@ -99,7 +99,7 @@ test quiet-count {the survey reaches the views, the preset, the clear of the lat
 } -result {8 30}
 
 proc shortdeck {cellname name lead} {
-    set ctx [alcorn::char::context $cellname slow_1p08V_125C]
+    set ctx [chartest::corner $cellname slow_1p08V_125C]
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] $name]
     alcorn::recheck::deck $ctx $table 2.5074e-9 2.5074e-9 -1e-9 5e-9 $lead
 }
@@ -112,7 +112,7 @@ test quiet-short {a deck 1 ps short of 10 ns is refused, at exactly 10 ns it is 
 } -result {{sg13g2_dfrbp_1 hold_rising D rise, slews 2.5074e-09 2.5074e-09, from rest: 9.9990 ns of quiet time at offset -1.0000 ns, less than 10 ns} {sg13g2_dllrq_1 removal_rising RESET_B rise, slews 2.5074e-09 2.5074e-09, from rest: 9.9990 ns of quiet time at offset -1.0000 ns, less than 10 ns} {sg13g2_dfrbp_1 setup_rising D rise, slews 2.5074e-09 2.5074e-09, from rest: 9.9990 ns of quiet time at offset 5.0000 ns, less than 10 ns} 1}
 
 test quiet-short-pulse {a pulse deck 1 ps short of 10 ns is refused} -body {
-    set ctx [alcorn::char::context sg13g2_dfrbp_1 slow_1p08V_125C]
+    set ctx [chartest::corner sg13g2_dfrbp_1 slow_1p08V_125C]
     flowerror {alcorn::recheck::pulsedeck $ctx RESET_B low 2.5074e-9 1e-12 5e-9 {CLK 1 D 0} 9.999e-9}
 } -result {sg13g2_dfrbp_1 min_pulse_width RESET_B low CLK 1 D 0, slew 2.5074e-09, from rest: 9.9990 ns of quiet time at offset 0.0010 ns, less than 10 ns}
 
@@ -163,7 +163,7 @@ proc replayed {name {number {}} {line {}}} {
 }
 
 test recorded-job {the recording is of the deck that the check builds today} -body {
-    set dir [holdjob [file join $scratch hold]]
+    set dir [holdjob [file join $scratch hold] [chartest::corner sg13g2_dfrbp_1 slow_1p08V_125C]]
     list [expr {[alcorn::readfile [file join $dir job.tcl]] eq [alcorn::readfile [file join $cases job.tcl]]}] \
         [file exists [file join $dir prep.ic]] [dict get [alcorn::readfile [file join $dir job.tcl]] trials]
 } -result {1 0 {-3.926e-10 -4.026e-10}}

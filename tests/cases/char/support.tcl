@@ -39,6 +39,26 @@ proc chartest::context {dir {netlist ""} {slews {0.0186}} {loads {0.001 0.0234}}
         grids $grids fast 18.6e-12 dir $dir]
 }
 
+# The context that bin/alcorn builds for CELL at CORNER, with an empty RC
+# netlist that has passed its check in a scratch tree, so that decks can
+# be built before anything is extracted
+proc chartest::corner {cellname corner} {
+    variable cases
+    set saved $alcorn::root
+    set root [scratch tree-$cellname-$corner]
+    foreach folder {cells config decks} {
+        file link -symbolic [file join $root $folder] [file join $saved $folder]
+    }
+    set alcorn::root $root
+    try {
+        alcorn::writefile [alcorn::path build extract rc $cellname.spice] ""
+        alcorn::writefile [alcorn::path build check $cellname.txt] "$cellname: pass\n"
+        return [alcorn::char::context $cellname $corner]
+    } finally {
+        set alcorn::root $saved
+    }
+}
+
 # WAVEFORMS
 # Corner points {time value ...} of the PWL source of NODE in a deck, with
 # every expression evaluated at the given off and tc.
