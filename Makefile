@@ -32,11 +32,13 @@ check:
 	for cell in $(CELLS); do $(ALCORN) check $$cell || exit 1; done
 	$(ALCORN) extraction $(CELLS)
 
-# The hot corner's constraint predictions start from the nominal corner's
-# tables.
+# The two sample corners run side by side with one ngspice each, so that
+# neither core waits at the end of a wave of table entries. The hot corner
+# therefore predicts from its own neighbours, not the nominal tables.
 char:
-	$(ALCORN) char $(CELL) typ_1p50V_25C
-	$(ALCORN) char $(CELL) $(HOT) --from typ_1p50V_25C
+	ALCORN_JOBS=1 $(ALCORN) char $(CELL) typ_1p50V_25C & nominal=$$!; \
+	ALCORN_JOBS=1 $(ALCORN) char $(CELL) $(HOT) & hot=$$!; \
+	wait $$nominal; first=$$?; wait $$hot; second=$$?; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \
@@ -44,11 +46,14 @@ liberty:
 	    --output build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; \
 	done
 
+# Two lanes of one ngspice each, as for char
 verify:
-	$(ALCORN) playback $(CELL) typ_1p50V_25C --tau '$(TAU)'
-	for corner in $(SAMPLE_CORNERS); do $(ALCORN) constraints $(CELL) $$corner || exit 1; done
-	$(ALCORN) verify $(CELL) $(HOT)
-	$(ALCORN) paths $(CELL) $(HOT)
+	export ALCORN_JOBS=1; \
+	( $(ALCORN) playback $(CELL) typ_1p50V_25C --tau '$(TAU)' && \
+	  $(ALCORN) constraints $(CELL) typ_1p50V_25C ) & nominal=$$!; \
+	( $(ALCORN) constraints $(CELL) $(HOT) && $(ALCORN) verify $(CELL) $(HOT) && \
+	  $(ALCORN) paths $(CELL) $(HOT) ) & hot=$$!; \
+	wait $$nominal; first=$$?; wait $$hot; second=$$?; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 	for corner in $(SAMPLE_CORNERS); do $(ALCORN) mapping build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; done
 
 signoff:

@@ -82,6 +82,63 @@ at least 90 % of the relaxed width and at most 10 % more delay; where none
 is asked for, GCLK must stay below 10 % of the supply. Every search is a
 bisection, because a trial that asks for no pulse has no edge to push out.
 
+Quiet time
+----------
+
+Every deck lets the cell rest 5 ns between the end of its last preparing
+ramp and the start of the first ramp that is measured: the second clock
+edge of the clock deck, the clear and preset edges, each constraint and
+pulse-width trial. A constraint or pulse-width table saves its state after
+that rest, so the rest costs one preparing run per table. The constraint
+check rests 10 ns in its own decks.
+
+``bin/alcorn settle`` tests whether 5 ns is rest. At the four corner
+entries of each constraint table it bisects the boundary with 5 ns, then
+runs the trials at the boundary and 5 ps to either side again with 10 ns.
+The plan allows 0.05 ps of clock-to-Q. On sg13g2_dfrbp_1 the setup,
+recovery and removal tables meet that almost everywhere, but the hold
+tables do not (largest move over the four entries):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - hold_rise
+     - hold_fall
+     - setup_fall
+     - setup_rise, recovery, removal
+   * - slow_1p08V_125C
+     - 2.54 ps
+     - 0.70 ps
+     - 0.015 ps
+     - 0.003 ps or less
+   * - slow_1p35V_125C
+     - 1.22 ps
+     - 0.31 ps
+     - 0.013 ps
+     - 0 ps
+   * - slow_1p08V_m40C
+     - 0.12 ps
+     - 0.07 ps
+     - 0.25 ps
+     - 0 ps
+   * - slow_1p35V_m40C
+     - 0.06 ps
+     - 0.13 ps
+     - 0.011 ps
+     - 0 ps
+
+The hold trials start from a stored value whose preparing edges leave two
+NMOS stack nodes of the flip-flop floating (a_1489_191 and a_612_127 in
+the extracted netlist). They leak towards their DC levels far slower than
+5 ns: at slow_1p08V_125C the delay at the hold boundary of the largest
+slews drops by 2.3 ps, 2.9 ps, 3.5 ps and 3.8 ps with each doubling of the
+rest from 5 ns to 80 ns, so no practical rest meets 0.05 ps there. The hold
+of a flip-flop that has idled for a long time is therefore less than the
+library gives at hot corners, and the check with its 10 ns sees part of
+the difference. The figures come from ``reports/settle-CORNER.md``; the
+other five cells are not measured yet.
+
 Not characterised yet
 ---------------------
 
@@ -90,7 +147,7 @@ These stand in ``signoff/pending``:
 - sg13g2_sdfbbp_1 is not built at fast_1p32V_m40C and fast_1p65V_m40C.
 - The non-sequential SET_B to RESET_B checks of sg13g2_sdfbbp_1
   (``non_seq_setup_rising`` and ``non_seq_hold_rising``) have no pass rule
-  yet and are not written, nor is the SET_B pulse width.
+  yet and are not written.
 - The pulse width of CLK on sg13g2_lgcp_1 is not characterised, and no
   ``min_pulse_width`` group is written for it.
 - The release of RESET_B on sg13g2_dllrq_1 while the latch is open with D

@@ -348,7 +348,7 @@ proc alcorn::cmd::verify {cellname corner args} {
 
 # CONSTRAINTS AT UNSEEN PAIRS
 # Seeded off-grid slew pairs cover every interval of both axes of each
-# constraint table, and four seeded slews every interval of each
+# constraint table, and seeded slews (four at least) every interval of each
 # pulse-width table. Every trial runs from rest on the check's own decks
 # (recheck.tcl). At each point, with its own relaxed trial, the model
 # value that OpenSTA reads moved MARGIN to the passing side must pass and
