@@ -406,3 +406,22 @@ Measured figures
        by the secant. Removal takes 9.2 to 9.3 by bisection. The kit's
        4 by 4 grid of the previous sample took 12 to 16 an entry.
      - the characterisation of the CI run of commit 2fc7d0d
+   * - 16
+     - 3805 s (63.4 minutes) on two cores, with the other six cores
+       characterising the release at the same time: tests 53 s,
+       characterisation 2607 s (42.1 and 39.4 core-minutes for the two
+       corners, side by side), our own checks 877 s (the check from rest
+       9.6 to 12.5 core-minutes a corner), ``signoff`` with its faults
+       237 s. This is over the hour; the run of the final commit on an
+       otherwise idle machine is given in the closing note of the repair.
+     - ``.ci/run`` on a clean clone of commit db8391f under
+       ``taskset -c 6,7``, ending in SIGNOFF PASS
+   * - 18
+     - sg13g2_dfrbp_1, largest move of clock-to-Q between 5 ns and 10 ns
+       of rest over the four corner entries: hold of D rising 2.54 ps at
+       slow_1p08V_125C, 1.22 ps at slow_1p35V_125C, 1.10 ps at
+       typ_1p50V_125C, 0.12 ps and 0.06 ps at the two cold slow corners;
+       setup of D falling 0.25 ps at slow_1p08V_m40C; recovery and removal
+       0 ps everywhere.
+     - ``bin/alcorn settle sg13g2_dfrbp_1 CORNER``, in
+       ``reports/settle-CORNER.md``

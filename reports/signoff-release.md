@@ -1,6 +1,6 @@
 # Sign-off of the release libraries
 
-`signoff run signoff/alcorn.toml`, run whole on the six shipped-corner libraries as committed with this report (assembled by `bin/alcorn release CORNER --cells ... --assemble 1` from the verdicts in `reports/release.md`), ended with SIGNOFF OPEN: every check passed except `liberty`, whose only failures are the cells and corners that stand in `signoff/pending`. It is therefore not signed off. The run took about six minutes on eight cores.
+`signoff run signoff/alcorn.toml`, run whole on the six shipped-corner libraries as committed with this report, ended with SIGNOFF OPEN: every check passed except `liberty`, whose only failures are the cells and corners that stand in `signoff/pending`. It is therefore not signed off. The run took about six minutes on eight cores. The library of typ_1p50V_25C was assembled again (`bin/alcorn release typ_1p50V_25C --cells ... --assemble 1`) from tables of the settled decks, every cell having passed the constraint check from rest (`reports/settled.md`); the other five are those of dfa0f11, assembled from the verdicts in `reports/release.md`.
 
 | check | result |
 |---|---|
@@ -15,7 +15,7 @@ The kit median of our delays and slews against the kit's tables, the figure that
 | corner | cells | delays and slews | constraints | sg13g2_sdfbbp_1 |
 |---|---|---|---|---|
 | typ_1p20V_25C | 6 | 7.01 % | 23.9 % | 6.30 % |
-| typ_1p50V_25C | 6 | 7.90 % | 28.1 % | 7.13 % |
+| typ_1p50V_25C | 6 | 7.91 % | 28.3 % | 7.12 % |
 | slow_1p08V_125C | 6 | 6.59 % | 25.2 % | 5.87 % |
 | slow_1p35V_125C | 6 | 7.07 % | 26.0 % | 6.23 % |
 | fast_1p32V_m40C | 5 | 7.97 % | 25.6 % | not built |
