@@ -707,19 +707,24 @@ proc alcorn::constraint::pulsejobs {ctx {wave ends}} {
                 set end [expr {$i == 0 || $i == $last}]
                 if {$end != ($wave eq "ends")} continue
                 set sides [expr {$end ? [pulsesides $ctx $arc] : [pulsechosen $ctx $arc $level]}]
-                set s [expr {[lindex $slews $i] * 1e-9}]
-                set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
-                set high [expr {2 * $relaxed}]
                 foreach side $sides {
-                    set deck [pulsedeck $ctx [dict get $arc pin] $level $s $high $side]
-                    set settings [dict create rule [dict get $deck rule] bracket [list 1e-12 $relaxed] passing high \
-                        relaxed $relaxed expect 1 rail [expr {[dict get $arc pin] eq [dict get $cell preset]}] low 0 high $high]
-                    lappend dirs [job $ctx [pulsedir $ctx $arc $level $side $i] $deck $settings]
+                    lappend dirs [pulsejob $ctx $arc $level $side [lindex $slews $i] [pulsedir $ctx $arc $level $side $i]]
                 }
             }
         }
     }
     return $dirs
+}
+
+# One bisection of a pulse width at SLEW (ns) in DIR
+proc alcorn::constraint::pulsejob {ctx arc level side slew dir} {
+    set s [expr {$slew * 1e-9}]
+    set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
+    set high [expr {2 * $relaxed}]
+    set deck [pulsedeck $ctx [dict get $arc pin] $level $s $high $side]
+    set settings [dict create rule [dict get $deck rule] bracket [list 1e-12 $relaxed] passing high \
+        relaxed $relaxed expect 1 rail [expr {[dict get $arc pin] eq [dict get $ctx cell preset]}] low 0 high $high]
+    return [job $ctx $dir $deck $settings]
 }
 
 # The states of the middle slews: the one widest at both end slews, or

@@ -50,7 +50,8 @@ proc alcorn::release::same {tables checked} {
 # The library of the cells that passed, and a pending row for each cell
 # that missed, naming its measured errors. A cell whose misses are all
 # constraint tables is written without them, and each stands pending as
-# an arc. Returns {library rows}; the library is empty when no cell is
+# an arc, unless a setup, hold, recovery or removal arc would lose every
+# table. Returns {library rows}; the library is empty when no cell is
 # written.
 proc alcorn::release::assemble {corner verdicts command} {
     set results {}
@@ -68,8 +69,12 @@ proc alcorn::release::assemble {corner verdicts command} {
             list [lindex $cells 0] [lindex $cells end-1]
         }]
         set tables [arcmisses $verdict]
+        set result {}
         if {$tables ne {}} {
             set result [alcorn::readfile [dict get $verdict tables]]
+        }
+        set bare [unchecked $result $tables]
+        if {$tables ne {} && $bare eq {}} {
             dict set result leaveout $tables
             lappend results $result
             foreach error $errors {
@@ -78,12 +83,37 @@ proc alcorn::release::assemble {corner verdicts command} {
             }
             continue
         }
-        lappend rows "alcorn:liberty:$cellname/$corner/present  left out of $corner by our own checks: [join [lmap error $errors {join $error}] {; }]"
+        set because [expr {$bare eq {} ? {} : ", and without those tables STA would not time [join $bare {, }]"}]
+        lappend rows "alcorn:liberty:$cellname/$corner/present  left out of $corner by our own checks: [join [lmap error $errors {join $error}] {; }]$because"
     }
     if {[llength $results] == 0} {
         return [list {} [concat $rows [list "alcorn:liberty:$corner/present  no cell of $corner passed our own checks"]]]
     }
     return [list [alcorn::liberty::library $corner $results {} $command] $rows]
+}
+
+# The setup, hold, recovery and removal arcs that would lose every table
+# if TABLES were left out of RESULT, as "TYPE of PIN". A cell written
+# without one of them would let STA pass that check unseen, so such a
+# cell is left out whole.
+proc alcorn::release::unchecked {result tables} {
+    if {$tables eq {}} {
+        return {}
+    }
+    set kept {}
+    set lost {}
+    dict for {name table} [alcorn::constraint::tables [alcorn::cell::load [dict get $result cell]]] {
+        if {![dict exists $result constraint $name]} continue
+        set arc "[dict get $table type] of [dict get $table pin]"
+        if {$name in $tables || [dict get $table type] in $tables} {
+            if {$arc ni $lost} {
+                lappend lost $arc
+            }
+        } elseif {$arc ni $kept} {
+            lappend kept $arc
+        }
+    }
+    return [lmap arc $lost {expr {$arc in $kept ? [continue] : $arc}}]
 }
 
 # The constraint tables of a missed verdict, when its misses are all

@@ -73,12 +73,39 @@ set viewsrow {| setup_rise and setup_fall | 12 | 11 | 0.05 1.8 | 0.0518 | 0.0458
 set unseenpass {| CLK-Q-rise delay | 12 | 0.3 ns, 0.1 pF | 0.3 | 0.3 | +0.10 % | pass |}
 set unseenfail {| CLK-Q-rise delay | 12 | 0.3 ns, 0.1 pF | 0.33 | 0.3 | +10.00 % | FAIL |}
 
-test arc-1 {a cell that misses a constraint table alone is written without it, and the table stands pending} -body {
+test arc-1 {a cell whose recovery table misses would have no recovery check, so it is left out whole} -body {
     lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
         sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $passrow $recoveryrow] [list $unseenpass]]] x] library rows
-    list [cells $library] [regexp -inline {/\* recovery_rising to CLK left out[^*]*\*/} $library] \
-        [regexp -all {timing_type : setup_rising;} $library] $rows
-} -result {sg13g2_dfrbp_1 {{/* recovery_rising to CLK left out: it misses its bound between grid points */}} 1 {{flow:cells:sg13g2_dfrbp_1/typ_1p50V_25C/recovery_rise  left out of typ_1p50V_25C by our own checks: recovery_rise +8.3 ps}}}
+    list $library $rows
+} -result {{} {{alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present  left out of typ_1p50V_25C by our own checks: recovery_rise +8.3 ps, and without those tables STA would not time recovery_rising of RESET_B} {alcorn:liberty:typ_1p50V_25C/present  no cell of typ_1p50V_25C passed our own checks}}}
+
+test arc-4 {a cell that misses one edge of its setup is written with the other, and the table stands pending} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $failrow $recoveryrow] [list $unseenpass]] \
+        sg13g2_dfrbp_2 [checked sg13g2_dfrbp_2 [list $failrow] [list $unseenpass]]] x] library rows
+    list [cells $library] [regexp -all {timing_type : setup_rising;} $library] \
+        [regexp -inline {/\* setup_rise left out[^*]*\*/} $library] $rows
+} -result {sg13g2_dfrbp_2 1 {{/* setup_rise left out: it misses its bound between grid points */}} {{alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present  left out of typ_1p50V_25C by our own checks: setup_rise +6.7 ps; recovery_rise +8.3 ps, and without those tables STA would not time recovery_rising of RESET_B} {flow:cells:sg13g2_dfrbp_2/typ_1p50V_25C/setup_rise  left out of typ_1p50V_25C by our own checks: setup_rise +6.7 ps}}}
+
+test arc-5 {the same two cells the other way round} -body {
+    lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
+        sg13g2_dfrbp_2 [checked sg13g2_dfrbp_2 [list $failrow] [list $unseenpass]] \
+        sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $failrow $recoveryrow] [list $unseenpass]]] x] library rows
+    list [cells $library] [lmap row $rows {lindex $row 0}]
+} -result {sg13g2_dfrbp_2 {flow:cells:sg13g2_dfrbp_2/typ_1p50V_25C/setup_rise alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present}}
+
+test unchecked-1 {every table of a check left out, by table or by timing type; pulse widths and a kept edge do not count} -body {
+    set tables [dict replace [results] cell sg13g2_dfrbp_1]
+    list [alcorn::release::unchecked $tables {hold_rise hold_fall}] [alcorn::release::unchecked $tables {hold_rise}] \
+        [alcorn::release::unchecked $tables {removal_rising min_pulse_width}] [alcorn::release::unchecked $tables {min_pulse_width}] \
+        [alcorn::release::unchecked $tables {}]
+} -result {{{hold_rising of D}} {} {{removal_rising of RESET_B}} {} {}}
+
+test unchecked-2 {a table the cell never had does not keep its check} -body {
+    set tables [dict replace [results] cell sg13g2_dfrbp_1]
+    dict unset tables constraint hold_fall
+    alcorn::release::unchecked $tables {hold_rise}
+} -result {{hold_rising of D}}
 
 test arc-2 {a missed unseen point leaves the whole cell out} -body {
     lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
@@ -86,11 +113,11 @@ test arc-2 {a missed unseen point leaves the whole cell out} -body {
     list $library [lmap row $rows {lindex $row 0}]
 } -result {{} {alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present alcorn:liberty:typ_1p50V_25C/present}}
 
-test arc-3 {tables that share a library table are left out together} -body {
+test arc-3 {tables that share a library table are left out together, and with both edges of the setup gone so is the cell} -body {
     lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
         sg13g2_dfrbp_1 [checked sg13g2_dfrbp_1 [list $viewsrow] [list $unseenpass]]] x] library rows
-    list [regexp -all {timing_type : setup_rising;} $library] [regexp -inline {/\* setup_rising to CLK left out[^*]*\*/} $library] $rows
-} -result {0 {{/* setup_rising to CLK left out: it misses its bound between grid points */}} {{flow:cells:sg13g2_dfrbp_1/typ_1p50V_25C/setup_rise  left out of typ_1p50V_25C by our own checks: setup_rise and setup_fall +6.0 ps}}}
+    list $library [lindex $rows 0]
+} -result {{} {alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present  left out of typ_1p50V_25C by our own checks: setup_rise and setup_fall +6.0 ps, and without those tables STA would not time setup_rising of D}}
 
 test same-1 {tables that differ in leakage alone were checked alike, others not} -body {
     set tables [results]
