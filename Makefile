@@ -32,13 +32,17 @@ check:
 	for cell in $(CELLS); do $(ALCORN) check $$cell || exit 1; done
 	$(ALCORN) extraction $(CELLS)
 
-# The two sample corners run side by side with one ngspice each, so that
-# neither core waits at the end of a wave of table entries. The hot corner
-# therefore predicts from its own neighbours, not the nominal tables.
+# The two sample corners run side by side, each on half of the cores, so
+# that on two cores neither waits at the end of a wave of table entries.
+# The hot corner therefore predicts from its own neighbours, not the
+# nominal tables.
+LANE_JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
+BOTH_LANES = wait $$nominal; first=$$?; wait $$hot; second=$$?; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+
 char:
-	ALCORN_JOBS=1 $(ALCORN) char $(CELL) typ_1p50V_25C & nominal=$$!; \
-	ALCORN_JOBS=1 $(ALCORN) char $(CELL) $(HOT) & hot=$$!; \
-	wait $$nominal; first=$$?; wait $$hot; second=$$?; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	ALCORN_JOBS=$(LANE_JOBS) $(ALCORN) char $(CELL) typ_1p50V_25C & nominal=$$!; \
+	ALCORN_JOBS=$(LANE_JOBS) $(ALCORN) char $(CELL) $(HOT) & hot=$$!; \
+	$(BOTH_LANES)
 
 liberty:
 	for corner in $(SAMPLE_CORNERS); do \
@@ -46,14 +50,14 @@ liberty:
 	    --output build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; \
 	done
 
-# Two lanes of one ngspice each, as for char
+# Two lanes, as for char
 verify:
-	export ALCORN_JOBS=1; \
+	export ALCORN_JOBS=$(LANE_JOBS); \
 	( $(ALCORN) playback $(CELL) typ_1p50V_25C --tau '$(TAU)' && \
 	  $(ALCORN) constraints $(CELL) typ_1p50V_25C ) & nominal=$$!; \
 	( $(ALCORN) constraints $(CELL) $(HOT) && $(ALCORN) verify $(CELL) $(HOT) && \
 	  $(ALCORN) paths $(CELL) $(HOT) ) & hot=$$!; \
-	wait $$nominal; first=$$?; wait $$hot; second=$$?; [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	$(BOTH_LANES)
 	for corner in $(SAMPLE_CORNERS); do $(ALCORN) mapping build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; done
 
 signoff:

@@ -139,6 +139,19 @@ library gives at hot corners, and the check with its 10 ns sees part of
 the difference. The figures come from ``reports/settle-CORNER.md``; the
 other five cells are not measured yet.
 
+Tables and cells left out
+-------------------------
+
+A constraint or pulse-width table that misses the constraint check is
+left out of the corner's library and stands in ``signoff/pending`` with
+its error. Where that would take every table of a setup, hold, recovery
+or removal arc (both edges of the hold of D, say), the whole cell is left
+out instead, because STA would then time the pin with no such check at
+all and pass any violation. A synthesis run then maps to another cell of
+the library, and ``bin/alcorn mapping`` shows that every flip-flop of the
+shift register still carries all four checks. A table left out beside a
+kept one (the hold of D rising only) keeps the arc with its other edge.
+
 Not characterised yet
 ---------------------
 

@@ -8,6 +8,7 @@ namespace eval alcorn::char {
 
 # CONTEXT
 proc alcorn::char::context {cellname corner {refined all}} {
+    variable bendpoints
     set cell [alcorn::cell::load $cellname]
     set spec [alcorn::corners::spec $corner]
     set spice [alcorn::config spice]
@@ -23,7 +24,8 @@ proc alcorn::char::context {cellname corner {refined all}} {
     # Pulse widths bend at small slews as the constraints do: on the kit's
     # four slews the independent check missed by 8.5 to 12 ps between them.
     set slews [lindex [dict get $delay indices] 0]
-    dict set grids pulse [list [bend [lindex $slews 0] [lindex $slews end] $alcorn::char::bendpoints]]
+    dict set grids pulse [pulseslews $cellname $corner [bend [lindex $slews 0] [lindex $slews end] $bendpoints] \
+        [expr {$refined eq "all" || "pulse" in $refined}]]
     dict set grids passive [list [passiveindex $spec]]
     # a view or preset table without kept vectors takes those of its family
     dict for {name table} [alcorn::constraint::tables $cell] {
@@ -118,7 +120,7 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}} {names {
     foreach {key tables} $keys {
         if {![dict exists $kept $key]} continue
         dict for {table pair} [dict get $kept $key] {
-            if {$table eq "run"} continue
+            if {$table in {run pulse}} continue
             if {$table ni $tables} {
                 alcorn::fail "config/grids.tcl: $key holds an unknown table '$table'"
             }
@@ -131,6 +133,42 @@ proc alcorn::char::grids {cellname corner delay {refined all} {like {}} {names {
         }
     }
     return $result
+}
+
+# The pulse-width slews of a cell: those kept for the corner of the same
+# process and supply nearest in temperature, or else START. The vectors
+# of another process or supply bend elsewhere, so they are never taken.
+proc alcorn::char::pulseslews {cellname corner start {refined 1}} {
+    lassign [alcorn::corners::parse $corner] process vdd temp
+    set kept [alcorn::config grids]
+    set best {}
+    foreach key [dict keys $kept $cellname/*] {
+        if {![dict exists $kept $key pulse]} continue
+        lassign [alcorn::corners::parse [lindex [split $key /] 1]] otherprocess othervdd othertemp
+        if {$otherprocess ne $process || $othervdd != $vdd} continue
+        set distance [expr {abs($othertemp - $temp)}]
+        if {$best eq {} || $distance < [lindex $best 0]} {
+            set best [list $distance $key]
+        }
+    }
+    if {$best eq {} || !$refined} {
+        return [list $start]
+    }
+    set key [lindex $best 1]
+    set vectors [dict get $kept $key pulse]
+    if {[llength $vectors] != 1} {
+        alcorn::fail "config/grids.tcl: $key pulse needs one slew vector, not [llength $vectors]"
+    }
+    set slews [lindex $vectors 0]
+    if {[llength $slews] < 2 || [lindex $slews 0] != [lindex $start 0] || [lindex $slews end] != [lindex $start end]} {
+        alcorn::fail "config/grids.tcl: $key pulse '[join $slews]' must run from [lindex $start 0] to [lindex $start end] ns"
+    }
+    foreach first [lrange $slews 0 end-1] second [lrange $slews 1 end] {
+        if {![string is double -strict $first] || ![string is double -strict $second] || $second <= $first} {
+            alcorn::fail "config/grids.tcl: $key pulse '[join $slews]' is not an increasing list of slews"
+        }
+    }
+    return [list $slews]
 }
 
 # The kept CELL/CORNER key nearest to CORNER: the same process first,

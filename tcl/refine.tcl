@@ -96,6 +96,145 @@ proc alcorn::refine::run {tables index1 index2 simulate bound label cache {outco
     }
 }
 
+# PULSE-WIDTH SLEWS
+# One round of the rule on a table of one axis: the midpoint of every
+# interval is probed, and where the straight line misses it, it is added.
+# Returns misses {slew direct interpolated}, the worst probe and the
+# midpoints added.
+proc alcorn::refine::line {index values probe bound} {
+    if {[llength $index] < 2 || [llength $index] != [llength $values]} {
+        alcorn::fail "line refinement: [llength $index] slews and [llength $values] values, where at least two of each are needed"
+    }
+    foreach x $index value $values {
+        if {![string is double -strict $x] || ![string is double -strict $value]} {
+            alcorn::fail "line refinement: '$x' and '$value' are not a slew and a value"
+        }
+    }
+    foreach x0 [lrange $index 0 end-1] x1 [lrange $index 1 end] {
+        if {$x1 <= $x0} {
+            alcorn::fail "line refinement: slews '[join $index]' do not increase"
+        }
+    }
+    foreach name {relative absolute} {
+        if {[catch {dict get $bound $name} limit] || ![string is double -strict $limit] || $limit < 0} {
+            alcorn::fail "line refinement: bound $name must be a number of at least 0, in '$bound'"
+        }
+    }
+    set misses {}
+    set worst {}
+    set added {}
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        set x0 [lindex $index $i]
+        set x1 [lindex $index $i+1]
+        set xm [expr {($x0 + $x1) / 2.0}]
+        set direct [{*}$probe $xm]
+        if {![string is double -strict $direct]} {
+            alcorn::fail "line refinement: probe at $xm returned '$direct', not a number"
+        }
+        set interpolated [expr {([lindex $values $i] + [lindex $values $i+1]) / 2.0}]
+        set miss [expr {abs($direct - $interpolated)}]
+        if {$worst eq {} || $miss > abs([lindex $worst 1] - [lindex $worst 2])} {
+            set worst [list $xm $direct $interpolated]
+        }
+        if {$miss > max([dict get $bound relative] * abs($direct), [dict get $bound absolute])} {
+            lappend misses [list $xm $direct $interpolated]
+            lappend added $xm
+        }
+    }
+    return [dict create misses $misses worst $worst added $added]
+}
+
+proc alcorn::refine::lookup1 {cache table x} {
+    set point [format %.6g $x]
+    if {![dict exists $cache $point $table]} {
+        alcorn::fail "refinement: no direct value of $table at $point"
+    }
+    return [dict get $cache $point $table]
+}
+
+# Rounds of the line rule on tables that share one slew vector, as run
+# does on two axes. A vector still unmet after the last round is returned
+# as it stands, and OUTCOME gets its misses, worst probe and rounds.
+proc alcorn::refine::runline {tables index simulate bound label cache outcome} {
+    variable rounds
+    upvar 1 $outcome summary
+    for {set round 0} {$round <= $rounds} {incr round} {
+        set points [lsort -unique [concat [lmap x $index {format %.6g $x}] \
+            [lmap x0 [lrange $index 0 end-1] x1 [lrange $index 1 end] {format %.6g [expr {($x0 + $x1) / 2.0}]}]]]
+        set cache [{*}$simulate $points $cache]
+        set added {}
+        set misses {}
+        set worst {}
+        foreach table $tables {
+            set values [lmap x $index {lookup1 $cache $table $x}]
+            set result [line $index $values [list alcorn::refine::lookup1 $cache $table] $bound]
+            foreach miss [dict get $result misses] {
+                lappend misses [list $table {*}$miss]
+            }
+            lassign [dict get $result worst] x direct interpolated
+            if {$worst eq {} || abs($direct - $interpolated) > abs([lindex $worst 2] - [lindex $worst 3])} {
+                set worst [list $table $x $direct $interpolated]
+            }
+            lappend added {*}[dict get $result added]
+        }
+        set summary [dict create rounds $round misses $misses worst $worst]
+        if {[llength $misses] == 0 || $round == $rounds} {
+            return $index
+        }
+        set index [merge $index $added]
+        puts "refine $label: round [expr {$round + 1}], [llength $misses] misses, now [llength $index] slews"
+    }
+}
+
+# Pulse widths at slews the cache lacks, each the widest over the side
+# states that the characterisation chose for its middle slews
+proc alcorn::refine::pulsesim {ctx points cache} {
+    set jobs {}
+    set dirs {}
+    foreach point $points {
+        if {[dict exists $cache $point]} continue
+        foreach arc [alcorn::cell::arcs [dict get $ctx cell] min_pulse_width] {
+            foreach level [dict get $arc levels] {
+                set name [dict get $arc pin]_$level
+                foreach side [alcorn::constraint::pulsechosen $ctx $arc $level] {
+                    set dir [file join [dict get $ctx dir] refine pulse $name \
+                        {*}[expr {$side eq {} ? {} : [alcorn::char::sidename $side]}] s[string map {. p} $point]]
+                    lappend dirs [alcorn::constraint::pulsejob $ctx $arc $level $side $point $dir]
+                    lappend jobs [list $point $name $dir]
+                }
+            }
+        }
+    }
+    alcorn::jobs::run $dirs
+    foreach job $jobs {
+        lassign $job point name dir
+        set value [expr {1e9 * [alcorn::char::entry $dir]}]
+        if {![dict exists $cache $point $name] || $value > [dict get $cache $point $name]} {
+            dict set cache $point $name $value
+        }
+    }
+    return $cache
+}
+
+# The refined slew vector of the cell's pulse widths, and its outcome
+proc alcorn::refine::pulse {ctx} {
+    variable constraintbound
+    set index [lindex [dict get $ctx grids pulse] 0]
+    set cache {}
+    dict for {name table} [dict get [results $ctx pulse] pulse] {
+        lassign $table slews row
+        foreach x $slews value $row {
+            dict set cache [format %.6g $x] $name $value
+        }
+    }
+    if {[dict size $cache] == 0} {
+        alcorn::fail "[dict get $ctx cell name]: no pulse-width table to refine"
+    }
+    set tables [dict keys [dict get $cache [lindex [dict keys $cache] 0]]]
+    set vector [runline $tables $index [list alcorn::refine::pulsesim $ctx] $constraintbound pulse $cache outcome]
+    return [list [list $vector] $outcome]
+}
+
 # DELAY GRID
 # The clock decks give every table of the clock arcs at one slew and a
 # list of loads; the clear decks run in the states that char chose.
@@ -232,13 +371,15 @@ proc alcorn::refine::results {ctx table} {
 
 # REFINE STEP
 # Writes config/grids.tcl: the delay pair under the cell, for its process
-# family, and each constraint pair under CELL/CORNER with the run.
+# family, and each constraint pair and the pulse-width slews under
+# CELL/CORNER with the run.
 proc alcorn::cmd::refine {args} {
     if {[llength $args] < 2} {
         alcorn::usage
     }
     set args [lassign $args cellname corner]
     set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} jobs 0}]
+    # pulse names the slew vector of the cell's pulse widths
     if {[dict get $options jobs] > 0} {
         set ::env(ALCORN_JOBS) [dict get $options jobs]
     }
@@ -252,14 +393,20 @@ proc alcorn::cmd::refine {args} {
             dict set grids $cellname delay $pair
             set note {}
         } else {
-            lassign [alcorn::refine::constraint $ctx $name] pair outcome
+            if {$name eq "pulse"} {
+                lassign [alcorn::refine::pulse $ctx] pair outcome
+                lassign [dict get $outcome worst] table slew direct interpolated
+                set at "$table at [format %.6g $slew] ns"
+            } else {
+                lassign [alcorn::refine::constraint $ctx $name] pair outcome
+                lassign [dict get $outcome worst] table x y direct interpolated
+                set at "[format %.6g $x] [format %.6g $y] ns"
+            }
             set key $cellname/$corner
-            set worst [dict get $outcome worst]
             set rounds [dict get $outcome rounds]
             set grown [expr {$rounds == 0 ? "kept as started" : $rounds == 1 ? "grown once" : "grown $rounds times"}]
-            set note [format "%s: %s against %.1f ps, worst probe %.1f ps at %s %s ns" $name $grown $bound \
-                [expr {1000 * abs([lindex $worst 3] - [lindex $worst 4])}] \
-                [format %.6g [lindex $worst 1]] [format %.6g [lindex $worst 2]]]
+            set note [format "%s: %s against %.1f ps, worst probe %.1f ps at %s" $name $grown $bound \
+                [expr {1000 * abs($direct - $interpolated)}] $at]
             if {[llength [dict get $outcome misses]] > 0} {
                 append note ", unmet at [llength [dict get $outcome misses]] probes"
             }

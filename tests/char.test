@@ -6,16 +6,6 @@ set scratch [chartest::scratch char]
 set repository $alcorn::root
 set recorded [file join $casedir char recorded]
 
-# A repository root in scratch with the real cells, config and decks
-proc tree {name} {
-    set root [file join $::scratch $name]
-    file delete -force $root
-    file mkdir $root
-    foreach folder {cells config decks} {
-        file link -symbolic [file join $root $folder] [file join $::repository $folder]
-    }
-    return $root
-}
 
 proc tables {figures name} {
     lmap row [dict get $figures $name] {lmap value $row {format %.7g $value}}
@@ -23,15 +13,15 @@ proc tables {figures name} {
 
 # CONTEXT
 test context-1 {a missing RC netlist names the file and the step to run} -setup {
-    set alcorn::root [tree missing]
+    set alcorn::root [chartest::tree missing]
 } -body {
     flowerror {alcorn::char::context sg13g2_dfrbp_1 typ_1p50V_25C}
 } -cleanup {
     set alcorn::root $repository
-} -result "[file join $scratch missing build extract rc sg13g2_dfrbp_1.spice]: no RC netlist; run bin/alcorn extract sg13g2_dfrbp_1 first"
+} -result "[file join [file dirname $scratch] alcorn-tree-missing-[pid] build extract rc sg13g2_dfrbp_1.spice]: no RC netlist; run bin/alcorn extract sg13g2_dfrbp_1 first"
 
 test context-2 {levels, swing and grids come from the kit header} -setup {
-    set alcorn::root [tree present]
+    set alcorn::root [chartest::tree present]
     alcorn::writefile [file join $alcorn::root build extract rc sg13g2_dfrbp_1.spice] ""
     alcorn::writefile [file join $alcorn::root build check sg13g2_dfrbp_1.txt] "sg13g2_dfrbp_1: pass, 34 devices\n"
 } -body {
@@ -163,6 +153,49 @@ test grids-2 {an unknown table under a corner fails naming it} -body {
     }
 } -result {config/grids.tcl: sg13g2_dfrbp_1/typ_1p50V_25C holds an unknown table 'setup_sideways'}
 
+# PULSE-WIDTH SLEWS
+# Kept slews at slow_1p08V_125C and at the other process and supply
+set pulsekept {
+set sg13g2_dfrbp_1/slow_1p08V_125C {pulse {{0.0186 0.05 0.08773 2.5074}}}
+set sg13g2_dfrbp_1/slow_1p35V_125C {pulse {{0.0186 0.06 2.5074}}}
+set sg13g2_dfrbp_1/fast_1p08V_125C {pulse {{0.0186 0.07 2.5074}}}
+set sg13g2_dfrbp_1/slow_1p08V_m40C {pulse {{0.0186 0.09 2.5074}}}
+set sg13g2_dfrbp_2/slow_1p08V_25C {pulse {{0.0186 0.04 2.5074}}}
+}
+set start {0.0186 0.08773 2.5074}
+
+test pulseslews-1 {the kept slews of the same process and supply nearest in temperature, in both orders of distance} -body {
+    keptgrids $pulsekept {
+        list [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_125C $start] [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_25C $start] \
+            [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_m40C $start] [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_125C $start 0]
+    }
+} -result {{{0.0186 0.05 0.08773 2.5074}} {{0.0186 0.09 2.5074}} {{0.0186 0.09 2.5074}} {{0.0186 0.08773 2.5074}}}
+
+test pulseslews-2 {another process, supply or cell never gives its slews} -body {
+    keptgrids $pulsekept {
+        list [alcorn::char::pulseslews sg13g2_dfrbp_1 typ_1p08V_125C $start] [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p20V_125C $start] \
+            [alcorn::char::pulseslews sg13g2_dlhq_1 slow_1p08V_125C $start]
+    }
+} -result {{{0.0186 0.08773 2.5074}} {{0.0186 0.08773 2.5074}} {{0.0186 0.08773 2.5074}}}
+
+test pulseslews-3 {kept slews with two vectors, other ends or no increase fail naming the key} -body {
+    lmap text {
+        {set sg13g2_dfrbp_1/slow_1p08V_125C {pulse {{0.0186 2.5074} {0.0186 2.5074}}}}
+        {set sg13g2_dfrbp_1/slow_1p08V_125C {pulse {{0.0186 1.0}}}}
+        {set sg13g2_dfrbp_1/slow_1p08V_125C {pulse {{0.0186 0.5 0.4 2.5074}}}}
+        {set sg13g2_dfrbp_1/slow_1p08V_125C {pulse {{0.0186 x 2.5074}}}}
+    } {
+        keptgrids $text {flowerror {alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_125C $start}}
+    }
+} -result {{config/grids.tcl: sg13g2_dfrbp_1/slow_1p08V_125C pulse needs one slew vector, not 2} {config/grids.tcl: sg13g2_dfrbp_1/slow_1p08V_125C pulse '0.0186 1.0' must run from 0.0186 to 2.5074 ns} {config/grids.tcl: sg13g2_dfrbp_1/slow_1p08V_125C pulse '0.0186 0.5 0.4 2.5074' is not an increasing list of slews} {config/grids.tcl: sg13g2_dfrbp_1/slow_1p08V_125C pulse '0.0186 x 2.5074' is not an increasing list of slews}}
+
+test pulseslews-4 {kept slews sit beside the constraint pairs of a corner} -body {
+    set delay [dict get [alcorn::corners::spec typ_1p50V_25C] templates TIMING_DELAY_7x7ds1]
+    keptgrids "set sg13g2_dfrbp_1/typ_1p50V_25C {pulse {{0.0186 2.5074}} setup_rise {{0.0186 0.5 2.5074} {0.0186 2.5074}}}" {
+        lindex [dict get [alcorn::char::grids sg13g2_dfrbp_1 typ_1p50V_25C $delay all] setup_rise] 0 1
+    }
+} -result 0.5
+
 # Seven points from 18.6 ps to 2.5074 ns at the squares of 0, 1/6 ... 1
 test bend-1 {points spaced as the square of a uniform step, ends kept} -body {
     list [alcorn::char::bend 0.0186 2.5074 7] [alcorn::char::bend 0 1 3]
@@ -211,7 +244,7 @@ test cpu-2 {a garbled CPU file fails naming it} -body {
 
 # CHECK BEFORE SIMULATION
 proc checked {name report {age 0}} {
-    set root [tree $name]
+    set root [chartest::tree $name]
     set netlist [file join $root build extract rc sg13g2_dfrbp_1.spice]
     alcorn::writefile $netlist ""
     if {$report ne ""} {
@@ -568,7 +601,7 @@ test cell-4 {a cell without a description} -body {
 } -result "[alcorn::path cells nocell.tcl]: no description of cell nocell"
 
 # CLEANUP
-foreach name {tree tables header line settled recordedclock probes clears pulses description} {
+foreach name {tables header line settled recordedclock probes clears pulses description} {
     rename $name {}
 }
 chartest::cleanup

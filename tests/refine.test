@@ -158,8 +158,75 @@ test worst-1 {the worst probe names the table that misses most, in either order}
     }
 } -result {{ridge 2.5 50 0.050 1} {ridge 2.5 50 0.050 1}}
 
+# PULSE-WIDTH SLEWS
+# A straight line in ns with a bump of HEIGHT on the last interval of
+# {0 1 2 4}, largest at its midpoint 3
+proc bump {height x} {
+    expr {0.2 + 0.05 * $x + $height * max(0.0, ($x - 2) * (4 - $x))}
+}
+set pulsebound {relative 0 absolute 0.0035}
+
+test line-1 {a midpoint of the last interval just past the bound is added} -body {
+    set index {0 1 2 4}
+    set result [alcorn::refine::line $index [lmap x $index {bump 0.0036 $x}] {bump 0.0036} $pulsebound]
+    list [dict get $result added] [lmap value [lindex [dict get $result misses] 0] {format %.4f $value}]
+} -result {3.0 {3.0000 0.3536 0.3500}}
+
+test line-2 {a midpoint just inside the bound is not} -body {
+    set index {0 1 2 4}
+    dict get [alcorn::refine::line $index [lmap x $index {bump 0.0034 $x}] {bump 0.0034} $pulsebound] added
+} -result {}
+
+# two bumps of unequal height, each order of the intervals
+proc twobumps {first last x} {
+    expr {0.2 + $first * max(0.0, $x * (1 - $x)) + $last * max(0.0, ($x - 2) * (4 - $x))}
+}
+test line-3 {the worst probe is the larger miss in either order} -body {
+    lmap heights {{0.008 0.002} {0.002 0.008}} {
+        set index {0 1 2 4}
+        set result [alcorn::refine::line $index [lmap x $index {twobumps {*}$heights $x}] [list twobumps {*}$heights] $pulsebound]
+        list [lindex [dict get $result worst] 0] [dict get $result added]
+    }
+} -result {{0.5 {}} {3.0 3.0}}
+
+test line-4 {garbled slews, values, probes and bounds fail} -body {
+    list [flowerror {alcorn::refine::line {0 1} {0.2 x} {bump 0} $pulsebound}] \
+        [flowerror {alcorn::refine::line {0 2 1} {0.2 0.3 0.25} {bump 0} $pulsebound}] \
+        [flowerror {alcorn::refine::line {0 1} {0.2} {bump 0} $pulsebound}] \
+        [flowerror {alcorn::refine::line {0 1} {0.2 0.25} {apply {x {return no}}} $pulsebound}] \
+        [flowerror {alcorn::refine::line {0 1} {0.2 0.25} {bump 0} {relative 0}}]
+} -result {{line refinement: '1' and 'x' are not a slew and a value} {line refinement: slews '0 2 1' do not increase} {line refinement: 2 slews and 1 values, where at least two of each are needed} {line refinement: probe at 0.5 returned 'no', not a number} {line refinement: bound absolute must be a number of at least 0, in 'relative 0'}}
+
+# Stand-in simulator of the pulse tables by slew
+proc linesim {functions points cache} {
+    foreach point $points {
+        if {[dict exists $cache $point]} continue
+        lappend ::simulated $point
+        dict for {table function} $functions {
+            dict set cache $point $table [{*}$function $point]
+        }
+    }
+    return $cache
+}
+
+test runline-1 {rounds add midpoints until the line holds, each slew simulated once} -setup {
+    set simulated {}
+} -body {
+    set vector [alcorn::refine::runline {high low} {0 1 2 4} {linesim {high {bump 0.02} low {bump 0}}} $pulsebound pulse {} outcome]
+    list $vector [dict get $outcome rounds] [llength $simulated] [llength [lsort -unique $simulated]]
+} -output "refine pulse: round 1, 1 misses, now 5 slews\nrefine pulse: round 2, 2 misses, now 7 slews\n" -result {{0 1 2 2.5 3 3.5 4} 2 13 13}
+
+test runline-2 {a vector still unmet after three rounds is returned with its misses} -body {
+    set vector [alcorn::refine::runline high {0 1 2 4} {linesim {high {bump 1.0}}} $pulsebound pulse {} outcome]
+    list [llength $vector] [dict get $outcome rounds] [llength [dict get $outcome misses]] [lindex [dict get $outcome worst] 0]
+} -output "refine pulse: round 1, 1 misses, now 5 slews\nrefine pulse: round 2, 2 misses, now 7 slews\nrefine pulse: round 3, 4 misses, now 11 slews\n" -result {11 3 8 high}
+
+test runline-3 {a slew the simulator did not fill fails} -body {
+    flowerror {alcorn::refine::runline high {0 1 2 4} {apply {{points cache} {return {}}}} $pulsebound pulse {} outcome}
+} -result {refinement: no direct value of high at 0}
+
 # CLEANUP
-foreach name {analytic forgetful plane ridge swell arch square} {
+foreach name {analytic forgetful plane ridge swell arch square bump twobumps linesim} {
     rename $name {}
 }
 apply {{keep} {
@@ -198,12 +265,34 @@ test unseen-apart {no pair of the constraint check is a probe of the refinement 
         set index 0
         dict for {name grid} $tables {
             incr index
-            if {$name eq "run"} continue
+            if {$name in {run pulse}} continue
             lassign $grid index1 index2
             set probes [lmap point [alcorn::refine::points $index1 $index2] {alcorn::refine::key {*}$point}]
             foreach pair [alcorn::verify::points $index1 $index2 0 $index] {
                 if {[alcorn::refine::key {*}$pair] in $probes} {
                     lappend shared $key $name $pair
+                }
+            }
+        }
+    }
+    set shared
+} -result {}
+
+test unseen-pulse {no slew of the pulse-width check is a probe of the slew refinement on any kept vector} -body {
+    set shared {}
+    set vectors [list start [alcorn::char::bend 0.0186 2.5074 7]]
+    dict for {key tables} [alcorn::config grids] {
+        if {[dict exists $tables pulse]} {
+            lappend vectors $key [lindex [dict get $tables pulse] 0]
+        }
+    }
+    foreach {key vector} $vectors {
+        set probes [lmap x0 [lrange $vector 0 end-1] x1 [lrange $vector 1 end] {format %.6g [expr {($x0 + $x1) / 2.0}]}]
+        # the check numbers its tables from one, constraint tables first
+        for {set index 1} {$index <= 40} {incr index} {
+            foreach point [alcorn::verify::points $vector {0 1} 4 $index] {
+                if {[format %.6g [lindex $point 0]] in $probes} {
+                    lappend shared $key $index $point
                 }
             }
         }

@@ -1,6 +1,5 @@
 # Helpers shared by char.test, constraint.test and power.test
 namespace eval chartest {
-    variable cases [file dirname [file normalize [info script]]]
     variable scratches {}
 }
 
@@ -39,17 +38,21 @@ proc chartest::context {dir {netlist ""} {slews {0.0186}} {loads {0.001 0.0234}}
         grids $grids fast 18.6e-12 dir $dir]
 }
 
+# A repository root in scratch with the real cells, config and decks
+proc chartest::tree {name} {
+    set root [scratch tree-$name]
+    foreach folder {cells config decks} {
+        file link -symbolic [file join $root $folder] [file join $alcorn::root $folder]
+    }
+    return $root
+}
+
 # The context that bin/alcorn builds for CELL at CORNER, with an empty RC
 # netlist that has passed its check in a scratch tree, so that decks can
 # be built before anything is extracted
 proc chartest::corner {cellname corner} {
-    variable cases
     set saved $alcorn::root
-    set root [scratch tree-$cellname-$corner]
-    foreach folder {cells config decks} {
-        file link -symbolic [file join $root $folder] [file join $saved $folder]
-    }
-    set alcorn::root $root
+    set alcorn::root [tree $cellname-$corner]
     try {
         alcorn::writefile [alcorn::path build extract rc $cellname.spice] ""
         alcorn::writefile [alcorn::path build check $cellname.txt] "$cellname: pass\n"
