@@ -139,6 +139,22 @@ library gives at hot corners, and the check with its 10 ns sees part of
 the difference. The figures come from ``reports/settle-CORNER.md``; the
 other five cells are not measured yet.
 
+Pulse-width slews
+-----------------
+
+Pulse widths start on seven slews spaced by the bend, crowded at small
+slews. At slow_1p08V_125C that is not enough: the CLK high width of
+sg13g2_dfrbp_1 stays near 0.21 ns up to a slew of 0.09 ns and reaches
+0.34 ns by 0.3 ns, and the check missed five cells there by up to 11 ps.
+``bin/alcorn refine CELL CORNER --tables pulse`` therefore refines the
+slews of a cell's pulse widths at a corner. It bisects every pulse table
+at the midpoint of each interval, in the side states that the
+characterisation chose for its middle slews, and adds the midpoints where
+the straight line misses by more than 3.5 ps, at most three rounds. The
+slews are kept under CELL/CORNER in ``config/grids.tcl`` and are taken
+only at corners of the same process and supply, nearest in temperature
+first, since at another supply the width bends elsewhere.
+
 Tables and cells left out
 -------------------------
 

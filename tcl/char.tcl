@@ -752,7 +752,7 @@ proc alcorn::char::pulsevalues {ctx} {
                 set end [expr {$i == 0 || $i == [llength $slews] - 1}]
                 set sides [expr {$end ? [alcorn::constraint::pulsesides $ctx $arc] : [alcorn::constraint::pulsechosen $ctx $arc $level]}]
                 foreach side $sides {
-                    set value [expr {1e9 * [entry [alcorn::constraint::pulsedir $ctx $arc $level $side $i]]}]
+                    set value [expr {1e9 * [entry [alcorn::constraint::pulsedir $ctx $arc $level $side [lindex $slews $i]]]}]
                     if {$widest eq {} || $value > $widest} {
                         set widest $value
                     }

@@ -708,7 +708,8 @@ proc alcorn::constraint::pulsejobs {ctx {wave ends}} {
                 if {$end != ($wave eq "ends")} continue
                 set sides [expr {$end ? [pulsesides $ctx $arc] : [pulsechosen $ctx $arc $level]}]
                 foreach side $sides {
-                    lappend dirs [pulsejob $ctx $arc $level $side [lindex $slews $i] [pulsedir $ctx $arc $level $side $i]]
+                    set slew [lindex $slews $i]
+                    lappend dirs [pulsejob $ctx $arc $level $side $slew [pulsedir $ctx $arc $level $side $slew]]
                 }
             }
         }
@@ -734,13 +735,13 @@ proc alcorn::constraint::pulsechosen {ctx arc level} {
     if {[llength $sides] < 2} {
         return $sides
     }
-    set last [expr {[llength [lindex [dict get $ctx grids pulse] 0]] - 1}]
+    set slews [lindex [dict get $ctx grids pulse] 0]
     set winners {}
-    foreach i [list 0 $last] {
+    foreach slew [list [lindex $slews 0] [lindex $slews end]] {
         set best {}
         set widest {}
         foreach side $sides {
-            set value [alcorn::char::entry [pulsedir $ctx $arc $level $side $i]]
+            set value [alcorn::char::entry [pulsedir $ctx $arc $level $side $slew]]
             if {$widest eq {} || $value > $widest} {
                 set widest $value
                 set best $side
@@ -763,12 +764,15 @@ proc alcorn::constraint::pulsesides {ctx arc} {
     return [alcorn::char::sides $ctx]
 }
 
-proc alcorn::constraint::pulsedir {ctx arc level side index} {
+# Folders go by slew, so that the probes of a refinement are entries of
+# the refined table
+proc alcorn::constraint::pulsedir {ctx arc level side slew} {
+    set folder s[string map {. p} [format %.6g $slew]]
     set name [dict get $arc pin]_$level
     if {$side ne {}} {
-        return [file join [dict get $ctx dir] pulse $name [alcorn::char::sidename $side] s$index]
+        return [file join [dict get $ctx dir] pulse $name [alcorn::char::sidename $side] $folder]
     }
-    return [file join [dict get $ctx dir] pulse $name s$index]
+    return [file join [dict get $ctx dir] pulse $name $folder]
 }
 
 # TRIALS

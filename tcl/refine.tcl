@@ -187,7 +187,8 @@ proc alcorn::refine::runline {tables index simulate bound label cache outcome} {
 }
 
 # Pulse widths at slews the cache lacks, each the widest over the side
-# states that the characterisation chose for its middle slews
+# states that the characterisation chose for its middle slews, in the
+# folders that the characterisation reads at those slews
 proc alcorn::refine::pulsesim {ctx points cache} {
     set jobs {}
     set dirs {}
@@ -197,8 +198,7 @@ proc alcorn::refine::pulsesim {ctx points cache} {
             foreach level [dict get $arc levels] {
                 set name [dict get $arc pin]_$level
                 foreach side [alcorn::constraint::pulsechosen $ctx $arc $level] {
-                    set dir [file join [dict get $ctx dir] refine pulse $name \
-                        {*}[expr {$side eq {} ? {} : [alcorn::char::sidename $side]}] s[string map {. p} $point]]
+                    set dir [alcorn::constraint::pulsedir $ctx $arc $level $side $point]
                     lappend dirs [alcorn::constraint::pulsejob $ctx $arc $level $side $point $dir]
                     lappend jobs [list $point $name $dir]
                 }

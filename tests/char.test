@@ -534,13 +534,13 @@ test entry-1 {a recorded setup entry in ns} -body {
 proc pulses {dir widest} {
     foreach name {CLK_high CLK_low} {
         file mkdir [file join $dir pulse $name]
-        file copy [file join $::recorded pulse $name s0] [file join $dir pulse $name]
+        file copy [file join $::recorded pulse $name s0p0186] [file join $dir pulse $name]
     }
     set ctx [chartest::context $dir]
     foreach side [alcorn::char::sides $ctx] {
         set name [alcorn::char::sidename $side]
         set value [expr {$name eq $widest ? 90e-12 : 70e-12}]
-        alcorn::writefile [file join $dir pulse RESET_B_low $name s0 result.tcl] [list value $value]
+        alcorn::writefile [file join $dir pulse RESET_B_low $name s0p0186 result.tcl] [list value $value]
     }
     dict map {name table} [alcorn::char::pulsevalues $ctx] {
         lassign $table slews row

@@ -508,7 +508,7 @@ set direct {
             "VRESET_B RESET_B 0 PWL(0 0 {1.4845n+off} 0 {1.5155n+off} 1.5)"
         }
     }
-    pulse/CLK_high/s0 {
+    pulse/CLK_high/s0p0186 {
         kind flipflop expect 1 relaxed 1e-9 from 1.4e-9 stop 3.5e-9 trigger 1
         sources {
             "VCLK CLK 0 PWL(0 0 1.4845n 0 1.5155n 1.5 {1.4845n+off} 1.5 {1.5155n+off} 0)"
@@ -516,7 +516,7 @@ set direct {
             "VRESET_B RESET_B 0 PWL(0 0 0.1n 0 0.131n 1.5)"
         }
     }
-    pulse/RESET_B_low/CLK0_D1/s0 {
+    pulse/RESET_B_low/CLK0_D1/s0p0186 {
         kind low from 3e-9 stop 4e-9
         sources {
             "VCLK CLK 0 PWL(0 0 0.5n 0 0.531n 1.5 1n 1.5 1.031n 0)"
@@ -633,11 +633,11 @@ test direct-4 {removal_rise entry: passes 5 ps above, fails 5 ps below} -body {
 } -result {pass fail}
 
 test direct-5 {high CLK pulse width: passes 5 ps wider, fails 5 ps narrower} -body {
-    verdicts pulse/CLK_high/s0
+    verdicts pulse/CLK_high/s0p0186
 } -result {pass fail}
 
 test direct-6 {low RESET_B pulse width: passes 5 ps wider, fails 5 ps narrower} -body {
-    verdicts pulse/RESET_B_low/CLK0_D1/s0
+    verdicts pulse/RESET_B_low/CLK0_D1/s0p0186
 } -result {pass fail}
 
 # STAGED AGAINST SINGLE DECK
