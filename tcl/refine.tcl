@@ -385,11 +385,13 @@ proc alcorn::cmd::refine {args} {
     }
     set names [dict get $options tables]
     set ctx [alcorn::char::context $cellname $corner]
-    set grids [alcorn::config grids]
     set bound [expr {1000 * [dict get $alcorn::refine::constraintbound absolute]}]
     foreach name $names {
+        # read again before each change, because refinements of other
+        # cells may run beside this one and write the same file
         if {$name eq "delay"} {
             set pair [alcorn::refine::delay $ctx]
+            set grids [alcorn::config grids]
             dict set grids $cellname delay $pair
             set note {}
         } else {
@@ -410,6 +412,7 @@ proc alcorn::cmd::refine {args} {
             if {[llength [dict get $outcome misses]] > 0} {
                 append note ", unmet at [llength [dict get $outcome misses]] probes"
             }
+            set grids [alcorn::config grids]
             dict set grids $key $name $pair
             set runs [expr {[dict exists $grids $key run] ? [dict get $grids $key run] : {}}]
             set runs [lmap line $runs {expr {[string match "$name: *" $line] ? [continue] : $line}}]
