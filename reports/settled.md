@@ -38,15 +38,17 @@ The pulse widths of the old libraries sat on the kit's four slews and missed bet
 | typ_1p50V_25C | sg13g2_dllrq_1 | 8 of 8 | +4.5 ps (GATE_N low pulse) | none |
 | typ_1p50V_25C | sg13g2_lgcp_1 | 4 of 4 | +2.0 ps (setup of GATE rising) | none |
 | slow_1p08V_125C | sg13g2_dfrbp_1 | 4 of 9 | +9.0 ps (hold of D rising) | hold of D rising and falling, three pulse widths (-6.0 to -11.0 ps) |
-| slow_1p08V_125C | sg13g2_dfrbp_2 | 5 of 9 | +10.0 ps (hold of D rising) | hold of D rising, three pulse widths (-6.0 to -11.0 ps) |
+| slow_1p08V_125C | sg13g2_dfrbp_2 | 8 of 9 | +10.0 ps (hold of D rising) | hold of D rising |
 | slow_1p08V_125C | sg13g2_sdfbbp_1 | 13 of 20 | +12.0 ps (setup of SCE rising) | removal of RESET_B (+5.0 ps), setup and hold of SCE rising (+12.0, +5.0 ps), four pulse widths (-10.0 to +8.5 ps) |
-| slow_1p08V_125C | sg13g2_dlhq_1 | 4 of 5 | -8.0 ps (GATE high pulse) | the pulse width |
-| slow_1p08V_125C | sg13g2_dllrq_1 | 6 of 8 | -7.0 ps (GATE_N low pulse) | both pulse widths |
+| slow_1p08V_125C | sg13g2_dlhq_1 | 5 of 5 | +1.0 ps | none |
+| slow_1p08V_125C | sg13g2_dllrq_1 | 8 of 8 | +3.0 ps (RESET_B low pulse) | none |
 | slow_1p08V_125C | sg13g2_lgcp_1 | 4 of 4 | -1.0 ps | none |
 
 At typ_1p50V_25C every table of every cell passes, and the library `liberty/sg13g2_alcorn_typ_1p50V_25C.lib` is assembled from these verdicts (`bin/alcorn release typ_1p50V_25C --cells ... --assemble 1`). The unseen delay and slew points passed at both corners for every cell.
 
-The library built again at slow_1p08V_125C is not committed. With the hold tables of sg13g2_dfrbp_1 left out, the shift register of the mapping check (`bin/alcorn mapping`) has no hold check to time, and that check fails, so the library committed at dfa0f11 stays and `signoff/pending` names both. The misses of sg13g2_sdfbbp_1 there are those of the old build within 0.5 ps, so they do not come from the rest. The pulse-width misses are interpolation: at the grid slew 0.6408 ns the check bisects the CLK high width of sg13g2_dfrbp_1 to the library's 0.5059 ns within 1 ps, but between 0.088 ns and 0.295 ns the width bends from 0.21 ns to 0.34 ns. Those tables need vectors refined at this corner.
+The misses of sg13g2_sdfbbp_1 at slow_1p08V_125C are those of the old build within 0.5 ps, so they do not come from the rest. The pulse-width misses were interpolation: at the grid slew 0.6408 ns the check bisects the CLK high width of sg13g2_dfrbp_1 to the library's 0.5059 ns within 1 ps, but between 0.088 ns and 0.295 ns the width bends from 0.21 ns to 0.34 ns. The pulse-width slews of sg13g2_dfrbp_2, sg13g2_dlhq_1 and sg13g2_dllrq_1 were then refined at this corner (`bin/alcorn refine CELL slow_1p08V_125C --tables pulse`, 12 or 13 slews in two rounds, 13.0 core-minutes for sg13g2_dfrbp_2), and their pulse widths now pass the check. The rows above give those cells after the refinement.
+
+The library `liberty/sg13g2_alcorn_slow_1p08V_125C.lib` is assembled from these verdicts. Leaving out both hold tables of sg13g2_dfrbp_1 would leave it with no hold check, and leaving out the removal of RESET_B would do the same to sg13g2_sdfbbp_1, so both cells are left out whole and stand in `signoff/pending` with their errors. sg13g2_dfrbp_2 keeps the hold of D falling. Yosys maps the counter and the shift register to sg13g2_dfrbp_2, and OpenSTA times all four checks on each flip-flop (`bin/alcorn mapping`). The kit median of the four cells is 7.28 % (`signoff run signoff/alcorn.toml --only liberty,reference`).
 
 The corners typ_1p20V_25C, slow_1p35V_125C, fast_1p32V_m40C and fast_1p65V_m40C are not built again yet.
 
