@@ -395,6 +395,10 @@ proc alcorn::cmd::refine {args} {
             dict set grids $cellname delay $pair
             set note {}
         } else {
+            if {$name eq "pulse" && [alcorn::cell::arcs [dict get $ctx cell] min_pulse_width] eq {}} {
+                puts "refine $cellname $corner: pulse: the cell has no pulse-width table"
+                continue
+            }
             if {$name eq "pulse"} {
                 lassign [alcorn::refine::pulse $ctx] pair outcome
                 lassign [dict get $outcome worst] table slew direct interpolated

@@ -225,6 +225,26 @@ test runline-3 {a slew the simulator did not fill fails} -body {
     flowerror {alcorn::refine::runline high {0 1 2 4} {apply {{points cache} {return {}}}} $pulsebound pulse {} outcome}
 } -result {refinement: no direct value of high at 0}
 
+test refinestep-1 {a cell without pulse widths has no slews to refine, and the kept vectors stay as they were} -setup {
+    set saved $alcorn::root
+    set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-refinestep-[pid]]
+    foreach folder {cells decks} {
+        file mkdir $alcorn::root
+        file link -symbolic [file join $alcorn::root $folder] [file join $saved $folder]
+    }
+    file copy [file join $saved config] [file join $alcorn::root config]
+    alcorn::writefile [file join $alcorn::root build extract rc sg13g2_lgcp_1.spice] ""
+    alcorn::writefile [file join $alcorn::root build check sg13g2_lgcp_1.txt] "sg13g2_lgcp_1: pass\n"
+    set before [alcorn::readfile [file join $alcorn::root config grids.tcl]]
+} -body {
+    alcorn::cmd::refine sg13g2_lgcp_1 typ_1p50V_25C --tables pulse
+    expr {[alcorn::readfile [file join $alcorn::root config grids.tcl]] eq $before}
+} -cleanup {
+    file delete -force $alcorn::root
+    set alcorn::root $saved
+    unset saved before
+} -output "refine sg13g2_lgcp_1 typ_1p50V_25C: pulse: the cell has no pulse-width table\n" -result 1
+
 # CLEANUP
 foreach name {analytic forgetful plane ridge swell arch square bump twobumps linesim} {
     rename $name {}
