@@ -23,7 +23,8 @@ set clear RESET_B
 set outputs {Q}
 
 # ARCS
-# The closing edge is GATE_N rising. RESET_B released before it lets Q
+# Released in the open latch with D high, RESET_B lets Q rise (the
+# preset-type arc). The closing edge is GATE_N rising. RESET_B released before it lets Q
 # take D, which gives the recovery its reference delay; released after
 # it, Q stays 0, so the removal is judged on that rail by bisection. A
 # low GATE_N pulse must pass D to Q; a low RESET_B pulse must clear the
@@ -32,6 +33,7 @@ set arcs {
     {pin Q       related D       type combinational sense positive_unate}
     {pin Q       related GATE_N  type falling_edge  sense non_unate}
     {pin Q       related RESET_B type clear         sense positive_unate sides {GATE_N D}}
+    {pin Q       related RESET_B type preset        sense positive_unate}
     {pin D       related GATE_N  type setup_rising    rule latch_setup}
     {pin D       related GATE_N  type hold_rising     rule latch_hold search bisection}
     {pin RESET_B related GATE_N  type recovery_rising rule latch_setup}

@@ -107,13 +107,48 @@ proc alcorn::latch::gateevents {ctx slew} {
     return [toggle $ctx $slew [list [dict get $cell clock] move [dict get $cell data] 1]]
 }
 
-# The delay decks of a latch (enable, data) or a clock gate (gate), each
-# with the pin its arcs start from
+# RELEASE OF THE CLEAR
+# The latch is open with D high and the clear low, so Q is held at 0 from
+# the start; the clear rises and Q follows D.
+proc alcorn::latch::releaseevents {ctx slew} {
+    variable ::alcorn::char::settle
+    set cell [dict get $ctx cell]
+    set clear [dict get $cell clear]
+    set rise 0.5e-9
+    set stop [expr {$rise + [alcorn::char::ramp $slew] + $settle}]
+    set vdd [dict get $ctx vdd]
+    set sources [list [alcorn::char::pwl [dict get $cell clock] [dict get $cell clock] [openlevel $cell] {} $vdd] \
+        [alcorn::char::pwl [dict get $cell data] [dict get $cell data] 1 {} $vdd] \
+        [alcorn::char::pwl $clear $clear 0 [list [list $rise rise $slew]] $vdd]]
+    return [list $sources [list [list $clear rise 1 rise $rise $stop]] $stop]
+}
+
+# The state of the release arc, as a when condition and its SDF form
+proc alcorn::latch::releasewhen {cell} {
+    set data [dict get $cell data]
+    set clock [dict get $cell clock]
+    set open [openlevel $cell]
+    return [list "$data&[expr {$open ? {} : {!}}]$clock" "$data == 1'b1 && $clock == 1'b$open"]
+}
+
+# The delay decks of a latch (enable, data, and the release of its clear
+# where it has one) or a clock gate (gate), each with the pin its arcs
+# start from
 proc alcorn::latch::kinds {cell} {
     if {[dict get $cell group] eq "clockgate"} {
         return [list gate [dict get $cell clock]]
     }
-    return [list enable [dict get $cell clock] data [dict get $cell data]]
+    set result [list enable [dict get $cell clock] data [dict get $cell data]]
+    if {[dict get $cell clear] ne {}} {
+        lappend result release [dict get $cell clear]
+    }
+    return $result
+}
+
+# The output edges that the deck of KIND measures, in its order
+proc alcorn::latch::edges {ctx kind} {
+    lassign [${kind}events $ctx [dict get $ctx fast]] sources events
+    return [lmap event $events {lindex $event 3}]
 }
 
 proc alcorn::latch::deck {ctx kind slew loads} {

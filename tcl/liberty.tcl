@@ -229,6 +229,11 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             if {$type in {rising_edge falling_edge} && $group eq "latch"} {
                 set source [dict get $result enable]
                 set edges {rise fall}
+            } elseif {$type eq "preset" && $group eq "latch"} {
+                lassign [alcorn::latch::releasewhen $cell] when sdf
+                lappend out "        when : \"$when\";" "        sdf_cond : \"$sdf\";"
+                set source [dict get $result release]
+                set edges rise
             } elseif {$type eq "combinational"} {
                 set source [dict get $result [expr {$group eq "clockgate" ? "gate" : "data"}]]
                 set edges {rise fall}
@@ -251,15 +256,17 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
             }
             lappend out "      \}"
         }
+        # per related pin, the deck that gives each output edge its energy
+        set released [expr {$clear ne {} && [dict exists $result release] ? [list rise release] : {}}]
         set powers [dict get [dict create \
-            latch [concat [list $clock enable {rise fall} $data data {rise fall}] \
-                [expr {$clear eq {} ? {} : [list $clear clear fall]}]] \
-            clockgate [list $clock gate {rise fall}] \
-            ff [concat [list $clock clock {rise fall} $clear clear [expr {$pin eq $q ? "fall" : "rise"}]] \
-                [expr {$preset eq {} ? {} : [list $preset preset [expr {$pin eq $q ? "rise" : "fall"}]]}]]] $group]
-        foreach {related source edges} $powers {
+            latch [concat [list $clock {rise enable fall enable} $data {rise data fall data}] \
+                [expr {$clear eq {} ? {} : [list $clear [concat $released {fall clear}]]}]] \
+            clockgate [list $clock {rise gate fall gate}] \
+            ff [concat [list $clock {rise clock fall clock} $clear [list [expr {$pin eq $q ? "fall" : "rise"}] clear]] \
+                [expr {$preset eq {} ? {} : [list $preset [list [expr {$pin eq $q ? "rise" : "fall"}] preset]]}]]] $group]
+        foreach {related sources} $powers {
             lappend out "      internal_power () \{" "        related_pin : \"$related\";"
-            foreach edge $edges {
+            foreach {edge source} $sources {
                 lappend out [table 8 ${edge}_power energy $energyvars $delayindex [dict get $result $source e_${pin}_$edge] $energy]
             }
             lappend out "      \}"

@@ -275,7 +275,7 @@ proc alcorn::verify::latchdirect {ctx points dir} {
         foreach {kind related} [alcorn::latch::kinds $cell] {
             set run [file join $dir p$k $kind]
             set figures [alcorn::char::figures $run]
-            foreach edge {rise fall} {
+            foreach edge [alcorn::latch::edges $ctx $kind] {
                 foreach {prefix name} {d delay t slew} {
                     dict set result $point $related-$output-$edge $name \
                         [expr {1e9 * [alcorn::char::figure $figures ${prefix}_${output}_${edge}_0 $run]}]

@@ -241,6 +241,12 @@ test reset-4 {the enable deck opens on GATE_N falling with RESET_B held high} -b
     list [lrange [split [lindex $sources 0] " ()"] 4 9] [lindex $sources 2] [lmap event $events {lrange $event 0 3}]
 } -result {{0 0.0 3e-10 0.0 3.31e-10 1.5} {VRESET_B RESET_B 0 PWL(0 1.5)} {{GATE_N fall 1 rise} {GATE_N fall 2 fall}}}
 
+test reset-4a {the release deck holds the latch open with D high and raises RESET_B at 0.5 ns, Q rising} -body {
+    lassign [alcorn::latch::releaseevents $resetctx 18.6e-12] sources events stop
+    list $sources $events [format %.6g $stop] [alcorn::latch::kinds $reset] [alcorn::latch::edges $resetctx release] \
+        [alcorn::latch::releasewhen $reset] [alcorn::latch::kinds $cell]
+} -result {{{VGATE_N GATE_N 0 PWL(0 0.0)} {VD D 0 PWL(0 1.5)} {VRESET_B RESET_B 0 PWL(0 0.0 5e-10 0.0 5.31e-10 1.5)}} {{RESET_B rise 1 rise 0.5e-9 5.531e-9}} 5.531e-09 {enable GATE_N data D release RESET_B} rise {D&!GATE_N {D == 1'b1 && GATE_N == 1'b0}} {enable GATE data D}}
+
 test reset-5 {a clear trial starts cleared with D high, a D trial with RESET_B held high} -body {
     set tables [alcorn::constraint::tables $reset]
     lmap name {setup_rise recovery_rise} {
@@ -272,13 +278,14 @@ test reset-9 {the clear event's energy, whole and with no load charge} -body {
         [lsort [dict keys $tables]]
 } -result {0.03437 0.05174 {d_Q_fall e_Q_fall t_Q_fall}}
 
-test reset-10 {Liberty: GATE_N to Q a falling edge, RESET_B to Q a clear, and the clear's energy} -body {
+test reset-10 {Liberty: GATE_N to Q a falling edge, RESET_B to Q a clear and, released in the open latch, a preset, with the energies of both} -body {
     set saved $cell
     set cell $reset
     set result [latchresults]
     set cell $saved
     dict set result cell sg13g2_dllrq_1
     dict set result clear [dict create d_Q_fall [square 0.81] t_Q_fall [square 0.91] e_Q_fall [square 0.0201]]
+    dict set result release [dict create d_Q_rise [square 0.85] t_Q_rise [square 0.95] e_Q_rise [square 0.0205]]
     foreach name {recovery_rise removal_rise} first {0.31 0.41} {
         dict set result grids $name [dict get $result grids setup_rise]
         dict set result constraint $name [square $first]
@@ -294,9 +301,10 @@ test reset-10 {Liberty: GATE_N to Q a falling edge, RESET_B to Q a clear, and th
         regexp {cell_(?:rise|fall) \(\w+\) \{\s*values \("([0-9.]+)} $body -> first
         list $related $type $first
     }]
-    regexp {related_pin : "RESET_B";\s*fall_power \(\w+\) \{\s*values \("([0-9.]+)} $q -> energy
-    list [regexp -inline {clear : "!RESET_B";} $text] $arcs $energy
-} -result {{{clear : "!RESET_B";}} {{D combinational 0.71} {GATE_N falling_edge 0.61} {RESET_B clear 0.81}} 0.0201}
+    regexp {related_pin : "RESET_B";\s*rise_power \(\w+\) \{\s*values \("([0-9.]+)[^\}]*\}\s*fall_power \(\w+\) \{\s*values \("([0-9.]+)} $q -> released energy
+    list [regexp -inline {clear : "!RESET_B";} $text] $arcs $energy $released [regexp -inline {when : "D&!GATE_N";\s*sdf_cond : "D == 1'b1 && GATE_N == 1'b0";} $q]
+} -result {{{clear : "!RESET_B";}} {{D combinational 0.71} {GATE_N falling_edge 0.61} {RESET_B clear 0.81} {RESET_B preset 0.85}} 0.0201 0.0205 {{when : "D&!GATE_N";
+        sdf_cond : "D == 1'b1 && GATE_N == 1'b0";}}}
 
 # PULSE WIDTHS
 # Each pulse deck, read through a plain latch (open at the enable's open
