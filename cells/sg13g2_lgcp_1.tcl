@@ -24,11 +24,13 @@ set outputs {GCLK}
 # ARCS
 # GATE's setup and hold decide whether GCLK gives its pulse; a trial that
 # asks for no pulse has no edge to push out, so every search is a
-# bisection. The pulse widths of CLK are not characterised yet.
+# bisection. A high CLK pulse must come out whole on GCLK with GATE high,
+# and a low one must let a new GATE in before CLK rises again.
 set arcs {
     {pin GCLK related CLK type combinational sense positive_unate}
     {pin GATE related CLK type setup_rising rule clockgate search bisection}
     {pin GATE related CLK type hold_rising  rule clockgate search bisection}
+    {pin CLK  related CLK type min_pulse_width levels {high low} rule flipflop}
 }
 
 # LEAKAGE STATES

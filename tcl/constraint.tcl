@@ -367,7 +367,9 @@ proc alcorn::constraint::pulse {name node level0 begin slew vdd} {
 }
 
 # A high or low clock pulse must store D; a low RESET_B pulse must clear Q
-# for good, and a low SET_B pulse set it. The width is the parameter off.
+# for good, and a low SET_B pulse set it. A high CLK pulse through an open
+# clock gate must come out whole, and a low one must let GATE in. The
+# width is the parameter off.
 # The preparing edges run once, as for the constraints, and the pulse deck
 # starts at READY.
 proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
@@ -387,7 +389,17 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set clockstart 0
     set datastart [expr {!$preset}]
     set latch [expr {[dict get $cell group] eq "latch"}]
-    if {$latch && $pin eq $clock} {
+    set gate [expr {[dict get $cell group] eq "clockgate"}]
+    if {$gate && $level eq "low"} {
+        # the open gate latches GATE low, CLK rises and GATE rises, so the
+        # low pulse must let GATE through for the next rise
+        set clockedges [list [list 0.2e-9 rise $fast]]
+        set dataedges [list [list 0.5e-9 rise $fast]]
+        set datastart 0
+    } elseif {$gate} {
+        # GATE is high throughout, so GCLK follows a high pulse of CLK
+        set datastart 1
+    } elseif {$latch && $pin eq $clock} {
         # the open latch stores 0, closes, and D rises before the pulse
         set clockstart [alcorn::latch::openlevel $cell]
         set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
@@ -418,7 +430,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         lappend specs [list $pin 1 {}]
     }
     if {$clear eq {}} {
-        set specs [list [list $clock $clockstart $clockedges] [list $data 0 $dataedges]]
+        set specs [list [list $clock $clockstart $clockedges] [list $data $datastart $dataedges]]
     }
 
     # the pulse, in the trial's own time
@@ -436,7 +448,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         set pulsed [pulse $clock $clock 0 $begin $slew $vdd]
         set from [expr {$T - $r}]
         set stop [expr {$T + $high + $r + 2e-9}]
-        set rule flipflop
+        set rule [expr {$gate ? "gated_pulse" : "flipflop"}]
     } elseif {$pin eq $clock} {
         # the clock rises at T, so the low pulse starts off earlier
         set pulsed [pulse $clock $clock 1 "$begin-off" $slew $vdd]
@@ -453,7 +465,7 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
         [format "meas tran final find v(%s) at=%.6g" $output [expr {$stop - 1e-12}]] \
         [format "meas tran vmin min v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]] \
         [format "meas tran vmax max v(%s) from=%.6g to=%.6g" $output $from [expr {$stop - 1e-12}]]]
-    if {$rule eq "flipflop"} {
+    if {$rule in {flipflop gated_pulse}} {
         lappend measures [format "meas tran delay trig v(%s) val=%g td=%.6g %s=1 targ v(%s) val=%g td=%.6g cross=1" \
             $clock $in $from $trigger $output $half $from]
     }

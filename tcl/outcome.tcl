@@ -1,5 +1,5 @@
 namespace eval alcorn::outcome {
-    variable classes {flipflop setup hold recovery removal latch_setup latch_hold clockgate}
+    variable classes {flipflop setup hold recovery removal latch_setup latch_hold clockgate gated_pulse}
 }
 
 # READING A TRIAL BLOCK
@@ -153,6 +153,14 @@ proc alcorn::outcome::judge {figures class params} {
             set vmin [Need $source $figures vmin]
             set vmax [Need $source $figures vmax]
             set pass [expr {abs($final - $rail) <= $band && $vmax - $vmin < $band}]
+        }
+        gated_pulse {
+            # a clock pulse through an open clock gate: GCLK reaches its
+            # rail, comes back, and rises at most 10 % late
+            set vmax [Need $source $figures vmax]
+            set limit [expr {1.1 * [Relaxed $source $params delay]}]
+            set delay [Crossing $figures delay]
+            set pass [expr {$vmax >= $vdd - $band && $final <= $band && $delay ne "" && $delay <= $limit}]
         }
         clockgate {
             set vmax [Need $source $figures vmax]

@@ -266,7 +266,9 @@ proc alcorn::recheck::deck {ctx table pinslew clockslew low high {lead {}}} {
 
 # PULSE DECKS
 # A high or low clock pulse must store D, an enable pulse must pass D to
-# Q, and a low clear or preset pulse must clear (set) Q for good. The
+# Q, and a low clear or preset pulse must clear (set) Q for good. A high
+# CLK pulse through an open clock gate must come out whole on GCLK, and a
+# low one must let GATE in for the next rise. The
 # pulse leaves its level LEAD after the last preparing ramp and is off
 # wide; HIGH is the widest pulse of the job.
 proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}} {
@@ -282,6 +284,7 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
     set clear [dict get $cell clear]
     set preset [expr {$pin eq [dict get $cell preset]}]
     set latch [expr {[dict get $cell group] eq "latch"}]
+    set gate [expr {[dict get $cell group] eq "clockgate"}]
     set r [alcorn::char::ramp $slew]
     set release [list [list 0.1e-9 rise $fast]]
     set clockstart 0
@@ -291,7 +294,18 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
     set rule removal
     set trigger {}
 
-    if {$latch && $pin eq $clock} {
+    if {$gate && $level eq "low"} {
+        # the open gate latches GATE low, then CLK rises and GATE rises
+        set clockedges [list [list 0.2e-9 rise $fast]]
+        set datastart 0
+        set dataedges [list [list 0.5e-9 rise $fast]]
+        set rule flipflop
+        set trigger [list $clock rise]
+    } elseif {$gate} {
+        # GATE high throughout; GCLK must give the whole pulse
+        set rule gated_pulse
+        set trigger [list $clock rise]
+    } elseif {$latch && $pin eq $clock} {
         # the open latch stores 0 and closes, then D rises
         set clockstart [alcorn::latch::openlevel $cell]
         set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
@@ -336,7 +350,7 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
     set placed [place $relative $begin]
     set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew [format %.6g $slew], from rest"
     guard $title $placed $low $high
-    if {$rule eq "flipflop"} {
+    if {$rule in {flipflop gated_pulse}} {
         set from [expr {$begin - 1e-12}]
         set stop [expr {$begin + $high + $r + $rest}]
     } else {

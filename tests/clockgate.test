@@ -114,7 +114,8 @@ proc gateresults {} {
         lappend leakage $state 1000.0
     }
     dict create cell sg13g2_lgcp_1 corner typ_1p50V_25C vdd 1.50 temp 25 grids $grids sides {} \
-        gate $gate constraint $constraint pulse {} passive $passive leakage $leakage
+        gate $gate constraint $constraint pulse {CLK_high {{0.0186 0.5} {0.151 0.152}} CLK_low {{0.0186 0.5} {0.161 0.162}}} \
+        passive $passive leakage $leakage
 }
 
 set written [alcorn::liberty::cell [gateresults] [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
@@ -140,6 +141,34 @@ test liberty-3 {CLK to GCLK from the clock deck's tables, and its internal power
 test liberty-4 {leakage conditions name GCLK only while CLK is high} -body {
     regexp -all -inline {when : "[^"]*";} [string range $written 0 [string first "pg_pin (VDD)" $written]]
 } -result {{when : "!CLK&!GATE";} {when : "!CLK&GATE";} {when : "CLK&!GATE&!GCLK";} {when : "CLK&!GATE&GCLK";} {when : "CLK&GATE&!GCLK";} {when : "CLK&GATE&GCLK";}}
+
+test liberty-5 {both CLK pulse widths on CLK} -body {
+    set in [string range $written [string first "pin (CLK)" $written] [string first "pin (GATE)" $written]]
+    regexp {timing_type : min_pulse_width;\s*rise_constraint \(\w+\) \{\s*values \("([0-9.]+)[^\}]*\}\s*fall_constraint \(\w+\) \{\s*values \("([0-9.]+)} $in -> high low
+    list $high $low
+} -result {0.151 0.161}
+
+# CLK PULSES
+# The high pulse runs with GATE high from the start; before the low
+# pulse CLK rises at 0.2 ns with GATE latched low and GATE rises at 0.5 ns.
+test pulse-1 {the high CLK pulse keeps GATE high and is judged as a gated pulse, the low one lets GATE in} -body {
+    set pulsectx [dict create cell $cell vdd 1.50 fast 18.6e-12 levels {in 0.5 out 0.5 low 0.2 high 0.8} \
+        netlist x.spice options {} maxstep 1e-11 section mos_tt temp 25 grids {delay {{0.0186} {0.001}}}]
+    lmap level {high low} {
+        set deck [alcorn::constraint::pulsedeck $pulsectx CLK $level 18.6e-12 2e-9]
+        list [dict get $deck rule] [lsearch -all -inline -glob [split [dict get $deck prep] \n] {V* PWL*}] \
+            [llength [lsearch -all -inline -glob [dict get $deck measures] {meas tran delay *}]]
+    }
+} -result {{gated_pulse {{VCLK CLK 0 PWL(0 0.0)} {VGATE GATE 0 PWL(0 1.5)}} 1} {flipflop {{VCLK CLK 0 PWL(0 0.0 2e-10 0.0 2.31e-10 1.5)} {VGATE GATE 0 PWL(0 0.0 5e-10 0.0 5.31e-10 1.5)}} 1}}
+
+test pulse-2 {the check's decks from rest do the same} -body {
+    set pulsectx [dict create cell $cell vdd 1.50 fast 18.6e-12 levels {in 0.5 out 0.5 low 0.2 high 0.8} \
+        netlist x.spice options {} maxstep 1e-11 section mos_tt temp 25 grids {delay {{0.0186} {0.001}}}]
+    lmap level {high low} {
+        set built [alcorn::recheck::pulsedeck $pulsectx CLK $level 18.6e-12 1e-10 2e-9]
+        list [dict get $built rule] [llength [lsearch -all -inline -glob [dict get $built commands] {meas tran delay *CLK*rise=1*}]]
+    }
+} -result {{gated_pulse 1} {flipflop 1}}
 
 foreach name {trials square gateresults} {
     rename $name {}

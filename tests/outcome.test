@@ -249,6 +249,31 @@ test judge-gate-no-vmax {clock gate needs vmax} -body {
     flowerror {alcorn::outcome::judge [trial {final 0.0}] clockgate {vdd 1.2 expect 0}}
 } -result {clockgate: figure vmax is missing}
 
+# CLOCK PULSE THROUGH AN OPEN GATE
+set gated {vdd 1.2 relaxed 100e-12}
+test judge-gated-height {GCLK's height just inside and just outside 90 %} -body {
+    lmap vmax {1.081 1.079} {
+        alcorn::outcome::judge [trial [list final 0.0 vmax $vmax delay 100e-12]] gated_pulse $gated
+    }
+} -result {pass fail}
+
+test judge-gated-pushout {GCLK's delay just inside and just outside 10 % pushout} -body {
+    lmap delay {109.9e-12 110.1e-12} {
+        alcorn::outcome::judge [trial [list final 0.0 vmax 1.2 delay $delay]] gated_pulse $gated
+    }
+} -result {pass fail}
+
+test judge-gated-back {GCLK that stays high, or gives no crossing, fails} -body {
+    list [alcorn::outcome::judge [trial {final 1.2 vmax 1.2 delay 100e-12}] gated_pulse $gated] \
+        [alcorn::outcome::judge [trial {final 0.119 vmax 1.2 delay 100e-12}] gated_pulse $gated] \
+        [alcorn::outcome::judge [trial {final 0.0 vmax 1.2}] gated_pulse $gated]
+} -result {fail pass fail}
+
+test judge-gated-missing {a gated pulse needs vmax and the relaxed delay} -body {
+    list [flowerror {alcorn::outcome::judge [trial {final 0.0 delay 100e-12}] gated_pulse $gated}] \
+        [flowerror {alcorn::outcome::judge [trial {final 0.0 vmax 1.2 delay 100e-12}] gated_pulse {vdd 1.2}}]
+} -result {{gated_pulse: figure vmax is missing} {gated_pulse: parameter relaxed is missing}}
+
 # MID-RAIL END
 test judge-mid-rail {an end between 10 % and 90 % fails every class} -body {
     list \

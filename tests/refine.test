@@ -225,14 +225,17 @@ test runline-3 {a slew the simulator did not fill fails} -body {
     flowerror {alcorn::refine::runline high {0 1 2 4} {apply {{points cache} {return {}}}} $pulsebound pulse {} outcome}
 } -result {refinement: no direct value of high at 0}
 
+# sg13g2_lgcp_1 without its CLK pulse widths stands for a cell that has none
 test refinestep-1 {a cell without pulse widths has no slews to refine, and the kept vectors stay as they were} -setup {
     set saved $alcorn::root
     set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-refinestep-[pid]]
-    foreach folder {cells decks} {
-        file mkdir $alcorn::root
-        file link -symbolic [file join $alcorn::root $folder] [file join $saved $folder]
+    file mkdir $alcorn::root
+    file link -symbolic [file join $alcorn::root decks] [file join $saved decks]
+    foreach folder {config cells} {
+        file copy [file join $saved $folder] [file join $alcorn::root $folder]
     }
-    file copy [file join $saved config] [file join $alcorn::root config]
+    set description [file join $alcorn::root cells sg13g2_lgcp_1.tcl]
+    alcorn::writefile $description [regsub -line {^.*min_pulse_width.*\n} [alcorn::readfile $description] {}]
     alcorn::writefile [file join $alcorn::root build extract rc sg13g2_lgcp_1.spice] ""
     alcorn::writefile [file join $alcorn::root build check sg13g2_lgcp_1.txt] "sg13g2_lgcp_1: pass\n"
     set before [alcorn::readfile [file join $alcorn::root config grids.tcl]]
@@ -242,7 +245,7 @@ test refinestep-1 {a cell without pulse widths has no slews to refine, and the k
 } -cleanup {
     file delete -force $alcorn::root
     set alcorn::root $saved
-    unset saved before
+    unset saved before description
 } -output "refine sg13g2_lgcp_1 typ_1p50V_25C: pulse: the cell has no pulse-width table\n" -result 1
 
 # CLEANUP
