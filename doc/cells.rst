@@ -64,6 +64,10 @@ on sg13g2_dllrq_1.
   that state is not offered. The recovery of RESET_B lets D (held high)
   through before the closing edge and uses the latch setup rule with
   RESET_B to Q as its delay; the removal keeps Q at 0 and is bisected.
+- On sg13g2_dllrq_1 RESET_B released in the open latch with D high lets
+  Q rise. This is written as a ``preset`` arc of RESET_B to Q with
+  ``when : "D&!GATE_N"``, from a deck that holds GATE_N low and D high
+  from the start and raises RESET_B at 0.5 ns.
 - The enable's pulse width is taken with the latch closed, 0 stored and D
   high: a pulse to the open level must pass D to Q, with the delay from
   its opening edge at most 10 % over that of a wide pulse. The low pulse
@@ -81,6 +85,13 @@ pulse of 1 ns: where a pulse is asked for, GCLK must reach its rail with
 at least 90 % of the relaxed width and at most 10 % more delay; where none
 is asked for, GCLK must stay below 10 % of the supply. Every search is a
 bisection, because a trial that asks for no pulse has no edge to push out.
+
+The pulse widths of CLK are taken on the open gate. A high pulse runs
+with GATE high throughout, and GCLK must reach 90 % of the supply, come
+back below 10 % and rise at most 10 % later than after a wide pulse. For
+a low pulse GATE is latched low, CLK rises, GATE rises, and the low pulse
+must let GATE in, so that GCLK follows the next rise of CLK at most 10 %
+late.
 
 Quiet time
 ----------
@@ -177,8 +188,6 @@ These stand in ``signoff/pending``:
 - The non-sequential SET_B to RESET_B checks of sg13g2_sdfbbp_1
   (``non_seq_setup_rising`` and ``non_seq_hold_rising``) have no pass rule
   yet and are not written.
-- The pulse width of CLK on sg13g2_lgcp_1 is not characterised, and no
-  ``min_pulse_width`` group is written for it.
-- The release of RESET_B on sg13g2_dllrq_1 while the latch is open with D
-  high raises Q (a ``preset``-type arc of RESET_B to Q rising); it is not
-  characterised.
+- The libraries of the corners that are not built again yet lack the
+  CLK pulse widths of sg13g2_lgcp_1 and the RESET_B to Q rising arc of
+  sg13g2_dllrq_1.
