@@ -39,7 +39,9 @@ set views {
 }
 
 # ARCS
-# The non-sequential SET_B to RESET_B checks are not characterised yet.
+# SET_B and RESET_B low together hold Q at 1. SET_B released first lets
+# RESET_B pull Q to 0, which must be done, with SET_B to Q at most 10 %
+# late, before RESET_B rises; released after RESET_B, Q must stay at 1.
 set arcs {
     {pin Q   related CLK     type rising_edge sense non_unate}
     {pin Q_N related CLK     type rising_edge sense non_unate}
@@ -57,6 +59,8 @@ set arcs {
     {pin RESET_B related CLK type removal_rising  rule removal search bisection}
     {pin SET_B   related CLK type recovery_rising rule flipflop}
     {pin SET_B   related CLK type removal_rising  rule removal search bisection}
+    {pin SET_B   related RESET_B type non_seq_setup_rising rule latch_setup search bisection}
+    {pin SET_B   related RESET_B type non_seq_hold_rising  rule removal search bisection}
     {pin CLK     related CLK type min_pulse_width levels {high low} rule flipflop}
     {pin RESET_B related RESET_B type min_pulse_width levels {low} rule removal sides {CLK D}}
     {pin SET_B   related SET_B   type min_pulse_width levels {low} rule removal sides {CLK D}}

@@ -781,13 +781,7 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
         if {![file exists $path]} {
             alcorn::fail "$path: no tables of $cellname at $from to start from"
         }
-        set reference [alcorn::readfile $path]
-        dict for {name table} $tables {
-            if {![dict exists $reference constraint $name] || ![dict exists $reference grids $name]} {
-                alcorn::fail "$path: no $name table to start from"
-            }
-            dict set references $name [list {*}[dict get $reference grids $name] [dict get $reference constraint $name]]
-        }
+        set references [references [alcorn::readfile $path] $tables $path]
     }
     set ff [expr {[dict get $cell group] eq "ff"}]
     set cleared [expr {[dict get $cell clear] ne {}}]
@@ -846,6 +840,21 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     set path [file join [dict get $ctx dir] tables.tcl]
     alcorn::writefile $path $result
     return $path
+}
+
+# Index vectors and values of another corner's tables, by name, that
+# steer the predictions. A table that the other corner does not have yet
+# starts from its own neighbours.
+proc alcorn::char::references {reference tables source} {
+    set result {}
+    dict for {name table} $tables {
+        if {![dict exists $reference constraint $name]} continue
+        if {![dict exists $reference grids $name]} {
+            alcorn::fail "$source: no grid of the $name table to start from"
+        }
+        dict set result $name [list {*}[dict get $reference grids $name] [dict get $reference constraint $name]]
+    }
+    return $result
 }
 
 # One line as each table finishes, with the core-minutes spent so far

@@ -67,6 +67,15 @@ proc alcorn::constraint::tables {cell} {
             foreach family {recovery_rise removal_rise} {
                 dict set views ${family}_$preset [dict create family $family rail 1]
             }
+            # Both asserted hold Q at 1. The preset released well before
+            # the clear lets the clear pull Q to 0; released after it,
+            # Q stays 1. The clear's edge stands where the clock's would.
+            if {[alcorn::cell::arcs $cell non_seq_setup_rising] ne {}} {
+                lappend list non_seq_setup_rise $preset rise before 1 0 non_seq_setup_rising \
+                    non_seq_hold_rise $preset rise after 1 1 non_seq_hold_rising
+                dict set views non_seq_setup_rise [dict create family recovery_rise related $clear]
+                dict set views non_seq_hold_rise [dict create family removal_rise related $clear rail 1]
+            }
         }
     }
     foreach {name pin edge side stored expect type} $list {
@@ -265,6 +274,15 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
             }
         }
         default {
+            if {[info exists related]} {
+                # no preparing edge: the clear rises at tc, the preset off
+                # before or after it
+                set specs [list [list $clock 0 {}] [list $data 0 {}] [list $related 0 [list $clocking]] [list $pin 0 [list $moving]]]
+                if {$rule eq "latch_setup"} {
+                    set extra [list trigger $pin trigedge $edge]
+                }
+                set clock $related
+            } else {
             # preparing edges
             set clockedges {}
             if {$stored && $pin ne [dict get $cell preset]} {
@@ -299,6 +317,7 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
                 }
             } else {
                 set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
+            }
             }
         }
     }

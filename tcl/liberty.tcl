@@ -287,6 +287,7 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
     if {$type in $leaveout} {
         return [list $left]
     }
+    set absent "      /* $type to [dict get $arc related]: not characterised at this corner yet */"
     set out [list "      timing () \{" "        related_pin : \"[dict get $arc related]\";" "        timing_type : $type;"]
     if {$type eq "min_pulse_width"} {
         foreach level [dict get $arc levels] {
@@ -315,7 +316,11 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
             incr written
         }
         if {$written == 0} {
-            return [list $left]
+            set found [lmap {name table} $tables {
+                expr {[dict get $table pin] eq [dict get $arc pin] && [dict get $table type] eq $type
+                    && [dict exists $result constraint $name] ? $name : [continue]}
+            }]
+            return [list [expr {$found eq {} ? $absent : $left}]]
         }
     }
     lappend out "      \}"

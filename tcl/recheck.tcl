@@ -197,7 +197,14 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew} {
             }
         }
         default {
-            if {$pin eq $preset} {
+            if {[dict exists $table related]} {
+                # preset and clear low together from the start; the clear
+                # rises in the clock's place and the preset moves
+                set related [dict get $table related]
+                set sources [list [list $clock 0 {} {}] [list $data 0 {} {}] \
+                    [list $related 0 {} [list $clocking]] [list $pin 0 {} [list $moving]]]
+                set trigger [expr {[dict get $table rule] eq "latch_setup" ? [list $pin $edge] : [list $related rise]}]
+            } elseif {$pin eq $preset} {
                 # the preset moves with D low, from the preset 1
                 set sources [list [list $clock 0 {} [list $clocking]] [list $data 0 {} {}] \
                     [list $clear 0 $release {}] [list $pin 0 {} [list $moving]]]

@@ -359,14 +359,24 @@ proc alcorn::cmd::verify {cellname corner args} {
 # them
 proc alcorn::verify::checkkind {table} {
     set type [dict get $table type]
+    if {[regexp {^non_seq_(setup|hold)_(rising|falling)$} $type -> kind]} {
+        return [list "non-sequential $kind" [dict get $table edge]]
+    }
     if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $type -> kind]} {
         alcorn::fail "constraint check: no OpenSTA check for $type"
     }
     return [list $kind [dict get $table edge]]
 }
 
+# OpenSTA times a non-sequential check only where its related pin carries
+# a clock, so those tables get a run of their own with the clock there.
 proc alcorn::verify::checkscript {library cell tables pairs} {
     set clock [dict get $cell clock]
+    dict for {name table} $tables {
+        if {[dict exists $table related]} {
+            set clock [dict get $table related]
+        }
+    }
     set others [lmap pin [dict keys [dict get $cell pins]] {
         expr {[dict get $cell pins $pin direction] eq "input" && $pin ne $clock ? $pin : [continue]}
     }]
@@ -377,7 +387,7 @@ proc alcorn::verify::checkscript {library cell tables pairs} {
     dict for {name table} $tables {
         lassign [checkkind $table] kind edge
         set pin [dict get $table pin]
-        set delay [expr {$kind in {setup recovery} ? "max" : "min"}]
+        set delay [expr {$kind in {setup recovery {non-sequential setup}} ? "max" : "min"}]
         foreach pair [dict get $pairs $name] {
             lassign $pair pinslew clockslew
             lappend lines "puts \"@@pair $name $pinslew $clockslew\"" \
@@ -391,9 +401,9 @@ proc alcorn::verify::checkscript {library cell tables pairs} {
 }
 
 # Model values in ns by table and pair. OpenSTA prints a setup or
-# recovery time as minus the table value and a hold or removal time as
-# the value itself; a latch's setup time stands in its time-borrowing
-# lines, also as minus the table value.
+# recovery time (a non-sequential setup time too) as minus the table
+# value and a hold or removal time as the value itself; a latch's setup
+# time stands in its time-borrowing lines, also as minus the table value.
 proc alcorn::verify::parsechecks {text source tables} {
     set result {}
     set name {}
@@ -405,7 +415,7 @@ proc alcorn::verify::parsechecks {text source tables} {
                 alcorn::fail "$source:$number: no table $name"
             }
             set pair [list $pinslew $clockslew]
-        } elseif {[regexp {^\s*(\S+)\s+\S+\s+library (setup|hold|recovery|removal) time$} $line -> value kind]
+        } elseif {[regexp {^\s*(\S+)\s+\S+\s+library (setup|hold|recovery|removal|non-sequential setup|non-sequential hold) time$} $line -> value kind]
                   || [regexp {^library (setup) time\s+(\S+)$} $line -> kind value]} {
             if {$name eq {}} {
                 alcorn::fail "$source:$number: a check before its pair"
@@ -419,7 +429,7 @@ proc alcorn::verify::parsechecks {text source tables} {
             if {[dict exists $result $name $pair]} {
                 alcorn::fail "$source:$number: a second $kind time of $name at $pair"
             }
-            dict set result $name $pair [expr {$kind in {setup recovery} ? -$value : $value}]
+            dict set result $name $pair [expr {$kind in {setup recovery {non-sequential setup}} ? -$value : $value}]
         } elseif {[regexp {^(Error|Warning)} $line]} {
             alcorn::fail "$source:$number: OpenSTA: $line"
         }
@@ -428,8 +438,14 @@ proc alcorn::verify::parsechecks {text source tables} {
 }
 
 proc alcorn::verify::modelchecks {library cell tables pairs dir} {
-    set log [sta $cell $dir checks [checkscript [file normalize $library] $cell $tables $pairs]]
-    set values [parsechecks [alcorn::readfile $log] $log $tables]
+    set clocked [dict filter $tables script {name table} {expr {![dict exists $table related]}}]
+    set others [dict filter $tables script {name table} {dict exists $table related}]
+    set values {}
+    foreach {run part} [list checks $clocked checks-non-seq $others] {
+        if {[dict size $part] == 0} continue
+        set log [sta $cell $dir $run [checkscript [file normalize $library] $cell $part $pairs]]
+        set values [dict merge $values [parsechecks [alcorn::readfile $log] $log $part]]
+    }
     dict for {name list} $pairs {
         foreach pair $list {
             if {![dict exists $values $name $pair]} {

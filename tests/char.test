@@ -523,6 +523,14 @@ test clearresults-2 {the same with the states in the other order} -body {
     lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
 } -result {{{0.2 0.3}} {{0.2 0.3}} {{0.148875 0.198675}}}
 
+# REFERENCES
+test references-1 {another corner's tables steer the predictions; one it lacks starts alone, one without its grid fails} -body {
+    set tables {setup_rise {} hold_rise {} non_seq_setup_rise {}}
+    set reference {grids {setup_rise {{1 2} {3 4}} hold_rise {{1 2} {3 4}}} constraint {setup_rise {{0.1 0.2} {0.3 0.4}} hold_rise {{0.5 0.6} {0.7 0.8}}}}
+    list [alcorn::char::references $reference $tables ref.tcl] \
+        [flowerror {alcorn::char::references [dict remove $reference grids] $tables ref.tcl}]
+} -result {{setup_rise {{1 2} {3 4} {{0.1 0.2} {0.3 0.4}}} hold_rise {{1 2} {3 4} {{0.5 0.6} {0.7 0.8}}}} {ref.tcl: no grid of the setup_rise table to start from}}
+
 # CONSTRAINT AND PULSE ENTRIES
 test entry-1 {a recorded setup entry in ns} -body {
     set ctx [chartest::context $recorded]

@@ -94,9 +94,9 @@ foreach cellname $cellnames {
     } -match glob -result {1 {} *}
 }
 
-test quiet-count {the survey reaches the views, the preset, the clear of the latch and every pulse state} -body {
+test quiet-count {the survey reaches the views, the preset, the non-sequential tables, the clear of the latch and every pulse state} -body {
     lmap cellname {sg13g2_dllrq_1 sg13g2_sdfbbp_1} {lindex [survey $cellname] 2}
-} -result {8 30}
+} -result {8 32}
 
 proc shortdeck {cellname name lead} {
     set ctx [chartest::corner $cellname slow_1p08V_125C]

@@ -54,20 +54,46 @@ proc story {built off} {
     list $stored $q
 }
 
+# The same for a non-sequential deck, which has no clock edge: Q follows
+# SET_B and RESET_B alone, 1 while SET_B is low, 0 while RESET_B alone is
+# low, and holds otherwise.
+proc releases {built off} {
+    set prep [dict get $built prep]
+    set ready [chartest::ready $prep]
+    set tc [lindex [alcorn::constraint::timing [dict get $built window] $off] 0]
+    set times {}
+    foreach pin {SET_B RESET_B} {
+        foreach crossing [chartest::crossings [chartest::joined $prep [dict get $built deck] $pin $off $tc] 0.75] {
+            lappend times [lindex $crossing 0]
+        }
+    }
+    set q {}
+    set stored {}
+    foreach time [lsort -real [concat $ready $times]] {
+        lassign [lmap pin {SET_B RESET_B} {expr {[levelat $built $pin $off [expr {$time + 1e-12}]] > 0.75}}] set reset
+        set q [expr {!$set ? 1 : !$reset ? 0 : $q}]
+        if {$stored eq {}} {
+            set stored $q
+        }
+    }
+    list $stored $q
+}
+
 # TABLES
-test tables-1 {the scan views, the inverted SCE view and the preset tables} -body {
+test tables-1 {the scan views, the inverted SCE view, the preset tables and the non-sequential tables} -body {
     dict map {name table} $tables {
         list [dict get $table pin] [dict get $table edge] [dict get $table stored] [dict get $table expect] \
             [alcorn::constraint::rail $table] [dict get $table family]
     }
-} -result {setup_rise {D rise 0 1 0 setup_rise} setup_fall {D fall 1 0 0 setup_fall} hold_rise {D rise 1 0 0 hold_rise} hold_fall {D fall 0 1 0 hold_fall} recovery_rise {RESET_B rise 0 1 0 recovery_rise} removal_rise {RESET_B rise 0 0 0 removal_rise} setup_rise_SCD {SCD rise 0 1 0 setup_rise} setup_fall_SCD {SCD fall 1 0 0 setup_fall} hold_rise_SCD {SCD rise 1 0 0 hold_rise} hold_fall_SCD {SCD fall 0 1 0 hold_fall} setup_rise_SCE_D0 {SCE rise 0 1 0 setup_rise} setup_fall_SCE_D0 {SCE fall 1 0 0 setup_fall} hold_rise_SCE_D0 {SCE rise 1 0 0 hold_rise} hold_fall_SCE_D0 {SCE fall 0 1 0 hold_fall} setup_rise_SCE_D1 {SCE rise 1 0 0 setup_rise} setup_fall_SCE_D1 {SCE fall 0 1 0 setup_fall} hold_rise_SCE_D1 {SCE rise 0 1 0 hold_rise} hold_fall_SCE_D1 {SCE fall 1 0 0 hold_fall} recovery_rise_SET_B {SET_B rise 1 0 1 recovery_rise} removal_rise_SET_B {SET_B rise 1 1 1 removal_rise}}
+} -result {setup_rise {D rise 0 1 0 setup_rise} setup_fall {D fall 1 0 0 setup_fall} hold_rise {D rise 1 0 0 hold_rise} hold_fall {D fall 0 1 0 hold_fall} recovery_rise {RESET_B rise 0 1 0 recovery_rise} removal_rise {RESET_B rise 0 0 0 removal_rise} setup_rise_SCD {SCD rise 0 1 0 setup_rise} setup_fall_SCD {SCD fall 1 0 0 setup_fall} hold_rise_SCD {SCD rise 1 0 0 hold_rise} hold_fall_SCD {SCD fall 0 1 0 hold_fall} setup_rise_SCE_D0 {SCE rise 0 1 0 setup_rise} setup_fall_SCE_D0 {SCE fall 1 0 0 setup_fall} hold_rise_SCE_D0 {SCE rise 1 0 0 hold_rise} hold_fall_SCE_D0 {SCE fall 0 1 0 hold_fall} setup_rise_SCE_D1 {SCE rise 1 0 0 setup_rise} setup_fall_SCE_D1 {SCE fall 0 1 0 setup_fall} hold_rise_SCE_D1 {SCE rise 0 1 0 hold_rise} hold_fall_SCE_D1 {SCE fall 1 0 0 hold_fall} recovery_rise_SET_B {SET_B rise 1 0 1 recovery_rise} removal_rise_SET_B {SET_B rise 1 1 1 removal_rise} non_seq_setup_rise {SET_B rise 1 0 0 recovery_rise} non_seq_hold_rise {SET_B rise 1 1 1 removal_rise}}
 
 # Each deck, read through the cell's own logic, must store the table's
 # value before the trial, and at a relaxed offset the value it expects.
-test deck-1 {every table stores its stored value first and its expected value at a relaxed trial} -body {
+test deck-1 {every clocked table stores its stored value first and its expected value at a relaxed trial} -body {
     set ctx [scancontext]
     set wrong {}
     dict for {name table} $tables {
+        if {[dict exists $table related]} continue
         set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12]
         set story [story $built 1e-9]
         if {$story ne [list [dict get $table stored] [dict get $table expect]]} {
@@ -77,6 +103,43 @@ test deck-1 {every table stores its stored value first and its expected value at
     set wrong
 } -result {}
 
+test deck-3 {a non-sequential table holds 1 from the start; a relaxed setup stores 0 and a relaxed hold keeps 1} -body {
+    set ctx [scancontext]
+    lmap name {non_seq_setup_rise non_seq_hold_rise} {
+        set table [dict get $tables $name]
+        set built [alcorn::constraint::deck $ctx $table 18.6e-12 18.6e-12]
+        list [releases $built 1e-9] [dict get $table stored] [dict get $table expect] [dict get $built window clock] \
+            [expr {[dict exists $built window trigger] ? [dict get $built window trigger] : {}}]
+    }
+} -result {{{1 0} 1 0 RESET_B SET_B} {{1 1} 1 1 RESET_B {}}}
+
+# Recorded by scan/record.tcl at the fastest slews: SET_B released at the
+# relaxed offset, 0.10 and 0.07 ns before RESET_B, then 0, 0.04 and
+# 0.08 ns before it.
+proc released {name} {
+    set text [alcorn::readfile [file join $::casedir scan $name.out]]
+    set result {}
+    set block {}
+    foreach line [split $text \n] {
+        append block $line \n
+        if {$line eq "@@end@@"} {
+            lappend result [dict get [alcorn::outcome::parse $block $name.out] figures]
+            set block {}
+        }
+    }
+    return $result
+}
+
+test nonseq-1 {SET_B released well before RESET_B lets Q fall in time; 0.07 ns before, Q comes back to 1} -body {
+    lassign [released non_seq_setup_rise] relaxed near far
+    set params [dict create vdd 1.5 expect 0 relaxed [dict get $relaxed delay]]
+    list [format %.4g [dict get $relaxed delay]] [lmap figures [list $relaxed $near $far] {alcorn::outcome::judge $figures latch_setup $params}]
+} -result {1.179e-10 {pass pass fail}}
+
+test nonseq-2 {SET_B released with RESET_B or 0.04 ns before keeps Q at 1; 0.08 ns before, Q drops} -body {
+    lmap figures [released non_seq_hold_rise] {alcorn::outcome::judge $figures removal {vdd 1.5 rail 1}}
+} -result {pass pass fail}
+
 test deck-2 {the moving pin of each view crosses on its own edge} -body {
     set ctx [scancontext]
     dict map {name table} $tables {
@@ -85,7 +148,7 @@ test deck-2 {the moving pin of each view crosses on its own edge} -body {
         set tc [lindex [alcorn::constraint::timing [dict get $built window] 1e-9] 0]
         lindex [chartest::crossings [chartest::joined [dict get $built prep] [dict get $built deck] $pin 1e-9 $tc] 0.75] end 1
     }
-} -result {setup_rise rise setup_fall fall hold_rise rise hold_fall fall recovery_rise rise removal_rise rise setup_rise_SCD rise setup_fall_SCD fall hold_rise_SCD rise hold_fall_SCD fall setup_rise_SCE_D0 rise setup_fall_SCE_D0 fall hold_rise_SCE_D0 rise hold_fall_SCE_D0 fall setup_rise_SCE_D1 rise setup_fall_SCE_D1 fall hold_rise_SCE_D1 rise hold_fall_SCE_D1 fall recovery_rise_SET_B rise removal_rise_SET_B rise}
+} -result {setup_rise rise setup_fall fall hold_rise rise hold_fall fall recovery_rise rise removal_rise rise setup_rise_SCD rise setup_fall_SCD fall hold_rise_SCD rise hold_fall_SCD fall setup_rise_SCE_D0 rise setup_fall_SCE_D0 fall hold_rise_SCE_D0 rise hold_fall_SCE_D0 fall setup_rise_SCE_D1 rise setup_fall_SCE_D1 fall hold_rise_SCE_D1 rise hold_fall_SCE_D1 fall recovery_rise_SET_B rise removal_rise_SET_B rise non_seq_setup_rise rise non_seq_hold_rise rise}
 
 # HELD PINS
 test held-1 {a held pin that no source drives is put in at its level, a driven one is left} -body {
@@ -207,7 +270,7 @@ proc scanresults {} {
     foreach {name first} {setup_rise_SCD 0.13 setup_fall_SCD 0.14 hold_rise_SCD 0.23 hold_fall_SCD 0.24
             setup_rise_SCE_D0 0.15 setup_fall_SCE_D0 0.16 hold_rise_SCE_D0 0.25 hold_fall_SCE_D0 0.26
             setup_rise_SCE_D1 0.151 setup_fall_SCE_D1 0.159 hold_rise_SCE_D1 0.249 hold_fall_SCE_D1 0.261
-            recovery_rise_SET_B 0.33 removal_rise_SET_B 0.43} {
+            recovery_rise_SET_B 0.33 removal_rise_SET_B 0.43 non_seq_setup_rise 0.17 non_seq_hold_rise 0.07} {
         dict set result grids $name [list $slews $slews]
         dict set result constraint $name [square $first]
     }
@@ -266,6 +329,20 @@ test liberty-3 {each constraint of SCE is the larger of its two views} -body {
     list [groups $text SCE] [lrange [groups $text SET_B] 0 1]
 } -result {{{CLK setup_rising {rise_constraint 0.151} {fall_constraint 0.16}} {CLK hold_rising {rise_constraint 0.25} {fall_constraint 0.261}}} {{CLK recovery_rising {rise_constraint 0.33}} {CLK removal_rising {rise_constraint 0.43}}}}
 
+test liberty-4 {the non-sequential checks of SET_B against RESET_B rising} -body {
+    set text [alcorn::liberty::cell [scanresults] [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+    lrange [groups $text SET_B] 2 3
+} -result {{RESET_B non_seq_setup_rising {rise_constraint 0.17}} {RESET_B non_seq_hold_rising {rise_constraint 0.07}}}
+
+test liberty-5 {tables a corner has not characterised yet are named as such, not as misses} -body {
+    set result [scanresults]
+    foreach name {non_seq_setup_rise non_seq_hold_rise} {
+        dict unset result constraint $name
+    }
+    set text [alcorn::liberty::cell $result [alcorn::liberty::scales [alcorn::corners::spec typ_1p50V_25C]]]
+    list [regexp -all -inline {/\* non_seq[^*]*\*/} $text] [regexp -all {left out} $text]
+} -result {{{/* non_seq_setup_rising to RESET_B: not characterised at this corner yet */} {/* non_seq_hold_rising to RESET_B: not characterised at this corner yet */}} 0}
+
 # DESCRIPTIONS
 proc description {name map} {
     set root [file join $::scratch cells-$name]
@@ -312,7 +389,7 @@ test inputs-1 {every input, the roles first} -body {
 } -result {CLK D RESET_B SCD SCE SET_B}
 
 # CLEANUP
-foreach name {scancontext levelat story description scanresults square results groups} {
+foreach name {released releases scancontext levelat story description scanresults square results groups} {
     rename $name {}
 }
 chartest::cleanup

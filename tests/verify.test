@@ -218,6 +218,21 @@ test checks-hand {the model values that OpenSTA reads, against a hand calculatio
     }
 } -result {setup_rise {0.081250 0.099375} setup_fall {0.091250 0.105625} hold_rise {-0.051875 -0.018125} hold_fall {-0.061875 -0.028125} recovery_rise {0.165000 0.205625} removal_rise {0.007500 -0.050625}}
 
+# The same for the non-sequential checks of SET_B against RESET_B, which
+# OpenSTA times with a clock on RESET_B, on tinyscan.lib. By hand, at the
+# first pair 3/16 of 0.095, 9/16 of 0.07, 1/16 of 0.2 and 3/16 of 0.14,
+# and at the second 9/16 of 0.09, 3/16 of 0.085, 3/16 of 0.11 and 1/16 of
+# 0.095; the hold likewise.
+test checks-hand-nonseq {the non-sequential values that OpenSTA reads, against a hand calculation} -body {
+    set cell [alcorn::cell::load sg13g2_sdfbbp_1]
+    set tables [dict filter [alcorn::constraint::tables $cell] key non_seq_*]
+    set pairs [dict map {name table} $tables {list {0.325 1.55} {0.0325 0.065}}]
+    set values [alcorn::verify::modelchecks [file join $cases tinyscan.lib] $cell $tables $pairs [file join $scratch nonseq]]
+    list [dict map {name list} $values {
+        lmap pair [dict keys $list] {format %.6f [dict get $list $pair]}
+    }] [regexp -all -inline -line {^create_clock .*$} [alcorn::readfile [file join $scratch nonseq checks-non-seq.tcl]]]
+} -result {{non_seq_setup_rise {0.095938 0.093125} non_seq_hold_rise {-0.082500 -0.048125}} {{create_clock -name clk -period 20 [get_ports RESET_B]}}}
+
 set checklog [alcorn::readfile [file join $cases checks.out]]
 set checktables [alcorn::constraint::tables [alcorn::cell::load sg13g2_dfrbp_1]]
 
