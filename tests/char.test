@@ -171,6 +171,15 @@ test pulseslews-1 {the kept slews of the same process and supply nearest in temp
     }
 } -result {{{0.0186 0.05 0.08773 2.5074}} {{0.0186 0.09 2.5074}} {{0.0186 0.09 2.5074}} {{0.0186 0.08773 2.5074}}}
 
+test pulseslews-1b {the nearest temperature wins with the kept corners in the other order} -body {
+    keptgrids {
+set sg13g2_dfrbp_1/slow_1p08V_m40C {pulse {{0.0186 0.09 2.5074}}}
+set sg13g2_dfrbp_1/slow_1p08V_125C {pulse {{0.0186 0.05 0.08773 2.5074}}}
+    } {
+        list [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_25C $start] [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p08V_125C $start]
+    }
+} -result {{{0.0186 0.09 2.5074}} {{0.0186 0.05 0.08773 2.5074}}}
+
 test pulseslews-2 {another process, supply or cell never gives its slews} -body {
     keptgrids $pulsekept {
         list [alcorn::char::pulseslews sg13g2_dfrbp_1 typ_1p08V_125C $start] [alcorn::char::pulseslews sg13g2_dfrbp_1 slow_1p20V_125C $start] \
