@@ -41,6 +41,20 @@ so the D, clock and clear decks are those of sg13g2_dfrbp_1.
   slew: on the vectors of RESET_B it missed by 8.2 ps between grid points
   at typ_1p50V_25C, and its own vectors (16 by 14) were refined there.
 - The SET_B pulse starts from a stored 0, and Q must end at 1 and stay.
+- SET_B and RESET_B low together hold Q at 1, because SET_B wins. Released
+  first, SET_B lets the low RESET_B pull Q to 0; released after RESET_B,
+  it leaves Q at 1. The non-sequential checks of SET_B against RESET_B
+  rising come from decks that hold both low from the start, raise RESET_B
+  at the trial's reference time and SET_B the offset before or after it.
+  ``non_seq_setup_rising`` uses the latch setup rule with SET_B to Q as its
+  delay: Q must end at 0 with that delay at most 10 % over its value with
+  SET_B released 0.6 ns early. ``non_seq_hold_rising`` uses the removal rule
+  on the 1 rail and is bisected. At typ_1p50V_25C and the fastest slews
+  the boundaries lie near 83 ps and -58 ps: with SET_B 70 ps ahead of
+  RESET_B, Q falls and comes back to 1, and with SET_B 80 ps ahead, Q drops
+  to 0 before RESET_B rises (``tests/cases/scan/record.tcl``). OpenSTA
+  times these checks only where RESET_B carries a clock, so the
+  constraint check reads their model values in a run of its own.
 
 Latches
 -------
@@ -185,9 +199,8 @@ Not characterised yet
 These stand in ``signoff/pending``:
 
 - sg13g2_sdfbbp_1 is not built at fast_1p32V_m40C and fast_1p65V_m40C.
-- The non-sequential SET_B to RESET_B checks of sg13g2_sdfbbp_1
-  (``non_seq_setup_rising`` and ``non_seq_hold_rising``) have no pass rule
-  yet and are not written.
+- The non-sequential checks of sg13g2_sdfbbp_1 are characterised only at
+  the corners built after their rule was written.
 - The libraries of the corners that are not built again yet lack the
   CLK pulse widths of sg13g2_lgcp_1 and the RESET_B to Q rising arc of
   sg13g2_dllrq_1.
