@@ -49,10 +49,11 @@ so the D, clock and clear decks are those of sg13g2_dfrbp_1.
   ``non_seq_setup_rising`` uses the latch setup rule with SET_B to Q as its
   delay: Q must end at 0 with that delay at most 10 % over its value with
   SET_B released 0.6 ns early. ``non_seq_hold_rising`` uses the removal rule
-  on the 1 rail and is bisected. At typ_1p50V_25C and the fastest slews
-  the boundaries lie near 83 ps and -58 ps: with SET_B 70 ps ahead of
-  RESET_B, Q falls and comes back to 1, and with SET_B 80 ps ahead, Q drops
-  to 0 before RESET_B rises (``tests/cases/scan/record.tcl``). OpenSTA
+  on the 1 rail and is bisected. At typ_1p50V_25C and the fastest slews,
+  SET_B released 0.10 ns ahead of RESET_B lets Q fall in time, while 0.07
+  ns ahead Q falls and comes back to 1; released 0.04 ns ahead it leaves Q
+  at 1, while 0.08 ns ahead Q drops to 0 (``tests/cases/scan/record.tcl``).
+  OpenSTA
   times these checks only where RESET_B carries a clock, so the
   constraint check reads their model values in a run of its own.
 
