@@ -93,8 +93,11 @@ proc alcorn::verify::stascript {library cell points arcs} {
         foreach related [lsort -unique [lmap arc $arcs {dict get $arc related}]] {
             lappend lines "set_input_transition $slew \[get_ports $related\]"
         }
-        foreach arc $arcs {
-            lappend lines "report_dcalc -from dut/[dict get $arc related] -to dut/[dict get $arc pin] -digits 6"
+        # one report per pin pair gives both edges, so a clear and a
+        # preset arc between the same pins share it
+        foreach pair [lsort -unique [lmap arc $arcs {list [dict get $arc related] [dict get $arc pin]}]] {
+            lassign $pair related pin
+            lappend lines "report_dcalc -from dut/$related -to dut/$pin -digits 6"
         }
     }
     lappend lines exit

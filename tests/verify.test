@@ -201,6 +201,14 @@ test onecell-5 {the verify step refuses a missing library} -body {
     flowerror {alcorn::cmd::verify sg13g2_dfrbp_1 typ_1p50V_125C --library [file join $scratch nokit.lib]}
 } -result "[file join $scratch nokit.lib]: no library to verify"
 
+test stascript-1 {a clear and a preset arc between the same pins share one report} -body {
+    set cell [alcorn::cell::load sg13g2_dllrq_1]
+    set arcs [lmap arc [dict get $cell arcs] {
+        expr {[dict get $arc type] in {falling_edge clear preset combinational} ? $arc : [continue]}
+    }]
+    regexp -all -inline -line {^report_dcalc .*$} [alcorn::verify::stascript dllrq.lib $cell {{0.1 0.01}} $arcs]
+} -result {{report_dcalc -from dut/D -to dut/Q -digits 6} {report_dcalc -from dut/GATE_N -to dut/Q -digits 6} {report_dcalc -from dut/RESET_B -to dut/Q -digits 6}}
+
 # CONSTRAINT CHECK
 # OpenSTA's reading of the hand-made library tinyff.lib at a pair in the
 # last interval of both axes, a quarter into the constrained slews (0.1 to
