@@ -275,9 +275,9 @@ proc alcorn::recheck::deck {ctx table pinslew clockslew low high {lead {}}} {
 # A high or low clock pulse must store D, an enable pulse must pass D to
 # Q, and a low clear or preset pulse must clear (set) Q for good. A high
 # CLK pulse through an open clock gate must come out whole on GCLK, and a
-# low one must let GATE in for the next rise. The
-# pulse leaves its level LEAD after the last preparing ramp and is off
-# wide; HIGH is the widest pulse of the job.
+# low one must let GATE in for the next rise. The pulse leaves its level
+# LEAD after the last preparing ramp and is off wide; HIGH is the widest
+# pulse of the job.
 proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}} {
     variable quiet
     variable rest

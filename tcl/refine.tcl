@@ -379,7 +379,6 @@ proc alcorn::cmd::refine {args} {
     }
     set args [lassign $args cellname corner]
     set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} jobs 0}]
-    # pulse names the slew vector of the cell's pulse widths
     if {[dict get $options jobs] > 0} {
         set ::env(ALCORN_JOBS) [dict get $options jobs]
     }
