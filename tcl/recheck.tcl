@@ -448,6 +448,65 @@ proc alcorn::recheck::pulsejob {ctx pin level side slew model kind dir} {
     return [job $dir [dict get $built deck] $settings]
 }
 
+# A pulse-width table of PIN at LEVEL as the writer lays it out: its
+# template's slews and its values
+proc alcorn::recheck::pulsetable {text source cellname pin level} {
+    set start [string first "\n  cell ($cellname) \{" $text]
+    if {$start < 0} {
+        alcorn::fail "$source: no cell $cellname"
+    }
+    set end [string first "\n  cell (" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set group [expr {$level eq "high" ? "rise_constraint" : "fall_constraint"}]
+    set pattern [string cat {\n    pin \(} $pin {\) \{[^\n]*\n(?:(?!    \}\n).)*?timing_type : min_pulse_width;(.*?)\n      \}}]
+    if {![regexp $pattern $body -> timing]
+        || ![regexp [string cat $group {\s*\((\w+)\)\s*\{\s*values \("([^"]*)"\);}] $timing -> template values]} {
+        alcorn::fail "$source: no $group of the min_pulse_width of $cellname $pin"
+    }
+    if {![regexp [string cat {lu_table_template \(} $template {\) \{[^\}]*?index_1 \("([^"]*)"\);}] $text -> index]} {
+        alcorn::fail "$source: no index_1 of template $template"
+    }
+    set slews [lmap word [split $index ,] {string trim $word}]
+    set values [lmap word [split $values ,] {string trim $word}]
+    if {[llength $slews] < 2 || [llength $slews] != [llength $values]} {
+        alcorn::fail "$source: $cellname $pin $group has [llength $values] values on [llength $slews] slews"
+    }
+    foreach number [concat $slews $values] {
+        if {![string is double -strict $number]} {
+            alcorn::fail "$source: '$number' in the $group of $cellname $pin is not a number"
+        }
+    }
+    return [list $slews $values]
+}
+
+# The library's pulse widths at the given slews, straight between the
+# table's points as OpenSTA would take them
+proc alcorn::recheck::ownpulses {library cellname tables slews} {
+    set text [alcorn::readfile $library]
+    set result {}
+    dict for {name table} $tables {
+        if {![dict exists $slews $name]} {
+            alcorn::fail "$library: no slews to read the $name table at"
+        }
+        lassign [pulsetable $text $library $cellname [dict get $table pin] [dict get $table level]] index values
+        foreach slew [dict get $slews $name] {
+            if {$slew < [lindex $index 0] || $slew > [lindex $index end]} {
+                alcorn::fail "$library: slew $slew lies outside the $name table"
+            }
+            set i 0
+            while {$i < [llength $index] - 2 && $slew > [lindex $index $i+1]} {
+                incr i
+            }
+            set x0 [lindex $index $i]
+            set x1 [lindex $index $i+1]
+            set y0 [lindex $values $i]
+            set y1 [lindex $values $i+1]
+            dict set result $name $slew [expr {$y0 + ($y1 - $y0) * ($slew - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return $result
+}
+
 # PULSE TABLES
 # Every min_pulse_width table of the cell by PIN_LEVEL: its pin, level
 # and side states (every state where the arc names sides)
@@ -523,7 +582,13 @@ proc alcorn::recheck::parsepulses {text source tables} {
     return $result
 }
 
+# OpenSTA times no pulse width on the clock pin of an integrated clock
+# gate (the kit's library shows the same), so for a clock gate the table
+# is read from the library and interpolated along its slews here.
 proc alcorn::recheck::modelpulses {library cell tables slews dir} {
+    if {[dict get $cell group] eq "clockgate"} {
+        return [ownpulses $library [dict get $cell name] $tables $slews]
+    }
     set log [alcorn::verify::sta $cell $dir pulses [pulsescript [file normalize $library] $tables $slews]]
     set values [parsepulses [alcorn::readfile $log] $log $tables]
     dict for {name list} $slews {

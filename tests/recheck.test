@@ -353,8 +353,58 @@ test pulses-only {a pulse-width table is named as PIN_LEVEL, and an unknown one 
     flowerror {alcorn::verify::constraints sg13g2_dfrbp_1 typ_1p50V_25C nokit.lib 1 0 0 {CLK_high D_high}}
 } -result {constraint check: sg13g2_dfrbp_1 has no table D_high}
 
+# PULSE WIDTHS READ BY HAND
+# OpenSTA times no pulse width on a clock gate's CLK, so the check reads
+# the table itself. Slews 0.01, 0.1 and 1 ns; high widths 0.2, 0.3 and
+# 0.7 ns, low 0.25, 0.31 and 0.5 ns. By hand, 0.55 ns lies half way
+# along the last interval (0.5 ns high), 0.055 ns half way along the
+# first (0.28 ns low).
+set gatelib {library (tinygate) {
+  lu_table_template (pulse_3_0) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.01, 0.1, 1");
+  }
+  cell (sg13g2_lgcp_1) {
+    pin (CLK) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3_0) {
+          values ("0.2, 0.3, 0.7");
+        }
+        fall_constraint (pulse_3_0) {
+          values ("0.25, 0.31, 0.5");
+        }
+      }
+    }
+  }
+}
+}
+set gatetables {CLK_high {pin CLK level high} CLK_low {pin CLK level low}}
+
+proc gatelib {name text} {
+    set path [file join $::scratch $name.lib]
+    alcorn::writefile $path $text
+    return $path
+}
+
+test ownpulses-1 {the library's widths off the grid, in the first and the last interval, against a hand calculation} -body {
+    set values [alcorn::recheck::ownpulses [gatelib gate $gatelib] sg13g2_lgcp_1 $gatetables {CLK_high {0.55 0.01} CLK_low {0.055 1}}]
+    dict map {name list} $values {lmap {slew value} $list {format %.4f $value}}
+} -result {CLK_high {0.5000 0.2000} CLK_low {0.2800 0.5000}}
+
+test ownpulses-2 {a missing table, slew list, template or cell, a garbled value and a slew off the table fail} -body {
+    list [flowerror {alcorn::recheck::ownpulses [gatelib nofall [regsub {fall_constraint} $gatelib other_constraint]] sg13g2_lgcp_1 $gatetables {CLK_high {0.1} CLK_low {0.1}}}] \
+        [flowerror {alcorn::recheck::ownpulses [gatelib gate $gatelib] sg13g2_lgcp_1 $gatetables {CLK_high {0.1}}}] \
+        [flowerror {alcorn::recheck::ownpulses [gatelib notemplate [regsub {lu_table_template \(pulse_3_0\)} $gatelib {lu_table_template (other)}]] sg13g2_lgcp_1 $gatetables {CLK_high {0.1}}}] \
+        [flowerror {alcorn::recheck::ownpulses [gatelib nocell $gatelib] sg13g2_dlhq_1 $gatetables {CLK_high {0.1}}}] \
+        [flowerror {alcorn::recheck::ownpulses [gatelib garbled [regsub {0.3, 0.7} $gatelib {0.3, x}]] sg13g2_lgcp_1 $gatetables {CLK_high {0.1}}}] \
+        [flowerror {alcorn::recheck::ownpulses [gatelib gate $gatelib] sg13g2_lgcp_1 $gatetables {CLK_high {1.5}}}]
+} -match glob -result {{*nofall.lib: no fall_constraint of the min_pulse_width of sg13g2_lgcp_1 CLK} {*gate.lib: no slews to read the CLK_low table at} {*notemplate.lib: no index_1 of template pulse_3_0} {*nocell.lib: no cell sg13g2_dlhq_1} {*garbled.lib: 'x' in the rise_constraint of sg13g2_lgcp_1 CLK is not a number} {*gate.lib: slew 1.5 lies outside the CLK_high table}}
+
 # CLEANUP
-foreach name {ramps quietest survey shortdeck replay recorded replayed toyjob holdjob} {
+foreach name {ramps quietest survey shortdeck replay recorded replayed toyjob holdjob gatelib} {
     rename $name {}
 }
 chartest::cleanup
