@@ -106,7 +106,10 @@ with GATE high throughout, and GCLK must reach 90 % of the supply, come
 back below 10 % and rise at most 10 % later than after a wide pulse. For
 a low pulse GATE is latched low, CLK rises, GATE rises, and the low pulse
 must let GATE in, so that GCLK follows the next rise of CLK at most 10 %
-late.
+late. OpenSTA times no pulse width on the clock pin of an integrated clock
+gate, with the kit's library as with ours, so the constraint check reads
+these two tables from the library itself and interpolates them straight
+between their slews, as OpenSTA does for a table of one axis.
 
 Quiet time
 ----------
