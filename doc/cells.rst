@@ -165,8 +165,20 @@ slews drops by 2.3 ps, 2.9 ps, 3.5 ps and 3.8 ps with each doubling of the
 rest from 5 ns to 80 ns, so no practical rest meets 0.05 ps there. The hold
 of a flip-flop that has idled for a long time is therefore less than the
 library gives at hot corners, and the check with its 10 ns sees part of
-the difference. The figures come from ``reports/settle-CORNER.md``; the
-other five cells are not measured yet.
+the difference. The figures come from ``reports/settle-CORNER.md``.
+
+At slow_1p08V_125C the other cells were measured the same way
+(``bin/alcorn settle CELL slow_1p08V_125C``). sg13g2_dfrbp_2, which shares
+the flip-flop of sg13g2_dfrbp_1, moves by 2.61 ps (hold_rise) and 0.86 ps
+(hold_fall), and its setup, recovery and removal tables by 0.021 ps or
+less. On sg13g2_sdfbbp_1 every hold table moves by 2.2 ps to 10.4 ps (the
+most, hold_fall of SCD, at the largest slews), the removal of SET_B by
+6.3 ps and its recovery by 0.17 ps, while the setup tables and the
+recovery and removal of RESET_B stay within 0.031 ps. The latches and
+the clock gate move by nothing at all, because
+their decks start with the latch open at its operating point and have no
+preparing edge whose trace could linger. The other slow corners are not
+measured for these cells yet.
 
 Pulse-width slews
 -----------------
