@@ -104,6 +104,7 @@ proc alcorn::release::unchecked {result tables} {
     set lost {}
     dict for {name table} [alcorn::constraint::tables [alcorn::cell::load [dict get $result cell]]] {
         if {![dict exists $result constraint $name]} continue
+        if {![regexp {^(setup|hold|recovery|removal)_} [dict get $table type]]} continue
         set arc "[dict get $table type] of [dict get $table pin]"
         if {$name in $tables || [dict get $table type] in $tables} {
             if {$arc ni $lost} {

@@ -101,6 +101,15 @@ test unchecked-1 {every table of a check left out, by table or by timing type; p
         [alcorn::release::unchecked $tables {}]
 } -result {{{hold_rising of D}} {} {{removal_rising of RESET_B}} {} {}}
 
+test unchecked-3 {the non-sequential tables of sg13g2_sdfbbp_1 are left out alone, its recovery of SET_B takes the cell} -body {
+    set tables [dict replace [results] cell sg13g2_sdfbbp_1]
+    foreach name {non_seq_setup_rise non_seq_hold_rise recovery_rise_SET_B} {
+        dict set tables constraint $name {{0.1 0.1} {0.1 0.1}}
+    }
+    list [alcorn::release::unchecked $tables {non_seq_setup_rise non_seq_hold_rise}] \
+        [alcorn::release::unchecked $tables {recovery_rise_SET_B}]
+} -result {{} {{recovery_rising of SET_B}}}
+
 test unchecked-2 {a table the cell never had does not keep its check} -body {
     set tables [dict replace [results] cell sg13g2_dfrbp_1]
     dict unset tables constraint hold_fall
