@@ -345,7 +345,7 @@ Findings of the review of the settled decks
        a_612_127), which float between the preparing edges and the trial
        and leak towards their DC levels. 5 ns therefore is not rest, and
        the check with its 10 ns sees the difference. The measurement
-       stands in ``signoff/pending`` (``flow:settle``).
+       stands in ``signoff/pending`` (``flow:cells:CELL/CORNER/settle``).
      - ``reports/settle-slow_1p08V_125C.md`` and ``tests/settle.test``
        (a move just inside and just past 0.05 ps, the flattest entry in
        both orders, an edge in one run only).
@@ -422,6 +422,10 @@ Measured figures
        slow_1p08V_125C, 1.22 ps at slow_1p35V_125C, 1.10 ps at
        typ_1p50V_125C, 0.12 ps and 0.06 ps at the two cold slow corners;
        setup of D falling 0.25 ps at slow_1p08V_m40C; recovery and removal
-       0 ps everywhere.
+       0 ps everywhere. At slow_1p08V_125C: sg13g2_dfrbp_2 hold of D
+       rising 2.61 ps; sg13g2_sdfbbp_1 every hold table 2.2 ps to 10.4 ps
+       and the removal of SET_B 6.3 ps; the latches and the clock gate
+       0 ps.
      - ``bin/alcorn settle sg13g2_dfrbp_1 CORNER``, in
-       ``reports/settle-CORNER.md``
+       ``reports/settle-CORNER.md``; ``bin/alcorn settle CELL
+       slow_1p08V_125C`` for the other five cells
