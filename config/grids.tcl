@@ -23,6 +23,14 @@ set sg13g2_dfrbp_1/slow_1p08V_125C {
         {hold_rise: grown once against 3.5 ps, worst probe 3.3 ps at 0.76185 1.2805 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p08V_125C, 2026-12-20)}
     }
 }
+set sg13g2_dfrbp_2/slow_1p08V_125C {
+    pulse {
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: grown 2 times against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p08V_125C, 2026-12-21)}
+    }
+}
 set sg13g2_dfrbp_1/typ_1p20V_25C {
     hold_rise {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
@@ -52,12 +60,12 @@ set sg13g2_dllrq_1/slow_1p08V_125C {
         {pulse: grown 2 times against 3.5 ps, worst probe 3.5 ps at RESET_B_low at 2.1272 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p08V_125C, 2026-12-21)}
     }
 }
-set sg13g2_dfrbp_2/slow_1p08V_125C {
+set sg13g2_dllrq_1/typ_1p20V_25C {
     pulse {
-        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown 2 times against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p08V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dllrq_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_2/typ_1p20V_25C {
@@ -68,12 +76,12 @@ set sg13g2_dfrbp_2/typ_1p20V_25C {
         {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_high at 2.1272 ns (bin/alcorn refine sg13g2_dfrbp_2 typ_1p20V_25C, 2026-12-21)}
     }
 }
-set sg13g2_dllrq_1/typ_1p20V_25C {
+set sg13g2_dlhq_1/slow_1p35V_125C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dllrq_1 typ_1p20V_25C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.1 ps at GATE_high at 1.436 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
 set sg13g2_sdfbbp_1/slow_1p35V_125C {
@@ -82,14 +90,6 @@ set sg13g2_sdfbbp_1/slow_1p35V_125C {
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_125C, 2026-12-21)}
-    }
-}
-set sg13g2_dlhq_1/slow_1p35V_125C {
-    pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
-    }
-    run {
-        {pulse: grown once against 3.5 ps, worst probe 3.1 ps at GATE_high at 1.436 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_1/typ_1p50V_25C {
@@ -134,6 +134,14 @@ set sg13g2_dfrbp_1/slow_1p35V_125C {
         {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
+set sg13g2_dllrq_1/slow_1p35V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p35V_125C, 2026-12-21)}
+    }
+}
 set sg13g2_dfrbp_2/slow_1p35V_125C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
@@ -150,12 +158,12 @@ set sg13g2_dlhq_1/slow_1p08V_125C {
         {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.191415 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p08V_125C, 2026-12-21)}
     }
 }
-set sg13g2_dlhq_1/typ_1p20V_25C {
+set sg13g2_sdfbbp_1/typ_1p20V_25C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 2.1272 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p20V_25C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_1 {
@@ -164,12 +172,12 @@ set sg13g2_dfrbp_1 {
         {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
     }
 }
-set sg13g2_sdfbbp_1/typ_1p20V_25C {
+set sg13g2_dlhq_1/typ_1p20V_25C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_25C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 2.1272 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_1/typ_1p50V_125C {
@@ -215,11 +223,11 @@ set sg13g2_sdfbbp_1/typ_1p50V_25C {
         {recovery_rise_SET_B: grown 2 times against 3.5 ps, worst probe 3.2 ps at 0.46795 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_25C, 2026-12-20)}
     }
 }
-set sg13g2_dllrq_1/slow_1p35V_125C {
+set sg13g2_lgcp_1/slow_1p35V_125C {
     pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p35V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
