@@ -250,7 +250,7 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     # GATE moving to either side of the rising edge. A latch is open from
     # the start with D at the stored value, and closes at tc.
     set extra {}
-    switch -- [dict get $cell group] {
+    switch -- [expr {[info exists related] ? "nonseq" : [dict get $cell group]}] {
         clockgate {
             set high 1e-9
             set clockedges [list $clocking [list [format "tc+%.6g" [expr {$rc / 2 + $high}]] fall $clockslew]]
@@ -273,16 +273,16 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
                 set extra [list trigger $pin trigedge $edge]
             }
         }
+        nonseq {
+            # no preparing edge: the clear rises at tc, the preset off
+            # before or after it
+            set specs [list [list $clock 0 {}] [list $data 0 {}] [list $related 0 [list $clocking]] [list $pin 0 [list $moving]]]
+            if {$rule eq "latch_setup"} {
+                set extra [list trigger $pin trigedge $edge]
+            }
+            set clock $related
+        }
         default {
-            if {[info exists related]} {
-                # no preparing edge: the clear rises at tc, the preset off
-                # before or after it
-                set specs [list [list $clock 0 {}] [list $data 0 {}] [list $related 0 [list $clocking]] [list $pin 0 [list $moving]]]
-                if {$rule eq "latch_setup"} {
-                    set extra [list trigger $pin trigedge $edge]
-                }
-                set clock $related
-            } else {
             # preparing edges
             set clockedges {}
             if {$stored && $pin ne [dict get $cell preset]} {
@@ -317,7 +317,6 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
                 }
             } else {
                 set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
-            }
             }
         }
     }

@@ -298,6 +298,7 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
     } else {
         set tables [alcorn::constraint::tables [alcorn::cell::load [dict get $result cell]]]
         set written 0
+        set characterised 0
         foreach edge {rise fall} {
             # the tables of this pin, type and edge; views of one pin give
             # each entry as the larger of theirs
@@ -306,6 +307,7 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
                     && [dict get $table edge] eq $edge && [dict exists $result constraint $name] ? $name : [continue]}
             }]
             if {$names eq {}} continue
+            set characterised 1
             set missed [lmap name $names {expr {$name in $leaveout ? $name : [continue]}}]
             if {$missed ne {}} {
                 lappend out "        /* [join $missed {, }] left out: it misses its bound between grid points */"
@@ -316,11 +318,7 @@ proc alcorn::liberty::checkgroup {arc result time variables {leaveout {}}} {
             incr written
         }
         if {$written == 0} {
-            set found [lmap {name table} $tables {
-                expr {[dict get $table pin] eq [dict get $arc pin] && [dict get $table type] eq $type
-                    && [dict exists $result constraint $name] ? $name : [continue]}
-            }]
-            return [list [expr {$found eq {} ? $absent : $left}]]
+            return [list [expr {$characterised ? $left : $absent}]]
         }
     }
     lappend out "      \}"

@@ -493,15 +493,8 @@ proc alcorn::recheck::ownpulses {library cellname tables slews} {
             if {$slew < [lindex $index 0] || $slew > [lindex $index end]} {
                 alcorn::fail "$library: slew $slew lies outside the $name table"
             }
-            set i 0
-            while {$i < [llength $index] - 2 && $slew > [lindex $index $i+1]} {
-                incr i
-            }
-            set x0 [lindex $index $i]
-            set x1 [lindex $index $i+1]
-            set y0 [lindex $values $i]
-            set y1 [lindex $values $i+1]
-            dict set result $name $slew [expr {$y0 + ($y1 - $y0) * ($slew - $x0) / ($x1 - $x0)}]
+            # a second axis of one entry makes the table lookup straight
+            dict set result $name $slew [alcorn::interp::bilinear $index {0} [lmap value $values {list $value}] $slew 0]
         }
     }
     return $result

@@ -220,17 +220,18 @@ proc alcorn::refine::pulsesim {ctx points cache} {
 proc alcorn::refine::pulse {ctx} {
     variable constraintbound
     set index [lindex [dict get $ctx grids pulse] 0]
+    set pulses [dict get [results $ctx pulse] pulse]
+    if {[dict size $pulses] == 0} {
+        alcorn::fail "[dict get $ctx cell name]: no pulse-width table to refine"
+    }
     set cache {}
-    dict for {name table} [dict get [results $ctx pulse] pulse] {
+    dict for {name table} $pulses {
         lassign $table slews row
         foreach x $slews value $row {
             dict set cache [format %.6g $x] $name $value
         }
     }
-    if {[dict size $cache] == 0} {
-        alcorn::fail "[dict get $ctx cell name]: no pulse-width table to refine"
-    }
-    set tables [dict keys [dict get $cache [lindex [dict keys $cache] 0]]]
+    set tables [dict keys $pulses]
     set vector [runline $tables $index [list alcorn::refine::pulsesim $ctx] $constraintbound pulse $cache outcome]
     return [list [list $vector] $outcome]
 }
