@@ -167,18 +167,46 @@ of a flip-flop that has idled for a long time is therefore less than the
 library gives at hot corners, and the check with its 10 ns sees part of
 the difference. The figures come from ``reports/settle-CORNER.md``.
 
-At slow_1p08V_125C the other cells were measured the same way
-(``bin/alcorn settle CELL slow_1p08V_125C``). sg13g2_dfrbp_2, which shares
-the flip-flop of sg13g2_dfrbp_1, moves by 2.61 ps (hold_rise) and 0.86 ps
-(hold_fall), and its setup, recovery and removal tables by 0.021 ps or
-less. On sg13g2_sdfbbp_1 every hold table moves by 2.2 ps to 10.4 ps (the
-most, hold_fall of SCD, at the largest slews), the removal of SET_B by
-6.3 ps and its recovery by 0.17 ps, while the setup tables and the
-recovery and removal of RESET_B stay within 0.031 ps. The latches and
-the clock gate move by nothing at all, because
-their decks start with the latch open at its operating point and have no
-preparing edge whose trace could linger. The other slow corners are not
-measured for these cells yet.
+The other five cells were measured the same way at the four slow corners
+(``bin/alcorn settle CELL CORNER``). The latches and the clock gate move
+by nothing at all at every one of them, because their decks start with
+the latch open at its operating point and have no preparing edge whose
+trace could linger. sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 fail on their hold
+tables at every slow corner (largest move over the four corner entries):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sg13g2_dfrbp_2 hold_rise, hold_fall
+     - sg13g2_sdfbbp_1 hold tables
+     - sg13g2_sdfbbp_1 SET_B recovery, removal
+   * - slow_1p08V_125C
+     - 2.61 ps, 0.86 ps
+     - 2.2 ps to 10.4 ps
+     - 0.17 ps, 6.33 ps
+   * - slow_1p35V_125C
+     - 1.23 ps, 0.48 ps
+     - 1.31 ps to 42.4 ps
+     - 0.19 ps, 1.79 ps
+   * - slow_1p08V_m40C
+     - 0.13 ps, 0.11 ps
+     - 0.09 ps to 15.1 ps
+     - 0.003 ps, 0.48 ps
+   * - slow_1p35V_m40C
+     - 0.10 ps, 0.28 ps
+     - 0.18 ps to 129 ps
+     - 0.017 ps, 0.17 ps
+
+Their setup tables move by 0.047 ps or less and the recovery and removal
+of RESET_B by nothing. The largest figures of sg13g2_sdfbbp_1 (42.4 ps on
+hold_fall of SCE with D high at slow_1p35V_125C, 129 ps on hold_rise of
+SCD at slow_1p35V_m40C) come from the trial 5 ps on the failing side of
+the boundary, where the flip-flop barely captures and its clock-to-Q runs
+to 1.1 ns, so the little that has not come to rest moves it far. At the boundary itself
+those two entries move by 3.6 ps and 0.6 ps. The reports of these runs
+are in ``reports/settle-cells.md``, and the moves above 0.05 ps stand in
+``signoff/pending``.
 
 Pulse-width slews
 -----------------

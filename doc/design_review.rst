@@ -422,10 +422,13 @@ Measured figures
        slow_1p08V_125C, 1.22 ps at slow_1p35V_125C, 1.10 ps at
        typ_1p50V_125C, 0.12 ps and 0.06 ps at the two cold slow corners;
        setup of D falling 0.25 ps at slow_1p08V_m40C; recovery and removal
-       0 ps everywhere. At slow_1p08V_125C: sg13g2_dfrbp_2 hold of D
-       rising 2.61 ps; sg13g2_sdfbbp_1 every hold table 2.2 ps to 10.4 ps
-       and the removal of SET_B 6.3 ps; the latches and the clock gate
-       0 ps.
+       0 ps everywhere. sg13g2_dfrbp_2 hold of D rising 2.61 ps at
+       slow_1p08V_125C down to 0.10 ps at slow_1p35V_m40C; sg13g2_sdfbbp_1
+       every hold table at every slow corner, up to 10.4 ps at
+       slow_1p08V_125C, 42 ps at slow_1p35V_125C and 129 ps at
+       slow_1p35V_m40C, the last two at trials 5 ps on the failing side;
+       the latches and the clock gate 0 ps at all four slow corners.
      - ``bin/alcorn settle sg13g2_dfrbp_1 CORNER``, in
-       ``reports/settle-CORNER.md``; ``bin/alcorn settle CELL
-       slow_1p08V_125C`` for the other five cells
+       ``reports/settle-CORNER.md``; ``bin/alcorn settle CELL CORNER``
+       for the other five cells at the four slow corners, in
+       ``reports/settle-cells.md`` and ``doc/cells.rst``

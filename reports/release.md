@@ -1,6 +1,6 @@
 # Release build
 
-Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release, most of them run with '--from typ_1p50V_25C'. Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from rest (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each.
+Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release, those of the four corners built first with '--from typ_1p50V_25C' (commit 94aa660), those of fast_1p65V_m40C and fast_1p32V_m40C without it, predicted from their own neighbours, in a later session ('bin/alcorn summary --corners ... --cells ...' run on each build; the rows of both runs stand together here). Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from rest (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each.
 
 | corner | cell | own checks | constraint error | unseen error | core-minutes |
 |---|---|---|---|---|---|
@@ -28,6 +28,18 @@ Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER 
 | slow_1p35V_125C | sg13g2_dlhq_1 | pass | +1.0 ps | +0.76 % | 19.5 + 2.6 |
 | slow_1p35V_125C | sg13g2_dllrq_1 | pass | -2.0 ps | -1.84 % | 31.7 + 4.5 |
 | slow_1p35V_125C | sg13g2_lgcp_1 | pass | +2.0 ps | -1.72 % | 40.5 + 2.6 |
+| fast_1p65V_m40C | sg13g2_dfrbp_1 | pass | +2.0 ps | -1.58 % | 41.8 + 12.0 |
+| fast_1p65V_m40C | sg13g2_dfrbp_2 | pass | +2.0 ps | -1.28 % | 56.6 + 13.5 |
+| fast_1p65V_m40C | sg13g2_sdfbbp_1 | miss | +6.5 ps | -2.06 % | 226.5 + 55.1 |
+| fast_1p65V_m40C | sg13g2_dlhq_1 | pass | -1.0 ps | -1.04 % | 15.3 + 2.0 |
+| fast_1p65V_m40C | sg13g2_dllrq_1 | pass | -3.0 ps | -2.26 % | 27.0 + 3.8 |
+| fast_1p65V_m40C | sg13g2_lgcp_1 | pass | +2.0 ps | -1.40 % | 29.5 + 3.1 |
+| fast_1p32V_m40C | sg13g2_dfrbp_1 | pass | +2.0 ps | +1.54 % | 56.6 + 17.1 |
+| fast_1p32V_m40C | sg13g2_dfrbp_2 | pass | +2.0 ps | -1.38 % | 62.3 + 15.3 |
+| fast_1p32V_m40C | sg13g2_sdfbbp_1 | miss | +5.0 ps | -1.86 % | 240.0 + 55.9 |
+| fast_1p32V_m40C | sg13g2_dlhq_1 | pass | +2.0 ps | -0.68 % | 19.8 + 2.4 |
+| fast_1p32V_m40C | sg13g2_dllrq_1 | pass | -1.0 ps | -1.98 % | 26.3 + 4.1 |
+| fast_1p32V_m40C | sg13g2_lgcp_1 | pass | +2.0 ps | -1.76 % | 33.0 + 2.9 |
 
 | corner | core-minutes |
 |---|---|
@@ -35,3 +47,5 @@ Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER 
 | typ_1p20V_25C | 581.7 |
 | slow_1p08V_125C | 545.8 |
 | slow_1p35V_125C | 552.0 |
+| fast_1p65V_m40C | 486.2 |
+| fast_1p32V_m40C | 535.7 |
