@@ -879,7 +879,8 @@ proc alcorn::cmd::char {args} {
         alcorn::usage
     }
     set args [lassign $args cellname corner]
-    set options [alcorn::options $args {jobs 0 from {} refined all}]
+    set options [alcorn::options $args {jobs 0 hosts {} from {} refined all}]
+    alcorn::jobs::hosts [dict get $options hosts]
     set path [alcorn::char::run $cellname $corner [dict get $options jobs] [dict get $options from] [dict get $options refined]]
     set parts [alcorn::char::cpu [file dirname $path]]
     set total 0.0

@@ -7,11 +7,11 @@ namespace eval alcorn {
         extract  {CELL [--mode c|rc] [--cthresh FF] [--rthresh OHM] [--halo UM] [--tau SECONDS...]}
         check    {CELL}
         extraction {CELL... [--corner CORNER] [--report FILE]}
-        char     {CELL CORNER [--jobs N] [--from CORNER] [--refined TABLES|all]}
-        release  {CORNER --cells CELLS [--jobs N] [--from CORNER] [--assemble 0|1] [--output FILE]}
+        char     {CELL CORNER [--jobs N] [--hosts FILE] [--from CORNER] [--refined TABLES|all]}
+        release  {CORNER --cells CELLS [--jobs N] [--hosts FILE] [--from CORNER] [--assemble 0|1] [--output FILE]}
         summary  {[--corners CORNERS] [--cells CELLS] [--report FILE]}
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
-        refine   {CELL CORNER [--tables TABLES] [--jobs N]}
+        refine   {CELL CORNER [--tables TABLES] [--jobs N] [--hosts FILE]}
         verify   {CELL CORNER [--library FILE] [--report FILE]}
         constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]}
         paths    {CELL CORNER [--library FILE] [--report FILE]}

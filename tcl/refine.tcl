@@ -379,7 +379,8 @@ proc alcorn::cmd::refine {args} {
         alcorn::usage
     }
     set args [lassign $args cellname corner]
-    set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} jobs 0}]
+    set options [alcorn::options $args {tables {delay setup_rise setup_fall hold_rise hold_fall recovery_rise removal_rise} jobs 0 hosts {}}]
+    alcorn::jobs::hosts [dict get $options hosts]
     if {[dict get $options jobs] > 0} {
         set ::env(ALCORN_JOBS) [dict get $options jobs]
     }

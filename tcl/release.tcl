@@ -140,7 +140,7 @@ proc alcorn::release::arcmisses {verdict} {
 # With ASSEMBLE, the library is put together from the verdicts already
 # made, and a cell without one stands pending as not built.
 proc alcorn::cmd::release {corner args} {
-    set options [alcorn::options $args [list cells {} jobs 0 from {} assemble 0 \
+    set options [alcorn::options $args [list cells {} jobs 0 hosts {} from {} assemble 0 \
         output [alcorn::path liberty sg13g2_alcorn_$corner.lib]]]
     set cells [dict get $options cells]
     if {[llength $cells] == 0} {
@@ -149,6 +149,7 @@ proc alcorn::cmd::release {corner args} {
     if {[dict get $options assemble] ni {0 1}} {
         alcorn::usage "--assemble must be 0 or 1, not '[dict get $options assemble]'"
     }
+    alcorn::jobs::hosts [dict get $options hosts]
     set verdicts {}
     set unbuilt {}
     foreach cellname $cells {
