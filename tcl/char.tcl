@@ -857,21 +857,49 @@ proc alcorn::char::references {reference tables source} {
     return $result
 }
 
-# One line as each table finishes, with the core-minutes spent so far
-proc alcorn::char::progress {ctx names name} {
+# One line as each table or wave of constraint entries finishes, with the
+# core-minutes spent so far and an estimate of those left. ENTRIES is
+# {done total core-minutes} of the constraint entries, once a wave of
+# them has run.
+proc alcorn::char::progress {ctx names name {entries {}}} {
     variable finished
     if {![info exists finished] || [lindex $finished 0] ne [dict get $ctx dir]} {
         set finished [list [dict get $ctx dir]]
     }
-    lappend finished $name
+    if {$name ne {}} {
+        lappend finished $name
+    }
     set minutes 0.0
     foreach {part value} [cpu [dict get $ctx dir]] {
         if {$part eq "refine"} continue
         set minutes [expr {$minutes + $value}]
     }
-    puts [format "char %s %s: %s done, %d of %d tables, %.1f core-minutes so far" \
-        [dict get $ctx cell name] [dict get $ctx corner] $name [expr {[llength $finished] - 1}] [llength $names] $minutes]
+    puts [format "char %s %s: %s done, %d of %d tables, %.1f core-minutes so far%s" \
+        [dict get $ctx cell name] [dict get $ctx corner] [expr {$name eq {} ? "a wave of constraint entries" : $name}] \
+        [expr {[llength $finished] - 1}] [llength $names] $minutes [estimate $entries]]
     flush stdout
+}
+
+# The constraint entries dominate a cell, and the entries of one wave
+# cost about as much as those of the next, so the core-minutes left are
+# those of the entries done, per entry, times the entries left.
+proc alcorn::char::estimate {entries} {
+    if {$entries eq {}} {
+        return ", no estimate before the first wave of constraint entries"
+    }
+    if {[llength $entries] != 3} {
+        alcorn::fail "estimate: '$entries' is not {done total core-minutes}"
+    }
+    lassign $entries count total spent
+    if {![string is entier -strict $count] || ![string is entier -strict $total] || ![string is double -strict $spent]
+        || $count < 1 || $count > $total || $spent < 0} {
+        alcorn::fail "estimate: '$entries' is not {done total core-minutes} with 1 <= done <= total"
+    }
+    if {$count == $total} {
+        return [format ", no constraint entries left (%d done)" $total]
+    }
+    return [format ", about %.1f core-minutes left (%d of %d constraint entries done)" \
+        [expr {$spent / $count * ($total - $count)}] $count $total]
 }
 
 proc alcorn::cmd::char {args} {

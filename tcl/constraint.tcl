@@ -673,6 +673,11 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
     alcorn::jobs::run $dirs $workers
 
     set done [dict map {name table} $tables {list}]
+    set total [tcl::mathop::+ 0 {*}[lmap {name table} $tables {
+        expr {[llength [lindex [dict get $ctx grids $name] 0]] * [llength [lindex [dict get $ctx grids $name] 1]]}
+    }]]
+    set count 0
+    set spent 0.0
     set last [::tcl::mathfunc::max {*}[lmap {name table} $tables {
         expr {[llength [lindex [dict get $ctx grids $name] 0]] + [llength [lindex [dict get $ctx grids $name] 1]] - 2}
     }]]
@@ -694,12 +699,19 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
         alcorn::jobs::run $dirs $workers
         foreach {name i j entry} $plan {
             dict set done $name [list $i $j] [expr {1e9 * [alcorn::char::entry $entry]}]
+            incr count
+            set spent [expr {$spent + [tcl::mathop::+ 0.0 {*}[dict values [alcorn::char::cpu $entry]]]}]
         }
+        set ended 0
         dict for {name table} $tables {
             lassign [dict get $ctx grids $name] pinslews clockslews
             if {$k == [llength $pinslews] + [llength $clockslews] - 2} {
-                {*}$progress $name
+                {*}$progress $name [list $count $total $spent]
+                incr ended
             }
+        }
+        if {!$ended} {
+            {*}$progress {} [list $count $total $spent]
         }
     }
 }

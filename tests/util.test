@@ -61,9 +61,34 @@ test progress-1 {a line as each table finishes, with the core-minutes so far} -b
     set ctx [dict create dir $dir cell {name sg13g2_dfrbp_1} corner typ_1p50V_25C]
     set names {clock setup_rise}
     alcorn::char::progress $ctx $names clock
-    alcorn::char::progress $ctx $names setup_rise
+    alcorn::char::progress $ctx $names {} {1 4 0.2}
+    alcorn::char::progress $ctx $names setup_rise {4 4 0.8}
     file delete -force $dir
-} -output "char sg13g2_dfrbp_1 typ_1p50V_25C: clock done, 1 of 2 tables, 1.7 core-minutes so far\nchar sg13g2_dfrbp_1 typ_1p50V_25C: setup_rise done, 2 of 2 tables, 1.7 core-minutes so far\n"
+} -output "char sg13g2_dfrbp_1 typ_1p50V_25C: clock done, 1 of 2 tables, 1.7 core-minutes so far, no estimate before the first wave of constraint entries
+char sg13g2_dfrbp_1 typ_1p50V_25C: a wave of constraint entries done, 1 of 2 tables, 1.7 core-minutes so far, about 0.6 core-minutes left (1 of 4 constraint entries done)
+char sg13g2_dfrbp_1 typ_1p50V_25C: setup_rise done, 2 of 2 tables, 1.7 core-minutes so far, no constraint entries left (4 done)
+"
+
+# By hand: 12.5 core-minutes over 5 entries is 2.5 each, times 35 left
+test estimate-1 {core-minutes left from the entries done} -body {
+    alcorn::char::estimate {5 40 12.5}
+} -result ", about 87.5 core-minutes left (5 of 40 constraint entries done)"
+
+test estimate-2 {the last entry but one} -body {
+    alcorn::char::estimate {39 40 78.0}
+} -result ", about 2.0 core-minutes left (39 of 40 constraint entries done)"
+
+test estimate-3 {more entries done than the tables hold fails} -body {
+    flowerror {alcorn::char::estimate {41 40 78.0}}
+} -result "estimate: '41 40 78.0' is not {done total core-minutes} with 1 <= done <= total"
+
+test estimate-4 {no entry done is no wave, and fails} -body {
+    flowerror {alcorn::char::estimate {0 40 0.0}}
+} -result "estimate: '0 40 0.0' is not {done total core-minutes} with 1 <= done <= total"
+
+test estimate-5 {a garbled or short figure fails} -body {
+    list [flowerror {alcorn::char::estimate {5 40 1.2.3}}] [flowerror {alcorn::char::estimate {5 40}}]
+} -result {{estimate: '5 40 1.2.3' is not {done total core-minutes} with 1 <= done <= total} {estimate: '5 40' is not {done total core-minutes}}}
 
 # FAULTS
 # Every planted fault of the sample's configuration still applies to the
