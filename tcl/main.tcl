@@ -14,7 +14,7 @@ namespace eval alcorn {
         refine   {CELL CORNER [--tables TABLES] [--jobs N] [--hosts FILE]}
         verify   {CELL CORNER [--library FILE] [--report FILE]}
         constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]}
-        paths    {CELL CORNER [--library FILE] [--report FILE]}
+        paths    {CELL CORNER [--block gated|flops] [--library FILE] [--others FILE] [--report FILE]}
         mapping  {LIBRARY}
         playback {CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]}
         settle   {CELL CORNER [--tables TABLES] [--jobs N] [--sweep SECONDS...] [--report FILE]}
