@@ -11,7 +11,7 @@ ALCORN = bin/alcorn
 RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff release-mapping
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff release-mapping inversion inversion-check
 
 setup:
 	sh .ci/setup
@@ -77,3 +77,23 @@ release-mapping:
 
 release-signoff:
 	signoff run signoff/alcorn.toml
+
+# The temperature-inversion study of every delay arc at the three
+# processes, its report and plots. Two arcs also get delay against
+# temperature at a few supplies for the first plot.
+inversion: corners extract check
+	for process in typ slow fast; do \
+	  for cell in $(CELLS); do \
+	    curves=; \
+	    [ $$process = typ ] && [ $$cell = sg13g2_dfrbp_1 ] && curves="--curves CLK-Q-rise"; \
+	    [ $$process = typ ] && [ $$cell = sg13g2_dlhq_1 ] && curves="--curves D-Q-rise"; \
+	    $(ALCORN) inversion $$cell $$process $$curves || exit 1; \
+	  done; \
+	done
+	$(ALCORN) inversions --report reports/inversion.md
+	build/venv/bin/python plots/inversion.py
+
+# CI reruns one arc and checks its bracket against the committed report and
+# a second deck of its own
+inversion-check:
+	$(ALCORN) inversion $(CELL) typ --arcs CLK-Q-rise --check reports/inversion.md --second 1

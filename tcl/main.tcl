@@ -19,6 +19,8 @@ namespace eval alcorn {
         playback {CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]}
         settle   {CELL CORNER [--tables TABLES] [--jobs N] [--sweep SECONDS...] [--report FILE]}
         trial    {DIR}
+        inversion {CELL typ|slow|fast [--arcs ARCS] [--curves ARCS] [--jobs N] [--check REPORT] [--second 0|1]}
+        inversions {[--report FILE]}
     }
 }
 
