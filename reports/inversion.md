@@ -1,6 +1,6 @@
 # Temperature inversion
 
-Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL PROCESS' under build/inversion, 69.4 core-minutes in all. For every delay arc, at the centre entry of its table and in the side states the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C. A sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign, and bisection narrows each bracket to 5 mV. The slope at 25 C comes from runs at 15 C and 35 C. The delays at -55 C and 150 C lie outside the models' stated range of -40 C to 125 C and are extrapolations; they appear in no library. Runs counts the transients behind each arc, one per supply and temperature.
+Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL PROCESS' under build/inversion, 189.3 core-minutes in all. For every delay arc, at the centre entry of its table and in the side states the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C. A sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign, and bisection narrows each bracket to 5 mV. The slope at 25 C comes from runs at 15 C and 35 C. The delays at -55 C and 150 C lie outside the models' stated range of -40 C to 125 C and are extrapolations; they appear in no library. Runs counts the transients behind each arc, one per supply and temperature.
 
 | process | cell | arc | output edge | inversion supply | slope below, above (ps/K) | slope at 25 C (ps/K) | delay at -55 C / 150 C, extrapolated (ns) | runs |
 |---|---|---|---|---|---|---|---|---|
@@ -22,6 +22,14 @@ Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL P
 | typ | sg13g2_dllrq_1 | RESET_B to Q | rise | 1.3875 to 1.3906 V | -0.0005, +0.0012 | -0.0132, -0.0104 | 0.2574 / 0.2577, 0.2562 / 0.2568 | 52 |
 | typ | sg13g2_lgcp_1 | CLK to GCLK | fall | 1.3343 to 1.3375 V | -0.0016, +0.0002 | +0.0036, +0.0049 | 0.2436 / 0.2428, 0.2425 / 0.2421 | 52 |
 | typ | sg13g2_lgcp_1 | CLK to GCLK | rise | 1.3906 to 1.3937 V | -0.0010, +0.0006 | -0.0114, -0.0098 | 0.2358 / 0.2361, 0.2347 / 0.2353 | 52 |
+| typ | sg13g2_sdfbbp_1 | CLK to Q | fall | 1.2718 to 1.2750 V | -0.0023, +0.0008 | -0.0135, -0.0114 | 0.4853 / 0.4847, 0.4827 / 0.4828 | 52 |
+| typ | sg13g2_sdfbbp_1 | CLK to Q | rise | 1.2687 to 1.2718 V | -0.0036, +0.0001 | -0.0057, -0.0037 | 0.5453 / 0.5444, 0.5425 / 0.5422 | 52 |
+| typ | sg13g2_sdfbbp_1 | CLK to Q_N | fall | 1.2656 to 1.2687 V | -0.0032, +0.0003 | -0.0133, -0.0100 | 0.5235 / 0.5227, 0.5207 / 0.5207 | 52 |
+| typ | sg13g2_sdfbbp_1 | CLK to Q_N | rise | 1.2781 to 1.2812 V | -0.0021, +0.0008 | -0.0069, -0.0042 | 0.4692 / 0.4686, 0.4669 / 0.4668 | 52 |
+| typ | sg13g2_sdfbbp_1 | RESET_B to Q | fall | 1.2843 to 1.2875 V | -0.0023, +0.0005 | +0.0031, +0.0052 | 0.4279 / 0.4267, 0.4258 / 0.4252 | 52 |
+| typ | sg13g2_sdfbbp_1 | RESET_B to Q_N | rise | 1.2907 to 1.2938 V | -0.0014, +0.0011 | +0.0118, +0.0136 | 0.4172 / 0.4161, 0.4153 / 0.4146 | 52 |
+| typ | sg13g2_sdfbbp_1 | SET_B to Q | rise | 1.3438 to 1.3469 V | -0.0014, +0.0005 | +0.0142, +0.0156 | 0.3334 / 0.3323, 0.3320 / 0.3313 | 52 |
+| typ | sg13g2_sdfbbp_1 | SET_B to Q_N | fall | 1.3687 to 1.3719 V | -0.0002, +0.0014 | +0.0085, +0.0100 | 0.2989 / 0.2982, 0.2977 / 0.2973 | 52 |
 | slow | sg13g2_dfrbp_1 | CLK to Q | fall | 1.2843 to 1.2875 V | -0.0004, +0.0024 | -0.0045, -0.0023 | 0.4570 / 0.4565, 0.4545 / 0.4546 | 52 |
 | slow | sg13g2_dfrbp_1 | CLK to Q | rise | 1.3188 to 1.3219 V | -0.0007, +0.0016 | +0.0036, +0.0055 | 0.4512 / 0.4508, 0.4490 / 0.4490 | 52 |
 | slow | sg13g2_dfrbp_1 | CLK to Q_N | fall | 1.3094 to 1.3125 V | -0.0012, +0.0013 | -0.0035, -0.0020 | 0.4481 / 0.4478, 0.4459 / 0.4460 | 52 |
@@ -46,6 +54,12 @@ Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL P
 | fast | sg13g2_dfrbp_1 | CLK to Q_N | rise | 1.2781 to 1.2812 V | -0.0016, +0.0003 | -0.0099, -0.0082 | 0.3189 / 0.3185, 0.3174 / 0.3175 | 52 |
 | fast | sg13g2_dfrbp_1 | RESET_B to Q | fall | 1.2531 to 1.2563 V | -0.0000, +0.0026 | +0.0092, +0.0107 | 0.4419 / 0.4407, 0.4399 / 0.4393 | 52 |
 | fast | sg13g2_dfrbp_1 | RESET_B to Q_N | rise | 1.2687 to 1.2718 V | -0.0018, +0.0006 | +0.0134, +0.0169 | 0.4296 / 0.4279, 0.4279 / 0.4266 | 52 |
+| fast | sg13g2_dfrbp_2 | CLK to Q | fall | 1.2969 to 1.3000 V | -0.0013, +0.0007 | -0.0153, -0.0137 | 0.3137 / 0.3136, 0.3123 / 0.3125 | 52 |
+| fast | sg13g2_dfrbp_2 | CLK to Q | rise | 1.3500 to 1.3532 V | -0.0000, +0.0017 | -0.0130, -0.0109 | 0.3055 / 0.3058, 0.3041 / 0.3048 | 52 |
+| fast | sg13g2_dfrbp_2 | CLK to Q_N | fall | 1.3781 to 1.3813 V | -0.0010, +0.0005 | -0.0161, -0.0146 | 0.2660 / 0.2662, 0.2648 / 0.2654 | 52 |
+| fast | sg13g2_dfrbp_2 | CLK to Q_N | rise | 1.3281 to 1.3312 V | -0.0007, +0.0008 | -0.0115, -0.0098 | 0.2715 / 0.2714, 0.2703 / 0.2706 | 52 |
+| fast | sg13g2_dfrbp_2 | RESET_B to Q | fall | 1.2843 to 1.2875 V | -0.0007, +0.0017 | +0.0099, +0.0117 | 0.4231 / 0.4218, 0.4213 / 0.4204 | 52 |
+| fast | sg13g2_dfrbp_2 | RESET_B to Q_N | rise | 1.3094 to 1.3125 V | -0.0004, +0.0014 | +0.0131, +0.0149 | 0.3804 / 0.3790, 0.3789 / 0.3779 | 52 |
 | fast | sg13g2_dlhq_1 | D to Q | fall | 1.2093 to 1.2125 V | -0.0023, +0.0004 | +0.0017, +0.0052 | 0.3202 / 0.3188, 0.3185 / 0.3176 | 52 |
 | fast | sg13g2_dlhq_1 | D to Q | rise | 1.2687 to 1.2718 V | -0.0018, +0.0002 | -0.0071, -0.0046 | 0.3285 / 0.3283, 0.3270 / 0.3272 | 52 |
 | fast | sg13g2_dlhq_1 | GATE to Q | fall | 1.2625 to 1.2656 V | -0.0007, +0.0014 | -0.0179, -0.0151 | 0.3283 / 0.3286, 0.3267 / 0.3273 | 52 |
@@ -58,3 +72,11 @@ Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL P
 | fast | sg13g2_dllrq_1 | RESET_B to Q | rise | 1.3156 to 1.3188 V | -0.0005, +0.0012 | -0.0143, -0.0135 | 0.2361 / 0.2366, 0.2350 / 0.2358 | 52 |
 | fast | sg13g2_lgcp_1 | CLK to GCLK | fall | 1.3031 to 1.3062 V | -0.0013, +0.0002 | +0.0057, +0.0063 | 0.2092 / 0.2083, 0.2084 / 0.2077 | 52 |
 | fast | sg13g2_lgcp_1 | CLK to GCLK | rise | 1.3156 to 1.3188 V | -0.0004, +0.0011 | -0.0140, -0.0123 | 0.2163 / 0.2168, 0.2153 / 0.2161 | 52 |
+| fast | sg13g2_sdfbbp_1 | CLK to Q | fall | 1.2282 to 1.2313 V | -0.0004, +0.0024 | -0.0180, -0.0156 | 0.4293 / 0.4294, 0.4272 / 0.4279 | 52 |
+| fast | sg13g2_sdfbbp_1 | CLK to Q | rise | 1.2406 to 1.2437 V | -0.0015, +0.0018 | -0.0129, -0.0081 | 0.4646 / 0.4644, 0.4623 / 0.4628 | 52 |
+| fast | sg13g2_sdfbbp_1 | CLK to Q_N | fall | 1.2250 to 1.2282 V | -0.0023, +0.0009 | -0.0188, -0.0156 | 0.4574 / 0.4571, 0.4550 / 0.4554 | 52 |
+| fast | sg13g2_sdfbbp_1 | CLK to Q_N | rise | 1.2469 to 1.2500 V | -0.0002, +0.0023 | -0.0105, -0.0076 | 0.4069 / 0.4069, 0.4049 / 0.4054 | 52 |
+| fast | sg13g2_sdfbbp_1 | RESET_B to Q | fall | 1.2594 to 1.2625 V | -0.0012, +0.0012 | +0.0016, +0.0035 | 0.3673 / 0.3663, 0.3656 / 0.3651 | 52 |
+| fast | sg13g2_sdfbbp_1 | RESET_B to Q_N | rise | 1.2812 to 1.2843 V | -0.0017, +0.0004 | +0.0090, +0.0111 | 0.3509 / 0.3496, 0.3493 / 0.3485 | 52 |
+| fast | sg13g2_sdfbbp_1 | SET_B to Q | rise | 1.3656 to 1.3687 V | -0.0004, +0.0011 | +0.0151, +0.0161 | 0.2672 / 0.2661, 0.2662 / 0.2654 | 52 |
+| fast | sg13g2_sdfbbp_1 | SET_B to Q_N | fall | 1.3719 to 1.3750 V | -0.0012, +0.0001 | +0.0082, +0.0094 | 0.2487 / 0.2477, 0.2478 / 0.2471 | 52 |
