@@ -11,6 +11,7 @@ namespace eval alcorn::inversion {
     variable curvetemps {-40 0 25 50 85 125}
     # the corner whose thresholds, grid and side states each process uses
     variable bases {typ typ_1p20V_25C slow slow_1p08V_125C fast fast_1p32V_m40C}
+    variable study {}          ;# the running study, with its runs by supply and temperature
 }
 
 proc alcorn::inversion::supplies {} {
@@ -108,8 +109,8 @@ proc alcorn::inversion::setup {cellname process} {
 }
 
 # Delays in ns by arc (RELATED-PIN-EDGE) at SUPPLY and TEMP, each run once
-proc alcorn::inversion::delays {studyname supply temp} {
-    upvar #0 $studyname study
+proc alcorn::inversion::delays {supply temp} {
+    variable study
     set key [list [format %.4f $supply] [format %g $temp]]
     if {![dict exists $study runs $key]} {
         set ctx [dict get $study ctx]
@@ -124,9 +125,9 @@ proc alcorn::inversion::delays {studyname supply temp} {
 }
 
 # Slope in ps/K between two temperatures
-proc alcorn::inversion::slope {studyname arc low high supply} {
-    set cold [dict get [delays $studyname $supply $low] $arc]
-    set warm [dict get [delays $studyname $supply $high] $arc]
+proc alcorn::inversion::slope {arc low high supply} {
+    set cold [dict get [delays $supply $low] $arc]
+    set warm [dict get [delays $supply $high] $arc]
     return [expr {1000.0 * ($warm - $cold) / ($high - $low)}]
 }
 
@@ -141,15 +142,14 @@ proc alcorn::inversion::study {cellname process {only {}} {curves {}}} {
     variable resolution
     variable near
     variable outside
-    set name ::alcorn::inversion::current
-    upvar #0 $name study
+    variable study
     set study [setup $cellname $process]
     set supplies [supplies]
     foreach supply $supplies {
-        delays $name $supply $cold
-        delays $name $supply $hot
+        delays $supply $cold
+        delays $supply $hot
     }
-    set arcs [lsort [dict keys [delays $name [lindex $supplies 0] $cold]]]
+    set arcs [lsort [dict keys [delays [lindex $supplies 0] $cold]]]
     foreach arc [concat $only $curves] {
         if {$arc ni $arcs} {
             alcorn::fail "$cellname: no delay arc $arc (arcs: [join $arcs {, }])"
@@ -160,18 +160,18 @@ proc alcorn::inversion::study {cellname process {only {}} {curves {}}} {
     }
     set result {}
     foreach arc $arcs {
-        set slopes [lmap supply $supplies {slope $name $arc $cold $hot $supply}]
+        set slopes [lmap supply $supplies {slope $arc $cold $hot $supply}]
         set found {}
         set runs [expr {2 * [llength $supplies]}]
         foreach bracket [brackets $supplies $slopes "$cellname $process $arc"] {
-            set narrowed [narrow $bracket [list alcorn::inversion::slope $name $arc $cold $hot] $resolution]
+            set narrowed [narrow $bracket [list alcorn::inversion::slope $arc $cold $hot] $resolution]
             lassign $narrowed low high below above steps
             incr runs [expr {2 * $steps}]
             set beside {}
             foreach supply [lsort -unique [list $low $high]] {
-                dict set beside $supply slope25 [slope $name $arc {*}$near $supply]
+                dict set beside $supply slope25 [slope $arc {*}$near $supply]
                 foreach temp $outside {
-                    dict set beside $supply delay$temp [dict get [delays $name $supply $temp] $arc]
+                    dict set beside $supply delay$temp [dict get [delays $supply $temp] $arc]
                 }
                 incr runs 4
             }
@@ -187,7 +187,7 @@ proc alcorn::inversion::study {cellname process {only {}} {curves {}}} {
     foreach arc $curves {
         foreach supply $curvesupplies {
             dict set drawn $arc $supply [lmap temp $curvetemps {
-                list $temp [dict get [delays $name $supply $temp] $arc]
+                list $temp [dict get [delays $supply $temp] $arc]
             }]
         }
     }

@@ -82,6 +82,11 @@ proc alcorn::paths::block {name cellname} {
     }
 }
 
+# The three flip-flops keep the folder and report name they had alone
+proc alcorn::paths::folder {blockname} {
+    return [expr {$blockname eq "flops" ? "paths" : $blockname}]
+}
+
 proc alcorn::paths::pinname {end {separator /}} {
     lassign $end owner pin
     return [expr {$owner eq "port" ? $pin : "$owner$separator$pin"}]
@@ -324,7 +329,7 @@ proc alcorn::paths::run {cellname corner library {blockname flops} {others {}}} 
     set library [file normalize $library]
     set ctx [alcorn::char::context $cellname $corner]
     set block [block $blockname $cellname]
-    set dir [alcorn::path build verify $corner $cellname [expr {$blockname eq "flops" ? "paths" : $blockname}]]
+    set dir [alcorn::path build verify $corner $cellname [folder $blockname]]
     file mkdir $dir
 
     # the flip-flop from LIBRARY, the other cells from OTHERS
@@ -432,7 +437,7 @@ proc alcorn::cmd::paths {cellname corner args} {
             append what " (the clock gate and the latch taken from [file tail [dict get $options others]] under a library name of their own)"
         }
     }
-    set name [expr {$blockname eq "flops" ? "paths" : $blockname}]
+    set name [alcorn::paths::folder $blockname]
     set lines [list "# Timed paths at $corner" "" \
         "Written by '[join [concat bin/alcorn paths $cellname $corner $args]]'. $what and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none." "" \
         "| path | OpenSTA (ns) | ngspice (ns) | error | verdict |" "|---|---|---|---|---|" {*}$rows]
