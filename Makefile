@@ -32,11 +32,12 @@ check:
 	for cell in $(CELLS); do $(ALCORN) check $$cell || exit 1; done
 	$(ALCORN) extraction $(CELLS)
 
-# The two sample corners run side by side, each on half of the cores, so
-# that on two cores neither waits at the end of a wave of table entries.
-# The hot corner therefore predicts from its own neighbours, not the
-# nominal tables.
-LANE_JOBS := $(shell n=$$(nproc); echo $$(( n > 3 ? n / 2 : 1 )))
+# The two sample corners run side by side and share the cores: each lane
+# may start as many ngspice processes as there are cores, so that a lane
+# that waits at the end of a wave of table entries, or finishes first,
+# leaves its cores to the other. The hot corner therefore predicts from
+# its own neighbours, not the nominal tables.
+LANE_JOBS := $(shell nproc)
 BOTH_LANES = wait $$nominal; first=$$?; wait $$hot; second=$$?; [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 char:

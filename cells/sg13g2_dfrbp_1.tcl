@@ -19,6 +19,14 @@ set data D
 set clear RESET_B
 set outputs {Q Q_N}
 
+# REST STATES
+# The slave stores a_1583_191 (net5, which Q follows) and the master
+# a_298_337 (net6, the inverse of Q).
+set rest {
+    0 {stands {clock stopped low} nets {a_1583_191 1}}
+    1 {stands {clock stopped high} nets {a_298_337 0}}
+}
+
 # ARCS
 # A passing removal trial leaves Q at its rail with no edge to push out,
 # so its search is a bisection.

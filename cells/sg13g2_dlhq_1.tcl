@@ -19,6 +19,13 @@ set data D
 set clear {}
 set outputs {Q}
 
+# REST STATES
+# The latch stores qint (a_626_193).
+set rest {
+    0 {stands {latch held closed} nets {a_626_193 1}}
+    1 {stands {latch held open} nets {}}
+}
+
 # ARCS
 # The closing edge is GATE falling. Q holds its rail through a passing
 # hold trial, so that search is a bisection; the setup's reference delay

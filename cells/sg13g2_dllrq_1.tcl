@@ -22,6 +22,13 @@ set data D
 set clear RESET_B
 set outputs {Q}
 
+# REST STATES
+# The latch stores qint (a_701_414).
+set rest {
+    0 {stands {latch held open} nets {}}
+    1 {stands {latch held closed} nets {a_701_414 1}}
+}
+
 # ARCS
 # Released in the open latch with D high, RESET_B lets Q rise (the
 # preset-type arc). The closing edge is GATE_N rising. RESET_B released before it lets Q

@@ -21,6 +21,13 @@ set data GATE
 set clear {}
 set outputs {GCLK}
 
+# REST STATES
+# The latch stores net1 (a_134_80), the inverse of int_GATE.
+set rest {
+    0 {stands {clock stopped low, latch open} nets {}}
+    1 {stands {clock stopped high, latch closed} nets {a_134_80 0}}
+}
+
 # ARCS
 # GATE's setup and hold decide whether GCLK gives its pulse; a trial that
 # asks for no pulse has no edge to push out, so every search is a

@@ -3,8 +3,9 @@ Design review
 
 The first design review of the plan, held before any design work, gave nine
 findings, a second review added four cases, and a review of the changed
-constraint method gave findings 10 to 14, and a review of the settled
-constraint decks gave findings 15 to 19. This table keeps our own
+constraint method gave findings 10 to 14, a review of the settled
+constraint decks gave findings 15 to 19, and a review of the two clock
+histories gave findings 20 to 24. This table keeps our own
 record of each: the case that fails, how much it matters, what we did, and
 the test or run that covers it. Where the part is not built yet, the row
 says which part will cover it, and the item stands in ``signoff/pending``.
@@ -360,6 +361,101 @@ Findings of the review of the settled decks
        the same way.
      - ``tests/recheck.test`` (plan-views: one view fails on the failing
        side, in both orders, and one fails on the passing side).
+
+Findings of the review of the two clock histories
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 20
+     - Most clocked decks ran no clock edge before the trial: the setup
+       of D rising, the hold of D falling, recovery and removal stored 0
+       through the clear, the latches started open, and the clock gate
+       had no CLK edge before its trial.
+     - high
+     - Every constraint and pulse-width deck of the characterisation and
+       of the check runs a cycle of the cell's own clock or enable. The
+       stored value is clocked in (the clear or preset is held through
+       the cycle only for recovery, removal and the non-sequential
+       tables), the other inputs take their levels while the clock is
+       away, and the clock's edge back is the last preparing edge, ending
+       exactly 5 ns before the first trial ramp. Where that edge would
+       store the level a pulse needs (a low CLK pulse, an enable pulse,
+       a clear pulse with CLK high and D low), D moves 0.5 ns after it
+       (0.6 ns in the check). The committed tables came from the old
+       decks, so slow_1p08V_125C and the sample are rebuilt, and the
+       other shipped corners stand pending as single-history.
+     - ``tests/quiet.test`` (quiet-CELL: every clocked deck of the six
+       cells ends its cycle exactly 5 ns before the trial at the largest
+       slews; quiet-late: the decks with an input after the clock's last
+       edge, and only those; refused-1 to refused-3: a deck of each class
+       and each pulse kind whose clock edge ends 4.9 ns or 5.1 ns before
+       the trial is refused); ``tests/recheck.test`` (quiet-CELL and
+       quiet-short for the check's decks); ``bin/alcorn history`` at the
+       five corners
+   * - 21
+     - The CI count took the check's quiet time as a saving twice and a
+       rest trial at 0.4 s against 0.52 s measured.
+     - high
+     - The two sample lanes may each start as many ngspice processes as
+       the machine has cores, so that the lane that waits at the end of
+       a wave leaves its core to the other. The timed run decides the
+       rest; its stage times are in the closing note of the repair.
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1``
+   * - 22
+     - A rest state with every input at its idle level closes the latch
+       of sg13g2_dlhq_1 before its hold trial, and with CLK high the
+       stored value sits in the master, so a node set on the slave
+       chooses nothing.
+     - medium
+     - A rest trial starts from the operating point with every input at
+       its level just before the first trial ramp, which is the level the
+       clocked cycle leaves. Each cell names, per level of its clock or
+       enable, what that rest state stands for and the storage nets of
+       the latches closed there (the ``rest`` block of its description);
+       ``.nodeset`` on every piece of those nets chooses the stored
+       value. A job whose outputs start more than 10 % of the supply
+       from the rails of that value fails, and is never read as a
+       failing trial.
+     - ``tests/histories.test`` (rest-clockhigh: the CLK-low pulse of
+       sg13g2_dfrbp_1 starts from each stored value; rest-other: a rest
+       start on the other value fails the job; rest-failing: per rest
+       table of the six cells, 75 in all, the check's relaxed trial passes
+       and both trials far on the failing side fail);
+       ``tests/cases/rest/proof.txt`` (88 operating points)
+   * - 23
+     - For classes judged on a rail, comparing swings after 10, 20 and
+       80 ns passes whatever those histories do, because every swing is
+       zero.
+     - medium
+     - ``bin/alcorn history`` bisects the boundary of a rail class after
+       2, 5, 10, 20 and 80 ns and from rest, and the three middle ones
+       must lie between 5 ns and rest to 0.5 ps. Classes with a reference
+       delay compare clock-to-Q at the library's boundary and 5 ps either
+       side to 0.05 ps. A step with an edge in some histories only is
+       undecided, and equal swings never decide.
+     - ``tests/history.test`` (three equal zero swings are undecided;
+       boundaries just inside and outside 0.5 ps in both orders);
+       ``reports/histories.md``
+   * - 24
+     - A rest boundary 0.2 ps above the clocked one failed the single
+       rest trial and bisected from the clocked boundary to the relaxed
+       offset, 13 to 14 trials to move the entry by 0.5 ps.
+     - medium
+     - The rest search steps out from the clocked boundary by 0.5, 1, 2,
+       4 ps and onward, at most 13 steps (2 ns), until a rest trial
+       passes, then bisects within the last step to 0.5 ps.
+     - ``tests/histories.test`` (stepout-1: one extra trial and a result
+       0.5 ps above; stepout-2 to stepout-5: no extra trial at or below,
+       a far boundary, the other passing side, a boundary past the last
+       step and bad settings)
 
 Measured figures
 ----------------

@@ -292,3 +292,48 @@ proc alcorn::bisect::Outcomeonly {trial offset} {
     }
     return $outcome
 }
+
+# STEPPING OUT
+# From an offset that passed in another history: a trial there, and
+# where it fails, trials STEP, 2 STEP, 4 STEP and onward to the passing
+# side until one passes, then a bisection within the last step. A
+# boundary a fraction of a step beyond the start costs one more trial.
+proc alcorn::bisect::stepout {trial start options} {
+    set settings [Options stepout {passing {} step 0.5e-12 steps 13 tolerance 0.5e-12} $options]
+    dict with settings {}
+    if {$passing ni {high low}} {
+        alcorn::fail "stepping out: option passing must be high or low, not '$passing'"
+    }
+    foreach {name value} [list start $start step $step tolerance $tolerance] {
+        if {![string is double -strict $value]} {
+            alcorn::fail "stepping out: $name is not a number: '$value'"
+        }
+    }
+    if {$step <= 0 || $tolerance <= 0} {
+        alcorn::fail "stepping out: step and tolerance must be positive, not $step and $tolerance"
+    }
+    if {![string is integer -strict $steps] || $steps < 1} {
+        alcorn::fail "stepping out: steps must be a count of at least 1, not '$steps'"
+    }
+    set sign [expr {$passing eq "high" ? 1 : -1}]
+    set trials 0
+    if {[Run $trial $start trials] eq "pass"} {
+        return [dict create value $start moved 0 trials $trials steps 0]
+    }
+    set failed $start
+    set distance $step
+    for {set k 1} {$k <= $steps} {incr k} {
+        set offset [expr {$start + $sign * $distance}]
+        if {[Run $trial $offset trials] eq "pass"} {
+            lassign [lsort -real [list $failed $offset]] low high
+            set known [dict create $failed fail $offset pass]
+            set found [search $trial $low $high [dict create passing $passing tolerance $tolerance widenings 0 known $known]]
+            return [dict create value [dict get $found value] moved 1 \
+                trials [expr {$trials + [dict get $found trials]}] steps $k]
+        }
+        set failed $offset
+        set distance [expr {2 * $distance}]
+    }
+    alcorn::fail [format "stepping out: no trial passes within %.6g of %.6g after %d steps" \
+        [expr {$distance / 2}] $start $steps]
+}

@@ -27,7 +27,7 @@ proc alcorn::cell::load {name} {
     # the enable edge that opens a latch, a preset, the pins held at a
     # level wherever a deck does not drive them, further data views of
     # a flip-flop and the quiet states of pins the group does not know
-    foreach {key default} {like {} opening rise preset {} held {} views {} quiet {}} {
+    foreach {key default} {like {} opening rise preset {} held {} views {} quiet {} rest {}} {
         dict set result $key $default
         if {![catch {$interp eval [list set $key]} value]} {
             dict set result $key $value
@@ -57,6 +57,17 @@ proc alcorn::cell::load {name} {
         }
         if {$level ni {0 1}} {
             alcorn::fail "$path: '$pin' is held at '$level', not 0 or 1"
+        }
+    }
+    dict for {level state} [dict get $result rest] {
+        if {$level ni {0 1} || [catch {dict get $state nets} nets] || [llength $nets] % 2
+            || ![dict exists $state stands]} {
+            alcorn::fail "$path: rest state '$level' must be 0 or 1 with 'stands' and pairs of 'nets'"
+        }
+        foreach {net high} $nets {
+            if {$high ni {0 1} || ![regexp {^[A-Za-z_][\w]*$} $net]} {
+                alcorn::fail "$path: rest net '$net $high' is not a net name and a level 0 or 1"
+            }
         }
     }
     foreach arc [dict get $result arcs] {
@@ -104,4 +115,50 @@ proc alcorn::cell::area {name} {
         }
     }
     alcorn::fail "$path: no SIZE for $name"
+}
+
+# REST STATES
+# .nodeset lines that choose the stored value IQ at the operating point
+# with the clock or enable at LEVEL: every piece of the net of each
+# closed latch, at its level for that value. A net that the netlist does
+# not hold fails, because its nodeset would choose nothing.
+proc alcorn::cell::nodesets {ctx level iq} {
+    set cell [dict get $ctx cell]
+    set name [dict get $cell name]
+    if {![dict exists $cell rest $level]} {
+        alcorn::fail "$name: no rest state with [dict get $cell clock] at $level"
+    }
+    set vdd [dict get $ctx vdd]
+    set netlist [dict get $ctx netlist]
+    set lines {}
+    foreach {net high} [dict get $cell rest $level nets] {
+        set value [expr {$iq == $high ? $vdd : 0}]
+        set nodes [expr {$netlist eq {} ? [list $net] : [pieces $netlist $net]}]
+        if {$nodes eq {}} {
+            alcorn::fail "$netlist: no node of the rest net $net of $name"
+        }
+        foreach node $nodes {
+            lappend lines ".nodeset v(x1.$node)=$value"
+        }
+    }
+    return $lines
+}
+
+# The nodes of NET in a netlist: NET itself and its pieces NET.nK, NET.tK
+proc alcorn::cell::pieces {netlist net} {
+    variable nodes
+    if {![info exists nodes($netlist)]} {
+        set found {}
+        foreach line [split [alcorn::readfile $netlist] \n] {
+            if {![regexp {^\s*[XxRrCc]} $line]} continue
+            foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+                if {[regexp {^[A-Za-z_][\w]*(\.[nt]\d+)?$} $word]} {
+                    dict set found $word 1
+                }
+            }
+        }
+        set nodes($netlist) [dict keys $found]
+    }
+    set pattern [string cat ^ $net {(\.[nt]\d+)?$}]
+    return [lsort -dictionary [lsearch -all -inline -regexp $nodes($netlist) $pattern]]
 }

@@ -614,6 +614,10 @@ proc alcorn::char::sidename {side} {
     return [join [lmap {pin level} $side {string cat $pin $level}] _]
 }
 
+proc alcorn::char::probedir {ctx which side end} {
+    return [file join [asyncdir $ctx $which probe] [sidename $side] s$end]
+}
+
 # Probe every side state at the four corners of the grid.
 proc alcorn::char::probejobs {ctx {which clear}} {
     lassign [dict get $ctx grids delay] slews loads
@@ -621,7 +625,7 @@ proc alcorn::char::probejobs {ctx {which clear}} {
     foreach side [sides $ctx] {
         foreach end {0 1} slew [list [lindex $slews 0] [lindex $slews end]] {
             lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]] $which] text
-            lappend dirs [batch [file join [asyncdir $ctx $which probe] [sidename $side] s$end] $text]
+            lappend dirs [batch [probedir $ctx $which $side $end] $text]
         }
     }
     return $dirs
@@ -639,7 +643,7 @@ proc alcorn::char::slowest {ctx {which clear}} {
                 set best {}
                 set worst -1
                 foreach side [sides $ctx] {
-                    set dir [file join [asyncdir $ctx $which probe] [sidename $side] s$end]
+                    set dir [probedir $ctx $which $side $end]
                     set value [figure [figures $dir] d_${pin}_${edge}_$load $dir]
                     if {$value > $worst} {
                         set worst $value
@@ -717,9 +721,14 @@ proc alcorn::char::clearresults {ctx chosen {which clear}} {
 }
 
 # CONSTRAINT RESULTS
-proc alcorn::char::entry {dir} {
+# An entry's value, the larger of its two histories, or with CLOCKED the
+# clocked history's boundary alone
+proc alcorn::char::entry {dir {which value}} {
     set path [file join $dir result.tcl]
     set result [alcorn::readfile $path]
+    if {$which eq "clocked" && [dict exists $result clocked]} {
+        return [dict get $result clocked]
+    }
     if {![dict exists $result value]} {
         alcorn::fail "$path: no value"
     }
@@ -835,11 +844,55 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
         dict set result constraint $name [constraintvalues $ctx $name]
     }
     dict set result pulse [pulsevalues $ctx]
+    dict set result histories [histories $ctx $tables]
     dict set result passive [alcorn::power::passiveresults $ctx]
     dict set result leakage [alcorn::power::leakageresults $ctx]
     set path [file join [dict get $ctx dir] tables.tcl]
     alcorn::writefile $path $result
     return $path
+}
+
+# Per constraint and pulse-width table, the entries where the rest
+# history gave the larger value and the largest amount by which it did,
+# in ns
+proc alcorn::char::histories {ctx tables} {
+    set folders {}
+    dict for {name table} $tables {
+        lassign [dict get $ctx grids $name] pinslews clockslews
+        for {set i 0} {$i < [llength $pinslews]} {incr i} {
+            for {set j 0} {$j < [llength $clockslews]} {incr j} {
+                dict lappend folders $name [file join [dict get $ctx dir] $name e${i}_$j]
+            }
+        }
+    }
+    set slews [lindex [dict get $ctx grids pulse] 0]
+    foreach arc [alcorn::cell::arcs [dict get $ctx cell] min_pulse_width] {
+        foreach level [dict get $arc levels] {
+            set last [expr {[llength $slews] - 1}]
+            for {set i 0} {$i <= $last} {incr i} {
+                set sides [expr {$i == 0 || $i == $last ? [alcorn::constraint::pulsesides $ctx $arc]
+                    : [alcorn::constraint::pulsechosen $ctx $arc $level]}]
+                foreach side $sides {
+                    dict lappend folders [dict get $arc pin]_$level \
+                        [alcorn::constraint::pulsedir $ctx $arc $level $side [lindex $slews $i]]
+                }
+            }
+        }
+    }
+    set result {}
+    dict for {name dirs} $folders {
+        set count 0
+        set most 0.0
+        foreach dir $dirs {
+            set larger [expr {1e9 * ([entry $dir] - [entry $dir clocked])}]
+            if {$larger > 0} {
+                incr count
+                set most [expr {max($most, $larger)}]
+            }
+        }
+        dict set result $name [list $count [llength $dirs] $most]
+    }
+    return $result
 }
 
 # Index vectors and values of another corner's tables, by name, that

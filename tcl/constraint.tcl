@@ -3,6 +3,11 @@ namespace eval alcorn::constraint {
     variable rest 2e-9       ;# s, after the last trial edge
     variable half 32e-12     ;# s, half width of a predicted bracket
     variable reach 960e-12   ;# s, how far four doublings of a 64 ps bracket move an end
+    variable away 1e-9       ;# s, the clock leaves its trial level and stores the value
+    variable moved 2e-9      ;# s, the other inputs take their trial levels
+    variable back 3e-9       ;# s, the clock returns, the last preparing edge
+    variable late 3.5e-9     ;# s, an input that the clock's return would store moves
+    variable steps 13        ;# rest steps from the clocked boundary, 0.5 ps doubling to 2 ns
 }
 
 # TABLES
@@ -153,11 +158,15 @@ proc alcorn::constraint::relaxedkey {table pinslew clockslew} {
 # The .ic values go through an operating point rather than uic, because
 # uic leaves the models' own internal nodes at zero and Q jumps by 0.3 V
 # in the first picoseconds.
-proc alcorn::constraint::staged {ctx title specs ready loads measures stop params} {
+proc alcorn::constraint::staged {ctx title specs ready loads measures stop params {history {}}} {
     variable lead
     set vdd [dict get $ctx vdd]
+    if {$history ne {}} {
+        clocked $title $specs [dict get $history clock] $ready
+    }
     set prep {}
-    set trial [list ".include prep.ic"]
+    set trial {}
+    set levels {}
     foreach spec $specs {
         lassign $spec name start edges
         set early {}
@@ -167,7 +176,7 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
             lassign $edge begin dir slew
             if {[llength $begin] == 1 && [string is double -strict $begin] && $begin < $ready} {
                 # the trials start LEAD after READY
-                if {[alcorn::char::rested [list $edge]] > $ready + $lead * (1 + 1e-6)} {
+                if {$history eq {} && [alcorn::char::rested [list $edge]] > $ready + $lead * (1 + 1e-6)} {
                     alcorn::fail "$title: a preparing edge of $name leaves less than [format %g [expr {1e9 * $alcorn::char::quiet}]] ns of quiet time before the trials"
                 }
                 lappend early $edge
@@ -178,22 +187,107 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
         }
         lappend prep [alcorn::char::pwl $name $name $start $early $vdd]
         lappend trial [alcorn::char::pwl $name $name $level $late $vdd]
+        dict set levels $name $level
     }
     set control [list [format "tran 1e-12 %.6g 0 %g" $ready [dict get $ctx maxstep]] "wrnodev prep.ic"]
     lappend control {*}[alcorn::char::settle $ready]
-    return [dict create \
+    set result [dict create \
         prep [alcorn::char::deck $ctx "$title, preparing edges" $prep $loads $control] \
-        deck [alcorn::char::deck $ctx $title $trial $loads {} $params] \
+        deck [alcorn::char::deck $ctx $title [linsert $trial 0 ".include prep.ic"] $loads {} $params] \
         stop [expr {$stop - $ready}] \
-        measures [lmap line $measures {shiftline $line $ready}]]
+        measures [lmap line $measures {shiftline $line $ready}] \
+        levels $levels]
+
+    # The rest history starts the same trial from the operating point
+    # with every input at its level there, and .nodeset on the closed
+    # latches chooses the stored value.
+    if {$history ne {}} {
+        set level [dict get $levels [dict get $history clock]]
+        set iq [dict get $history iq]
+        set nodesets [alcorn::cell::nodesets $ctx $level $iq]
+        dict set result rest [alcorn::char::deck $ctx "$title, from rest" [concat $nodesets $trial] $loads {} $params]
+        dict set result start [rails [dict get $ctx cell] $level $iq]
+    }
+    return $result
+}
+
+# The clocked history: the last preparing edge of the clock or enable
+# ends exactly the quiet time before the first trial ramp, LEAD after
+# READY. An input that the clock's edge back would store moves after it.
+proc alcorn::constraint::clocked {title specs clock ready} {
+    variable lead
+    variable late
+    set index [lsearch -index 0 $specs $clock]
+    if {$index < 0} {
+        alcorn::fail "$title: no source of the clock $clock"
+    }
+    set edges [lmap edge [lindex $specs $index 2] {
+        expr {[llength [lindex $edge 0]] == 1 && [string is double -strict [lindex $edge 0]] && [lindex $edge 0] < $ready ? $edge : [continue]}
+    }]
+    if {$edges eq {}} {
+        alcorn::fail "$title: the clock $clock has no preparing edge"
+    }
+    lassign [lindex $edges end] begin dir slew
+    set end [expr {$begin + [alcorn::char::ramp $slew]}]
+    set quiet [expr {$ready + $lead - $end}]
+    if {abs($quiet - $alcorn::char::quiet) > 1e-14} {
+        alcorn::fail [format "%s: the last preparing edge of %s ends %.4f ns before the first trial ramp, not %g ns" \
+            $title $clock [expr {$quiet * 1e9}] [expr {$alcorn::char::quiet * 1e9}]]
+    }
+    foreach spec $specs {
+        lassign $spec name start edges
+        if {$name eq $clock} continue
+        foreach edge $edges {
+            lassign $edge begin dir slew
+            if {[llength $begin] != 1 || ![string is double -strict $begin] || $begin >= $ready} continue
+            set stop [expr {$begin + [alcorn::char::ramp $slew]}]
+            if {$stop > $end + 1e-15 && abs($begin - $late) > 1e-15} {
+                alcorn::fail [format "%s: a preparing edge of %s ends at %.4f ns, after the last edge of the clock %s" \
+                    $title $name [expr {$stop * 1e9}] $clock]
+            }
+        }
+    }
+}
+
+# The levels the outputs start from with the clock at LEVEL and IQ stored
+proc alcorn::constraint::rails {cell level iq} {
+    set result {}
+    foreach output [dict get $cell outputs] {
+        set attributes [dict get $cell pins $output]
+        if {[dict exists $attributes function]} {
+            switch -- [dict get $attributes function] {
+                IQ {dict set result $output $iq}
+                IQN {dict set result $output [expr {!$iq}]}
+                default {alcorn::fail "[dict get $cell name]: no rest level is known for $output"}
+            }
+        } elseif {[dict exists $attributes state_function]} {
+            # the clock gate's GCLK is CLK and the latched GATE
+            dict set result $output [expr {$level && $iq}]
+        } else {
+            alcorn::fail "[dict get $cell name]: no rest level is known for $output"
+        }
+    }
+    return $result
+}
+
+# CLOCK CYCLE
+# The clock leaves the level it has at the trial and comes back, so the
+# stored value is clocked in and the edge back is the last preparing edge.
+proc alcorn::constraint::cycle {level fast} {
+    variable away
+    variable back
+    set dirs [expr {$level ? {fall rise} : {rise fall}}]
+    return [list [list $away [lindex $dirs 0] $fast] [list $back [lindex $dirs 1] $fast]]
 }
 
 # The saved state of SPECS: the end of their preparing edges, which are
-# those at a plain time, and the quiet time, less LEAD
-proc alcorn::constraint::ready {specs} {
+# those at a plain time, and the quiet time, less LEAD. With CLOCK, the
+# end of the clock's preparing edges alone.
+proc alcorn::constraint::ready {specs {clock {}}} {
     variable lead
     set edges {}
     foreach spec $specs {
+        if {$clock ne {} && [lindex $spec 0] ne $clock} continue
         foreach edge [lindex $spec 2] {
             set begin [lindex $edge 0]
             if {[llength $begin] == 1 && [string is double -strict $begin]} {
@@ -234,100 +328,109 @@ proc alcorn::constraint::shiftline {line ready} {
 # trial starts its edges LEAD after the saved state and stops REST after
 # the last one, whatever the offset.
 proc alcorn::constraint::deck {ctx table pinslew clockslew} {
+    variable moved
     set cell [dict get $ctx cell]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
     set data [dict get $cell data]
     set clear [dict get $cell clear]
+    set cycled $clock
     dict with table {}
     set rp [alcorn::char::ramp $pinslew]
     set rc [alcorn::char::ramp $clockslew]
     set sign [expr {$side eq "before" ? "-" : "+"}]
     set moving [list [format "tc%soff-%.6g" $sign [expr {$rp / 2}]] $edge $pinslew]
     set clocking [list [format "tc-%.6g" [expr {$rc / 2}]] rise $clockslew]
+    set release [list [list 0.1e-9 rise $fast]]
 
     # A clock gate's CLK rises at tc and falls 1 ns after its ramp, with
-    # GATE moving to either side of the rising edge. A latch is open from
-    # the start with D at the stored value, and closes at tc.
+    # GATE moving to either side of the rising edge. A latch closes at tc.
+    # Before the trial every cell runs a cycle of its own clock or
+    # enable, whose edge back to the trial's level is the last preparing
+    # edge.
     set extra {}
     switch -- [expr {[info exists related] ? "nonseq" : [dict get $cell group]}] {
         clockgate {
             set high 1e-9
-            set clockedges [list $clocking [list [format "tc+%.6g" [expr {$rc / 2 + $high}]] fall $clockslew]]
+            set clockedges [concat [cycle 0 $fast] [list $clocking \
+                [list [format "tc+%.6g" [expr {$rc / 2 + $high}]] fall $clockslew]]]
             set specs [list [list $clock 0 $clockedges] [list $data $stored [list $moving]]]
+            set iq $stored
             set extra [list high $high]
         }
         latch {
-            set closing [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]
             set open [alcorn::latch::openlevel $cell]
+            set clockedges [concat [cycle $open $fast] \
+                [list [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]]]
             if {$pin eq $data} {
-                set specs [list [list $clock $open [list $closing]] [list $data $stored [list $moving]]]
+                set specs [list [list $clock $open $clockedges] [list $data $stored [list $moving]]]
                 if {$clear ne {}} {
                     lappend specs [list $clear 1 {}]
                 }
+                set iq $stored
             } else {
-                # the clear moves with D high, from the cleared 0
-                set specs [list [list $clock $open [list $closing]] [list $data 1 {}] [list $clear 0 [list $moving]]]
+                # the clear held through the cycle, with D high
+                set specs [list [list $clock $open $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
+                set iq 0
             }
             if {$rule eq "latch_setup"} {
                 set extra [list trigger $pin trigedge $edge]
             }
         }
         nonseq {
-            # no preparing edge: the clear rises at tc, the preset off
-            # before or after it
-            set specs [list [list $clock 0 {}] [list $data 0 {}] [list $related 0 [list $clocking]] [list $pin 0 [list $moving]]]
+            # preset and clear held through the cycle, which keeps Q at 1;
+            # the clear rises at tc, the preset off before or after it
+            set specs [list [list $clock 0 [cycle 0 $fast]] [list $data 0 {}] \
+                [list $related 0 [list $clocking]] [list $pin 0 [list $moving]]]
+            set iq 1
             if {$rule eq "latch_setup"} {
                 set extra [list trigger $pin trigedge $edge]
             }
             set clock $related
         }
         default {
-            # preparing edges
-            set clockedges {}
-            if {$stored && $pin ne [dict get $cell preset]} {
-                lappend clockedges [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]
-            }
-            lappend clockedges $clocking
+            set clockedges [concat [cycle 0 $fast] [list $clocking]]
             if {$pin eq [dict get $cell preset]} {
-                # the preset moves with D low, from the preset 1
+                # the preset held through the cycle, with D low
                 set specs [list [list $clock 0 $clockedges] [list $data 0 {}] \
-                    [list $clear 0 [list [list 0.1e-9 rise $fast]]] [list $pin 0 [list $moving]]]
+                    [list $clear 0 $release] [list $pin 0 [list $moving]]]
+                set iq 1
             } elseif {$pin ne $clear} {
-                # the level of the mux output, which the pin follows or
-                # inverts
+                # The mux output follows the pin, or inverts it in an
+                # inverted view. It holds the stored value at the cycle's
+                # first edge and moves to the trial's level before the
+                # second.
                 set flip [list apply {{inverted dir} {
                     expr {!$inverted ? $dir : $dir eq "rise" ? "fall" : "rise"}
                 }} $inverted]
                 set start [expr {[{*}$flip $edge] eq "rise" ? 0 : 1}]
                 set dataedges {}
-                if {$stored && !$start} {
-                    # stored 1 with D starting low needs a high D at the first edge
-                    set start 1
-                    lappend dataedges [list 2e-9 [{*}$flip fall] $fast]
-                } elseif {!$stored && $start && $side eq "after"} {
-                    set start 0
-                    lappend dataedges [list 1e-9 [{*}$flip rise] $fast]
+                if {$start != $stored} {
+                    lappend dataedges [list $moved [{*}$flip [expr {$start ? "rise" : "fall"}]] $fast]
                 }
                 lappend dataedges $moving
-                set specs [list [list $clock 0 $clockedges] [list $pin [expr {$start != $inverted}] $dataedges] \
-                    [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+                set specs [list [list $clock 0 $clockedges] [list $pin [expr {$stored != $inverted}] $dataedges] \
+                    [list $clear 0 $release]]
                 foreach {other level} $held {
                     lappend specs [list $other $level {}]
                 }
+                set iq $stored
             } else {
+                # the clear held through the cycle, with D high
                 set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
+                set iq 0
             }
         }
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set title "[dict get $cell name] [dict get $table type] $pin $edge, slews $pinslew $clockslew"
-    set ready [ready $specs]
-    set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9"]
+    set ready [ready $specs $cycled]
+    set built [staged $ctx $title $specs $ready $loads {} $ready "off=0 tc=1e-9" [list clock $cycled iq $iq]]
     set window [dict create pinramp $rp clockramp $rc side $side \
         clock $clock output [lindex [dict get $cell outputs] 0] \
         in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out] {*}$extra]
-    return [dict create prep [dict get $built prep] deck [dict get $built deck] window $window]
+    return [dict create prep [dict get $built prep] deck [dict get $built deck] rest [dict get $built rest] \
+        start [dict get $built start] window $window specs $specs ready $ready]
 }
 
 # Clock centre, stop and the start of the judged window of a trial at
@@ -391,6 +494,9 @@ proc alcorn::constraint::pulse {name node level0 begin slew vdd} {
 # The preparing edges run once, as for the constraints, and the pulse deck
 # starts at READY.
 proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
+    variable moved
+    variable late
+    variable lead
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set fast [dict get $ctx fast]
@@ -402,80 +508,86 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set r [alcorn::char::ramp $slew]
     set in [alcorn::char::level $ctx in]
     set half [alcorn::char::level $ctx out]
-    set clockedges {}
-    set dataedges {}
-    set clockstart 0
-    set datastart [expr {!$preset}]
     set latch [expr {[dict get $cell group] eq "latch"}]
     set gate [expr {[dict get $cell group] eq "clockgate"}]
+
+    # The clock (or enable) runs a cycle back to its level at the pulse.
+    # A pulse of the clock itself can only show a value that D took after
+    # the cycle's last edge, because that edge stores D, so there D moves
+    # late. A clear or preset pulse finds the side state.
+    set datastart 0
+    set dataedges {}
     if {$gate && $level eq "low"} {
-        # the open gate latches GATE low, CLK rises and GATE rises, so the
-        # low pulse must let GATE through for the next rise
-        set clockedges [list [list 0.2e-9 rise $fast]]
-        set dataedges [list [list 0.5e-9 rise $fast]]
-        set datastart 0
+        # GATE low is latched, then rises while CLK is high
+        set clockstart 1
+        set dataedges [list [list $late rise $fast]]
+        set iq 0
     } elseif {$gate} {
-        # GATE is high throughout, so GCLK follows a high pulse of CLK
+        # GATE high throughout, so GCLK follows a high pulse of CLK
+        set clockstart 0
         set datastart 1
+        set iq 1
     } elseif {$latch && $pin eq $clock} {
-        # the open latch stores 0, closes, and D rises before the pulse
-        set clockstart [alcorn::latch::openlevel $cell]
-        set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
-        set dataedges [list [list 0.5e-9 rise $fast]]
-        set datastart 0
+        # the latch stores 0, closes, and D rises
+        set clockstart [expr {![alcorn::latch::openlevel $cell]}]
+        set dataedges [list [list $late rise $fast]]
+        set iq 0
     } elseif {$latch} {
-        # the open latch takes 1 once its clear is released, closes, and D
-        # falls before the clear pulse
-        set clockstart [alcorn::latch::openlevel $cell]
-        set clockedges [list [list 0.6e-9 [alcorn::latch::closing $cell] $fast]]
-        set dataedges [list [list 0.8e-9 fall $fast]]
+        # the latch takes 1 once its clear is released, closes, and D falls
+        set clockstart [expr {![alcorn::latch::openlevel $cell]}]
+        set datastart 1
+        set dataedges [list [list $late fall $fast]]
+        set iq 1
+    } elseif {$pin eq $clock && $level eq "high"} {
+        # 0 is stored, and D rises before CLK falls
+        set clockstart 0
+        set dataedges [list [list $moved rise $fast]]
+        set iq 0
     } elseif {$pin eq $clock} {
-        set clockstart [expr {$level eq "low"}]
+        # 0 is stored at the rise, and D rises after it
+        set clockstart 1
+        set dataedges [list [list $late rise $fast]]
+        set iq 0
     } else {
-        # Q is clocked to 1 (0 before a preset pulse), then CLK and D take
-        # the side state before the pulse
-        set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
-        if {[dict exists $side $clock] && [dict get $side $clock]} {
-            lappend clockedges [list 2.5e-9 rise $fast]
-        }
+        # Q is clocked to 1 (0 before a preset pulse), then D takes the
+        # side state, before the cycle's last edge where CLK ends low
+        set clockstart [expr {[dict exists $side $clock] && [dict get $side $clock]}]
+        set datastart [expr {!$preset}]
+        set iq [expr {!$preset}]
         if {[dict exists $side $data] && [dict get $side $data] == $preset} {
-            set dataedges [list [list 3e-9 [expr {$preset ? "rise" : "fall"}] $fast]]
+            set at [expr {$clockstart ? $late : $moved}]
+            set dataedges [list [list $at [expr {$preset ? "rise" : "fall"}] $fast]]
         }
     }
-    set specs [list [list $clock $clockstart $clockedges] [list $data $datastart $dataedges] \
-        [list $clear 0 [list [list 0.1e-9 rise $fast]]]]
+    set specs [list [list $clock $clockstart [cycle $clockstart $fast]] [list $data $datastart $dataedges]]
+    if {$clear ne {}} {
+        lappend specs [list $clear 0 [list [list 0.1e-9 rise $fast]]]
+    }
     if {$preset} {
         lappend specs [list $pin 1 {}]
     }
-    if {$clear eq {}} {
-        set specs [list [list $clock $clockstart $clockedges] [list $data $datastart $dataedges]]
-    }
 
-    # the pulse, in the trial's own time
-    set T [expr {$alcorn::constraint::lead + $r + $high}]
-    set begin [format %.6g [expr {$T - $r / 2}]]
+    # The pulse leaves its level LEAD after the saved state, exactly the
+    # quiet time after the cycle, and is off wide; HIGH is the widest.
+    set begin $lead
     set trigger rise
+    set from [expr {$begin - 1e-12}]
+    set stop [expr {$begin + $high + $r + 2e-9}]
     if {$latch && $pin eq $clock} {
-        # the enable leaves its closed level at T and opens the latch for off
-        set pulsed [pulse $clock $clock [expr {![alcorn::latch::openlevel $cell]}] $begin $slew $vdd]
-        set from [expr {$T - $r}]
-        set stop [expr {$T + $high + $r + 2e-9}]
+        # the enable leaves its closed level and opens the latch for off
+        set pulsed [pulse $clock $clock $clockstart $begin $slew $vdd]
         set rule flipflop
         set trigger [dict get $cell opening]
     } elseif {$pin eq $clock && $level eq "high"} {
         set pulsed [pulse $clock $clock 0 $begin $slew $vdd]
-        set from [expr {$T - $r}]
-        set stop [expr {$T + $high + $r + 2e-9}]
         set rule [expr {$gate ? "gated_pulse" : "flipflop"}]
     } elseif {$pin eq $clock} {
-        # the clock rises at T, so the low pulse starts off earlier
-        set pulsed [pulse $clock $clock 1 "$begin-off" $slew $vdd]
-        set from [expr {$T - $r}]
-        set stop [expr {$T + $r + 2e-9}]
+        # the delay runs from the pulse's rising end
+        set pulsed [pulse $clock $clock 1 $begin $slew $vdd]
         set rule flipflop
     } else {
         set pulsed [pulse $pin $pin 1 $begin $slew $vdd]
-        set from [expr {$T + $high + $r + 1e-9}]
+        set from [expr {$begin + $high + $r + 1e-9}]
         set stop [expr {$from + 2e-9}]
         set rule removal
     }
@@ -491,15 +603,19 @@ proc alcorn::constraint::pulsedeck {ctx pin level slew high {side {}}} {
     set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew $slew"
 
     # the staged decks, with the pulsed source put in whole
-    set result [staged $ctx $title $specs [ready $specs] $loads {} 0 "off=1e-9"]
-    set name [expr {$pin eq $clock ? $clock : $pin}]
-    set lines [split [dict get $result deck] \n]
-    set index [lsearch -glob $lines "V$name $name 0 PWL(*"]
-    if {$index < 0} {
-        alcorn::fail "$title: no source of $name to replace"
+    set ready [ready $specs $clock]
+    set result [staged $ctx $title $specs $ready $loads {} 0 "off=1e-9" [list clock $clock iq $iq]]
+    set decks {}
+    foreach kind {deck rest} {
+        set lines [split [dict get $result $kind] \n]
+        set index [lsearch -glob $lines "V$pin $pin 0 PWL(*"]
+        if {$index < 0} {
+            alcorn::fail "$title: no source of $pin to replace"
+        }
+        dict set decks $kind [join [lreplace $lines $index $index $pulsed] \n]
     }
-    set text [join [lreplace $lines $index $index $pulsed] \n]
-    return [dict create prep [dict get $result prep] deck $text stop $stop measures $measures rule $rule]
+    return [dict create prep [dict get $result prep] deck [dict get $decks deck] rest [dict get $decks rest] \
+        start [dict get $result start] stop $stop measures $measures rule $rule specs $specs ready $ready]
 }
 
 # JOBS
@@ -509,14 +625,20 @@ proc alcorn::constraint::job {ctx dir deck settings} {
     dict set settings commands [concat [list $tran] [dict get $deck measures]]
     dict set settings stop [dict get $deck stop]
     dict set settings vdd [dict get $ctx vdd]
-    return [alcorn::char::job $dir [dict get $deck deck] $run [dict create job.tcl $settings prep.sp [dict get $deck prep]]]
+    set extra [dict create prep.sp [dict get $deck prep]]
+    if {[dict exists $deck rest]} {
+        dict set settings rest [dict create start [dict get $deck start]]
+        dict set extra rest.sp [dict get $deck rest]
+    }
+    return [alcorn::char::job $dir [dict get $deck deck] $run [dict merge [dict create job.tcl $settings] $extra]]
 }
 
 # ENTRY JOBS
 # Per table and corner, BASE holds a preparing run (prep), the shared
-# relaxed trials (relaxed/KEY) and the entries. The preparing edges are
-# the same for every entry of a table, so each job takes a copy of the
-# saved state and stays self-contained.
+# relaxed trials of both histories (relaxed/KEY and relaxed/rest_KEY)
+# and the entries. The preparing edges are the same for every entry of
+# a table, so each job takes a copy of the saved state and stays
+# self-contained.
 proc alcorn::constraint::prepjob {ctx table base} {
     set fast [dict get $ctx fast]
     set built [deck $ctx $table $fast $fast]
@@ -533,13 +655,15 @@ proc alcorn::constraint::saved {base} {
     return [alcorn::readfile $path]
 }
 
-proc alcorn::constraint::relaxeddir {base key} {
+proc alcorn::constraint::relaxeddir {base key {history clocked}} {
     lassign $key kind slew
-    return [file join $base relaxed [string map {. p} ${kind}_[format %.6g $slew]]]
+    set name [string map {. p} ${kind}_[format %.6g $slew]]
+    return [file join $base relaxed [expr {$history eq "rest" ? "rest_$name" : $name}]]
 }
 
-# The relaxed trial of KEY runs at the fast edge on the other axis.
-proc alcorn::constraint::relaxedjob {ctx table base key} {
+# The relaxed trial of KEY runs at the fast edge on the other axis, in
+# either history.
+proc alcorn::constraint::relaxedjob {ctx table base key {history clocked}} {
     set fast [dict get $ctx fast]
     lassign $key kind slew
     set slew [expr {$slew * 1e-9}]
@@ -551,10 +675,17 @@ proc alcorn::constraint::relaxedjob {ctx table base key} {
     dict set settings offset $offset
     dict set settings low $offset
     dict set settings high $offset
-    return [trialjob [relaxeddir $base $key] [dict get $built deck] $settings [saved $base]]
+    set dir [relaxeddir $base $key $history]
+    if {$history eq "rest"} {
+        dict set settings saved 0
+        dict set settings start [dict get $built start]
+        set run "tclsh [alcorn::path bin alcorn] trial ."
+        return [alcorn::char::job $dir [dict get $built rest] $run [dict create job.tcl $settings]]
+    }
+    return [trialjob $dir [dict get $built deck] $settings [saved $base]]
 }
 
-# One relaxed job for each key that the slew pairs need
+# One relaxed job of each history for each key that the slew pairs need
 proc alcorn::constraint::relaxedjobs {ctx table base pairs} {
     set keys {}
     set dirs {}
@@ -562,14 +693,16 @@ proc alcorn::constraint::relaxedjobs {ctx table base pairs} {
         set key [relaxedkey $table {*}$pair]
         if {$key ne {} && $key ni $keys} {
             lappend keys $key
-            lappend dirs [relaxedjob $ctx $table $base $key]
+            foreach history {clocked rest} {
+                lappend dirs [relaxedjob $ctx $table $base $key $history]
+            }
         }
     }
     return $dirs
 }
 
-proc alcorn::constraint::relaxedof {base key} {
-    set path [file join [relaxeddir $base $key] result.tcl]
+proc alcorn::constraint::relaxedof {base key {history clocked}} {
+    set path [file join [relaxeddir $base $key $history] result.tcl]
     set result [alcorn::readfile $path]
     if {![dict exists $result delay]} {
         alcorn::fail "$path: no relaxed delay"
@@ -578,7 +711,8 @@ proc alcorn::constraint::relaxedof {base key} {
 }
 
 # One entry at slews in ns. PREDICTED is the value in ns that centres a
-# bracket of 64 ps, or empty for a wide bracket and a bisection.
+# bracket of 64 ps, or empty for a wide bracket and a bisection. The
+# clocked search comes first, then the rest trials from its boundary.
 proc alcorn::constraint::entryjob {ctx table base pinslew clockslew predicted dir} {
     variable half
     variable reach
@@ -598,18 +732,24 @@ proc alcorn::constraint::entryjob {ctx table base pinslew clockslew predicted di
     }
     set key [relaxedkey $table $pinslew $clockslew]
     set delay [expr {$key eq {} ? {} : [relaxedof $base $key]}]
+    set restdelay [expr {$key eq {} ? {} : [relaxedof $base $key rest]}]
     set built [deck $ctx $table $sp $sc]
     set settings [dict create mode search search $search rule [dict get $table rule] \
         expect [dict get $table expect] rail [rail $table] vdd [dict get $ctx vdd] relaxed $delay \
         predicted $guess bracket $bracket passing high \
         low [expr {[lindex $bracket 0] - $far}] high [expr {[lindex $bracket 1] + $far}] \
-        window [dict get $built window] step [dict get $ctx maxstep]]
-    return [trialjob $dir [dict get $built deck] $settings [saved $base]]
+        window [dict get $built window] step [dict get $ctx maxstep] \
+        rest [dict create start [dict get $built start] relaxed $restdelay]]
+    return [trialjob $dir [dict get $built deck] $settings [saved $base] [dict get $built rest]]
 }
 
-proc alcorn::constraint::trialjob {dir deck settings saved} {
+proc alcorn::constraint::trialjob {dir deck settings saved {rest {}}} {
     set run "tclsh [alcorn::path bin alcorn] trial ."
-    return [alcorn::char::job $dir $deck $run [dict create job.tcl $settings prep.ic $saved]]
+    set extra [dict create job.tcl $settings prep.ic $saved]
+    if {$rest ne {}} {
+        dict set extra rest.sp $rest
+    }
+    return [alcorn::char::job $dir $deck $run $extra]
 }
 
 # PREDICTION
@@ -698,7 +838,8 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
         }
         alcorn::jobs::run $dirs $workers
         foreach {name i j entry} $plan {
-            dict set done $name [list $i $j] [expr {1e9 * [alcorn::char::entry $entry]}]
+            # the clocked searches are predicted from clocked neighbours
+            dict set done $name [list $i $j] [expr {1e9 * [alcorn::char::entry $entry clocked]}]
             incr count
             set spent [expr {$spent + [tcl::mathop::+ 0.0 {*}[dict values [alcorn::char::cpu $entry]]]}]
         }
@@ -833,7 +974,8 @@ proc alcorn::cmd::trial {args} {
         set prep [file join $dir prep.txt]
         alcorn::outcome::parse [alcorn::readfile $prep] $prep
     }
-    # the check's jobs start from rest and save no state
+    # the check's jobs and the rest history's relaxed trials start from
+    # rest and save no state
     set saved [expr {![dict exists $settings saved] || [dict get $settings saved]}]
     if {$saved && ![file exists [file join $dir prep.ic]]} {
         alcorn::fail "$dir: the preparing run wrote no prep.ic"
@@ -854,6 +996,15 @@ proc alcorn::cmd::trial {args} {
                 }
                 set result [alcorn::constraint::search $run $rule $params $settings]
                 dict set result relaxed [dict get $settings relaxed]
+                if {[dict exists $settings rest]} {
+                    set rest [dict get $settings rest]
+                    set restparams [dict remove $params relaxed]
+                    if {[dict get $rest relaxed] ne {}} {
+                        dict set restparams relaxed [dict get $rest relaxed]
+                    }
+                    set result [alcorn::constraint::histories $result \
+                        [alcorn::constraint::resthistory $channel $settings $dir $restparams [dict get $result value]]]
+                }
             }
             decide - bisect - pulse {
                 # a pulse job keeps its relaxed width under the name relaxed
@@ -873,6 +1024,12 @@ proc alcorn::cmd::trial {args} {
                     set result [alcorn::bisect::search $judge {*}[dict get $settings bracket] $options]
                 }
                 dict set result relaxed $params
+                if {$mode eq "pulse" && [dict exists $settings rest]} {
+                    set restparams [alcorn::constraint::restrelaxed $channel $settings $dir $rule \
+                        [dict remove $params relaxed] $offset]
+                    set result [alcorn::constraint::histories $result \
+                        [alcorn::constraint::resthistory $channel $settings $dir $restparams [dict get $result value]]]
+                }
             }
             probe {
                 # figures at fixed steps from a boundary, given or bisected
@@ -903,6 +1060,49 @@ proc alcorn::cmd::trial {args} {
         alcorn::session::close $channel
     }
     alcorn::writefile [file join $dir result.tcl] $result
+}
+
+# REST HISTORY
+# The rest deck replaces the clocked one in the same ngspice process.
+# Its trials check that the outputs start at the rails of the stored
+# value, so a rest start on the other value fails the job.
+proc alcorn::constraint::restrun {channel settings dir} {
+    set text [alcorn::session::send $channel [list "source rest.sp"] "$dir rest.sp"]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\m(error|fatal)\M} $line] && ![string match -nocase "*model issue*" $line]} {
+            alcorn::fail "$dir: rest.sp did not load: '[string trim $line]'"
+        }
+    }
+    dict set settings start [dict get $settings rest start]
+    return [list alcorn::constraint::once $channel $settings $dir]
+}
+
+# A pulse job's own relaxed trial from rest
+proc alcorn::constraint::restrelaxed {channel settings dir rule params offset} {
+    set run [restrun $channel $settings $dir]
+    set relaxed [relaxedtrial $run $rule $params $offset "$dir (rest)"]
+    if {[dict exists $relaxed delay]} {
+        dict set params relaxed [reference $rule $relaxed]
+    }
+    return $params
+}
+
+# One rest trial at the clocked boundary CLOCKED; where it fails, steps
+# out from it until a rest trial passes, and bisects within the last step.
+proc alcorn::constraint::resthistory {channel settings dir params clocked} {
+    variable steps
+    set run [restrun $channel $settings $dir]
+    return [alcorn::bisect::stepout [list alcorn::constraint::judged $run [dict get $settings rule] $params] $clocked \
+        [dict create passing [dict get $settings passing] steps $steps]]
+}
+
+# An entry is the larger of its two histories; both are kept.
+proc alcorn::constraint::histories {clocked rest} {
+    set result $clocked
+    dict set result clocked [dict get $clocked value]
+    dict set result rest $rest
+    dict set result value [expr {max([dict get $clocked value], [dict get $rest value])}]
+    return $result
 }
 
 # A relaxed trial must pass; a class with a reference delay must also
@@ -967,10 +1167,37 @@ proc alcorn::constraint::once {channel settings dir offset} {
         lappend commands {*}[dict get $settings commands]
         lappend commands {*}[alcorn::char::settle $stop]
     }
+    # a rest trial reads where its outputs start
+    set start [expr {[dict exists $settings start] ? [dict get $settings start] : {}}]
+    dict for {pin level} $start {
+        lappend commands "meas tran start_$pin find v($pin) at=1e-12"
+    }
     set text [alcorn::session::send $channel $commands "$dir offset $offset"]
     set crossings [expr {[dict get $settings rule] eq "clockgate" ? {delay width} : {delay}}]
     set parsed [alcorn::outcome::parse $text "$dir offset $offset" $crossings]
-    return [dict get $parsed figures]
+    set figures [dict get $parsed figures]
+    started $figures $start [dict get $settings vdd] "$dir offset $offset"
+    return $figures
+}
+
+# Outputs that start more than 10 % of the supply away from the rails of
+# the stored value show a rest start on the other value, which is no
+# failing trial but a failed job.
+proc alcorn::constraint::started {figures start vdd source} {
+    dict for {pin level} $start {
+        set name start_$pin
+        if {![dict exists $figures $name]} {
+            set name [string tolower $name]
+        }
+        if {![dict exists $figures $name]} {
+            alcorn::fail "$source: no start level of $pin"
+        }
+        set value [dict get $figures $name]
+        if {abs($value - $level * $vdd) > 0.1 * $vdd} {
+            alcorn::fail [format "%s: %s starts at %.4g V, not within 10 %% of %g V, so the rest start holds the other value" \
+                $source $pin $value [expr {$level * $vdd}]]
+        }
+    }
 }
 
 proc alcorn::constraint::judged {run rule params offset} {

@@ -12,12 +12,13 @@ namespace eval alcorn {
         summary  {[--corners CORNERS] [--cells CELLS] [--report FILE]}
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
         refine   {CELL CORNER [--tables TABLES] [--jobs N] [--hosts FILE]}
-        verify   {CELL CORNER [--library FILE] [--report FILE]}
+        verify   {CELL CORNER [--library FILE] [--report FILE] [--jobs N]}
         constraints {CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]}
         paths    {CELL CORNER [--block gated|flops] [--library FILE] [--others FILE] [--report FILE]}
         mapping  {LIBRARY}
         playback {CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]}
         settle   {CELL CORNER [--tables TABLES] [--jobs N] [--sweep SECONDS...] [--report FILE]}
+        history  {CELL CORNER [--tables TABLES] [--jobs N] [--report FILE]}
         trial    {DIR}
         inversion {CELL typ|slow|fast [--arcs ARCS] [--curves ARCS] [--jobs N] [--check REPORT] [--second 0|1]}
         inversions {[--report FILE]}

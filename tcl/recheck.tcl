@@ -1,5 +1,10 @@
 namespace eval alcorn::recheck {
-    variable quiet 10e-9       ;# s, least rest from the last preparing ramp to the first trial ramp
+    variable quiet 5e-9        ;# s, from the clock's last preparing ramp to the first trial ramp
+    variable lead 0.5e-9       ;# s, from the operating point to the first trial ramp at rest
+    variable leave 1e-9        ;# s, the clock leaves its trial level and stores the value
+    variable turn 1.8e-9       ;# s, the other inputs take their trial levels
+    variable return 2.6e-9     ;# s, the clock comes back, the last preparing edge
+    variable after 3.2e-9      ;# s, an input that the clock's return would store moves
     variable rest 2e-9         ;# s, after the last trial ramp
     variable half 32e-12       ;# s, half width of a bisection bracket around the model value
     variable reach 1e-9        ;# s, past the 960 ps that four doublings of that bracket move an end
@@ -18,7 +23,13 @@ proc alcorn::recheck::place {sources tc} {
     lmap source $sources {
         lassign $source pin start preparing trial
         list $pin $start $preparing [lmap item $trial {
-            lset item 1 [expr {[lindex $item 1] + $tc}]
+            set base [lindex $item 1]
+            if {[string is double -strict $tc]} {
+                lset item 1 [expr {$base + $tc}]
+            } else {
+                # tc is an expression in off
+                lset item 1 [format "%s%s%s" $tc [expr {$base < 0 ? "-" : "+"}] [stamp [expr {abs($base)}]]]
+            }
         }]
     }
 }
@@ -64,21 +75,6 @@ proc alcorn::recheck::span {sources off} {
     return [list $first $last]
 }
 
-# The quiet time at both ends of the offset range must reach the least
-# one. Times are written with twelve digits, so a femtosecond covers the
-# rounding.
-proc alcorn::recheck::guard {title sources low high} {
-    variable quiet
-    set end [prepared $sources]
-    foreach off [list $low $high] {
-        set gap [expr {[lindex [span $sources $off] 0] - $end}]
-        if {$gap < $quiet - 1e-15} {
-            alcorn::fail [format "%s: %.4f ns of quiet time at offset %.4f ns, less than %.4g ns" \
-                $title [expr {$gap * 1e9}] [expr {$off * 1e9}] [expr {$quiet * 1e9}]]
-        }
-    }
-}
-
 proc alcorn::recheck::stamp {value} {
     return [format %.12g $value]
 }
@@ -108,10 +104,14 @@ proc alcorn::recheck::wave {pin start preparing trial vdd} {
         lassign $item kind base sign dir slew
         set next [expr {$dir eq "rise" ? $vdd : 0.0}]
         set length [stamp [alcorn::char::ramp $slew]]
-        if {$sign == 0} {
+        set numeric [string is double -strict $base]
+        if {$sign == 0 && $numeric} {
             lappend points [stamp $base] $level [stamp [expr {$base + $length}]] $next
         } else {
-            set moved "[stamp $base][expr {$sign > 0 ? "+" : "-"}]off"
+            set moved [expr {$numeric ? [stamp $base] : $base}]
+            if {$sign != 0} {
+                append moved [expr {$sign > 0 ? "+" : "-"}] off
+            }
             lappend points "{$moved}" $level "{$moved+$length}" $next
         }
         set level $next
@@ -121,14 +121,21 @@ proc alcorn::recheck::wave {pin start preparing trial vdd} {
 
 # The deck, the stop time and the commands of one trial (transient and
 # measures). FROM is where the judged window and the delay start.
-proc alcorn::recheck::build {ctx title sources stop from output trigger width low} {
+proc alcorn::recheck::build {ctx title sources stop from output trigger width low {history clocked} {level {}} {iq {}}} {
     set vdd [dict get $ctx vdd]
     set stop [expr {double([format %.6g $stop])}]    ;# as the tran line writes it
     set lines [lmap source $sources {wave {*}$source $vdd}]
+    set start {}
+    if {$history eq "rest"} {
+        # .nodeset on the closed latches chooses the stored value
+        set lines [concat [alcorn::cell::nodesets $ctx $level $iq] $lines]
+        set start [alcorn::constraint::rails [dict get $ctx cell] $level $iq]
+    }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set deck [alcorn::char::deck $ctx $title $lines $loads {} "off=[format %.6g $low]"]
+    set saved [expr {$history eq "rest" ? {^\s*\.ic\M|\muic\M} : {^\s*\.(ic|nodeset)\M|\muic\M}}]
     foreach line [split $deck \n] {
-        if {[regexp -nocase {^\s*\.(ic|nodeset)\M|\muic\M} $line]} {
+        if {[regexp -nocase $saved $line]} {
             alcorn::fail "$title: the deck holds saved state: '$line'"
         }
     }
@@ -148,15 +155,19 @@ proc alcorn::recheck::build {ctx title sources stop from output trigger width lo
         lappend measures [format "meas tran width trig v(%s) val=%s td=%.9g rise=1 targ v(%s) val=%s td=%.9g fall=1" \
             $output $half $from $output $half $from]
     }
-    return [dict create deck $deck stop $stop commands [concat [list [alcorn::char::tran $ctx $stop]] $measures]]
+    return [dict create deck $deck stop $stop commands [concat [list [alcorn::char::tran $ctx $stop]] $measures] \
+        start $start]
 }
 
 # CONSTRAINT DECKS
 # The sources of one constraint trial. The clock edge is centred at tc
-# and the constrained edge at tc-off (before) or tc+off (after); the
-# preparing edges store the table's value long before.
-proc alcorn::recheck::sources {ctx table pinslew clockslew} {
+# and the constrained edge at tc-off (before) or tc+off (after). In the
+# clocked history the preparing edges are a cycle of the cell's own
+# clock or enable that stores the table's value.
+proc alcorn::recheck::sources {ctx table pinslew clockslew {history clocked}} {
     variable gatehigh
+    variable turn
+    variable after
     set cell [dict get $ctx cell]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
@@ -173,24 +184,28 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew} {
     set clocking [list edge [expr {-$rc / 2}] 0 rise $clockslew]
     set trigger [list $clock rise]
     set release [list [list 0.1e-9 rise $fast]]
+    set cycled $clock
 
     switch -- [dict get $cell group] {
         clockgate {
+            # GATE is latched at the cycle's rise and stays
             set falling [list edge [expr {$rc / 2 + $gatehigh}] 0 fall $clockslew]
-            set sources [list [list $clock 0 {} [list $clocking $falling]] [list $data $stored {} [list $moving]]]
+            set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking $falling]] [list $data $stored {} [list $moving]]]
+            set iq $stored
         }
         latch {
-            # An open latch already shows the stored value at the
-            # operating point, so nothing is prepared.
             set closing [list edge [expr {-$rc / 2}] 0 [alcorn::latch::closing $cell] $clockslew]
             set open [alcorn::latch::openlevel $cell]
             if {$pin eq $data} {
-                set sources [list [list $clock $open {} [list $closing]] [list $data $stored {} [list $moving]]]
+                set sources [list [list $clock $open [cycle $open $fast] [list $closing]] [list $data $stored {} [list $moving]]]
                 if {$clear ne {}} {
                     lappend sources [list $clear 1 {} {}]
                 }
+                set iq $stored
             } else {
-                set sources [list [list $clock $open {} [list $closing]] [list $data 1 {} {}] [list $clear 0 {} [list $moving]]]
+                set sources [list [list $clock $open [cycle $open $fast] [list $closing]] [list $data 1 {} {}] \
+                    [list $clear 0 {} [list $moving]]]
+                set iq 0
             }
             if {[dict get $table rule] eq "latch_setup"} {
                 set trigger [list $pin $edge]
@@ -198,74 +213,212 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew} {
         }
         default {
             if {[dict exists $table related]} {
-                # preset and clear low together from the start; the clear
-                # rises in the clock's place and the preset moves
+                # preset and clear low through the cycle; the clear rises
+                # in the clock's place and the preset moves
                 set related [dict get $table related]
-                set sources [list [list $clock 0 {} {}] [list $data 0 {} {}] \
+                set sources [list [list $clock 0 [cycle 0 $fast] {}] [list $data 0 {} {}] \
                     [list $related 0 {} [list $clocking]] [list $pin 0 {} [list $moving]]]
                 set trigger [expr {[dict get $table rule] eq "latch_setup" ? [list $pin $edge] : [list $related rise]}]
+                set iq 1
             } elseif {$pin eq $preset} {
                 # the preset moves with D low, from the preset 1
-                set sources [list [list $clock 0 {} [list $clocking]] [list $data 0 {} {}] \
+                set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking]] [list $data 0 {} {}] \
                     [list $clear 0 $release {}] [list $pin 0 {} [list $moving]]]
+                set iq 1
             } elseif {$pin eq $clear} {
-                set sources [list [list $clock 0 {} [list $clocking]] [list $data 1 {} {}] [list $clear 0 {} [list $moving]]]
+                set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking]] [list $data 1 {} {}] \
+                    [list $clear 0 {} [list $moving]]]
+                set iq 0
             } else {
                 # The mux output follows the pin, or inverts it in an
-                # inverted view. A stored 1 is clocked in with the mux high.
+                # inverted view. The cycle clocks the stored value in, and
+                # the mux takes its trial level while the clock is high.
                 set inverted [dict get $table inverted]
                 set pinedge [list apply {{inverted dir} {
                     expr {!$inverted ? $dir : $dir eq "rise" ? "fall" : "rise"}
                 }} $inverted]
                 set start [expr {[{*}$pinedge $edge] eq "rise" ? 0 : 1}]
                 set dataedges {}
-                if {$stored && !$start} {
-                    set start 1
-                    lappend dataedges [list 2e-9 [{*}$pinedge fall] $fast]
-                } elseif {!$stored && $start && $sign > 0} {
-                    set start 0
-                    lappend dataedges [list 1e-9 [{*}$pinedge rise] $fast]
+                if {$start != $stored} {
+                    lappend dataedges [list $turn [{*}$pinedge [expr {$start ? "rise" : "fall"}]] $fast]
                 }
-                set clockedges [expr {$stored ? [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]] : {}}]
-                set sources [list [list $clock 0 $clockedges [list $clocking]] \
-                    [list $pin [expr {$start != $inverted}] $dataedges [list $moving]] [list $clear 0 $release {}]]
+                set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking]] \
+                    [list $pin [expr {$stored != $inverted}] $dataedges [list $moving]] [list $clear 0 $release {}]]
                 foreach {other level} [dict get $table held] {
                     lappend sources [list $other $level {} {}]
                 }
+                set iq $stored
             }
         }
     }
-    return [dict create sources $sources trigger $trigger width [expr {[dict get $cell group] eq "clockgate"}]]
+    return [finish $sources $cycled $history [dict create trigger $trigger \
+        width [expr {[dict get $cell group] eq "clockgate"}] iq $iq clock $cycled]]
 }
 
-# A deck for every offset from LOW to HIGH: the clock edge is placed so
-# that the earliest trial ramp of the range starts LEAD after the last
-# preparing ramp, and the stop lies REST after the latest trial ramp.
-proc alcorn::recheck::deck {ctx table pinslew clockslew low high {lead {}}} {
-    variable quiet
-    variable rest
-    if {$lead eq {}} {
-        set lead $quiet
+# The check's own clock cycle: the clock leaves its trial level, storing
+# the value, and returns as the last preparing edge
+proc alcorn::recheck::cycle {level fast} {
+    variable leave
+    variable return
+    set dirs [expr {$level ? {fall rise} : {rise fall}}]
+    return [list [list $leave [lindex $dirs 0] $fast] [list $return [lindex $dirs 1] $fast]]
+}
+
+# From rest every source starts at the level that its preparing edges
+# leave, and has none of them.
+proc alcorn::recheck::finish {sources clock history planned} {
+    if {$history ni {clocked rest}} {
+        alcorn::fail "check deck: history must be clocked or rest, not '$history'"
     }
+    set level {}
+    set result [lmap source $sources {
+        lassign $source pin start preparing trial
+        set final $start
+        foreach edge $preparing {
+            set final [expr {[lindex $edge 1] eq "rise"}]
+        }
+        if {$pin eq $clock} {
+            set level $final
+        }
+        expr {$history eq "rest" ? [list $pin $final {} $trial] : $source}
+    }]
+    dict set planned sources $result
+    dict set planned level $level
+    dict set planned history $history
+    return $planned
+}
+
+# The clocked history: the clock's last preparing ramp ends exactly
+# QUIET before the first trial ramp, and no other preparing ramp ends
+# after it unless it starts after it, as D does where the clock's return
+# would store it. The rest history starts its first trial ramp LEAD after
+# the operating point. Returns that start.
+proc alcorn::recheck::first {title sources clock history} {
+    variable quiet
+    variable lead
+    if {$history eq "rest"} {
+        foreach source $sources {
+            if {[lindex $source 2] ne {}} {
+                alcorn::fail "$title: a preparing edge of [lindex $source 0] in a rest deck"
+            }
+        }
+        return $lead
+    }
+    set index [lsearch -index 0 $sources $clock]
+    set edges [lindex $sources $index 2]
+    if {$index < 0 || $edges eq {}} {
+        alcorn::fail "$title: the clock $clock has no preparing edge"
+    }
+    lassign [lindex $edges end] begin dir slew
+    set end [expr {$begin + [alcorn::char::ramp $slew]}]
+    foreach source $sources {
+        if {[lindex $source 0] eq $clock} continue
+        foreach edge [lindex $source 2] {
+            lassign $edge begin dir slew
+            if {$begin + [alcorn::char::ramp $slew] > $end + 1e-15 && $begin < $end} {
+                alcorn::fail "$title: a preparing edge of [lindex $source 0] overlaps the last edge of the clock $clock"
+            }
+        }
+    }
+    return [expr {$end + $quiet}]
+}
+
+# The quiet time of a clocked deck as written, at offsets LOW and HIGH:
+# from the end of the clock's last preparing ramp to the first trial
+# ramp, read back from the deck's PWL sources. It must be exactly QUIET;
+# times are written with twelve digits, so a femtosecond covers the
+# rounding.
+proc alcorn::recheck::guard {title deck sources clock low high} {
+    variable quiet
+    foreach off [list $low $high] {
+        set end {}
+        set first {}
+        foreach source $sources {
+            lassign $source pin start preparing trial
+            if {![regexp -line "^V$pin $pin 0 PWL\\((.*)\\)\$" $deck -> text]} {
+                alcorn::fail "$title: no source of $pin in the deck"
+            }
+            set times [lmap {time value} $text {
+                expr [string map [list off ($off)] [string trim $time "{}"]]
+            }]
+            set k 0
+            foreach {start stop} [lrange $times 1 end] {
+                if {$k < [llength $preparing]} {
+                    if {$pin eq $clock} {
+                        set end $stop
+                    }
+                } elseif {$first eq {} || $start < $first} {
+                    set first $start
+                }
+                incr k
+            }
+        }
+        if {$end eq {} || $first eq {}} {
+            alcorn::fail "$title: no preparing edge of $clock or no trial ramp"
+        }
+        set gap [expr {$first - $end}]
+        if {abs($gap - $quiet) > 1e-15} {
+            alcorn::fail [format "%s: %.4f ns of quiet time after the last edge of %s at offset %.4f ns, not %.4g ns" \
+                $title [expr {$gap * 1e9}] $clock [expr {$off * 1e9}] [expr {$quiet * 1e9}]]
+        }
+    }
+}
+
+# A deck for every offset from LOW to HIGH. The clock edge tc moves with
+# the offset, so that the first trial ramp starts at the same time at
+# every offset, and the stop lies REST after the latest trial ramp of
+# the range.
+proc alcorn::recheck::deck {ctx table pinslew clockslew low high {history clocked} {quiet {}}} {
+    variable rest
     if {$low > $high} {
         alcorn::fail "check deck: offset range $low to $high is empty"
     }
     set cell [dict get $ctx cell]
-    set title "[dict get $cell name] [dict get $table type] [dict get $table pin] [dict get $table edge], slews [format %.6g $pinslew] [format %.6g $clockslew], from rest"
-    set planned [sources $ctx $table $pinslew $clockslew]
+    set title "[dict get $cell name] [dict get $table type] [dict get $table pin] [dict get $table edge], slews [format %.6g $pinslew] [format %.6g $clockslew], $history"
+    set planned [sources $ctx $table $pinslew $clockslew $history]
     set relative [dict get $planned sources]
-    set first {}
+    set clock [dict get $planned clock]
+    set saved $alcorn::recheck::quiet
+    if {$quiet ne {}} {
+        set alcorn::recheck::quiet $quiet
+    }
+    try {
+        set start [first $title $relative $clock $history]
+    } finally {
+        set alcorn::recheck::quiet $saved
+    }
+
+    # tc = start + max over the trial items of -(base + sign off)
+    set constant {}
+    set terms {}
+    foreach source $relative {
+        foreach item [lindex $source 3] {
+            lassign $item kind base sign
+            if {$sign == 0} {
+                set constant [expr {$constant eq {} ? -$base : max($constant, -$base)}]
+            } else {
+                lappend terms [format "(%s%s%soff)" [stamp [expr {-$base}]] [expr {$sign > 0 ? "-" : "+"}] 1*]
+            }
+        }
+    }
+    set expression [stamp $constant]
+    foreach term $terms {
+        set expression "max($expression,$term)"
+    }
+    set tc "[stamp $start]+$expression"
     set last {}
     foreach off [list $low $high] {
-        lassign [span $relative $off] start end
-        set first [expr {$first eq {} ? $start : min($first, $start)}]
-        set last [expr {$last eq {} ? $end : max($last, $end)}]
+        lassign [span $relative $off] first end
+        set at [expr {$start - $first + $end}]
+        set last [expr {$last eq {} ? $at : max($last, $at)}]
     }
-    set tc [expr {[prepared $relative] + $lead - $first}]
     set placed [place $relative $tc]
-    guard $title $placed $low $high
-    set built [build $ctx $title $placed [expr {$tc + $last + $rest}] [expr {$tc + $first - 1e-12}] \
-        [lindex [dict get $cell outputs] 0] [dict get $planned trigger] [dict get $planned width] $low]
+    set built [build $ctx $title $placed [expr {$last + $rest}] [expr {$start - 1e-12}] \
+        [lindex [dict get $cell outputs] 0] [dict get $planned trigger] [dict get $planned width] $low $history \
+        [dict get $planned level] [dict get $planned iq]]
+    if {$history eq "clocked"} {
+        guard $title [dict get $built deck] $placed $clock $low $high
+    }
     dict set built tc $tc
     dict set built sources $placed
     return $built
@@ -276,14 +429,13 @@ proc alcorn::recheck::deck {ctx table pinslew clockslew low high {lead {}}} {
 # Q, and a low clear or preset pulse must clear (set) Q for good. A high
 # CLK pulse through an open clock gate must come out whole on GCLK, and a
 # low one must let GATE in for the next rise. The pulse leaves its level
-# LEAD after the last preparing ramp and is off wide; HIGH is the widest
-# pulse of the job.
-proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}} {
-    variable quiet
+# exactly QUIET after the clock's last preparing ramp (LEAD after the
+# operating point at rest) and is off wide; HIGH is the widest pulse of
+# the job.
+proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {history clocked} {quiet {}}} {
     variable rest
-    if {$lead eq {}} {
-        set lead $quiet
-    }
+    variable turn
+    variable after
     set cell [dict get $ctx cell]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]
@@ -294,55 +446,59 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
     set gate [expr {[dict get $cell group] eq "clockgate"}]
     set r [alcorn::char::ramp $slew]
     set release [list [list 0.1e-9 rise $fast]]
-    set clockstart 0
-    set clockedges {}
-    set datastart 1
+    set datastart 0
     set dataedges {}
     set rule removal
     set trigger {}
 
+    # A pulse of the clock itself shows only a D that moved after the
+    # cycle's last edge, because that edge stores D.
     if {$gate && $level eq "low"} {
-        # the open gate latches GATE low, then CLK rises and GATE rises
-        set clockedges [list [list 0.2e-9 rise $fast]]
-        set datastart 0
-        set dataedges [list [list 0.5e-9 rise $fast]]
+        # GATE low is latched, then rises while CLK is high
+        set clockstart 1
+        set dataedges [list [list $after rise $fast]]
         set rule flipflop
         set trigger [list $clock rise]
+        set iq 0
     } elseif {$gate} {
         # GATE high throughout; GCLK must give the whole pulse
+        set clockstart 0
+        set datastart 1
         set rule gated_pulse
         set trigger [list $clock rise]
+        set iq 1
     } elseif {$latch && $pin eq $clock} {
-        # the open latch stores 0 and closes, then D rises
-        set clockstart [alcorn::latch::openlevel $cell]
-        set clockedges [list [list 0.2e-9 [alcorn::latch::closing $cell] $fast]]
-        set datastart 0
-        set dataedges [list [list 0.5e-9 rise $fast]]
+        # the latch stores 0 and closes, then D rises
+        set clockstart [expr {![alcorn::latch::openlevel $cell]}]
+        set dataedges [list [list $after rise $fast]]
         set rule flipflop
         set trigger [list $clock [dict get $cell opening]]
+        set iq 0
     } elseif {$latch} {
-        # the open latch takes 1 once its clear is released, closes, and D falls
-        set clockstart [alcorn::latch::openlevel $cell]
-        set clockedges [list [list 0.6e-9 [alcorn::latch::closing $cell] $fast]]
-        set dataedges [list [list 0.8e-9 fall $fast]]
+        # the latch takes 1 once its clear is released, closes, and D falls
+        set clockstart [expr {![alcorn::latch::openlevel $cell]}]
+        set datastart 1
+        set dataedges [list [list $after fall $fast]]
+        set iq 1
     } elseif {$pin eq $clock} {
-        # a low pulse stores D on its trailing edge
+        # a high pulse stores a D that rose while CLK was high before it,
+        # a low pulse one that rose after the cycle's rise
         set clockstart [expr {$level eq "low"}]
+        set dataedges [list [list [expr {$clockstart ? $after : $turn}] rise $fast]]
         set rule flipflop
         set trigger [list $clock rise]
+        set iq 0
     } else {
-        # Q is clocked to 1 (0 before a preset pulse), then CLK and D take
-        # the side state
+        # Q is clocked to 1 (0 before a preset pulse), then D takes the
+        # side state
+        set clockstart [expr {[dict exists $side $clock] && [dict get $side $clock]}]
         set datastart [expr {!$preset}]
-        set clockedges [list [list 0.5e-9 rise $fast] [list 1.5e-9 fall $fast]]
-        if {[dict exists $side $clock] && [dict get $side $clock]} {
-            lappend clockedges [list 2.5e-9 rise $fast]
-        }
+        set iq [expr {!$preset}]
         if {[dict exists $side $data] && [dict get $side $data] == $preset} {
-            set dataedges [list [list 3e-9 [expr {$preset ? "rise" : "fall"}] $fast]]
+            set dataedges [list [list [expr {$clockstart ? $after : $turn}] [expr {$preset ? "rise" : "fall"}] $fast]]
         }
     }
-    set relative [list [list $clock $clockstart $clockedges {}] [list $data $datastart $dataedges {}]]
+    set relative [list [list $clock $clockstart [cycle $clockstart $fast] {}] [list $data $datastart $dataedges {}]]
     if {$clear ne {}} {
         lappend relative [list $clear 0 $release {}]
     }
@@ -353,10 +509,19 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
     # the pulsed pin keeps its preparing edges
     set index [lsearch -index 0 $relative $pin]
     lset relative $index 3 [list [list pulse 0.0 $slew]]
-    set begin [expr {[prepared $relative] + $lead}]
+    set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew [format %.6g $slew], $history"
+    set planned [finish $relative $clock $history [dict create iq $iq]]
+    set relative [dict get $planned sources]
+    set saved $alcorn::recheck::quiet
+    if {$quiet ne {}} {
+        set alcorn::recheck::quiet $quiet
+    }
+    try {
+        set begin [first $title $relative $clock $history]
+    } finally {
+        set alcorn::recheck::quiet $saved
+    }
     set placed [place $relative $begin]
-    set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew [format %.6g $slew], from rest"
-    guard $title $placed $low $high
     if {$rule in {flipflop gated_pulse}} {
         set from [expr {$begin - 1e-12}]
         set stop [expr {$begin + $high + $r + $rest}]
@@ -364,7 +529,11 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
         set from [expr {$begin + $high + $r + 1e-9}]
         set stop [expr {$from + $rest}]
     }
-    set built [build $ctx $title $placed $stop $from [lindex [dict get $cell outputs] 0] $trigger 0 $low]
+    set built [build $ctx $title $placed $stop $from [lindex [dict get $cell outputs] 0] $trigger 0 $low \
+        $history [dict get $planned level] $iq]
+    if {$history eq "clocked"} {
+        guard $title [dict get $built deck] $placed $clock $low $high
+    }
     dict set built rule $rule
     dict set built rail $preset
     dict set built sources $placed
@@ -372,11 +541,12 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {lead {}}
 }
 
 # JOBS
-# One ngspice process per job, run by 'bin/alcorn trial' from rest with
-# no saved state. Every job first runs its own relaxed trial; a decide
-# job then runs the trials 5 ps (the verify margin) to either side of
-# the model value, a bisect job bisects around it to TOLERANCE. Both kinds of one pair use
-# the same deck, whose range covers the bisection's widenings.
+# One ngspice process per job and history, run by 'bin/alcorn trial'
+# from time zero with no saved state. Every job first runs its own
+# relaxed trial; a decide job then runs the trials 5 ps (the verify
+# margin) to either side of the model value, a bisect job bisects around
+# it to TOLERANCE. Both kinds of one pair use the same deck, whose range
+# covers the bisection's widenings.
 proc alcorn::recheck::range {model relaxed {least {}}} {
     variable half
     variable reach
@@ -403,6 +573,9 @@ proc alcorn::recheck::settings {ctx built kind model relaxed bracket low high ru
     set bracket [lmap value $bracket {{*}$round $value}]
     set settings [dict create mode $kind saved 0 rule $rule expect $expect rail $rail vdd [dict get $ctx vdd] \
         offset $relaxed passing high low $low high $high stop [dict get $built stop] commands [dict get $built commands]]
+    if {[dict exists $built start] && [dict get $built start] ne {}} {
+        dict set settings start [dict get $built start]
+    }
     switch -- $kind {
         decide {
             dict set settings trials [list [{*}$round [expr {$model + $margin}]] [{*}$round [expr {$model - $margin}]]]
@@ -423,26 +596,26 @@ proc alcorn::recheck::job {dir deck settings} {
 }
 
 # A constraint job at a pair {pinslew clockslew} in ns, MODEL in ns
-proc alcorn::recheck::constraintjob {ctx table pair model kind dir} {
+proc alcorn::recheck::constraintjob {ctx table pair model kind dir {history clocked}} {
     lassign $pair pinslew clockslew
     set sp [expr {$pinslew * 1e-9}]
     set sc [expr {$clockslew * 1e-9}]
     set value [expr {$model * 1e-9}]
     set relaxed [alcorn::constraint::relaxed $sp $sc]
     lassign [range $value $relaxed] bracket low high
-    set built [deck $ctx $table $sp $sc $low $high]
+    set built [deck $ctx $table $sp $sc $low $high $history]
     set settings [settings $ctx $built $kind $value $relaxed $bracket $low $high \
         [dict get $table rule] [dict get $table expect] [alcorn::constraint::rail $table]]
     return [job $dir [dict get $built deck] $settings]
 }
 
 # A pulse-width job at SLEW in ns, MODEL in ns. Widths stay above 1 ps.
-proc alcorn::recheck::pulsejob {ctx pin level side slew model kind dir} {
+proc alcorn::recheck::pulsejob {ctx pin level side slew model kind dir {history clocked}} {
     set s [expr {$slew * 1e-9}]
     set value [expr {$model * 1e-9}]
     set relaxed [expr {1e-9 + [alcorn::char::ramp $s]}]
     lassign [range $value $relaxed 1e-12] bracket low high
-    set built [pulsedeck $ctx $pin $level $s $low $high $side]
+    set built [pulsedeck $ctx $pin $level $s $low $high $side $history]
     set settings [settings $ctx $built $kind $value $relaxed $bracket $low $high \
         [dict get $built rule] 1 [dict get $built rail]]
     return [job $dir [dict get $built deck] $settings]
@@ -644,7 +817,10 @@ proc alcorn::recheck::listed {plan points} {
 proc alcorn::recheck::row {label plan points figures} {
     set within [llength [lsearch -all -exact [dict get $plan verdicts] within]]
     set verdict [expr {$within == [llength $points] ? "pass" : "FAIL"}]
-    lassign [alcorn::verify::largest $figures] point error model direct
-    return [format "| %s | %d | %d | %s | %s ns | %.4f | %.4f | %+.1f ps | %s |" $label [llength $points] $within \
-        [listed $plan $points] [join $point {, }] $model $direct $error $verdict]
+    lassign [alcorn::verify::largest $figures] point error model direct each
+    set histories [join [lmap history {clocked rest} {
+        expr {[dict exists $each $history] ? [format %.4f [dict get $each $history]] : "-"}
+    }] {, }]
+    return [format "| %s | %d | %d | %s | %s ns | %.4f | %.4f | %s | %+.1f ps | %s |" $label [llength $points] $within \
+        [listed $plan $points] [join $point {, }] $model $direct $histories $error $verdict]
 }

@@ -66,7 +66,7 @@ proc alcorn::release::assemble {corner verdicts command} {
         }
         set errors [lmap row [dict get $verdict missed] {
             set cells [lmap cell [split [string trim $row |] |] {string trim $cell}]
-            list [lindex $cells 0] [lindex $cells end-1]
+            list [lindex $cells 0] "[lindex $cells end-1][byhistory $cells]"
         }]
         set tables [arcmisses $verdict]
         set result {}
@@ -90,6 +90,24 @@ proc alcorn::release::assemble {corner verdicts command} {
         return [list {} [concat $rows [list "alcorn:liberty:$corner/present  no cell of $corner passed our own checks"]]]
     }
     return [list [alcorn::liberty::library $corner $results {} $command] $rows]
+}
+
+# The error in each history of a constraint check row, whose model and
+# per-history boundaries stand in its sixth and eighth cells
+proc alcorn::release::byhistory {cells} {
+    if {[llength $cells] != 10 || ![regexp {^(\S+), (\S+)$} [lindex $cells 7] -> clocked rest]} {
+        return {}
+    }
+    set model [lindex $cells 5]
+    set parts {}
+    foreach history {clocked rest} {
+        set value [set $history]
+        if {![string is double -strict $value] || ![string is double -strict $model]} {
+            return {}
+        }
+        lappend parts [format "%s %+.1f ps" $history [expr {1000 * ($model - $value)}]]
+    }
+    return " ([join $parts {, }])"
 }
 
 # The setup, hold, recovery and removal arcs that would lose every table

@@ -173,7 +173,7 @@ proc alcorn::verify::modelvalues {library cell points arcs dir} {
 proc alcorn::verify::direct {ctx points chosen dir} {
     set cell [dict get $ctx cell]
     if {[dict get $cell group] ne "ff"} {
-        return [latchdirect $ctx $points $dir]
+        return [latchdirect $ctx $points $chosen $dir]
     }
     lassign [dict get $cell outputs] q qn
     set states [lsort -unique [concat {*}[dict values $chosen]]]
@@ -187,7 +187,7 @@ proc alcorn::verify::direct {ctx points chosen dir} {
     }
     set presets {}
     if {[dict get $cell preset] ne {}} {
-        set presets [alcorn::char::slowest $ctx preset]
+        set presets [slowest $ctx preset]
         set presetstates [lsort -unique [concat {*}[dict values $presets]]]
         lappend dirs {*}[clearruns $ctx $points $presetstates $dir preset]
     }
@@ -252,7 +252,7 @@ proc alcorn::verify::clearpoint {cell chosen dir {which clear}} {
 
 # A latch's points from its enable and data decks, a clock gate's from
 # its clock deck
-proc alcorn::verify::latchdirect {ctx points dir} {
+proc alcorn::verify::latchdirect {ctx points chosen dir} {
     set cell [dict get $ctx cell]
     set output [lindex [dict get $cell outputs] 0]
     set dirs {}
@@ -267,7 +267,6 @@ proc alcorn::verify::latchdirect {ctx points dir} {
     }
 
     # the clear arcs, each point the largest over the chosen states
-    set chosen [expr {[dict get $cell clear] eq {} ? {} : [alcorn::char::slowest $ctx]}]
     set states [lsort -unique [concat {*}[dict values $chosen]]]
     alcorn::jobs::run [concat $dirs [clearruns $ctx $points $states $dir]]
 
@@ -290,13 +289,34 @@ proc alcorn::verify::latchdirect {ctx points dir} {
     return $result
 }
 
+# SIDE STATES
+# The characterisation's probes give the side states only when every one
+# of them has finished. Otherwise, as on a fresh clone or after a stopped
+# build, the same probes run under build/verify, because a probe folder
+# without its done file may hold a half-written output.
+proc alcorn::verify::slowest {ctx {which clear}} {
+    set finished 1
+    foreach side [alcorn::char::sides $ctx] {
+        foreach end {0 1} {
+            if {![alcorn::jobs::finished [alcorn::char::probedir $ctx $which $side $end]]} {
+                set finished 0
+            }
+        }
+    }
+    if {!$finished} {
+        dict set ctx dir [alcorn::path build verify [dict get $ctx corner] [dict get $ctx cell name]]
+        alcorn::jobs::run [alcorn::char::probejobs $ctx $which]
+    }
+    return [alcorn::char::slowest $ctx $which]
+}
+
 proc alcorn::verify::unseen {cellname corner library} {
     set ctx [alcorn::char::context $cellname $corner]
     set cell [dict get $ctx cell]
     set dir [alcorn::path build verify $corner $cellname unseen]
     lassign [dict get $ctx grids delay] index1 index2
     set points [points $index1 $index2]
-    set chosen [expr {[dict get $cell clear] eq {} ? {} : [alcorn::char::slowest $ctx]}]
+    set chosen [expr {[dict get $cell clear] eq {} ? {} : [slowest $ctx]}]
     set arcs [lmap arc [dict get $cell arcs] {
         expr {[dict get $arc type] in {rising_edge falling_edge clear preset combinational} ? $arc : [continue]}
     }]
@@ -332,9 +352,16 @@ proc alcorn::verify::unseen {cellname corner library} {
 }
 
 proc alcorn::cmd::verify {cellname corner args} {
-    set options [alcorn::options $args [list library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib] report {}]]
+    set options [alcorn::options $args [list library [alcorn::path build liberty sample sg13g2_alcorn_$corner.lib] report {} jobs 0]]
     set library [file normalize [dict get $options library]]
     set report [dict get $options report]
+    set jobs [dict get $options jobs]
+    if {![string is integer -strict $jobs] || $jobs < 0} {
+        alcorn::usage "--jobs must be a count, not '$jobs'"
+    }
+    if {$jobs > 0} {
+        set ::env(ALCORN_JOBS) $jobs
+    }
     if {![file exists $library]} {
         alcorn::fail "$library: no library to verify"
     }
@@ -543,9 +570,9 @@ proc alcorn::verify::decide {passing failing} {
 proc alcorn::verify::checkjob {ctx view point model kind dir} {
     if {[dict get $view kind] eq "pulse"} {
         return [alcorn::recheck::pulsejob $ctx [dict get $view pin] [dict get $view level] [dict get $view side] \
-            [lindex $point 0] $model $kind $dir]
+            [lindex $point 0] $model $kind $dir [dict get $view history]]
     }
-    return [alcorn::recheck::constraintjob $ctx [dict get $view table] $point $model $kind $dir]
+    return [alcorn::recheck::constraintjob $ctx [dict get $view table] $point $model $kind $dir [dict get $view history]]
 }
 
 proc alcorn::verify::checkresult {dir name} {
@@ -560,7 +587,7 @@ proc alcorn::verify::checkresult {dir name} {
 # COUNT pairs a table (at least its intervals); EVERY bisects all of them.
 # ONLY, when given, limits the check to the tables it names: constraint
 # tables by name, pulse-width tables as PIN_LEVEL (CLK_high).
-proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}}} {
+proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}} {histories {clocked rest}}} {
     set cell [alcorn::cell::load $cellname]
     set all [alcorn::constraint::tables $cell]
     set pulsenames {}
@@ -632,7 +659,10 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
             set first [lindex $names 0]
             set views {}
             foreach name $names {
-                dict set views $name [dict create kind constraint table [dict get $present $name] dir [file join $dir $name]]
+                foreach history $histories {
+                    dict set views [list $name $history] [dict create kind constraint table [dict get $present $name] \
+                        history $history dir [file join $dir $name $history]]
+                }
             }
             dict set checks $key [dict create label [join $names " and "] points [dict get $pairs $first] \
                 models [lmap pair [dict get $pairs $first] {dict get $model $first $pair}] views $views]
@@ -643,9 +673,11 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
         dict for {name table} $pulses {
             set views {}
             foreach side [dict get $table sides] {
-                set folder [file join $dir pulse $name {*}[expr {$side eq {} ? {} : [alcorn::char::sidename $side]}]]
-                dict set views [list $name $side] [dict create kind pulse pin [dict get $table pin] \
-                    level [dict get $table level] side $side dir $folder]
+                foreach history $histories {
+                    set folder [file join $dir pulse $name {*}[expr {$side eq {} ? {} : [alcorn::char::sidename $side]}] $history]
+                    dict set views [list $name $side $history] [dict create kind pulse pin [dict get $table pin] \
+                        level [dict get $table level] side $side history $history dir $folder]
+                }
             }
             dict set checks $name [dict create label "min_pulse_width $name" \
                 points [lmap slew [dict get $slews $name] {list $slew}] \
@@ -694,10 +726,16 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
     dict for {key check} $checks {
         set figures [lmap k [dict get $plans $key bisect] {
             set value [lindex [dict get $check models] $k]
-            set direct [::tcl::mathfunc::max {*}[lmap view [dict values [dict get $check views]] {
-                expr {1e9 * [checkresult [file join [dict get $view dir] b$k] value]}
-            }]]
-            list [lindex [dict get $check points] $k] [expr {1000 * ($value - $direct)}] $value $direct
+            set each {}
+            dict for {name view} [dict get $check views] {
+                set boundary [expr {1e9 * [checkresult [file join [dict get $view dir] b$k] value]}]
+                set history [dict get $view history]
+                if {![dict exists $each $history] || $boundary > [dict get $each $history]} {
+                    dict set each $history $boundary
+                }
+            }
+            set direct [::tcl::mathfunc::max {*}[dict values $each]]
+            list [lindex [dict get $check points] $k] [expr {1000 * ($value - $direct)}] $value $direct $each
         }]
         set row [alcorn::recheck::row [dict get $check label] [dict get $plans $key] [dict get $check points] $figures]
         if {[string match {*| FAIL |} $row]} {
@@ -706,7 +744,7 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
         lappend rows $row
     }
     foreach name $absent {
-        lappend rows "| $name | left out of the library | | | | | | | |"
+        lappend rows "| $name | left out of the library | | | | | | | | |"
     }
     return [list $failed $rows]
 }
@@ -735,9 +773,9 @@ proc alcorn::cmd::constraints {args} {
     set which [expr {$every ? "Every pair is bisected to 1 ps." :
         "The first pair of each table is bisected to 1 ps for its figure, and so is the first missed pair on each side of the model (the passing side where the passing trial failed, the failing side where the failing trial passed). Other misses are listed with the outcomes of their passing and failing trials."}]
     set lines [list "# Constraints of $cellname at $corner at unseen slew pairs" "" \
-        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. Every trial is a transient of its own from time zero, with no saved state and at least 10 ns of quiet time between the last preparing ramp and the first trial ramp. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at seeded slews of a pulse-width table (four at least, one in every interval), the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. Where a table is the larger of several views or side states, the passing trial must pass in each and the failing trial must fail in one. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. $which The largest error of the bisections is given." "" \
-        "| table | points | within 5 ps | missed, not bisected | bisected point | model (ns) | ngspice (ns) | error | verdict |" \
-        "|---|---|---|---|---|---|---|---|---|" {*}$rows]
+        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. Every trial is a transient of its own from time zero with no saved state, in both histories of the library: clocked, where a cycle of the cell's own clock or enable stores the value and its last edge ends exactly 5 ns before the first trial ramp, and rest, from the operating point with every input at its level before the trial and .nodeset on the closed latches. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at seeded slews of a pulse-width table (four at least, one in every interval), the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. The passing trial must pass in both histories and in every view or side state of the table, and the failing trial must fail in at least one, each with its own relaxed trial. The bisected boundary is the largest over them, and the largest of each history is given beside it. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. $which The largest error of the bisections is given." "" \
+        "| table | points | within 5 ps | missed, not bisected | bisected point | model (ns) | ngspice (ns) | clocked, rest (ns) | error | verdict |" \
+        "|---|---|---|---|---|---|---|---|---|---|" {*}$rows]
     alcorn::report [alcorn::path build verify $corner $cellname constraints.md] [dict get $options report] "[join $lines \n]\n"
     if {$failed > 0} {
         alcorn::fail "$cellname $corner: $failed constraint tables miss at unseen pairs"

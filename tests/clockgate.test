@@ -149,26 +149,30 @@ test liberty-5 {both CLK pulse widths on CLK} -body {
 } -result {0.151 0.161}
 
 # CLK PULSES
-# The high pulse runs with GATE high from the start; before the low
-# pulse CLK rises at 0.2 ns with GATE latched low and GATE rises at 0.5 ns.
+# The high pulse runs with GATE high from the start after a CLK cycle of
+# 1 ns to 3 ns; before the low pulse CLK falls at 1 ns and rises at 3 ns
+# with GATE latched low, and GATE rises at 3.5 ns.
 test pulse-1 {the high CLK pulse keeps GATE high and is judged as a gated pulse, the low one lets GATE in} -body {
     set pulsectx [dict create cell $cell vdd 1.50 fast 18.6e-12 levels {in 0.5 out 0.5 low 0.2 high 0.8} \
-        netlist x.spice options {} maxstep 1e-11 section mos_tt temp 25 grids {delay {{0.0186} {0.001}}}]
+        netlist {} options {} maxstep 1e-11 section mos_tt temp 25 grids {delay {{0.0186} {0.001}}}]
     lmap level {high low} {
         set deck [alcorn::constraint::pulsedeck $pulsectx CLK $level 18.6e-12 2e-9]
         list [dict get $deck rule] [lsearch -all -inline -glob [split [dict get $deck prep] \n] {V* PWL*}] \
             [llength [lsearch -all -inline -glob [dict get $deck measures] {meas tran delay *}]]
     }
-} -result {{gated_pulse {{VCLK CLK 0 PWL(0 0.0)} {VGATE GATE 0 PWL(0 1.5)}} 1} {flipflop {{VCLK CLK 0 PWL(0 0.0 2e-10 0.0 2.31e-10 1.5)} {VGATE GATE 0 PWL(0 0.0 5e-10 0.0 5.31e-10 1.5)}} 1}}
+} -result {{gated_pulse {{VCLK CLK 0 PWL(0 0.0 1e-09 0.0 1.031e-09 1.5 3e-09 1.5 3.031e-09 0.0)} {VGATE GATE 0 PWL(0 1.5)}} 1} {flipflop {{VCLK CLK 0 PWL(0 1.5 1e-09 1.5 1.031e-09 0.0 3e-09 0.0 3.031e-09 1.5)} {VGATE GATE 0 PWL(0 0.0 3.5e-09 0.0 3.531e-09 1.5)}} 1}}
 
-test pulse-2 {the check's decks from rest do the same} -body {
+test pulse-2 {the check's decks do the same in both histories} -body {
     set pulsectx [dict create cell $cell vdd 1.50 fast 18.6e-12 levels {in 0.5 out 0.5 low 0.2 high 0.8} \
-        netlist x.spice options {} maxstep 1e-11 section mos_tt temp 25 grids {delay {{0.0186} {0.001}}}]
+        netlist {} options {} maxstep 1e-11 section mos_tt temp 25 grids {delay {{0.0186} {0.001}}}]
     lmap level {high low} {
-        set built [alcorn::recheck::pulsedeck $pulsectx CLK $level 18.6e-12 1e-10 2e-9]
-        list [dict get $built rule] [llength [lsearch -all -inline -glob [dict get $built commands] {meas tran delay *CLK*rise=1*}]]
+        lmap history {clocked rest} {
+            set built [alcorn::recheck::pulsedeck $pulsectx CLK $level 18.6e-12 1e-10 2e-9 {} $history]
+            list [dict get $built rule] [llength [lsearch -all -inline -glob [dict get $built commands] {meas tran delay *CLK*rise=1*}]] \
+                [dict get $built start]
+        }
     }
-} -result {{gated_pulse 1} {flipflop 1}}
+} -result {{{gated_pulse 1 {}} {gated_pulse 1 {GCLK 0}}} {{flipflop 1 {}} {flipflop 1 {GCLK 0}}}}
 
 foreach name {trials square gateresults} {
     rename $name {}

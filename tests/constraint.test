@@ -301,15 +301,18 @@ test relaxed-latch {each row of a latch setup table takes its own relaxed delay}
     alcorn::writefile [file join $base prep prep.ic] ".ic v(x1.net1)=0\n"
     alcorn::writefile [file join $base relaxed pin_0p0186 result.tcl] "delay 1.207e-10"
     alcorn::writefile [file join $base relaxed pin_2p5074 result.tcl] "delay 2.61e-10"
+    alcorn::writefile [file join $base relaxed rest_pin_0p0186 result.tcl] "delay 1.198e-10"
+    alcorn::writefile [file join $base relaxed rest_pin_2p5074 result.tcl] "delay 2.6e-10"
     set result {}
     foreach pinslew {0.0186 2.5074} i {0 1} {
         foreach clockslew {0.0186 2.5074} j {0 1} {
             set dir [alcorn::constraint::entryjob $ctx $table $base $pinslew $clockslew 0.1 [file join $base e${i}_$j]]
-            lappend result [dict get [alcorn::readfile [file join $dir job.tcl]] relaxed]
+            set settings [alcorn::readfile [file join $dir job.tcl]]
+            lappend result [list [dict get $settings relaxed] [dict get $settings rest relaxed]]
         }
     }
     set result
-} -result {1.207e-10 1.207e-10 2.61e-10 2.61e-10}
+} -result {{1.207e-10 1.198e-10} {1.207e-10 1.198e-10} {2.61e-10 2.6e-10} {2.61e-10 2.6e-10}}
 
 test relaxed-missing {an entry whose relaxed trial has not run fails} -body {
     set ctx [chartest::context [file join $scratch lone] "" {0.0186}]
@@ -689,8 +692,9 @@ test single-1 {the staged trial and a single deck agree 2 ps either side of a ho
     set base [file join $scratch single hold_rise]
     ran [alcorn::constraint::prepjob $ctx $table $base]
     ran [alcorn::constraint::relaxedjob $ctx $table $base {clock 0.0186}]
+    ran [alcorn::constraint::relaxedjob $ctx $table $base {clock 0.0186} rest]
     set dir [ran [alcorn::constraint::entryjob $ctx $table $base 0.0186 0.0186 $guess [file join $base e0_0]]]
-    set value [alcorn::char::entry $dir]
+    set value [alcorn::char::entry $dir clocked]
     set offsets [list [expr {$value + 2e-12}] [expr {$value - 2e-12}]]
     set settings [alcorn::readfile [file join $dir job.tcl]]
     set staged [judgements [file join $dir deck.sp] $settings $offsets 0]

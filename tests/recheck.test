@@ -9,118 +9,129 @@ set cellnames {sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2
 
 # QUIET TIME
 # Read back from a job folder: the PWL corners of every source at OFF,
-# each ramp as {start end moves}, where moves says that its times hold
-# the offset.
+# each ramp as {node start end moves}, where moves says that its times
+# hold the offset (every trial ramp, whose clock edge moves with it).
 proc ramps {deck off} {
     set result {}
     foreach line [split $deck \n] {
         if {![regexp {^V(\S+) (\S+) 0 PWL\((.*)\)$} $line -> name node text]} continue
         set words $text
-        set values [chartest::points $deck $node $off]
+        set values [lmap word [chartest::points $deck $node $off] {expr {$word}}]
         foreach {t0 v0} [lrange $values 0 end-2] {t1 v1} [lrange $values 2 end] \
             {w0 x0} [lrange $words 0 end-2] {w1 x1} [lrange $words 2 end] {
             if {$t1 eq "" || $v0 == $v1} continue
-            lappend result [list $t0 $t1 [expr {[string match *off* $w0] || [string match *off* $w1]}]]
+            lappend result [list $node $t0 $t1 [expr {[string match *off* $w0] || [string match *off* $w1]}]]
         }
     }
-    return [lsort -real -index 0 $result]
+    return [lsort -real -index 1 $result]
 }
 
-# The longest time at which no source moves, as {length end}, counted
-# from time zero, and whether every moving ramp comes after it
-proc quietest {ramps} {
+# The quiet time from the end of the clock's last preparing ramp to the
+# first trial ramp, the other pins whose preparing ramps end after the
+# clock's, and the end of the last ramp
+proc clockquiet {ramps clock} {
+    set end {}
+    set first {}
     set busy 0.0
-    set best {0 0}
     foreach ramp $ramps {
-        lassign $ramp start end
-        if {$start - $busy > [lindex $best 0]} {
-            set best [list [expr {$start - $busy}] $start]
-        }
-        set busy [expr {max($busy, $end)}]
-    }
-    set after 1
-    foreach ramp $ramps {
-        if {[lindex $ramp 2] && [lindex $ramp 0] < [lindex $best 1]} {
-            set after 0
+        lassign $ramp node start stop moves
+        set busy [expr {max($busy, $stop)}]
+        if {$moves} {
+            set first [expr {$first eq {} ? $start : min($first, $start)}]
+        } elseif {$node eq $clock} {
+            set end [expr {$end eq {} ? $stop : max($end, $stop)}]
         }
     }
-    return [list {*}$best $after $busy]
+    set late [lsort -unique [lmap ramp $ramps {
+        lassign $ramp node start stop moves
+        expr {!$moves && $end ne {} && $stop > $end + 1e-15 ? $node : [continue]}
+    }]]
+    return [list [expr {$end eq {} ? {} : $first - $end}] $late $busy]
 }
 
-# Every deck at the largest slews of its table, at both ends of its job's
-# offset range: the shortest quiet time, and the tables that break a rule
+# Every deck at the largest slews of its table, in both histories, at
+# both ends of its job's offset range: the clocked quiet times seen, and
+# the decks that break a rule
 proc survey {cellname} {
     set ctx [chartest::corner $cellname slow_1p08V_125C]
+    set clock [dict get $ctx cell clock]
     set jobs {}
-    dict for {name table} [alcorn::constraint::tables [dict get $ctx cell]] {
-        lassign [dict get $ctx grids $name] index1 index2
-        lappend jobs $name [alcorn::recheck::constraintjob $ctx $table [list [lindex $index1 end] [lindex $index2 end]] \
-            0.0 bisect [file join $::scratch survey $cellname $name]]
-    }
-    set slew [lindex [dict get $ctx grids pulse] 0 end]
-    dict for {name table} [alcorn::recheck::pulsetables $ctx] {
-        foreach side [dict get $table sides] {
-            lappend jobs "$name [join $side]" [alcorn::recheck::pulsejob $ctx [dict get $table pin] [dict get $table level] \
-                $side $slew 0.3 bisect [file join $::scratch survey $cellname $name [alcorn::char::sidename $side]]]
+    foreach history {clocked rest} {
+        dict for {name table} [alcorn::constraint::tables [dict get $ctx cell]] {
+            lassign [dict get $ctx grids $name] index1 index2
+            lappend jobs "$name $history" [alcorn::recheck::constraintjob $ctx $table [list [lindex $index1 end] [lindex $index2 end]] \
+                0.0 bisect [file join $::scratch survey $cellname $name $history] $history]
+        }
+        set slew [lindex [dict get $ctx grids pulse] 0 end]
+        dict for {name table} [alcorn::recheck::pulsetables $ctx] {
+            foreach side [dict get $table sides] {
+                lappend jobs "$name [join $side] $history" [alcorn::recheck::pulsejob $ctx [dict get $table pin] [dict get $table level] \
+                    $side $slew 0.3 bisect [file join $::scratch survey $cellname $name [alcorn::char::sidename $side] $history] $history]
+            }
         }
     }
-    set shortest {}
+    set quiets {}
     set wrong {}
     foreach {name dir} $jobs {
         set deck [alcorn::readfile [file join $dir deck.sp]]
         set settings [alcorn::readfile [file join $dir job.tcl]]
-        if {[regexp -nocase -line {^\s*\.(ic|nodeset)\M|\muic\M} $deck]} {
+        set rest [string match "* rest" $name]
+        if {[regexp -nocase -line {^\s*\.ic\M|\muic\M} $deck]} {
             lappend wrong "$name: saved state"
         }
+        if {(!$rest && [regexp -line {^\.nodeset } $deck]) || $rest != [dict exists $settings start]} {
+            lappend wrong "$name: nodesets or start levels in the wrong history"
+        }
         foreach off [list [dict get $settings low] [dict get $settings high]] {
-            lassign [quietest [ramps $deck $off]] length end after busy
-            if {$shortest eq {} || $length < $shortest} {
-                set shortest $length
+            lassign [clockquiet [ramps $deck $off] $clock] quiet late busy
+            if {$rest && $quiet ne {}} {
+                lappend wrong "$name: a preparing edge at rest"
             }
-            if {!$after} {
-                lappend wrong "$name: a moving ramp before the quiet time at $off"
+            if {!$rest} {
+                lappend quiets [format %.6f [expr {$quiet * 1e9}]]
             }
             if {$busy >= [dict get $settings stop]} {
                 lappend wrong "$name: stops before its last ramp at $off"
             }
         }
     }
-    return [list [expr {$shortest >= 10e-9 - 1e-15}] $wrong [expr {[llength $jobs] / 2}]]
+    return [list [lsort -unique $quiets] $wrong [expr {[llength $jobs] / 4}]]
 }
 
 foreach cellname $cellnames {
-    test quiet-$cellname "every check deck of $cellname keeps 10 ns of quiet time at the largest slews" -body {
+    test quiet-$cellname "every clocked check deck of $cellname ends its cycle exactly 5 ns before the trial, and every rest deck starts from its operating point" -body {
         survey $cellname
-    } -match glob -result {1 {} *}
+    } -match glob -result {5.000000 {} *}
 }
 
 test quiet-count {the survey reaches the views, the preset, the non-sequential tables, the clear of the latch and every pulse state} -body {
     lmap cellname {sg13g2_dllrq_1 sg13g2_sdfbbp_1} {lindex [survey $cellname] 2}
 } -result {8 32}
 
-proc shortdeck {cellname name lead} {
+proc shortdeck {cellname name quiet} {
     set ctx [chartest::corner $cellname slow_1p08V_125C]
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] $name]
-    alcorn::recheck::deck $ctx $table 2.5074e-9 2.5074e-9 -1e-9 5e-9 $lead
+    alcorn::recheck::deck $ctx $table 2.5074e-9 2.5074e-9 -1e-9 5e-9 clocked $quiet
 }
 
-test quiet-short {a deck 1 ps short of 10 ns is refused, at exactly 10 ns it is built} -body {
-    list [flowerror {shortdeck sg13g2_dfrbp_1 hold_rise 9.999e-9}] \
-        [flowerror {shortdeck sg13g2_dllrq_1 removal_rise 9.999e-9}] \
-        [flowerror {shortdeck sg13g2_dfrbp_1 setup_rise 9.999e-9}] \
-        [dict exists [shortdeck sg13g2_dfrbp_1 hold_rise 10e-9] deck]
-} -result {{sg13g2_dfrbp_1 hold_rising D rise, slews 2.5074e-09 2.5074e-09, from rest: 9.9990 ns of quiet time at offset -1.0000 ns, less than 10 ns} {sg13g2_dllrq_1 removal_rising RESET_B rise, slews 2.5074e-09 2.5074e-09, from rest: 9.9990 ns of quiet time at offset -1.0000 ns, less than 10 ns} {sg13g2_dfrbp_1 setup_rising D rise, slews 2.5074e-09 2.5074e-09, from rest: 9.9990 ns of quiet time at offset 5.0000 ns, less than 10 ns} 1}
+test quiet-short {a deck whose cycle ends 4.9 ns or 5.1 ns before the trial is refused, at 5 ns it is built} -body {
+    list [flowerror {shortdeck sg13g2_dfrbp_1 hold_rise 4.9e-9}] \
+        [flowerror {shortdeck sg13g2_dllrq_1 removal_rise 5.1e-9}] \
+        [flowerror {shortdeck sg13g2_lgcp_1 setup_rise 4.9e-9}] \
+        [dict exists [shortdeck sg13g2_dfrbp_1 hold_rise 5e-9] deck]
+} -result {{sg13g2_dfrbp_1 hold_rising D rise, slews 2.5074e-09 2.5074e-09, clocked: 4.9000 ns of quiet time after the last edge of CLK at offset -1.0000 ns, not 5 ns} {sg13g2_dllrq_1 removal_rising RESET_B rise, slews 2.5074e-09 2.5074e-09, clocked: 5.1000 ns of quiet time after the last edge of GATE_N at offset -1.0000 ns, not 5 ns} {sg13g2_lgcp_1 setup_rising GATE rise, slews 2.5074e-09 2.5074e-09, clocked: 4.9000 ns of quiet time after the last edge of CLK at offset -1.0000 ns, not 5 ns} 1}
 
-test quiet-short-pulse {a pulse deck 1 ps short of 10 ns is refused} -body {
+test quiet-short-pulse {a pulse deck whose cycle ends 4.9 ns before the pulse is refused} -body {
     set ctx [chartest::corner sg13g2_dfrbp_1 slow_1p08V_125C]
-    flowerror {alcorn::recheck::pulsedeck $ctx RESET_B low 2.5074e-9 1e-12 5e-9 {CLK 1 D 0} 9.999e-9}
-} -result {sg13g2_dfrbp_1 min_pulse_width RESET_B low CLK 1 D 0, slew 2.5074e-09, from rest: 9.9990 ns of quiet time at offset 0.0010 ns, less than 10 ns}
+    flowerror {alcorn::recheck::pulsedeck $ctx RESET_B low 2.5074e-9 1e-12 5e-9 {CLK 1 D 0} clocked 4.9e-9}
+} -result {sg13g2_dfrbp_1 min_pulse_width RESET_B low CLK 1 D 0, slew 2.5074e-09, clocked: 4.9000 ns of quiet time after the last edge of CLK at offset 0.0010 ns, not 5 ns}
 
 # RECORDED TRIALS
 # The hold of D rising on sg13g2_dfrbp_1 at slow_1p08V_125C, slews 2.5074
-# ns and 2.5074 ns: the library gives -0.3976 ns, and from rest Q still
-# falls cleanly at -0.4026 ns, so the failing-side trial passes. Written
-# by record.tcl beside the case; trial0.out is the relaxed trial.
+# ns and 2.5074 ns, in the clocked history: the single-history library
+# gave -0.3976 ns, and 5 ns after the cycle Q still falls cleanly at
+# -0.4026 ns, so the failing-side trial passes. Written by record.tcl
+# beside the case; trial0.out is the relaxed trial.
 proc replay {dir blocks} {
     rename alcorn::session::open alcorn::session::realopen
     rename alcorn::session::send alcorn::session::realsend
@@ -174,7 +185,7 @@ test recorded-decision {the library's hold misses on the failing side} -body {
     set plan [alcorn::recheck::plan [list [list $outcomes]]]
     list $outcomes [alcorn::verify::decide {*}$outcomes] [dict get $plan sides] \
         [format %.1f [expr {1e12 * [dict get $result relaxed relaxed]}]]
-} -result {{pass pass} miss failing 818.1}
+} -result {{pass pass} miss failing 818.2}
 
 test recorded-garbled {a garbled line of a recorded trial names the job, offset and line} -body {
     set lines [split [lindex [recorded] 2] \n]
@@ -280,12 +291,17 @@ test row-many {the row lists the misses not bisected with their outcomes, and gi
     set a {{0.1 0.2} 1.5 0.1015 0.1}
     set b {{0.3 0.4} -12.5 0.0875 0.1}
     list [alcorn::recheck::row hold_rise $plan $points [list $a $b]] [alcorn::recheck::row hold_rise $plan $points [list $b $a]]
-} -result [lrepeat 2 {| hold_rise | 9 | 3 | 0.9, 1.0 ns: fail, fail; 1.1, 1.2 ns: pass, pass; 1.3, 1.4 ns: fail, pass; 1.7, 1.8 ns: pass, pass | 0.3, 0.4 ns | 0.0875 | 0.1000 | -12.5 ps | FAIL |}]
+} -result [lrepeat 2 {| hold_rise | 9 | 3 | 0.9, 1.0 ns: fail, fail; 1.1, 1.2 ns: pass, pass; 1.3, 1.4 ns: fail, pass; 1.7, 1.8 ns: pass, pass | 0.3, 0.4 ns | 0.0875 | 0.1000 | -, - | -12.5 ps | FAIL |}]
 
 test row-pass {a table within at every point passes, with nothing listed} -body {
     set plan [alcorn::recheck::plan {{{pass fail}} {{pass fail}}}]
     alcorn::recheck::row "setup_rise_SCE_D0 and setup_rise_SCE_D1" $plan {{0.1 0.2} {0.3 0.4}} {{{0.1 0.2} 2.4 0.1024 0.1}}
-} -result {| setup_rise_SCE_D0 and setup_rise_SCE_D1 | 2 | 2 | none | 0.1, 0.2 ns | 0.1024 | 0.1000 | +2.4 ps | pass |}
+} -result {| setup_rise_SCE_D0 and setup_rise_SCE_D1 | 2 | 2 | none | 0.1, 0.2 ns | 0.1024 | 0.1000 | -, - | +2.4 ps | pass |}
+
+test row-histories {the boundary of each history stands beside the larger one} -body {
+    set plan [alcorn::recheck::plan {{{pass fail} {pass fail}}}]
+    alcorn::recheck::row hold_rise $plan {{0.1 0.2}} {{{0.1 0.2} -1.5 0.1 0.1015 {clocked 0.0932 rest 0.1015}}}
+} -result {| hold_rise | 1 | 1 | none | 0.1, 0.2 ns | 0.1000 | 0.1015 | 0.0932, 0.1015 | -1.5 ps | pass |}
 
 test row-release {a failed row still gives the release its table names, error and verdict} -body {
     set row [alcorn::recheck::row "min_pulse_width RESET_B_low" [alcorn::recheck::plan {{{pass pass}}}] {{0.7}} {{{0.7} 6.2 0.35 0.3438}}]
@@ -404,7 +420,7 @@ test ownpulses-2 {a missing table, slew list, template or cell, a garbled value 
 } -match glob -result {{*nofall.lib: no fall_constraint of the min_pulse_width of sg13g2_lgcp_1 CLK} {*gate.lib: no slews to read the CLK_low table at} {*notemplate.lib: no index_1 of template pulse_3_0} {*nocell.lib: no cell sg13g2_dlhq_1} {*garbled.lib: 'x' in the rise_constraint of sg13g2_lgcp_1 CLK is not a number} {*gate.lib: slew 1.5 lies outside the CLK_high table}}
 
 # CLEANUP
-foreach name {ramps quietest survey shortdeck replay recorded replayed toyjob holdjob gatelib} {
+foreach name {ramps clockquiet survey shortdeck replay recorded replayed toyjob holdjob gatelib} {
     rename $name {}
 }
 chartest::cleanup

@@ -94,6 +94,13 @@ test arc-5 {the same two cells the other way round} -body {
     list [cells $library] [lmap row $rows {lindex $row 0}]
 } -result {sg13g2_dfrbp_2 {flow:cells:sg13g2_dfrbp_2/typ_1p50V_25C/setup_rise alcorn:liberty:sg13g2_dfrbp_1/typ_1p50V_25C/present}}
 
+test arc-histories {a missed table's row gives its error in each history, the larger first} -body {
+    set historyrow {| hold_rise | 12 | 10 | none | 2.3, 2.2 ns | -0.4070 | -0.3990 | -0.4069, -0.3990 | -8.0 ps | FAIL |}
+    lassign [alcorn::release::assemble slow_1p08V_125C [dict create \
+        sg13g2_dfrbp_2 [checked sg13g2_dfrbp_2 [list $historyrow] [list $unseenpass]]] x] library rows
+    set rows
+} -result {{flow:cells:sg13g2_dfrbp_2/slow_1p08V_125C/hold_rise  left out of slow_1p08V_125C by our own checks: hold_rise -8.0 ps (clocked -0.1 ps, rest -8.0 ps)}}
+
 test unchecked-1 {every table of a check left out, by table or by timing type; pulse widths and a kept edge do not count} -body {
     set tables [dict replace [results] cell sg13g2_dfrbp_1]
     list [alcorn::release::unchecked $tables {hold_rise hold_fall}] [alcorn::release::unchecked $tables {hold_rise}] \

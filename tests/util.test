@@ -46,7 +46,7 @@ test usage-1 {each step without its arguments, or with one too many, prints its 
         set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
         list $code [lindex [split $output \n] end] [regexp {while executing} $output]
     }
-} -result {{2 {usage: alcorn char CELL CORNER [--jobs N] [--hosts FILE] [--from CORNER] [--refined TABLES|all]} 0} {2 {usage: alcorn check CELL} 0} {2 {usage: alcorn extract CELL [--mode c|rc] [--cthresh FF] [--rthresh OHM] [--halo UM] [--tau SECONDS...]} 0} {2 {usage: alcorn refine CELL CORNER [--tables TABLES] [--jobs N] [--hosts FILE]} 0} {2 {usage: alcorn verify CELL CORNER [--library FILE] [--report FILE]} 0} {2 {usage: alcorn constraints CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]} 0} {2 {usage: alcorn paths CELL CORNER [--block gated|flops] [--library FILE] [--others FILE] [--report FILE]} 0} {2 {usage: alcorn mapping LIBRARY} 0} {2 {usage: alcorn liberty CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]} 0} {2 {usage: alcorn trial DIR} 0} {2 {usage: alcorn playback CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]} 0} {2 {usage: alcorn inversion CELL typ|slow|fast [--arcs ARCS] [--curves ARCS] [--jobs N] [--check REPORT] [--second 0|1]} 0} {2 {usage: alcorn corners [KIT]} 0} {2 {usage: alcorn char CELL CORNER [--jobs N] [--hosts FILE] [--from CORNER] [--refined TABLES|all]} 0}}
+} -result {{2 {usage: alcorn char CELL CORNER [--jobs N] [--hosts FILE] [--from CORNER] [--refined TABLES|all]} 0} {2 {usage: alcorn check CELL} 0} {2 {usage: alcorn extract CELL [--mode c|rc] [--cthresh FF] [--rthresh OHM] [--halo UM] [--tau SECONDS...]} 0} {2 {usage: alcorn refine CELL CORNER [--tables TABLES] [--jobs N] [--hosts FILE]} 0} {2 {usage: alcorn verify CELL CORNER [--library FILE] [--report FILE] [--jobs N]} 0} {2 {usage: alcorn constraints CELL CORNER [--library FILE] [--report FILE] [--jobs N] [--pairs N] [--bisect first|all] [--tables TABLES]} 0} {2 {usage: alcorn paths CELL CORNER [--block gated|flops] [--library FILE] [--others FILE] [--report FILE]} 0} {2 {usage: alcorn mapping LIBRARY} 0} {2 {usage: alcorn liberty CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]} 0} {2 {usage: alcorn trial DIR} 0} {2 {usage: alcorn playback CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]} 0} {2 {usage: alcorn inversion CELL typ|slow|fast [--arcs ARCS] [--curves ARCS] [--jobs N] [--check REPORT] [--second 0|1]} 0} {2 {usage: alcorn corners [KIT]} 0} {2 {usage: alcorn char CELL CORNER [--jobs N] [--hosts FILE] [--from CORNER] [--refined TABLES|all]} 0}}
 
 test usage-2 {no step, or an unknown one, lists the steps} -body {
     set status [catch {exec tclsh $bin nokit} output options]

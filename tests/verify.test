@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] helpers.tcl]
+source [file join $casedir char support.tcl]
 set globals [info globals]
 
 set cases [file join $casedir verify]
@@ -317,11 +318,127 @@ test carries-1 {a table is found on its own pin and edge, and a left-out edge is
         [alcorn::verify::carries $text nokit D setup_rising rise_constraint]
 } -result {1 0 1 0 0}
 
+# SIDE STATES
+# sg13g2_dllrq_1 at typ_1p50V_25C in a scratch tree, whose build folder
+# holds only the RC netlist and its check. The probe runs are stood in
+# for by outputs written at once, with the Q fall delay (ps) of each side
+# state from probedelays, so no ngspice runs.
+set sidecell sg13g2_dllrq_1
+set sidecorner typ_1p50V_25C
+
+proc sidetree {name} {
+    set ::savedroot $alcorn::root
+    set alcorn::root [chartest::tree verify-$name]
+    alcorn::writefile [alcorn::path build extract rc $::sidecell.spice] ""
+    alcorn::writefile [alcorn::path build check $::sidecell.txt] "$::sidecell: pass\n"
+    rename alcorn::jobs::run alcorn::jobs::realrun
+    proc alcorn::jobs::run {dirs {workers 0}} {
+        lappend ::ran {*}$dirs
+        foreach dir $dirs {
+            probeoutput $dir [dict get $::probedelays [file tail [file dirname $dir]]]
+        }
+    }
+    set ::ran {}
+    return [alcorn::char::context $::sidecell $::sidecorner]
+}
+
+proc sidesdone {} {
+    rename alcorn::jobs::run {}
+    rename alcorn::jobs::realrun alcorn::jobs::run
+    set alcorn::root $::savedroot
+}
+
+# A finished probe with DELAY at both loads, or the given text as its output
+proc probeoutput {dir delay {text {}}} {
+    if {$text ne {}} {
+        alcorn::writefile [file join $dir out.txt] $text
+    } else {
+        chartest::output $dir [dict create d_Q_fall_0 ${delay}e-12 d_Q_fall_1 ${delay}e-12]
+    }
+    alcorn::writefile [file join $dir done] ""
+}
+
+# The characterisation's own probes, as a finished char step leaves them
+proc charprobes {ctx delays} {
+    foreach side [alcorn::char::sides $ctx] {
+        foreach end {0 1} {
+            probeoutput [alcorn::char::probedir $ctx clear $side $end] [dict get $delays [alcorn::char::sidename $side]]
+        }
+    }
+}
+
+# Run folders below FOLDER, relative to it
+proc under {folder dirs} {
+    lmap dir $dirs {
+        expr {[string first $folder/ $dir] == 0 ? [string range $dir [string length $folder]+1 end] : "outside: $dir"}
+    }
+}
+
+test sides-own {on an empty build folder the probes run in verify's own folder} -setup {
+    set ctx [sidetree own]
+    set probedelays {GATE_N0_D1 120 GATE_N1_D0 150 GATE_N1_D1 130}
+} -body {
+    set chosen [alcorn::verify::slowest $ctx]
+    list $chosen [under [alcorn::path build verify $sidecorner $sidecell] $ran] [file exists [alcorn::path build char]]
+} -cleanup {
+    sidesdone
+} -result {{Q {{GATE_N 1 D 0}}} {probe/GATE_N0_D1/s0 probe/GATE_N0_D1/s1 probe/GATE_N1_D0/s0 probe/GATE_N1_D0/s1 probe/GATE_N1_D1/s0 probe/GATE_N1_D1/s1} 0}
+
+test sides-decks {verify's probes run the characterisation's probe decks} -setup {
+    set ctx [sidetree decks]
+    set probedelays {GATE_N0_D1 120 GATE_N1_D0 150 GATE_N1_D1 130}
+} -body {
+    alcorn::verify::slowest $ctx
+    set side {GATE_N 1 D 0}
+    lassign [dict get $ctx grids delay] slews loads
+    lassign [alcorn::char::cleardeck $ctx $side [expr {[lindex $slews end] * 1e-9}] \
+        [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]]] deck
+    expr {[alcorn::readfile [alcorn::path build verify $sidecorner $sidecell probe GATE_N1_D0 s1 deck.sp]] eq $deck}
+} -cleanup {
+    sidesdone
+} -result 1
+
+test sides-char {finished characterisation probes are read and nothing runs} -setup {
+    set ctx [sidetree char]
+    set probedelays {}
+    charprobes $ctx {GATE_N0_D1 140 GATE_N1_D0 120 GATE_N1_D1 130}
+} -body {
+    list [alcorn::verify::slowest $ctx] $ran [file exists [alcorn::path build verify]]
+} -cleanup {
+    sidesdone
+} -result {{Q {{GATE_N 0 D 1}}} {} 0}
+
+test sides-unfinished {a characterisation probe without its done file is not read} -setup {
+    set ctx [sidetree unfinished]
+    set probedelays {GATE_N0_D1 120 GATE_N1_D0 150 GATE_N1_D1 130}
+    charprobes $ctx {GATE_N0_D1 140 GATE_N1_D0 120 GATE_N1_D1 130}
+    file delete [file join [alcorn::char::probedir $ctx clear {GATE_N 1 D 1} 1] done]
+} -body {
+    list [alcorn::verify::slowest $ctx] [llength $ran] [lsearch -all -inline [under [alcorn::path build verify] $ran] outside:*]
+} -cleanup {
+    sidesdone
+} -result {{Q {{GATE_N 1 D 0}}} 6 {}}
+
+test sides-garbled {a garbled probe output fails naming the file and line} -setup {
+    set ctx [sidetree garbled]
+    proc alcorn::jobs::run {dirs {workers 0}} {
+        foreach dir $dirs {
+            probeoutput $dir 100 [expr {[string match */GATE_N1_D1/s0 $dir] ?
+                "d_q_fall_0          =  5.17.4530e-11 targ=  6.098245e-09 trig=  6.046500e-09\nsettled = 1\n" : {}}]
+        }
+    }
+} -body {
+    flowerror {alcorn::verify::slowest $ctx}
+} -cleanup {
+    sidesdone
+} -match glob -result "*/build/verify/typ_1p50V_25C/sg13g2_dllrq_1/probe/GATE_N1_D1/s0/out.txt line 1: cannot read figure d_q_fall_0: *"
+
 # CLEANUP
-foreach name {interval intervals edited} {
+foreach name {interval intervals edited sidetree sidesdone probeoutput charprobes under} {
     rename $name {}
 }
 file delete -force $scratch
+chartest::cleanup
 apply {{keep} {
     foreach name [info globals] {
         if {$name ni $keep} {

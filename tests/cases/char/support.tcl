@@ -47,14 +47,23 @@ proc chartest::tree {name} {
     return $root
 }
 
-# The context that bin/alcorn builds for CELL at CORNER, with an empty RC
+# The context that bin/alcorn builds for CELL at CORNER, with an RC
 # netlist that has passed its check in a scratch tree, so that decks can
-# be built before anything is extracted
+# be built before anything is extracted. The netlist holds one resistor
+# on each net that the cell's rest states name, so that their nodesets
+# find a node.
 proc chartest::corner {cellname corner} {
     set saved $alcorn::root
     set alcorn::root [tree $cellname-$corner]
     try {
-        alcorn::writefile [alcorn::path build extract rc $cellname.spice] ""
+        set lines {}
+        set k 0
+        dict for {level state} [dict get [alcorn::cell::load $cellname] rest] {
+            foreach {net high} [dict get $state nets] {
+                lappend lines "R[incr k] $net.n0 $net.t0 1"
+            }
+        }
+        alcorn::writefile [alcorn::path build extract rc $cellname.spice] [join $lines \n]
         alcorn::writefile [alcorn::path build check $cellname.txt] "$cellname: pass\n"
         return [alcorn::char::context $cellname $corner]
     } finally {
