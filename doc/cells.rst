@@ -111,6 +111,71 @@ gate, with the kit's library as with ours, so the constraint check reads
 these two tables from the library itself and interpolates them straight
 between their slews, as OpenSTA does for a table of one axis.
 
+Clock histories
+---------------
+
+Every constraint and pulse-width deck runs a cycle of the cell's own clock
+or enable before its trial, in the characterisation and in the check
+alike. The clock leaves the level it has at the trial and stores the
+table's value, the other inputs take their trial levels while it is away,
+and its return is the last preparing edge. The characterisation places
+the cycle at 1 ns and 3 ns with the other inputs at 2 ns, the check at
+1 ns and 2.6 ns with the other inputs at 1.8 ns, and both end the cycle
+exactly 5 ns before the first trial ramp.
+
+- Flip-flops: CLK rises with D at the stored value and falls last.
+  Recovery and removal hold RESET_B (or SET_B) low through the cycle with
+  D high (low), and the non-sequential tables hold both low.
+- Latches: the enable closes on the stored value and opens last, so the
+  latch is open for 5 ns before it closes at the trial. The recovery and
+  removal of sg13g2_dllrq_1 hold RESET_B low through the cycle.
+- Clock gate: CLK rises with GATE at its level and falls last.
+- A pulse of the clock or enable can show only a value that D took after
+  the cycle's last edge, because that edge stores D. Before a low CLK
+  pulse, an enable pulse and the low CLK pulse of the clock gate, and
+  before a clear or preset pulse in a side state with CLK high and D
+  against the stored value, D (GATE) therefore moves 0.5 ns after the
+  clock's return (0.6 ns in the check). ``tests/quiet.test`` names exactly
+  these decks.
+
+The rest history starts the same trial from the operating point, with
+every input at the level that the cycle leaves. The storage nets of the
+latches that are closed at each level of the clock or enable are named in
+the ``rest`` block of each description, and ``.nodeset`` on every piece of
+them in the RC netlist chooses the stored value. They were found and
+proven on operating points at mos_tt, 1.5 V and 25 C with the data input
+held against the stored value, so that only the nodeset could choose it
+(``tests/cases/rest/proof.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Clock or enable low
+     - Clock or enable high
+   * - sg13g2_dfrbp_1, _2
+     - clock stopped low: slave a_1583_191 (net5, equal to Q)
+     - clock stopped high: master a_298_337 (net6, inverse of Q)
+   * - sg13g2_sdfbbp_1
+     - clock stopped low: pre_q a_2128_482
+     - clock stopped high: master a_1179_136 with a_1962_460 and
+       a_2128_482 of the open slave
+   * - sg13g2_dlhq_1
+     - latch held closed: qint a_626_193
+     - latch held open
+   * - sg13g2_dllrq_1
+     - latch held open
+     - latch held closed: qint a_701_414
+   * - sg13g2_lgcp_1
+     - clock stopped low, latch open
+     - clock stopped high: net1 a_134_80 (inverse of int_GATE)
+
+On sg13g2_sdfbbp_1 with CLK high the master's net alone did not decide:
+the operating point fell back to gmin stepping and ended on Q = 0 for
+either nodeset, so the two nets of its open slave are set as well. A rest
+job checks that its outputs start within 10 % of the rails of the stored
+value, and fails otherwise.
+
 Quiet time
 ----------
 

@@ -1,6 +1,6 @@
 # Timed paths at typ_1p50V_25C
 
-Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p50V_25C --library liberty/sg13g2_alcorn_typ_1p50V_25C.lib --others liberty/sg13g2_alcorn_typ_1p50V_25C.lib --report reports/paths-typ_1p50V_25C.md'. A clock gate (sg13g2_lgcp_1) whose gated clock drives two sg13g2_dfrbp_1 and a latch (sg13g2_dlhq_1), with star wires from one SPEF, is timed by OpenSTA on sg13g2_alcorn_typ_1p50V_25C.lib and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none.
+Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p50V_25C'. A clock gate (sg13g2_lgcp_1) whose gated clock drives two sg13g2_dfrbp_1 and a latch (sg13g2_dlhq_1), with star wires from one SPEF, is timed by OpenSTA on sg13g2_alcorn_typ_1p50V_25C.lib and others.lib (the clock gate and the latch taken from sg13g2_alcorn_typ_1p50V_25C.lib under a library name of their own) and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none.
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
