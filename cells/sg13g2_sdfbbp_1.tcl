@@ -29,13 +29,14 @@ set outputs {Q Q_N}
 set held {SCE 0 SCD 0 SET_B 1}
 
 # REST STATES
-# The slave stores pre_q (a_2128_482) and the master DbbTG (a_1179_136).
-# With CLK high the open slave's DbbLatch2 (a_1962_460) and pre_q are set
-# as well, because with the master's nets alone ngspice's operating point
-# falls back to gmin stepping and ignores the nodesets.
+# The slave stores pre_q (a_2128_482) against DbbLatch2 (a_1962_460),
+# the master DbbTG (a_1179_136) against a_1339_271. Both nets of each loop
+# are set, and with CLK high the open slave's too, because with fewer
+# ngspice's operating point falls back to gmin stepping, which ignores
+# the nodesets.
 set rest {
-    0 {stands {clock stopped low} nets {a_2128_482 1}}
-    1 {stands {clock stopped high} nets {a_1179_136 0 a_1962_460 0 a_2128_482 1}}
+    0 {stands {clock stopped low} nets {a_2128_482 1 a_1962_460 0}}
+    1 {stands {clock stopped high} nets {a_1179_136 0 a_1339_271 1 a_1962_460 0 a_2128_482 1}}
 }
 
 # Further data views: SCD reaches the master with SCE high, and SCE moves

@@ -153,26 +153,38 @@ held against the stored value, so that only the nodeset could choose it
    * - Cell
      - Clock or enable low
      - Clock or enable high
-   * - sg13g2_dfrbp_1, _2
-     - clock stopped low: slave a_1583_191 (net5, equal to Q)
-     - clock stopped high: master a_298_337 (net6, inverse of Q)
+   * - sg13g2_dfrbp_1
+     - clock stopped low: slave a_1583_191 (net5, equal to Q) and
+       a_1840_334
+     - clock stopped high: master a_298_337 (net6, inverse of Q) and
+       a_324_432
+   * - sg13g2_dfrbp_2
+     - clock stopped low: slave a_1583_191 and a_1811_331
+     - clock stopped high: master a_298_337 and a_324_432
    * - sg13g2_sdfbbp_1
-     - clock stopped low: pre_q a_2128_482
-     - clock stopped high: master a_1179_136 with a_1962_460 and
-       a_2128_482 of the open slave
+     - clock stopped low: pre_q a_2128_482 and DbbLatch2 a_1962_460
+     - clock stopped high: master a_1179_136 and a_1339_271, with the
+       open slave's a_1962_460 and a_2128_482
    * - sg13g2_dlhq_1
-     - latch held closed: qint a_626_193
+     - latch held closed: qint a_626_193 and a_423_370
      - latch held open
    * - sg13g2_dllrq_1
      - latch held open
-     - latch held closed: qint a_701_414
+     - latch held closed: qint a_701_414 and a_957_428
    * - sg13g2_lgcp_1
      - clock stopped low, latch open
-     - clock stopped high: net1 a_134_80 (inverse of int_GATE)
+     - clock stopped high: net1 a_134_80 (inverse of int_GATE) and
+       a_66_116
 
-On sg13g2_sdfbbp_1 with CLK high the master's net alone did not decide:
-the operating point fell back to gmin stepping and ended on Q = 0 for
-either nodeset, so the two nets of its open slave are set as well. A rest
+Both nets of every closed loop are set. With one net a loop, the
+operating point at slow_1p35V_125C and slow_1p35V_m40C fell back to gmin
+stepping, which drops the nodesets, and six of the 75 rest starts of each
+corner's tables came up on the other value (the setup of D rising of both
+flip-flops at slow_1p35V_125C, the low CLK pulses of the flip-flops and
+the clock gate and a RESET_B pulse of sg13g2_sdfbbp_1 at slow_1p35V_m40C).
+With both nets every rest start of every table came up on its own value at
+the fourteen corners. On sg13g2_sdfbbp_1 with CLK high the master's loop
+alone did not decide either, so the open slave's nets are set as well. A rest
 job checks that its outputs start within 10 % of the rails of the stored
 value, and fails otherwise.
 

@@ -549,9 +549,78 @@ proc alcorn::cmd::history {args} {
             "| table | history | relaxed delay | figures |" "|---|---|---|---|" {*}$details
     }
     alcorn::report [alcorn::path build history $corner $cellname.md] [dict get $options report] "[join $lines \n]\n"
+
+    # the verdicts once more, for the summary over cells and corners
+    set kept [dict map {name row} $rows {
+        set judged [dict get $outcomes $name judged]
+        dict create verdict [dict get $judged verdict] excursion [dict get $judged excursion] move [dict get $judged move] \
+            reason [expr {[dict exists $judged reason] ? [dict get $judged reason] : {}}]
+    }]
+    alcorn::writefile [alcorn::path build history $corner $cellname.tcl] \
+        [dict create command $command minutes $minutes tables $kept]
     puts [format "history %s %s: %.1f core-minutes in the run folders, %.1f minutes on the clock for this call" \
         $cellname $corner $minutes $wall]
     if {$bad > 0} {
         alcorn::fail "$cellname $corner: $bad of [dict size $rows] tables failed or stayed undecided"
     }
+}
+
+# SUMMARY
+# Per corner and cell, from the verdicts that bin/alcorn history keeps
+# beside its reports: the tables measured and passed, each one that did
+# not pass with its reason, the largest move from 5 ns to 2 ns, and the
+# core-minutes
+proc alcorn::cmd::histories {args} {
+    set options [alcorn::options $args {corners {} cells {} report {}}]
+    if {[dict get $options corners] eq {} || [dict get $options cells] eq {}} {
+        alcorn::usage "--corners and --cells must name at least one each"
+    }
+    set rows {}
+    set misses {}
+    set total 0.0
+    foreach corner [dict get $options corners] {
+        foreach cellname [dict get $options cells] {
+            set path [alcorn::path build history $corner $cellname.tcl]
+            if {![file exists $path]} {
+                lappend rows "| $corner | $cellname | not measured | | | |"
+                continue
+            }
+            set kept [alcorn::readfile $path]
+            foreach key {command minutes tables} {
+                if {[catch {dict exists $kept $key} exists] || !$exists} {
+                    alcorn::fail "$path: no $key"
+                }
+            }
+            set passed 0
+            set largest {}
+            dict for {name table} [dict get $kept tables] {
+                foreach key {verdict excursion move} {
+                    if {![dict exists $table $key]} {
+                        alcorn::fail "$path: table $name has no $key"
+                    }
+                }
+                if {[dict get $table verdict] eq "pass"} {
+                    incr passed
+                } else {
+                    lappend misses "- $cellname at $corner, $name: [dict get $table reason] (`[dict get $kept command]`)"
+                }
+                set move [dict get $table move]
+                if {[string is double -strict $move] && ($largest eq {} || abs($move) > abs([lindex $largest 0]))} {
+                    set largest [list $move $name]
+                }
+            }
+            set total [expr {$total + [dict get $kept minutes]}]
+            lappend rows [format "| %s | %s | %d | %d | %s | %.1f |" $corner $cellname [dict size [dict get $kept tables]] $passed \
+                [expr {$largest eq {} ? "-" : [format "%+.3f ps (%s)" [expr {1e12 * [lindex $largest 0]}] [lindex $largest 1]]}] \
+                [dict get $kept minutes]]
+        }
+    }
+    set lines [list "# Clock histories between the two stated ones" "" \
+        "Written by 'bin/alcorn histories' from the verdicts of 'bin/alcorn history CELL CORNER', whose reports under build/history give every figure. At the largest-slew entry of every constraint and pulse-width table, clock-to-Q at the library's boundary and 5 ps either side after 10, 20 and 80 ns of quiet time must lie between its values after 5 ns and from rest to 0.05 ps, and for classes judged on a rail the boundary itself, bisected in every history, must lie between to 0.5 ps. The move from 5 ns to 2 ns is given and decides nothing." "" \
+        "| corner | cell | tables | passed | largest move from 5 ns to 2 ns | core-minutes |" "|---|---|---|---|---|---|" {*}$rows "" \
+        [format "%.1f core-minutes in all." $total]]
+    if {$misses ne {}} {
+        lappend lines "" "Tables outside the band, or undecided:" "" {*}$misses
+    }
+    alcorn::report [alcorn::path build history summary.md] [dict get $options report] "[join $lines \n]\n"
 }

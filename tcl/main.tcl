@@ -19,6 +19,7 @@ namespace eval alcorn {
         playback {CELL CORNER [--tau SECONDS...] [--jobs N] [--report FILE]}
         settle   {CELL CORNER [--tables TABLES] [--jobs N] [--sweep SECONDS...] [--report FILE]}
         history  {CELL CORNER [--tables TABLES] [--jobs N] [--report FILE]}
+        histories {--corners CORNERS --cells CELLS [--report FILE]}
         trial    {DIR}
         inversion {CELL typ|slow|fast [--arcs ARCS] [--curves ARCS] [--jobs N] [--check REPORT] [--second 0|1]}
         inversions {[--report FILE]}

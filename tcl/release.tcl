@@ -221,6 +221,7 @@ proc alcorn::cmd::release {corner args} {
 proc alcorn::cmd::summary {args} {
     set options [alcorn::options $args {report {} corners {} cells {}}]
     set rows {}
+    set restrows {}
     set totals {}
     foreach corner [dict get $options corners] {
         foreach cellname [dict get $options cells] {
@@ -237,6 +238,7 @@ proc alcorn::cmd::summary {args} {
             dict set totals $corner [expr {([dict exists $totals $corner] ? [dict get $totals $corner] : 0) + $char + $checks}]
             lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f |" $corner $cellname [dict get $verdict status] \
                 $constraint $unseen $char $checks]
+            lappend restrows [format "| %s | %s | %s |" $corner $cellname [restlarger [dict get $verdict tables]]]
         }
     }
     set lines [list "# Release build" "" \
@@ -246,7 +248,29 @@ proc alcorn::cmd::summary {args} {
     dict for {corner minutes} $totals {
         lappend lines [format "| %s | %.1f |" $corner $minutes]
     }
+    lappend lines "" "Each constraint and pulse-width entry is the larger of the clocked and the rest history. The tables where rest gave the larger value, with the entries where it did and the largest amount:" "" \
+        "| corner | cell | tables where rest was the larger |" "|---|---|---|" {*}$restrows
     alcorn::report [alcorn::path build release summary.md] [dict get $options report] "[join $lines \n]\n"
+}
+
+# The tables of a cell's tables.tcl where the rest history was the larger
+# at some entry, as "NAME k of n, up to X ps"
+proc alcorn::release::restlarger {path} {
+    set result [alcorn::readfile $path]
+    if {![dict exists $result histories]} {
+        return "single-history tables"
+    }
+    set parts {}
+    dict for {name figures} [dict get $result histories] {
+        if {[llength $figures] != 3} {
+            alcorn::fail "$path: histories of $name are not {count entries largest}"
+        }
+        lassign $figures count entries largest
+        if {$count > 0} {
+            lappend parts [format "%s %d of %d, up to %.1f ps" $name $count $entries [expr {1000 * $largest}]]
+        }
+    }
+    return [expr {$parts eq {} ? "none" : [join $parts {; }]}]
 }
 
 # The figure of largest size that PATTERN finds in a list of table rows

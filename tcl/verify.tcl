@@ -587,7 +587,8 @@ proc alcorn::verify::checkresult {dir name} {
 # COUNT pairs a table (at least its intervals); EVERY bisects all of them.
 # ONLY, when given, limits the check to the tables it names: constraint
 # tables by name, pulse-width tables as PIN_LEVEL (CLK_high).
-proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}} {histories {clocked rest}}} {
+proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}}} {
+    set histories {clocked rest}
     set cell [alcorn::cell::load $cellname]
     set all [alcorn::constraint::tables $cell]
     set pulsenames {}

@@ -100,10 +100,10 @@ test rails-1 {the outputs' rails at rest follow the stored value, GCLK the clock
 } -result {{Q 1 Q_N 0} {Q 0 Q_N 1} {GCLK 1} {GCLK 0} {GCLK 0}}
 
 # NODESETS
-test nodesets-1 {every piece of a rest net is set, at its level for the stored value} -body {
+test nodesets-1 {every piece of both nets of a closed loop is set, each at its level for the stored value} -body {
     set ctx [restctx sg13g2_dfrbp_1 [file join $scratch nodesets]]
     list [alcorn::cell::nodesets $ctx 0 1] [alcorn::cell::nodesets $ctx 1 1]
-} -result {{{.nodeset v(x1.a_1583_191.n0)=1.5} {.nodeset v(x1.a_1583_191.t0)=1.5} {.nodeset v(x1.a_1583_191.t1)=1.5} {.nodeset v(x1.a_1583_191.t2)=1.5}} {{.nodeset v(x1.a_298_337.n0)=0} {.nodeset v(x1.a_298_337.n1)=0} {.nodeset v(x1.a_298_337.t0)=0} {.nodeset v(x1.a_298_337.t1)=0} {.nodeset v(x1.a_298_337.t2)=0} {.nodeset v(x1.a_298_337.t3)=0}}}
+} -result {{{.nodeset v(x1.a_1583_191.n0)=1.5} {.nodeset v(x1.a_1583_191.t0)=1.5} {.nodeset v(x1.a_1583_191.t1)=1.5} {.nodeset v(x1.a_1583_191.t2)=1.5} {.nodeset v(x1.a_1840_334.n0)=0} {.nodeset v(x1.a_1840_334.t0)=0} {.nodeset v(x1.a_1840_334.t1)=0} {.nodeset v(x1.a_1840_334.t2)=0}} {{.nodeset v(x1.a_298_337.n0)=0} {.nodeset v(x1.a_298_337.n1)=0} {.nodeset v(x1.a_298_337.t0)=0} {.nodeset v(x1.a_298_337.t1)=0} {.nodeset v(x1.a_298_337.t2)=0} {.nodeset v(x1.a_298_337.t3)=0} {.nodeset v(x1.a_324_432.n0)=1.5} {.nodeset v(x1.a_324_432.n1)=1.5} {.nodeset v(x1.a_324_432.n2)=1.5} {.nodeset v(x1.a_324_432.t0)=1.5} {.nodeset v(x1.a_324_432.t1)=1.5} {.nodeset v(x1.a_324_432.t2)=1.5} {.nodeset v(x1.a_324_432.t3)=1.5} {.nodeset v(x1.a_324_432.t4)=1.5}}}
 
 test nodesets-2 {a net the netlist lacks, a level the cell has no rest state for, and a garbled rest block fail} -body {
     set ctx [restctx sg13g2_dfrbp_1 [file join $scratch nodesets]]
@@ -159,7 +159,7 @@ test rest-clockhigh {a rest start of the CLK-low pulse of sg13g2_dfrbp_1 holds e
 test rest-other {a rest job whose nodesets land on the other stored value fails the job} -body {
     set ctx [restctx sg13g2_dfrbp_1 [file join $scratch other]]
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] setup_rise]
-    dict set ctx cell rest 0 nets {a_1583_191 0}
+    dict set ctx cell rest 0 nets {a_1583_191 0 a_1840_334 1}
     set dir [alcorn::recheck::constraintjob $ctx $table {0.0186 0.0186} 0.05 decide [file join $scratch other job] rest]
     alcorn::jobs::run [list $dir] 1
 } -returnCodes error -match glob -result "*other/job: *alcorn trial: . offset 6.31e-10: Q starts at 1.5 V, not within 10 % of 0 V, so the rest start holds the other value*"

@@ -167,7 +167,54 @@ test history-corner {a corner of no kit fails} -body {
     string match "*nokit*" [flowerror {alcorn::history::run sg13g2_dfrbp_1 nokit_1p50V_25C {} 1}]
 } -result 1
 
-foreach name {delays boundaries verdict probe} {
+# SUMMARY OVER CELLS AND CORNERS
+proc kept {root corner cellname tables} {
+    alcorn::writefile [file join $root build history $corner $cellname.tcl] \
+        [dict create command "bin/alcorn history $cellname $corner" minutes 4.5 tables $tables]
+}
+
+proc summary {root args} {
+    set saved $alcorn::root
+    set alcorn::root $root
+    try {
+        set text [alcorn::readfile [lindex [list [alcorn::cmd::histories {*}$args] [alcorn::path build history summary.md]] 1]]
+    } finally {
+        set alcorn::root $saved
+    }
+    return [lmap line [split $text \n] {expr {[string match "| *" $line] || [string match "- *" $line] ? $line : [continue]}}]
+}
+
+test summary-1 {passes, a miss with its reason, a cell not measured, and the largest move in both orders} -setup {
+    set root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-histories-[pid]]
+    kept $root slow_1p08V_125C sg13g2_dfrbp_1 {
+        hold_rise {verdict pass excursion 0.0 move 3.02e-13 reason {}}
+        CLK_low {verdict FAIL excursion 1.639e-12 move -9.87e-13 reason {delay 1.639 ps outside the band, over 0.05 ps}}
+    }
+    kept $root slow_1p08V_125C sg13g2_dlhq_1 {
+        setup_rise {verdict pass excursion 0.0 move -4.1e-13 reason {}}
+        hold_fall {verdict pass excursion 0.0 move 4.0e-13 reason {}}
+    }
+} -body {
+    summary $root --corners slow_1p08V_125C --cells {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_lgcp_1}
+} -cleanup {
+    file delete -force $root
+} -result {{| corner | cell | tables | passed | largest move from 5 ns to 2 ns | core-minutes |} {| slow_1p08V_125C | sg13g2_dfrbp_1 | 2 | 1 | -0.987 ps (CLK_low) | 4.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | 2 | 2 | -0.410 ps (setup_rise) | 4.5 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not measured | | | |} {- sg13g2_dfrbp_1 at slow_1p08V_125C, CLK_low: delay 1.639 ps outside the band, over 0.05 ps (`bin/alcorn history sg13g2_dfrbp_1 slow_1p08V_125C`)}}
+
+test summary-2 {a garbled or incomplete verdict file fails naming it, and no corner or cell is a usage error} -setup {
+    set root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-histories-[pid]]
+    alcorn::writefile [file join $root build history typ_1p50V_125C sg13g2_dfrbp_1.tcl] "command x minutes 1"
+    kept $root typ_1p50V_125C sg13g2_dlhq_1 {setup_rise {verdict pass move 0.0}}
+} -body {
+    list [flowerror {summary $root --corners typ_1p50V_125C --cells sg13g2_dfrbp_1}] \
+        [flowerror {summary $root --corners typ_1p50V_125C --cells sg13g2_dlhq_1}] \
+        [catch {alcorn::cmd::histories --cells sg13g2_dlhq_1} message] $message
+} -cleanup {
+    file delete -force $root
+} -result [list "[file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-histories-[pid] build history typ_1p50V_125C sg13g2_dfrbp_1.tcl]: no tables" \
+    "[file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-histories-[pid] build history typ_1p50V_125C sg13g2_dlhq_1.tcl]: table setup_rise has no excursion" \
+    1 {--corners and --cells must name at least one each}]
+
+foreach name {delays boundaries verdict probe kept summary} {
     rename $name {}
 }
 apply {{keep} {

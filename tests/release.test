@@ -101,6 +101,23 @@ test arc-histories {a missed table's row gives its error in each history, the la
     set rows
 } -result {{flow:cells:sg13g2_dfrbp_2/slow_1p08V_125C/hold_rise  left out of slow_1p08V_125C by our own checks: hold_rise -8.0 ps (clocked -0.1 ps, rest -8.0 ps)}}
 
+test restlarger-1 {the tables where rest was the larger, none, single-history tables, and a garbled record} -body {
+    set path [file join $::scratch restlarger tables.tcl]
+    set result {}
+    foreach histories {
+        {setup_rise {16 64 0.002} hold_rise {0 90 0.0} removal_rise {49 49 0.0085}}
+        {hold_rise {0 90 0.0}}
+        {}
+        {hold_rise {0 90}}
+    } {
+        alcorn::writefile $path [expr {$histories eq {} ? {cell x} : [dict create cell x histories $histories]}]
+        catch {alcorn::release::restlarger $path} message
+        lappend result $message
+    }
+    set result
+} -result [list {setup_rise 16 of 64, up to 2.0 ps; removal_rise 49 of 49, up to 8.5 ps} none {single-history tables} \
+    "[file join $scratch restlarger tables.tcl]: histories of hold_rise are not {count entries largest}"]
+
 test unchecked-1 {every table of a check left out, by table or by timing type; pulse widths and a kept edge do not count} -body {
     set tables [dict replace [results] cell sg13g2_dfrbp_1]
     list [alcorn::release::unchecked $tables {hold_rise hold_fall}] [alcorn::release::unchecked $tables {hold_rise}] \
