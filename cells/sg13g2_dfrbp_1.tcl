@@ -21,9 +21,7 @@ set outputs {Q Q_N}
 
 # REST STATES
 # The slave stores a_1583_191 (net5, which Q follows) and the master
-# a_298_337 (net6, the inverse of Q). Both nets of each loop are set:
-# with one alone the operating point at slow_1p35V_125C fell back to gmin
-# stepping, which drops nodesets, and ended on the other value.
+# a_298_337 (net6, the inverse of Q). Both nets of each loop are held.
 set rest {
     0 {stands {clock stopped low} nets {a_1583_191 1 a_1840_334 0}}
     1 {stands {clock stopped high} nets {a_298_337 0 a_324_432 1}}

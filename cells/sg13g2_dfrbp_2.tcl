@@ -24,9 +24,9 @@ set outputs {Q Q_N}
 
 # REST STATES
 # The slave stores a_1583_191 (net5, which Q follows) and the master
-# a_298_337 (net6, the inverse of Q). Both nets of each loop are set, as
-# on sg13g2_dfrbp_1, whose slave loop closes through a_1840_334 where
-# this one closes through a_1811_331.
+# a_298_337 (net6, the inverse of Q). Both nets of each loop are held,
+# and the slave loop closes through a_1811_331 here, not a_1840_334 as on
+# sg13g2_dfrbp_1.
 set rest {
     0 {stands {clock stopped low} nets {a_1583_191 1 a_1811_331 0}}
     1 {stands {clock stopped high} nets {a_298_337 0 a_324_432 1}}

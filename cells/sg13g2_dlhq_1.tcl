@@ -20,8 +20,7 @@ set clear {}
 set outputs {Q}
 
 # REST STATES
-# The latch stores qint (a_626_193), and a_423_370 closes its loop. Both
-# are set, because gmin stepping drops a nodeset on one alone.
+# The latch stores qint (a_626_193), and a_423_370 closes its loop.
 set rest {
     0 {stands {latch held closed} nets {a_626_193 1 a_423_370 0}}
     1 {stands {latch held open} nets {}}

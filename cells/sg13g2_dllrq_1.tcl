@@ -23,8 +23,7 @@ set clear RESET_B
 set outputs {Q}
 
 # REST STATES
-# The latch stores qint (a_701_414), and a_957_428 closes its loop. Both
-# are set, because gmin stepping drops a nodeset on one alone.
+# The latch stores qint (a_701_414), and a_957_428 closes its loop.
 set rest {
     0 {stands {latch held open} nets {}}
     1 {stands {latch held closed} nets {a_701_414 1 a_957_428 0}}

@@ -23,8 +23,7 @@ set outputs {GCLK}
 
 # REST STATES
 # The latch stores net1 (a_134_80), the inverse of int_GATE, and
-# a_66_116 closes its loop. Both are set, because gmin stepping drops a
-# nodeset on one alone (at slow_1p35V_m40C it did).
+# a_66_116 closes its loop.
 set rest {
     0 {stands {clock stopped low, latch open} nets {}}
     1 {stands {clock stopped high, latch closed} nets {a_134_80 0 a_66_116 1}}

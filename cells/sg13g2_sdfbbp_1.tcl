@@ -30,10 +30,9 @@ set held {SCE 0 SCD 0 SET_B 1}
 
 # REST STATES
 # The slave stores pre_q (a_2128_482) against DbbLatch2 (a_1962_460),
-# the master DbbTG (a_1179_136) against a_1339_271. Both nets of each loop
-# are set, and with CLK high the open slave's too, because with fewer
-# ngspice's operating point falls back to gmin stepping, which ignores
-# the nodesets.
+# the master DbbTG (a_1179_136) against a_1339_271. With CLK high the open
+# slave's nets are held with the master's, because the master's alone did
+# not decide its operating point.
 set rest {
     0 {stands {clock stopped low} nets {a_2128_482 1 a_1962_460 0}}
     1 {stands {clock stopped high} nets {a_1179_136 0 a_1339_271 1 a_1962_460 0 a_2128_482 1}}

@@ -141,10 +141,13 @@ exactly 5 ns before the first trial ramp.
 The rest history starts the same trial from the operating point, with
 every input at the level that the cycle leaves. The storage nets of the
 latches that are closed at each level of the clock or enable are named in
-the ``rest`` block of each description, and ``.nodeset`` on every piece of
-them in the RC netlist chooses the stored value. They were found and
-proven on operating points at mos_tt, 1.5 V and 25 C with the data input
-held against the stored value, so that only the nodeset could choose it
+the ``rest`` block of each description. Every piece of them in the RC
+netlist is held at its level for the stored value by ``.ic`` while the
+operating point is found, and released when the transient starts, so the
+rest of the cell, the floating stack nodes among them, settles to its DC
+level around the stored value. The nets were found on operating points at
+mos_tt, 1.5 V and 25 C with the data input held against the stored value,
+so that only the chosen nets could decide it
 (``tests/cases/rest/proof.txt``).
 
 .. list-table::
@@ -176,17 +179,19 @@ held against the stored value, so that only the nodeset could choose it
      - clock stopped high: net1 a_134_80 (inverse of int_GATE) and
        a_66_116
 
-Both nets of every closed loop are set. With one net a loop, the
-operating point at slow_1p35V_125C and slow_1p35V_m40C fell back to gmin
-stepping, which drops the nodesets, and six of the 75 rest starts of each
-corner's tables came up on the other value (the setup of D rising of both
-flip-flops at slow_1p35V_125C, the low CLK pulses of the flip-flops and
-the clock gate and a RESET_B pulse of sg13g2_sdfbbp_1 at slow_1p35V_m40C).
-With both nets every rest start of every table came up on its own value at
-the fourteen corners. On sg13g2_sdfbbp_1 with CLK high the master's loop
-alone did not decide either, so the open slave's nets are set as well. A rest
-job checks that its outputs start within 10 % of the rails of the stored
-value, and fails otherwise.
+The plan chose the stored value with ``.nodeset``. A sweep of the rest
+starts of all 75 tables at fast slews (the operating point of each rest
+deck, its outputs read at 1 ps) showed that this does not hold: ngspice
+drops nodesets when its direct iteration fails and gmin stepping takes
+over. With one net a latch, two starts at slow_1p35V_125C (the setup of D
+rising of both flip-flops) and four at slow_1p35V_m40C came up on the
+other value; with both nets of every loop, three at slow_1p35V_m40C and two
+at slow_1p08V_m40C still did (the low CLK pulses of the flip-flops, views
+of SCE on sg13g2_sdfbbp_1). With ``.ic`` on both nets every rest start of
+every table came up on its own value. A rest job also checks, at every
+trial, that its outputs start within 10 % of the rails of the stored
+value, and fails otherwise, so a start on the other value is never read
+as a trial.
 
 Quiet time
 ----------

@@ -419,11 +419,13 @@ Findings of the review of the two clock histories
        its level just before the first trial ramp, which is the level the
        clocked cycle leaves. Each cell names, per level of its clock or
        enable, what that rest state stands for and the storage nets of
-       the latches closed there (the ``rest`` block of its description);
-       ``.nodeset`` on every piece of those nets chooses the stored
-       value. A job whose outputs start more than 10 % of the supply
-       from the rails of that value fails, and is never read as a
-       failing trial.
+       the latches closed there (the ``rest`` block of its description).
+       ``.ic`` on every piece of both nets of each closed loop holds the
+       stored value while the operating point is found; ``.nodeset``, as
+       planned, was dropped by ngspice's gmin stepping and let up to four
+       of 75 rest starts a corner land on the other value. A job whose
+       outputs start more than 10 % of the supply from the rails of that
+       value fails, and is never read as a failing trial.
      - ``tests/histories.test`` (rest-clockhigh: the CLK-low pulse of
        sg13g2_dfrbp_1 starts from each stored value; rest-other: a rest
        start on the other value fails the job; rest-failing: per rest

@@ -118,11 +118,14 @@ proc alcorn::cell::area {name} {
 }
 
 # REST STATES
-# .nodeset lines that choose the stored value IQ at the operating point
-# with the clock or enable at LEVEL: every piece of the net of each
-# closed latch, at its level for that value. A net that the netlist does
-# not hold fails, because its nodeset would choose nothing.
-proc alcorn::cell::nodesets {ctx level iq} {
+# .ic lines that hold the stored value IQ while the operating point is
+# found with the clock or enable at LEVEL: every piece of the nets of each
+# closed latch, at its level for that value. The hold is released when
+# the transient starts. A .nodeset is not enough, because ngspice drops
+# nodesets when its direct iteration fails and gmin stepping takes over,
+# and at slow_1p35V_m40C that ended on the other value. A net that the
+# netlist does not hold fails, because its line would hold nothing.
+proc alcorn::cell::reststate {ctx level iq} {
     set cell [dict get $ctx cell]
     set name [dict get $cell name]
     if {![dict exists $cell rest $level]} {
@@ -138,7 +141,7 @@ proc alcorn::cell::nodesets {ctx level iq} {
             alcorn::fail "$netlist: no node of the rest net $net of $name"
         }
         foreach node $nodes {
-            lappend lines ".nodeset v(x1.$node)=$value"
+            lappend lines ".ic v(x1.$node)=$value"
         }
     }
     return $lines

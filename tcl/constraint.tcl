@@ -199,13 +199,13 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
         levels $levels]
 
     # The rest history starts the same trial from the operating point
-    # with every input at its level there, and .nodeset on the closed
-    # latches chooses the stored value.
+    # with every input at its level there, the closed latches held at the
+    # stored value while it is found.
     if {$history ne {}} {
         set level [dict get $levels [dict get $history clock]]
         set iq [dict get $history iq]
-        set nodesets [alcorn::cell::nodesets $ctx $level $iq]
-        dict set result rest [alcorn::char::deck $ctx "$title, from rest" [concat $nodesets $trial] $loads {} $params]
+        set held [alcorn::cell::reststate $ctx $level $iq]
+        dict set result rest [alcorn::char::deck $ctx "$title, from rest" [concat $held $trial] $loads {} $params]
         dict set result start [rails [dict get $ctx cell] $level $iq]
     }
     return $result

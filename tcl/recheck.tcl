@@ -127,15 +127,16 @@ proc alcorn::recheck::build {ctx title sources stop from output trigger width lo
     set lines [lmap source $sources {wave {*}$source $vdd}]
     set start {}
     if {$history eq "rest"} {
-        # .nodeset on the closed latches chooses the stored value
-        set lines [concat [alcorn::cell::nodesets $ctx $level $iq] $lines]
+        # the closed latches are held at the stored value while the
+        # operating point is found, and nothing else is
+        set held [alcorn::cell::reststate $ctx $level $iq]
+        set lines [concat $held $lines]
         set start [alcorn::constraint::rails [dict get $ctx cell] $level $iq]
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set deck [alcorn::char::deck $ctx $title $lines $loads {} "off=[format %.6g $low]"]
-    set saved [expr {$history eq "rest" ? {^\s*\.ic\M|\muic\M} : {^\s*\.(ic|nodeset)\M|\muic\M}}]
     foreach line [split $deck \n] {
-        if {[regexp -nocase $saved $line]} {
+        if {[regexp -nocase {^\s*\.(ic|nodeset)\M|\muic\M} $line] && ($history ne "rest" || $line ni $held)} {
             alcorn::fail "$title: the deck holds saved state: '$line'"
         }
     }

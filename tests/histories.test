@@ -99,14 +99,14 @@ test rails-1 {the outputs' rails at rest follow the stored value, GCLK the clock
         [alcorn::constraint::rails $gate 1 1] [alcorn::constraint::rails $gate 0 1] [alcorn::constraint::rails $gate 1 0]
 } -result {{Q 1 Q_N 0} {Q 0 Q_N 1} {GCLK 1} {GCLK 0} {GCLK 0}}
 
-# NODESETS
-test nodesets-1 {every piece of both nets of a closed loop is set, each at its level for the stored value} -body {
-    set ctx [restctx sg13g2_dfrbp_1 [file join $scratch nodesets]]
-    list [alcorn::cell::nodesets $ctx 0 1] [alcorn::cell::nodesets $ctx 1 1]
-} -result {{{.nodeset v(x1.a_1583_191.n0)=1.5} {.nodeset v(x1.a_1583_191.t0)=1.5} {.nodeset v(x1.a_1583_191.t1)=1.5} {.nodeset v(x1.a_1583_191.t2)=1.5} {.nodeset v(x1.a_1840_334.n0)=0} {.nodeset v(x1.a_1840_334.t0)=0} {.nodeset v(x1.a_1840_334.t1)=0} {.nodeset v(x1.a_1840_334.t2)=0}} {{.nodeset v(x1.a_298_337.n0)=0} {.nodeset v(x1.a_298_337.n1)=0} {.nodeset v(x1.a_298_337.t0)=0} {.nodeset v(x1.a_298_337.t1)=0} {.nodeset v(x1.a_298_337.t2)=0} {.nodeset v(x1.a_298_337.t3)=0} {.nodeset v(x1.a_324_432.n0)=1.5} {.nodeset v(x1.a_324_432.n1)=1.5} {.nodeset v(x1.a_324_432.n2)=1.5} {.nodeset v(x1.a_324_432.t0)=1.5} {.nodeset v(x1.a_324_432.t1)=1.5} {.nodeset v(x1.a_324_432.t2)=1.5} {.nodeset v(x1.a_324_432.t3)=1.5} {.nodeset v(x1.a_324_432.t4)=1.5}}}
+# REST STATES
+test reststate-1 {every piece of both nets of a closed loop is held, each at its level for the stored value} -body {
+    set ctx [restctx sg13g2_dfrbp_1 [file join $scratch reststate]]
+    list [alcorn::cell::reststate $ctx 0 1] [alcorn::cell::reststate $ctx 1 1]
+} -result {{{.ic v(x1.a_1583_191.n0)=1.5} {.ic v(x1.a_1583_191.t0)=1.5} {.ic v(x1.a_1583_191.t1)=1.5} {.ic v(x1.a_1583_191.t2)=1.5} {.ic v(x1.a_1840_334.n0)=0} {.ic v(x1.a_1840_334.t0)=0} {.ic v(x1.a_1840_334.t1)=0} {.ic v(x1.a_1840_334.t2)=0}} {{.ic v(x1.a_298_337.n0)=0} {.ic v(x1.a_298_337.n1)=0} {.ic v(x1.a_298_337.t0)=0} {.ic v(x1.a_298_337.t1)=0} {.ic v(x1.a_298_337.t2)=0} {.ic v(x1.a_298_337.t3)=0} {.ic v(x1.a_324_432.n0)=1.5} {.ic v(x1.a_324_432.n1)=1.5} {.ic v(x1.a_324_432.n2)=1.5} {.ic v(x1.a_324_432.t0)=1.5} {.ic v(x1.a_324_432.t1)=1.5} {.ic v(x1.a_324_432.t2)=1.5} {.ic v(x1.a_324_432.t3)=1.5} {.ic v(x1.a_324_432.t4)=1.5}}}
 
-test nodesets-2 {a net the netlist lacks, a level the cell has no rest state for, and a garbled rest block fail} -body {
-    set ctx [restctx sg13g2_dfrbp_1 [file join $scratch nodesets]]
+test reststate-2 {a net the netlist lacks, a level the cell has no rest state for, and a garbled rest block fail} -body {
+    set ctx [restctx sg13g2_dfrbp_1 [file join $scratch reststate]]
     set wrong $ctx
     dict set wrong cell rest {0 {stands x nets {a_9_9 1}}}
     set none $ctx
@@ -121,7 +121,7 @@ test nodesets-2 {a net the netlist lacks, a level the cell has no rest state for
     } finally {
         set alcorn::root $saved
     }
-    list [flowerror {alcorn::cell::nodesets $wrong 0 1}] [flowerror {alcorn::cell::nodesets $none 1 0}] $garbled
+    list [flowerror {alcorn::cell::reststate $wrong 0 1}] [flowerror {alcorn::cell::reststate $none 1 0}] $garbled
 } -result [list "[file join $casedir char sg13g2_dfrbp_1.spice]: no node of the rest net a_9_9 of sg13g2_dfrbp_1" \
     {sg13g2_dfrbp_1: no rest state with CLK at 1} \
     "[file join $scratch cells sg13g2_dlhq_1.tcl]: rest net 'a_626_193 2' is not a net name and a level 0 or 1"]
@@ -149,14 +149,14 @@ test rest-clockhigh {a rest start of the CLK-low pulse of sg13g2_dfrbp_1 holds e
     set ctx [restctx sg13g2_dfrbp_1 [file join $scratch high]]
     set built [alcorn::constraint::pulsedeck $ctx CLK low 18.6e-12 1e-9]
     set deck [dict get $built rest]
-    set bare [join [lsearch -all -inline -not -glob [split $deck \n] {.nodeset *}] \n]
+    set bare [join [lsearch -all -inline -not -glob [split $deck \n] {.ic *}] \n]
     lmap iq {0 1} {
-        set lines [alcorn::cell::nodesets $ctx 1 $iq]
+        set lines [alcorn::cell::reststate $ctx 1 $iq]
         startlevels [string map [list "\nVCLK " "\n[join $lines \n]\nVCLK "] $bare] [file join $scratch high q$iq]
     }
 } -result {{0.00 1.50} {1.50 0.00}}
 
-test rest-other {a rest job whose nodesets land on the other stored value fails the job} -body {
+test rest-other {a rest job held on the other stored value fails the job} -body {
     set ctx [restctx sg13g2_dfrbp_1 [file join $scratch other]]
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] setup_rise]
     dict set ctx cell rest 0 nets {a_1583_191 0 a_1840_334 1}

@@ -76,11 +76,13 @@ proc survey {cellname} {
         set deck [alcorn::readfile [file join $dir deck.sp]]
         set settings [alcorn::readfile [file join $dir job.tcl]]
         set rest [string match "* rest" $name]
-        if {[regexp -nocase -line {^\s*\.ic\M|\muic\M} $deck]} {
+        set held [regexp -all -inline -line {^\s*\.(?:ic|nodeset)\M.*$} $deck]
+        if {[regexp -nocase {\muic\M} $deck] || (!$rest && $held ne {})
+            || [lsearch -not -regexp $held {^\.ic v\(x1\.a_\d+_\d+\.[nt]\d+\)=[0-9.]+$}] >= 0} {
             lappend wrong "$name: saved state"
         }
-        if {(!$rest && [regexp -line {^\.nodeset } $deck]) || $rest != [dict exists $settings start]} {
-            lappend wrong "$name: nodesets or start levels in the wrong history"
+        if {$rest != [dict exists $settings start]} {
+            lappend wrong "$name: start levels in the wrong history"
         }
         foreach off [list [dict get $settings low] [dict get $settings high]] {
             lassign [clockquiet [ramps $deck $off] $clock] quiet late busy

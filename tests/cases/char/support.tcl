@@ -50,8 +50,8 @@ proc chartest::tree {name} {
 # The context that bin/alcorn builds for CELL at CORNER, with an RC
 # netlist that has passed its check in a scratch tree, so that decks can
 # be built before anything is extracted. The netlist holds one resistor
-# on each net that the cell's rest states name, so that their nodesets
-# find a node.
+# on each net that the cell's rest states name, so that the rest decks
+# find a node to hold.
 proc chartest::corner {cellname corner} {
     set saved $alcorn::root
     set alcorn::root [tree $cellname-$corner]

@@ -22,7 +22,7 @@ Every setup, hold, recovery, removal, non-sequential and minimum pulse width tab
 | history | how the cell was prepared | stands for |
 |---|---|---|
 | clocked | a cycle of the cell's own clock or enable stored the value, and the clock's last edge (CLK falling for the flip-flops and the clock gate, the opening edge for a latch, the edge back to the level at the pulse for a pulse of the clock itself) ended exactly 5 ns before the first edge of the check | a running clock whose phase before the checked edge lasts 5 ns or more |
-| rest | the DC operating point with every input at its level before the check, the stored value chosen by `.nodeset` on the latches closed there | a clock stopped low or high, or an enable held, for any length of time |
+| rest | the DC operating point with every input at its level before the check, the latches closed there held at the stored value (`.ic`) while it is found and released when the check starts | a clock stopped low or high, or an enable held, for any length of time |
 
 Where the clock's last edge would store the very level that a pulse needs, the data input moves 0.5 ns after it: before a low CLK pulse, an enable pulse, and a clear or preset pulse with CLK high and D opposite the stored value. The characterisation searches the clocked history first and then steps out from its boundary in the rest history. Delay, transition and power tables are taken in the clocked history alone. A clock phase shorter than 5 ns lies outside the libraries' conditions; the move of each table from 5 ns to 2 ns, and the check that 10, 20 and 80 ns lie between the two histories, are given in `reports/histories.md`.
 
