@@ -262,6 +262,25 @@ test plan-views {two views: one fails on the failing side, in both orders, and o
     }
 } -result {{within {{}}} {within {{}}} {miss passing} {miss passing} {miss failing}}
 
+# Each history is a view of its own. At a pair where the clocked history
+# passes on both sides of the model (its boundary 6 ps below it) and the
+# rest history fails on both (its boundary 6 ps above), the passing trial
+# fails in rest: a miss on the passing side, whichever history comes
+# first. Where rest lies 8 ps below clocked and the model 1 ps above the
+# clocked boundary, rest passes both trials and clocked decides: within.
+test plan-histories {clocked passes and rest fails on the passing side is a miss; rest 8 ps below clocked is within} -body {
+    set decide [list apply {{boundary model} {
+        lmap offset [list [expr {$model + 5}] [expr {$model - 5}]] {expr {$offset >= $boundary ? "pass" : "fail"}}
+    }}]
+    set result {}
+    foreach {clocked rest model} {94 106 100  106 94 100  99 91 100} {
+        set outcomes [list [list [{*}$decide $clocked $model] [{*}$decide $rest $model]]]
+        set plan [alcorn::recheck::plan $outcomes]
+        lappend result [list [lindex $outcomes 0] [dict get $plan verdicts] [dict get $plan sides]]
+    }
+    set result
+} -result {{{{pass pass} {fail fail}} miss passing} {{{fail fail} {pass pass}} miss passing} {{{pass fail} {pass pass}} within {{}}}}
+
 set manymisses {
     {{pass fail}} {{fail fail}} {{pass fail}} {{pass pass}} {{fail fail}}
     {{pass pass}} {{fail pass}} {{pass fail}} {{pass pass}}
