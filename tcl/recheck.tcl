@@ -293,10 +293,11 @@ proc alcorn::recheck::finish {sources clock history planned} {
 # QUIET before the first trial ramp, and no other preparing ramp ends
 # after it unless it starts after it, as D does where the clock's return
 # would store it. The rest history starts its first trial ramp LEAD after
-# the operating point. Returns that start.
-proc alcorn::recheck::first {title sources clock history} {
-    variable quiet
+# the operating point. Returns that start. A deck may be built with
+# another quiet time, BUILT, which the guard on the written deck refuses.
+proc alcorn::recheck::first {title sources clock history {built {}}} {
     variable lead
+    set gap [expr {$built eq {} ? $alcorn::recheck::quiet : $built}]
     if {$history eq "rest"} {
         foreach source $sources {
             if {[lindex $source 2] ne {}} {
@@ -321,7 +322,7 @@ proc alcorn::recheck::first {title sources clock history} {
             }
         }
     }
-    return [expr {$end + $quiet}]
+    return [expr {$end + $gap}]
 }
 
 # The quiet time of a clocked deck as written, at offsets LOW and HIGH:
@@ -379,15 +380,7 @@ proc alcorn::recheck::deck {ctx table pinslew clockslew low high {history clocke
     set planned [sources $ctx $table $pinslew $clockslew $history]
     set relative [dict get $planned sources]
     set clock [dict get $planned clock]
-    set saved $alcorn::recheck::quiet
-    if {$quiet ne {}} {
-        set alcorn::recheck::quiet $quiet
-    }
-    try {
-        set start [first $title $relative $clock $history]
-    } finally {
-        set alcorn::recheck::quiet $saved
-    }
+    set start [first $title $relative $clock $history $quiet]
 
     # tc = start + max over the trial items of -(base + sign off)
     set constant {}
@@ -513,15 +506,7 @@ proc alcorn::recheck::pulsedeck {ctx pin level slew low high {side {}} {history 
     set title "[dict get $cell name] min_pulse_width $pin $level [join $side], slew [format %.6g $slew], $history"
     set planned [finish $relative $clock $history [dict create iq $iq]]
     set relative [dict get $planned sources]
-    set saved $alcorn::recheck::quiet
-    if {$quiet ne {}} {
-        set alcorn::recheck::quiet $quiet
-    }
-    try {
-        set begin [first $title $relative $clock $history]
-    } finally {
-        set alcorn::recheck::quiet $saved
-    }
+    set begin [first $title $relative $clock $history $quiet]
     set placed [place $relative $begin]
     if {$rule in {flipflop gated_pulse}} {
         set from [expr {$begin - 1e-12}]
