@@ -11,7 +11,7 @@ ALCORN = bin/alcorn
 RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff release-mapping inversion inversion-check
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff release-mapping histories inversion inversion-check
 
 setup:
 	sh .ci/setup
@@ -78,6 +78,16 @@ release-mapping:
 
 release-signoff:
 	signoff run signoff/alcorn.toml
+
+# Whether the clock histories between the two stated ones lie between
+# them, on the largest-slew entry of every table, at the corners where
+# the flip-flops' floating nodes move most
+HISTORY_CORNERS = slow_1p08V_125C typ_1p50V_125C slow_1p35V_125C slow_1p08V_m40C slow_1p35V_m40C
+histories: corners extract check
+	for corner in $(HISTORY_CORNERS); do \
+	  for cell in $(CELLS); do $(ALCORN) history $$cell $$corner || true; done; \
+	done
+	$(ALCORN) histories --corners '$(HISTORY_CORNERS)' --cells '$(CELLS)' --report reports/histories.md
 
 # The temperature-inversion study of every delay arc at the three
 # processes, its report and plots. Two arcs also get delay against

@@ -623,4 +623,8 @@ proc alcorn::cmd::histories {args} {
         lappend lines "" "Tables outside the band, or undecided:" "" {*}$misses
     }
     alcorn::report [alcorn::path build history summary.md] [dict get $options report] "[join $lines \n]\n"
+    set unmeasured [llength [lsearch -all $rows {*| not measured |*}]]
+    if {$misses ne {} || $unmeasured > 0} {
+        alcorn::fail "histories: [llength $misses] tables outside the band or undecided, $unmeasured cells not measured"
+    }
 }

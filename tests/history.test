@@ -195,10 +195,18 @@ test summary-1 {passes, a miss with its reason, a cell not measured, and the lar
         hold_fall {verdict pass excursion 0.0 move 4.0e-13 reason {}}
     }
 } -body {
-    summary $root --corners slow_1p08V_125C --cells {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_lgcp_1}
+    set saved $alcorn::root
+    set alcorn::root $root
+    try {
+        set message [flowerror {alcorn::cmd::histories --corners slow_1p08V_125C --cells {sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_lgcp_1}}]
+        set text [alcorn::readfile [alcorn::path build history summary.md]]
+    } finally {
+        set alcorn::root $saved
+    }
+    list $message {*}[lmap line [split $text \n] {expr {[string match "| *" $line] || [string match "- *" $line] ? $line : [continue]}}]
 } -cleanup {
     file delete -force $root
-} -result {{| corner | cell | tables | passed | largest move from 5 ns to 2 ns | core-minutes |} {| slow_1p08V_125C | sg13g2_dfrbp_1 | 2 | 1 | -0.987 ps (CLK_low) | 4.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | 2 | 2 | -0.410 ps (setup_rise) | 4.5 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not measured | | | |} {- sg13g2_dfrbp_1 at slow_1p08V_125C, CLK_low: delay 1.639 ps outside the band, over 0.05 ps (`bin/alcorn history sg13g2_dfrbp_1 slow_1p08V_125C`)}}
+} -result {{histories: 1 tables outside the band or undecided, 1 cells not measured} {| corner | cell | tables | passed | largest move from 5 ns to 2 ns | core-minutes |} {| slow_1p08V_125C | sg13g2_dfrbp_1 | 2 | 1 | -0.987 ps (CLK_low) | 4.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | 2 | 2 | -0.410 ps (setup_rise) | 4.5 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not measured | | | |} {- sg13g2_dfrbp_1 at slow_1p08V_125C, CLK_low: delay 1.639 ps outside the band, over 0.05 ps (`bin/alcorn history sg13g2_dfrbp_1 slow_1p08V_125C`)}}
 
 test summary-2 {a garbled or incomplete verdict file fails naming it, and no corner or cell is a usage error} -setup {
     set root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-histories-[pid]]
