@@ -196,14 +196,14 @@ as a trial.
 Quiet time
 ----------
 
-Every deck lets the cell rest 5 ns between the end of its last preparing
-ramp and the start of the first ramp that is measured: the second clock
-edge of the clock deck, the clear and preset edges, each constraint and
-pulse-width trial. A constraint or pulse-width table saves its state after
-that rest, so the rest costs one preparing run per table. The constraint
-check rests 10 ns in its own decks.
+Every delay deck lets the cell rest 5 ns between the end of its last
+preparing ramp and the start of the first ramp that is measured: the
+second clock edge of the clock deck, the clear and preset edges. A
+constraint or pulse-width table saves its state 5 ns after its clock
+cycle, so the rest costs one preparing run per table.
 
-``bin/alcorn settle`` tests whether 5 ns is rest. At the four corner
+Before the two histories, ``bin/alcorn settle`` tested whether 5 ns is
+rest, with decks that had no clock cycle. At the four corner
 entries of each constraint table it bisects the boundary with 5 ns, then
 runs the trials at the boundary and 5 ps to either side again with 10 ns.
 The plan allows 0.05 ps of clock-to-Q. On sg13g2_dfrbp_1 the setup,
@@ -285,10 +285,12 @@ of RESET_B by nothing. The largest figures of sg13g2_sdfbbp_1 (42.4 ps on
 hold_fall of SCE with D high at slow_1p35V_125C, 129 ps on hold_rise of
 SCD at slow_1p35V_m40C) come from the trial 5 ps on the failing side of
 the boundary, where the flip-flop barely captures and its clock-to-Q runs
-to 1.1 ns, so the little that has not come to rest moves it far. At the boundary itself
-those two entries move by 3.6 ps and 0.6 ps. The reports of these runs
-are in ``reports/settle-cells.md``, and the moves above 0.05 ps stand in
-``signoff/pending``.
+to 1.1 ns, so the little that has not come to rest moves it far. At the
+boundary itself those two entries move by 3.6 ps and 0.6 ps. The reports
+of these runs are in ``reports/settle-cells.md``. No quiet time that a
+trial can afford reaches rest, which is why every table is now the larger
+of the clocked and the rest history, and why ``bin/alcorn history``
+replaces this measurement.
 
 Pulse-width slews
 -----------------
