@@ -245,9 +245,10 @@ the extracted netlist). They leak towards their DC levels far slower than
 5 ns: at slow_1p08V_125C the delay at the hold boundary of the largest
 slews drops by 2.3 ps, 2.9 ps, 3.5 ps and 3.8 ps with each doubling of the
 rest from 5 ns to 80 ns, so no practical rest meets 0.05 ps there. The hold
-of a flip-flop that has idled for a long time is therefore less than the
-library gives at hot corners, and the check with its 10 ns sees part of
-the difference. The figures come from ``reports/settle-CORNER.md``.
+of a flip-flop that has idled for a long time is therefore less than a
+library of 5 ns alone gives at hot corners, and the check of that time,
+which rested 10 ns, saw part of the difference. The figures come from
+``reports/settle-CORNER.md``.
 
 The other five cells were measured the same way at the four slow corners
 (``bin/alcorn settle CELL CORNER``). The latches and the clock gate move
