@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbp_1 at typ_1p50V_25C at unseen slew pairs
 
-Written by 'bin/alcorn constraints sg13g2_dfrbp_1 typ_1p50V_25C' from sg13g2_alcorn_typ_1p50V_25C.lib. Every trial is a transient of its own from time zero with no saved state, in both histories of the library: clocked, where a cycle of the cell's own clock or enable stores the value and its last edge ends exactly 5 ns before the first trial ramp, and rest, from the operating point with every input at its level before the trial and .nodeset on the closed latches. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at seeded slews of a pulse-width table (four at least, one in every interval), the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. The passing trial must pass in both histories and in every view or side state of the table, and the failing trial must fail in at least one, each with its own relaxed trial. The bisected boundary is the largest over them, and the largest of each history is given beside it. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. The first pair of each table is bisected to 1 ps for its figure, and so is the first missed pair on each side of the model (the passing side where the passing trial failed, the failing side where the failing trial passed). Other misses are listed with the outcomes of their passing and failing trials. The largest error of the bisections is given.
+Written by 'bin/alcorn constraints sg13g2_dfrbp_1 typ_1p50V_25C' from sg13g2_alcorn_typ_1p50V_25C.lib. Every trial is a transient of its own from time zero with no saved state, in both histories of the library: clocked, where a cycle of the cell's own clock or enable stores the value and its last edge ends exactly 5 ns before the first trial ramp, and rest, from the operating point with every input at its level before the trial and the closed latches held at the stored value (.ic) while it is found. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at seeded slews of a pulse-width table (four at least, one in every interval), the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. The passing trial must pass in both histories and in every view or side state of the table, and the failing trial must fail in at least one, each with its own relaxed trial. The bisected boundary is the largest over them, and the largest of each history is given beside it. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. The first pair of each table is bisected to 1 ps for its figure, and so is the first missed pair on each side of the model (the passing side where the passing trial failed, the failing side where the failing trial passed). Other misses are listed with the outcomes of their passing and failing trials. The largest error of the bisections is given.
 
 | table | points | within 5 ps | missed, not bisected | bisected point | model (ns) | ngspice (ns) | clocked, rest (ns) | error | verdict |
 |---|---|---|---|---|---|---|---|---|---|

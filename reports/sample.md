@@ -63,3 +63,32 @@ The trial counts leave out the shared relaxed trial of each clock slew and the p
 | all | 2194 s |
 
 The characterisation took 27.0 core-minutes at typ_1p50V_25C and 27.7 at typ_1p50V_125C in the run folders of that CI run. The pulse widths grow with slew (on the kit's four constraint slews), because a pulse is timed 50 % to 50 % on ramps of the index slew, while the kit's are one figure for every slew. `signoff` lists this with the constraints as a difference from the kit's tables that it does not judge.
+
+## Two clock histories
+
+Since the repair of the clock histories every constraint and pulse-width entry of the sample is the larger of the clocked history (a CLK cycle whose fall ends exactly 5 ns before the trial) and the rest history (the operating point, the closed latch held at the stored value while it is found). The figures in this section come from the run of `.ci/run` on a clean clone of commit 136bc25 under `taskset -c 0,1` with an empty HOME, while the other six cores built slow_1p08V_125C: 3440 s in all, `12 passed, 0 failed`, SIGNOFF PASS for the sample with its three faults, and the kit median 6.64 % at typ_1p50V_25C. The libraries that a later build made with the rest state held by `.ic` on both nets of each latch loop were equal to these, and are the ones committed.
+
+| stage | time on two cores |
+|---|---|
+| setup, lock gates | 17 s |
+| unit tests (tcltest, 880 cases) | 129 s |
+| corners, extraction with LVS, netlist check | 11 s |
+| characterisation, two corners sharing the two cores | 2189 s |
+| constraints at unseen pairs in both histories, unseen points, timed paths, mapping | 804 s |
+| inversion check | 107 s |
+| `signoff run`, three faults included | 171 s |
+| release libraries (`--only liberty,reference`, mapping) | 11 s |
+| all | 3440 s |
+
+The characterisation took 36.5 core-minutes at typ_1p50V_25C and 34.9 at typ_1p50V_125C in that run, against 27.0 and 27.7 with one history. Of the increase, removal takes most (6.3 core-minutes a corner against 4.0 to 4.3), because every removal entry was larger from rest, by up to 8.5 ps, and each such entry steps out from the clocked boundary. The tables where rest was the larger, from the build of this commit:
+
+| table | typ_1p50V_25C | typ_1p50V_125C |
+|---|---|---|
+| setup_rise | 16 of 64 entries, up to 2.0 ps | 21 of 64, up to 3.0 ps |
+| recovery_rise | 7 of 49, up to 1.0 ps | 12 of 64, up to 1.5 ps |
+| removal_rise | 49 of 49, up to 8.5 ps | 47 of 49, up to 7.5 ps |
+| min_pulse_width CLK high | 5 of 7, up to 1.0 ps | 4 of 7, up to 0.5 ps |
+| min_pulse_width CLK low | 4 of 7, up to 0.5 ps | none |
+| min_pulse_width RESET_B low | 13 of 13, up to 4.0 ps | 13 of 13, up to 2.0 ps |
+
+The setup of D falling and both holds were never larger from rest at these two corners. The check in both histories found every table of both corners within 5 ps at every pair (`reports/constraints-typ_1p50V_25C.md`, `reports/constraints-typ_1p50V_125C.md`).
