@@ -530,3 +530,25 @@ Measured figures
        ``reports/settle-CORNER.md``; ``bin/alcorn settle CELL CORNER``
        for the other five cells at the four slow corners, in
        ``reports/settle-cells.md`` and ``doc/cells.rst``
+   * - 21
+     - 3440 s (57.3 minutes) on two cores: tests 129 s, characterisation
+       2189 s (36.5 and 34.9 core-minutes for the two corners sharing the
+       cores, against 27.0 and 27.7 with one history), our own checks in
+       both histories 804 s, inversion check 107 s, ``signoff`` with three
+       faults 171 s, release libraries 11 s. The inversion stage stays in
+       CI, because the run is under the hour.
+     - ``.ci/run`` on a clean clone of commit 136bc25 under
+       ``taskset -c 0,1`` with an empty HOME, the other six cores building
+       slow_1p08V_125C, ending in ``12 passed, 0 failed`` and SIGNOFF PASS
+   * - 22
+     - The rest starts of all 75 tables at fast slews came up on their own
+       stored value at every one of the fourteen corners with ``.ic`` on
+       both nets of each closed loop. With ``.nodeset`` on one net a
+       latch, two starts missed at slow_1p35V_125C and four at
+       slow_1p35V_m40C; with ``.nodeset`` on both nets, three at
+       slow_1p35V_m40C and two at slow_1p08V_m40C.
+     - ``tests/cases/rest/sweep.tcl CORNER`` at each corner, whose output
+       is ``tests/cases/rest/sweep.txt``; every rest trial of the
+       characterisation and of the check makes the same test on its own
+       start
+
