@@ -180,15 +180,17 @@ so that only the chosen nets could decide it
        a_66_116
 
 The plan chose the stored value with ``.nodeset``. A sweep of the rest
-starts of all 75 tables at fast slews (the operating point of each rest
-deck, its outputs read at 1 ps) showed that this does not hold: ngspice
+starts of all 75 tables at fast slews (``tests/cases/rest/sweep.tcl``,
+the operating point of each rest deck with its outputs read at 1 ps)
+showed that this does not hold: ngspice
 drops nodesets when its direct iteration fails and gmin stepping takes
 over. With one net a latch, two starts at slow_1p35V_125C (the setup of D
 rising of both flip-flops) and four at slow_1p35V_m40C came up on the
 other value; with both nets of every loop, three at slow_1p35V_m40C and two
 at slow_1p08V_m40C still did (the low CLK pulses of the flip-flops, views
 of SCE on sg13g2_sdfbbp_1). With ``.ic`` on both nets every rest start of
-every table came up on its own value. A rest job also checks, at every
+every table came up on its own value at all fourteen corners
+(``tests/cases/rest/sweep.txt``). A rest job also checks, at every
 trial, that its outputs start within 10 % of the rails of the stored
 value, and fails otherwise, so a start on the other value is never read
 as a trial.
