@@ -238,7 +238,7 @@ proc alcorn::cmd::summary {args} {
             dict set totals $corner [expr {([dict exists $totals $corner] ? [dict get $totals $corner] : 0) + $char + $checks}]
             lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f |" $corner $cellname [dict get $verdict status] \
                 $constraint $unseen $char $checks]
-            lappend restrows [format "| %s | %s | %s |" $corner $cellname [restlarger [dict get $verdict tables]]]
+            lappend restrows [format "| %s | %s | %s |" $corner $cellname [alcorn::release::restlarger [dict get $verdict tables]]]
         }
     }
     set lines [list "# Release build" "" \
