@@ -118,6 +118,23 @@ test restlarger-1 {the tables where rest was the larger, none, single-history ta
 } -result [list {setup_rise 16 of 64, up to 2.0 ps; removal_rise 49 of 49, up to 8.5 ps} none {single-history tables} \
     "[file join $scratch restlarger tables.tcl]: histories of hold_rise are not {count entries largest}"]
 
+test summary-1 {the release summary gives each cell's checks, core-minutes and the tables where rest was the larger} -body {
+    set root [file join $::scratch summaryroot]
+    set tables [file join $root tables.tcl]
+    alcorn::writefile $tables [dict create cell sg13g2_dlhq_1 histories {hold_rise {156 156 0.0055} setup_rise {0 64 0.0}}]
+    alcorn::writefile [file join $root build release slow_1p08V_125C sg13g2_dlhq_1.verdict] [dict create status pass \
+        constraints [list $passrow] unseen [list $unseenpass] minutes {char 19.0 checks 2.9} tables $tables]
+    set saved $alcorn::root
+    set alcorn::root $root
+    try {
+        alcorn::cmd::summary --corners slow_1p08V_125C --cells {sg13g2_dlhq_1 sg13g2_lgcp_1}
+        set text [alcorn::readfile [alcorn::path build release summary.md]]
+    } finally {
+        set alcorn::root $saved
+    }
+    lsearch -all -inline [split $text \n] {| slow_1p08V_125C *}
+} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | +0.10 % | 19.0 + 2.9 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | |} {| slow_1p08V_125C | 21.9 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
+
 test unchecked-1 {every table of a check left out, by table or by timing type; pulse widths and a kept edge do not count} -body {
     set tables [dict replace [results] cell sg13g2_dfrbp_1]
     list [alcorn::release::unchecked $tables {hold_rise hold_fall}] [alcorn::release::unchecked $tables {hold_rise}] \
