@@ -195,6 +195,44 @@ trial, that its outputs start within 10 % of the rails of the stored
 value, and fails otherwise, so a start on the other value is never read
 as a trial.
 
+Histories between the two
+-------------------------
+
+``bin/alcorn history CELL CORNER`` measures, on the largest-slew entry of
+every constraint and pulse-width table, whether the histories between the
+two stated ones lie between them: clock-to-Q at the library's boundary
+and 5 ps either side after 10, 20 and 80 ns of quiet time must lie between
+its values after 5 ns and from rest to 0.05 ps, and for classes judged on
+a rail the boundary, bisected in every history, to 0.5 ps. It ran for the
+six cells at slow_1p08V_125C, typ_1p50V_125C, slow_1p35V_125C,
+slow_1p08V_m40C and slow_1p35V_m40C (``reports/histories.md``, where any
+cell not measured is named).
+
+- The flip-flops meet the rule on almost every table. Clock-to-Q at the
+  boundary of the hold of D rising of sg13g2_dfrbp_1 at slow_1p08V_125C
+  (-407.1 ps) runs 900.0, 897.8, 894.8, 887.5 and 868.2 ps after 5, 10,
+  20 and 80 ns and from rest, close to the measurement that started the
+  repair (902.3, 897.0 and 889.5 ps after 5, 20 and 80 ns, 869.7 ps from
+  the operating point, at -414 ps).
+- The low CLK pulse of the flip-flops is the clearest exception: at
+  typ_1p50V_125C clock-to-Q at the boundary is 373.7 ps after 5 ns,
+  377.7 ps after 80 ns and 376.0 ps from rest, so a stop of 80 ns lies
+  1.6 ps (sg13g2_dfrbp_1) and 0.9 ps (sg13g2_dfrbp_2) above both. The
+  trial at the boundary still passes after 80 ns, because the limit is
+  10 % over the relaxed delay, 383.4 ps.
+- The other tables outside the band are off by 0.05 ps to 0.4 ps in
+  delay, or by one or two steps of the bisection (0.63 ps, 1.26 ps) in a
+  rail boundary: the recovery of sg13g2_dllrq_1 at four corners, the
+  setup of D falling of the flip-flops at slow_1p08V_m40C, two tables of
+  the clock gate, and the non-sequential tables, the SET_B removal and
+  the low CLK pulse of sg13g2_sdfbbp_1. Each stands in ``signoff/pending``
+  with its figure.
+- The move from 5 ns to 2 ns is 2 ps or less on every table but the hold
+  and SCE tables of sg13g2_sdfbbp_1 (11.5 ps at slow_1p08V_125C, 120 ps
+  at slow_1p35V_125C). The latter comes from the trial 5 ps to the failing
+  side of the boundary, where the flip-flop barely captures. A clock phase
+  shorter than 5 ns lies outside the libraries' conditions.
+
 Quiet time
 ----------
 
