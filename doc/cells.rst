@@ -205,8 +205,8 @@ and 5 ps either side after 10, 20 and 80 ns of quiet time must lie between
 its values after 5 ns and from rest to 0.05 ps, and for classes judged on
 a rail the boundary, bisected in every history, to 0.5 ps. It ran for the
 six cells at slow_1p08V_125C, typ_1p50V_125C, slow_1p35V_125C,
-slow_1p08V_m40C and slow_1p35V_m40C (``reports/histories.md``, where any
-cell not measured is named).
+slow_1p08V_m40C and slow_1p35V_m40C, 375 tables in 317.8 core-minutes
+(``reports/histories.md``).
 
 - The flip-flops meet the rule on almost every table. Clock-to-Q at the
   boundary of the hold of D rising of sg13g2_dfrbp_1 at slow_1p08V_125C
@@ -223,13 +223,15 @@ cell not measured is named).
 - The other tables outside the band are off by 0.05 ps to 0.4 ps in
   delay, or by one or two steps of the bisection (0.63 ps, 1.26 ps) in a
   rail boundary: the recovery of sg13g2_dllrq_1 at four corners, the
-  setup of D falling of the flip-flops at slow_1p08V_m40C, two tables of
-  the clock gate, and the non-sequential tables, the SET_B removal and
-  the low CLK pulse of sg13g2_sdfbbp_1. Each stands in ``signoff/pending``
-  with its figure.
+  setups of D falling (and of SCD and SCE) of the flip-flops at
+  slow_1p08V_m40C, two tables of the clock gate, and the non-sequential
+  tables, the SET_B removal and the low CLK pulse of sg13g2_sdfbbp_1. The
+  hold of SCE rising with D high on sg13g2_sdfbbp_1 at slow_1p35V_m40C is
+  1.88 ps outside. Each stands in ``signoff/pending`` with its figure.
 - The move from 5 ns to 2 ns is 2 ps or less on every table but the hold
-  and SCE tables of sg13g2_sdfbbp_1 (11.5 ps at slow_1p08V_125C, 120 ps
-  at slow_1p35V_125C). The latter comes from the trial 5 ps to the failing
+  and SCE tables of sg13g2_sdfbbp_1 (11.5 ps at slow_1p08V_125C, 16.8 ps
+  at slow_1p08V_m40C, 71.6 ps at slow_1p35V_m40C and 120 ps at
+  slow_1p35V_125C). The latter comes from the trial 5 ps to the failing
   side of the boundary, where the flip-flop barely captures. A clock phase
   shorter than 5 ns lies outside the libraries' conditions.
 
