@@ -117,6 +117,27 @@ proc alcorn::cell::area {name} {
     alcorn::fail "$path: no SIZE for $name"
 }
 
+# The levels the outputs start from with the clock at LEVEL and IQ stored
+proc alcorn::cell::rails {cell level iq} {
+    set result {}
+    foreach output [dict get $cell outputs] {
+        set attributes [dict get $cell pins $output]
+        if {[dict exists $attributes function]} {
+            switch -- [dict get $attributes function] {
+                IQ {dict set result $output $iq}
+                IQN {dict set result $output [expr {!$iq}]}
+                default {alcorn::fail "[dict get $cell name]: no rest level is known for $output"}
+            }
+        } elseif {[dict exists $attributes state_function]} {
+            # the clock gate's GCLK is CLK and the latched GATE
+            dict set result $output [expr {$level && $iq}]
+        } else {
+            alcorn::fail "[dict get $cell name]: no rest level is known for $output"
+        }
+    }
+    return $result
+}
+
 # REST STATES
 # .ic lines that hold the stored value IQ while the operating point is
 # found with the clock or enable at LEVEL: every piece of the nets of each

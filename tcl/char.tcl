@@ -748,28 +748,43 @@ proc alcorn::char::constraintvalues {ctx name} {
     return $rows
 }
 
+# The run folders of every pulse-width entry by PIN_LEVEL, as {slew
+# index, folder}: every side state at the first and last slew, the states
+# that chose themselves there at the middle slews
+proc alcorn::char::pulseentries {ctx} {
+    set slews [lindex [dict get $ctx grids pulse] 0]
+    set last [expr {[llength $slews] - 1}]
+    set result {}
+    foreach arc [alcorn::cell::arcs [dict get $ctx cell] min_pulse_width] {
+        foreach level [dict get $arc levels] {
+            set entries {}
+            for {set i 0} {$i <= $last} {incr i} {
+                set sides [expr {$i == 0 || $i == $last ? [alcorn::constraint::pulsesides $ctx $arc]
+                    : [alcorn::constraint::pulsechosen $ctx $arc $level]}]
+                foreach side $sides {
+                    lappend entries [list $i [alcorn::constraint::pulsedir $ctx $arc $level $side [lindex $slews $i]]]
+                }
+            }
+            dict set result [dict get $arc pin]_$level $entries
+        }
+    }
+    return $result
+}
+
 # Each entry is the widest over the side states.
 proc alcorn::char::pulsevalues {ctx} {
-    set cell [dict get $ctx cell]
     set slews [lindex [dict get $ctx grids pulse] 0]
     set result {}
-    foreach arc [alcorn::cell::arcs $cell min_pulse_width] {
-        foreach level [dict get $arc levels] {
-            set row {}
-            for {set i 0} {$i < [llength $slews]} {incr i} {
-                set widest {}
-                set end [expr {$i == 0 || $i == [llength $slews] - 1}]
-                set sides [expr {$end ? [alcorn::constraint::pulsesides $ctx $arc] : [alcorn::constraint::pulsechosen $ctx $arc $level]}]
-                foreach side $sides {
-                    set value [expr {1e9 * [entry [alcorn::constraint::pulsedir $ctx $arc $level $side [lindex $slews $i]]]}]
-                    if {$widest eq {} || $value > $widest} {
-                        set widest $value
-                    }
-                }
-                lappend row $widest
+    dict for {name entries} [pulseentries $ctx] {
+        set widest {}
+        foreach entry $entries {
+            lassign $entry i dir
+            set value [expr {1e9 * [entry $dir]}]
+            if {[llength $widest] <= $i || $value > [lindex $widest $i]} {
+                lset widest $i $value
             }
-            dict set result [dict get $arc pin]_$level [list $slews $row]
         }
+        dict set result $name [list $slews $widest]
     }
     return $result
 }
@@ -865,19 +880,8 @@ proc alcorn::char::histories {ctx tables} {
             }
         }
     }
-    set slews [lindex [dict get $ctx grids pulse] 0]
-    foreach arc [alcorn::cell::arcs [dict get $ctx cell] min_pulse_width] {
-        foreach level [dict get $arc levels] {
-            set last [expr {[llength $slews] - 1}]
-            for {set i 0} {$i <= $last} {incr i} {
-                set sides [expr {$i == 0 || $i == $last ? [alcorn::constraint::pulsesides $ctx $arc]
-                    : [alcorn::constraint::pulsechosen $ctx $arc $level]}]
-                foreach side $sides {
-                    dict lappend folders [dict get $arc pin]_$level \
-                        [alcorn::constraint::pulsedir $ctx $arc $level $side [lindex $slews $i]]
-                }
-            }
-        }
+    dict for {name entries} [pulseentries $ctx] {
+        dict set folders $name [lmap entry $entries {lindex $entry 1}]
     }
     set result {}
     dict for {name dirs} $folders {

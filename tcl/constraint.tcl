@@ -206,7 +206,7 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
         set iq [dict get $history iq]
         set held [alcorn::cell::reststate $ctx $level $iq]
         dict set result rest [alcorn::char::deck $ctx "$title, from rest" [concat $held $trial] $loads {} $params]
-        dict set result start [rails [dict get $ctx cell] $level $iq]
+        dict set result start [alcorn::cell::rails [dict get $ctx cell] $level $iq]
     }
     return $result
 }
@@ -247,27 +247,6 @@ proc alcorn::constraint::clocked {title specs clock ready} {
             }
         }
     }
-}
-
-# The levels the outputs start from with the clock at LEVEL and IQ stored
-proc alcorn::constraint::rails {cell level iq} {
-    set result {}
-    foreach output [dict get $cell outputs] {
-        set attributes [dict get $cell pins $output]
-        if {[dict exists $attributes function]} {
-            switch -- [dict get $attributes function] {
-                IQ {dict set result $output $iq}
-                IQN {dict set result $output [expr {!$iq}]}
-                default {alcorn::fail "[dict get $cell name]: no rest level is known for $output"}
-            }
-        } elseif {[dict exists $attributes state_function]} {
-            # the clock gate's GCLK is CLK and the latched GATE
-            dict set result $output [expr {$level && $iq}]
-        } else {
-            alcorn::fail "[dict get $cell name]: no rest level is known for $output"
-        }
-    }
-    return $result
 }
 
 # CLOCK CYCLE
@@ -677,12 +656,18 @@ proc alcorn::constraint::relaxedjob {ctx table base key {history clocked}} {
     dict set settings high $offset
     set dir [relaxeddir $base $key $history]
     if {$history eq "rest"} {
-        dict set settings saved 0
-        dict set settings start [dict get $built start]
-        set run "tclsh [alcorn::path bin alcorn] trial ."
-        return [alcorn::char::job $dir [dict get $built rest] $run [dict create job.tcl $settings]]
+        return [restjob $dir $built $settings]
     }
     return [trialjob $dir [dict get $built deck] $settings [saved $base]]
+}
+
+# A job of its own on the rest deck of BUILT: no saved state, and the
+# outputs checked at the rails of the stored value
+proc alcorn::constraint::restjob {dir built settings} {
+    dict set settings saved 0
+    dict set settings start [dict get $built start]
+    return [alcorn::char::job $dir [dict get $built rest] "tclsh [alcorn::path bin alcorn] trial ." \
+        [dict create job.tcl $settings]]
 }
 
 # One relaxed job of each history for each key that the slew pairs need
@@ -1002,8 +987,9 @@ proc alcorn::cmd::trial {args} {
                     if {[dict get $rest relaxed] ne {}} {
                         dict set restparams relaxed [dict get $rest relaxed]
                     }
+                    set restrun [alcorn::constraint::restrun $channel $settings $dir]
                     set result [alcorn::constraint::histories $result \
-                        [alcorn::constraint::resthistory $channel $settings $dir $restparams [dict get $result value]]]
+                        [alcorn::constraint::resthistory $restrun $settings $restparams [dict get $result value]]]
                 }
             }
             decide - bisect - pulse {
@@ -1025,10 +1011,10 @@ proc alcorn::cmd::trial {args} {
                 }
                 dict set result relaxed $params
                 if {$mode eq "pulse" && [dict exists $settings rest]} {
-                    set restparams [alcorn::constraint::restrelaxed $channel $settings $dir $rule \
-                        [dict remove $params relaxed] $offset]
+                    set restrun [alcorn::constraint::restrun $channel $settings $dir]
+                    set restparams [alcorn::constraint::restrelaxed $restrun $dir $rule [dict remove $params relaxed] $offset]
                     set result [alcorn::constraint::histories $result \
-                        [alcorn::constraint::resthistory $channel $settings $dir $restparams [dict get $result value]]]
+                        [alcorn::constraint::resthistory $restrun $settings $restparams [dict get $result value]]]
                 }
             }
             probe {
@@ -1077,9 +1063,8 @@ proc alcorn::constraint::restrun {channel settings dir} {
     return [list alcorn::constraint::once $channel $settings $dir]
 }
 
-# A pulse job's own relaxed trial from rest
-proc alcorn::constraint::restrelaxed {channel settings dir rule params offset} {
-    set run [restrun $channel $settings $dir]
+# A pulse job's own relaxed trial from rest, on the rest deck's RUN
+proc alcorn::constraint::restrelaxed {run dir rule params offset} {
     set relaxed [relaxedtrial $run $rule $params $offset "$dir (rest)"]
     if {[dict exists $relaxed delay]} {
         dict set params relaxed [reference $rule $relaxed]
@@ -1087,11 +1072,11 @@ proc alcorn::constraint::restrelaxed {channel settings dir rule params offset} {
     return $params
 }
 
-# One rest trial at the clocked boundary CLOCKED; where it fails, steps
-# out from it until a rest trial passes, and bisects within the last step.
-proc alcorn::constraint::resthistory {channel settings dir params clocked} {
+# One rest trial at the clocked boundary CLOCKED on the rest deck's RUN;
+# where it fails, steps out from it until a rest trial passes, and
+# bisects within the last step.
+proc alcorn::constraint::resthistory {run settings params clocked} {
     variable steps
-    set run [restrun $channel $settings $dir]
     return [alcorn::bisect::stepout [list alcorn::constraint::judged $run [dict get $settings rule] $params] $clocked \
         [dict create passing [dict get $settings passing] steps $steps]]
 }

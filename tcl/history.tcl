@@ -156,10 +156,7 @@ proc alcorn::history::trialjob {ctx row base history phase boundary steps} {
     set settings [settings $ctx $row $built $boundary $steps]
     set dir [file join $base $history $phase]
     if {$history eq "rest"} {
-        dict set settings saved 0
-        dict set settings start [dict get $built start]
-        return [alcorn::char::job $dir [dict get $built rest] "tclsh [alcorn::path bin alcorn] trial ." \
-            [dict create job.tcl $settings]]
+        return [alcorn::constraint::restjob $dir $built $settings]
     }
     return [alcorn::constraint::trialjob $dir [dict get $built deck] $settings \
         [alcorn::constraint::saved [file join $base $history]]]

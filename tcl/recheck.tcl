@@ -34,18 +34,6 @@ proc alcorn::recheck::place {sources tc} {
     }
 }
 
-# End of the last preparing ramp, zero where nothing is prepared
-proc alcorn::recheck::prepared {sources} {
-    set end 0.0
-    foreach source $sources {
-        foreach edge [lindex $source 2] {
-            lassign $edge begin dir slew
-            set end [expr {max($end, $begin + [alcorn::char::ramp $slew])}]
-        }
-    }
-    return $end
-}
-
 # Start of the first trial ramp and end of the last one at offset OFF
 proc alcorn::recheck::span {sources off} {
     set first {}
@@ -131,7 +119,7 @@ proc alcorn::recheck::build {ctx title sources stop from output trigger width lo
         # operating point is found, and nothing else is
         set held [alcorn::cell::reststate $ctx $level $iq]
         set lines [concat $held $lines]
-        set start [alcorn::constraint::rails [dict get $ctx cell] $level $iq]
+        set start [alcorn::cell::rails [dict get $ctx cell] $level $iq]
     }
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set deck [alcorn::char::deck $ctx $title $lines $loads {} "off=[format %.6g $low]"]
@@ -168,7 +156,6 @@ proc alcorn::recheck::build {ctx title sources stop from output trigger width lo
 proc alcorn::recheck::sources {ctx table pinslew clockslew {history clocked}} {
     variable gatehigh
     variable turn
-    variable after
     set cell [dict get $ctx cell]
     set fast [dict get $ctx fast]
     set clock [dict get $cell clock]

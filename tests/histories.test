@@ -95,8 +95,8 @@ test started-2 {a missing start level fails} -body {
 test rails-1 {the outputs' rails at rest follow the stored value, GCLK the clock too} -body {
     set flop [alcorn::cell::load sg13g2_dfrbp_1]
     set gate [alcorn::cell::load sg13g2_lgcp_1]
-    list [alcorn::constraint::rails $flop 0 1] [alcorn::constraint::rails $flop 1 0] \
-        [alcorn::constraint::rails $gate 1 1] [alcorn::constraint::rails $gate 0 1] [alcorn::constraint::rails $gate 1 0]
+    list [alcorn::cell::rails $flop 0 1] [alcorn::cell::rails $flop 1 0] \
+        [alcorn::cell::rails $gate 1 1] [alcorn::cell::rails $gate 0 1] [alcorn::cell::rails $gate 1 0]
 } -result {{Q 1 Q_N 0} {Q 0 Q_N 1} {GCLK 1} {GCLK 0} {GCLK 0}}
 
 # REST STATES
