@@ -93,17 +93,21 @@ proc alcorn::release::assemble {corner verdicts command} {
 }
 
 # The error in each history of a constraint check row, whose model and
-# per-history boundaries stand in its sixth and eighth cells
+# per-history boundaries stand in its sixth and eighth cells. Rows of
+# other checks have no such cells; a history without a bisection reads -.
 proc alcorn::release::byhistory {cells} {
-    if {[llength $cells] != 10 || ![regexp {^(\S+), (\S+)$} [lindex $cells 7] -> clocked rest]} {
+    if {[llength $cells] != 10 || [lindex $cells 7] eq "-, -"} {
         return {}
+    }
+    if {![regexp {^(\S+), (\S+)$} [lindex $cells 7] -> clocked rest]} {
+        alcorn::fail "release: '[lindex $cells 7]' of the [lindex $cells 0] row is not a clocked and a rest boundary"
     }
     set model [lindex $cells 5]
     set parts {}
     foreach history {clocked rest} {
         set value [set $history]
         if {![string is double -strict $value] || ![string is double -strict $model]} {
-            return {}
+            alcorn::fail "release: the [lindex $cells 0] row gives no number for the model or the $history boundary"
         }
         lappend parts [format "%s %+.1f ps" $history [expr {1000 * ($model - $value)}]]
     }

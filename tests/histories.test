@@ -99,6 +99,30 @@ test rails-1 {the outputs' rails at rest follow the stored value, GCLK the clock
         [alcorn::cell::rails $gate 1 1] [alcorn::cell::rails $gate 0 1] [alcorn::cell::rails $gate 1 0]
 } -result {{Q 1 Q_N 0} {Q 0 Q_N 1} {GCLK 1} {GCLK 0} {GCLK 0}}
 
+test rails-2 {an output whose function the rest state cannot give fails} -body {
+    set cell [alcorn::cell::load sg13g2_dfrbp_1]
+    dict set cell pins Q function {IQ&CLK}
+    flowerror {alcorn::cell::rails $cell 0 1}
+} -result {sg13g2_dfrbp_1: no rest level is known for Q}
+
+# A stand-in session whose source of rest.sp prints TEXT
+proc restload {text} {
+    rename alcorn::session::send alcorn::session::realsend
+    set ::loadtext $text
+    proc alcorn::session::send {channel commands args} {return $::loadtext}
+    try {
+        return [flowerror {alcorn::constraint::restrun stand-in {rest {start {Q 1}}} job}]
+    } finally {
+        rename alcorn::session::send {}
+        rename alcorn::session::realsend alcorn::session::send
+    }
+}
+
+test restrun-1 {a rest deck that does not load fails the job, a model issue does not} -body {
+    list [restload "Circuit: * from rest\nWarning: Model issue on line 4\n"] \
+        [restload "Circuit: * from rest\nError: unknown subckt: x1 sg13g2_nokit\n"]
+} -result {{no error} {job: rest.sp did not load: 'Error: unknown subckt: x1 sg13g2_nokit'}}
+
 # REST STATES
 test reststate-1 {every piece of both nets of a closed loop is held, each at its level for the stored value} -body {
     set ctx [restctx sg13g2_dfrbp_1 [file join $scratch reststate]]
@@ -197,7 +221,7 @@ test rest-failing {per rest table a trial well on the failing side fails} -body 
     list [llength $dirs] $wrong
 } -result {75 {}}
 
-foreach name {restctx boundary startlevels} {
+foreach name {restctx boundary startlevels restload} {
     rename $name {}
 }
 chartest::cleanup

@@ -101,6 +101,26 @@ test arc-histories {a missed table's row gives its error in each history, the la
     set rows
 } -result {{flow:cells:sg13g2_dfrbp_2/slow_1p08V_125C/hold_rise  left out of slow_1p08V_125C by our own checks: hold_rise -8.0 ps (clocked -0.1 ps, rest -8.0 ps)}}
 
+test byhistory-1 {the error of each history, in both orders of the larger, and rows without or with garbled histories} -body {
+    set rows {
+        {| hold_rise | 12 | 10 | none | 2.3, 2.2 ns | -0.4070 | -0.3990 | -0.4069, -0.3990 | -8.0 ps | FAIL |}
+        {| hold_rise | 12 | 10 | none | 2.3, 2.2 ns | -0.4070 | -0.3990 | -0.3990, -0.4069 | -8.0 ps | FAIL |}
+        {| hold_rise | 12 | 10 | none | 2.3, 2.2 ns | -0.4070 | -0.3990 | -, - | -8.0 ps | FAIL |}
+        {| setup_rise | 12 | 11 of 12 | 0.3 0.2 | 0.1234 | 0.1301 | +6.7 ps | FAIL |}
+        {| hold_rise | 12 | 10 | none | 2.3, 2.2 ns | -0.4070 | -0.3990 | -0.4069 -0.3990 | -8.0 ps | FAIL |}
+        {| hold_rise | 12 | 10 | none | 2.3, 2.2 ns | -0.4070 | -0.3990 | -0.4069, x | -8.0 ps | FAIL |}
+    }
+    lmap row $rows {
+        flowerror {alcorn::release::byhistory [lmap part [split [string trim $row |] |] {string trim $part}]}
+    }
+} -result {{no error} {no error} {no error} {no error} {release: '-0.4069 -0.3990' of the hold_rise row is not a clocked and a rest boundary} {release: the hold_rise row gives no number for the model or the rest boundary}}
+
+test byhistory-2 {the texts of the first two rows} -body {
+    lmap clocked {-0.4069 -0.3990} rest {-0.3990 -0.4069} {
+        alcorn::release::byhistory [list hold_rise 12 10 none {2.3, 2.2 ns} -0.4070 -0.3990 "$clocked, $rest" {-8.0 ps} FAIL]
+    }
+} -result {{ (clocked -0.1 ps, rest -8.0 ps)} { (clocked -8.0 ps, rest -0.1 ps)}}
+
 test restlarger-1 {the tables where rest was the larger, none, single-history tables, and a garbled record} -body {
     set path [file join $::scratch restlarger tables.tcl]
     set result {}
