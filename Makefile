@@ -11,7 +11,7 @@ ALCORN = bin/alcorn
 RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: setup test sample corners extract check char liberty verify signoff release release-signoff release-mapping histories inversion inversion-check
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-typical release-signoff release-mapping histories inversion inversion-check
 
 setup:
 	sh .ci/setup
@@ -71,6 +71,33 @@ release: corners extract check
 	for corner in $(SHIPPED); do \
 	  $(ALCORN) release $$corner --cells '$(RELEASE_CELLS)' --from typ_1p50V_25C || exit 1; \
 	done
+
+# The four typical corners that the kit lacks. Each cell is characterised,
+# its pulse-width slews refined at the corner, then released, cheap cells
+# first; the predictions start from the shipped corner of the same supply
+# where its tables were built here, else from the corner's own
+# neighbours. The CI sample's flip-flop keeps the bend's seven pulse slews
+# at the 1.50 V corners: CI characterises it at 25 C and 125 C, and both
+# would take the slews of the nearest 1.50 V corner that keeps them. Run
+# a lane per corner with TYPICAL=CORNER to build corners side by side.
+TYPICAL = typ_1p50V_125C typ_1p50V_m40C typ_1p20V_125C typ_1p20V_m40C
+TYPICAL_ORDER = sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1
+PULSE_BEND = sg13g2_dfrbp_1/typ_1p50V_125C sg13g2_dfrbp_1/typ_1p50V_m40C
+release-typical: corners extract check
+	failed=0; \
+	for corner in $(TYPICAL); do \
+	  case $$corner in typ_1p50V_*) from=typ_1p50V_25C ;; *) from=typ_1p20V_25C ;; esac; \
+	  for cell in $(TYPICAL_ORDER); do \
+	    start=; [ -f build/char/$$from/$$cell/tables.tcl ] && start="--from $$from"; \
+	    $(ALCORN) char $$cell $$corner $$start || { failed=1; continue; }; \
+	    case " $(PULSE_BEND) " in *" $$cell/$$corner "*) ;; \
+	      *) $(ALCORN) refine $$cell $$corner --tables pulse || { failed=1; continue; } ;; esac; \
+	    $(ALCORN) release $$corner --cells $$cell $$start \
+	      --output build/release/$$corner/$$cell-alone.lib || failed=1; \
+	  done; \
+	  $(ALCORN) release $$corner --cells '$(RELEASE_CELLS)' --assemble 1 || failed=1; \
+	done; \
+	exit $$failed
 
 # Yosys maps the counter and the latch design with every committed library
 release-mapping:

@@ -43,6 +43,30 @@ set sg13g2_dfrbp_1/slow_1p08V_125C {
         {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
     }
 }
+set sg13g2_dllrq_1/slow_1p08V_125C {
+    pulse {
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+    }
+    run {
+        {pulse: grown 2 times against 3.5 ps, worst probe 3.5 ps at RESET_B_low at 2.1272 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p08V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_lgcp_1/typ_1p20V_25C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 3.0 ps at CLK_low at 1.436 ns (bin/alcorn refine sg13g2_lgcp_1 typ_1p20V_25C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_2/slow_1p08V_125C {
+    pulse {
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: grown 2 times against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p08V_125C, 2026-12-21)}
+    }
+}
 set sg13g2_dfrbp_1/typ_1p20V_25C {
     hold_rise {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
@@ -56,28 +80,12 @@ set sg13g2_dfrbp_1/typ_1p20V_25C {
         {0.0186 0.053165 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
 }
-set sg13g2_dfrbp_2/slow_1p08V_125C {
+set sg13g2_dfrbp_2/typ_1p20V_25C {
     pulse {
-        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
     run {
-        {pulse: grown 2 times against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p08V_125C, 2026-12-21)}
-    }
-}
-set sg13g2_lgcp_1/typ_1p20V_25C {
-    pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
-    }
-    run {
-        {pulse: grown once against 3.5 ps, worst probe 3.0 ps at CLK_low at 1.436 ns (bin/alcorn refine sg13g2_lgcp_1 typ_1p20V_25C, 2026-12-21)}
-    }
-}
-set sg13g2_dllrq_1/slow_1p08V_125C {
-    pulse {
-        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
-    }
-    run {
-        {pulse: grown 2 times against 3.5 ps, worst probe 3.5 ps at RESET_B_low at 2.1272 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p08V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_high at 2.1272 ns (bin/alcorn refine sg13g2_dfrbp_2 typ_1p20V_25C, 2026-12-21)}
     }
 }
 set sg13g2_dllrq_1/typ_1p20V_25C {
@@ -88,12 +96,12 @@ set sg13g2_dllrq_1/typ_1p20V_25C {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dllrq_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
-set sg13g2_dfrbp_2/typ_1p20V_25C {
+set sg13g2_sdfbbp_1/slow_1p35V_125C {
     pulse {
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_high at 2.1272 ns (bin/alcorn refine sg13g2_dfrbp_2 typ_1p20V_25C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
 set sg13g2_dlhq_1/slow_1p35V_125C {
@@ -102,14 +110,6 @@ set sg13g2_dlhq_1/slow_1p35V_125C {
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.1 ps at GATE_high at 1.436 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p35V_125C, 2026-12-21)}
-    }
-}
-set sg13g2_sdfbbp_1/slow_1p35V_125C {
-    pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
-    }
-    run {
-        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_1/typ_1p50V_25C {
@@ -146,20 +146,12 @@ set sg13g2_dfrbp_1/typ_1p50V_25C {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
     }
 }
-set sg13g2_dfrbp_1/slow_1p35V_125C {
+set sg13g2_sdfbbp_1/fast_1p65V_m40C {
     pulse {
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p35V_125C, 2026-12-21)}
-    }
-}
-set sg13g2_lgcp_1/slow_1p35V_125C {
-    pulse {
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
-    }
-    run {
-        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p35V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 fast_1p65V_m40C, 2026-12-21)}
     }
 }
 set sg13g2_dlhq_1/fast_1p65V_m40C {
@@ -170,20 +162,20 @@ set sg13g2_dlhq_1/fast_1p65V_m40C {
         {pulse: grown once against 3.5 ps, worst probe 3.2 ps at GATE_high at 0.46795 ns (bin/alcorn refine sg13g2_dlhq_1 fast_1p65V_m40C, 2026-12-21)}
     }
 }
-set sg13g2_sdfbbp_1/fast_1p65V_m40C {
+set sg13g2_lgcp_1/slow_1p35V_125C {
     pulse {
-        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 fast_1p65V_m40C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
-set sg13g2_dllrq_1/slow_1p35V_125C {
+set sg13g2_dfrbp_1/slow_1p35V_125C {
     pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p35V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_2/slow_1p35V_125C {
@@ -194,12 +186,12 @@ set sg13g2_dfrbp_2/slow_1p35V_125C {
         {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p35V_125C, 2026-12-21)}
     }
 }
-set sg13g2_dlhq_1/fast_1p32V_m40C {
+set sg13g2_dllrq_1/slow_1p35V_125C {
     pulse {
-        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 fast_1p32V_m40C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
 set sg13g2_sdfbbp_1/fast_1p32V_m40C {
@@ -210,26 +202,28 @@ set sg13g2_sdfbbp_1/fast_1p32V_m40C {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_sdfbbp_1 fast_1p32V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_dlhq_1/fast_1p32V_m40C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_sdfbbp_1/slow_1p08V_125C {
+    pulse {
+        {0.0186 0.08773 0.113651 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: grown 3 times against 3.5 ps, worst probe 2.9 ps at SET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p08V_125C, 2026-12-21)}
+    }
+}
 set sg13g2_dlhq_1/slow_1p08V_125C {
     pulse {
         {0.0186 0.053165 0.08773 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.191415 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p08V_125C, 2026-12-21)}
-    }
-}
-set sg13g2_sdfbbp_1/typ_1p20V_25C {
-    pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
-    }
-    run {
-        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_25C, 2026-12-21)}
-    }
-}
-set sg13g2_dfrbp_1 {
-    delay {
-        {0.0186 0.0966 0.1353 0.174 0.2517 0.3294 0.4851 0.6408 0.9519 1.263 1.8852 2.5074}
-        {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
     }
 }
 set sg13g2_dlhq_1/typ_1p20V_25C {
@@ -240,20 +234,18 @@ set sg13g2_dlhq_1/typ_1p20V_25C {
         {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 2.1272 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
-set sg13g2_lgcp_1/fast_1p65V_m40C {
-    pulse {
-        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
-    }
-    run {
-        {pulse: kept as started against 3.5 ps, worst probe 2.7 ps at CLK_low at 0.191415 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p65V_m40C, 2026-12-21)}
+set sg13g2_dfrbp_1 {
+    delay {
+        {0.0186 0.0966 0.1353 0.174 0.2517 0.3294 0.4851 0.6408 0.9519 1.263 1.8852 2.5074}
+        {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
     }
 }
-set sg13g2_dfrbp_1/fast_1p65V_m40C {
+set sg13g2_sdfbbp_1/typ_1p20V_25C {
     pulse {
-        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p65V_m40C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
 set sg13g2_dfrbp_1/typ_1p50V_125C {
@@ -290,12 +282,20 @@ set sg13g2_dfrbp_1/typ_1p50V_125C {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
     }
 }
-set sg13g2_dfrbp_2/fast_1p65V_m40C {
+set sg13g2_dfrbp_1/fast_1p65V_m40C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dfrbp_2 fast_1p65V_m40C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p65V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_lgcp_1/fast_1p65V_m40C {
+    pulse {
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.7 ps at CLK_low at 0.191415 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p65V_m40C, 2026-12-21)}
     }
 }
 set sg13g2_dllrq_1/fast_1p65V_m40C {
@@ -304,6 +304,30 @@ set sg13g2_dllrq_1/fast_1p65V_m40C {
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 2.7 ps at RESET_B_low at 0.053165 ns (bin/alcorn refine sg13g2_dllrq_1 fast_1p65V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_2/fast_1p65V_m40C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 3.2 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dfrbp_2 fast_1p65V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_lgcp_1/fast_1p32V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 2.7 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_1/fast_1p32V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown 2 times against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p32V_m40C, 2026-12-21)}
     }
 }
 set sg13g2_sdfbbp_1/typ_1p50V_25C {
@@ -315,27 +339,11 @@ set sg13g2_sdfbbp_1/typ_1p50V_25C {
         {recovery_rise_SET_B: grown 2 times against 3.5 ps, worst probe 3.2 ps at 0.46795 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_25C, 2026-12-20)}
     }
 }
-set sg13g2_dfrbp_1/fast_1p32V_m40C {
+set sg13g2_dlhq_1/typ_1p50V_125C {
     pulse {
-        {0.0186 0.053165 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown 2 times against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p32V_m40C, 2026-12-21)}
-    }
-}
-set sg13g2_lgcp_1/fast_1p32V_m40C {
-    pulse {
-        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
-    }
-    run {
-        {pulse: grown once against 3.5 ps, worst probe 2.7 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p32V_m40C, 2026-12-21)}
-    }
-}
-set sg13g2_sdfbbp_1/slow_1p08V_125C {
-    pulse {
-        {0.0186 0.08773 0.113651 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
-    }
-    run {
-        {pulse: grown 3 times against 3.5 ps, worst probe 2.9 ps at SET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p08V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p50V_125C, 2026-12-21)}
     }
 }

@@ -871,20 +871,8 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
 # history gave the larger value and the largest amount by which it did,
 # in ns
 proc alcorn::char::histories {ctx tables} {
-    set folders {}
-    dict for {name table} $tables {
-        lassign [dict get $ctx grids $name] pinslews clockslews
-        for {set i 0} {$i < [llength $pinslews]} {incr i} {
-            for {set j 0} {$j < [llength $clockslews]} {incr j} {
-                dict lappend folders $name [file join [dict get $ctx dir] $name e${i}_$j]
-            }
-        }
-    }
-    dict for {name entries} [pulseentries $ctx] {
-        dict set folders $name [lmap entry $entries {lindex $entry 1}]
-    }
     set result {}
-    dict for {name dirs} $folders {
+    dict for {name dirs} [entryfolders $ctx $tables] {
         set count 0
         set most 0.0
         foreach dir $dirs {
@@ -897,6 +885,62 @@ proc alcorn::char::histories {ctx tables} {
         dict set result $name [list $count [llength $dirs] $most]
     }
     return $result
+}
+
+# The run folder of every constraint and pulse-width entry, by table
+proc alcorn::char::entryfolders {ctx tables} {
+    set folders {}
+    dict for {name table} $tables {
+        lassign [dict get $ctx grids $name] pinslews clockslews
+        for {set i 0} {$i < [llength $pinslews]} {incr i} {
+            for {set j 0} {$j < [llength $clockslews]} {incr j} {
+                dict lappend folders $name [file join [dict get $ctx dir] $name e${i}_$j]
+            }
+        }
+    }
+    dict for {name entries} [pulseentries $ctx] {
+        dict set folders $name [lmap entry $entries {lindex $entry 1}]
+    }
+    return $folders
+}
+
+# The bisection trials of the constraint and pulse-width entries, as
+# {entries N clocked C rest R most M}: the trials of the clocked search
+# and of the rest history summed over the entries, and the most that one
+# entry took in both. The relaxed trials that a table shares are not
+# counted.
+proc alcorn::char::trials {ctx tables} {
+    set entries 0
+    set clocked 0
+    set rest 0
+    set most 0
+    dict for {name dirs} [entryfolders $ctx $tables] {
+        foreach dir $dirs {
+            set path [file join $dir result.tcl]
+            set result [alcorn::readfile $path]
+            if {[catch {dict size $result}] || ![dict exists $result trials]
+                    || ![string is entier -strict [dict get $result trials]]} {
+                alcorn::fail "$path: no count of trials"
+            }
+            set own 0
+            if {[dict exists $result rest]} {
+                set history [dict get $result rest]
+                if {[catch {dict size $history}] || ![dict exists $history trials]
+                        || ![string is entier -strict [dict get $history trials]]} {
+                    alcorn::fail "$path: no count of the rest history's trials"
+                }
+                set own [dict get $history trials]
+            }
+            incr entries
+            incr clocked [dict get $result trials]
+            incr rest $own
+            set most [expr {max($most, [dict get $result trials] + $own)}]
+        }
+    }
+    if {$entries == 0} {
+        alcorn::fail "[dict get $ctx dir]: no constraint or pulse-width entry"
+    }
+    return [dict create entries $entries clocked $clocked rest $rest most $most]
 }
 
 # Index vectors and values of another corner's tables, by name, that

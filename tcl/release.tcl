@@ -227,11 +227,12 @@ proc alcorn::cmd::summary {args} {
     set rows {}
     set restrows {}
     set totals {}
+    set counts {}
     foreach corner [dict get $options corners] {
         foreach cellname [dict get $options cells] {
             set path [alcorn::path build release $corner $cellname.verdict]
             if {![file exists $path]} {
-                lappend rows "| $corner | $cellname | not built | | | |"
+                lappend rows "| $corner | $cellname | not built | | | | |"
                 continue
             }
             set verdict [alcorn::readfile $path]
@@ -240,21 +241,57 @@ proc alcorn::cmd::summary {args} {
             set char [dict get $verdict minutes char]
             set checks [dict get $verdict minutes checks]
             dict set totals $corner [expr {([dict exists $totals $corner] ? [dict get $totals $corner] : 0) + $char + $checks}]
-            lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f |" $corner $cellname [dict get $verdict status] \
-                $constraint $unseen $char $checks]
+            set trials [alcorn::release::trials [dict get $verdict tables]]
+            foreach key {entries clocked rest} {
+                dict set counts $corner $key [expr {([dict exists $counts $corner $key] ? [dict get $counts $corner $key] : 0) + [dict get $trials $key]}]
+            }
+            lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f | %s |" $corner $cellname [dict get $verdict status] \
+                $constraint $unseen $char $checks [alcorn::release::pertrial $trials]]
             lappend restrows [format "| %s | %s | %s |" $corner $cellname [alcorn::release::restlarger [dict get $verdict tables]]]
         }
     }
     set lines [list "# Release build" "" \
         "Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release, most of them run with '--from typ_1p50V_25C'. Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from rest (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each." "" \
-        "| corner | cell | own checks | constraint error | unseen error | core-minutes |" \
-        "|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes |" "|---|---|"]
+        "The trials column gives the bisection trials per constraint and pulse-width entry, clocked plus rest, and the most that one entry took; the relaxed trials that a table shares are not counted." "" \
+        "| corner | cell | own checks | constraint error | unseen error | core-minutes | trials per entry |" \
+        "|---|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes | trials per entry |" "|---|---|---|"]
     dict for {corner minutes} $totals {
-        lappend lines [format "| %s | %.1f |" $corner $minutes]
+        set count [dict get $counts $corner]
+        lappend lines [format "| %s | %.1f | %.1f + %.1f |" $corner $minutes \
+            [expr {double([dict get $count clocked]) / [dict get $count entries]}] \
+            [expr {double([dict get $count rest]) / [dict get $count entries]}]]
     }
     lappend lines "" "Each constraint and pulse-width entry is the larger of the clocked and the rest history. The tables where rest gave the larger value, with the entries where it did and the largest amount:" "" \
         "| corner | cell | tables where rest was the larger |" "|---|---|---|" {*}$restrows
     alcorn::report [alcorn::path build release summary.md] [dict get $options report] "[join $lines \n]\n"
+}
+
+# The bisection trials of the constraint and pulse-width entries of a
+# cell's tables.tcl, counted in the run folders beside it, on the index
+# vectors that the tables record
+proc alcorn::release::trials {path} {
+    set tables [alcorn::readfile $path]
+    foreach key {cell corner grids} {
+        if {[catch {dict exists $tables $key} present] || !$present} {
+            alcorn::fail "$path: no $key"
+        }
+    }
+    set cell [alcorn::cell::load [dict get $tables cell]]
+    set names [alcorn::constraint::tables $cell]
+    foreach name [concat [dict keys $names] pulse] {
+        if {![dict exists $tables grids $name]} {
+            alcorn::fail "$path: no grid of $name"
+        }
+    }
+    set ctx [dict create cell $cell corner [dict get $tables corner] grids [dict get $tables grids] dir [file dirname $path]]
+    return [alcorn::char::trials $ctx $names]
+}
+
+# Trials per entry as "clocked + rest, most M"
+proc alcorn::release::pertrial {trials} {
+    set entries [dict get $trials entries]
+    return [format "%.1f + %.1f, most %d" [expr {double([dict get $trials clocked]) / $entries}] \
+        [expr {double([dict get $trials rest]) / $entries}] [dict get $trials most]]
 }
 
 # The tables of a cell's tables.tcl where the rest history was the larger

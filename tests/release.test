@@ -18,6 +18,37 @@ proc cells {library} {
     lmap {whole name} [regexp -all -inline {\n  cell \((\S+)\)} $library] {set name}
 }
 
+# Trials per entry: a tables.tcl of sg13g2_dlhq_1 on a grid of two by one per constraint
+# table and two pulse slews, with a result in each entry's folder: the
+# clocked trials are 10 a folder and the rest trials 1, except TRIALS
+# puts other counts in the first folders listed.
+proc trialcell {name trials} {
+    set dir [file join $::scratch $name sg13g2_dlhq_1]
+    file delete -force $dir
+    set grids {}
+    foreach table {setup_rise setup_fall hold_rise hold_fall} {
+        dict set grids $table {{0.1 0.2} {0.3}}
+    }
+    dict set grids pulse {{0.1 0.2}}
+    set path [file join $dir tables.tcl]
+    alcorn::writefile $path [dict create cell sg13g2_dlhq_1 corner typ_1p50V_25C grids $grids]
+    set folders {}
+    foreach table {setup_rise setup_fall hold_rise hold_fall} {
+        lappend folders [file join $dir $table e0_0] [file join $dir $table e1_0]
+    }
+    lappend folders [file join $dir pulse GATE_high s0p1] [file join $dir pulse GATE_high s0p2]
+    foreach folder $folders {
+        set text {value 1e-10 trials 10 rest {value 1e-10 moved 0 trials 1 steps 0}}
+        if {[llength $trials] > 0} {
+            set trials [lassign $trials text]
+        }
+        if {$text ne "none"} {
+            alcorn::writefile [file join $folder result.tcl] $text
+        }
+    }
+    return $path
+}
+
 # FINDING 9
 test assemble-1 {a cell that missed is left out and its pending row names its error} -body {
     lassign [alcorn::release::assemble typ_1p50V_25C [dict create \
@@ -140,10 +171,17 @@ test restlarger-1 {the tables where rest was the larger, none, single-history ta
 
 test summary-1 {the release summary gives each cell's checks, core-minutes and the tables where rest was the larger} -body {
     set root [file join $::scratch summaryroot]
-    set tables [file join $root tables.tcl]
-    alcorn::writefile $tables [dict create cell sg13g2_dlhq_1 histories {hold_rise {156 156 0.0055} setup_rise {0 64 0.0}}]
+    set tables [trialcell summaryroot {{value 1e-10 trials 14 rest {value 1e-10 moved 1 trials 6 steps 2}}}]
+    alcorn::writefile $tables [dict replace [alcorn::readfile $tables] histories {hold_rise {156 156 0.0055} setup_rise {0 64 0.0}}]
     alcorn::writefile [file join $root build release slow_1p08V_125C sg13g2_dlhq_1.verdict] [dict create status pass \
         constraints [list $passrow] unseen [list $unseenpass] minutes {char 19.0 checks 2.9} tables $tables]
+    # the trials are counted on the cell's description, which the
+    # scratch root takes from the project
+    foreach part {cells} {
+        file mkdir [file dirname [file join $root $part]]
+        file delete -force [file join $root $part]
+        file link -symbolic [file join $root $part] [file join $alcorn::root $part]
+    }
     set saved $alcorn::root
     set alcorn::root $root
     try {
@@ -153,7 +191,7 @@ test summary-1 {the release summary gives each cell's checks, core-minutes and t
         set alcorn::root $saved
     }
     lsearch -all -inline [split $text \n] {| slow_1p08V_125C *}
-} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | +0.10 % | 19.0 + 2.9 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | |} {| slow_1p08V_125C | 21.9 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
+} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | +0.10 % | 19.0 + 2.9 | 10.4 + 1.5, most 20 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
 
 test unchecked-1 {every table of a check left out, by table or by timing type; pulse widths and a kept edge do not count} -body {
     set tables [dict replace [results] cell sg13g2_dfrbp_1]
@@ -268,6 +306,41 @@ test largest-1 {the largest error in size, in both orders of the rows} -body {
 test largest-2 {rows without a figure fail} -body {
     flowerror {alcorn::release::largest {{| a | n/a | pass |}} {[-+][0-9.]+ ps}}
 } -result {release summary: no figure in the check rows}
+
+
+# TRIALS PER ENTRY
+test trials-1 {ten entries counted in both histories, the most in either order, and a single-history entry} -body {
+    set result {}
+    foreach first {
+        {value 1e-10 trials 14 rest {value 1e-10 moved 1 trials 6 steps 2}}
+        {value 1e-10 trials 3 rest {value 1e-10 moved 0 trials 1 steps 0}}
+    } second {
+        {value 1e-10 trials 3 rest {value 1e-10 moved 0 trials 1 steps 0}}
+        {value 1e-10 trials 14 rest {value 1e-10 moved 1 trials 6 steps 2}}
+    } {
+        set trials [alcorn::release::trials [trialcell trials [list $first $second]]]
+        lappend result $trials [alcorn::release::pertrial $trials]
+    }
+    lappend result [alcorn::release::trials [trialcell trials {{value 1e-10 trials 12}}]]
+} -result {{entries 10 clocked 97 rest 15 most 20} {9.7 + 1.5, most 20} {entries 10 clocked 97 rest 15 most 20} {9.7 + 1.5, most 20} {entries 10 clocked 102 rest 9 most 12}}
+
+test trials-2 {a missing result, a garbled count in either history, and tables without a grid fail naming the file} -body {
+    set result {}
+    foreach trials {
+        {none}
+        {{value 1e-10 trials many}}
+        {{value 1e-10 rest {value 1e-10 trials 1}}}
+        {{value 1e-10 trials 10 rest {value 1e-10 moved 0 steps 0}}}
+        {{value 1e-10 trials 10 rest {value}}}
+    } {
+        set path [trialcell trials $trials]
+        lappend result [string map [list [file dirname $path] CELL] [flowerror {alcorn::release::trials $path}]]
+    }
+    alcorn::writefile $path {cell sg13g2_dlhq_1 corner typ_1p50V_25C}
+    lappend result [string map [list [file dirname $path] CELL] [flowerror {alcorn::release::trials $path}]]
+    alcorn::writefile $path {cell sg13g2_dlhq_1 corner typ_1p50V_25C grids {setup_rise {{0.1} {0.3}}}}
+    lappend result [string map [list [file dirname $path] CELL] [flowerror {alcorn::release::trials $path}]]
+} -result {{CELL/setup_rise/e0_0/result.tcl: cannot be read} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/tables.tcl: no grids} {CELL/tables.tcl: no grid of setup_fall}}
 
 file delete -force $scratch
 foreach name {verdict cells square results keptroot checked} {
