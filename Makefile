@@ -52,14 +52,13 @@ liberty:
 	done
 
 # Two lanes, as for char. The timed paths with the clock gate and the
-# latch take those two cells from the committed library of the corner,
-# which the hot corner does not have yet, so it times three flip-flops.
+# latch take those two cells from the committed library of the corner.
 verify:
 	export ALCORN_JOBS=$(LANE_JOBS); \
 	( $(ALCORN) playback $(CELL) typ_1p50V_25C --tau '$(TAU)' && \
 	  $(ALCORN) constraints $(CELL) typ_1p50V_25C && $(ALCORN) paths $(CELL) typ_1p50V_25C ) & nominal=$$!; \
 	( $(ALCORN) constraints $(CELL) $(HOT) && $(ALCORN) verify $(CELL) $(HOT) && \
-	  $(ALCORN) paths $(CELL) $(HOT) --block flops ) & hot=$$!; \
+	  $(ALCORN) paths $(CELL) $(HOT) ) & hot=$$!; \
 	$(BOTH_LANES)
 	for corner in $(SAMPLE_CORNERS); do $(ALCORN) mapping build/liberty/sample/sg13g2_alcorn_$$corner.lib || exit 1; done
 

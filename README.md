@@ -13,7 +13,7 @@ ALCORN characterises the sequential cells of IHP's sg13g2_stdcell again, from th
 
 A release can run over several hosts that see the project folder at the same path. `bin/alcorn release`, `char` and `refine` take `--hosts FILE`, a GNU parallel sshlogin file (one login a line, `:` for this host, `4/user@host` for four jobs there), and then hand each wave of job folders to `parallel --sshloginfile FILE`, with `--jobs N` jobs on every host that does not give its own count. Every host needs ngspice 45, `/usr/bin/time`, the PDK at the same `$PDK_ROOT` and an ssh login without a password. A job counts as finished only when its folder holds the `done` file that its `run.sh` writes last, so a host that drops out costs only its jobs in flight, and a rerun resumes the rest.
 
-`make sample` runs the steps of `bin/alcorn` in turn: `corners`, `extract`, `check`, `char` and `liberty`. Each step reads and writes files under `build/`, so it can be rerun alone, and a characterisation that stops resumes from the run folders it finished. It prints a line as each table and each wave of constraint entries finishes, with the core-minutes spent so far and, once a wave of constraint entries has run, an estimate of those left (the core-minutes per entry done times the entries left), which `bin/alcorn release` prints as it goes. `make extract check` extracts all six cells in C-only and RC modes, reduces each RC netlist at tau 0.01p, 0.1p and 1p, and checks every netlist (`bin/alcorn extract CELL --mode c|rc --tau SECONDS...`, `bin/alcorn check CELL`); `bin/alcorn extraction CELLS --report reports/extraction.md` writes their figures. `make verify` plays the reduced netlists of sg13g2_dfrbp_1 back in ngspice against the RC netlist (`bin/alcorn playback`) and runs our own checks: the constraints and pulse widths at unseen slews at both sample corners, at the hot corner the unseen points against OpenSTA's view of the library, timed paths with SPEF and SDF at both corners, and mapping with Yosys. The timed-path block (`bin/alcorn paths CELL CORNER`) is a clock gate (sg13g2_lgcp_1) whose gated clock drives two flip-flops and a latch (sg13g2_dlhq_1); the clock gate and the latch come from the committed library of the corner (`--others`). The hot corner has no committed library yet, so there it times three flip-flops (`--block flops`). The constraint check (`bin/alcorn constraints`) is a second simulation with decks of its own: every trial is a transient from time zero with no saved state, in both histories of the library (below), with its own clock cycle and its own operating point, and a pair passes only when the trial 5 ps to the passing side passes in both and the one 5 ps to the failing side fails in at least one. `bin/alcorn history CELL CORNER` measures whether the clock histories between the two stated ones lie between them, on the largest-slew entry of every constraint and pulse-width table, after 10, 20 and 80 ns of quiet time, and gives the move to 2 ns beside it; `make histories` runs it for the six cells at slow_1p08V_125C, typ_1p50V_125C, slow_1p35V_125C, slow_1p08V_m40C and slow_1p35V_m40C and writes `reports/histories.md` with `bin/alcorn histories`. `bin/alcorn settle CELL CORNER`, its predecessor, compares clock-to-Q at the boundary after 5 ns and 10 ns of quiet time. `bin/alcorn refine CELL CORNER` refines the index vectors and keeps them in `config/grids.tcl`, the constraint vectors and the pulse-width slews (`--tables pulse`) per corner; CI never runs it. Every step prints its usage line when its arguments are wrong.
+`make sample` runs the steps of `bin/alcorn` in turn: `corners`, `extract`, `check`, `char` and `liberty`. Each step reads and writes files under `build/`, so it can be rerun alone, and a characterisation that stops resumes from the run folders it finished. It prints a line as each table and each wave of constraint entries finishes, with the core-minutes spent so far and, once a wave of constraint entries has run, an estimate of those left (the core-minutes per entry done times the entries left), which `bin/alcorn release` prints as it goes. `make extract check` extracts all six cells in C-only and RC modes, reduces each RC netlist at tau 0.01p, 0.1p and 1p, and checks every netlist (`bin/alcorn extract CELL --mode c|rc --tau SECONDS...`, `bin/alcorn check CELL`); `bin/alcorn extraction CELLS --report reports/extraction.md` writes their figures. `make verify` plays the reduced netlists of sg13g2_dfrbp_1 back in ngspice against the RC netlist (`bin/alcorn playback`) and runs our own checks: the constraints and pulse widths at unseen slews at both sample corners, at the hot corner the unseen points against OpenSTA's view of the library, timed paths with SPEF and SDF at both corners, and mapping with Yosys. The timed-path block (`bin/alcorn paths CELL CORNER`) is a clock gate (sg13g2_lgcp_1) whose gated clock drives two flip-flops and a latch (sg13g2_dlhq_1); the clock gate and the latch come from the committed library of the corner (`--others`). `--block flops` times three flip-flops instead. The constraint check (`bin/alcorn constraints`) is a second simulation with decks of its own: every trial is a transient from time zero with no saved state, in both histories of the library (below), with its own clock cycle and its own operating point, and a pair passes only when the trial 5 ps to the passing side passes in both and the one 5 ps to the failing side fails in at least one. `bin/alcorn history CELL CORNER` measures whether the clock histories between the two stated ones lie between them, on the largest-slew entry of every constraint and pulse-width table, after 10, 20 and 80 ns of quiet time, and gives the move to 2 ns beside it; `make histories` runs it for the six cells at slow_1p08V_125C, typ_1p50V_125C, slow_1p35V_125C, slow_1p08V_m40C and slow_1p35V_m40C and writes `reports/histories.md` with `bin/alcorn histories`. `bin/alcorn settle CELL CORNER`, its predecessor, compares clock-to-Q at the boundary after 5 ns and 10 ns of quiet time. `bin/alcorn refine CELL CORNER` refines the index vectors and keeps them in `config/grids.tcl`, the constraint vectors and the pulse-width slews (`--tables pulse`) per corner; CI never runs it. Every step prints its usage line when its arguments are wrong.
 
 ## Library conditions
 
