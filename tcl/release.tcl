@@ -232,12 +232,16 @@ proc alcorn::cmd::summary {args} {
         foreach cellname [dict get $options cells] {
             set path [alcorn::path build release $corner $cellname.verdict]
             if {![file exists $path]} {
-                lappend rows "| $corner | $cellname | not built | | | | |"
+                lappend rows "| $corner | $cellname | not built | | | | | | | |"
                 continue
             }
             set verdict [alcorn::readfile $path]
-            set constraint [alcorn::release::largest [dict get $verdict constraints] {[-+][0-9.]+ ps}]
-            set unseen [alcorn::release::largest [dict get $verdict unseen] {[-+][0-9.]+ %}]
+            set figures {}
+            foreach {checked kind pattern} [list [dict get $verdict constraints] constraint {[-+][0-9.]+ ps} \
+                    [dict get $verdict constraints] pulse {[-+][0-9.]+ ps} \
+                    [dict get $verdict unseen] delay {[-+][0-9.]+ %} [dict get $verdict unseen] slew {[-+][0-9.]+ %}] {
+                lappend figures [alcorn::release::bykind $checked $kind $pattern]
+            }
             set char [dict get $verdict minutes char]
             set checks [dict get $verdict minutes checks]
             dict set totals $corner [expr {([dict exists $totals $corner] ? [dict get $totals $corner] : 0) + $char + $checks}]
@@ -246,15 +250,16 @@ proc alcorn::cmd::summary {args} {
                 dict set counts $corner $key [expr {([dict exists $counts $corner $key] ? [dict get $counts $corner $key] : 0) + [dict get $trials $key]}]
             }
             lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f | %s |" $corner $cellname [dict get $verdict status] \
-                $constraint $unseen $char $checks [alcorn::release::pertrial $trials]]
+                [join $figures { | }] [alcorn::release::rounds $cellname $corner] $char $checks [alcorn::release::pertrial $trials]]
             lappend restrows [format "| %s | %s | %s |" $corner $cellname [alcorn::release::restlarger [dict get $verdict tables]]]
         }
     }
     set lines [list "# Release build" "" \
         "Written by 'bin/alcorn summary' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release, most of them run with '--from typ_1p50V_25C'. Each cell is characterised at the corner, written into a library of its own, and checked there: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from rest (within 5 ps), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each." "" \
         "The trials column gives the bisection trials per constraint and pulse-width entry, clocked plus rest, and the most that one entry took; the relaxed trials that a table shares are not counted." "" \
-        "| corner | cell | own checks | constraint error | unseen error | core-minutes | trials per entry |" \
-        "|---|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes | trials per entry |" "|---|---|---|"]
+        "The error columns give the largest error of each kind: the bisected constraint pairs, the pulse widths at unseen slews, and the unseen delay and slew points. The refinement column gives the rounds of the vectors kept for the cell at the corner in config/grids.tcl, and the size they grew to." "" \
+        "| corner | cell | own checks | constraint error | pulse-width error | delay error | slew error | refinement | core-minutes | trials per entry |" \
+        "|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes | trials per entry |" "|---|---|---|"]
     dict for {corner minutes} $totals {
         set count [dict get $counts $corner]
         lappend lines [format "| %s | %.1f | %.1f + %.1f |" $corner $minutes \
@@ -285,6 +290,44 @@ proc alcorn::release::trials {path} {
     }
     set ctx [dict create cell $cell corner [dict get $tables corner] grids [dict get $tables grids] dir [file dirname $path]]
     return [alcorn::char::trials $ctx $names]
+}
+
+# The largest figure of one kind of check row: constraint and pulse of
+# the constraint check's rows, delay and slew of the unseen points; none
+# where the cell has no row of the kind
+proc alcorn::release::bykind {rows kind pattern} {
+    switch -- $kind {
+        constraint {set rows [lmap row $rows {expr {[string match "| min_pulse_width *" $row] ? [continue] : $row}}]}
+        pulse {set rows [lmap row $rows {expr {[string match "| min_pulse_width *" $row] ? $row : [continue]}}]}
+        delay - slew {set rows [lmap row $rows {expr {[string match "| * $kind |*" $row] ? $row : [continue]}}]}
+        default {alcorn::fail "release summary: no kind of check row '$kind'"}
+    }
+    if {[llength $rows] == 0} {
+        return none
+    }
+    return [largest $rows $pattern]
+}
+
+# The refinement rounds kept in config/grids.tcl for CELL at CORNER, as
+# "TABLE grown N times to M" per table, or none
+proc alcorn::release::rounds {cellname corner} {
+    set kept [alcorn::config grids]
+    set key $cellname/$corner
+    if {![dict exists $kept $key run]} {
+        return "none at the corner"
+    }
+    set parts {}
+    foreach line [dict get $kept $key run] {
+        if {![regexp {^(\S+): (kept as started|grown once|grown \d+ times) against} $line -> name rounds]} {
+            alcorn::fail "config/grids.tcl: $key run '$line' is not a refinement's line"
+        }
+        if {![dict exists $kept $key $name]} {
+            alcorn::fail "config/grids.tcl: $key runs $name but keeps no vectors of it"
+        }
+        set size [join [lmap vector [dict get $kept $key $name] {llength $vector}] { by }]
+        lappend parts "$name $rounds, $size"
+    }
+    return [join $parts {; }]
 }
 
 # Trials per entry as "clocked + rest, most M"

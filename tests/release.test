@@ -176,12 +176,15 @@ test summary-1 {the release summary gives each cell's checks, core-minutes and t
     alcorn::writefile [file join $root build release slow_1p08V_125C sg13g2_dlhq_1.verdict] [dict create status pass \
         constraints [list $passrow] unseen [list $unseenpass] minutes {char 19.0 checks 2.9} tables $tables]
     # the trials are counted on the cell's description, which the
-    # scratch root takes from the project
-    foreach part {cells} {
-        file mkdir [file dirname [file join $root $part]]
-        file delete -force [file join $root $part]
-        file link -symbolic [file join $root $part] [file join $alcorn::root $part]
-    }
+    # scratch root takes from the project; its kept vectors are its own
+    file delete -force [file join $root cells]
+    file link -symbolic [file join $root cells] [file join $alcorn::root cells]
+    alcorn::writefile [file join $root config grids.tcl] [join {
+        "set sg13g2_dlhq_1/slow_1p08V_125C {"
+        "    pulse {{0.0186 0.1 0.2 2.5074}}"
+        "    run {{pulse: grown 2 times against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.1 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p08V_125C, 2026-12-21)}}"
+        "}"
+    } \n]
     set saved $alcorn::root
     set alcorn::root $root
     try {
@@ -191,7 +194,48 @@ test summary-1 {the release summary gives each cell's checks, core-minutes and t
         set alcorn::root $saved
     }
     lsearch -all -inline [split $text \n] {| slow_1p08V_125C *}
-} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | +0.10 % | 19.0 + 2.9 | 10.4 + 1.5, most 20 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
+} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | none | +0.10 % | none | pulse grown 2 times, 4 | 19.0 + 2.9 | 10.4 + 1.5, most 20 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
+
+test bykind-1 {the largest of each kind of check row in either order, none where there is no row of the kind, and an unknown kind} -body {
+    set rows [list {| setup_rise | 12 | 12 | none | 0.1 ns | 0.1 | 0.1 | 0.1 | +1.0 ps | pass |} \
+        {| min_pulse_width CLK_low | 8 | 8 | none | 0.1 ns | 0.1 | 0.1 | 0.1 | -2.5 ps | pass |} \
+        {| hold_rise | 12 | 12 | none | 0.1 ns | 0.1 | 0.1 | 0.1 | -1.5 ps | pass |} \
+        {| min_pulse_width RESET_B_low | 8 | 8 | none | 0.1 ns | 0.1 | 0.1 | 0.1 | +0.5 ps | pass |}]
+    set unseen [list {| CLK-Q-rise delay | 12 | 0.1 ns, 0.01 pF | 0.3 | 0.3 | -0.40 % | pass |} \
+        {| CLK-Q-rise slew | 12 | 0.1 ns, 0.01 pF | 0.03 | 0.03 | +1.20 % | pass |} \
+        {| CLK-Q-fall delay | 12 | 0.1 ns, 0.01 pF | 0.3 | 0.3 | +0.90 % | pass |} \
+        {| CLK-Q-fall slew | 12 | 0.1 ns, 0.01 pF | 0.03 | 0.03 | -0.20 % | pass |}]
+    set result {}
+    foreach order [list $rows [lreverse $rows]] {
+        lappend result [alcorn::release::bykind $order constraint {[-+][0-9.]+ ps}] [alcorn::release::bykind $order pulse {[-+][0-9.]+ ps}]
+    }
+    foreach order [list $unseen [lreverse $unseen]] {
+        lappend result [alcorn::release::bykind $order delay {[-+][0-9.]+ %}] [alcorn::release::bykind $order slew {[-+][0-9.]+ %}]
+    }
+    lappend result [alcorn::release::bykind [lrange $rows 0 0] pulse {[-+][0-9.]+ ps}] \
+        [flowerror {alcorn::release::bykind $rows power {[-+][0-9.]+ ps}}]
+} -result {{-1.5 ps} {-2.5 ps} {-1.5 ps} {-2.5 ps} {+0.90 %} {+1.20 %} {+0.90 %} {+1.20 %} none {release summary: no kind of check row 'power'}}
+
+test rounds-1 {the refinement rounds kept for a cell at a corner, none kept, a garbled run line and a run without its vectors} -setup {
+    set root [file join $::scratch roundsroot]
+    set saved $alcorn::root
+    set alcorn::root $root
+} -body {
+    set result {}
+    foreach text {
+        "set c/k {\n    hold_fall {{1 2 3} {4 5}}\n    pulse {{1 2 3 4}}\n    run {{hold_fall: grown 3 times against 3.5 ps, worst probe 3.3 ps at 1 4 ns (x)} {pulse: kept as started against 3.5 ps, worst probe 3.0 ps at CLK_low at 2 ns (x)}}\n}"
+        "set c/other {\n    pulse {{1 2}}\n    run {{pulse: grown once against 3.5 ps, worst probe 3.0 ps at CLK_low at 2 ns (x)}}\n}"
+        "set c/k {\n    pulse {{1 2}}\n    run {{pulse: refined somehow}}\n}"
+        "set c/k {\n    pulse {{1 2}}\n    run {{hold_rise: grown once against 3.5 ps, worst probe 3.0 ps at 1 2 ns (x)}}\n}"
+    } {
+        alcorn::writefile [file join $root config grids.tcl] $text
+        catch {alcorn::release::rounds c k} message
+        lappend result $message
+    }
+    set result
+} -cleanup {
+    set alcorn::root $saved
+} -result {{hold_fall grown 3 times, 3 by 2; pulse kept as started, 4} {none at the corner} {config/grids.tcl: c/k run 'pulse: refined somehow' is not a refinement's line} {config/grids.tcl: c/k runs hold_rise but keeps no vectors of it}}
 
 test unchecked-1 {every table of a check left out, by table or by timing type; pulse widths and a kept edge do not count} -body {
     set tables [dict replace [results] cell sg13g2_dfrbp_1]
