@@ -1,6 +1,14 @@
 # Written by 'bin/alcorn refine'; index vectors in ns and pF. Delay and
 # slew vectors are kept per cell for the process family, constraint
 # vectors per cell and corner with the run that made them.
+set sg13g2_dlhq_1/typ_1p50V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p50V_125C, 2026-12-21)}
+    }
+}
 set sg13g2_dfrbp_2/fast_1p32V_m40C {
     pulse {
         {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
@@ -41,6 +49,14 @@ set sg13g2_dfrbp_1/slow_1p08V_125C {
     }
     pulse {
         {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+}
+set sg13g2_dlhq_1/typ_1p50V_m40C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.1 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p50V_m40C, 2026-12-21)}
     }
 }
 set sg13g2_dllrq_1/slow_1p08V_125C {
@@ -144,6 +160,22 @@ set sg13g2_dfrbp_1/typ_1p50V_25C {
     removal_rise {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+}
+set sg13g2_dllrq_1/typ_1p50V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dllrq_1 typ_1p50V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_dllrq_1/typ_1p50V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 2.8 ps at RESET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_dllrq_1 typ_1p50V_m40C, 2026-12-21)}
     }
 }
 set sg13g2_sdfbbp_1/fast_1p65V_m40C {
@@ -298,6 +330,22 @@ set sg13g2_lgcp_1/fast_1p65V_m40C {
         {pulse: kept as started against 3.5 ps, worst probe 2.7 ps at CLK_low at 0.191415 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p65V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_lgcp_1/typ_1p50V_125C {
+    pulse {
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.3 ps at CLK_high at 0.191415 ns (bin/alcorn refine sg13g2_lgcp_1 typ_1p50V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_lgcp_1/typ_1p50V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 2.4 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 typ_1p50V_m40C, 2026-12-21)}
+    }
+}
 set sg13g2_dllrq_1/fast_1p65V_m40C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
@@ -339,11 +387,11 @@ set sg13g2_sdfbbp_1/typ_1p50V_25C {
         {recovery_rise_SET_B: grown 2 times against 3.5 ps, worst probe 3.2 ps at 0.46795 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_25C, 2026-12-20)}
     }
 }
-set sg13g2_dlhq_1/typ_1p50V_125C {
+set sg13g2_dfrbp_2/typ_1p50V_125C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p50V_125C, 2026-12-21)}
+        {pulse: grown once against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_dfrbp_2 typ_1p50V_125C, 2026-12-21)}
     }
 }

@@ -1,12 +1,13 @@
 # Timed paths at typ_1p50V_125C
 
-Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p50V_125C --block flops'. Three sg13g2_dfrbp_1 with star wires from one SPEF are timed by OpenSTA on sg13g2_alcorn_typ_1p50V_125C.lib and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none.
+Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p50V_125C --library liberty/sg13g2_alcorn_typ_1p50V_125C.lib --others liberty/sg13g2_alcorn_typ_1p50V_125C.lib --report reports/paths-typ_1p50V_125C.md'. A clock gate (sg13g2_lgcp_1) whose gated clock drives two sg13g2_dfrbp_1 and a latch (sg13g2_dlhq_1), with star wires from one SPEF, is timed by OpenSTA on sg13g2_alcorn_typ_1p50V_125C.lib and simulated whole in ngspice on the extracted cells. A path passes within 10 %. OpenSTA read the SPEF with no error or warning, wrote block.sdf, and read it back on its own with none.
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.2235 | 0.2218 | +0.75 % | pass |
-| CLK rise to ff3/D fall | 0.2442 | 0.2423 | +0.76 % | pass |
-| CLK rise to ff2/D fall | 0.2151 | 0.2138 | +0.59 % | pass |
-| CLK rise to ff3/D rise | 0.2394 | 0.2374 | +0.84 % | pass |
-| RST fall to ff2/D fall | 0.2893 | 0.2781 | +4.00 % | pass |
-| RST fall to ff3/D rise | 0.3125 | 0.3004 | +4.05 % | pass |
+| CLK rise to ff2/D rise | 0.3891 | 0.3871 | +0.49 % | pass |
+| CLK rise to lat/D fall | 0.4120 | 0.4094 | +0.64 % | pass |
+| CLK rise to ff2/D fall | 0.3808 | 0.3785 | +0.59 % | pass |
+| CLK rise to lat/D rise | 0.4076 | 0.4044 | +0.78 % | pass |
+| RST fall to ff2/D fall | 0.2874 | 0.2680 | +7.23 % | pass |
+| RST fall to lat/D rise | 0.3131 | 0.3023 | +3.56 % | pass |
+| CLK rise to Q3 rise | 0.3421 | 0.3410 | +0.32 % | pass |
