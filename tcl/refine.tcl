@@ -434,7 +434,9 @@ proc alcorn::refine::keep {grids} {
     set lines [list "# Written by 'bin/alcorn refine'; index vectors in ns and pF. Delay and" \
         "# slew vectors are kept per cell for the process family, constraint" \
         "# vectors per cell and corner with the run that made them."]
-    dict for {key tables} $grids {
+    # in the order of the keys, so that a change shows as itself
+    foreach key [lsort [dict keys $grids]] {
+        set tables [dict get $grids $key]
         lappend lines "set $key \{"
         dict for {name pair} $tables {
             # the passive power slews are the kit's, never refined

@@ -259,6 +259,26 @@ apply {{keep} {
         }
     }
 }} $globals
+test keep-2 {the keys are written in their order, whatever the order they come in} -setup {
+    set saved $alcorn::root
+    set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-keep-[pid]]
+    file mkdir [file join $alcorn::root config]
+} -body {
+    set result {}
+    foreach grids {
+        {cellx/typ_1p50V_25C {pulse {{1 2}}} cellx {delay {{1 2} {3 4}}} cellw/slow_1p08V_125C {pulse {{1 3}}}}
+        {cellw/slow_1p08V_125C {pulse {{1 3}}} cellx {delay {{1 2} {3 4}}} cellx/typ_1p50V_25C {pulse {{1 2}}}}
+    } {
+        alcorn::refine::keep $grids
+        lappend result [regexp -all -inline -line {^set \S+} [alcorn::readfile [file join $alcorn::root config grids.tcl]]]
+    }
+    set result
+} -cleanup {
+    file delete -force $alcorn::root
+    set alcorn::root $saved
+    unset saved
+} -result {{{set cellw/slow_1p08V_125C} {set cellx} {set cellx/typ_1p50V_25C}} {{set cellw/slow_1p08V_125C} {set cellx} {set cellx/typ_1p50V_25C}}}
+
 test keep-1 {kept vectors are written back by cell and corner with the run, the passive slews never} -setup {
     set saved $alcorn::root
     set alcorn::root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-keep-[pid]]
