@@ -79,6 +79,10 @@ release: corners extract check
 # at the 1.50 V corners: CI characterises it at 25 C and 125 C, and both
 # would take the slews of the nearest 1.50 V corner that keeps them. Run
 # a lane per corner with TYPICAL=CORNER to build corners side by side.
+# sg13g2_sdfbbp_1 also refines its non-sequential setup, whose valley
+# along the diagonal of equal slews the bend's vectors missed by 5 to
+# 7 ps at unseen pairs.
+NON_SEQ_REFINED = non_seq_setup_rise
 TYPICAL = typ_1p50V_125C typ_1p50V_m40C typ_1p20V_125C typ_1p20V_m40C
 TYPICAL_ORDER = sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1
 PULSE_BEND = sg13g2_dfrbp_1/typ_1p50V_125C sg13g2_dfrbp_1/typ_1p50V_m40C
@@ -89,8 +93,9 @@ release-typical: corners extract check
 	  for cell in $(TYPICAL_ORDER); do \
 	    start=; [ -f build/char/$$from/$$cell/tables.tcl ] && start="--from $$from"; \
 	    $(ALCORN) char $$cell $$corner $$start || { failed=1; continue; }; \
+	    tables=pulse; [ $$cell = sg13g2_sdfbbp_1 ] && tables="pulse $(NON_SEQ_REFINED)"; \
 	    case " $(PULSE_BEND) " in *" $$cell/$$corner "*) ;; \
-	      *) $(ALCORN) refine $$cell $$corner --tables pulse || { failed=1; continue; } ;; esac; \
+	      *) $(ALCORN) refine $$cell $$corner --tables "$$tables" || { failed=1; continue; } ;; esac; \
 	    $(ALCORN) release $$corner --cells $$cell $$start \
 	      --output build/release/$$corner/$$cell-alone.lib || failed=1; \
 	  done; \
@@ -100,7 +105,7 @@ release-typical: corners extract check
 
 # Yosys maps the counter and the latch design with every committed library
 release-mapping:
-	for corner in $(SHIPPED); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
+	for corner in $(SHIPPED) $(TYPICAL); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
 
 release-signoff:
 	signoff run signoff/alcorn.toml

@@ -466,6 +466,14 @@ set sg13g2_sdfbbp_1/slow_1p35V_125C {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_125C, 2026-12-21)}
     }
 }
+set sg13g2_sdfbbp_1/typ_1p20V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_125C, 2026-12-21)}
+    }
+}
 set sg13g2_sdfbbp_1/typ_1p20V_25C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
@@ -474,12 +482,25 @@ set sg13g2_sdfbbp_1/typ_1p20V_25C {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_25C, 2026-12-21)}
     }
 }
+set sg13g2_sdfbbp_1/typ_1p20V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.2 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p20V_m40C, 2026-12-21)}
+    }
+}
 set sg13g2_sdfbbp_1/typ_1p50V_125C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 2.8 ps at RESET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_125C, 2026-12-21)}
+        {non_seq_setup_rise: grown 2 times against 3.5 ps, worst probe 3.0 ps at 0.08773 0.243257 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_125C, 2026-12-21)}
+    }
+    non_seq_setup_rise {
+        {0.0186 0.053165 0.08773 0.139572 0.191415 0.243257 0.2951 0.381525 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+        {0.0186 0.08773 0.191415 0.2951 0.381525 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
     }
 }
 set sg13g2_sdfbbp_1/typ_1p50V_25C {
@@ -497,5 +518,10 @@ set sg13g2_sdfbbp_1/typ_1p50V_m40C {
     }
     run {
         {pulse: kept as started against 3.5 ps, worst probe 3.0 ps at SET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_m40C, 2026-12-21)}
+        {non_seq_setup_rise: grown 3 times against 3.5 ps, worst probe 2.6 ps at 0.243257 0.381525 ns (bin/alcorn refine sg13g2_sdfbbp_1 typ_1p50V_m40C, 2026-12-21)}
+    }
+    non_seq_setup_rise {
+        {0.0186 0.053165 0.08773 0.113651 0.139572 0.191415 0.243257 0.2951 0.381525 0.46795 0.554375 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
     }
 }

@@ -56,6 +56,14 @@ so the D, clock and clear decks are those of sg13g2_dfrbp_1.
   OpenSTA
   times these checks only where RESET_B carries a clock, so the
   constraint check reads their model values in a run of its own.
+  The non-sequential setup has a valley along the diagonal of equal
+  slews: at typ_1p50V_125C it falls from 91 ps to 80 ps as the RESET_B
+  slew grows at the fastest SET_B slew, and climbs to 535 ps at the
+  slowest. On the bend's 8 by 8 vectors one unseen pair near the valley
+  missed by 5 to 7 ps at each corner built on them. Refined at
+  typ_1p50V_125C (15 by 13) and typ_1p50V_m40C (17 by 13), the vectors
+  are taken by the 1.20 V corners of the same temperatures, and the
+  table passes at all four.
 
 Latches
 -------
@@ -369,7 +377,11 @@ Not characterised yet
 
 These stand in ``signoff/pending``:
 
-- sg13g2_sdfbbp_1 is not built at fast_1p32V_m40C and fast_1p65V_m40C.
+- The non-sequential setup of sg13g2_sdfbbp_1 is left out at
+  slow_1p35V_125C, fast_1p65V_m40C and fast_1p32V_m40C, whose vectors
+  are the bend's, and the setup of SCE at typ_1p20V_25C and
+  typ_1p20V_m40C (+6.0 and +9.0 ps); at slow_1p08V_125C the whole cell
+  is left out.
 - The non-sequential checks of sg13g2_sdfbbp_1 are characterised only at
   the corners built after their rule was written.
 - The libraries of the corners that are not built again yet lack the

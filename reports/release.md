@@ -1,28 +1,90 @@
 # Release build
 
-Every constraint and pulse-width table of slow_1p08V_125C is the larger of the two clock histories, clocked (a cycle of the cell's own clock or enable whose last edge ends exactly 5 ns before the trial) and rest (the operating point with the closed latches held at the stored value while it is found). The rows of that corner were written by 'bin/alcorn summary --corners slow_1p08V_125C --cells ...' from the verdicts of 'bin/alcorn release slow_1p08V_125C --cells CELL' in the session of the two-history repair, predicted from each table's own neighbours. Before them the pulse-width slews of sg13g2_dfrbp_1 and sg13g2_sdfbbp_1 were refined at the corner ('bin/alcorn refine CELL slow_1p08V_125C --tables pulse', 13 and 14 slews); the other cells kept the slews refined there before. Each cell is characterised at the corner, written into a library of its own, and checked there in both histories: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from time zero (within 5 ps, passing in both histories on the passing side and failing in one on the failing side), and 12 unseen delay and slew points per table (within 5 % or 2 ps). The constraint column gives the largest error of the bisected pairs, the unseen column the largest error of the worst points; core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each with its error in both histories.
+Written by 'bin/alcorn summary --corners "typ_1p50V_125C typ_1p50V_m40C typ_1p20V_125C typ_1p20V_m40C slow_1p08V_125C" --cells "sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1"' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release. Every constraint and pulse-width table is the larger of the two clock histories, clocked (a cycle of the cell's own clock or enable whose last edge ends exactly 5 ns before the trial) and rest (the operating point with the closed latches held at the stored value while it is found). Each cell is characterised at the corner, written into a library of its own, and checked there in both histories: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from time zero (within 5 ps, passing in both histories on the passing side and failing in one on the failing side), and 12 unseen delay and slew points per table (within 5 % or 2 ps). Core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each with its error in both histories.
 
-| corner | cell | own checks | constraint error | unseen error | core-minutes |
-|---|---|---|---|---|---|
-| slow_1p08V_125C | sg13g2_dfrbp_1 | pass | +2.0 ps | +1.82 % | 48.9 + 17.2 |
-| slow_1p08V_125C | sg13g2_dfrbp_2 | pass | +1.0 ps | -1.14 % | 54.3 + 17.1 |
-| slow_1p08V_125C | sg13g2_sdfbbp_1 | miss | +13.0 ps | -2.72 % | 237.4 + 68.4 |
-| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +1.0 ps | +0.70 % | 19.0 + 2.9 |
-| slow_1p08V_125C | sg13g2_dllrq_1 | pass | +3.0 ps | -1.49 % | 27.1 + 6.2 |
-| slow_1p08V_125C | sg13g2_lgcp_1 | pass | -1.0 ps | -1.32 % | 38.9 + 4.7 |
+The trials column gives the bisection trials per constraint and pulse-width entry, clocked plus rest, and the most that one entry took; the relaxed trials that a table shares are not counted.
 
-| corner | core-minutes |
-|---|---|
-| slow_1p08V_125C | 542.1 |
+The error columns give the largest error of each kind: the bisected constraint pairs, the pulse widths at unseen slews, and the unseen delay and slew points. The refinement column gives the rounds of the vectors kept for the cell at the corner in config/grids.tcl, and the size they grew to.
+
+| corner | cell | own checks | constraint error | pulse-width error | delay error | slew error | refinement | core-minutes | trials per entry |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p50V_125C | sg13g2_dfrbp_1 | pass | +1.0 ps | +2.0 ps | -0.74 % | -1.34 % | setup_rise grown once, 8 by 8; setup_fall grown once, 7 by 8; hold_rise grown once, 9 by 8; hold_fall grown once, 8 by 7; recovery_rise grown once, 8 by 8; removal_rise kept as started, 7 by 7 | 25.8 + 7.7 | 5.5 + 2.1, most 22 |
+| typ_1p50V_125C | sg13g2_dfrbp_2 | pass | +1.0 ps | +1.0 ps | -0.71 % | -1.26 % | pulse grown once, 9 | 28.5 + 9.0 | 6.0 + 2.0, most 23 |
+| typ_1p50V_125C | sg13g2_sdfbbp_1 | pass | -2.0 ps | +0.5 ps | -0.95 % | -1.90 % | pulse grown once, 10; non_seq_setup_rise grown 2 times, 15 by 13 | 127.5 + 36.3 | 5.7 + 1.5, most 21 |
+| typ_1p50V_125C | sg13g2_dlhq_1 | pass | +1.0 ps | +1.0 ps | -0.70 % | -0.56 % | pulse grown once, 9 | 12.7 + 2.5 | 7.6 + 2.6, most 19 |
+| typ_1p50V_125C | sg13g2_dllrq_1 | pass | +1.0 ps | +0.0 ps | -1.07 % | -2.00 % | pulse grown once, 9 | 21.4 + 4.3 | 7.5 + 2.4, most 22 |
+| typ_1p50V_125C | sg13g2_lgcp_1 | pass | +2.0 ps | +2.5 ps | -1.11 % | -1.05 % | pulse kept as started, 7 | 15.2 + 2.8 | 9.6 + 1.9, most 20 |
+| typ_1p50V_m40C | sg13g2_dfrbp_1 | pass | +2.0 ps | +3.0 ps | -0.74 % | +1.82 % | none at the corner | 21.4 + 7.5 | 5.4 + 2.0, most 26 |
+| typ_1p50V_m40C | sg13g2_dfrbp_2 | pass | +2.0 ps | +3.5 ps | -0.85 % | -1.41 % | pulse grown once, 10 | 32.3 + 11.2 | 6.1 + 1.9, most 25 |
+| typ_1p50V_m40C | sg13g2_sdfbbp_1 | pass | +2.0 ps | +2.0 ps | -1.06 % | +1.87 % | pulse kept as started, 10; non_seq_setup_rise grown 3 times, 17 by 13 | 141.2 + 38.6 | 5.8 + 1.4, most 23 |
+| typ_1p50V_m40C | sg13g2_dlhq_1 | pass | +1.0 ps | +2.0 ps | -0.75 % | -0.48 % | pulse kept as started, 9 | 14.1 + 2.2 | 7.6 + 2.3, most 18 |
+| typ_1p50V_m40C | sg13g2_dllrq_1 | pass | -1.0 ps | +1.0 ps | -1.08 % | -1.83 % | pulse grown once, 10 | 22.4 + 4.6 | 7.7 + 2.1, most 23 |
+| typ_1p50V_m40C | sg13g2_lgcp_1 | pass | +2.0 ps | -0.5 ps | -1.16 % | -1.76 % | pulse grown once, 10 | 17.3 + 2.9 | 9.6 + 1.7, most 20 |
+| typ_1p20V_125C | sg13g2_dfrbp_1 | pass | -1.0 ps | +0.5 ps | -0.73 % | +1.60 % | pulse kept as started, 13 | 27.9 + 9.3 | 6.3 + 2.2, most 24 |
+| typ_1p20V_125C | sg13g2_dfrbp_2 | pass | -1.0 ps | +2.0 ps | -0.56 % | -1.49 % | pulse kept as started, 11 | 30.8 + 10.0 | 6.2 + 2.1, most 24 |
+| typ_1p20V_125C | sg13g2_sdfbbp_1 | pass | -2.0 ps | +0.5 ps | -1.13 % | -1.79 % | pulse kept as started, 12 | 123.6 + 36.5 | 5.8 + 1.5, most 22 |
+| typ_1p20V_125C | sg13g2_dlhq_1 | pass | +1.0 ps | -0.0 ps | -0.61 % | -0.47 % | pulse kept as started, 12 | 9.1 + 2.2 | 7.5 + 2.8, most 19 |
+| typ_1p20V_125C | sg13g2_dllrq_1 | pass | -2.0 ps | +0.0 ps | -1.14 % | -1.80 % | pulse kept as started, 11 | 14.6 + 3.4 | 7.4 + 2.6, most 23 |
+| typ_1p20V_125C | sg13g2_lgcp_1 | pass | +1.0 ps | +0.5 ps | -1.15 % | -1.40 % | pulse kept as started, 11 | 14.1 + 2.8 | 9.7 + 2.2, most 19 |
+| typ_1p20V_m40C | sg13g2_dfrbp_1 | pass | +1.0 ps | +1.0 ps | -0.74 % | +1.73 % | pulse grown once, 14 | 31.3 + 9.9 | 6.2 + 2.2, most 28 |
+| typ_1p20V_m40C | sg13g2_dfrbp_2 | pass | +1.0 ps | +2.0 ps | -0.61 % | -0.90 % | pulse grown once, 12 | 36.5 + 10.8 | 6.1 + 2.2, most 28 |
+| typ_1p20V_m40C | sg13g2_sdfbbp_1 | miss | +9.0 ps | +1.0 ps | -1.21 % | -2.79 % | pulse kept as started, 12 | 144.4 + 39.4 | 5.6 + 1.4, most 26 |
+| typ_1p20V_m40C | sg13g2_dlhq_1 | pass | +2.0 ps | +0.5 ps | -0.57 % | +0.73 % | pulse kept as started, 12 | 12.2 + 2.0 | 7.8 + 3.4, most 20 |
+| typ_1p20V_m40C | sg13g2_dllrq_1 | pass | -2.0 ps | +0.5 ps | -1.23 % | -1.79 % | pulse kept as started, 11 | 16.9 + 3.3 | 7.8 + 2.5, most 26 |
+| typ_1p20V_m40C | sg13g2_lgcp_1 | pass | +0.5 ps | +1.0 ps | -1.26 % | -1.82 % | pulse kept as started, 11 | 18.2 + 2.8 | 9.6 + 2.3, most 22 |
+| slow_1p08V_125C | sg13g2_dfrbp_1 | pass | +1.0 ps | +2.0 ps | -0.76 % | +1.82 % | hold_rise grown once, 12 by 13; pulse grown 2 times, 13 | 48.9 + 17.2 | 6.2 + 2.2, most 28 |
+| slow_1p08V_125C | sg13g2_dfrbp_2 | pass | +1.0 ps | +1.0 ps | -0.61 % | -1.14 % | pulse grown 2 times, 13 | 54.3 + 17.1 | 6.2 + 2.2, most 28 |
+| slow_1p08V_125C | sg13g2_sdfbbp_1 | miss | +13.0 ps | +2.0 ps | -1.15 % | -2.72 % | pulse grown 3 times, 14 | 237.4 + 68.4 | 5.6 + 1.4, most 25 |
+| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +1.0 ps | +0.5 ps | -0.57 % | +0.70 % | pulse grown once, 12 | 19.0 + 2.9 | 7.9 + 4.4, most 21 |
+| slow_1p08V_125C | sg13g2_dllrq_1 | pass | -2.0 ps | +3.0 ps | -1.19 % | -1.49 % | pulse grown 2 times, 12 | 27.1 + 6.2 | 7.8 + 3.7, most 25 |
+| slow_1p08V_125C | sg13g2_lgcp_1 | pass | -1.0 ps | +1.0 ps | -1.23 % | -1.32 % | hold_fall grown 3 times, 13 by 12; pulse grown 2 times, 12 | 38.9 + 4.7 | 9.6 + 3.8, most 23 |
+
+| corner | core-minutes | trials per entry |
+|---|---|---|
+| typ_1p50V_125C | 293.7 | 6.4 + 1.8 |
+| typ_1p50V_m40C | 315.6 | 6.4 + 1.7 |
+| typ_1p20V_125C | 284.2 | 6.5 + 1.9 |
+| typ_1p20V_m40C | 327.9 | 6.5 + 1.9 |
+| slow_1p08V_125C | 542.1 | 6.6 + 2.4 |
+
+Each constraint and pulse-width entry is the larger of the clocked and the rest history. The tables where rest gave the larger value, with the entries where it did and the largest amount:
 
 | corner | cell | tables where rest was the larger |
 |---|---|---|
+| typ_1p50V_125C | sg13g2_dfrbp_1 | setup_rise 21 of 64, up to 3.0 ps; recovery_rise 12 of 64, up to 1.5 ps; removal_rise 48 of 49, up to 8.0 ps; CLK_high 4 of 7, up to 0.5 ps; RESET_B_low 13 of 13, up to 2.0 ps |
+| typ_1p50V_125C | sg13g2_dfrbp_2 | setup_rise 18 of 64, up to 2.5 ps; recovery_rise 12 of 64, up to 1.5 ps; removal_rise 48 of 49, up to 7.0 ps; CLK_high 4 of 9, up to 0.5 ps; CLK_low 1 of 9, up to 0.5 ps; RESET_B_low 13 of 15, up to 2.0 ps |
+| typ_1p50V_125C | sg13g2_sdfbbp_1 | hold_fall 1 of 56, up to 0.5 ps; removal_rise 49 of 49, up to 7.0 ps; removal_rise_SET_B 40 of 49, up to 11.0 ps; non_seq_setup_rise 68 of 195, up to 1.5 ps; non_seq_hold_rise 15 of 49, up to 1.5 ps; CLK_high 6 of 10, up to 1.5 ps; RESET_B_low 10 of 16, up to 1.0 ps |
+| typ_1p50V_125C | sg13g2_dlhq_1 | hold_rise 72 of 72, up to 6.5 ps; hold_fall 37 of 56, up to 1.5 ps |
+| typ_1p50V_125C | sg13g2_dllrq_1 | setup_fall 1 of 56, up to 0.5 ps; hold_rise 66 of 72, up to 3.0 ps; hold_fall 26 of 56, up to 1.0 ps; recovery_rise 18 of 64, up to 3.0 ps; removal_rise 30 of 49, up to 6.0 ps; GATE_N_low 6 of 9, up to 1.2 ps; RESET_B_low 5 of 9, up to 0.5 ps |
+| typ_1p50V_125C | sg13g2_lgcp_1 | setup_rise 7 of 64, up to 1.0 ps; hold_rise 67 of 72, up to 1.0 ps; hold_fall 51 of 56, up to 3.0 ps; CLK_high 2 of 7, up to 0.5 ps |
+| typ_1p50V_m40C | sg13g2_dfrbp_1 | setup_rise 15 of 64, up to 2.0 ps; recovery_rise 4 of 49, up to 0.5 ps; removal_rise 49 of 49, up to 7.5 ps; CLK_high 5 of 7, up to 1.5 ps; CLK_low 5 of 7, up to 0.5 ps; RESET_B_low 13 of 13, up to 5.0 ps |
+| typ_1p50V_m40C | sg13g2_dfrbp_2 | setup_rise 11 of 64, up to 1.5 ps; recovery_rise 2 of 49, up to 0.5 ps; removal_rise 49 of 49, up to 8.0 ps; CLK_high 6 of 10, up to 1.0 ps; CLK_low 9 of 10, up to 0.5 ps; RESET_B_low 16 of 16, up to 4.5 ps |
+| typ_1p50V_m40C | sg13g2_sdfbbp_1 | hold_fall 4 of 56, up to 1.0 ps; removal_rise 49 of 49, up to 4.0 ps; hold_rise_SCE_D1 7 of 90, up to 1.0 ps; removal_rise_SET_B 31 of 49, up to 8.0 ps; non_seq_setup_rise 97 of 221, up to 2.0 ps; non_seq_hold_rise 27 of 49, up to 3.5 ps; CLK_high 7 of 10, up to 3.5 ps; RESET_B_low 14 of 16, up to 1.0 ps |
+| typ_1p50V_m40C | sg13g2_dlhq_1 | hold_rise 90 of 90, up to 3.0 ps; hold_fall 28 of 56, up to 1.0 ps |
+| typ_1p50V_m40C | sg13g2_dllrq_1 | hold_rise 81 of 90, up to 2.0 ps; hold_fall 11 of 56, up to 0.5 ps; recovery_rise 9 of 49, up to 2.0 ps; removal_rise 34 of 49, up to 5.0 ps; GATE_N_low 8 of 10, up to 4.0 ps; RESET_B_low 10 of 10, up to 2.5 ps |
+| typ_1p50V_m40C | sg13g2_lgcp_1 | setup_rise 19 of 64, up to 1.7 ps; hold_rise 63 of 90, up to 1.0 ps; hold_fall 47 of 56, up to 1.5 ps; CLK_high 6 of 10, up to 1.0 ps |
+| typ_1p20V_125C | sg13g2_dfrbp_1 | setup_rise 11 of 64, up to 1.8 ps; recovery_rise 2 of 64, up to 0.3 ps; removal_rise 49 of 49, up to 12.0 ps; CLK_high 6 of 13, up to 0.5 ps; CLK_low 7 of 13, up to 0.5 ps; RESET_B_low 19 of 19, up to 4.0 ps |
+| typ_1p20V_125C | sg13g2_dfrbp_2 | setup_rise 7 of 64, up to 1.5 ps; removal_rise 49 of 49, up to 11.5 ps; CLK_high 7 of 11, up to 0.5 ps; CLK_low 7 of 11, up to 0.5 ps; RESET_B_low 17 of 17, up to 3.2 ps |
+| typ_1p20V_125C | sg13g2_sdfbbp_1 | removal_rise 49 of 49, up to 7.5 ps; removal_rise_SET_B 41 of 49, up to 14.0 ps; non_seq_setup_rise 78 of 195, up to 1.5 ps; non_seq_hold_rise 12 of 49, up to 2.0 ps; CLK_high 8 of 12, up to 1.5 ps; RESET_B_low 17 of 18, up to 1.0 ps |
+| typ_1p20V_125C | sg13g2_dlhq_1 | hold_rise 72 of 72, up to 4.8 ps; hold_fall 44 of 56, up to 2.0 ps |
+| typ_1p20V_125C | sg13g2_dllrq_1 | setup_fall 1 of 56, up to 0.5 ps; hold_rise 72 of 72, up to 3.5 ps; hold_fall 20 of 56, up to 0.5 ps; recovery_rise 10 of 64, up to 3.0 ps; removal_rise 36 of 49, up to 8.0 ps; GATE_N_low 8 of 11, up to 2.5 ps; RESET_B_low 11 of 11, up to 1.0 ps |
+| typ_1p20V_125C | sg13g2_lgcp_1 | setup_rise 20 of 64, up to 1.0 ps; setup_fall 1 of 56, up to 0.2 ps; hold_rise 72 of 72, up to 1.5 ps; hold_fall 54 of 56, up to 3.5 ps; CLK_high 5 of 11, up to 0.5 ps |
+| typ_1p20V_m40C | sg13g2_dfrbp_1 | setup_rise 4 of 64, up to 1.5 ps; removal_rise 49 of 49, up to 10.5 ps; CLK_high 11 of 14, up to 1.5 ps; CLK_low 13 of 14, up to 1.0 ps; RESET_B_low 20 of 20, up to 8.7 ps |
+| typ_1p20V_m40C | sg13g2_dfrbp_2 | setup_rise 1 of 64, up to 0.5 ps; removal_rise 49 of 49, up to 10.7 ps; CLK_high 9 of 12, up to 2.0 ps; CLK_low 10 of 12, up to 1.5 ps; RESET_B_low 18 of 18, up to 9.0 ps |
+| typ_1p20V_m40C | sg13g2_sdfbbp_1 | removal_rise 49 of 49, up to 4.0 ps; removal_rise_SET_B 11 of 49, up to 5.0 ps; non_seq_setup_rise 104 of 195, up to 2.0 ps; non_seq_hold_rise 25 of 49, up to 3.0 ps; CLK_high 9 of 12, up to 5.5 ps; CLK_low 1 of 12, up to 0.3 ps; RESET_B_low 18 of 18, up to 2.0 ps |
+| typ_1p20V_m40C | sg13g2_dlhq_1 | hold_rise 144 of 144, up to 4.0 ps; hold_fall 36 of 56, up to 1.0 ps |
+| typ_1p20V_m40C | sg13g2_dllrq_1 | hold_rise 128 of 144, up to 2.5 ps; hold_fall 4 of 56, up to 0.5 ps; recovery_rise 3 of 49, up to 0.5 ps; removal_rise 40 of 49, up to 6.5 ps; GATE_N_low 9 of 11, up to 7.5 ps; RESET_B_low 11 of 11, up to 4.0 ps |
+| typ_1p20V_m40C | sg13g2_lgcp_1 | setup_rise 29 of 64, up to 3.5 ps; hold_rise 133 of 144, up to 1.0 ps; hold_fall 52 of 56, up to 3.5 ps; CLK_high 10 of 11, up to 4.0 ps |
 | slow_1p08V_125C | sg13g2_dfrbp_1 | removal_rise 49 of 49, up to 14.5 ps; CLK_high 9 of 13, up to 1.5 ps; CLK_low 9 of 13, up to 1.0 ps; RESET_B_low 19 of 19, up to 9.0 ps |
 | slow_1p08V_125C | sg13g2_dfrbp_2 | removal_rise 49 of 49, up to 15.0 ps; CLK_high 8 of 13, up to 1.5 ps; CLK_low 10 of 13, up to 1.5 ps; RESET_B_low 19 of 19, up to 8.5 ps |
 | slow_1p08V_125C | sg13g2_sdfbbp_1 | removal_rise 49 of 49, up to 7.5 ps; removal_rise_SET_B 29 of 49, up to 8.5 ps; non_seq_setup_rise 25 of 64, up to 2.0 ps; non_seq_hold_rise 15 of 49, up to 2.0 ps; CLK_high 9 of 14, up to 4.5 ps; RESET_B_low 20 of 20, up to 2.0 ps |
 | slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps; hold_fall 50 of 56, up to 2.0 ps |
 | slow_1p08V_125C | sg13g2_dllrq_1 | hold_rise 156 of 156, up to 4.8 ps; hold_fall 8 of 56, up to 0.5 ps; removal_rise 44 of 49, up to 10.5 ps; GATE_N_low 10 of 12, up to 6.0 ps; RESET_B_low 12 of 12, up to 3.5 ps |
 | slow_1p08V_125C | sg13g2_lgcp_1 | setup_rise 36 of 64, up to 4.0 ps; hold_rise 154 of 156, up to 2.0 ps; hold_fall 156 of 156, up to 4.0 ps; CLK_high 12 of 12, up to 3.5 ps |
+
+## How the typical corners were built
+
+The four typical corners were built by `make release-typical` in the session of issue 14, in two lanes on eight cores (`TYPICAL="typ_1p50V_125C typ_1p20V_125C"` and `TYPICAL="typ_1p50V_m40C typ_1p20V_m40C"`, `ALCORN_JOBS=5` each), from commit 576d156. Where a refinement at one 1.50 V corner changed the pulse slews that the other 1.50 V corner had been characterised on, its `bin/alcorn refine` refused the tables, and the cell was run again alone at that corner (sg13g2_dlhq_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 at typ_1p50V_m40C). sg13g2_sdfbbp_1 first missed its non-sequential setup at both 1.50 V corners (+7.0 ps at typ_1p50V_125C, +5.0 ps at typ_1p50V_m40C); its vectors were then refined there (`bin/alcorn refine sg13g2_sdfbbp_1 CORNER --tables non_seq_setup_rise`, 51.3 and 64.0 core-minutes, not counted in the table above) and the cell released again, and it passed. The 1.20 V corners of the same temperatures took those vectors while they were characterised. The core-minutes count the run folders as they stand: runs whose folders a later grid overwrote are not counted.
 
 ## Single-history corners
 
