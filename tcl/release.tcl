@@ -309,7 +309,7 @@ proc alcorn::release::bykind {rows kind pattern} {
 }
 
 # The refinement rounds kept in config/grids.tcl for CELL at CORNER, as
-# "TABLE grown N times to M" per table, or none
+# "TABLE grown N times, SIZE" per table, or none at the corner
 proc alcorn::release::rounds {cellname corner} {
     set kept [alcorn::config grids]
     set key $cellname/$corner
