@@ -246,8 +246,10 @@ proc alcorn::cmd::summary {args} {
             set checks [dict get $verdict minutes checks]
             dict set totals $corner [expr {([dict exists $totals $corner] ? [dict get $totals $corner] : 0) + $char + $checks}]
             set trials [alcorn::release::trials [dict get $verdict tables]]
-            foreach key {entries clocked rest} {
-                dict set counts $corner $key [expr {([dict exists $counts $corner $key] ? [dict get $counts $corner $key] : 0) + [dict get $trials $key]}]
+            dict update counts $corner count {
+                foreach key {entries clocked rest} {
+                    dict incr count $key [dict get $trials $key]
+                }
             }
             lappend rows [format "| %s | %s | %s | %s | %s | %.1f + %.1f | %s |" $corner $cellname [dict get $verdict status] \
                 [join $figures { | }] [alcorn::release::rounds $cellname $corner] $char $checks [alcorn::release::pertrial $trials]]

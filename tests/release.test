@@ -351,7 +351,6 @@ test largest-2 {rows without a figure fail} -body {
     flowerror {alcorn::release::largest {{| a | n/a | pass |}} {[-+][0-9.]+ ps}}
 } -result {release summary: no figure in the check rows}
 
-
 # TRIALS PER ENTRY
 test trials-1 {ten entries counted in both histories, the most in either order, and a single-history entry} -body {
     set result {}
@@ -387,7 +386,7 @@ test trials-2 {a missing result, a garbled count in either history, and tables w
 } -result {{CELL/setup_rise/e0_0/result.tcl: cannot be read} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/tables.tcl: no grids} {CELL/tables.tcl: no grid of setup_fall}}
 
 file delete -force $scratch
-foreach name {verdict cells square results keptroot checked} {
+foreach name {verdict cells square results keptroot checked trialcell} {
     rename $name {}
 }
 unset -nocomplain scratch cell failrow repository passrow recoveryrow viewsrow unseenpass unseenfail
