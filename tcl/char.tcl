@@ -905,15 +905,19 @@ proc alcorn::char::entryfolders {ctx tables} {
 }
 
 # The bisection trials of the constraint and pulse-width entries, as
-# {entries N clocked C rest R most M}: the trials of the clocked search
-# and of the rest history summed over the entries, and the most that one
-# entry took in both. The relaxed trials that a table shares are not
-# counted.
+# {entries N clocked C rest R most M widened W widest X}: the trials of
+# the clocked search and of the rest history summed over the entries, the
+# most that one entry took in both, the entries whose clocked bracket was
+# widened and the most widenings of one. A secant estimate is accepted
+# only inside its bracket, so it widened nothing. The relaxed trials that
+# a table shares are not counted.
 proc alcorn::char::trials {ctx tables} {
     set entries 0
     set clocked 0
     set rest 0
     set most 0
+    set widened 0
+    set widest 0
     dict for {name dirs} [entryfolders $ctx $tables] {
         foreach dir $dirs {
             set path [file join $dir result.tcl]
@@ -931,16 +935,30 @@ proc alcorn::char::trials {ctx tables} {
                 }
                 set own [dict get $history trials]
             }
+            if {[dict exists $result widenings]} {
+                set widenings [dict get $result widenings]
+                if {![string is entier -strict $widenings] || $widenings < 0} {
+                    alcorn::fail "$path: widenings '$widenings' is not a count"
+                }
+            } elseif {[dict exists $result method] && [dict get $result method] eq "secant"} {
+                set widenings 0
+            } else {
+                alcorn::fail "$path: no count of widenings and no secant estimate"
+            }
             incr entries
             incr clocked [dict get $result trials]
             incr rest $own
             set most [expr {max($most, [dict get $result trials] + $own)}]
+            if {$widenings > 0} {
+                incr widened
+            }
+            set widest [expr {max($widest, $widenings)}]
         }
     }
     if {$entries == 0} {
         alcorn::fail "[dict get $ctx dir]: no constraint or pulse-width entry"
     }
-    return [dict create entries $entries clocked $clocked rest $rest most $most]
+    return [dict create entries $entries clocked $clocked rest $rest most $most widened $widened widest $widest]
 }
 
 # Index vectors and values of another corner's tables, by name, that

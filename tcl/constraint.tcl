@@ -413,17 +413,24 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
 }
 
 # Clock centre, stop and the start of the judged window of a trial at
-# OFFSET, in the trial's own time
+# OFFSET, in the trial's own time. The time after the last trial edge is
+# REST, or the window's own rest where it names one (bin/alcorn settle
+# doubles it to measure the trial window).
 proc alcorn::constraint::timing {window offset} {
     variable lead
     variable rest
+    set after $rest
+    if {[dict exists $window rest]} {
+        set after [dict get $window rest]
+        dict unset window rest
+    }
     dict with window {}
     set s [expr {$side eq "before" ? -1 : 1}]
     set tc [expr {$lead + max($clockramp / 2, $pinramp / 2 - $s * $offset)}]
-    set stop [expr {max($tc + $clockramp / 2, $tc + $s * $offset + $pinramp / 2) + $rest}]
+    set stop [expr {max($tc + $clockramp / 2, $tc + $s * $offset + $pinramp / 2) + $after}]
     if {[info exists high]} {
         # past the clock's falling edge
-        set stop [expr {max($stop, $tc + 1.5 * $clockramp + $high + $rest)}]
+        set stop [expr {max($stop, $tc + 1.5 * $clockramp + $high + $after)}]
     }
     set from [expr {$tc - $clockramp}]
     if {[info exists trigger]} {

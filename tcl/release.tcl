@@ -258,7 +258,7 @@ proc alcorn::cmd::summary {args} {
     }
     set lines [list "# Release build" "" \
         "Written by 'bin/alcorn summary --corners \"[join [dict get $options corners]]\" --cells \"[join [dict get $options cells]]\"' from the verdicts of 'bin/alcorn release CORNER --cells CELL' under build/release. Every constraint and pulse-width table is the larger of the two clock histories, clocked (a cycle of the cell's own clock or enable whose last edge ends exactly 5 ns before the trial) and rest (the operating point with the closed latches held at the stored value while it is found). Each cell is characterised at the corner, written into a library of its own, and checked there in both histories: the constraints at 12 seeded unseen slew pairs per table and the pulse widths at seeded unseen slews (one in every interval, four at least), each trial a transient of its own from time zero (within 5 ps, passing in both histories on the passing side and failing in one on the failing side), and 12 unseen delay and slew points per table (within 5 % or 2 ps). Core-minutes are those of the run folders (tables plus checks). A cell that missed on constraint or pulse-width tables alone is written without them, unless a setup, hold, recovery or removal check would lose every table and the whole cell is left out; signoff/pending names each with its error in both histories." "" \
-        "The trials column gives the bisection trials per constraint and pulse-width entry, clocked plus rest, and the most that one entry took; the relaxed trials that a table shares are not counted." "" \
+        "The trials column gives the bisection trials per constraint and pulse-width entry, clocked plus rest, and the most that one entry took; the relaxed trials that a table shares are not counted. Where the clocked search had to widen its bracket (plus and minus 32 ps about the prediction, doubled at most 4 times), it gives the entries widened and the most widenings of one." "" \
         "The error columns give the largest error of each kind: the bisected constraint pairs, the pulse widths at unseen slews, and the unseen delay and slew points. The refinement column gives the rounds of the vectors kept for the cell at the corner in config/grids.tcl, and the size they grew to." "" \
         "| corner | cell | own checks | constraint error | pulse-width error | delay error | slew error | refinement | core-minutes | trials per entry |" \
         "|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes | trials per entry |" "|---|---|---|"]
@@ -332,11 +332,18 @@ proc alcorn::release::rounds {cellname corner} {
     return [join $parts {; }]
 }
 
-# Trials per entry as "clocked + rest, most M"
+# Trials per entry as "clocked + rest, most M", and the entries whose
+# bracket was widened as ", W widened (up to X times)"
 proc alcorn::release::pertrial {trials} {
     set entries [dict get $trials entries]
-    return [format "%.1f + %.1f, most %d" [expr {double([dict get $trials clocked]) / $entries}] \
+    set text [format "%.1f + %.1f, most %d" [expr {double([dict get $trials clocked]) / $entries}] \
         [expr {double([dict get $trials rest]) / $entries}] [dict get $trials most]]
+    if {[dict get $trials widened] > 0} {
+        set widest [dict get $trials widest]
+        append text [format ", %d widened (up to %s)" [dict get $trials widened] \
+            [expr {$widest == 1 ? "once" : "$widest times"}]]
+    }
+    return $text
 }
 
 # The tables of a cell's tables.tcl where the rest history was the larger

@@ -1,7 +1,9 @@
 namespace eval alcorn::settle {
     variable quiets {5e-9 10e-9}       ;# s, the rest that is compared
+    variable windows {2e-9 4e-9}       ;# s, the trial window after the last edge that is compared
     variable steps {-5e-12 0 5e-12}    ;# s, from the boundary
-    variable bound 0.05e-12            ;# s, largest move of a delay
+    variable bound 0.05e-12            ;# s, largest move of a delay with the quiet time
+    variable windowbound 0.1e-12       ;# s, largest move of a delay with the window
 }
 
 # ENTRIES
@@ -34,8 +36,10 @@ proc alcorn::settle::dir {base quiet} {
 }
 
 # One job at one entry and quiet time: the relaxed trial, the boundary
-# (bisected, or BOUNDARY where given) and a trial at every step from it
-proc alcorn::settle::job {ctx table base quiet pinslew clockslew boundary} {
+# (bisected, or BOUNDARY where given) and a trial at every step from it,
+# each trial stopping AFTER seconds past its last edge where given, in a
+# folder of its own for each KIND of such run
+proc alcorn::settle::job {ctx table base quiet pinslew clockslew boundary {after {}} {kind given}} {
     variable steps
     set sp [expr {$pinslew * 1e-9}]
     set sc [expr {$clockslew * 1e-9}]
@@ -52,6 +56,10 @@ proc alcorn::settle::job {ctx table base quiet pinslew clockslew boundary} {
         dict set settings boundary $boundary
     }
     set folder [file join [dir $base $quiet] [string map {. p} e[format %g $pinslew]_[format %g $clockslew]]]
+    if {$after ne {}} {
+        dict set settings window rest $after
+        set folder [file join [dir $base $quiet] w[format %g [expr {$after * 1e9}]][expr {$kind eq "given" ? "" : "b"}] [file tail $folder]]
+    }
     return [alcorn::constraint::trialjob $folder [dict get $built deck] $settings [alcorn::constraint::saved [file dirname $prep]]]
 }
 
@@ -59,8 +67,15 @@ proc alcorn::settle::job {ctx table base quiet pinslew clockslew boundary} {
 # Per table, a preparing run for each quiet time, then the entries at
 # the shorter quiet time, whose boundaries the longer ones reuse. Quiet
 # times past the first two (SWEEP) run at the largest-slew entry only.
+# Last, the trials at the shorter quiet time are run again with the
+# longer trial window, kept under the key window, and the boundary is
+# bisected again with it, kept under the key windowed.
 proc alcorn::settle::run {cellname corner names workers {sweep {}}} {
     variable quiets
+    variable windows
+    if {[lindex $windows 0] != $alcorn::constraint::rest} {
+        alcorn::fail "settle: the shorter window [lindex $windows 0] is not the trials' [set alcorn::constraint::rest]"
+    }
     foreach quiet $sweep {
         if {![string is double -strict $quiet] || $quiet <= [lindex $quiets end]} {
             alcorn::fail "settle: a sweep time must be a number of seconds above [lindex $quiets end], not '$quiet'"
@@ -112,6 +127,28 @@ proc alcorn::settle::run {cellname corner names workers {sweep {}}} {
         puts "settle $cellname $corner: [format %g [expr {$quiet * 1e9}]] ns of quiet time done"
         flush stdout
     }
+
+    set short [lindex $quiets 0]
+    set dirs {}
+    set plan {}
+    dict for {name entries} $results {
+        dict for {entry pair} $entries {
+            if {![dict exists $pair [lindex $quiets 1]]} continue
+            lassign $entry i j pinslew clockslew
+            set job [job $ctx [dict get $all $name] [file join $root $name] $short $pinslew $clockslew \
+                [dict get $pair $short boundary] [lindex $windows 1]]
+            set own [job $ctx [dict get $all $name] [file join $root $name] $short $pinslew $clockslew \
+                {} [lindex $windows 1] bisected]
+            lappend dirs $job $own
+            lappend plan $name $entry window $job $name $entry windowed $own
+        }
+    }
+    alcorn::jobs::run $dirs $workers
+    foreach {name entry key job} $plan {
+        dict set results $name $entry $key [alcorn::readfile [file join $job result.tcl]]
+    }
+    puts "settle $cellname $corner: [format %g [expr {[lindex $windows 1] * 1e9}]] ns of trial window done"
+    flush stdout
     return $results
 }
 
@@ -176,11 +213,21 @@ proc alcorn::settle::slope {result} {
 }
 
 # Per table: the largest-slew entry, the flattest entry (the smallest
-# push-out slope) and the largest move over the four corners
-proc alcorn::settle::rows {results} {
+# push-out slope) and the largest move over the four corners, from the
+# shorter quiet time to the longer one, or with KEY window from the
+# shorter trial window to the longer one
+proc alcorn::settle::rows {results {key quiet}} {
     variable quiets
     variable bound
+    variable windowbound
     lassign $quiets short long
+    set limit $bound
+    if {$key eq "window"} {
+        set long window
+        set limit $windowbound
+    } elseif {$key ne "quiet"} {
+        alcorn::fail "settle: rows compare the quiet time or the window, not '$key'"
+    }
     set rows {}
     set failed 0
     dict for {name entries} $results {
@@ -215,7 +262,7 @@ proc alcorn::settle::rows {results} {
         set verdict pass
         dict for {entry move} $moves {
             lassign $move kind size
-            if {$kind eq "edge" || ($kind eq "delay" && $size > $bound)} {
+            if {$kind eq "edge" || ($kind eq "delay" && $size > $limit)} {
                 set verdict FAIL
             }
             if {$kind eq "delay"} {
@@ -228,8 +275,25 @@ proc alcorn::settle::rows {results} {
         set boundaries [lmap {entry pair} $entries {
             expr {[dict exists $pair $long] ? [format %.1f [expr {1e12 * [dict get $pair $short boundary]}]] : [continue]}
         }]
-        lappend rows [format "| %s | %s | %s | %s | %.3f ps | %s |" $name [{*}$text $largest] [{*}$text $flattest] \
+        set row [format "| %s | %s | %s | %s | %.3f ps | %s |" $name [{*}$text $largest] [{*}$text $flattest] \
             [join $boundaries {, }] [expr {$worst * 1e12}] $verdict]
+        if {$key eq "window"} {
+            # the boundary bisected again with the longer window, its
+            # largest move over the entries, with its sign
+            set shift {}
+            dict for {entry pair} $entries {
+                if {![dict exists $pair $long]} continue
+                if {![dict exists $pair windowed boundary]} {
+                    alcorn::fail "settle: $name [lrange $entry 2 3] has no boundary bisected with the longer window"
+                }
+                set delta [expr {[dict get $pair windowed boundary] - [dict get $pair $short boundary]}]
+                if {$shift eq {} || abs($delta) > abs($shift)} {
+                    set shift $delta
+                }
+            }
+            set row [string range $row 0 end-1][format "| %+.1f ps |" [expr {$shift * 1e12}]]
+        }
+        lappend rows $row
     }
     return [list $failed $rows]
 }
@@ -241,6 +305,7 @@ proc alcorn::settle::sweeprows {results} {
     dict for {name entries} $results {
         set entry [lindex [dict keys $entries] end]
         dict for {quiet result} [dict get $entries $entry] {
+            if {$quiet in {window windowed}} continue
             set relaxed [dict get $result relaxed]
             set picoseconds [list apply {{figures} {
                 if {![dict exists $figures delay]} {
@@ -264,6 +329,7 @@ proc alcorn::cmd::settle {args} {
     set options [alcorn::options $args {tables {} jobs 0 report {} sweep {}}]
     set results [alcorn::settle::run $cellname $corner [dict get $options tables] [dict get $options jobs] [dict get $options sweep]]
     lassign [alcorn::settle::rows $results] failed rows
+    lassign [alcorn::settle::rows $results window] windowfailed windowrows
     set minutes 0.0
     dict for {part value} [alcorn::char::cpu [alcorn::path build settle $corner $cellname]] {
         set minutes [expr {$minutes + $value}]
@@ -273,13 +339,17 @@ proc alcorn::cmd::settle {args} {
             [join [concat bin/alcorn settle $cellname $corner $args]] $minutes] "" \
         "| table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict |" \
         "|---|---|---|---|---|---|" {*}$rows]
+    lappend lines "" [format "The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, were run again with the trial window doubled from %g ns to %g ns after the last trial edge. A table passes when no delay moves by more than 0.1 ps and no trial gains or loses an output edge. The boundary was also bisected again to 0.5 ps with the longer window; the last column gives its largest move over the four entries, later (+) or earlier (-) offsets." \
+            {*}[lmap time $alcorn::settle::windows {expr {$time * 1e9}}]] "" \
+        "| table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |" \
+        "|---|---|---|---|---|---|---|" {*}$windowrows
     if {[dict get $options sweep] ne {}} {
         lappend lines "" "At the largest-slew entry the trials at the same offsets were also run after longer quiet times." "" \
             "| table | entry | quiet time (ns) | relaxed delay (ps) | delays at -5, 0, +5 ps (ps) |" \
             "|---|---|---|---|---|" {*}[alcorn::settle::sweeprows $results]
     }
     alcorn::report [alcorn::path build settle $corner $cellname.md] [dict get $options report] "[join $lines \n]\n"
-    if {$failed > 0} {
-        alcorn::fail "$cellname $corner: $failed tables move by more than 0.05 ps"
+    if {$failed > 0 || $windowfailed > 0} {
+        alcorn::fail "$cellname $corner: $failed tables move by more than 0.05 ps with the quiet time, $windowfailed by more than 0.1 ps with the window"
     }
 }

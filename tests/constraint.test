@@ -106,6 +106,14 @@ test deck-3 {every offset leaves the preparing edges and the output room, and no
     }
 } -result {setup_rise {1 1} setup_fall {1 1} hold_rise {1 1} hold_fall {1 1} recovery_rise {1 1} removal_rise {1 1}}
 
+test deck-4 {a window that names its own rest stops that long after the last edge, the clock centre unmoved} -body {
+    set ctx [chartest::context $scratch]
+    set window [dict get [alcorn::constraint::deck $ctx [dict get $tables hold_rise] 2.5074e-9 18.6e-12] window]
+    lassign [alcorn::constraint::timing $window 0.2e-9] tc stop from
+    lassign [alcorn::constraint::timing [dict merge $window {rest 4e-9}] 0.2e-9] tc4 stop4 from4
+    list [expr {$tc4 == $tc && $from4 == $from}] [format %.3g [expr {($stop4 - $stop) * 1e9}]]
+} -result {1 2}
+
 # The commands of a trial at 100 ps on a table of 31 ps ramps: the clock
 # centre at 0.3 ns plus half a ramp plus the offset, and the window of
 # the facts from one clock ramp before it to 1 ps before the stop.

@@ -38,7 +38,7 @@ proc trialcell {name trials} {
     }
     lappend folders [file join $dir pulse GATE_high s0p1] [file join $dir pulse GATE_high s0p2]
     foreach folder $folders {
-        set text {value 1e-10 trials 10 rest {value 1e-10 moved 0 trials 1 steps 0}}
+        set text {value 1e-10 trials 10 widenings 0 rest {value 1e-10 moved 0 trials 1 steps 0}}
         if {[llength $trials] > 0} {
             set trials [lassign $trials text]
         }
@@ -171,7 +171,7 @@ test restlarger-1 {the tables where rest was the larger, none, single-history ta
 
 test summary-1 {the release summary gives each cell's checks, core-minutes and the tables where rest was the larger} -body {
     set root [file join $::scratch summaryroot]
-    set tables [trialcell summaryroot {{value 1e-10 trials 14 rest {value 1e-10 moved 1 trials 6 steps 2}}}]
+    set tables [trialcell summaryroot {{value 1e-10 trials 14 widenings 3 rest {value 1e-10 moved 1 trials 6 steps 2}}}]
     alcorn::writefile $tables [dict replace [alcorn::readfile $tables] histories {hold_rise {156 156 0.0055} setup_rise {0 64 0.0}}]
     alcorn::writefile [file join $root build release slow_1p08V_125C sg13g2_dlhq_1.verdict] [dict create status pass \
         constraints [list $passrow] unseen [list $unseenpass] minutes {char 19.0 checks 2.9} tables $tables]
@@ -194,7 +194,7 @@ test summary-1 {the release summary gives each cell's checks, core-minutes and t
         set alcorn::root $saved
     }
     lsearch -all -inline [split $text \n] {| slow_1p08V_125C *}
-} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | none | +0.10 % | none | pulse grown 2 times, 4 | 19.0 + 2.9 | 10.4 + 1.5, most 20 |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
+} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | none | +0.10 % | none | pulse grown 2 times, 4 | 19.0 + 2.9 | 10.4 + 1.5, most 20, 1 widened (up to 3 times) |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
 
 test bykind-1 {the largest of each kind of check row in either order, none where there is no row of the kind, and an unknown kind} -body {
     set rows [list {| setup_rise | 12 | 12 | none | 0.1 ns | 0.1 | 0.1 | 0.1 | +1.0 ps | pass |} \
@@ -352,29 +352,33 @@ test largest-2 {rows without a figure fail} -body {
 } -result {release summary: no figure in the check rows}
 
 # TRIALS PER ENTRY
-test trials-1 {ten entries counted in both histories, the most in either order, and a single-history entry} -body {
+test trials-1 {ten entries counted in both histories, the most trials and widenings in either order, and a single-history entry} -body {
     set result {}
     foreach first {
-        {value 1e-10 trials 14 rest {value 1e-10 moved 1 trials 6 steps 2}}
-        {value 1e-10 trials 3 rest {value 1e-10 moved 0 trials 1 steps 0}}
+        {value 1e-10 trials 14 widenings 2 rest {value 1e-10 moved 1 trials 6 steps 2}}
+        {value 1e-10 trials 3 method secant rest {value 1e-10 moved 0 trials 1 steps 0}}
     } second {
-        {value 1e-10 trials 3 rest {value 1e-10 moved 0 trials 1 steps 0}}
-        {value 1e-10 trials 14 rest {value 1e-10 moved 1 trials 6 steps 2}}
+        {value 1e-10 trials 3 method secant rest {value 1e-10 moved 0 trials 1 steps 0}}
+        {value 1e-10 trials 14 widenings 2 rest {value 1e-10 moved 1 trials 6 steps 2}}
     } {
         set trials [alcorn::release::trials [trialcell trials [list $first $second]]]
         lappend result $trials [alcorn::release::pertrial $trials]
     }
-    lappend result [alcorn::release::trials [trialcell trials {{value 1e-10 trials 12}}]]
-} -result {{entries 10 clocked 97 rest 15 most 20} {9.7 + 1.5, most 20} {entries 10 clocked 97 rest 15 most 20} {9.7 + 1.5, most 20} {entries 10 clocked 102 rest 9 most 12}}
+    lappend result [alcorn::release::trials [trialcell trials {{value 1e-10 trials 12 widenings 0}}]]
+    lappend result [alcorn::release::pertrial [alcorn::release::trials [trialcell trials {{value 1e-10 trials 12 widenings 0}}]]]
+    lappend result [alcorn::release::pertrial [alcorn::release::trials [trialcell trials {{value 1e-10 trials 12 widenings 1}}]]]
+} -result {{entries 10 clocked 97 rest 15 most 20 widened 1 widest 2} {9.7 + 1.5, most 20, 1 widened (up to 2 times)} {entries 10 clocked 97 rest 15 most 20 widened 1 widest 2} {9.7 + 1.5, most 20, 1 widened (up to 2 times)} {entries 10 clocked 102 rest 9 most 12 widened 0 widest 0} {10.2 + 0.9, most 12} {10.2 + 0.9, most 12, 1 widened (up to once)}}
 
-test trials-2 {a missing result, a garbled count in either history, and tables without a grid fail naming the file} -body {
+test trials-2 {a missing result, a garbled count in either history or of widenings, and tables without a grid fail naming the file} -body {
     set result {}
     foreach trials {
         {none}
         {{value 1e-10 trials many}}
         {{value 1e-10 rest {value 1e-10 trials 1}}}
-        {{value 1e-10 trials 10 rest {value 1e-10 moved 0 steps 0}}}
-        {{value 1e-10 trials 10 rest {value}}}
+        {{value 1e-10 trials 10 widenings 0 rest {value 1e-10 moved 0 steps 0}}}
+        {{value 1e-10 trials 10 widenings 0 rest {value}}}
+        {{value 1e-10 trials 10 rest {value 1e-10 moved 0 trials 1 steps 0}}}
+        {{value 1e-10 trials 10 method bisection widenings twice}}
     } {
         set path [trialcell trials $trials]
         lappend result [string map [list [file dirname $path] CELL] [flowerror {alcorn::release::trials $path}]]
@@ -383,7 +387,7 @@ test trials-2 {a missing result, a garbled count in either history, and tables w
     lappend result [string map [list [file dirname $path] CELL] [flowerror {alcorn::release::trials $path}]]
     alcorn::writefile $path {cell sg13g2_dlhq_1 corner typ_1p50V_25C grids {setup_rise {{0.1} {0.3}}}}
     lappend result [string map [list [file dirname $path] CELL] [flowerror {alcorn::release::trials $path}]]
-} -result {{CELL/setup_rise/e0_0/result.tcl: cannot be read} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/tables.tcl: no grids} {CELL/tables.tcl: no grid of setup_fall}}
+} -result {{CELL/setup_rise/e0_0/result.tcl: cannot be read} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/setup_rise/e0_0/result.tcl: no count of the rest history's trials} {CELL/setup_rise/e0_0/result.tcl: no count of widenings and no secant estimate} {CELL/setup_rise/e0_0/result.tcl: widenings 'twice' is not a count} {CELL/tables.tcl: no grids} {CELL/tables.tcl: no grid of setup_fall}}
 
 file delete -force $scratch
 foreach name {verdict cells square results keptroot checked trialcell} {

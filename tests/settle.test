@@ -70,16 +70,29 @@ test slope-2 {no delay at the boundary gives no slope} -body {
 
 # ROWS
 # Two entries of one table; the flatter one has the smaller slope.
-proc table {moved {order {}}} {
+# With LONG window the moved run is the one of the longer trial window.
+proc table {moved {order {}} {long {}}} {
     set steep [probed -300e-12 {{} 900e-12 880e-12}]
     set flat [probed -400e-12 {{} 900e-12 899e-12}]
     set flatmoved [probed -400e-12 [list {} [expr {900e-12 + $moved}] 899e-12]]
-    lassign $alcorn::settle::quiets short long
+    lassign $alcorn::settle::quiets short quiet
+    if {$long eq {}} {
+        set long $quiet
+    }
     set entries [dict create {0 0 0.0186 0.0186} [dict create $short $steep $long $steep] \
         {1 1 2.5074 2.5074} [dict create $short $flat $long $flatmoved]]
     if {$order eq "reversed"} {
         set entries [dict create {0 0 0.0186 0.0186} [dict create $short $flat $long $flatmoved] \
             {1 1 2.5074 2.5074} [dict create $short $steep $long $steep]]
+    }
+    if {$long eq "window"} {
+        # the boundaries bisected with the longer window: the steep entry's
+        # 1.5 ps earlier, the flat one's 0.5 ps later
+        dict for {entry pair} $entries {
+            set boundary [dict get $pair $short boundary]
+            dict set entries $entry windowed [dict create boundary \
+                [expr {$boundary == -300e-12 ? $boundary - 1.5e-12 : $boundary + 0.5e-12}]]
+        }
     }
     return [dict create hold_rise $entries]
 }
@@ -98,6 +111,43 @@ test rows-2 {the flattest entry is found in either order} -body {
     }
 } -result {{2.5074, 2.5074 ns: 0.020 ps} {0.0186, 0.0186 ns: 0.020 ps}}
 
+test rows-3 {with the window, just inside 0.1 ps passes and just past it fails, in either order} -body {
+    lmap {moved order} {0.099e-12 {} 0.101e-12 {} 0.099e-12 reversed 0.101e-12 reversed} {
+        lassign [alcorn::settle::rows [table $moved $order window] window] failed rows
+        list $failed [lindex [split [lindex $rows 0] |] end-2]
+    }
+} -result {{0 { pass }} {1 { FAIL }} {0 { pass }} {1 { FAIL }}}
+
+test rows-4 {the window's rows ignore the longer quiet time, and a run without the window is left out} -body {
+    set entries [dict get [table 0.2e-12 {} window] hold_rise]
+    dict set entries {0 0 0.0186 0.0186} 1e-08 [probed -300e-12 {{} 901e-12 880e-12}]
+    dict unset entries {0 0 0.0186 0.0186} window
+    lassign [alcorn::settle::rows [dict create hold_rise $entries] window] failed rows
+    list $failed [string trim [lindex [split [lindex $rows 0] |] 5]]
+} -result {1 {0.200 ps}}
+
+test rows-5 {a trial that gains an edge with the longer window fails} -body {
+    set entries [dict get [table 0 {} window] hold_rise]
+    dict set entries {1 1 2.5074 2.5074} window [probed -400e-12 {880e-12 900e-12 899e-12}]
+    lassign [alcorn::settle::rows [dict create hold_rise $entries] window] failed rows
+    list $failed [string trim [lindex [split [lindex $rows 0] |] 3]]
+} -result {1 {2.5074, 2.5074 ns: an edge in one run only}}
+
+test rows-7 {the largest boundary move with the longer window keeps its sign, in either order; a missing bisection fails} -body {
+    set result {}
+    foreach order {{} reversed} {
+        lassign [alcorn::settle::rows [table 0 $order window] window] failed rows
+        lappend result [string trim [lindex [split [lindex $rows 0] |] end-1]]
+    }
+    set entries [dict get [table 0 {} window] hold_rise]
+    dict unset entries {0 0 0.0186 0.0186} windowed
+    lappend result [flowerror {alcorn::settle::rows [dict create hold_rise $entries] window}]
+} -result {{-1.5 ps} {-1.5 ps} {settle: hold_rise 0.0186 0.0186 has no boundary bisected with the longer window}}
+
+test rows-6 {rows compare the quiet time or the window only} -body {
+    flowerror {alcorn::settle::rows [table 0] stop}
+} -result {settle: rows compare the quiet time or the window, not 'stop'}
+
 test settle-usage {the step prints its usage on wrong arguments} -body {
     exec tclsh [file join [alcorn::path] bin alcorn] settle sg13g2_dfrbp_1 2>@1
 } -returnCodes error -match glob -result {*usage: alcorn settle CELL CORNER*}
@@ -111,13 +161,13 @@ test settle-sweep {a sweep time must lie past 10 ns and be a number} -body {
         [flowerror {alcorn::settle::run sg13g2_dfrbp_1 typ_1p50V_25C hold_rise 1 20ns}]
 } -result {{settle: a sweep time must be a number of seconds above 10e-9, not '10e-9'} {settle: a sweep time must be a number of seconds above 10e-9, not '20ns'}}
 
-test sweeprows-1 {the largest-slew entry at each quiet time, an edge missing at one step} -body {
+test sweeprows-1 {the largest-slew entry at each quiet time, an edge missing at one step, the window's run left out} -body {
     set result [probed -400e-12 {{} 900e-12 899e-12}]
     dict set result relaxed {delay 818.2e-12}
     set longer [probed -400e-12 {{} 897.8e-12 896.6e-12}]
     dict set longer relaxed {delay 818.1e-12}
     alcorn::settle::sweeprows [dict create hold_rise [dict create {0 0 0.0186 0.0186} {} \
-        {1 1 2.5074 2.5074} [dict create 5e-9 $result 4e-08 $longer]]]
+        {1 1 2.5074 2.5074} [dict create 5e-9 $result 4e-08 $longer window $result windowed $result]]]
 } -result {{| hold_rise | 2.5074, 2.5074 ns | 5 | 818.200 | no edge, 900.000, 899.000 |} {| hold_rise | 2.5074, 2.5074 ns | 40 | 818.100 | no edge, 897.800, 896.600 |}}
 
 foreach name {probed table} {
