@@ -343,6 +343,68 @@ trial can afford reaches rest, which is why every table is now the larger
 of the clocked and the rest history, and why ``bin/alcorn history``
 replaces this measurement.
 
+Quiet time and trial window at slow_1p08V_m40C
+----------------------------------------------
+
+slow_1p08V_m40C has the largest slews and delays of the release, so its
+quiet time and trial window were measured before its build, on the decks
+of both histories' clocked trial: a cycle of the cell's own clock whose
+last edge ends 5 ns before the trial (``make quiet``, that is
+``bin/alcorn settle CELL slow_1p08V_m40C`` for the six cells, 51
+core-minutes, in the session of issue 15; ``reports/settle-slow_1p08V_m40C.md``).
+At the four corner entries of every constraint table the boundary is
+bisected to 0.5 ps, and the trials at it and 5 ps to either side are run
+again. Pulse-width tables were not measured: ``bin/alcorn settle`` runs
+constraint tables only.
+
+Quiet time, as finding 18 of the design review measures it (5 ns against
+10 ns, no delay to move by more than 0.05 ps). sg13g2_dlhq_1 passes on
+every table. The others fail on these (largest move over the four
+entries):
+
+- sg13g2_dfrbp_1: hold_rise 0.115 ps, hold_fall 0.072 ps.
+- sg13g2_dfrbp_2: hold_rise 0.126 ps, hold_fall 0.113 ps, setup_fall
+  0.053 ps.
+- sg13g2_sdfbbp_1: its eight hold tables, 0.086 ps (hold_rise) to
+  13.48 ps (hold_fall_SCD at the largest slews), and the SET_B removal,
+  1.04 ps.
+- sg13g2_dllrq_1: recovery 0.080 ps, removal 1.48 ps.
+- sg13g2_lgcp_1: setup_rise 0.071 ps, hold_rise 1.02 ps, hold_fall
+  0.61 ps.
+
+The latches and the clock gate now move where the decks before the two
+histories did not, because the clocked trial now follows a cycle of the
+cell's own clock. As at the other slow corners, no quiet time that a
+trial can afford is rest. Every table is therefore the larger of the
+clocked and the rest history, and ``bin/alcorn history`` measures the
+histories between them (``reports/histories.md``).
+
+Trial window (a stop 2 ns after the last trial edge against 4 ns, no
+delay to move by more than 0.1 ps, no trial to gain or lose an output
+edge). Every trial with an output edge gives the same delay to 0.001 ps
+with 4 ns, on every table of the six cells. The removal tables of the
+three flip-flops fail. At the smallest slews (0.0186 ns on both pins),
+the trial at the boundary leaves Q at its reset rail for the 2 ns, and
+the flip-flop, held near its metastable point, lets Q rise later: on
+sg13g2_dfrbp_1 it crosses 50 % 2.41 ns after the clock's edge.
+Bisected again with 4 ns, the boundary moves later, so the 2 ns window is
+optimistic there:
+
+- sg13g2_dfrbp_1 and sg13g2_dfrbp_2: +0.25 ps;
+- sg13g2_sdfbbp_1: +1.01 ps on the removal of RESET_B, +0.50 ps on that
+  of SET_B, +0.25 ps on non_seq_setup_rise;
+- every other entry and table: 0.00 ps.
+
+A second simulation on the constraint check's own deck (from time zero,
+no saved state; ``tests/cases/window/second.tcl``, bisected to 0.25 ps)
+gives the same boundary with 2 ns and with 4 ns at those two entries:
+-240.35 ps on sg13g2_dfrbp_1 and -70.99 ps on sg13g2_sdfbbp_1. These lie
+within 0.03 ps of the characterisation deck's 4 ns boundaries (-240.38
+and -70.98 ps). The bias is thus the characterisation deck's, at most
+1.0 ps, and well inside the check's 5 ps. The window was kept at 2 ns for
+the build. The three removal tables stand in ``signoff/pending`` with
+these figures.
+
 Pulse-width slews
 -----------------
 
