@@ -228,6 +228,7 @@ proc alcorn::cmd::summary {args} {
     set restrows {}
     set totals {}
     set counts {}
+    set worst {}
     foreach corner [dict get $options corners] {
         foreach cellname [dict get $options cells] {
             set path [alcorn::path build release $corner $cellname.verdict]
@@ -240,7 +241,9 @@ proc alcorn::cmd::summary {args} {
             foreach {checked kind pattern} [list [dict get $verdict constraints] constraint {[-+][0-9.]+ ps} \
                     [dict get $verdict constraints] pulse {[-+][0-9.]+ ps} \
                     [dict get $verdict unseen] delay {[-+][0-9.]+ %} [dict get $verdict unseen] slew {[-+][0-9.]+ %}] {
-                lappend figures [alcorn::release::bykind $checked $kind $pattern]
+                set figure [alcorn::release::bykind $checked $kind $pattern]
+                lappend figures $figure
+                dict lappend worst $corner/$kind [list $figure $cellname]
             }
             set char [dict get $verdict minutes char]
             set checks [dict get $verdict minutes checks]
@@ -261,13 +264,20 @@ proc alcorn::cmd::summary {args} {
         "The trials column gives the bisection trials per constraint and pulse-width entry, clocked plus rest, and the most that one entry took; the relaxed trials that a table shares are not counted. Where the clocked search had to widen its bracket (plus and minus 32 ps about the prediction, doubled at most 4 times), it gives the entries widened and the most widenings of one." "" \
         "The error columns give the largest error of each kind: the bisected constraint pairs, the pulse widths at unseen slews, and the unseen delay and slew points. The refinement column gives the rounds of the vectors kept for the cell at the corner in config/grids.tcl, and the size they grew to." "" \
         "| corner | cell | own checks | constraint error | pulse-width error | delay error | slew error | refinement | core-minutes | trials per entry |" \
-        "|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" "| corner | core-minutes | trials per entry |" "|---|---|---|"]
+        "|---|---|---|---|---|---|---|---|---|---|" {*}$rows "" \
+        "Per corner, the core-minutes and trials of its cells, and the largest error of each kind over its cells, with the cell; a cell left out or written without a table counts with the error it missed by." "" \
+        "| corner | core-minutes | trials per entry | constraint error | pulse-width error | delay error | slew error |" "|---|---|---|---|---|---|---|"]
+    set sum 0.0
     dict for {corner minutes} $totals {
         set count [dict get $counts $corner]
-        lappend lines [format "| %s | %.1f | %.1f + %.1f |" $corner $minutes \
+        lappend lines [format "| %s | %.1f | %.1f + %.1f | %s |" $corner $minutes \
             [expr {double([dict get $count clocked]) / [dict get $count entries]}] \
-            [expr {double([dict get $count rest]) / [dict get $count entries]}]]
+            [expr {double([dict get $count rest]) / [dict get $count entries]}] \
+            [join [lmap kind {constraint pulse delay slew} {alcorn::release::worstcell [dict get $worst $corner/$kind]}] { | }]]
+        set sum [expr {$sum + $minutes}]
     }
+    lappend lines "" [format "These %d corners took %.1f core-minutes (%.1f core-hours) in the run folders." \
+        [dict size $totals] $sum [expr {$sum / 60.0}]]
     lappend lines "" "Each constraint and pulse-width entry is the larger of the clocked and the rest history. The tables where rest gave the larger value, with the entries where it did and the largest amount:" "" \
         "| corner | cell | tables where rest was the larger |" "|---|---|---|" {*}$restrows
     alcorn::report [alcorn::path build release summary.md] [dict get $options report] "[join $lines \n]\n"
@@ -330,6 +340,24 @@ proc alcorn::release::rounds {cellname corner} {
         lappend parts "$name $rounds, $size"
     }
     return [join $parts {; }]
+}
+
+# The largest of the cells' figures of one kind, each {figure cell} with
+# figure as "+1.0 ps", "-2.00 %" or none, as "FIGURE (CELL)"; none where
+# every cell has none
+proc alcorn::release::worstcell {figures} {
+    set worst {}
+    foreach pair $figures {
+        lassign $pair figure cellname
+        if {$figure eq "none"} continue
+        if {![regexp {^[-+]([0-9.]+) (ps|%)$} $figure -> size] || ![string is double -strict $size]} {
+            alcorn::fail "release summary: '$figure' of $cellname is not a figure"
+        }
+        if {$worst eq {} || $size > [lindex $worst 0]} {
+            set worst [list $size "$figure ($cellname)"]
+        }
+    }
+    return [expr {$worst eq {} ? "none" : [lindex $worst 1]}]
 }
 
 # Trials per entry as "clocked + rest, most M", and the entries whose

@@ -193,8 +193,8 @@ test summary-1 {the release summary gives each cell's checks, core-minutes and t
     } finally {
         set alcorn::root $saved
     }
-    lsearch -all -inline [split $text \n] {| slow_1p08V_125C *}
-} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | none | +0.10 % | none | pulse grown 2 times, 4 | 19.0 + 2.9 | 10.4 + 1.5, most 20, 1 widened (up to 3 times) |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |}}
+    concat [lsearch -all -inline [split $text \n] {| slow_1p08V_125C *}] [lsearch -all -inline [split $text \n] {These *}]
+} -result {{| slow_1p08V_125C | sg13g2_dlhq_1 | pass | +0.4 ps | none | +0.10 % | none | pulse grown 2 times, 4 | 19.0 + 2.9 | 10.4 + 1.5, most 20, 1 widened (up to 3 times) |} {| slow_1p08V_125C | sg13g2_lgcp_1 | not built | | | | | | | |} {| slow_1p08V_125C | 21.9 | 10.4 + 1.5 | +0.4 ps (sg13g2_dlhq_1) | none | +0.10 % (sg13g2_dlhq_1) | none |} {| slow_1p08V_125C | sg13g2_dlhq_1 | hold_rise 156 of 156, up to 5.5 ps |} {These 1 corners took 21.9 core-minutes (0.4 core-hours) in the run folders.}}
 
 test bykind-1 {the largest of each kind of check row in either order, none where there is no row of the kind, and an unknown kind} -body {
     set rows [list {| setup_rise | 12 | 12 | none | 0.1 ns | 0.1 | 0.1 | 0.1 | +1.0 ps | pass |} \
@@ -350,6 +350,19 @@ test largest-1 {the largest error in size, in both orders of the rows} -body {
 test largest-2 {rows without a figure fail} -body {
     flowerror {alcorn::release::largest {{| a | n/a | pass |}} {[-+][0-9.]+ ps}}
 } -result {release summary: no figure in the check rows}
+
+# WORST PER CORNER
+test worstcell-1 {the largest figure over the cells and its cell, in both orders; none where every cell has none} -body {
+    set figures {{{+1.0 ps} a} {{-7.5 ps} b} {none c} {{+2.0 ps} d}}
+    list [alcorn::release::worstcell $figures] [alcorn::release::worstcell [lreverse $figures]] \
+        [alcorn::release::worstcell {{{-1.20 %} a} {{+1.19 %} b}}] [alcorn::release::worstcell {{{+1.19 %} b} {{-1.20 %} a}}] \
+        [alcorn::release::worstcell {{none a} {none b}}]
+} -result {{-7.5 ps (b)} {-7.5 ps (b)} {-1.20 % (a)} {-1.20 % (a)} none}
+
+test worstcell-2 {a garbled or missing figure fails naming the cell} -body {
+    list [flowerror {alcorn::release::worstcell {{{+1.0 ps} a} {{about 2 ps} b}}}] \
+        [flowerror {alcorn::release::worstcell {{{} a}}}]
+} -result {{release summary: 'about 2 ps' of b is not a figure} {release summary: '' of a is not a figure}}
 
 # TRIALS PER ENTRY
 test trials-1 {ten entries counted in both histories, the most trials and widenings in either order, and a single-history entry} -body {
