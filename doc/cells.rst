@@ -401,9 +401,11 @@ gives the same boundary with 2 ns and with 4 ns at those two entries:
 -240.35 ps on sg13g2_dfrbp_1 and -70.99 ps on sg13g2_sdfbbp_1. These lie
 within 0.03 ps of the characterisation deck's 4 ns boundaries (-240.38
 and -70.98 ps). The bias is thus the characterisation deck's, at most
-1.0 ps, and well inside the check's 5 ps. The window was kept at 2 ns for
-the build. The three removal tables stand in ``signoff/pending`` with
-these figures.
+1.0 ps early in the clocked history, and well inside the check's 5 ps.
+The rest history, which gives the larger removal at most entries of the
+other corners, was not measured: ``bin/alcorn settle`` runs the clocked
+decks only. The window was kept at 2 ns for the build. The three removal
+tables stand in ``signoff/pending`` with these figures.
 
 Pulse-width slews
 -----------------

@@ -26,7 +26,7 @@ Every setup, hold, recovery, removal, non-sequential and minimum pulse width tab
 
 Where the clock's last edge would store the very level that a pulse needs, the data input moves 0.5 ns after it: before a low CLK pulse, an enable pulse, and a clear or preset pulse with CLK high and D opposite the stored value. The characterisation searches the clocked history first and then steps out from its boundary in the rest history. Delay, transition and power tables are taken in the clocked history alone. A clock phase shorter than 5 ns lies outside the libraries' conditions; the move of each table from 5 ns to 2 ns, and the check that 10, 20 and 80 ns lie between the two histories, are given in `reports/histories.md`.
 
-A trial is judged 2 ns after its last edge. Doubling that at slow_1p08V_m40C moves no delay, but the removal tables of the three flip-flops are optimistic by up to 1.0 ps at their smallest slews, where a trial at the boundary leaves the flip-flop near its metastable point and Q resolves only after the window (cell notes, quiet time and trial window at slow_1p08V_m40C; `reports/settle-slow_1p08V_m40C.md`).
+A trial is judged 2 ns after its last edge. Doubling that at slow_1p08V_m40C moves no delay, but on the removal tables of the three flip-flops the clocked history's boundary comes up to 1.0 ps early at the smallest slews, where a trial at the boundary leaves the flip-flop near its metastable point and Q resolves only after the window; the rest history, the larger on most removal entries, was not measured there (cell notes, quiet time and trial window at slow_1p08V_m40C; `reports/settle-slow_1p08V_m40C.md`).
 
 ## Tools
 
