@@ -291,7 +291,7 @@ proc alcorn::settle::rows {results {key quiet}} {
                     set shift $delta
                 }
             }
-            set row [string range $row 0 end-1][format "| %+.1f ps |" [expr {$shift * 1e12}]]
+            set row [string range $row 0 end-1][format "| %+.2f ps |" [expr {$shift * 1e12}]]
         }
         lappend rows $row
     }

@@ -142,7 +142,7 @@ test rows-7 {the largest boundary move with the longer window keeps its sign, in
     set entries [dict get [table 0 {} window] hold_rise]
     dict unset entries {0 0 0.0186 0.0186} windowed
     lappend result [flowerror {alcorn::settle::rows [dict create hold_rise $entries] window}]
-} -result {{-1.5 ps} {-1.5 ps} {settle: hold_rise 0.0186 0.0186 has no boundary bisected with the longer window}}
+} -result {{-1.50 ps} {-1.50 ps} {settle: hold_rise 0.0186 0.0186 has no boundary bisected with the longer window}}
 
 test rows-6 {rows compare the quiet time or the window only} -body {
     flowerror {alcorn::settle::rows [table 0] stop}

@@ -17,12 +17,12 @@ The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, wer
 
 | table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |
 |---|---|---|---|---|---|---|
-| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 330.2, -130.9, 1307.4, 771.3 | 0.000 ps | pass | +0.0 ps |
-| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 314.9, -435.0, 1370.3, 614.2 | 0.000 ps | pass | +0.0 ps |
-| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 3.8, 302.8, -649.3, -479.2 | 0.000 ps | pass | +0.0 ps |
-| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -36.2, 573.4, -722.3, -376.2 | 0.000 ps | pass | +0.0 ps |
-| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 343.1, -120.6, 1320.0, 810.5 | 0.000 ps | pass | +0.0 ps |
-| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -240.6, 152.8, -1185.1, -768.1 | 0.000 ps | FAIL | +0.3 ps |
+| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 330.2, -130.9, 1307.4, 771.3 | 0.000 ps | pass | +0.00 ps |
+| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 314.9, -435.0, 1370.3, 614.2 | 0.000 ps | pass | +0.00 ps |
+| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 3.8, 302.8, -649.3, -479.2 | 0.000 ps | pass | +0.00 ps |
+| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -36.2, 573.4, -722.3, -376.2 | 0.000 ps | pass | +0.00 ps |
+| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 343.1, -120.6, 1320.0, 810.5 | 0.000 ps | pass | +0.00 ps |
+| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -240.6, 152.8, -1185.1, -768.1 | 0.000 ps | FAIL | +0.25 ps |
 
 # Quiet time of sg13g2_dfrbp_2 at slow_1p08V_m40C
 
@@ -41,12 +41,12 @@ The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, wer
 
 | table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |
 |---|---|---|---|---|---|---|
-| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 311.1, -146.7, 1284.6, 749.8 | 0.000 ps | pass | +0.0 ps |
-| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 308.6, -447.3, 1360.5, 599.6 | 0.000 ps | pass | +0.0 ps |
-| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 2.5074 ns: 0.000 ps | 7.3, 319.2, -639.8, -434.3 | 0.000 ps | pass | +0.0 ps |
-| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -38.8, 585.0, -751.7, -362.6 | 0.000 ps | pass | +0.0 ps |
-| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 325.7, -134.7, 1300.1, 792.1 | 0.000 ps | pass | +0.0 ps |
-| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -239.1, 162.4, -1182.5, -755.5 | 0.000 ps | FAIL | +0.3 ps |
+| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 311.1, -146.7, 1284.6, 749.8 | 0.000 ps | pass | +0.00 ps |
+| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 308.6, -447.3, 1360.5, 599.6 | 0.000 ps | pass | +0.00 ps |
+| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 2.5074 ns: 0.000 ps | 7.3, 319.2, -639.8, -434.3 | 0.000 ps | pass | +0.00 ps |
+| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -38.8, 585.0, -751.7, -362.6 | 0.000 ps | pass | +0.00 ps |
+| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 325.7, -134.7, 1300.1, 792.1 | 0.000 ps | pass | +0.00 ps |
+| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -239.1, 162.4, -1182.5, -755.5 | 0.000 ps | FAIL | +0.25 ps |
 
 # Quiet time of sg13g2_sdfbbp_1 at slow_1p08V_m40C
 
@@ -81,28 +81,28 @@ The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, wer
 
 | table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |
 |---|---|---|---|---|---|---|
-| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 331.0, -145.7, 1302.3, 786.5 | 0.000 ps | pass | +0.0 ps |
-| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 426.1, -413.8, 1361.4, 520.6 | 0.000 ps | pass | +0.0 ps |
-| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -219.0, 205.6, -1145.6, -714.7 | 0.000 ps | pass | +0.0 ps |
-| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -233.3, 486.1, -1135.8, -410.6 | 0.000 ps | pass | +0.0 ps |
-| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 157.3, -573.9, 1042.8, 298.4 | 0.000 ps | pass | +0.0 ps |
-| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -72.0, 676.6, -935.3, -207.7 | 0.000 ps | FAIL | +1.0 ps |
-| setup_rise_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 366.7, -110.0, 1387.4, 889.8 | 0.000 ps | pass | +0.0 ps |
-| setup_fall_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 478.8, -360.7, 1438.6, 594.9 | 0.000 ps | pass | +0.0 ps |
-| hold_rise_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -251.7, 172.2, -1242.3, -817.4 | 0.000 ps | pass | +0.0 ps |
-| hold_fall_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -269.1, 449.0, -1191.7, -468.8 | 0.000 ps | pass | +0.0 ps |
-| setup_rise_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 334.5, -117.3, 1326.4, 821.9 | 0.000 ps | pass | +0.0 ps |
-| setup_fall_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 410.8, -435.7, 1314.7, 466.6 | 0.000 ps | pass | +0.0 ps |
-| hold_rise_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -206.7, 192.6, -1132.9, -717.9 | 0.000 ps | pass | +0.0 ps |
-| hold_fall_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -215.5, 518.3, -1087.7, -349.0 | 0.000 ps | pass | +0.0 ps |
-| setup_rise_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 495.1, -336.8, 1207.5, 369.5 | 0.000 ps | pass | +0.0 ps |
-| setup_fall_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 397.7, -101.9, 1088.0, 596.2 | 0.000 ps | pass | +0.0 ps |
-| hold_rise_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -294.5, 410.5, -1011.5, -300.0 | 0.000 ps | pass | +0.0 ps |
-| hold_fall_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -283.2, 164.1, -968.2, -527.6 | 0.000 ps | pass | +0.0 ps |
-| recovery_rise_SET_B | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 75.8, -812.8, 1164.2, 111.6 | 0.000 ps | pass | +0.0 ps |
-| removal_rise_SET_B | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | 86.1, 899.9, -534.2, 261.4 | 0.000 ps | FAIL | +0.5 ps |
-| non_seq_setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 213.4, 1178.5, 1099.1, 831.0 | 0.000 ps | pass | +0.3 ps |
-| non_seq_hold_rise | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -153.3, -61.4, -995.7, -671.7 | 0.000 ps | pass | +0.0 ps |
+| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 331.0, -145.7, 1302.3, 786.5 | 0.000 ps | pass | +0.00 ps |
+| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 426.1, -413.8, 1361.4, 520.6 | 0.000 ps | pass | +0.00 ps |
+| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -219.0, 205.6, -1145.6, -714.7 | 0.000 ps | pass | +0.00 ps |
+| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -233.3, 486.1, -1135.8, -410.6 | 0.000 ps | pass | +0.00 ps |
+| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 157.3, -573.9, 1042.8, 298.4 | 0.000 ps | pass | +0.00 ps |
+| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -72.0, 676.6, -935.3, -207.7 | 0.000 ps | FAIL | +1.01 ps |
+| setup_rise_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 366.7, -110.0, 1387.4, 889.8 | 0.000 ps | pass | +0.00 ps |
+| setup_fall_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 478.8, -360.7, 1438.6, 594.9 | 0.000 ps | pass | +0.00 ps |
+| hold_rise_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -251.7, 172.2, -1242.3, -817.4 | 0.000 ps | pass | +0.00 ps |
+| hold_fall_SCD | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -269.1, 449.0, -1191.7, -468.8 | 0.000 ps | pass | +0.00 ps |
+| setup_rise_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 334.5, -117.3, 1326.4, 821.9 | 0.000 ps | pass | +0.00 ps |
+| setup_fall_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 410.8, -435.7, 1314.7, 466.6 | 0.000 ps | pass | +0.00 ps |
+| hold_rise_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -206.7, 192.6, -1132.9, -717.9 | 0.000 ps | pass | +0.00 ps |
+| hold_fall_SCE_D0 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -215.5, 518.3, -1087.7, -349.0 | 0.000 ps | pass | +0.00 ps |
+| setup_rise_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 495.1, -336.8, 1207.5, 369.5 | 0.000 ps | pass | +0.00 ps |
+| setup_fall_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 397.7, -101.9, 1088.0, 596.2 | 0.000 ps | pass | +0.00 ps |
+| hold_rise_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -294.5, 410.5, -1011.5, -300.0 | 0.000 ps | pass | +0.00 ps |
+| hold_fall_SCE_D1 | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | -283.2, 164.1, -968.2, -527.6 | 0.000 ps | pass | +0.00 ps |
+| recovery_rise_SET_B | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 75.8, -812.8, 1164.2, 111.6 | 0.000 ps | pass | +0.00 ps |
+| removal_rise_SET_B | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | 86.1, 899.9, -534.2, 261.4 | 0.000 ps | FAIL | +0.50 ps |
+| non_seq_setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 0.0186 ns: 0.000 ps | 213.4, 1178.5, 1099.1, 831.0 | 0.000 ps | pass | +0.25 ps |
+| non_seq_hold_rise | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -153.3, -61.4, -995.7, -671.7 | 0.000 ps | pass | +0.00 ps |
 
 # Quiet time of sg13g2_dlhq_1 at slow_1p08V_m40C
 
@@ -119,10 +119,10 @@ The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, wer
 
 | table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |
 |---|---|---|---|---|---|---|
-| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 196.3, 475.0, 905.6, 742.2 | 0.000 ps | pass | +0.0 ps |
-| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 74.8, -595.8, 741.3, 20.2 | 0.000 ps | pass | +0.0 ps |
-| hold_rise | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -179.2, 119.3, -894.9, -591.4 | 0.000 ps | pass | +0.0 ps |
-| hold_fall | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -56.9, 649.7, -728.6, -4.7 | 0.000 ps | pass | +0.0 ps |
+| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 196.3, 475.0, 905.6, 742.2 | 0.000 ps | pass | +0.00 ps |
+| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 74.8, -595.8, 741.3, 20.2 | 0.000 ps | pass | +0.00 ps |
+| hold_rise | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -179.2, 119.3, -894.9, -591.4 | 0.000 ps | pass | +0.00 ps |
+| hold_fall | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -56.9, 649.7, -728.6, -4.7 | 0.000 ps | pass | +0.00 ps |
 
 # Quiet time of sg13g2_dllrq_1 at slow_1p08V_m40C
 
@@ -141,12 +141,12 @@ The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, wer
 
 | table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |
 |---|---|---|---|---|---|---|
-| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 153.8, -456.1, 854.4, 203.3 | 0.000 ps | pass | +0.0 ps |
-| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 179.2, 138.7, 852.2, 634.7 | 0.000 ps | pass | +0.0 ps |
-| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -121.1, 522.0, -840.2, -185.9 | 0.000 ps | pass | +0.0 ps |
-| hold_fall | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -160.3, 141.0, -839.9, -536.7 | 0.000 ps | pass | +0.0 ps |
-| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | -56.9, -734.5, 432.4, -259.8 | 0.000 ps | pass | +0.0 ps |
-| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | 109.0, 814.0, -395.1, 300.6 | 0.000 ps | pass | +0.0 ps |
+| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 153.8, -456.1, 854.4, 203.3 | 0.000 ps | pass | +0.00 ps |
+| setup_fall | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | 179.2, 138.7, 852.2, 634.7 | 0.000 ps | pass | +0.00 ps |
+| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -121.1, 522.0, -840.2, -185.9 | 0.000 ps | pass | +0.00 ps |
+| hold_fall | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | -160.3, 141.0, -839.9, -536.7 | 0.000 ps | pass | +0.00 ps |
+| recovery_rise | 2.5074, 2.5074 ns: 0.000 ps | 0.0186, 2.5074 ns: 0.000 ps | -56.9, -734.5, 432.4, -259.8 | 0.000 ps | pass | +0.00 ps |
+| removal_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | 109.0, 814.0, -395.1, 300.6 | 0.000 ps | pass | +0.00 ps |
 
 # Quiet time of sg13g2_lgcp_1 at slow_1p08V_m40C
 
@@ -163,7 +163,7 @@ The trials at the boundary and 5 ps to either side, with 5 ns of quiet time, wer
 
 | table | largest-slew entry | flattest entry | boundaries at 5 ns (ps) | largest delay move | verdict | largest boundary move |
 |---|---|---|---|---|---|---|
-| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 2.5074 ns: 0.000 ps | 195.3, -117.0, 1008.0, 605.0 | 0.000 ps | pass | +0.0 ps |
-| setup_fall | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | 114.8, -473.7, 833.9, 259.5 | 0.000 ps | pass | +0.0 ps |
-| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -95.6, 194.8, -866.4, -484.9 | 0.000 ps | pass | +0.0 ps |
-| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 2.5074 ns: 0.000 ps | -59.9, 574.7, -771.3, -101.8 | 0.000 ps | pass | +0.0 ps |
+| setup_rise | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 2.5074 ns: 0.000 ps | 195.3, -117.0, 1008.0, 605.0 | 0.000 ps | pass | +0.00 ps |
+| setup_fall | 2.5074, 2.5074 ns: no edge, 0.00 mV | no delay at the boundary | 114.8, -473.7, 833.9, 259.5 | 0.000 ps | pass | +0.00 ps |
+| hold_rise | 2.5074, 2.5074 ns: 0.000 ps | no delay at the boundary | -95.6, 194.8, -866.4, -484.9 | 0.000 ps | pass | +0.00 ps |
+| hold_fall | 2.5074, 2.5074 ns: 0.000 ps | 2.5074, 2.5074 ns: 0.000 ps | -59.9, 574.7, -771.3, -101.8 | 0.000 ps | pass | +0.00 ps |
