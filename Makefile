@@ -107,8 +107,9 @@ release-new: corners extract check
 	exit $$failed
 
 # Yosys maps the counter and the latch design with every committed library
+MAPPED = $(SHIPPED) $(TYPICAL) fast_1p32V_125C
 release-mapping:
-	for corner in $(SHIPPED) $(TYPICAL); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
+	for corner in $(MAPPED); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
 
 release-signoff:
 	signoff run signoff/alcorn.toml

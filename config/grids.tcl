@@ -7,12 +7,28 @@ set sg13g2_dfrbp_1 {
         {0.001 0.0066 0.0122 0.0234 0.039 0.0648 0.108 0.18 0.3}
     }
 }
+set sg13g2_dfrbp_1/fast_1p32V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.6 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p32V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_dfrbp_1/fast_1p32V_m40C {
     pulse {
         {0.0186 0.053165 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown 2 times against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_1/fast_1p65V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.2 ps at RESET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_dfrbp_1 fast_1p65V_125C, 2026-12-22)}
     }
 }
 set sg13g2_dfrbp_1/fast_1p65V_m40C {
@@ -36,12 +52,28 @@ set sg13g2_dfrbp_1/slow_1p08V_125C {
         {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
     }
 }
+set sg13g2_dfrbp_1/slow_1p08V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.2 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p08V_m40C, 2026-12-22)}
+    }
+}
 set sg13g2_dfrbp_1/slow_1p35V_125C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p35V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_1/slow_1p35V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 2.1272 ns (bin/alcorn refine sg13g2_dfrbp_1 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_dfrbp_1/typ_1p20V_125C {
@@ -141,12 +173,28 @@ set sg13g2_dfrbp_1/typ_1p50V_25C {
         {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
     }
 }
+set sg13g2_dfrbp_2/fast_1p32V_125C {
+    pulse {
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.2 ps at CLK_high at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_2 fast_1p32V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_dfrbp_2/fast_1p32V_m40C {
     pulse {
         {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown 2 times against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.053165 ns (bin/alcorn refine sg13g2_dfrbp_2 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_2/fast_1p65V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dfrbp_2 fast_1p65V_125C, 2026-12-22)}
     }
 }
 set sg13g2_dfrbp_2/fast_1p65V_m40C {
@@ -165,12 +213,28 @@ set sg13g2_dfrbp_2/slow_1p08V_125C {
         {pulse: grown 2 times against 3.5 ps, worst probe 3.3 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p08V_125C, 2026-12-21)}
     }
 }
+set sg13g2_dfrbp_2/slow_1p08V_m40C {
+    pulse {
+        {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.1 ps at CLK_low at 0.165494 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p08V_m40C, 2026-12-22)}
+    }
+}
 set sg13g2_dfrbp_2/slow_1p35V_125C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.4 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p35V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_dfrbp_2/slow_1p35V_m40C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.8 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dfrbp_2 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_dfrbp_2/typ_1p20V_125C {
@@ -213,12 +277,28 @@ set sg13g2_dfrbp_2/typ_1p50V_m40C {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at CLK_low at 0.053165 ns (bin/alcorn refine sg13g2_dfrbp_2 typ_1p50V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_dlhq_1/fast_1p32V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.1 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 fast_1p32V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_dlhq_1/fast_1p32V_m40C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_dlhq_1/fast_1p65V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.3 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 fast_1p65V_125C, 2026-12-22)}
     }
 }
 set sg13g2_dlhq_1/fast_1p65V_m40C {
@@ -237,12 +317,28 @@ set sg13g2_dlhq_1/slow_1p08V_125C {
         {pulse: grown once against 3.5 ps, worst probe 2.9 ps at GATE_high at 0.191415 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p08V_125C, 2026-12-21)}
     }
 }
+set sg13g2_dlhq_1/slow_1p08V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.7 ps at GATE_high at 0.381525 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p08V_m40C, 2026-12-22)}
+    }
+}
 set sg13g2_dlhq_1/slow_1p35V_125C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.1 ps at GATE_high at 1.436 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p35V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_dlhq_1/slow_1p35V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.1 ps at GATE_high at 2.1272 ns (bin/alcorn refine sg13g2_dlhq_1 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_dlhq_1/typ_1p20V_125C {
@@ -285,12 +381,28 @@ set sg13g2_dlhq_1/typ_1p50V_m40C {
         {pulse: kept as started against 3.5 ps, worst probe 3.1 ps at GATE_high at 0.8829 ns (bin/alcorn refine sg13g2_dlhq_1 typ_1p50V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_dllrq_1/fast_1p32V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.3 ps at RESET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_dllrq_1 fast_1p32V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_dllrq_1/fast_1p32V_m40C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 2.7 ps at RESET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_dllrq_1 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_dllrq_1/fast_1p65V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.5 ps at RESET_B_low at 0.46795 ns (bin/alcorn refine sg13g2_dllrq_1 fast_1p65V_125C, 2026-12-22)}
     }
 }
 set sg13g2_dllrq_1/fast_1p65V_m40C {
@@ -309,12 +421,28 @@ set sg13g2_dllrq_1/slow_1p08V_125C {
         {pulse: grown 2 times against 3.5 ps, worst probe 3.5 ps at RESET_B_low at 2.1272 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p08V_125C, 2026-12-21)}
     }
 }
+set sg13g2_dllrq_1/slow_1p08V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.113651 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.7 ps at RESET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p08V_m40C, 2026-12-22)}
+    }
+}
 set sg13g2_dllrq_1/slow_1p35V_125C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 2.9 ps at RESET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p35V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_dllrq_1/slow_1p35V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.2 ps at RESET_B_low at 1.436 ns (bin/alcorn refine sg13g2_dllrq_1 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_dllrq_1/typ_1p20V_125C {
@@ -357,12 +485,28 @@ set sg13g2_dllrq_1/typ_1p50V_m40C {
         {pulse: grown once against 3.5 ps, worst probe 2.8 ps at RESET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_dllrq_1 typ_1p50V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_lgcp_1/fast_1p32V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.2 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p32V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_lgcp_1/fast_1p32V_m40C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 2.7 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p32V_m40C, 2026-12-21)}
+    }
+}
+set sg13g2_lgcp_1/fast_1p65V_125C {
+    pulse {
+        {0.0186 0.08773 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.9 ps at CLK_high at 0.191415 ns (bin/alcorn refine sg13g2_lgcp_1 fast_1p65V_125C, 2026-12-22)}
     }
 }
 set sg13g2_lgcp_1/fast_1p65V_m40C {
@@ -386,12 +530,28 @@ set sg13g2_lgcp_1/slow_1p08V_125C {
         {0.0186 0.08773 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
 }
+set sg13g2_lgcp_1/slow_1p08V_m40C {
+    pulse {
+        {0.0186 0.08773 0.113651 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.5 ps at CLK_low at 0.381525 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p08V_m40C, 2026-12-22)}
+    }
+}
 set sg13g2_lgcp_1/slow_1p35V_125C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.2 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p35V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_lgcp_1/slow_1p35V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.1 ps at CLK_low at 1.436 ns (bin/alcorn refine sg13g2_lgcp_1 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_lgcp_1/typ_1p20V_125C {
@@ -434,6 +594,14 @@ set sg13g2_lgcp_1/typ_1p50V_m40C {
         {pulse: grown once against 3.5 ps, worst probe 2.4 ps at CLK_low at 0.8829 ns (bin/alcorn refine sg13g2_lgcp_1 typ_1p50V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_sdfbbp_1/fast_1p32V_125C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.8 ps at SET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_sdfbbp_1 fast_1p32V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_sdfbbp_1/fast_1p32V_m40C {
     pulse {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 1.125 1.747 2.5074}
@@ -464,6 +632,14 @@ set sg13g2_sdfbbp_1/slow_1p35V_125C {
     }
     run {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_sdfbbp_1/slow_1p35V_m40C {
+    pulse {
+        {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
+    }
+    run {
+        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_sdfbbp_1/typ_1p20V_125C {

@@ -423,6 +423,33 @@ slews are kept under CELL/CORNER in ``config/grids.tcl`` and are taken
 only at corners of the same process and supply, nearest in temperature
 first, since at another supply the width bends elsewhere.
 
+Hold tables at slow_1p08V_m40C
+------------------------------
+
+At slow_1p08V_m40C both flip-flops miss their hold tables at unseen
+pairs, and with them the whole cell is left out. sg13g2_dfrbp_1 misses
+by +6.0 ps on hold_rise (clocked +6.0 ps, rest +87.0 ps) and on hold_fall
+(clocked +6.0 ps, rest +18.9 ps). sg13g2_dfrbp_2 misses by +8.0 ps
+(clocked +8.0 ps, rest +94.0 ps) and +5.0 ps (clocked +5.0 ps, rest
++17.0 ps). Both are pessimistic, and the clocked history is the larger
+there. The vectors, 12 by 13, are those that the hold of D rising grew to
+at slow_1p08V_125C.
+
+``bin/alcorn refine sg13g2_dfrbp_1 slow_1p08V_m40C --tables "hold_rise
+hold_fall"`` was started in the session of issue 15:
+
+- Round 1 of hold_rise found 50 midpoints off by more than 3.5 ps and grew
+  the vectors to 12 by 19.
+- Round 2 found 14 more and grew them to 21 by 26.
+- The run was stopped during round 3, after 44.9 core-minutes, so that the
+  four corners could finish within the session. Its probes stay in the
+  run folders, and a rerun resumes from them.
+
+Nothing was kept in ``config/grids.tcl``. Once kept, the vectors would
+reach every cell that starts from sg13g2_dfrbp_1's vectors (``like``) at
+this corner, and at the other slow corners that have no nearer kept hold
+vectors. Both flip-flops stand pending with their errors.
+
 Tables and cells left out
 -------------------------
 
