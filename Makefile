@@ -107,7 +107,7 @@ release-new: corners extract check
 	exit $$failed
 
 # Yosys maps the counter and the latch design with every committed library
-MAPPED = $(SHIPPED) $(TYPICAL) fast_1p32V_125C
+MAPPED = $(SHIPPED) $(TYPICAL) fast_1p32V_125C slow_1p35V_m40C
 release-mapping:
 	for corner in $(MAPPED); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
 

@@ -610,6 +610,14 @@ set sg13g2_sdfbbp_1/fast_1p32V_m40C {
         {pulse: grown once against 3.5 ps, worst probe 3.3 ps at SET_B_low at 0.8829 ns (bin/alcorn refine sg13g2_sdfbbp_1 fast_1p32V_m40C, 2026-12-21)}
     }
 }
+set sg13g2_sdfbbp_1/fast_1p65V_125C {
+    pulse {
+        {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 3.0 ps at CLK_low at 0.053165 ns (bin/alcorn refine sg13g2_sdfbbp_1 fast_1p65V_125C, 2026-12-22)}
+    }
+}
 set sg13g2_sdfbbp_1/fast_1p65V_m40C {
     pulse {
         {0.0186 0.08773 0.191415 0.2951 0.6408 1.125 1.747 2.5074}
@@ -624,6 +632,14 @@ set sg13g2_sdfbbp_1/slow_1p08V_125C {
     }
     run {
         {pulse: grown 3 times against 3.5 ps, worst probe 2.9 ps at SET_B_low at 0.381525 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p08V_125C, 2026-12-21)}
+    }
+}
+set sg13g2_sdfbbp_1/slow_1p08V_m40C {
+    pulse {
+        {0.0186 0.08773 0.113651 0.139572 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.1272 2.5074}
+    }
+    run {
+        {pulse: kept as started against 3.5 ps, worst probe 2.9 ps at CLK_low at 0.165494 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p08V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_sdfbbp_1/slow_1p35V_125C {

@@ -433,7 +433,13 @@ by +6.0 ps on hold_rise (clocked +6.0 ps, rest +87.0 ps) and on hold_fall
 (clocked +8.0 ps, rest +94.0 ps) and +5.0 ps (clocked +5.0 ps, rest
 +17.0 ps). Both are pessimistic, and the clocked history is the larger
 there. The vectors, 12 by 13, are those that the hold of D rising grew to
-at slow_1p08V_125C.
+at slow_1p08V_125C. The hold of D rising of sg13g2_dfrbp_1 there is not
+monotonic in the clock's slew: it dips where the two slews come close.
+At a D slew of 0.0186 ns it is 201.1 ps at a clock slew of 0.8829 ns,
+187.0 ps at 1.125 ns and 204.7 ps at 1.436 ns. At 0.8829 ns of D slew it
+runs -84.1, -61.7, -74.0 and -105.8 ps from 0.8829 to 1.747 ns of clock
+slew (``build/char/slow_1p08V_m40C/sg13g2_dfrbp_1/tables.tcl``). A
+rectangular table follows such a ridge only by crowding both axes.
 
 ``bin/alcorn refine sg13g2_dfrbp_1 slow_1p08V_m40C --tables "hold_rise
 hold_fall"`` was started in the session of issue 15:
