@@ -655,7 +655,7 @@ set sg13g2_sdfbbp_1/slow_1p35V_m40C {
         {0.0186 0.053165 0.08773 0.191415 0.2951 0.46795 0.6408 0.8829 1.125 1.436 1.747 2.5074}
     }
     run {
-        {pulse: grown once against 3.5 ps, worst probe 3.4 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_m40C, 2026-12-22)}
+        {pulse: kept as started against 3.5 ps, worst probe 3.4 ps at SET_B_low at 0.139572 ns (bin/alcorn refine sg13g2_sdfbbp_1 slow_1p35V_m40C, 2026-12-22)}
     }
 }
 set sg13g2_sdfbbp_1/typ_1p20V_125C {

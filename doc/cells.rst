@@ -476,9 +476,17 @@ These stand in ``signoff/pending``:
 
 - The non-sequential setup of sg13g2_sdfbbp_1 is left out at
   slow_1p35V_125C, fast_1p65V_m40C and fast_1p32V_m40C, whose vectors
-  are the bend's, and the setup of SCE at typ_1p20V_25C and
-  typ_1p20V_m40C (+6.0 and +9.0 ps); at slow_1p08V_125C the whole cell
-  is left out.
+  are the bend's, and at slow_1p08V_m40C (+7.0 ps, with the
+  non-sequential hold, +6.0 ps), whose vectors are those refined at
+  typ_1p50V_m40C. At slow_1p08V_125C the whole cell is left out.
+- The setup of SCE rising of sg13g2_sdfbbp_1 is left out at
+  typ_1p20V_25C, typ_1p20V_m40C, slow_1p08V_m40C, slow_1p35V_m40C,
+  fast_1p32V_125C and fast_1p65V_125C (+5.0 to +20.0 ps). At
+  slow_1p35V_m40C the hold of SCE falling is also left out (+8.0 ps), and
+  at slow_1p08V_m40C the setups of D and SCD falling (+5.0 ps).
+- sg13g2_dfrbp_1 and sg13g2_dfrbp_2 are left out at slow_1p08V_m40C on
+  their hold tables (above), so that corner has no timed paths, and Yosys
+  does not map the counter to its library.
 - The non-sequential checks of sg13g2_sdfbbp_1 are characterised only at
   the corners built after their rule was written.
 - The libraries of the corners that are not built again yet lack the

@@ -284,16 +284,22 @@ proc alcorn::power::passiveresults {ctx} {
 }
 
 # LEAKAGE
-# One transient per state, each source's current read at 2 us. The
+# One transient per state, each source's current read at 2 ms. The
 # long hold lets the step grow, so no capacitor current is left in the
 # reading: at 6 ns it still showed up to 15 times the leakage, and at
 # 200 ns a stored 1 of sg13g2_dfrbp_1 still read 29 % high at 1.5 V and
-# 64 % high at 1.2 V against its operating point; 2 us reads within 1 %.
+# 64 % high at 1.2 V against its operating point. 2 us read within 1 %
+# there, but at slow_1p08V_m40C the cells still read up to 97 % high
+# after 2 us (sg13g2_dlhq_1, 25.0 pW against 12.7 pW); after 0.2 ms every
+# state of the six cells there reads within 3.1 % of its value at 2 ms,
+# and at 2 ms within 0.3 % of 20 ms on sg13g2_sdfbbp_1, sg13g2_dllrq_1
+# and the first four states of sg13g2_dfrbp_1 (its fifth aborted at 20 ms
+# on a too small step).
 proc alcorn::power::leakagejob {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set inputs [alcorn::cell::inputs $cell]
-    set stop 2e-6
+    set stop 2e-3
     set control {}
     set first {}
     set index 0

@@ -7,7 +7,7 @@ ALCORN characterises the sequential cells of IHP's sg13g2_stdcell again, from th
     make setup sample signoff     # set up, build the sample (sg13g2_dfrbp_1 at typ_1p50V_25C and typ_1p50V_125C) and sign it off
     make setup test               # set up and run the unit tests
 
-`make release` builds the libraries of the shipped corners, corner by corner, for the cells in `RELEASE_CELLS` (sg13g2_dfrbp_1, sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, and the clock gate sg13g2_lgcp_1). For each cell and corner `bin/alcorn release` characterises the cell, writes a library of that cell alone, and runs our own checks on it (constraints and pulse widths at unseen slews, unseen delay and slew points); the corner's library `liberty/sg13g2_alcorn_CORNER.lib` holds the cells that passed (`--assemble 1` puts it together again from the verdicts kept in `build/release/CORNER`), and each cell that missed is named with its error in `build/release/CORNER/pending`. At a corner built for the first time, the pulse-width slews of each cell are refined between its characterisation and its release (`bin/alcorn char CELL CORNER`, then `bin/alcorn refine CELL CORNER --tables pulse`), as its constraint vectors are; at typ_1p50V_25C and the CI sample they are the seven slews spaced by the bend. A cell whose misses are constraint tables alone is written without those tables, and each of them is named there as an arc (`flow:cells:CELL/CORNER/TABLE`), unless a setup, hold, recovery or removal check would lose every table; then the whole cell is left out. A stopped build resumes from the run folders and the verdicts it finished. `make release-new` builds the eight corners that the kit does not ship (typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C, typ_1p20V_m40C, slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C, fast_1p65V_125C) the same way, cell by cell: `bin/alcorn char`, `bin/alcorn refine CELL CORNER --tables pulse` (sg13g2_sdfbbp_1 adds `non_seq_setup_rise`, whose valley along the diagonal of equal slews the bend's vectors missed by 5 to 7 ps), then `bin/alcorn release` of the cell, and at the end `--assemble 1`; each cell's predictions start from the shipped corner of its process and supply where its tables were built here. `NEW=CORNER` runs one corner, so that corners can run side by side, each with its `ALCORN_JOBS`. sg13g2_dfrbp_1 keeps the seven slews spaced by the bend at the two 1.50 V corners, because CI characterises it at typ_1p50V_25C and typ_1p50V_125C and both would take the slews kept for the nearest 1.50 V corner. `bin/alcorn summary` gives, beside each cell's checks and core-minutes, the bisection trials per constraint and pulse-width entry in each history and the entries whose bracket the search widened. `make release-signoff` runs `signoff run signoff/alcorn.toml` whole, and `make release-mapping` has Yosys map the counter and a design of two latches with each committed library. CI runs that mapping and `signoff run signoff/alcorn.toml --only liberty,reference` on every landing.
+`make release` builds the libraries of the shipped corners, corner by corner, for the cells in `RELEASE_CELLS` (sg13g2_dfrbp_1, sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, and the clock gate sg13g2_lgcp_1). For each cell and corner `bin/alcorn release` characterises the cell, writes a library of that cell alone, and runs our own checks on it (constraints and pulse widths at unseen slews, unseen delay and slew points); the corner's library `liberty/sg13g2_alcorn_CORNER.lib` holds the cells that passed (`--assemble 1` puts it together again from the verdicts kept in `build/release/CORNER`), and each cell that missed is named with its error in `build/release/CORNER/pending`. At a corner built for the first time, the pulse-width slews of each cell are refined between its characterisation and its release (`bin/alcorn char CELL CORNER`, then `bin/alcorn refine CELL CORNER --tables pulse`), as its constraint vectors are; at typ_1p50V_25C and the CI sample they are the seven slews spaced by the bend. A cell whose misses are constraint tables alone is written without those tables, and each of them is named there as an arc (`flow:cells:CELL/CORNER/TABLE`), unless a setup, hold, recovery or removal check would lose every table; then the whole cell is left out. A stopped build resumes from the run folders and the verdicts it finished. `make release-new` builds the eight corners that the kit does not ship (typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C, typ_1p20V_m40C, slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C, fast_1p65V_125C) the same way, cell by cell: `bin/alcorn char`, `bin/alcorn refine CELL CORNER --tables pulse` (sg13g2_sdfbbp_1 adds `non_seq_setup_rise`, whose valley along the diagonal of equal slews the bend's vectors missed by 5 to 7 ps), then `bin/alcorn release` of the cell, and at the end `--assemble 1`; each cell's predictions start from the shipped corner of its process and supply where its tables were built here. `NEW=CORNER` runs one corner, so that corners can run side by side, each with its `ALCORN_JOBS`. sg13g2_dfrbp_1 keeps the seven slews spaced by the bend at the two 1.50 V corners, because CI characterises it at typ_1p50V_25C and typ_1p50V_125C and both would take the slews kept for the nearest 1.50 V corner. `bin/alcorn summary` gives, beside each cell's checks and core-minutes, the bisection trials per constraint and pulse-width entry in each history and the entries whose bracket the search widened. `make release-signoff` runs `signoff run signoff/alcorn.toml` whole, and `make release-mapping` has Yosys map the counter and a design of two latches with each committed library but slow_1p08V_m40C's, which has no flip-flop that Yosys maps the counter to (pending). CI runs that mapping and `signoff run signoff/alcorn.toml --only liberty,reference` on every landing.
 
 `make inversion` runs the temperature-inversion study of every delay arc of the six cells at the typ, slow and fast processes (`bin/alcorn inversion CELL PROCESS`). At the centre entry of each table, in the side states that the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C; a sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign and bisection narrows the supply to 5 mV. `bin/alcorn inversions` writes `reports/inversion.md`, and `plots/inversion.py` draws the plots beside it with matplotlib from the virtual environment that `make setup` makes in `build/venv`. CI runs the study for CLK to Q rising of sg13g2_dfrbp_1 at typ, checks its bracket against the committed report, and checks the signs of the slope on either side with a second deck of its own (`--check reports/inversion.md --second 1`).
 

@@ -1,14 +1,26 @@
 # Sign-off of the release libraries
 
-`signoff run signoff/alcorn.toml`, run whole on the ten libraries committed with this report (the six shipped corners and the four typical corners that the kit does not ship), ended with SIGNOFF OPEN: every check passed except `liberty`, whose only failures are the cells and corners that stand in `signoff/pending`. It is therefore not signed off. The run took about 3 minutes 44 seconds (liberty 2 s, reference 6 s, logic 70 s, arcs 146 s) on eight cores, in the session of issue 14. The four typical corners, typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C and typ_1p20V_m40C, are built from tables of both clock histories (`make release-typical`, `reports/release.md`); the kit ships no cell there, so `reference` has nothing to compare them with, and our own checks against direct SPICE are their proof. slow_1p08V_125C is assembled from tables of both clock histories in the session of the two-history repair. The other five shipped corners keep their libraries from the single-history decks, typ_1p50V_25C, typ_1p20V_25C and slow_1p35V_125C from the build of 94aa660, fast_1p32V_m40C and fast_1p65V_m40C from a build of a later session, and each stands pending as `flow:cells:CORNER/histories`.
+`signoff run signoff/alcorn.toml` was run whole on the fourteen libraries committed with this report, in the session of issue 15: the six shipped corners, the four typical corners that the kit does not ship, and its four slow and fast corners. It ended with SIGNOFF OPEN. Every check passed except `liberty`, whose only failures are cells that stand in `signoff/pending`, so the release is not signed off. The run took 3 minutes 24 seconds on eight cores (liberty 4 s, reference 6 s, logic 94 s, arcs 203 s).
+
+The libraries come from three builds, all in `reports/release.md`:
+- Both clock histories: the four typical corners (typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C, typ_1p20V_m40C), the four slow and fast ones (slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C, fast_1p65V_125C; `make release-new`), and slow_1p08V_125C.
+- The single-history decks: the other five shipped corners. typ_1p50V_25C, typ_1p20V_25C and slow_1p35V_125C come from the build of 94aa660, and fast_1p32V_m40C and fast_1p65V_m40C from a later session. Each stands pending as `flow:cells:CORNER/histories`.
+
+The kit ships no cell at the eight corners it lacks, so `reference` has nothing to compare them with. Our own checks against direct SPICE are their proof.
 
 | check | result |
 |---|---|
 | lock | 3 of 3 |
-| liberty | 217 of 222; the 5 failures are the `present` items of sg13g2_sdfbbp_1 at slow_1p08V_125C, left out by our own checks, and of the four slow and fast corners the kit does not ship |
+| liberty | 299 of 302. The 3 failures are `present` items, all pending: sg13g2_dfrbp_1 and sg13g2_dfrbp_2 at slow_1p08V_m40C, left out on their hold tables, and sg13g2_sdfbbp_1 at slow_1p08V_125C |
 | reference | 6 of 6 |
-| logic | 88 of 88 |
-| arcs | 2463 of 2463 |
+| logic | 120 of 120 |
+| arcs | 3378 of 3378 |
+
+A first whole run in the same session, before the leakage hold was lengthened from 2 us to 2 ms, failed `arcs` on four leakage states at the cold slow corners. Our leakage there read 36 % to 119 % above `signoff`'s operating point:
+- sg13g2_dfrbp_1 at slow_1p35V_m40C, 123.8 pW against 91.06 pW;
+- sg13g2_sdfbbp_1, sg13g2_dlhq_1 and sg13g2_dllrq_1 at slow_1p08V_m40C.
+
+The leakage of the four new corners was measured again with the 2 ms hold, and these libraries carry it. The other ten libraries keep their leakage from 2 us; `arcs` passes on it.
 
 The kit median of our delays and slews against the kit's tables, the figure that `signoff` gates at 10 %, and of the constraints, which it reports only:
 
@@ -21,6 +33,17 @@ The kit median of our delays and slews against the kit's tables, the figure that
 | fast_1p32V_m40C | 6 | 7.67 % | 26.7 % |
 | fast_1p65V_m40C | 6 | 7.59 % | 28.0 % |
 
-The six cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1. At slow_1p08V_125C, sg13g2_dfrbp_1 is written for the first time, with every table of both histories, and so is the hold of D rising on sg13g2_dfrbp_2, which the single-history build had left out. sg13g2_sdfbbp_1 is left out whole there, because its removal of RESET_B misses (with the setup and hold of SCE rising and the non-sequential setup), and leaving out those tables would take every table of a removal check. Its errors in both histories are in `signoff/pending`.
+The six cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1. The four slow and fast corners leave out these (errors in both histories in `signoff/pending`):
+- slow_1p08V_m40C: both flip-flops whole, on their hold tables (+6.0 and +8.0 ps). Of sg13g2_sdfbbp_1, it leaves out the setups of D and SCD falling (+5.0 ps), the setup of SCE rising (+20.0 ps) and the two non-sequential tables (+7.0 and +6.0 ps).
+- slow_1p35V_m40C: the setup of SCE rising (+9.0 ps) and the hold of SCE falling (+8.0 ps) of sg13g2_sdfbbp_1.
+- fast_1p32V_125C and fast_1p65V_125C: the setup of SCE rising of sg13g2_sdfbbp_1 (+5.0 ps).
 
-`signoff` noted the arc that the libraries leave out (the setup of SCE rising on sg13g2_sdfbbp_1 at typ_1p20V_25C and typ_1p20V_m40C), that it simulates no non-sequential hold entry, that no allowed input sequence shows it the high CLK pulse of sg13g2_lgcp_1, and that it compares constraints, pulse widths, capacitance, leakage and energy only roughly. Our own check of those tables, a second simulation in both histories at slow_1p08V_125C and the four typical corners and from rest with 10 ns of quiet time at the other corners, is in `reports/release.md`; the timed paths of each corner are in `reports/paths-CORNER.md`.
+At slow_1p08V_125C sg13g2_sdfbbp_1 is left out whole, because its removal of RESET_B misses.
+
+`signoff` also noted:
+- the arcs that the libraries leave out;
+- that it simulates no non-sequential entry;
+- that no allowed input sequence shows it the high CLK pulse of sg13g2_lgcp_1;
+- that it compares constraints, pulse widths, capacitance, leakage and energy only roughly.
+
+Our own check of those tables is in `reports/release.md`. It is a second simulation in both histories at the nine corners of both histories, and from rest with 10 ns of quiet time at the other five. The timed paths of each corner are in `reports/paths-CORNER.md`; slow_1p08V_m40C has none, since neither flip-flop of the block is in its library.
