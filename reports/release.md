@@ -140,7 +140,7 @@ Each constraint and pulse-width entry is the larger of the clocked and the rest 
 
 ## How the slow and fast corners were built
 
-slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C and fast_1p65V_125C were built by `make release-new` in the session of issue 15, from commit 8dd4cc7. Its changes since 103ed3c leave every characterisation deck as it was. They ran in lanes of one corner each on eight cores (`NEW=CORNER`, `ALCORN_JOBS` 2 to 4), with the two fast corners in one lane at first.
+slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C and fast_1p65V_125C were built by `make release-new` in the session of issue 15, from commit 8dd4cc7. Its changes since 103ed3c leave every characterisation deck as it was. Their leakage was then measured again with the hold of 6a48ecc, 2 ms instead of 2 us (`reports/signoff-release.md`). They ran in lanes of one corner each on eight cores (`NEW=CORNER`, `ALCORN_JOBS` 2 to 4), with the two fast corners in one lane at first.
 
 The lanes were stopped twice and resumed from their run folders:
 - once to give fast_1p65V_125C a lane of its own;
