@@ -109,7 +109,7 @@ release-new: corners extract check
 # Yosys maps the counter and the latch design with every committed library
 # slow_1p08V_m40C has no flip-flop that Yosys maps the counter to (both
 # sg13g2_dfrbp_1 and sg13g2_dfrbp_2 are left out there); it stands pending.
-MAPPED = $(SHIPPED) $(TYPICAL) fast_1p32V_125C slow_1p35V_m40C fast_1p65V_125C
+MAPPED = $(filter-out slow_1p08V_m40C,$(SHIPPED) $(NEW))
 release-mapping:
 	for corner in $(MAPPED); do $(ALCORN) mapping liberty/sg13g2_alcorn_$$corner.lib || exit 1; done
 
