@@ -11,7 +11,7 @@ ALCORN = bin/alcorn
 RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: setup test sample corners extract check char liberty verify signoff release release-new release-signoff release-mapping quiet histories inversion inversion-check
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-new release-signoff release-mapping quiet histories inversion inversion-check outputs release-paths
 
 setup:
 	sh .ci/setup
@@ -155,3 +155,26 @@ inversion: corners extract check
 # a second deck of its own
 inversion-check:
 	$(ALCORN) inversion $(CELL) typ --arcs CLK-Q-rise --check reports/inversion.md --second 1
+
+# The output pins of the two-output flip-flops written again into every
+# committed library, from delay decks that load the timed output alone
+# and leave the other open. The input pins and leakage stay as built.
+# OUTPUT_CORNERS runs a lane; each library is copied into liberty/ only
+# when every cell of it passes the unseen points.
+OUTPUT_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1
+OUTPUT_CORNERS = $(SHIPPED) $(NEW)
+outputs: corners extract check
+	failed=0; \
+	for corner in $(OUTPUT_CORNERS); do \
+	  if $(ALCORN) outputs $$corner --cells '$(OUTPUT_CELLS)'; then \
+	    cp build/outputs/$$corner/sg13g2_alcorn_$$corner.lib liberty/; \
+	  else failed=1; fi; \
+	done; \
+	exit $$failed
+
+# The gated block timed at every corner whose library holds flip-flops
+release-paths:
+	for corner in $(MAPPED); do \
+	  $(ALCORN) paths sg13g2_dfrbp_1 $$corner --library liberty/sg13g2_alcorn_$$corner.lib \
+	    --others liberty/sg13g2_alcorn_$$corner.lib --report reports/paths-$$corner.md || exit 1; \
+	done

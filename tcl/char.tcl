@@ -315,8 +315,12 @@ proc alcorn::char::heldsources {ctx sources} {
     return $result
 }
 
-proc alcorn::char::loads {ctx value} {
-    return [lmap pin [dict get $ctx cell outputs] {format "C%s %s 0 %g" $pin $pin $value}]
+# Capacitors on PINS, every output when none is named
+proc alcorn::char::loads {ctx value {pins {}}} {
+    if {$pins eq {}} {
+        set pins [dict get $ctx cell outputs]
+    }
+    return [lmap pin $pins {format "C%s %s 0 %g" $pin $pin $value}]
 }
 
 # The settle flag: echoed only when the last transient reached its stop
@@ -411,14 +415,17 @@ proc alcorn::char::figure {figures name source} {
 }
 
 # LOAD RUNS
-# One transient per load, both outputs loaded alike; MEASURES is called
-# with the load's index and returns its measure lines.
-proc alcorn::char::loadruns {ctx loads stop measures} {
-    set cell [dict get $ctx cell]
+# One transient per load on the capacitors of PINS (every output when
+# none is named); MEASURES is called with the load's index and returns
+# its measure lines.
+proc alcorn::char::loadruns {ctx loads stop measures {pins {}}} {
+    if {$pins eq {}} {
+        set pins [dict get $ctx cell outputs]
+    }
     set control {}
     set index 0
     foreach load $loads {
-        foreach pin [dict get $cell outputs] {
+        foreach pin $pins {
             lappend control "alter C$pin=$load"
         }
         lappend control [tran $ctx $stop]
@@ -443,9 +450,11 @@ proc alcorn::char::edgemeasures {ctx related relatededge count pin edge index} {
 }
 
 # CLOCK TO OUTPUT
-# Two clock edges in one transient: the first stores 1, the second 0, so
-# every edge of Q and Q_N is measured from one deck per slew.
-proc alcorn::char::clockdeck {ctx slew loads} {
+# Two clock edges in one transient: the first stores 1, the second 0.
+# OUTPUT alone carries the load and is measured; every other output is
+# left open, as most designs leave Q_N, because a loaded Q_N makes CLK to
+# Q faster.
+proc alcorn::char::clockdeck {ctx slew loads output} {
     variable settle
     variable prep
     set cell [dict get $ctx cell]
@@ -458,26 +467,36 @@ proc alcorn::char::clockdeck {ctx slew loads} {
     set rise2 [rested [list [list $fall fall $slew] [list $dchange fall $fast]]]
     set stop [expr {$rise2 + $r + $settle}]
     set clock [dict get $cell clock]
-    lassign [dict get $cell outputs] q qn
+    lassign [clockedges $cell $output] first second
 
     set sources [list \
         [pwl $clock $clock 0 [list [list $rise1 rise $slew] [list $fall fall $slew] [list $rise2 rise $slew]] $vdd] \
         [pwl [dict get $cell data] [dict get $cell data] 1 [list [list $dchange fall $fast]] $vdd] \
         [pwl [dict get $cell clear] [dict get $cell clear] 0 [list [list $prep rise $fast]] $vdd]]
-    set control [loadruns $ctx $loads $stop [list apply {{ctx clock q qn windows index} {
+    set control [loadruns $ctx $loads $stop [list apply {{ctx clock output first second windows index} {
         concat \
-            [edgemeasures $ctx $clock rise 1 $q rise $index] \
-            [edgemeasures $ctx $clock rise 1 $qn fall $index] \
-            [edgemeasures $ctx $clock rise 2 $q fall $index] \
-            [edgemeasures $ctx $clock rise 2 $qn rise $index] \
+            [edgemeasures $ctx $clock rise 1 $output $first $index] \
+            [edgemeasures $ctx $clock rise 2 $output $second $index] \
             [list [format "meas tran c1_$index integ i(VVDD) from=%.6g to=%.6g" {*}[lrange $windows 0 1]] \
                 [format "meas tran s1_$index find i(VVDD) at=%.6g" [expr {[lindex $windows 1] - 1e-12}]] \
                 [format "meas tran c2_$index integ i(VVDD) from=%.6g to=%.6g" {*}[lrange $windows 2 3]] \
                 [format "meas tran s2_$index find i(VVDD) at=%.6g" [expr {[lindex $windows 3] - 1e-12}]]]
-    } ::alcorn::char} $ctx $clock $q $qn [list $rise1 $fall $rise2 $stop]]]
+    } ::alcorn::char} $ctx $clock $output $first $second [list $rise1 $fall $rise2 $stop]] [list $output]]
     lappend control {*}[settle $stop]
     set windows [dict create 1 [expr {$fall - $rise1}] 2 [expr {$stop - $rise2}]]
-    return [list [deck $ctx "[dict get $cell name] clock to output, slew $slew" $sources [loads $ctx [lindex $loads 0]] $control] $windows]
+    set title "[dict get $cell name] clock to $output, slew $slew"
+    return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0] [list $output]] $control] $windows]
+}
+
+# The edges of OUTPUT at the clock edge that stores 1 and at the one that
+# stores 0: the first output follows the stored value, any other inverts it
+proc alcorn::char::clockedges {cell output} {
+    set outputs [dict get $cell outputs]
+    set index [lsearch -exact $outputs $output]
+    if {$index < 0} {
+        alcorn::fail "[dict get $cell name] has no output '$output' (outputs: [join $outputs {, }])"
+    }
+    return [expr {$index == 0 ? {rise fall} : {fall rise}}]
 }
 
 # Energy of an edge window from the VDD supply, less the static current
@@ -487,60 +506,78 @@ proc alcorn::char::energy {ctx charge static window charged} {
     return [expr {-$vdd * ($charge - $static * $window) - $charged * $vdd * $vdd}]
 }
 
+# The share of an event's internal energy that OUTPUT books, in pJ, from
+# the run in which it carries LOAD (F) and every other output is open.
+# Only a rising output draws its load's charge from VDD, and every output
+# switches on these events, so each books an equal share.
+proc alcorn::char::share {ctx outputs edge charge static window load} {
+    set charged [expr {$edge eq "rise" ? $load : 0.0}]
+    return [expr {1e12 * [energy $ctx $charge $static $window $charged] / [llength $outputs]}]
+}
+
+proc alcorn::char::clockdir {ctx output index} {
+    return [file join [dict get $ctx dir] clock $output s$index]
+}
+
 proc alcorn::char::clockjobs {ctx} {
     lassign [dict get $ctx grids delay] slews loads
     set dirs {}
-    set index 0
-    foreach slew $slews {
-        lassign [clockdeck $ctx [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]] text
-        lappend dirs [batch [file join [dict get $ctx dir] clock s$index] $text]
-        incr index
+    foreach output [dict get $ctx cell outputs] {
+        set index 0
+        foreach slew $slews {
+            lassign [clockdeck $ctx [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}] $output] text
+            lappend dirs [batch [clockdir $ctx $output $index] $text]
+            incr index
+        }
     }
     return $dirs
 }
 
 proc alcorn::char::clockresults {ctx} {
     set cell [dict get $ctx cell]
+    set outputs [dict get $cell outputs]
     lassign [dict get $ctx grids delay] slews loads
-    lassign [dict get $cell outputs] q qn
-    set vdd [dict get $ctx vdd]
     set tables {}
-    set i 0
-    foreach slew $slews {
-        set dir [file join [dict get $ctx dir] clock s$i]
-        set figures [figures $dir]
-        lassign [clockdeck $ctx [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}]] text windows
-        set j 0
-        foreach load $loads {
-            foreach name [list d_${q}_rise d_${q}_fall d_${qn}_rise d_${qn}_fall t_${q}_rise t_${q}_fall t_${qn}_rise t_${qn}_fall] {
-                dict lappend rows $name [expr {[figure $figures ${name}_$j $dir] * 1e9}]
+    foreach output $outputs {
+        lassign [clockedges $cell $output] first second
+        set i 0
+        foreach slew $slews {
+            set dir [clockdir $ctx $output $i]
+            set figures [figures $dir]
+            lassign [clockdeck $ctx [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}] $output] text windows
+            set rows {}
+            set j 0
+            foreach load $loads {
+                foreach kind {d t} {
+                    foreach edge {rise fall} {
+                        set name ${kind}_${output}_$edge
+                        dict lappend rows $name [expr {[figure $figures ${name}_$j $dir] * 1e9}]
+                    }
+                }
+                foreach window {1 2} edge [list $first $second] {
+                    dict lappend rows e_${output}_$edge [share $ctx $outputs $edge [figure $figures c${window}_$j $dir] \
+                        [figure $figures s${window}_$j $dir] [dict get $windows $window] [expr {$load * 1e-12}]]
+                }
+                incr j
             }
-            set c [expr {$load * 1e-12}]
-            set e1 [energy $ctx [figure $figures c1_$j $dir] [figure $figures s1_$j $dir] [dict get $windows 1] $c]
-            set e2 [energy $ctx [figure $figures c2_$j $dir] [figure $figures s2_$j $dir] [dict get $windows 2] $c]
-            # both outputs switch on one edge, so each books half of it
-            dict lappend rows e_${q}_rise [expr {$e1 * 0.5e12}]
-            dict lappend rows e_${qn}_fall [expr {$e1 * 0.5e12}]
-            dict lappend rows e_${q}_fall [expr {$e2 * 0.5e12}]
-            dict lappend rows e_${qn}_rise [expr {$e2 * 0.5e12}]
-            incr j
+            dict for {name row} $rows {
+                dict lappend tables $name $row
+            }
+            incr i
         }
-        dict for {name row} $rows {
-            dict lappend tables $name $row
-        }
-        set rows {}
-        incr i
     }
     return $tables
 }
 
 # CLEAR AND PRESET TO OUTPUT
 # Q is first clocked to 1 (0 for a preset), the side state of CLK and D
-# is set, and then RESET_B (SET_B) falls.
-proc alcorn::char::cleardeck {ctx side slew loads {which clear}} {
+# is set, and then RESET_B (SET_B) falls. OUTPUT alone carries the load
+# and is measured, as in the clock decks.
+proc alcorn::char::cleardeck {ctx side slew loads output {which clear}} {
     variable settle
     variable prep
     set cell [dict get $ctx cell]
+    set edges [outputedge $cell $output $which]
     if {[dict get $cell group] eq "latch"} {
         return [alcorn::latch::cleardeck $ctx $side $slew $loads]
     }
@@ -576,10 +613,19 @@ proc alcorn::char::cleardeck {ctx side slew loads {which clear}} {
             {*}[lmap {pin edge} $edges {edgemeasures $ctx $async fall 1 $pin $edge $index}] \
             [list [format "meas tran c_$index integ i(VVDD) from=%.6g to=%.6g" $start $stop] \
                 [format "meas tran s_$index find i(VVDD) at=%.6g" [expr {$stop - 1e-12}]]]
-    } ::alcorn::char} $ctx $async [cleared $cell $which] $start $stop]]
+    } ::alcorn::char} $ctx $async $edges $start $stop] [list $output]]
     lappend control {*}[settle $stop]
-    set title "[dict get $cell name] $async to output, side [join $side], slew $slew"
-    return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0]] $control] [expr {$stop - $start}]]
+    set title "[dict get $cell name] $async to $output, side [join $side], slew $slew"
+    return [list [deck $ctx $title $sources [loads $ctx [lindex $loads 0] [list $output]] $control] [expr {$stop - $start}]]
+}
+
+# {OUTPUT EDGE} of a clear or preset
+proc alcorn::char::outputedge {cell output which} {
+    set cleared [cleared $cell $which]
+    if {![dict exists $cleared $output]} {
+        alcorn::fail "[dict get $cell name] has no output '$output' (outputs: [join [dict get $cell outputs] {, }])"
+    }
+    return [list $output [dict get $cleared $output]]
 }
 
 proc alcorn::char::sides {ctx} {
@@ -614,18 +660,25 @@ proc alcorn::char::sidename {side} {
     return [join [lmap {pin level} $side {string cat $pin $level}] _]
 }
 
-proc alcorn::char::probedir {ctx which side end} {
-    return [file join [asyncdir $ctx $which probe] [sidename $side] s$end]
+proc alcorn::char::probedir {ctx which output side end} {
+    return [file join [asyncdir $ctx $which probe] $output [sidename $side] s$end]
 }
 
-# Probe every side state at the four corners of the grid.
+proc alcorn::char::cleardir {ctx which output side index} {
+    return [file join [asyncdir $ctx $which clear] $output [sidename $side] s$index]
+}
+
+# Probe every side state at the four corners of the grid, each output in
+# runs of its own.
 proc alcorn::char::probejobs {ctx {which clear}} {
     lassign [dict get $ctx grids delay] slews loads
     set dirs {}
-    foreach side [sides $ctx] {
-        foreach end {0 1} slew [list [lindex $slews 0] [lindex $slews end]] {
-            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]] $which] text
-            lappend dirs [batch [probedir $ctx $which $side $end] $text]
+    foreach {output edge} [cleared [dict get $ctx cell] $which] {
+        foreach side [sides $ctx] {
+            foreach end {0 1} slew [list [lindex $slews 0] [lindex $slews end]] {
+                lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]] $output $which] text
+                lappend dirs [batch [probedir $ctx $which $output $side $end] $text]
+            }
         }
     }
     return $dirs
@@ -643,7 +696,7 @@ proc alcorn::char::slowest {ctx {which clear}} {
                 set best {}
                 set worst -1
                 foreach side [sides $ctx] {
-                    set dir [probedir $ctx $which $side $end]
+                    set dir [probedir $ctx $which $pin $side $end]
                     set value [figure [figures $dir] d_${pin}_${edge}_$load $dir]
                     if {$value > $worst} {
                         set worst $value
@@ -665,13 +718,14 @@ proc alcorn::char::slowest {ctx {which clear}} {
 proc alcorn::char::clearjobs {ctx chosen {which clear}} {
     lassign [dict get $ctx grids delay] slews loads
     set dirs {}
-    set states [lsort -unique [concat {*}[dict values $chosen]]]
-    foreach side $states {
-        set i 0
-        foreach slew $slews {
-            lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}] $which] text
-            lappend dirs [batch [file join [asyncdir $ctx $which clear] [sidename $side] s$i] $text]
-            incr i
+    dict for {output states} $chosen {
+        foreach side $states {
+            set i 0
+            foreach slew $slews {
+                lassign [cleardeck $ctx $side [expr {$slew * 1e-9}] [lmap load $loads {expr {$load * 1e-12}}] $output $which] text
+                lappend dirs [batch [cleardir $ctx $which $output $side $i] $text]
+                incr i
+            }
         }
     }
     return $dirs
@@ -680,8 +734,8 @@ proc alcorn::char::clearjobs {ctx chosen {which clear}} {
 # Each entry is the largest over the chosen states.
 proc alcorn::char::clearresults {ctx chosen {which clear}} {
     set cell [dict get $ctx cell]
+    set outputs [dict get $cell outputs]
     lassign [dict get $ctx grids delay] slews loads
-    set single [expr {[llength [dict get $cell outputs]] == 1}]
     set tables {}
     foreach {pin edge} [cleared $cell $which] {
         foreach kind {d t e} {
@@ -689,19 +743,15 @@ proc alcorn::char::clearresults {ctx chosen {which clear}} {
             set i 0
             foreach slew $slews {
                 set row {}
-                lassign [cleardeck $ctx [lindex [dict get $chosen $pin] 0] [expr {$slew * 1e-9}] [list 0] $which] text window
+                lassign [cleardeck $ctx [lindex [dict get $chosen $pin] 0] [expr {$slew * 1e-9}] [list 0] $pin $which] text window
                 for {set j 0} {$j < [llength $loads]} {incr j} {
                     set worst {}
                     foreach side [dict get $chosen $pin] {
-                        set dir [file join [asyncdir $ctx $which clear] [sidename $side] s$i]
+                        set dir [cleardir $ctx $which $pin $side $i]
                         set figures [figures $dir]
-                        if {$kind eq "e" && $single} {
-                            # a lone falling output charges no load and books the whole event
-                            set value [expr {1e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window 0]}]
-                        } elseif {$kind eq "e"} {
-                            # the event charges the load of the rising output, and each output books half of it
-                            set charged [expr {[lindex $loads $j] * 1e-12}]
-                            set value [expr {0.5e12 * [energy $ctx [figure $figures c_$j $dir] [figure $figures s_$j $dir] $window $charged]}]
+                        if {$kind eq "e"} {
+                            set value [share $ctx $outputs $edge [figure $figures c_$j $dir] [figure $figures s_$j $dir] \
+                                $window [expr {[lindex $loads $j] * 1e-12}]]
                         } else {
                             set value [expr {1e9 * [figure $figures ${kind}_${pin}_${edge}_$j $dir]}]
                         }

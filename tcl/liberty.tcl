@@ -124,15 +124,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
     set time [dict get $scales time]
     set cap [dict get $scales capacitance]
     set energy [dict get $scales energy]
-    set delayvars {input_net_transition total_output_net_capacitance}
-    set energyvars {input_transition_time total_output_net_capacitance}
     set constraintvars {constrained_pin_transition related_pin_transition}
-    lassign [dict get $grids delay] slews loads
-    set delayindex [list $slews [lmap load $loads {expr {$load}}]]
-    set clock [dict get $cell clock]
-    set data [dict get $cell data]
-    set clear [dict get $cell clear]
-    set preset [dict get $cell preset]
     set group [dict get $cell group]
     set storage [dict get $cell $group]
 
@@ -208,8 +200,29 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
         lappend out "    \}"
     }
 
-    # OUTPUTS
-    # The first output falls on clear, any second one rises.
+    lappend out {*}[outputs $result $scales]
+    lappend out "  \}"
+    return [join $out \n]
+}
+
+# OUTPUTS
+# The output pins of a cell from its delay, transition and energy
+# tables. The first output falls on clear, any second one rises.
+proc alcorn::liberty::outputs {result scales} {
+    set cell [alcorn::cell::load [dict get $result cell]]
+    set time [dict get $scales time]
+    set cap [dict get $scales capacitance]
+    set energy [dict get $scales energy]
+    set delayvars {input_net_transition total_output_net_capacitance}
+    set energyvars {input_transition_time total_output_net_capacitance}
+    lassign [dict get $result grids delay] slews loads
+    set delayindex [list $slews [lmap load $loads {expr {$load}}]]
+    set clock [dict get $cell clock]
+    set data [dict get $cell data]
+    set clear [dict get $cell clear]
+    set preset [dict get $cell preset]
+    set group [dict get $cell group]
+    set out {}
     set q [lindex [dict get $cell outputs] 0]
     foreach pin [dict get $cell outputs] {
         set attributes [dict get $cell pins $pin]
@@ -273,8 +286,7 @@ proc alcorn::liberty::cell {result scales {leaveout {}}} {
         }
         lappend out "    \}"
     }
-    lappend out "  \}"
-    return [join $out \n]
+    return $out
 }
 
 # Constraint and pulse-width groups on an input pin. LEAVEOUT names timing

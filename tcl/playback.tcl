@@ -96,7 +96,8 @@ proc alcorn::playback::run {cellname corner labels workers} {
         set variant [dict replace $ctx netlist $netlist dir [file join $base $name]]
         dict set contexts $name $variant
         lappend dirs {*}[alcorn::char::clockjobs $variant]
-        lappend dirs {*}[alcorn::char::clearjobs $variant [dict create all [alcorn::char::sides $variant]]]
+        set every [alcorn::char::sides $variant]
+        lappend dirs {*}[alcorn::char::clearjobs $variant [dict create {*}[concat {*}[lmap output [dict get $ctx cell outputs] {list $output $every}]]]]
     }
     alcorn::jobs::run $dirs $workers
 

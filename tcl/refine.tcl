@@ -241,7 +241,7 @@ proc alcorn::refine::pulse {ctx} {
 # list of loads; the clear decks run in the states that char chose.
 proc alcorn::refine::delaysim {ctx chosen index1 index2 points cache} {
     set cell [dict get $ctx cell]
-    lassign [dict get $cell outputs] q qn
+    set outputs [dict get $cell outputs]
     set byslew {}
     foreach point $points {
         if {![dict exists $cache $point]} {
@@ -251,38 +251,44 @@ proc alcorn::refine::delaysim {ctx chosen index1 index2 points cache} {
     set base [file join [dict get $ctx dir] refine delay]
     set dirs {}
     set plan {}
-    set states [lsort -unique [concat {*}[dict values $chosen]]]
     dict for {slew loads} $byslew {
         set loads [lsort -real -unique $loads]
         set tag [string map {. p} s${slew}_[format %08x [zlib crc32 $loads]]]
         set farads [lmap load $loads {expr {$load * 1e-12}}]
-        lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] $farads] text
-        set dir [alcorn::char::batch [file join $base $tag clock] $text]
-        lappend dirs $dir
+        set clocks {}
         set clears {}
-        foreach side $states {
-            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] $farads] text
-            set clear [alcorn::char::batch [file join $base $tag [alcorn::char::sidename $side]] $text]
-            lappend dirs $clear
-            lappend clears $side $clear
+        foreach output $outputs {
+            lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] $farads $output] text
+            set dir [alcorn::char::batch [file join $base $tag clock $output] $text]
+            lappend dirs $dir
+            lappend clocks $output $dir
+            foreach side [dict get $chosen $output] {
+                lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] $farads $output] text
+                set clear [alcorn::char::batch [file join $base $tag $output [alcorn::char::sidename $side]] $text]
+                lappend dirs $clear
+                lappend clears [list $output $side] $clear
+            }
         }
-        lappend plan [list $slew $loads $dir $clears]
+        lappend plan [list $slew $loads $clocks $clears]
     }
     alcorn::jobs::run $dirs
     foreach item $plan {
-        lassign $item slew loads dir clears
-        set figures [alcorn::char::figures $dir]
+        lassign $item slew loads clocks clears
         set j 0
         foreach load $loads {
             set point [key $slew $load]
-            foreach name [list d_${q}_rise d_${q}_fall d_${qn}_rise d_${qn}_fall t_${q}_rise t_${q}_fall t_${qn}_rise t_${qn}_fall] {
-                dict set cache $point clock_$name [expr {1e9 * [alcorn::char::figure $figures ${name}_$j $dir]}]
+            foreach {output dir} $clocks {
+                set figures [alcorn::char::figures $dir]
+                foreach name [list d_${output}_rise d_${output}_fall t_${output}_rise t_${output}_fall] {
+                    dict set cache $point clock_$name [expr {1e9 * [alcorn::char::figure $figures ${name}_$j $dir]}]
+                }
             }
-            foreach {pin edge} [list $q fall $qn rise] {
+            foreach {pin edge} [alcorn::char::cleared $cell] {
                 foreach kind {d t} {
                     set worst {}
-                    foreach {side clear} $clears {
-                        if {$side ni [dict get $chosen $pin]} continue
+                    foreach {key clear} $clears {
+                        lassign $key output side
+                        if {$output ne $pin} continue
                         set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $clear] ${kind}_${pin}_${edge}_$j $clear]}]
                         if {$worst eq {} || $value > $worst} {
                             set worst $value

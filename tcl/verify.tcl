@@ -175,29 +175,29 @@ proc alcorn::verify::direct {ctx points chosen dir} {
     if {[dict get $cell group] ne "ff"} {
         return [latchdirect $ctx $points $chosen $dir]
     }
-    lassign [dict get $cell outputs] q qn
-    set states [lsort -unique [concat {*}[dict values $chosen]]]
+    set outputs [dict get $cell outputs]
     set dirs {}
     set k 0
     foreach point $points {
         lassign $point slew load
-        lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]]] text
-        lappend dirs [alcorn::char::batch [file join $dir p$k clock] $text]
+        foreach pin $outputs {
+            lassign [alcorn::char::clockdeck $ctx [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]] $pin] text
+            lappend dirs [alcorn::char::batch [file join $dir p$k clock $pin] $text]
+        }
         incr k
     }
     set presets {}
     if {[dict get $cell preset] ne {}} {
         set presets [slowest $ctx preset]
-        set presetstates [lsort -unique [concat {*}[dict values $presets]]]
-        lappend dirs {*}[clearruns $ctx $points $presetstates $dir preset]
+        lappend dirs {*}[clearruns $ctx $points $presets $dir preset]
     }
-    alcorn::jobs::run [concat $dirs [clearruns $ctx $points $states $dir]]
+    alcorn::jobs::run [concat $dirs [clearruns $ctx $points $chosen $dir]]
     set result {}
     set k 0
     foreach point $points {
-        set run [file join $dir p$k clock]
-        set figures [alcorn::char::figures $run]
-        foreach pin [list $q $qn] {
+        foreach pin $outputs {
+            set run [file join $dir p$k clock $pin]
+            set figures [alcorn::char::figures $run]
             foreach edge {rise fall} {
                 dict set result $point [dict get $cell clock]-$pin-$edge delay [expr {1e9 * [alcorn::char::figure $figures d_${pin}_${edge}_0 $run]}]
                 dict set result $point [dict get $cell clock]-$pin-$edge slew [expr {1e9 * [alcorn::char::figure $figures t_${pin}_${edge}_0 $run]}]
@@ -213,32 +213,34 @@ proc alcorn::verify::direct {ctx points chosen dir} {
     return $result
 }
 
-# Run folders of the clear decks at every point in every state, under
-# DIR/pK/STATE
-proc alcorn::verify::clearruns {ctx points states dir {which clear}} {
+# Run folders of the clear decks at every point, each output in the
+# states chosen for it, under DIR/pK/OUTPUT/STATE
+proc alcorn::verify::clearruns {ctx points chosen dir {which clear}} {
     set dirs {}
     set k 0
     foreach point $points {
         lassign $point slew load
-        foreach side $states {
-            lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]] $which] text
-            set folder [file join $dir p$k [expr {$which eq "clear" ? {} : $which}] [alcorn::char::sidename $side]]
-            lappend dirs [alcorn::char::batch $folder $text]
+        dict for {output states} $chosen {
+            foreach side $states {
+                lassign [alcorn::char::cleardeck $ctx $side [expr {$slew * 1e-9}] [list [expr {$load * 1e-12}]] $output $which] text
+                set folder [file join $dir p$k [expr {$which eq "clear" ? {} : $which}] $output [alcorn::char::sidename $side]]
+                lappend dirs [alcorn::char::batch $folder $text]
+            }
         }
         incr k
     }
     return $dirs
 }
 
-# The clear arcs at one point, whose runs lie in DIR by side state: each
-# figure the largest over the states chosen for its output
+# The clear arcs at one point, whose runs lie in DIR by output and side
+# state: each figure the largest over the states chosen for its output
 proc alcorn::verify::clearpoint {cell chosen dir {which clear}} {
     set result {}
     foreach {pin edge} [alcorn::char::cleared $cell $which] {
         foreach {kind name} {d delay t slew} {
             set worst {}
             foreach side [dict get $chosen $pin] {
-                set run [file join $dir [alcorn::char::sidename $side]]
+                set run [file join $dir $pin [alcorn::char::sidename $side]]
                 set value [expr {1e9 * [alcorn::char::figure [alcorn::char::figures $run] ${kind}_${pin}_${edge}_0 $run]}]
                 if {$worst eq {} || $value > $worst} {
                     set worst $value
@@ -267,8 +269,7 @@ proc alcorn::verify::latchdirect {ctx points chosen dir} {
     }
 
     # the clear arcs, each point the largest over the chosen states
-    set states [lsort -unique [concat {*}[dict values $chosen]]]
-    alcorn::jobs::run [concat $dirs [clearruns $ctx $points $states $dir]]
+    alcorn::jobs::run [concat $dirs [clearruns $ctx $points $chosen $dir]]
 
     set result {}
     set k 0
@@ -296,10 +297,12 @@ proc alcorn::verify::latchdirect {ctx points chosen dir} {
 # without its done file may hold a half-written output.
 proc alcorn::verify::slowest {ctx {which clear}} {
     set finished 1
-    foreach side [alcorn::char::sides $ctx] {
-        foreach end {0 1} {
-            if {![alcorn::jobs::finished [alcorn::char::probedir $ctx $which $side $end]]} {
-                set finished 0
+    foreach {output edge} [alcorn::char::cleared [dict get $ctx cell] $which] {
+        foreach side [alcorn::char::sides $ctx] {
+            foreach end {0 1} {
+                if {![alcorn::jobs::finished [alcorn::char::probedir $ctx $which $output $side $end]]} {
+                    set finished 0
+                }
             }
         }
     }

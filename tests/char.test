@@ -387,7 +387,7 @@ test deck-1 {the title comes first and every field is filled} -body {
 
 test clockdeck-1 {D is high at the first clock edge and low at the second} -body {
     set ctx [chartest::context $scratch]
-    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15}] text windows
+    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15} Q] text windows
     set clock [chartest::points $text CLK]
     set data [chartest::points $text D]
     lmap crossing [chartest::crossings $clock 0.75] {
@@ -396,24 +396,41 @@ test clockdeck-1 {D is high at the first clock edge and low at the second} -body
     }
 } -result {{rise 1.5} {fall 0.0} {rise 0.0}}
 
-test clockdeck-2 {Q rise is timed from the first clock edge and Q fall from the second} -body {
+test clockdeck-2 {each output's rise and fall are timed from the clock edges that store 1 and 0} -body {
     set ctx [chartest::context $scratch]
-    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15}] text
-    lmap name {d_Q_rise_0 d_Q_N_fall_0 d_Q_fall_0 d_Q_N_rise_0} {
-        regexp -line "^meas tran $name trig v\\(CLK\\) val=0.75 (rise=\\d) targ v\\((\\S+)\\) val=0.75 (\\S+)\$" $text -> trigger pin target
-        list $trigger $pin $target
+    lmap output {Q Q_N} {
+        lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15} $output] text
+        lmap name [list d_${output}_rise_0 d_${output}_fall_0] {
+            regexp -line "^meas tran $name trig v\\(CLK\\) val=0.75 (rise=\\d) targ v\\((\\S+)\\) val=0.75 (\\S+)\$" $text -> trigger pin target
+            list $trigger $pin $target
+        }
     }
-} -result {{rise=1 Q rise=1} {rise=1 Q_N fall=1} {rise=2 Q fall=1} {rise=2 Q_N rise=1}}
+} -result {{{rise=1 Q rise=1} {rise=2 Q fall=1}} {{rise=2 Q_N rise=1} {rise=1 Q_N fall=1}}}
 
 test clockdeck-3 {the energy windows run from each clock edge to the next change} -body {
     set ctx [chartest::context $scratch]
-    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15}] text windows
+    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15} Q] text windows
     dict map {key value} $windows {format %.6g $value}
 } -result {1 5.031e-09 2 5.031e-09}
 
+# A capacitor on both outputs is the deck that made CLK to Q up to 5.6 %
+# fast against a design that leaves Q_N open.
+test clockdeck-4 {the timed output alone carries a capacitor, and every load run alters it alone} -body {
+    set ctx [chartest::context $scratch]
+    lmap output {Q Q_N} {
+        lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15 3e-13} $output] text
+        list [regexp -all -inline -line {^C\S+ .*$} $text] [regexp -all -inline -line {^alter .*$} $text] \
+            [lsort -unique [regexp -all -inline -line {targ v\(\S+\)} $text]]
+    }
+} -result {{{{CQ Q 0 1e-15}} {{alter CQ=1e-15} {alter CQ=3e-13}} {{targ v(Q)}}} {{{CQ_N Q_N 0 1e-15}} {{alter CQ_N=1e-15} {alter CQ_N=3e-13}} {{targ v(Q_N)}}}}
+
+test clockdeck-5 {an output that the cell lacks names the cell and its outputs} -body {
+    flowerror {alcorn::char::clockdeck [chartest::context $scratch] 18.6e-12 {1e-15} QN}
+} -result {sg13g2_dfrbp_1 has no output 'QN' (outputs: Q, Q_N)}
+
 # CLOCK RESULTS
-# clock/s0/out.txt was recorded by record.tcl at one slew (18.6 ps) and
-# loads of 1 fF and 300 fF.
+# clock/OUTPUT/s0/out.txt were recorded by record.tcl at one slew
+# (18.6 ps) and loads of 1 fF and 300 fF, each output loaded alone.
 proc recordedclock {} {
     chartest::context [file join $::casedir char] "" {0.0186} {0.001 0.3}
 }
@@ -421,43 +438,57 @@ proc recordedclock {} {
 test clockresults-1 {delays and slews in ns, a row per slew and an entry per load} -body {
     set tables [alcorn::char::clockresults [recordedclock]]
     lmap name {d_Q_rise d_Q_fall d_Q_N_rise d_Q_N_fall t_Q_rise t_Q_N_fall} {tables $tables $name}
-} -result {{{0.136394 0.7257575}} {{0.1319199 0.611897}} {{0.1039238 0.7138356}} {{0.1044276 0.6272351}} {{0.01811408 0.8894346}} {{0.02643395 0.661534}}}
+} -result {{{0.1378725 0.7314497}} {{0.1322627 0.6142946}} {{0.1036775 0.7134847}} {{0.1045082 0.6274272}} {{0.01690675 0.8897436}} {{0.0253883 0.6622951}}}
 
 # By hand from the recorded figures, in pJ, each output booking half of
-# the edge because Q and Q_N switch together:
-#   Q rise at 1 fF:   (-1.5 * (-4.15089e-14 + 2.772324e-9 * 5.031e-9) - 1e-15 * 1.5^2) / 2   = 0.02999621
-#   Q fall at 300 fF: (-1.5 * (-4.86738e-13 + 4.054388e-8 * 5.031e-9) - 3e-13 * 1.5^2) / 2   = 0.02740052
+# the event, and the load taken off in the run where that output rises:
+#   Q rise at 1 fF (Q run):       (-1.5 * (-4.18498e-14 + 2.771167e-9 * 5.031e-9) - 1e-15 * 1.5^2) / 2 = 0.03025189
+#   Q fall at 300 fF (Q run):     -1.5 * (-3.63416e-14 + 1.097908e-8 * 5.031e-9) / 2                    = 0.02721477
+#   Q_N fall at 1 fF (Q_N run):   -1.5 * (-4.02021e-14 + 2.770809e-9 * 5.031e-9) / 2                    = 0.03014112
+#   Q_N rise at 300 fF (Q_N run): (-1.5 * (-4.85847e-13 + 3.948091e-8 * 5.031e-9) - 3e-13 * 1.5^2) / 2  = 0.02673628
 test clockresults-2 {clock energy against a hand calculation} -body {
     set tables [alcorn::char::clockresults [recordedclock]]
-    list [format %.7g [lindex [dict get $tables e_Q_rise] 0 0]] [format %.7g [lindex [dict get $tables e_Q_fall] 0 1]]
-} -result {0.02999621 0.02740052}
+    list [format %.7g [lindex [dict get $tables e_Q_rise] 0 0]] [format %.7g [lindex [dict get $tables e_Q_fall] 0 1]] \
+        [format %.7g [lindex [dict get $tables e_Q_N_fall] 0 0]] [format %.7g [lindex [dict get $tables e_Q_N_rise] 0 1]]
+} -result {0.03025189 0.02721477 0.03014112 0.02673628}
 
-# Q and Q_N switch on the same clock edge and a power tool adds the
-# internal power of both pins, so the two entries of one edge must add
-# up to that edge's energy.
-test clockresults-3 {the energy of one clock edge is booked once over Q and Q_N} -body {
+# A power tool adds the internal power of Q and Q_N at the loads each
+# carries. With 300 fF on Q and Q_N open (its 1 fF entry), the two must
+# add up to the event of the run that loads Q alone, 61.006 fJ, within 1 %.
+test clockresults-3 {Q at 300 fF and Q_N open book the clock edge once, within 1 %} -body {
     set tables [alcorn::char::clockresults [recordedclock]]
-    format %.7g [expr {[lindex [dict get $tables e_Q_rise] 0 0] + [lindex [dict get $tables e_Q_N_fall] 0 0]}]
-} -result 0.05999243
+    set sum [expr {[lindex [dict get $tables e_Q_rise] 0 1] + [lindex [dict get $tables e_Q_N_fall] 0 0]}]
+    list [format %.5f $sum] [expr {abs($sum / 0.06100622 - 1) <= 0.01}] \
+        [expr {[tcl::mathfunc::min {*}[concat {*}[lmap name {e_Q_rise e_Q_fall e_Q_N_rise e_Q_N_fall} {concat {*}[dict get $tables $name]}]]] > 0}]
+} -result {0.06064 1 1}
 
 test clockresults-4 {an output lacking a figure names the file} -setup {
     set dir [file join $scratch lacking]
-    set text [alcorn::readfile [file join $casedir char clock s0 out.txt]]
-    alcorn::writefile [file join $dir clock s0 out.txt] [regsub -line {^d_q_fall_1 .*\n} $text ""]
+    foreach output {Q Q_N} {
+        set text [alcorn::readfile [file join $casedir char clock $output s0 out.txt]]
+        alcorn::writefile [file join $dir clock $output s0 out.txt] [regsub -line {^d_q_fall_1 .*\n} $text ""]
+    }
 } -body {
     flowerror {alcorn::char::clockresults [chartest::context $dir "" {0.0186} {0.001 0.3}]}
-} -match glob -result "[file join $scratch lacking clock s0 out.txt]*d_q_fall_1*"
+} -match glob -result "[file join $scratch lacking clock Q s0 out.txt]*d_q_fall_1*"
 
 test energy-1 {the energy formula against a hand calculation} -body {
     # -1.5 * (-2e-13 - (-1e-6 * 5e-9)) - 1e-14 * 1.5^2 = 2.925e-13 - 2.25e-14
     format %.6g [alcorn::char::energy {vdd 1.5} -2e-13 -1e-6 5e-9 1e-14]
 } -result 2.7e-13
 
+test share-1 {a rising output's run takes its load off, a falling one's does not, and each of two outputs books half} -body {
+    # (-1.5 * -2e-13 - 1e-14 * 2.25) / 2 and -1.5 * -2e-13 / 2, in pJ
+    list [format %.6g [alcorn::char::share {vdd 1.5} {Q Q_N} rise -2e-13 0 5e-9 1e-14]] \
+        [format %.6g [alcorn::char::share {vdd 1.5} {Q Q_N} fall -2e-13 0 5e-9 1e-14]] \
+        [format %.6g [alcorn::char::share {vdd 1.5} {Q} fall -2e-13 0 5e-9 1e-14]]
+} -result {0.13875 0.15 0.3}
+
 # CLEAR DECKS
 test cleardeck-1 {Q is clocked to 1, then RESET_B falls in each side state} -body {
     set ctx [chartest::context $scratch]
     lmap side [alcorn::char::sides $ctx] {
-        lassign [alcorn::char::cleardeck $ctx $side 18.6e-12 {1e-15}] text
+        lassign [alcorn::char::cleardeck $ctx $side 18.6e-12 {1e-15} Q] text
         set clock [chartest::points $text CLK]
         set data [chartest::points $text D]
         set clear [chartest::points $text RESET_B]
@@ -468,6 +499,35 @@ test cleardeck-1 {Q is clocked to 1, then RESET_B falls in each side state} -bod
     }
 } -result {{rise 1.5 fall 0.0 0.0} {rise 1.5 fall 0.0 1.5} {rise 1.5 fall 1.5 0.0} {rise 1.5 fall 1.5 1.5}}
 
+test cleardeck-2 {the timed output alone carries a capacitor and is measured} -body {
+    set ctx [chartest::context $scratch]
+    lmap output {Q Q_N} {
+        lassign [alcorn::char::cleardeck $ctx {CLK 0 D 0} 18.6e-12 {1e-15 3e-13} $output] text
+        list [regexp -all -inline -line {^C\S+ .*$} $text] [regexp -all -inline -line {^alter .*$} $text] \
+            [regexp -all -inline -line {^meas tran d_\S+} $text]
+    }
+} -result {{{{CQ Q 0 1e-15}} {{alter CQ=1e-15} {alter CQ=3e-13}} {{meas tran d_Q_fall_0} {meas tran d_Q_fall_1}}} {{{CQ_N Q_N 0 1e-15}} {{alter CQ_N=1e-15} {alter CQ_N=3e-13}} {{meas tran d_Q_N_rise_0} {meas tran d_Q_N_rise_1}}}}
+
+test cleardeck-3 {an output that the cell lacks names the cell and its outputs} -body {
+    flowerror {alcorn::char::cleardeck [chartest::context $scratch] {CLK 0 D 0} 18.6e-12 {1e-15} GCLK}
+} -result {sg13g2_dfrbp_1 has no output 'GCLK' (outputs: Q, Q_N)}
+
+# clear/OUTPUT/CLK0_D0/s0/out.txt were recorded by record.tcl at 18.6 ps,
+# 1 fF and 300 fF. Q falls and Q_N rises; the event of the run with 300 fF
+# on Q and Q_N open is -1.5 * (-3.16104e-14 + 1.131410e-8 * 5.031e-9)
+# = 47.330 fJ, and Q falling books half of it. Q_N's half at 1 fF is
+# (-1.5 * (-3.23714e-14 + 1.131099e-8 * 5.031e-9) - 1e-15 * 1.5^2) / 2
+# = 23.111 fJ. The event grows with the load on Q, so the two halves add
+# up to 1.2 % less than the event.
+test clearpower-1 {Q at 300 fF and Q_N open book the clear event once, within 1 %, with no negative entry} -body {
+    set ctx [recordedclock]
+    set tables [alcorn::char::clearresults $ctx {Q {{CLK 0 D 0}} Q_N {{CLK 0 D 0}}}]
+    set sum [expr {[lindex [dict get $tables e_Q_fall] 0 1] + [lindex [dict get $tables e_Q_N_rise] 0 0]}]
+    list [format %.5f [lindex [dict get $tables e_Q_fall] 0 1]] [format %.5f [lindex [dict get $tables e_Q_N_rise] 0 0]] \
+        [expr {abs($sum / 0.047330 - 1) <= 0.01}] \
+        [expr {[tcl::mathfunc::min {*}[concat {*}[dict get $tables e_Q_fall]] {*}[concat {*}[dict get $tables e_Q_N_rise]]] > 0}]
+} -result {0.02367 0.02311 1 1}
+
 # SLOWEST STATE
 # Probe outputs with Q fall delays per side, {end load} -> delay in ps
 proc probes {dir delays} {
@@ -475,13 +535,15 @@ proc probes {dir delays} {
     foreach side [alcorn::char::sides $ctx] {
         set name [alcorn::char::sidename $side]
         foreach end {0 1} {
-            set figures {}
+            set q {}
+            set qn {}
             foreach load {0 1} {
                 set delay [expr {[dict exists $delays $name] ? [dict get $delays $name $end$load] : 100}]
-                dict set figures d_Q_fall_$load ${delay}e-12
-                dict set figures d_Q_N_rise_$load 100e-12
+                dict set q d_Q_fall_$load ${delay}e-12
+                dict set qn d_Q_N_rise_$load 100e-12
             }
-            chartest::output [file join $dir probe $name s$end] $figures
+            chartest::output [file join $dir probe Q $name s$end] $q
+            chartest::output [file join $dir probe Q_N $name s$end] $qn
         }
     }
     return $ctx
@@ -509,28 +571,38 @@ proc clears {dir first second} {
         foreach load {0 1} value $values {
             foreach kind {d t} {
                 dict set figures ${kind}_Q_fall_$load ${value}e-12
-                dict set figures ${kind}_Q_N_rise_$load 100e-12
             }
             dict set figures c_$load -${value}e-15
             dict set figures s_$load 0
         }
-        chartest::output [file join $dir clear $name s0] $figures
+        chartest::output [file join $dir clear Q $name s0] $figures
+        if {$name eq "CLK0_D0"} {
+            set figures {}
+            foreach load {0 1} {
+                foreach kind {d t} {
+                    dict set figures ${kind}_Q_N_rise_$load 100e-12
+                }
+                dict set figures c_$load -100e-15
+                dict set figures s_$load 0
+            }
+            chartest::output [file join $dir clear Q_N $name s0] $figures
+        }
     }
     alcorn::char::clearresults $ctx {Q {{CLK 0 D 0} {CLK 1 D 1}} Q_N {{CLK 0 D 0}}}
 }
 
-# Energy by hand, half of the event on each output:
-# (-1.5 * -200e-15 - 1e-15 * 1.5^2) / 2 = 0.148875 pJ,
-# (-1.5 * -300e-15 - 23.4e-15 * 1.5^2) / 2 = 0.198675 pJ
+# Energy by hand, half of the event on each output, with no load taken
+# off for Q, which falls: -1.5 * -200e-15 / 2 = 0.15 pJ,
+# -1.5 * -300e-15 / 2 = 0.225 pJ
 test clearresults-1 {each entry is the largest over the chosen states} -body {
     set tables [clears [file join $scratch clear1] {200 100} {150 300}]
     lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
-} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.148875 0.198675}}}
+} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.15 0.225}}}
 
 test clearresults-2 {the same with the states in the other order} -body {
     set tables [clears [file join $scratch clear2] {150 300} {200 100}]
     lmap name {d_Q_fall t_Q_fall e_Q_fall} {tables $tables $name}
-} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.148875 0.198675}}}
+} -result {{{0.2 0.3}} {{0.2 0.3}} {{0.15 0.225}}}
 
 # REFERENCES
 test references-1 {another corner's tables steer the predictions; one it lacks starts alone, one without its grid fails} -body {

@@ -267,7 +267,7 @@ test reset-8 {the clear cannot leave a 1 stored} -body {
     flowerror {alcorn::power::prepare $resetctx {GATE_N 1 D 1 RESET_B 0 IQ 1}}
 } -result {sg13g2_dllrq_1: state GATE_N1_D1_RESET_B0_IQ1 cannot be held, as the clear forces 0}
 
-# From the recorded clear deck at 300 fF (clear/GATE_N1_D1/s0/out.txt):
+# From the recorded clear deck at 300 fF (clear/Q/GATE_N1_D1/s0/out.txt):
 # -2.29272e-14 C from 2 to 7.031 ns with a static current of -2.97788e-9 A
 # gives -1.5 * (-2.29272e-14 + 2.97788e-9 * 5.031e-9) = 0.03437 pJ. The
 # lone output falls, so no load charge is left out and it books the

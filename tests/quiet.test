@@ -93,7 +93,9 @@ proc cellquiet {cellname} {
 
     # delay decks
     if {[dict get $cell group] eq "ff"} {
-        lappend result clock [list [delayquiet [lindex [alcorn::char::clockdeck $ctx $::largest $loads] 0]] {}]
+        foreach output [dict get $cell outputs] {
+            lappend result "clock $output" [list [delayquiet [lindex [alcorn::char::clockdeck $ctx $::largest $loads $output] 0]] {}]
+        }
     } else {
         foreach kind [dict keys [alcorn::latch::kinds $cell]] {
             lappend result $kind [list [delayquiet [alcorn::latch::deck $ctx $kind $::largest $loads]] {}]
@@ -101,9 +103,11 @@ proc cellquiet {cellname} {
     }
     foreach which {clear preset} {
         if {[dict get $cell $which] eq {}} continue
-        foreach side [alcorn::char::sides $ctx] {
-            set deck [lindex [alcorn::char::cleardeck $ctx $side $::largest $loads $which] 0]
-            lappend result "$which [alcorn::char::sidename $side]" [list [delayquiet $deck] {}]
+        foreach {output edge} [alcorn::char::cleared $cell $which] {
+            foreach side [alcorn::char::sides $ctx] {
+                set deck [lindex [alcorn::char::cleardeck $ctx $side $::largest $loads $output $which] 0]
+                lappend result "$which $output [alcorn::char::sidename $side]" [list [delayquiet $deck] {}]
+            }
         }
     }
 
@@ -240,7 +244,7 @@ test quiet-count {the decks of sg13g2_sdfbbp_1 include its views, preset and pul
     set names [dict keys [cellquiet sg13g2_sdfbbp_1]]
     list [llength [lsearch -all -glob $names "setup_rise_SCE_D0 *"]] [llength [lsearch -all -glob $names "preset *"]] \
         [llength [lsearch -all -glob $names "pulse SET_B *"]] [llength [lsearch -all -glob $names "recovery_rise_SET_B *"]]
-} -result {2 4 8 2}
+} -result {2 8 8 2}
 
 # THE MEASURES THEMSELVES
 test delayquiet-1 {an edge 1 ps short of 5 ns is seen, and the nearest ramp counts} -body {

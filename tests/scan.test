@@ -164,8 +164,8 @@ test held-2 {a cell with nothing held gets no source} -body {
 # The clear and preset decks hold the pins the other one does not move.
 test held-3 {the preset deck drives SET_B, the clear deck holds it high} -body {
     set ctx [scancontext]
-    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15}] clear
-    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15} preset] preset
+    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15} Q] clear
+    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 1} 18.6e-12 {1e-15} Q preset] preset
     list [lsearch -all -inline -regexp [split $clear \n] {^VSET_B|^VSCE}] \
         [regexp -line {^VSET_B SET_B 0 PWL\(0 1.5 8.031e-09 1.5 } $preset] \
         [llength [regexp -all -inline -line {^VSET_B } $preset]]

@@ -362,7 +362,7 @@ proc probeoutput {dir delay {text {}}} {
 proc charprobes {ctx delays} {
     foreach side [alcorn::char::sides $ctx] {
         foreach end {0 1} {
-            probeoutput [alcorn::char::probedir $ctx clear $side $end] [dict get $delays [alcorn::char::sidename $side]]
+            probeoutput [alcorn::char::probedir $ctx clear Q $side $end] [dict get $delays [alcorn::char::sidename $side]]
         }
     }
 }
@@ -382,7 +382,7 @@ test sides-own {on an empty build folder the probes run in verify's own folder} 
     list $chosen [under [alcorn::path build verify $sidecorner $sidecell] $ran] [file exists [alcorn::path build char]]
 } -cleanup {
     sidesdone
-} -result {{Q {{GATE_N 1 D 0}}} {probe/GATE_N0_D1/s0 probe/GATE_N0_D1/s1 probe/GATE_N1_D0/s0 probe/GATE_N1_D0/s1 probe/GATE_N1_D1/s0 probe/GATE_N1_D1/s1} 0}
+} -result {{Q {{GATE_N 1 D 0}}} {probe/Q/GATE_N0_D1/s0 probe/Q/GATE_N0_D1/s1 probe/Q/GATE_N1_D0/s0 probe/Q/GATE_N1_D0/s1 probe/Q/GATE_N1_D1/s0 probe/Q/GATE_N1_D1/s1} 0}
 
 test sides-decks {verify's probes run the characterisation's probe decks} -setup {
     set ctx [sidetree decks]
@@ -392,8 +392,8 @@ test sides-decks {verify's probes run the characterisation's probe decks} -setup
     set side {GATE_N 1 D 0}
     lassign [dict get $ctx grids delay] slews loads
     lassign [alcorn::char::cleardeck $ctx $side [expr {[lindex $slews end] * 1e-9}] \
-        [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]]] deck
-    expr {[alcorn::readfile [alcorn::path build verify $sidecorner $sidecell probe GATE_N1_D0 s1 deck.sp]] eq $deck}
+        [list [expr {[lindex $loads 0] * 1e-12}] [expr {[lindex $loads end] * 1e-12}]] Q] deck
+    expr {[alcorn::readfile [alcorn::path build verify $sidecorner $sidecell probe Q GATE_N1_D0 s1 deck.sp]] eq $deck}
 } -cleanup {
     sidesdone
 } -result 1
@@ -412,7 +412,7 @@ test sides-unfinished {a characterisation probe without its done file is not rea
     set ctx [sidetree unfinished]
     set probedelays {GATE_N0_D1 120 GATE_N1_D0 150 GATE_N1_D1 130}
     charprobes $ctx {GATE_N0_D1 140 GATE_N1_D0 120 GATE_N1_D1 130}
-    file delete [file join [alcorn::char::probedir $ctx clear {GATE_N 1 D 1} 1] done]
+    file delete [file join [alcorn::char::probedir $ctx clear Q {GATE_N 1 D 1} 1] done]
 } -body {
     list [alcorn::verify::slowest $ctx] [llength $ran] [lsearch -all -inline [under [alcorn::path build verify] $ran] outside:*]
 } -cleanup {
@@ -431,7 +431,7 @@ test sides-garbled {a garbled probe output fails naming the file and line} -setu
     flowerror {alcorn::verify::slowest $ctx}
 } -cleanup {
     sidesdone
-} -match glob -result "*/build/verify/typ_1p50V_25C/sg13g2_dllrq_1/probe/GATE_N1_D1/s0/out.txt line 1: cannot read figure d_q_fall_0: *"
+} -match glob -result "*/build/verify/typ_1p50V_25C/sg13g2_dllrq_1/probe/Q/GATE_N1_D1/s0/out.txt line 1: cannot read figure d_q_fall_0: *"
 
 # CLEANUP
 foreach name {interval intervals edited sidetree sidesdone probeoutput charprobes under} {

@@ -14,10 +14,27 @@ set ctx [dict create cell [alcorn::cell::load sg13g2_dfrbp_1] vdd 1.50 temp 25 s
 set alcorn::char::swing 0.6
 
 # CLOCK TO OUTPUT
-set scratch [file join /tmp alcorn-record-[pid]]
-lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15 3e-13}] deck
-alcorn::char::batch $scratch $deck
-exec sh -c "cd '$scratch' && timeout 300 ngspice -b deck.sp > out.txt 2>&1"
-file mkdir [file join $cases clock s0]
-file copy -force [file join $scratch out.txt] [file join $cases clock s0 out.txt]
-file delete -force $scratch
+# each output in a run of its own, the other open
+file delete -force [file join $cases clock]
+foreach output {Q Q_N} {
+    set scratch [file join /tmp alcorn-record-[pid] $output]
+    lassign [alcorn::char::clockdeck $ctx 18.6e-12 {1e-15 3e-13} $output] deck
+    alcorn::char::batch $scratch $deck
+    exec sh -c "cd '$scratch' && timeout 300 ngspice -b deck.sp > out.txt 2>&1"
+    file mkdir [file join $cases clock $output s0]
+    file copy -force [file join $scratch out.txt] [file join $cases clock $output s0 out.txt]
+}
+file delete -force [file join /tmp alcorn-record-[pid]]
+
+# CLEAR TO OUTPUT
+# one side state, each output in a run of its own
+file delete -force [file join $cases clear]
+foreach output {Q Q_N} {
+    set scratch [file join /tmp alcorn-record-[pid] $output]
+    lassign [alcorn::char::cleardeck $ctx {CLK 0 D 0} 18.6e-12 {1e-15 3e-13} $output] deck
+    alcorn::char::batch $scratch $deck
+    exec sh -c "cd '$scratch' && timeout 300 ngspice -b deck.sp > out.txt 2>&1"
+    file mkdir [file join $cases clear $output CLK0_D0 s0]
+    file copy -force [file join $scratch out.txt] [file join $cases clear $output CLK0_D0 s0 out.txt]
+}
+file delete -force [file join /tmp alcorn-record-[pid]]

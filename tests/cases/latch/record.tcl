@@ -28,8 +28,8 @@ dict set ctx netlist [file join $cases sg13g2_dllrq_1.spice]
 lassign [alcorn::latch::cleardeck $ctx {GATE_N 1 D 1} 18.6e-12 {1e-15 3e-13}] deck
 set dir [alcorn::char::batch [file join $scratch clear] $deck]
 exec sh -c "cd '$dir' && ngspice -b deck.sp > out.txt 2>&1"
-file mkdir [file join $cases clear GATE_N1_D1 s0]
-file copy -force [file join $dir out.txt] [file join $cases clear GATE_N1_D1 s0 out.txt]
+file mkdir [file join $cases clear Q GATE_N1_D1 s0]
+file copy -force [file join $dir out.txt] [file join $cases clear Q GATE_N1_D1 s0 out.txt]
 set ctx $saved
 
 # TRIALS
