@@ -2,9 +2,67 @@ Cell classes
 ============
 
 Each cell description in ``cells/`` names its storage group, and the
-characterisation follows the group. The pass rule of each constraint class
-is given in the architecture; this note records how the decks are set up
-for each group and what is not characterised yet.
+characterisation follows the group. This note records how the decks are
+set up for each group and what is not characterised yet.
+
+Pass rules
+----------
+
+Every constraint and pulse-width arc names its pass rule in the cell
+description. A trial is judged over a window that opens half a clock ramp
+before the clock edge starts (or before the constrained edge, where the
+delay is taken from it) and closes 2 ns after the end of the last trial
+edge. An output is at a level when it lies within 10 % of the supply of
+that rail, and a trial whose output ends between 10 % and 90 % of the
+supply fails under every rule. Reference delays come from the table's
+relaxed trial, whose constrained edge stays 0.6 ns clear of the clock
+edge, ramp end to ramp start. Q stands for GCLK on the clock gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Arcs
+     - A trial passes when
+   * - flip-flop
+     - setup, hold and recovery of the flip-flops, the CLK pulse widths
+       of the flip-flops, the enable pulse widths of the latches, the low
+       CLK pulse of the clock gate
+     - Q ends at the captured value, and the clock-to-Q delay is at most
+       10 % over its value in the relaxed trial.
+   * - removal
+     - removal of RESET_B and SET_B on the flip-flops,
+       ``non_seq_hold_rising``, the clear and preset pulse widths
+     - Q stays at its cleared or preset rail from the clock edge to the
+       end of the window.
+   * - latch setup
+     - setup of D on the latches, recovery of RESET_B on sg13g2_dllrq_1,
+       ``non_seq_setup_rising``
+     - Q ends at the new value, and the delay from the constrained edge to
+       Q is at most 10 % over its value in the relaxed trial.
+   * - latch hold
+     - hold of D on the latches, removal of RESET_B on sg13g2_dllrq_1
+     - Q ends at the stored value and swings by less than 10 % of the
+       supply over the window.
+   * - clock gate
+     - setup and hold of GATE on sg13g2_lgcp_1
+     - Where a pulse is asked for, GCLK reaches its high rail, is at least
+       90 % as wide as in the relaxed trial, and its delay from CLK is at
+       most 10 % over the relaxed one. Where none is asked for, GCLK stays
+       below 10 % of the supply.
+   * - gated pulse
+     - the high CLK pulse of sg13g2_lgcp_1
+     - GCLK reaches its high rail, ends below 10 % of the supply, and
+       rises at most 10 % later than after the relaxed pulse.
+
+The relaxed trial of a pulse width is a pulse 1 ns plus one ramp wide, and
+the width is bisected below it. Its window closes 2 ns after the end of a
+pulse twice the relaxed width. A clear or preset pulse must leave Q at the
+new level from 1 ns to 3 ns after such a pulse would end. Where the arc
+names side states (CLK and D on the flip-flops), every state runs at the
+first and last slew, the middle slews run in the state that was widest at
+both ends (in every state where the ends disagree), and each entry is the
+widest over its states.
 
 Flip-flops
 ----------

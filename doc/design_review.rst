@@ -5,7 +5,9 @@ The first design review of the plan, held before any design work, gave nine
 findings, a second review added four cases, and a review of the changed
 constraint method gave findings 10 to 14, a review of the settled
 constraint decks gave findings 15 to 19, and a review of the two clock
-histories gave findings 20 to 24. This table keeps our own
+histories gave findings 20 to 24, and a review of the other output's load
+gave findings 30 to 32. Rows 37 and 38 are issues found after the release.
+This table keeps our own
 record of each: the case that fails, how much it matters, what we did, and
 the test or run that covers it. Where the part is not built yet, the row
 says which part will cover it, and the item stands in ``signoff/pending``.
@@ -458,6 +460,72 @@ Findings of the review of the two clock histories
        0.5 ps above; stepout-2 to stepout-5: no extra trial at or below,
        a far boundary, the other passing side, a boundary past the last
        step and bad settings)
+
+Findings of the review of the other output's load
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 30
+     - With Q at 300 fF and Q_N in its own run, taking the table load's
+       charge off every edge gives Q's fall energy about -309 fJ from CLK
+       and -302 fJ from RESET_B.
+     - high
+     - In each edge window the load's charge is taken off only in the run
+       whose output rises, and each output books half of its own run's
+       event.
+     - char.test clockresults-2, clockresults-3 and share-1 (by hand);
+       clearpower-1, a listed miss: with Q at 300 fF and Q_N open the two
+       clear halves add up to 1.2 % less than the event
+   * - 31
+     - Separate runs for Q and Q_N double the clock and clear decks of the
+       two-output cells, in the characterisation and in the checks.
+     - high (budget)
+     - The unseen-point check runs each output's decks in the states
+       chosen for that output only. The CI stage times count the rest.
+     - the timed ``.ci/run`` with its stage times
+   * - 32
+     - The RC netlist holds Q_N up to its pin, so 1 fF on an open Q_N is
+       not open: it leaves CLK to Q of sg13g2_dfrbp_1 1.7 ps of 8.1 ps fast
+       at typ_1p20V_25C and 14.9 fF.
+     - low
+     - The other outputs carry no capacitor at all.
+     - char.test clockdeck-4 and cleardeck-2; otheroutput.test, a deck of
+       its own with Q_N open against the library
+   * - 37
+     - CLK to Q and RESET_B to Q of sg13g2_dfrbp_2 read up to 5.6 % fast
+       with Q_N open, because every table was taken with Q_N loaded like Q.
+     - high
+     - The output pins of the three flip-flops were taken again at every
+       committed corner (``make outputs``).
+     - otheroutput.test; the unseen points of ``make outputs``
+
+Findings after the release
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 38
+     - The tables' model setting, the pass rules and the inversion entry
+       were stated nowhere a reader looks.
+     - low
+     - Stated under Library conditions in the README, Pass rules in the
+       cell notes, and in the inversion report.
+     - documents only
 
 Measured figures
 ----------------

@@ -1,6 +1,6 @@
 # Temperature inversion
 
-Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL PROCESS' under build/inversion, 189.3 core-minutes in all. For every delay arc, at the centre entry of its table and in the side states the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C. A sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign, and bisection narrows each bracket to 5 mV. The slope at 25 C comes from runs at 15 C and 35 C. The delays at -55 C and 150 C lie outside the models' stated range of -40 C to 125 C and are extrapolations; they appear in no library. Runs counts the transients behind each arc, one per supply and temperature.
+Written by 'bin/alcorn inversions' from the runs of 'bin/alcorn inversion CELL PROCESS' under build/inversion, 189.3 core-minutes in all. For every delay arc, at the entry of its table with index n/2 in each vector, counting from 0 (the seventh of the twelve slews and the fifth of the nine loads), and in the side states the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C. A sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign, and bisection narrows each bracket to 5 mV. The slope at 25 C comes from runs at 15 C and 35 C. The delays at -55 C and 150 C lie outside the models' stated range of -40 C to 125 C and are extrapolations; they appear in no library. Runs counts the transients behind each arc, one per supply and temperature.
 
 | process | cell | arc | output edge | inversion supply | slope below, above (ps/K) | slope at 25 C (ps/K) | delay at -55 C / 150 C, extrapolated (ns) | runs |
 |---|---|---|---|---|---|---|---|---|
