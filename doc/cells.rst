@@ -69,10 +69,14 @@ Flip-flops
 
 sg13g2_dfrbp_1 and sg13g2_dfrbp_2 share one description apart from their
 output stages (sg13g2_dfrbp_2 has two-finger output inverters). CLK to Q
-and Q_N come from one deck per clock slew with two clock edges, RESET_B to
-Q and Q_N from the slowest side state of CLK and D, probed at the four
-corners of the grid. Setup, hold and recovery use the flip-flop rule,
-removal the removal rule by bisection.
+comes from one deck per clock slew with two clock edges, and CLK to Q_N
+from a deck of its own, because each deck loads the output it times and
+leaves the other open. RESET_B to Q and to Q_N come from the slowest side
+state of CLK and D for that output, probed at the four corners of the
+grid. A loaded Q_N speeds CLK to Q most on sg13g2_dfrbp_2, by up to 4.3 %
+at the middle entry (the report on the output pins gives the figures).
+Setup, hold and recovery use the flip-flop rule, removal the removal rule
+by bisection.
 
 Scan flip-flop
 --------------

@@ -503,9 +503,10 @@ Findings of the review of the other output's load
      - CLK to Q and RESET_B to Q of sg13g2_dfrbp_2 read up to 5.6 % fast
        with Q_N open, because every table was taken with Q_N loaded like Q.
      - high
-     - The output pins of the three flip-flops were taken again at every
-       committed corner (``make outputs``).
-     - otheroutput.test; the unseen points of ``make outputs``
+     - Every output table of the three flip-flops was taken again with the
+       other output open, at all 39 cell corners of the libraries.
+     - otheroutput.test; the unseen points of ``make outputs``, worst
+       -1.24 % (delay) and -3.20 % (slew)
 
 Findings after the release
 --------------------------

@@ -209,6 +209,10 @@ proc alcorn::cmd::outputs {corner args} {
     }
     set library [dict get $options library]
     set text [alcorn::readfile $library]
+    # a second run would take its own tables for the ones they replaced
+    if {[string match "*, its output pins written again by *" [lindex [split $text \n] 0]]} {
+        alcorn::fail "$library:1: its output pins were written again by bin/alcorn outputs already; give the library they replace with --library"
+    }
     set command [join [concat bin/alcorn outputs $corner $args]]
     set dir [alcorn::path build outputs $corner]
     set failed {}

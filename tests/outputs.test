@@ -106,6 +106,15 @@ test outputs-usage {a count of jobs that is no count is refused} -body {
     list [catch {alcorn::cmd::outputs typ_1p50V_25C --jobs two} message options] $message [dict get $options -errorcode]
 } -result {1 {--jobs must be a count, not 'two'} {ALCORN USAGE}}
 
+test outputs-again {a library whose output pins were written again already is refused, naming it} -setup {
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-outputs-[pid].lib]
+    alcorn::writefile $path [alcorn::outputs::stamp [library] {bin/alcorn outputs typ_1p50V_25C} small.lib]
+} -body {
+    flowerror {alcorn::cmd::outputs typ_1p50V_25C --library $path}
+} -cleanup {
+    file delete $path
+} -result "[file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] alcorn-outputs-[pid].lib]:1: its output pins were written again by bin/alcorn outputs already; give the library they replace with --library"
+
 test outputs-nocell {a latch has no output pins to write again} -body {
     flowerror {alcorn::outputs::tables sg13g2_dlhq_1 typ_1p50V_25C 1}
 } -result {sg13g2_dlhq_1 is no flip-flop; only the flip-flops' output pins are written again}

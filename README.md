@@ -9,7 +9,7 @@ ALCORN characterises the sequential cells of IHP's sg13g2_stdcell again, from th
 
 `make release` builds the libraries of the shipped corners, corner by corner, for the cells in `RELEASE_CELLS` (sg13g2_dfrbp_1, sg13g2_dfrbp_2, the scan flip-flop sg13g2_sdfbbp_1, the latches sg13g2_dlhq_1 and sg13g2_dllrq_1, and the clock gate sg13g2_lgcp_1). For each cell and corner `bin/alcorn release` characterises the cell, writes a library of that cell alone, and runs our own checks on it (constraints and pulse widths at unseen slews, unseen delay and slew points); the corner's library `liberty/sg13g2_alcorn_CORNER.lib` holds the cells that passed (`--assemble 1` puts it together again from the verdicts kept in `build/release/CORNER`), and each cell that missed is named with its error in `build/release/CORNER/pending`. At a corner built for the first time, the pulse-width slews of each cell are refined between its characterisation and its release (`bin/alcorn char CELL CORNER`, then `bin/alcorn refine CELL CORNER --tables pulse`), as its constraint vectors are; at typ_1p50V_25C and the CI sample they are the seven slews spaced by the bend. A cell whose misses are constraint tables alone is written without those tables, and each of them is named there as an arc (`flow:cells:CELL/CORNER/TABLE`), unless a setup, hold, recovery or removal check would lose every table; then the whole cell is left out. A stopped build resumes from the run folders and the verdicts it finished. `make release-new` builds the eight corners that the kit does not ship (typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C, typ_1p20V_m40C, slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C, fast_1p65V_125C) the same way, cell by cell: `bin/alcorn char`, `bin/alcorn refine CELL CORNER --tables pulse` (sg13g2_sdfbbp_1 adds `non_seq_setup_rise`, whose valley along the diagonal of equal slews the bend's vectors missed by 5 to 7 ps), then `bin/alcorn release` of the cell, and at the end `--assemble 1`; each cell's predictions start from the shipped corner of its process and supply where its tables were built here. `NEW=CORNER` runs one corner, so that corners can run side by side, each with its `ALCORN_JOBS`. sg13g2_dfrbp_1 keeps the seven slews spaced by the bend at the two 1.50 V corners, because CI characterises it at typ_1p50V_25C and typ_1p50V_125C and both would take the slews kept for the nearest 1.50 V corner. `bin/alcorn summary` gives, beside each cell's checks and core-minutes, the bisection trials per constraint and pulse-width entry in each history and the entries whose bracket the search widened. `make release-signoff` runs `signoff run signoff/alcorn.toml` whole, and `make release-mapping` has Yosys map the counter and a design of two latches with each committed library but slow_1p08V_m40C's, which has no flip-flop that Yosys maps the counter to (pending). CI runs that mapping and `signoff run signoff/alcorn.toml --only liberty,reference` on every landing.
 
-`make outputs` writes the output pins of the three flip-flops again into every committed library, from delay decks that load the timed output alone and leave the other open (`bin/alcorn outputs CORNER`, `OUTPUT_CORNERS` for a lane). Each cell's clock, clear and preset tables are taken in the run folders of `bin/alcorn char`, spliced into the library in place of the old output pins (the input pins, with their constraint, pulse-width and passive power tables, and the leakage are kept), and checked at unseen points on a library of that cell alone; a library is copied into `liberty/` only when every cell of it passes. `bin/alcorn outputsummary` writes `reports/outputs.md` from the verdicts, and `make release-paths` times the gated block again at every corner with flip-flops.
+`make outputs` writes the output pins of the three flip-flops again into every committed library, from delay decks that load the timed output alone and leave the other open (`bin/alcorn outputs CORNER`, `OUTPUT_CORNERS` for a lane). Each cell's clock, clear and preset tables are taken in the run folders of `bin/alcorn char`, spliced into the library in place of the old output pins (the input pins, with their constraint, pulse-width and passive power tables, and the leakage are kept), and checked at unseen points on a library of that cell alone; a library is copied into `liberty/` only when every cell of it passes. A library whose output pins were written again already is refused, because its tables would stand in for the ones they replaced. `bin/alcorn outputsummary` writes `reports/outputs.md` from the verdicts, and `make release-paths` times the gated block again at every corner with flip-flops.
 
 `make inversion` runs the temperature-inversion study of every delay arc of the six cells at the typ, slow and fast processes (`bin/alcorn inversion CELL PROCESS`). At the entry of each table with index n/2 in each vector, in the side states that the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C; a sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign and bisection narrows the supply to 5 mV. `bin/alcorn inversions` writes `reports/inversion.md`, and `plots/inversion.py` draws the plots beside it with matplotlib from the virtual environment that `make setup` makes in `build/venv`. CI runs the study for CLK to Q rising of sg13g2_dfrbp_1 at typ, checks its bracket against the committed report, and checks the signs of the slope on either side with a second deck of its own (`--check reports/inversion.md --second 1`).
 
@@ -20,6 +20,8 @@ A release can run over several hosts that see the project folder at the same pat
 ## Library conditions
 
 The libraries hold for the Magic RC netlists of the cells, simulated with the kit's MOS models (`sg13_lv_nmos`, `sg13_lv_pmos`) at their default `pre_layout=1`, which none of our decks changes. That setting keeps the models' own gate overlap allowance (their `lov` and `dlq` terms) on top of the extracted wiring. A netlist simulated with `pre_layout=0` lies outside the libraries.
+
+Each delay, transition and internal power table of an output is taken with that output carrying the table's load and every other output of the cell open, with no capacitor, because most designs leave Q_N open and the RC netlist already holds each net up to its pin. A load on Q_N makes CLK to Q faster, so a design that loads both outputs of a flip-flop sees Q somewhat faster than its table: against tables taken with Q_N at Q's load, CLK to Q at the entry with index n/2 is slower by 1.0 % to 2.1 % on sg13g2_dfrbp_1, 0.7 % to 1.7 % on sg13g2_sdfbbp_1 and 2.5 % to 4.3 % on sg13g2_dfrbp_2 over the fourteen corners (`reports/outputs.md`, per corner and cell, from `make outputs`). Internal energy is booked half to each output that switches, from the run in which it carries the load, less that load's charge where it rises.
 
 Every setup, hold, recovery, removal, non-sequential and minimum pulse width table of the libraries holds for two clock histories, and each entry is the larger of the two.
 

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 fast_1p32V_125C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.3825 | 0.3811 | +0.38 % | pass |
-| CLK rise to lat/D fall | 0.4071 | 0.4049 | +0.54 % | pass |
-| CLK rise to ff2/D fall | 0.3806 | 0.3789 | +0.46 % | pass |
-| CLK rise to lat/D rise | 0.4051 | 0.4023 | +0.69 % | pass |
-| RST fall to ff2/D fall | 0.2841 | 0.2719 | +4.48 % | pass |
-| RST fall to lat/D rise | 0.3104 | 0.3050 | +1.78 % | pass |
+| CLK rise to ff2/D rise | 0.3877 | 0.3811 | +1.74 % | pass |
+| CLK rise to lat/D fall | 0.4069 | 0.4049 | +0.51 % | pass |
+| CLK rise to ff2/D fall | 0.3843 | 0.3789 | +1.45 % | pass |
+| CLK rise to lat/D rise | 0.4049 | 0.4023 | +0.66 % | pass |
+| RST fall to ff2/D fall | 0.2877 | 0.2719 | +5.83 % | pass |
+| RST fall to lat/D rise | 0.3102 | 0.3050 | +1.71 % | pass |
 | CLK rise to Q3 rise | 0.3370 | 0.3367 | +0.11 % | pass |

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 fast_1p32V_m40C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.3586 | 0.3587 | -0.02 % | pass |
-| CLK rise to lat/D fall | 0.3776 | 0.3768 | +0.22 % | pass |
-| CLK rise to ff2/D fall | 0.3514 | 0.3507 | +0.21 % | pass |
-| CLK rise to lat/D rise | 0.3745 | 0.3726 | +0.51 % | pass |
-| RST fall to ff2/D fall | 0.2618 | 0.2465 | +6.22 % | pass |
-| RST fall to lat/D rise | 0.2843 | 0.2761 | +2.99 % | pass |
+| CLK rise to ff2/D rise | 0.3641 | 0.3587 | +1.50 % | pass |
+| CLK rise to lat/D fall | 0.3775 | 0.3768 | +0.20 % | pass |
+| CLK rise to ff2/D fall | 0.3549 | 0.3507 | +1.20 % | pass |
+| CLK rise to lat/D rise | 0.3744 | 0.3726 | +0.49 % | pass |
+| RST fall to ff2/D fall | 0.2651 | 0.2465 | +7.57 % | pass |
+| RST fall to lat/D rise | 0.2834 | 0.2761 | +2.67 % | pass |
 | CLK rise to Q3 rise | 0.3163 | 0.3157 | +0.18 % | pass |

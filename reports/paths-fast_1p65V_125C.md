@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 fast_1p65V_125C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.2885 | 0.2873 | +0.42 % | pass |
-| CLK rise to lat/D fall | 0.3084 | 0.3067 | +0.55 % | pass |
-| CLK rise to ff2/D fall | 0.2875 | 0.2862 | +0.44 % | pass |
-| CLK rise to lat/D rise | 0.3069 | 0.3050 | +0.64 % | pass |
-| RST fall to ff2/D fall | 0.2201 | 0.2104 | +4.63 % | pass |
-| RST fall to lat/D rise | 0.2402 | 0.2359 | +1.82 % | pass |
+| CLK rise to ff2/D rise | 0.2921 | 0.2873 | +1.68 % | pass |
+| CLK rise to lat/D fall | 0.3083 | 0.3067 | +0.51 % | pass |
+| CLK rise to ff2/D fall | 0.2903 | 0.2862 | +1.41 % | pass |
+| CLK rise to lat/D rise | 0.3068 | 0.3050 | +0.60 % | pass |
+| RST fall to ff2/D fall | 0.2228 | 0.2104 | +5.89 % | pass |
+| RST fall to lat/D rise | 0.2400 | 0.2358 | +1.77 % | pass |
 | CLK rise to Q3 rise | 0.2530 | 0.2526 | +0.17 % | pass |

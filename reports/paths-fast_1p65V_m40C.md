@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 fast_1p65V_m40C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.2527 | 0.2534 | -0.26 % | pass |
-| CLK rise to lat/D fall | 0.2679 | 0.2678 | +0.03 % | pass |
-| CLK rise to ff2/D fall | 0.2477 | 0.2481 | -0.14 % | pass |
-| CLK rise to lat/D rise | 0.2662 | 0.2660 | +0.09 % | pass |
-| RST fall to ff2/D fall | 0.1918 | 0.1800 | +6.59 % | pass |
-| RST fall to lat/D rise | 0.2095 | 0.2031 | +3.13 % | pass |
+| CLK rise to ff2/D rise | 0.2563 | 0.2534 | +1.16 % | pass |
+| CLK rise to lat/D fall | 0.2678 | 0.2678 | -0.00 % | pass |
+| CLK rise to ff2/D fall | 0.2499 | 0.2481 | +0.76 % | pass |
+| CLK rise to lat/D rise | 0.2661 | 0.2660 | +0.07 % | pass |
+| RST fall to ff2/D fall | 0.1940 | 0.1800 | +7.79 % | pass |
+| RST fall to lat/D rise | 0.2094 | 0.2031 | +3.10 % | pass |
 | CLK rise to Q3 rise | 0.2217 | 0.2220 | -0.16 % | pass |

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 slow_1p08V_125C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.8406 | 0.8434 | -0.32 % | pass |
-| CLK rise to lat/D fall | 0.8795 | 0.8807 | -0.14 % | pass |
-| CLK rise to ff2/D fall | 0.8245 | 0.8261 | -0.19 % | pass |
+| CLK rise to ff2/D rise | 0.8537 | 0.8434 | +1.22 % | pass |
+| CLK rise to lat/D fall | 0.8794 | 0.8807 | -0.15 % | pass |
+| CLK rise to ff2/D fall | 0.8325 | 0.8261 | +0.77 % | pass |
 | CLK rise to lat/D rise | 0.8704 | 0.8699 | +0.06 % | pass |
-| RST fall to ff2/D fall | 0.5973 | 0.5627 | +6.16 % | pass |
-| RST fall to lat/D rise | 0.6398 | 0.6241 | +2.51 % | pass |
+| RST fall to ff2/D fall | 0.6048 | 0.5627 | +7.48 % | pass |
+| RST fall to lat/D rise | 0.6398 | 0.6241 | +2.50 % | pass |
 | CLK rise to Q3 rise | 0.7467 | 0.7482 | -0.20 % | pass |

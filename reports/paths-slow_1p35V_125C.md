@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 slow_1p35V_125C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.5444 | 0.5425 | +0.35 % | pass |
-| CLK rise to lat/D fall | 0.5753 | 0.5722 | +0.54 % | pass |
-| CLK rise to ff2/D fall | 0.5333 | 0.5305 | +0.51 % | pass |
-| CLK rise to lat/D rise | 0.5655 | 0.5612 | +0.76 % | pass |
-| RST fall to ff2/D fall | 0.3955 | 0.3671 | +7.74 % | pass |
-| RST fall to lat/D rise | 0.4260 | 0.4092 | +4.12 % | pass |
+| CLK rise to ff2/D rise | 0.5522 | 0.5425 | +1.78 % | pass |
+| CLK rise to lat/D fall | 0.5752 | 0.5722 | +0.52 % | pass |
+| CLK rise to ff2/D fall | 0.5376 | 0.5305 | +1.34 % | pass |
+| CLK rise to lat/D rise | 0.5654 | 0.5612 | +0.75 % | pass |
+| RST fall to ff2/D fall | 0.3997 | 0.3671 | +8.89 % | pass |
+| RST fall to lat/D rise | 0.4260 | 0.4092 | +4.10 % | pass |
 | CLK rise to Q3 rise | 0.4819 | 0.4800 | +0.40 % | pass |

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 slow_1p35V_m40C --library liberty/sg
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.4975 | 0.4984 | -0.20 % | pass |
-| CLK rise to lat/D fall | 0.5216 | 0.5215 | +0.02 % | pass |
-| CLK rise to ff2/D fall | 0.4817 | 0.4817 | +0.00 % | pass |
-| CLK rise to lat/D rise | 0.5087 | 0.5072 | +0.29 % | pass |
-| RST fall to ff2/D fall | 0.3563 | 0.3291 | +8.26 % | pass |
+| CLK rise to ff2/D rise | 0.5054 | 0.4984 | +1.40 % | pass |
+| CLK rise to lat/D fall | 0.5215 | 0.5215 | +0.01 % | pass |
+| CLK rise to ff2/D fall | 0.4859 | 0.4817 | +0.87 % | pass |
+| CLK rise to lat/D rise | 0.5087 | 0.5072 | +0.30 % | pass |
+| RST fall to ff2/D fall | 0.3602 | 0.3291 | +9.45 % | pass |
 | RST fall to lat/D rise | 0.3815 | 0.3629 | +5.14 % | pass |
 | CLK rise to Q3 rise | 0.4394 | 0.4391 | +0.07 % | pass |

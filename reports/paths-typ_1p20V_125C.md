@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p20V_125C --library liberty/sg1
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.5477 | 0.5466 | +0.21 % | pass |
-| CLK rise to lat/D fall | 0.5772 | 0.5750 | +0.39 % | pass |
-| CLK rise to ff2/D fall | 0.5369 | 0.5352 | +0.32 % | pass |
-| CLK rise to lat/D rise | 0.5716 | 0.5683 | +0.58 % | pass |
-| RST fall to ff2/D fall | 0.3951 | 0.3713 | +6.41 % | pass |
-| RST fall to lat/D rise | 0.4286 | 0.4170 | +2.80 % | pass |
+| CLK rise to ff2/D rise | 0.5557 | 0.5466 | +1.67 % | pass |
+| CLK rise to lat/D fall | 0.5771 | 0.5750 | +0.37 % | pass |
+| CLK rise to ff2/D fall | 0.5418 | 0.5352 | +1.24 % | pass |
+| CLK rise to lat/D rise | 0.5715 | 0.5683 | +0.56 % | pass |
+| RST fall to ff2/D fall | 0.3999 | 0.3713 | +7.70 % | pass |
+| RST fall to lat/D rise | 0.4278 | 0.4170 | +2.60 % | pass |
 | CLK rise to Q3 rise | 0.4839 | 0.4835 | +0.07 % | pass |

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p20V_25C --library liberty/sg13
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.5414 | 0.5419 | -0.09 % | pass |
-| CLK rise to lat/D fall | 0.5651 | 0.5645 | +0.11 % | pass |
-| CLK rise to ff2/D fall | 0.5240 | 0.5237 | +0.06 % | pass |
+| CLK rise to ff2/D rise | 0.5501 | 0.5419 | +1.51 % | pass |
+| CLK rise to lat/D fall | 0.5650 | 0.5645 | +0.10 % | pass |
+| CLK rise to ff2/D fall | 0.5289 | 0.5237 | +1.00 % | pass |
 | CLK rise to lat/D rise | 0.5584 | 0.5565 | +0.35 % | pass |
-| RST fall to ff2/D fall | 0.3839 | 0.3572 | +7.47 % | pass |
+| RST fall to ff2/D fall | 0.3885 | 0.3572 | +8.76 % | pass |
 | RST fall to lat/D rise | 0.4163 | 0.4005 | +3.95 % | pass |
 | CLK rise to Q3 rise | 0.4779 | 0.4775 | +0.09 % | pass |

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p20V_m40C --library liberty/sg1
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.5332 | 0.5357 | -0.47 % | pass |
-| CLK rise to lat/D fall | 0.5575 | 0.5587 | -0.22 % | pass |
-| CLK rise to ff2/D fall | 0.5174 | 0.5189 | -0.28 % | pass |
+| CLK rise to ff2/D rise | 0.5420 | 0.5357 | +1.18 % | pass |
+| CLK rise to lat/D fall | 0.5574 | 0.5587 | -0.23 % | pass |
+| CLK rise to ff2/D fall | 0.5226 | 0.5189 | +0.71 % | pass |
 | CLK rise to lat/D rise | 0.5475 | 0.5474 | +0.03 % | pass |
-| RST fall to ff2/D fall | 0.3785 | 0.3539 | +6.96 % | pass |
-| RST fall to lat/D rise | 0.4065 | 0.3921 | +3.66 % | pass |
+| RST fall to ff2/D fall | 0.3833 | 0.3539 | +8.31 % | pass |
+| RST fall to lat/D rise | 0.4065 | 0.3921 | +3.65 % | pass |
 | CLK rise to Q3 rise | 0.4711 | 0.4720 | -0.18 % | pass |

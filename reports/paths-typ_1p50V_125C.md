@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p50V_125C --library liberty/sg1
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.3891 | 0.3871 | +0.49 % | pass |
-| CLK rise to lat/D fall | 0.4120 | 0.4094 | +0.64 % | pass |
-| CLK rise to ff2/D fall | 0.3808 | 0.3785 | +0.59 % | pass |
-| CLK rise to lat/D rise | 0.4076 | 0.4044 | +0.78 % | pass |
-| RST fall to ff2/D fall | 0.2874 | 0.2680 | +7.23 % | pass |
-| RST fall to lat/D rise | 0.3131 | 0.3023 | +3.56 % | pass |
-| CLK rise to Q3 rise | 0.3421 | 0.3410 | +0.32 % | pass |
+| CLK rise to ff2/D rise | 0.3944 | 0.3871 | +1.87 % | pass |
+| CLK rise to lat/D fall | 0.4119 | 0.4094 | +0.62 % | pass |
+| CLK rise to ff2/D fall | 0.3839 | 0.3785 | +1.42 % | pass |
+| CLK rise to lat/D rise | 0.4075 | 0.4044 | +0.76 % | pass |
+| RST fall to ff2/D fall | 0.2905 | 0.2681 | +8.38 % | pass |
+| RST fall to lat/D rise | 0.3131 | 0.3024 | +3.54 % | pass |
+| CLK rise to Q3 rise | 0.3421 | 0.3410 | +0.31 % | pass |

@@ -4,10 +4,10 @@ Written by 'bin/alcorn paths sg13g2_dfrbp_1 typ_1p50V_m40C --library liberty/sg1
 
 | path | OpenSTA (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|
-| CLK rise to ff2/D rise | 0.3496 | 0.3491 | +0.12 % | pass |
-| CLK rise to lat/D fall | 0.3676 | 0.3663 | +0.34 % | pass |
-| CLK rise to ff2/D fall | 0.3377 | 0.3367 | +0.31 % | pass |
-| CLK rise to lat/D rise | 0.3614 | 0.3592 | +0.61 % | pass |
-| RST fall to ff2/D fall | 0.2548 | 0.2350 | +8.41 % | pass |
-| RST fall to lat/D rise | 0.2774 | 0.2639 | +5.10 % | pass |
+| CLK rise to ff2/D rise | 0.3549 | 0.3491 | +1.64 % | pass |
+| CLK rise to lat/D fall | 0.3675 | 0.3663 | +0.32 % | pass |
+| CLK rise to ff2/D fall | 0.3405 | 0.3367 | +1.15 % | pass |
+| CLK rise to lat/D rise | 0.3613 | 0.3592 | +0.60 % | pass |
+| RST fall to ff2/D fall | 0.2575 | 0.2350 | +9.57 % | pass |
+| RST fall to lat/D rise | 0.2774 | 0.2639 | +5.09 % | pass |
 | CLK rise to Q3 rise | 0.3074 | 0.3063 | +0.35 % | pass |

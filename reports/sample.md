@@ -13,7 +13,7 @@ The figures below come from one run of `.ci/run` on a clean clone under `taskset
 | constraints at 12 unseen slew pairs a table, typ_1p50V_25C | every pair within 5 ps; bisected errors -0.5 ps to +2.0 ps | `reports/constraints-typ_1p50V_25C.md` |
 | constraints at 12 unseen slew pairs a table, typ_1p50V_125C | every pair within 5 ps; bisected errors -0.5 ps to +1.5 ps | `reports/constraints-typ_1p50V_125C.md` |
 | constraints at 36 unseen slew pairs a table, every pair bisected | largest error 3.0 ps at typ_1p50V_25C (hold of D falling), 3.5 ps at typ_1p50V_125C (hold of D rising) | `reports/margin-typ_1p50V_25C.md`, `reports/margin-typ_1p50V_125C.md` |
-| worst unseen point, 12 tables of 12 points, typ_1p50V_125C | -1.34 % (slew of CLK to Q_N falling) | `bin/alcorn verify`, in `reports/unseen-typ_1p50V_125C.md` |
+| worst unseen point, 12 tables of 12 points, typ_1p50V_125C | -1.65 % (slew of CLK to Q_N falling), each output loaded alone and the other open | `bin/alcorn verify` on the sample built for the repair of the other output's load, in `reports/unseen-typ_1p50V_125C.md` |
 | timed paths, six paths of three cells with SPEF wires, typ_1p50V_125C | +0.63 % to +4.00 % | `bin/alcorn paths`, in `reports/paths-typ_1p50V_125C.md` |
 | checks that OpenSTA times on a shift register of four sg13g2_dfrbp_1 | one setup, hold, recovery and removal check on each flip-flop, at both corners | `bin/alcorn mapping` |
 | hot-corner fault at its item (slew of CLK to Q falling, 485.1 ps, 12.2 fF) | -13.6 % against a bound of 5 % | the `hot_corner` fault of `signoff run` |

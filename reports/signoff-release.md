@@ -1,8 +1,8 @@
 # Sign-off of the release libraries
 
-`signoff run signoff/alcorn.toml` was run whole on the fourteen libraries committed with this report, in the session of issue 15: the six shipped corners, the four typical corners that the kit does not ship, and its four slow and fast corners. It ended with SIGNOFF OPEN. Every check passed except `liberty`, whose only failures are cells that stand in `signoff/pending`, so the release is not signed off. The run took 3 minutes 24 seconds on eight cores (liberty 4 s, reference 6 s, logic 94 s, arcs 203 s).
+`signoff run signoff/alcorn.toml` was run whole on the fourteen libraries committed with this report, in the session of issue 37, once the output pins of the three flip-flops had been written again with the other output open: the six shipped corners, the four typical corners that the kit does not ship, and its four slow and fast corners. It ended with SIGNOFF OPEN. Every check passed except `liberty`, whose only failures are cells that stand in `signoff/pending`, so the release is not signed off. The run took about 6 minutes on eight cores shared with other runs (liberty 3 s, reference 6 s, logic 104 s, arcs 235 s).
 
-The libraries come from three builds, all in `reports/release.md`:
+The input pins and leakage of the libraries come from three builds, all in `reports/release.md`, and the output pins of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 from `make outputs` (`reports/outputs.md`):
 - Both clock histories: the four typical corners (typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C, typ_1p20V_m40C), the four slow and fast ones (slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C, fast_1p65V_125C; `make release-new`), and slow_1p08V_125C.
 - The single-history decks: the other five shipped corners. typ_1p50V_25C, typ_1p20V_25C and slow_1p35V_125C come from the build of 94aa660, and fast_1p32V_m40C and fast_1p65V_m40C from a later session. Each stands pending as `flow:cells:CORNER/histories`.
 
@@ -22,16 +22,16 @@ A first whole run in the same session, before the leakage hold was lengthened fr
 
 The leakage of the four new corners was measured again with the 2 ms hold, and these libraries carry it. The other ten libraries keep their leakage from 2 us; `arcs` passes on it.
 
-The kit median of our delays and slews against the kit's tables, the figure that `signoff` gates at 10 %, and of the constraints, which it reports only:
+The kit median of our delays and slews against the kit's tables, the figure that `signoff` gates at 10 %, and of the constraints, which it reports only. The column before gives the median of the libraries whose output tables were taken with Q_N loaded like Q (issue 15's run). In this run sg13g2_dfrbp_2 is furthest from the kit, at 11.0 % to 12.0 % of its own entries.
 
-| corner | cells | delays and slews | constraints |
-|---|---|---|---|
-| typ_1p20V_25C | 6 | 6.82 % | 24.6 % |
-| typ_1p50V_25C | 6 | 7.71 % | 28.4 % |
-| slow_1p08V_125C | 5 | 6.61 % | 25.2 % |
-| slow_1p35V_125C | 6 | 6.95 % | 26.3 % |
-| fast_1p32V_m40C | 6 | 7.67 % | 26.7 % |
-| fast_1p65V_m40C | 6 | 7.59 % | 28.0 % |
+| corner | cells | delays and slews, before | delays and slews | constraints |
+|---|---|---|---|---|
+| typ_1p20V_25C | 6 | 6.82 % | 7.12 % | 24.6 % |
+| typ_1p50V_25C | 6 | 7.71 % | 7.96 % | 28.4 % |
+| slow_1p08V_125C | 5 | 6.61 % | 6.92 % | 25.2 % |
+| slow_1p35V_125C | 6 | 6.95 % | 7.22 % | 26.3 % |
+| fast_1p32V_m40C | 6 | 7.67 % | 7.94 % | 26.7 % |
+| fast_1p65V_m40C | 6 | 7.59 % | 7.89 % | 28.0 % |
 
 The six cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1. The four slow and fast corners leave out these (errors in both histories in `signoff/pending`):
 - slow_1p08V_m40C: both flip-flops whole, on their hold tables (+6.0 and +8.0 ps). Of sg13g2_sdfbbp_1, it leaves out the setups of D and SCD falling (+5.0 ps), the setup of SCE rising (+20.0 ps) and the two non-sequential tables (+7.0 and +6.0 ps).

@@ -4,15 +4,15 @@ Written by 'bin/alcorn verify sg13g2_dfrbp_1 typ_1p50V_125C' from 12 seeded off-
 
 | table | points | worst point | model (ns) | ngspice (ns) | error | verdict |
 |---|---|---|---|---|---|---|
-| CLK-Q-fall delay | 12 | 1.59347 ns, 0.00412174 pF | 0.2986 | 0.2998 | -0.42 % | pass |
-| CLK-Q-fall slew | 12 | 2.20116 ns, 0.00942461 pF | 0.0340 | 0.0339 | +0.35 % | pass |
-| CLK-Q-rise delay | 12 | 1.59347 ns, 0.00412174 pF | 0.3149 | 0.3162 | -0.39 % | pass |
-| CLK-Q-rise slew | 12 | 1.59347 ns, 0.00412174 pF | 0.0279 | 0.0276 | +1.01 % | pass |
+| CLK-Q-fall delay | 12 | 1.59347 ns, 0.00412174 pF | 0.3003 | 0.3019 | -0.52 % | pass |
+| CLK-Q-fall slew | 12 | 0.38276 ns, 0.0139742 pF | 0.0451 | 0.0450 | +0.19 % | pass |
+| CLK-Q-rise delay | 12 | 1.59347 ns, 0.00412174 pF | 0.3183 | 0.3201 | -0.56 % | pass |
+| CLK-Q-rise slew | 12 | 0.772318 ns, 0.00416662 pF | 0.0275 | 0.0273 | +0.81 % | pass |
 | CLK-Q_N-fall delay | 12 | 1.59347 ns, 0.00412174 pF | 0.2864 | 0.2885 | -0.74 % | pass |
-| CLK-Q_N-fall slew | 12 | 1.59347 ns, 0.00412174 pF | 0.0457 | 0.0464 | -1.34 % | pass |
+| CLK-Q_N-fall slew | 12 | 1.59347 ns, 0.00412174 pF | 0.0455 | 0.0462 | -1.65 % | pass |
 | CLK-Q_N-rise delay | 12 | 0.772318 ns, 0.00416662 pF | 0.2295 | 0.2310 | -0.63 % | pass |
-| CLK-Q_N-rise slew | 12 | 0.772318 ns, 0.00416662 pF | 0.0353 | 0.0356 | -1.01 % | pass |
-| RESET_B-Q-fall delay | 12 | 1.59347 ns, 0.00412174 pF | 0.5156 | 0.5175 | -0.36 % | pass |
-| RESET_B-Q-fall slew | 12 | 0.38276 ns, 0.0139742 pF | 0.0447 | 0.0445 | +0.27 % | pass |
+| CLK-Q_N-rise slew | 12 | 0.772318 ns, 0.00416662 pF | 0.0351 | 0.0356 | -1.44 % | pass |
+| RESET_B-Q-fall delay | 12 | 0.772318 ns, 0.00416662 pF | 0.4060 | 0.4077 | -0.42 % | pass |
+| RESET_B-Q-fall slew | 12 | 2.20116 ns, 0.00942461 pF | 0.0348 | 0.0347 | +0.32 % | pass |
 | RESET_B-Q_N-rise delay | 12 | 0.772318 ns, 0.00416662 pF | 0.3790 | 0.3810 | -0.52 % | pass |
-| RESET_B-Q_N-rise slew | 12 | 1.59347 ns, 0.00412174 pF | 0.0386 | 0.0389 | -0.90 % | pass |
+| RESET_B-Q_N-rise slew | 12 | 1.59347 ns, 0.00412174 pF | 0.0384 | 0.0389 | -1.28 % | pass |
