@@ -239,7 +239,7 @@ proc alcorn::cmd::outputs {corner args} {
         lassign [alcorn::verify::unseen $cellname $corner $alone] misses rows count
         set minutes 0.0
         foreach part {clock clear clear_preset probe probe_preset} {
-            foreach {name value} [alcorn::char::cpu [file join [file dirname $path]]] {
+            foreach {name value} [alcorn::char::cpu [file dirname $path]] {
                 if {$name eq $part} {
                     set minutes [expr {$minutes + $value}]
                 }
