@@ -238,11 +238,9 @@ proc alcorn::cmd::outputs {corner args} {
         alcorn::writefile $alone $single
         lassign [alcorn::verify::unseen $cellname $corner $alone] misses rows count
         set minutes 0.0
-        foreach part {clock clear clear_preset probe probe_preset} {
-            foreach {name value} [alcorn::char::cpu [file dirname $path]] {
-                if {$name eq $part} {
-                    set minutes [expr {$minutes + $value}]
-                }
+        dict for {part value} [alcorn::char::cpu [file dirname $path]] {
+            if {$part in {clock clear clear_preset probe probe_preset}} {
+                set minutes [expr {$minutes + $value}]
             }
         }
         set checks [tcl::mathop::+ 0.0 {*}[dict values [alcorn::char::cpu [alcorn::path build verify $corner $cellname unseen]]]]

@@ -96,8 +96,11 @@ proc alcorn::playback::run {cellname corner labels workers} {
         set variant [dict replace $ctx netlist $netlist dir [file join $base $name]]
         dict set contexts $name $variant
         lappend dirs {*}[alcorn::char::clockjobs $variant]
-        set every [alcorn::char::sides $variant]
-        lappend dirs {*}[alcorn::char::clearjobs $variant [dict create {*}[concat {*}[lmap output [dict get $ctx cell outputs] {list $output $every}]]]]
+        set chosen {}
+        foreach output [dict get $ctx cell outputs] {
+            dict set chosen $output [alcorn::char::sides $variant]
+        }
+        lappend dirs {*}[alcorn::char::clearjobs $variant $chosen]
     }
     alcorn::jobs::run $dirs $workers
 
