@@ -11,7 +11,7 @@ ALCORN = bin/alcorn
 RELEASE_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_lgcp_1
 SHIPPED = typ_1p50V_25C typ_1p20V_25C slow_1p35V_125C fast_1p65V_m40C slow_1p08V_125C fast_1p32V_m40C
 
-.PHONY: setup test sample corners extract check char liberty verify signoff release release-new release-signoff release-mapping quiet histories inversion inversion-check outputs release-paths
+.PHONY: setup test sample corners extract check char liberty verify signoff release release-new release-signoff release-mapping quiet histories inversion inversion-check outputs rebuild release-paths
 
 setup:
 	sh .ci/setup
@@ -168,6 +168,22 @@ outputs: corners extract check
 	for corner in $(OUTPUT_CORNERS); do \
 	  if $(ALCORN) outputs $$corner --cells '$(OUTPUT_CELLS)'; then \
 	    cp build/outputs/$$corner/sg13g2_alcorn_$$corner.lib liberty/; \
+	  else failed=1; fi; \
+	done; \
+	exit $$failed
+
+# The constraint tables whose clocked decks write the stored value over
+# the other one (every latch table, the recovery and removal of the
+# flip-flops' clear and preset), written again into the committed library
+# and checked there. REBUILD_CORNERS runs a lane; each library is copied
+# into liberty/ only when every table of it passes our own check.
+REBUILD_CELLS = sg13g2_dfrbp_1 sg13g2_dfrbp_2 sg13g2_sdfbbp_1 sg13g2_dlhq_1 sg13g2_dllrq_1
+REBUILD_CORNERS = $(SHIPPED) $(NEW)
+rebuild: corners extract check
+	failed=0; \
+	for corner in $(REBUILD_CORNERS); do \
+	  if $(ALCORN) rebuild $$corner --cells '$(REBUILD_CELLS)'; then \
+	    cp build/rebuild/$$corner/sg13g2_alcorn_$$corner.lib liberty/; \
 	  else failed=1; fi; \
 	done; \
 	exit $$failed

@@ -341,15 +341,20 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
             set open [alcorn::latch::openlevel $cell]
             set clockedges [concat [cycle $open $fast] \
                 [list [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]]]
+            # The latch opens on the other value and closes on it; D moves
+            # while it is closed, so its opening writes the stored value
+            # over the other one. The clear likewise clears a 1 while the
+            # latch is closed and is held through its opening.
             if {$pin eq $data} {
-                set specs [list [list $clock $open $clockedges] [list $data $stored [list $moving]]]
+                set written [list $moved [expr {$stored ? "rise" : "fall"}] $fast]
+                set specs [list [list $clock $open $clockedges] [list $data [expr {!$stored}] [list $written $moving]]]
                 if {$clear ne {}} {
                     lappend specs [list $clear 1 {}]
                 }
                 set iq $stored
             } else {
-                # the clear held through the cycle, with D high
-                set specs [list [list $clock $open $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
+                set specs [list [list $clock $open $clockedges] [list $data 1 {}] \
+                    [list $clear 1 [list [list $moved fall $fast] $moving]]]
                 set iq 0
             }
             if {$rule eq "latch_setup"} {
@@ -370,9 +375,10 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
         default {
             set clockedges [concat [cycle 0 $fast] [list $clocking]]
             if {$pin eq [dict get $cell preset]} {
-                # the preset held through the cycle, with D low
+                # The cycle's rise stores the low D, and the preset sets Q
+                # over it while the clock is high and is held from then on.
                 set specs [list [list $clock 0 $clockedges] [list $data 0 {}] \
-                    [list $clear 0 $release] [list $pin 0 [list $moving]]]
+                    [list $clear 0 $release] [list $pin 1 [list [list $moved fall $fast] $moving]]]
                 set iq 1
             } elseif {$pin ne $clear} {
                 # The mux output follows the pin, or inverts it in an
@@ -395,8 +401,10 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
                 }
                 set iq $stored
             } else {
-                # the clear held through the cycle, with D high
-                set specs [list [list $clock 0 $clockedges] [list $data 1 {}] [list $clear 0 [list $moving]]]
+                # the cycle's rise stores the high D, and the clear clears
+                # it while the clock is high and is held from then on
+                set specs [list [list $clock 0 $clockedges] [list $data 1 {}] \
+                    [list $clear 1 [list [list $moved fall $fast] $moving]]]
                 set iq 0
             }
         }

@@ -11,6 +11,8 @@ namespace eval alcorn {
         release  {CORNER --cells CELLS [--jobs N] [--hosts FILE] [--from CORNER] [--assemble 0|1] [--output FILE]}
         outputs  {CORNER [--cells CELLS] [--library FILE] [--output FILE] [--jobs N]}
         outputsummary {--corners CORNERS [--report FILE]}
+        rebuild  {CORNER [--cells CELLS] [--library FILE] [--output FILE] [--jobs N]}
+        rebuildsummary {--corners CORNERS [--report FILE]}
         summary  {[--corners CORNERS] [--cells CELLS] [--report FILE]}
         liberty  {CORNER [--cells CELLS] [--output FILE] [--leave-out TYPES]}
         refine   {CELL CORNER [--tables TABLES] [--jobs N] [--hosts FILE]}

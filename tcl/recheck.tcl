@@ -184,15 +184,19 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew {history clocked}} {
         latch {
             set closing [list edge [expr {-$rc / 2}] 0 [alcorn::latch::closing $cell] $clockslew]
             set open [alcorn::latch::openlevel $cell]
+            # D takes the stored value while the latch is closed, so the
+            # cycle writes it over the other one; the clear clears a 1
             if {$pin eq $data} {
-                set sources [list [list $clock $open [cycle $open $fast] [list $closing]] [list $data $stored {} [list $moving]]]
+                set written [list [list $turn [expr {$stored ? "rise" : "fall"}] $fast]]
+                set sources [list [list $clock $open [cycle $open $fast] [list $closing]] \
+                    [list $data [expr {!$stored}] $written [list $moving]]]
                 if {$clear ne {}} {
                     lappend sources [list $clear 1 {} {}]
                 }
                 set iq $stored
             } else {
                 set sources [list [list $clock $open [cycle $open $fast] [list $closing]] [list $data 1 {} {}] \
-                    [list $clear 0 {} [list $moving]]]
+                    [list $clear 1 [list [list $turn fall $fast]] [list $moving]]]
                 set iq 0
             }
             if {[dict get $table rule] eq "latch_setup"} {
@@ -209,13 +213,14 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew {history clocked}} {
                 set trigger [expr {[dict get $table rule] eq "latch_setup" ? [list $pin $edge] : [list $related rise]}]
                 set iq 1
             } elseif {$pin eq $preset} {
-                # the preset moves with D low, from the preset 1
+                # the cycle stores the low D and the preset sets Q over it
                 set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking]] [list $data 0 {} {}] \
-                    [list $clear 0 $release {}] [list $pin 0 {} [list $moving]]]
+                    [list $clear 0 $release {}] [list $pin 1 [list [list $turn fall $fast]] [list $moving]]]
                 set iq 1
             } elseif {$pin eq $clear} {
+                # the cycle stores the high D and the clear clears it
                 set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking]] [list $data 1 {} {}] \
-                    [list $clear 0 {} [list $moving]]]
+                    [list $clear 1 [list [list $turn fall $fast]] [list $moving]]]
                 set iq 0
             } else {
                 # The mux output follows the pin, or inverts it in an

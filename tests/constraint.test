@@ -23,24 +23,37 @@ proc last {built node off} {
     lindex [chartest::crossings $points 0.75] end
 }
 
-# What a staged trial stores before its trial clock edge (the value of the
-# edge before it, or the reset 0) and what the trial edge stores: a clock
-# rise stores D unless RESET_B is low. The preparing deck and the shifted
-# trial deck are read as one waveform.
-proc story {built off} {
+# What a staged trial stores, event by event: a clock rise stores D unless
+# RESET_B is low, and RESET_B falling stores 0. The preparing deck and the
+# shifted trial deck are read as one waveform; the last value is the trial
+# edge's. With CLEARS 0 the clock's rises alone are read.
+proc values {built off {clears 1}} {
     set prep [dict get $built prep]
     set deck [dict get $built deck]
     set tc [centre $built $off]
     set clock [chartest::joined $prep $deck CLK $off $tc]
     set data [chartest::joined $prep $deck D $off $tc]
     set clear [chartest::joined $prep $deck RESET_B $off $tc]
-    set values {}
+    set events {}
     foreach crossing [chartest::crossings $clock 0.75] {
         lassign $crossing time edge
         if {$edge eq "rise"} {
-            lappend values [expr {[chartest::at $clear $time] < 0.75 ? 0 : [chartest::at $data $time] > 0.75}]
+            lappend events [list $time [expr {[chartest::at $clear $time] < 0.75 ? 0 : [chartest::at $data $time] > 0.75}]]
         }
     }
+    foreach crossing [expr {$clears ? [chartest::crossings $clear 0.75] : {}}] {
+        lassign $crossing time edge
+        if {$edge eq "fall"} {
+            lappend events [list $time 0]
+        }
+    }
+    lmap event [lsort -real -index 0 $events] {lindex $event 1}
+}
+
+# The value stored before the trial edge (the reset 0 when none) and the
+# value the trial edge stores
+proc story {built off} {
+    set values [values $built $off]
     set stored [expr {[llength $values] > 1 ? [lindex $values end-1] : 0}]
     list $stored [lindex $values end]
 }
@@ -78,6 +91,15 @@ test deck-2 {the stored value before the trial and the value a relaxed trial sto
         list [dict get $table stored] [dict get $table expect] [story $built 1e-9]
     }
 } -result {setup_rise {0 1 {0 1}} setup_fall {1 0 {1 0}} hold_rise {1 0 {1 0}} hold_fall {0 1 {0 1}} recovery_rise {0 1 {0 1}} removal_rise {0 0 {0 0}}}
+
+# A removal or recovery trial keeps or loses a 0 that the clear wrote over
+# the 1 which the cycle's rise stored.
+test deck-5 {the clear tables' cycle stores 1 and clears it before the trial} -body {
+    set ctx [chartest::context $scratch]
+    lmap name {recovery_rise removal_rise} {
+        values [alcorn::constraint::deck $ctx [dict get $tables $name] 18.6e-12 18.6e-12] 1e-9
+    }
+} -result {{1 0 1} {1 0 0}}
 
 # For every table and offset the preparing edges end 0.3 ns before READY,
 # both trial edges start 0.3 ns after it at the earliest, the later of
@@ -200,7 +222,7 @@ test pulsedeck-1 {pulses are off wide, and the clock edge of each deck stores D 
         set built [alcorn::constraint::pulsedeck $ctx $pin $level 18.6e-12 2e-9]
         set points [chartest::joined [dict get $built prep] [dict get $built deck] $node $off]
         lassign [lrange [chartest::crossings $points 0.75] end-1 end] first second
-        lappend result [lindex $first 1] [format %.4g [expr {([lindex $second 0] - [lindex $first 0]) * 1e12}]] [lindex [story $built $off] 1]
+        lappend result [lindex $first 1] [format %.4g [expr {([lindex $second 0] - [lindex $first 0]) * 1e12}]] [lindex [values $built $off 0] end]
     }
     set result
 } -result {rise 87 1 fall 87 1 fall 87 1}
@@ -727,7 +749,7 @@ test staged-4 {the trial tran line runs an operating point on the saved state} -
 } -result {1 0 1}
 
 # CLEANUP
-foreach name {centre last story shape toy decided removalrun prepared ran directdeck simulated verdicts judgements flat stepped finished misses bowl} {
+foreach name {centre last values story shape toy decided removalrun prepared ran directdeck simulated verdicts judgements flat stepped finished misses bowl} {
     rename $name {}
 }
 chartest::cleanup

@@ -247,13 +247,13 @@ test reset-4a {the release deck holds the latch open with D high and raises RESE
         [alcorn::latch::releasewhen $reset] [alcorn::latch::kinds $cell]
 } -result {{{VGATE_N GATE_N 0 PWL(0 0.0)} {VD D 0 PWL(0 1.5)} {VRESET_B RESET_B 0 PWL(0 0.0 5e-10 0.0 5.31e-10 1.5)}} {{RESET_B rise 1 rise 0.5e-9 5.531e-9}} 5.531e-09 {enable GATE_N data D release RESET_B} rise {D&!GATE_N {D == 1'b1 && GATE_N == 1'b0}} {enable GATE data D}}
 
-test reset-5 {a clear trial starts cleared with D high, a D trial with RESET_B held high} -body {
+test reset-5 {a clear trial clears the stored 1 in its cycle, a D trial writes D over the other value with RESET_B high} -body {
     set tables [alcorn::constraint::tables $reset]
     lmap name {setup_rise recovery_rise} {
         set deck [dict get [alcorn::constraint::deck $resetctx [dict get $tables $name] 18.6e-12 18.6e-12] prep]
         lsearch -all -inline -glob [split $deck \n] {V[DR]* PWL*}
     }
-} -result {{{VD D 0 PWL(0 0.0)} {VRESET_B RESET_B 0 PWL(0 1.5)}} {{VD D 0 PWL(0 1.5)} {VRESET_B RESET_B 0 PWL(0 0.0)}}}
+} -result {{{VD D 0 PWL(0 1.5 2e-09 1.5 2.031e-09 0.0)} {VRESET_B RESET_B 0 PWL(0 1.5)}} {{VD D 0 PWL(0 1.5)} {VRESET_B RESET_B 0 PWL(0 1.5 2e-09 1.5 2.031e-09 0.0)}}}
 
 test reset-6 {the quiet states of each pin, the clear held high for the others} -body {
     lmap pin {GATE_N D RESET_B} {alcorn::power::quiet $reset $pin}

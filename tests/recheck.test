@@ -110,6 +110,29 @@ test quiet-count {the survey reaches the views, the preset, the non-sequential t
     lmap cellname {sg13g2_dllrq_1 sg13g2_sdfbbp_1} {lindex [survey $cellname] 2}
 } -result {8 32}
 
+# The pin that the cycle writes with, as {pin start {dir ...} inside}: its
+# level at the operating point, its preparing edges, and whether each of
+# them lies between the clock's two preparing edges
+proc written {cellname name history} {
+    set ctx [chartest::corner $cellname slow_1p08V_125C]
+    set cell [dict get $ctx cell]
+    set table [dict get [alcorn::constraint::tables $cell] $name]
+    set sources [dict get [alcorn::recheck::sources $ctx $table 2.5074e-9 2.5074e-9 $history] sources]
+    set pin [expr {[dict get $table pin] eq [dict get $cell data] ? [dict get $cell data] : [dict get $table pin]}]
+    set clock [lindex $sources [lsearch -index 0 $sources [dict get $cell clock]] 2]
+    set source [lindex $sources [lsearch -index 0 $sources $pin]]
+    list $pin [lindex $source 1] [lmap edge [lindex $source 2] {
+        list [lindex $edge 1] [expr {[lindex $edge 0] > [lindex $clock 0 0] && [lindex $edge 0] < [lindex $clock 1 0]}]
+    }]
+}
+
+test written-1 {the check's cycle writes the stored value over the other one; from rest the pin stands at it} -body {
+    lmap {cellname name} {sg13g2_dlhq_1 hold_fall sg13g2_dlhq_1 setup_rise sg13g2_dllrq_1 removal_rise sg13g2_dfrbp_1 recovery_rise
+            sg13g2_dfrbp_1 removal_rise sg13g2_sdfbbp_1 removal_rise_SET_B} {
+        list [written $cellname $name clocked] [written $cellname $name rest]
+    }
+} -result {{{D 0 {{rise 1}}} {D 1 {}}} {{D 1 {{fall 1}}} {D 0 {}}} {{RESET_B 1 {{fall 1}}} {RESET_B 0 {}}} {{RESET_B 1 {{fall 1}}} {RESET_B 0 {}}} {{RESET_B 1 {{fall 1}}} {RESET_B 0 {}}} {{SET_B 1 {{fall 1}}} {SET_B 0 {}}}}
+
 proc shortdeck {cellname name quiet} {
     set ctx [chartest::corner $cellname slow_1p08V_125C]
     set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] $name]
@@ -441,7 +464,7 @@ test ownpulses-2 {a missing table, slew list, template or cell, a garbled value 
 } -match glob -result {{*nofall.lib: no fall_constraint of the min_pulse_width of sg13g2_lgcp_1 CLK} {*gate.lib: no slews to read the CLK_low table at} {*notemplate.lib: no index_1 of template pulse_3_0} {*nocell.lib: no cell sg13g2_dlhq_1} {*garbled.lib: 'x' in the rise_constraint of sg13g2_lgcp_1 CLK is not a number} {*gate.lib: slew 1.5 lies outside the CLK_high table}}
 
 # CLEANUP
-foreach name {ramps clockquiet survey shortdeck replay recorded replayed toyjob holdjob gatelib} {
+foreach name {ramps clockquiet survey written shortdeck replay recorded replayed toyjob holdjob gatelib} {
     rename $name {}
 }
 chartest::cleanup
