@@ -150,6 +150,16 @@ proc alcorn::outputs::without {text cellname source} {
     return [join [lreplace $lines $start $end] \n]
 }
 
+# The library TEXT with the cell CELLNAME alone
+proc alcorn::outputs::alone {text cellname source} {
+    foreach other [lmap {whole name} [regexp -all -inline -line {^  cell \((\S+)\) \{$} $text] {set name}] {
+        if {$other ne $cellname} {
+            set text [without $text $other $source]
+        }
+    }
+    return $text
+}
+
 # The first line with COMMAND named beside the one that wrote the rest
 proc alcorn::outputs::stamp {text command source} {
     set lines [split $text \n]
@@ -229,13 +239,7 @@ proc alcorn::cmd::outputs {corner args} {
 
         # the unseen points on a library of the cell alone
         set alone [file join $dir $cellname.lib]
-        set single $text
-        foreach other [lmap {whole name} [regexp -all -inline -line {^  cell \((\S+)\) \{$} $text] {set name}] {
-            if {$other ne $cellname} {
-                set single [alcorn::outputs::without $single $other $library]
-            }
-        }
-        alcorn::writefile $alone $single
+        alcorn::writefile $alone [alcorn::outputs::alone $text $cellname $library]
         lassign [alcorn::verify::unseen $cellname $corner $alone] misses rows count
         set minutes 0.0
         dict for {part value} [alcorn::char::cpu [file dirname $path]] {

@@ -294,13 +294,7 @@ proc alcorn::cmd::rebuild {corner args} {
 
         # the chosen tables on a library of the cell alone
         set alone [file join $dir $cellname.lib]
-        set single $spliced
-        foreach other [lmap {whole name} [regexp -all -inline -line {^  cell \((\S+)\) \{$} $spliced] {set name}] {
-            if {$other ne $cellname} {
-                set single [alcorn::outputs::without $single $other $library]
-            }
-        }
-        alcorn::writefile $alone $single
+        alcorn::writefile $alone [alcorn::outputs::alone $spliced $cellname $library]
         lassign [alcorn::verify::constraints $cellname $corner $alone $jobs 0 0 $names] misses rows
         set checks [tcl::mathop::+ 0.0 {*}[dict values [alcorn::char::cpu [alcorn::path build verify $corner $cellname constraints]]]]
         set missed [lsearch -all -inline $rows {*| FAIL |}]
