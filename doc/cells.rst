@@ -193,12 +193,16 @@ the cycle at 1 ns and 3 ns with the other inputs at 2 ns, the check at
 1 ns and 2.6 ns with the other inputs at 1.8 ns, and both end the cycle
 exactly 5 ns before the first trial ramp.
 
-- Flip-flops: CLK rises with D at the stored value and falls last.
-  Recovery and removal hold RESET_B (or SET_B) low through the cycle with
-  D high (low), and the non-sequential tables hold both low.
-- Latches: the enable closes on the stored value and opens last, so the
-  latch is open for 5 ns before it closes at the trial. The recovery and
-  removal of sg13g2_dllrq_1 hold RESET_B low through the cycle.
+- Flip-flops: CLK rises with D at the stored value and falls last. For
+  recovery and removal CLK rises with D high (low), RESET_B (SET_B) falls
+  while CLK is high and clears (sets) the stored value, and it stays low
+  to the trial. The non-sequential tables hold both low.
+- Latches: the enable closes on the other value, D moves to the stored
+  value while the latch is closed, and the enable opens last, so the
+  opening writes the stored value over the other one and the latch is
+  open for 5 ns before it closes at the trial. For the recovery and
+  removal of sg13g2_dllrq_1 the latch closes on a 1 with D high, and
+  RESET_B falls while it is closed and stays low to the trial.
 - Clock gate: CLK rises with GATE at its level and falls last.
 - A pulse of the clock or enable can show only a value that D took after
   the cycle's last edge, because that edge stores D. Before a low CLK
@@ -207,6 +211,22 @@ exactly 5 ns before the first trial ramp.
   against the stored value, D (GATE) therefore moves 0.5 ns after the
   clock's return (0.6 ns in the check). ``tests/quiet.test`` names exactly
   these decks.
+
+A value that was written over its opposite leaves the middle nodes of the
+clocked inverters' stacks elsewhere than a value that was only held. At
+slow_1p08V_m40C two of them in sg13g2_dlhq_1 sit 0.27 and 0.44 V away
+after a write and do not return within the phase. A running design
+writes, so the clocked history does too. The flip-flops' hold decks move
+D while CLK is high, so their master writes at the cycle's fall, and in
+their setup decks the trial's own D edge writes the master.
+
+At slow_1p08V_m40C and slews of 2.2 and 0.42 ns, the library gives
+-466.2 ps for the hold of D falling of sg13g2_dlhq_1 and -265.5 ps for
+the removal of SET_B of sg13g2_sdfbbp_1 (``make rebuild``,
+``reports/rebuild.md``). A deck of ``tests/railjudged.test`` that writes
+the value with its own timing finds the boundaries at -463.8 ps and
+-263.3 ps, so both tables are 2 to 2.5 ps early, inside the 5 ps of our
+own check.
 
 The rest history starts the same trial from the operating point, with
 every input at the level that the cycle leaves. The storage nets of the

@@ -527,6 +527,12 @@ Findings after the release
      - Stated under Library conditions in the README, Pass rules in the
        cell notes, and in the inversion report.
      - documents only
+   * - 36
+     - Latch holds and flip-flop removals passed at offsets where a value
+       written over its opposite is lost, as no deck wrote one.
+     - high
+     - The clocked cycle writes the stored value; the tables were rebuilt.
+     - railjudged.test; our own check
 
 Measured figures
 ----------------

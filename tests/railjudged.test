@@ -45,6 +45,34 @@ set cases {
         written {levels {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1}
             edges {{RESET_B rise} {SET_B fall} {CLK rise} {CLK fall}}}
     }
+    dllrq_hold_slow {
+        cell sg13g2_dllrq_1 netlist {latch sg13g2_dllrq_1.spice} corner slow_1p08V_m40C table hold_rise
+        pin D edge rise clock GATE_N clockedge rise slews {2.2 0.42} output Q keep 0
+        levels {GATE_N 0 D 0 RESET_B 1}
+        cycle {{GATE_N rise} {GATE_N fall}}
+        written {levels {GATE_N 0 D 1 RESET_B 1} edges {{GATE_N rise} {D fall} {GATE_N fall}}}
+    }
+    dlhq_hold_small {
+        cell sg13g2_dlhq_1 netlist {latch sg13g2_dlhq_1.spice} corner slow_1p08V_m40C table hold_fall
+        pin D edge fall clock GATE clockedge fall slews {0.05 0.05} output Q keep 1
+        levels {GATE 1 D 1}
+        cycle {{GATE fall} {GATE rise}}
+        written {levels {GATE 1 D 0} edges {{GATE fall} {D rise} {GATE rise}}}
+    }
+    dlhq_hold_typ {
+        cell sg13g2_dlhq_1 netlist {latch sg13g2_dlhq_1.spice} corner typ_1p20V_25C table hold_fall
+        pin D edge fall clock GATE clockedge fall slews {2.2 0.42} output Q keep 1
+        levels {GATE 1 D 1}
+        cycle {{GATE fall} {GATE rise}}
+        written {levels {GATE 1 D 0} edges {{GATE fall} {D rise} {GATE rise}}}
+    }
+    sdfbbp_reset_small {
+        cell sg13g2_sdfbbp_1 netlist {scan sg13g2_sdfbbp_1.spice} corner slow_1p08V_m40C table removal_rise
+        pin RESET_B edge rise clock CLK clockedge rise slews {0.05 0.05} output Q keep 0
+        levels {CLK 0 D 1 RESET_B 0 SCD 0 SCE 0 SET_B 1}
+        cycle {{CLK rise} {CLK fall}}
+        written {levels {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} edges {{CLK rise} {RESET_B fall} {CLK fall}}}
+    }
     dfrbp_removal_slow {
         cell sg13g2_dfrbp_1 netlist {char sg13g2_dfrbp_1.spice} corner slow_1p35V_m40C table removal_rise
         pin RESET_B edge rise clock CLK clockedge rise slews {0.05 0.05} output Q keep 0
@@ -292,6 +320,47 @@ proc verdict {name history} {
     return $text
 }
 
+# DIRECT BOUNDARY
+# The least offset at which the output keeps its level, bisected to
+# 0.5 ps from a bracket of 30 ps either side of the library's value; a
+# bracket that does not hold fails. Hold and removal pass on the late side.
+proc boundary {name history} {
+    global cases corners scratch
+    set case [dict get $cases $name]
+    set vdd [dict get $corners [dict get $case corner] vdd]
+    set rail [expr {[dict get $case keep] * $vdd}]
+    set library [libraryvalue $case [file join $scratch $name]]
+    set kept [list apply {{name case history rail vdd off} {
+        set dir [file join $::scratch $name bisect $history [format %.6f $off]]
+        set figures [simulate $dir $case $history $off]
+        expr {abs([dict get $figures judged] - $rail) <= 0.1 * $vdd && abs([dict get $figures late] - $rail) <= 0.1 * $vdd}
+    }} $name $case $history $rail $vdd]
+    set low [expr {$library - 30e-3}]
+    set high [expr {$library + 30e-3}]
+    if {[{*}$kept $low] || ![{*}$kept $high]} {
+        alcorn::fail "$name $history: the bracket of 30 ps around the library's [format %.1f [expr {1e3 * $library}]] ps does not hold"
+    }
+    while {$high - $low > 0.5e-3} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$kept $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [list $library $high]
+}
+
+# Whether the boundary lies within the 5 ps of our own constraint check,
+# else both figures
+proc within {name history} {
+    lassign [boundary $name $history] library direct
+    if {abs($library - $direct) <= 5e-3 + 1e-9} {
+        return within
+    }
+    format "library %.1f ps, direct %.1f ps" [expr {1e3 * $library}] [expr {1e3 * $direct}]
+}
+
 # INPUTS
 # The output must stand at the kept level when the trial starts, and in
 # the written history must have stood at the other one before.
@@ -370,8 +439,48 @@ test railjudged-13 {sg13g2_dfrbp_1 at slow_1p35V_m40C keeps Q at 0 at its remova
     verdict dfrbp_removal_slow written
 } -result kept
 
+# BOUNDARIES AFTER A WRITE
+# The trials above judge the library's value itself; the specification
+# allows 5 ps. Bisected on the decks of this file: -463.75 ps against the
+# library's -466.2 ps for sg13g2_dlhq_1, -263.28 ps against -265.5 ps for
+# sg13g2_sdfbbp_1 at slow_1p08V_m40C, -47.66 ps against -51.4 ps for
+# sg13g2_sdfbbp_1 at typ_1p20V_25C from rest, and for sg13g2_dfrbp_1 from
+# rest -123.75 ps against -125.5 ps.
+test railjudged-14 {sg13g2_dlhq_1 at slow_1p08V_m40C, after a write: the hold of D falling lies within 5 ps of the library} -body {
+    within dlhq_hold_slow written
+} -result within
+
+test railjudged-15 {sg13g2_sdfbbp_1 at slow_1p08V_m40C, after a preset from 0: the removal of SET_B lies within 5 ps of the library} -body {
+    within sdfbbp_removal_slow written
+} -result within
+
+test railjudged-16 {sg13g2_sdfbbp_1 at typ_1p20V_25C, from rest: the removal of SET_B lies within 5 ps of the library} -body {
+    within sdfbbp_removal_typ rest
+} -result within
+
+test railjudged-17 {sg13g2_dfrbp_1 at slow_1p35V_m40C, from rest: the removal of RESET_B lies within 5 ps of the library} -body {
+    within dfrbp_removal_slow rest
+} -result within
+
+# The other cases of the issue, after a write
+test railjudged-18 {sg13g2_dllrq_1 at slow_1p08V_m40C, after a write: the hold of D rising (2.2/0.42 ns) lies within 5 ps of the library} -body {
+    within dllrq_hold_slow written
+} -result within
+
+test railjudged-19 {sg13g2_dlhq_1 at slow_1p08V_m40C, after a write: the hold of D falling (0.05/0.05 ns) lies within 5 ps of the library} -body {
+    within dlhq_hold_small written
+} -result within
+
+test railjudged-20 {sg13g2_dlhq_1 at typ_1p20V_25C, after a write: the hold of D falling (2.2/0.42 ns) lies within 5 ps of the library} -body {
+    within dlhq_hold_typ written
+} -result within
+
+test railjudged-21 {sg13g2_sdfbbp_1 at slow_1p08V_m40C, after a clear from 1: the removal of RESET_B (0.05/0.05 ns) lies within 5 ps of the library} -body {
+    within sdfbbp_reset_small written
+} -result within
+
 # CLEANUP
-foreach name {ramp ns preparing timeline pwl deck measures simulate libraryvalue trial verdict} {
+foreach name {ramp ns preparing timeline pwl deck measures simulate libraryvalue trial verdict boundary within} {
     rename $name {}
 }
 file delete -force $scratch
