@@ -341,10 +341,10 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
             set open [alcorn::latch::openlevel $cell]
             set clockedges [concat [cycle $open $fast] \
                 [list [list [format "tc-%.6g" [expr {$rc / 2}]] [alcorn::latch::closing $cell] $clockslew]]]
-            # The latch opens on the other value and closes on it; D moves
-            # while it is closed, so its opening writes the stored value
-            # over the other one. The clear likewise clears a 1 while the
-            # latch is closed and is held through its opening.
+            # The latch starts open on the other value and closes on it.
+            # D moves while it is closed, so the opening writes the stored
+            # value over the other one. The clear likewise clears a 1
+            # while the latch is closed and is held through the opening.
             if {$pin eq $data} {
                 set written [list $moved [expr {$stored ? "rise" : "fall"}] $fast]
                 set specs [list [list $clock $open $clockedges] [list $data [expr {!$stored}] [list $written $moving]]]
