@@ -919,10 +919,10 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
 
 # Per constraint and pulse-width table, the entries where the rest
 # history gave the larger value and the largest amount by which it did,
-# in ns
-proc alcorn::char::histories {ctx tables} {
+# in ns; with PULSES 0 the constraint tables alone
+proc alcorn::char::histories {ctx tables {pulses 1}} {
     set result {}
-    dict for {name dirs} [entryfolders $ctx $tables] {
+    dict for {name dirs} [entryfolders $ctx $tables $pulses] {
         set count 0
         set most 0.0
         foreach dir $dirs {
@@ -938,7 +938,7 @@ proc alcorn::char::histories {ctx tables} {
 }
 
 # The run folder of every constraint and pulse-width entry, by table
-proc alcorn::char::entryfolders {ctx tables} {
+proc alcorn::char::entryfolders {ctx tables {pulses 1}} {
     set folders {}
     dict for {name table} $tables {
         lassign [dict get $ctx grids $name] pinslews clockslews
@@ -948,8 +948,10 @@ proc alcorn::char::entryfolders {ctx tables} {
             }
         }
     }
-    dict for {name entries} [pulseentries $ctx] {
-        dict set folders $name [lmap entry $entries {lindex $entry 1}]
+    if {$pulses} {
+        dict for {name entries} [pulseentries $ctx] {
+            dict set folders $name [lmap entry $entries {lindex $entry 1}]
+        }
     }
     return $folders
 }

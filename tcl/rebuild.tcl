@@ -230,23 +230,7 @@ proc alcorn::rebuild::tables {cellname corner names references workers} {
     dict for {name table} $chosen {
         dict set result constraint $name [alcorn::char::constraintvalues $ctx $name]
     }
-    # entries where the rest history gave the larger value, and by how much
-    dict for {name table} $chosen {
-        lassign [dict get $ctx grids $name] pinslews clockslews
-        set count 0
-        set most 0.0
-        for {set i 0} {$i < [llength $pinslews]} {incr i} {
-            for {set j 0} {$j < [llength $clockslews]} {incr j} {
-                set entry [file join [dict get $ctx dir] $name e${i}_$j]
-                set larger [expr {1e9 * ([alcorn::char::entry $entry] - [alcorn::char::entry $entry clocked])}]
-                if {$larger > 0} {
-                    incr count
-                    set most [expr {max($most, $larger)}]
-                }
-            }
-        }
-        dict set result histories $name [list $count [expr {[llength $pinslews] * [llength $clockslews]}] $most]
-    }
+    dict set result histories [alcorn::char::histories $ctx $chosen 0]
     set minutes 0.0
     dict for {part value} [alcorn::char::cpu [dict get $ctx dir]] {
         if {$part in $names} {
