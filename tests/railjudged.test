@@ -20,7 +20,13 @@ set corners {
 # before the trial. The clocked history runs CYCLE from them, and the
 # written history runs its own edges from its own levels, so that the
 # cycle stores the kept value over the other one, as a running design
-# does. The output must keep its level KEEP through the trial.
+# does. The asserted history starts from the operating point with the
+# clock low and asserts the clear or preset as its last edge, with no
+# clock edge after it, as in a design whose clock is stopped. There the
+# operating point already holds the forced value; with a clock cycle that
+# first stored D, the removal boundary of both asserted cases came out
+# the same to 0.1 ps. The output must keep its level KEEP through the
+# trial.
 set cases {
     dlhq_hold_slow {
         cell sg13g2_dlhq_1 netlist {latch sg13g2_dlhq_1.spice} corner slow_1p08V_m40C table hold_fall
@@ -36,6 +42,7 @@ set cases {
         cycle {{CLK rise} {CLK fall}}
         written {levels {CLK 0 D 0 RESET_B 0 SCD 0 SCE 0 SET_B 1}
             edges {{RESET_B rise} {SET_B fall} {CLK rise} {CLK fall}}}
+        asserted {levels {CLK 0 D 0 RESET_B 1 SCD 0 SCE 0 SET_B 1} edges {{SET_B fall}}}
     }
     sdfbbp_removal_typ {
         cell sg13g2_sdfbbp_1 netlist {scan sg13g2_sdfbbp_1.spice} corner typ_1p20V_25C table removal_rise_SET_B
@@ -79,6 +86,7 @@ set cases {
         levels {CLK 0 D 1 RESET_B 0}
         cycle {{CLK rise} {CLK fall}}
         written {levels {CLK 0 D 1 RESET_B 1} edges {{CLK rise} {CLK fall} {RESET_B fall} {CLK rise} {CLK fall}}}
+        asserted {levels {CLK 0 D 1 RESET_B 1} edges {{RESET_B fall}}}
     }
 }
 
@@ -86,8 +94,9 @@ set cases {
 # Times in ns. Preparing edges take the clock slew, one after the other
 # with 2 ns between a ramp's end and the next one's start, and the last of
 # them is the clock's. From rest the first trial ramp starts 1 ns after
-# the operating point.
-set timing {first 1.0 phase 2.0 quiet 5.0 judged 2.0 late 6.0}
+# the operating point. The late asserted history waits LATER instead of
+# the quiet time.
+set timing {first 1.0 phase 2.0 quiet 5.0 later 80.0 judged 2.0 late 6.0}
 
 # A straight ramp from 20 % to 80 % in the slew
 proc ramp {slew} {
@@ -112,7 +121,15 @@ proc preparing {case history} {
             set levels [dict get $case written levels]
             set edges [dict get $case written edges]
         }
+        asserted - asserted_late {
+            set levels [dict get $case asserted levels]
+            set edges [dict get $case asserted edges]
+            set last [dict get $case pin]
+        }
         default {alcorn::fail "no history $history"}
+    }
+    if {![info exists last]} {
+        set last [dict get $case clock]
     }
     set rc [ramp [lindex [dict get $case slews] 1]]
     set begin $first
@@ -123,8 +140,8 @@ proc preparing {case history} {
         dict set reached [lindex $edge 0] [expr {[lindex $edge 1] eq "rise"}]
         set begin [expr {$begin + $rc + $phase}]
     }
-    if {[lindex $edges end 0] ne [dict get $case clock] || [lsort -stride 2 $reached] ne [lsort -stride 2 [dict get $case levels]]} {
-        alcorn::fail "the $history history of [dict get $case cell] does not end on its clock at the trial's levels"
+    if {[lindex $edges end 0] ne $last || [lsort -stride 2 $reached] ne [lsort -stride 2 [dict get $case levels]]} {
+        alcorn::fail "the $history history of [dict get $case cell] does not end on $last at the trial's levels"
     }
     return [list $levels $placed]
 }
@@ -138,6 +155,9 @@ proc timeline {case history off} {
     set rp [ramp $pinslew]
     set rc [ramp $clockslew]
     set edges [lindex [preparing $case $history] 1]
+    if {$history eq "asserted_late"} {
+        set quiet $later
+    }
     set start [expr {$edges eq {} ? $first : [lindex $edges end 2] + $rc + $quiet}]
     set clock [expr {$start + max($rp / 2 - $off, $rc / 2)}]
     set last [expr {max($clock + $off + $rp / 2, $clock + $rc / 2)}]
@@ -370,7 +390,7 @@ test railjudged-1 {every trial reads its library value, runs to its end and star
         set case [dict get $cases $name]
         set vdd [dict get $corners [dict get $case corner] vdd]
         set keep [dict get $case keep]
-        foreach history {clocked rest written} {
+        foreach history [concat {clocked rest written} [expr {[dict exists $case asserted] ? "asserted" : {}}]] {
             if {[catch {trial $name $history} figures]} {
                 lappend problems "$name $history: $figures"
                 continue
@@ -478,6 +498,29 @@ test railjudged-20 {sg13g2_dlhq_1 at typ_1p20V_25C, after a write: the hold of D
 test railjudged-21 {sg13g2_sdfbbp_1 at slow_1p08V_m40C, after a clear from 1: the removal of RESET_B (0.05/0.05 ns) lies within 5 ps of the library} -body {
     within sdfbbp_reset_small written
 } -result within
+
+# CLEAR OR PRESET WITH THE CLOCK STOPPED
+# Neither stated history ends on the clear or preset: the clocked one has
+# a clock edge after it, and the rest one holds it asserted for all time.
+test railjudged-22 {sg13g2_sdfbbp_1 at slow_1p08V_m40C keeps Q at 1 at its removal of SET_B (2.2/0.42 ns), SET_B asserted 5 ns before with CLK stopped low} -body {
+    verdict sdfbbp_removal_slow asserted
+} -result kept
+
+test railjudged-23 {sg13g2_sdfbbp_1 at slow_1p08V_m40C, SET_B asserted with CLK stopped low: the removal of SET_B lies within 5 ps of the library} -body {
+    within sdfbbp_removal_slow asserted
+} -result within
+
+test railjudged-24 {sg13g2_dfrbp_1 at slow_1p35V_m40C, RESET_B asserted with CLK stopped low: the removal of RESET_B (0.05/0.05 ns) lies within 5 ps of the library} -body {
+    within dfrbp_removal_slow asserted
+} -result within
+
+# The boundary moves later as the time from the clear or preset to the
+# check shrinks, so the 5 ns of the library covers every longer time.
+test railjudged-25 {sg13g2_sdfbbp_1 at slow_1p08V_m40C: 80 ns after SET_B was asserted the removal boundary lies no later than 5 ns after} -body {
+    lassign [boundary sdfbbp_removal_slow asserted] library five
+    lassign [boundary sdfbbp_removal_slow asserted_late] library eighty
+    expr {$eighty <= $five ? "no later" : [format "%.1f ps after 80 ns, %.1f ps after 5 ns" [expr {1e3 * $eighty}] [expr {1e3 * $five}]]}
+} -result {no later}
 
 # CLEANUP
 foreach name {ramp ns preparing timeline pwl deck measures simulate libraryvalue trial verdict boundary within} {
