@@ -771,12 +771,23 @@ proc alcorn::char::clearresults {ctx chosen {which clear}} {
 }
 
 # CONSTRAINT RESULTS
-# An entry's value, the larger of its two histories, or with CLOCKED the
-# clocked history's boundary alone
+# An entry's value, the largest over its histories; with CLOCKED the
+# clocked history's boundary where it was searched, with SEARCHED the
+# boundary of the history that the search took
 proc alcorn::char::entry {dir {which value}} {
     set path [file join $dir result.tcl]
     set result [alcorn::readfile $path]
+    if {$which eq "searched"} {
+        foreach key {searched clocked} {
+            if {[dict exists $result $key]} {
+                return [dict get $result $key]
+            }
+        }
+    }
     if {$which eq "clocked" && [dict exists $result clocked]} {
+        if {[dict exists $result first] && [dict get $result first] ne "clocked"} {
+            alcorn::fail "$path: the clocked history stepped out from the [dict get $result first] one, so it has no boundary of its own"
+        }
         return [dict get $result clocked]
     }
     if {![dict exists $result value]} {
@@ -917,16 +928,16 @@ proc alcorn::char::run {cellname corner {workers 0} {from {}} {refined all}} {
     return $path
 }
 
-# Per constraint and pulse-width table, the entries where the rest
-# history gave the larger value and the largest amount by which it did,
-# in ns; with PULSES 0 the constraint tables alone
+# Per constraint and pulse-width table, the entries where a history
+# other than the searched one gave the larger value and the largest
+# amount by which it did, in ns; with PULSES 0 the constraint tables alone
 proc alcorn::char::histories {ctx tables {pulses 1}} {
     set result {}
     dict for {name dirs} [entryfolders $ctx $tables $pulses] {
         set count 0
         set most 0.0
         foreach dir $dirs {
-            set larger [expr {1e9 * ([entry $dir] - [entry $dir clocked])}]
+            set larger [expr {1e9 * ([entry $dir] - [entry $dir searched])}]
             if {$larger > 0} {
                 incr count
                 set most [expr {max($most, $larger)}]
@@ -958,9 +969,9 @@ proc alcorn::char::entryfolders {ctx tables {pulses 1}} {
 
 # The bisection trials of the constraint and pulse-width entries, as
 # {entries N clocked C rest R most M widened W widest X}: the trials of
-# the clocked search and of the rest history summed over the entries, the
-# most that one entry took in both, the entries whose clocked bracket was
-# widened and the most widenings of one. A secant estimate is accepted
+# the search and of the histories stepped out from it summed over the
+# entries, the most that one entry took in all, the entries whose
+# searched bracket was widened and the most widenings of one. A secant estimate is accepted
 # only inside its bracket, so it widened nothing. The relaxed trials that
 # a table shares are not counted.
 proc alcorn::char::trials {ctx tables} {
@@ -979,13 +990,15 @@ proc alcorn::char::trials {ctx tables} {
                 alcorn::fail "$path: no count of trials"
             }
             set own 0
-            if {[dict exists $result rest]} {
-                set history [dict get $result rest]
+            set order [expr {[dict exists $result order] ? [dict get $result order]
+                : [dict exists $result rest] ? "rest" : {}}]
+            foreach name $order {
+                set history [expr {[dict exists $result $name] ? [dict get $result $name] : {}}]
                 if {[catch {dict size $history}] || ![dict exists $history trials]
                         || ![string is entier -strict [dict get $history trials]]} {
-                    alcorn::fail "$path: no count of the rest history's trials"
+                    alcorn::fail "$path: no count of the $name history's trials"
                 }
-                set own [dict get $history trials]
+                incr own [dict get $history trials]
             }
             if {[dict exists $result widenings]} {
                 set widenings [dict get $result widenings]

@@ -99,8 +99,25 @@ proc alcorn::constraint::tables {cell} {
         if {[dict exists $views $name]} {
             dict set result $name [dict merge [dict get $result $name] [dict get $views $name]]
         }
+        dict set result $name histories [histories $cell [dict get $result $name]]
     }
     return $result
+}
+
+# The histories of a table, the searched one first. A flip-flop's clear
+# or preset may also be asserted while the clock is stopped, with no
+# clock edge before its release. That history gives the latest removal,
+# so removal searches it and steps the other two out from its boundary.
+proc alcorn::constraint::histories {cell table} {
+    if {[dict get $cell group] ne "ff" || [dict exists $table related]
+            || [dict get $table pin] ni [list [dict get $cell clear] [dict get $cell preset]]} {
+        return {clocked rest}
+    }
+    switch -- [dict get $table type] {
+        recovery_rising {return {clocked rest asserted}}
+        removal_rising {return {asserted clocked rest}}
+        default {return {clocked rest}}
+    }
 }
 
 # The rail a rail-judged trial must keep: a latch holds the value it
@@ -158,7 +175,7 @@ proc alcorn::constraint::relaxedkey {table pinslew clockslew} {
 # The .ic values go through an operating point rather than uic, because
 # uic leaves the models' own internal nodes at zero and Q jumps by 0.3 V
 # in the first picoseconds.
-proc alcorn::constraint::staged {ctx title specs ready loads measures stop params {history {}}} {
+proc alcorn::constraint::staged {ctx title specs ready loads measures stop params {history {}} {hold {}}} {
     variable lead
     set vdd [dict get $ctx vdd]
     if {$history ne {}} {
@@ -192,7 +209,7 @@ proc alcorn::constraint::staged {ctx title specs ready loads measures stop param
     set control [list [format "tran 1e-12 %.6g 0 %g" $ready [dict get $ctx maxstep]] "wrnodev prep.ic"]
     lappend control {*}[alcorn::char::settle $ready]
     set result [dict create \
-        prep [alcorn::char::deck $ctx "$title, preparing edges" $prep $loads $control] \
+        prep [alcorn::char::deck $ctx "$title, preparing edges" [concat $hold $prep] $loads $control] \
         deck [alcorn::char::deck $ctx $title [linsert $trial 0 ".include prep.ic"] $loads {} $params] \
         stop [expr {$stop - $ready}] \
         measures [lmap line $measures {shiftline $line $ready}] \
@@ -416,8 +433,35 @@ proc alcorn::constraint::deck {ctx table pinslew clockslew} {
     set window [dict create pinramp $rp clockramp $rc side $side \
         clock $clock output [lindex [dict get $cell outputs] 0] \
         in [alcorn::char::level $ctx in] half [alcorn::char::level $ctx out] {*}$extra]
-    return [dict create prep [dict get $built prep] deck [dict get $built deck] rest [dict get $built rest] \
+    set result [dict create prep [dict get $built prep] deck [dict get $built deck] rest [dict get $built rest] \
         start [dict get $built start] window $window specs $specs ready $ready]
+    if {"asserted" in [dict get $table histories]} {
+        dict set result asserted [asserted $ctx $table $title $moving $clocking $loads]
+    }
+    return $result
+}
+
+# The asserted history: from the operating point with the clock low, D
+# at the other value and stored, the clear (preset) is asserted and its
+# edge ends exactly the quiet time before the first trial ramp. No clock
+# edge comes between. The trial edges are those of the clocked deck.
+proc alcorn::constraint::asserted {ctx table title moving clocking loads} {
+    variable away
+    set cell [dict get $ctx cell]
+    set pin [dict get $table pin]
+    set clear [dict get $cell clear]
+    set forced [expr {$pin eq [dict get $cell preset]}]
+    set specs [list [list [dict get $cell clock] 0 [list $clocking]] [list [dict get $cell data] [expr {!$forced}] {}] \
+        [list $pin 1 [list [list $away fall [dict get $ctx fast]] $moving]]]
+    if {$pin ne $clear} {
+        lappend specs [list $clear 1 {}]
+    }
+    set ready [ready $specs $pin]
+    set hold [alcorn::cell::reststate $ctx 0 [expr {!$forced}]]
+    set built [staged $ctx "$title, asserted" $specs $ready $loads {} $ready "off=0 tc=1e-9" \
+        [list clock $pin iq $forced] $hold]
+    return [dict create prep [dict get $built prep] deck [dict get $built deck] \
+        start [alcorn::cell::rails $cell 0 $forced] ready $ready]
 }
 
 # Clock centre, stop and the start of the judged window of a trial at
@@ -628,19 +672,23 @@ proc alcorn::constraint::job {ctx dir deck settings} {
 }
 
 # ENTRY JOBS
-# Per table and corner, BASE holds a preparing run (prep), the shared
-# relaxed trials of both histories (relaxed/KEY and relaxed/rest_KEY)
-# and the entries. The preparing edges are the same for every entry of
-# a table, so each job takes a copy of the saved state and stays
-# self-contained.
+# Per table and corner, BASE holds a preparing run of each history that
+# saves state (prep, prep_asserted), the shared relaxed trials of every
+# history (relaxed/KEY, relaxed/rest_KEY, relaxed/asserted_KEY) and the
+# entries. The preparing edges are the same for every entry of a table,
+# so each job takes a copy of the saved state and stays self-contained.
 proc alcorn::constraint::prepjob {ctx table base} {
     set fast [dict get $ctx fast]
     set built [deck $ctx $table $fast $fast]
-    return [alcorn::char::batch [file join $base prep] [dict get $built prep]]
+    set dirs [list [alcorn::char::batch [file join $base prep] [dict get $built prep]]]
+    if {[dict exists $built asserted]} {
+        lappend dirs [alcorn::char::batch [file join $base prep_asserted] [dict get $built asserted prep]]
+    }
+    return $dirs
 }
 
-proc alcorn::constraint::saved {base} {
-    set dir [file join $base prep]
+proc alcorn::constraint::saved {base {history clocked}} {
+    set dir [file join $base [expr {$history eq "clocked" ? "prep" : "prep_$history"}]]
     alcorn::char::figures $dir
     set path [file join $dir prep.ic]
     if {![file exists $path]} {
@@ -652,11 +700,27 @@ proc alcorn::constraint::saved {base} {
 proc alcorn::constraint::relaxeddir {base key {history clocked}} {
     lassign $key kind slew
     set name [string map {. p} ${kind}_[format %.6g $slew]]
-    return [file join $base relaxed [expr {$history eq "rest" ? "rest_$name" : $name}]]
+    return [file join $base relaxed [expr {$history eq "clocked" ? $name : "${history}_$name"}]]
+}
+
+# The deck of HISTORY in BUILT, its saved state or {} from rest, and
+# where its outputs must start
+proc alcorn::constraint::historydeck {built base history} {
+    switch -- $history {
+        clocked {return [list [dict get $built deck] [saved $base] {}]}
+        rest {return [list [dict get $built rest] {} [dict get $built start]]}
+        asserted {
+            if {![dict exists $built asserted]} {
+                alcorn::fail "$base: the table has no asserted history"
+            }
+            return [list [dict get $built asserted deck] [saved $base asserted] [dict get $built asserted start]]
+        }
+        default {alcorn::fail "$base: no history '$history'"}
+    }
 }
 
 # The relaxed trial of KEY runs at the fast edge on the other axis, in
-# either history.
+# any history.
 proc alcorn::constraint::relaxedjob {ctx table base key {history clocked}} {
     set fast [dict get $ctx fast]
     lassign $key kind slew
@@ -673,7 +737,11 @@ proc alcorn::constraint::relaxedjob {ctx table base key {history clocked}} {
     if {$history eq "rest"} {
         return [restjob $dir $built $settings]
     }
-    return [trialjob $dir [dict get $built deck] $settings [saved $base]]
+    lassign [historydeck $built $base $history] deck state start
+    if {$start ne {}} {
+        dict set settings start $start
+    }
+    return [trialjob $dir $deck $settings $state]
 }
 
 # A job of its own on the rest deck of BUILT: no saved state, and the
@@ -693,7 +761,7 @@ proc alcorn::constraint::relaxedjobs {ctx table base pairs} {
         set key [relaxedkey $table {*}$pair]
         if {$key ne {} && $key ni $keys} {
             lappend keys $key
-            foreach history {clocked rest} {
+            foreach history [dict get $table histories] {
                 lappend dirs [relaxedjob $ctx $table $base $key $history]
             }
         }
@@ -712,7 +780,10 @@ proc alcorn::constraint::relaxedof {base key {history clocked}} {
 
 # One entry at slews in ns. PREDICTED is the value in ns that centres a
 # bracket of 64 ps, or empty for a wide bracket and a bisection. The
-# clocked search comes first, then the rest trials from its boundary.
+# table's first history is searched, and each other one steps out from
+# the largest boundary so far. deck.sp holds the searched history, with
+# its saved state in prep.ic; every other one is HISTORY.sp, with its
+# saved state in HISTORY.ic.
 proc alcorn::constraint::entryjob {ctx table base pinslew clockslew predicted dir} {
     variable half
     variable reach
@@ -731,25 +802,37 @@ proc alcorn::constraint::entryjob {ctx table base pinslew clockslew predicted di
         set far $reach
     }
     set key [relaxedkey $table $pinslew $clockslew]
-    set delay [expr {$key eq {} ? {} : [relaxedof $base $key]}]
-    set restdelay [expr {$key eq {} ? {} : [relaxedof $base $key rest]}]
+    set histories [dict get $table histories]
+    set first [lindex $histories 0]
     set built [deck $ctx $table $sp $sc]
+    lassign [historydeck $built $base $first] deck state start
     set settings [dict create mode search search $search rule [dict get $table rule] \
-        expect [dict get $table expect] rail [rail $table] vdd [dict get $ctx vdd] relaxed $delay \
+        expect [dict get $table expect] rail [rail $table] vdd [dict get $ctx vdd] \
+        relaxed [expr {$key eq {} ? {} : [relaxedof $base $key $first]}] \
         predicted $guess bracket $bracket passing high \
         low [expr {[lindex $bracket 0] - $far}] high [expr {[lindex $bracket 1] + $far}] \
-        window [dict get $built window] step [dict get $ctx maxstep] \
-        rest [dict create start [dict get $built start] relaxed $restdelay]]
-    return [trialjob $dir [dict get $built deck] $settings [saved $base] [dict get $built rest]]
+        window [dict get $built window] step [dict get $ctx maxstep] first $first order [lrange $histories 1 end]]
+    if {$start ne {}} {
+        dict set settings start $start
+    }
+    set extra {}
+    foreach history [lrange $histories 1 end] {
+        lassign [historydeck $built $base $history] other otherstate otherstart
+        dict set settings $history [dict create start $otherstart \
+            relaxed [expr {$key eq {} ? {} : [relaxedof $base $key $history]}]]
+        if {$otherstate ne {}} {
+            set other [string map [list "\n.include prep.ic\n" "\n.include $history.ic\n"] $other]
+            dict set extra $history.ic $otherstate
+        }
+        dict set extra $history.sp $other
+    }
+    return [trialjob $dir $deck $settings $state $extra]
 }
 
-proc alcorn::constraint::trialjob {dir deck settings saved {rest {}}} {
+proc alcorn::constraint::trialjob {dir deck settings saved {extra {}}} {
     set run "tclsh [alcorn::path bin alcorn] trial ."
-    set extra [dict create job.tcl $settings prep.ic $saved]
-    if {$rest ne {}} {
-        dict set extra rest.sp $rest
-    }
-    return [alcorn::char::job $dir $deck $run $extra]
+    set files [dict merge [dict create job.tcl $settings prep.ic $saved] $extra]
+    return [alcorn::char::job $dir $deck $run $files]
 }
 
 # PREDICTION
@@ -800,7 +883,7 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
 
     set dirs {}
     dict for {name table} $tables {
-        lappend dirs [prepjob $ctx $table [file join $dir $name]]
+        lappend dirs {*}[prepjob $ctx $table [file join $dir $name]]
     }
     alcorn::jobs::run $dirs $workers
 
@@ -838,8 +921,8 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
         }
         alcorn::jobs::run $dirs $workers
         foreach {name i j entry} $plan {
-            # the clocked searches are predicted from clocked neighbours
-            dict set done $name [list $i $j] [expr {1e9 * [alcorn::char::entry $entry clocked]}]
+            # each search is predicted from its neighbours' searches
+            dict set done $name [list $i $j] [expr {1e9 * [alcorn::char::entry $entry searched]}]
             incr count
             set spent [expr {$spent + [tcl::mathop::+ 0.0 {*}[dict values [alcorn::char::cpu $entry]]]}]
         }
@@ -860,7 +943,7 @@ proc alcorn::constraint::grid {ctx tables references workers progress} {
 # Entries at any slew pairs, each predicted by PREDICT (a command given
 # the pair in ns, returning ns), under BASE; returns values in ns by pair.
 proc alcorn::constraint::solve {ctx table base pairs predict workers} {
-    alcorn::jobs::run [list [prepjob $ctx $table $base]] $workers
+    alcorn::jobs::run [prepjob $ctx $table $base] $workers
     alcorn::jobs::run [relaxedjobs $ctx $table $base $pairs] $workers
     set dirs {}
     foreach pair $pairs {
@@ -996,15 +1079,19 @@ proc alcorn::cmd::trial {args} {
                 }
                 set result [alcorn::constraint::search $run $rule $params $settings]
                 dict set result relaxed [dict get $settings relaxed]
-                if {[dict exists $settings rest]} {
-                    set rest [dict get $settings rest]
-                    set restparams [dict remove $params relaxed]
-                    if {[dict get $rest relaxed] ne {}} {
-                        dict set restparams relaxed [dict get $rest relaxed]
+                set first [expr {[dict exists $settings first] ? [dict get $settings first] : "clocked"}]
+                set order [expr {[dict exists $settings order] ? [dict get $settings order]
+                    : [dict exists $settings rest] ? "rest" : {}}]
+                set result [alcorn::constraint::searched $result $first]
+                foreach history $order {
+                    set other [dict get $settings $history]
+                    set otherparams [dict remove $params relaxed]
+                    if {[dict get $other relaxed] ne {}} {
+                        dict set otherparams relaxed [dict get $other relaxed]
                     }
-                    set restrun [alcorn::constraint::restrun $channel $settings $dir]
-                    set result [alcorn::constraint::histories $result \
-                        [alcorn::constraint::resthistory $restrun $settings $restparams [dict get $result value]]]
+                    set otherrun [alcorn::constraint::historyrun $channel $settings $dir $history]
+                    set result [alcorn::constraint::larger $result $history \
+                        [alcorn::constraint::resthistory $otherrun $settings $otherparams [dict get $result value]]]
                 }
             }
             decide - bisect - pulse {
@@ -1026,9 +1113,9 @@ proc alcorn::cmd::trial {args} {
                 }
                 dict set result relaxed $params
                 if {$mode eq "pulse" && [dict exists $settings rest]} {
-                    set restrun [alcorn::constraint::restrun $channel $settings $dir]
+                    set restrun [alcorn::constraint::historyrun $channel $settings $dir rest]
                     set restparams [alcorn::constraint::restrelaxed $restrun $dir $rule [dict remove $params relaxed] $offset]
-                    set result [alcorn::constraint::histories $result \
+                    set result [alcorn::constraint::larger [alcorn::constraint::searched $result clocked] rest \
                         [alcorn::constraint::resthistory $restrun $settings $restparams [dict get $result value]]]
                 }
             }
@@ -1063,18 +1150,19 @@ proc alcorn::cmd::trial {args} {
     alcorn::writefile [file join $dir result.tcl] $result
 }
 
-# REST HISTORY
-# The rest deck replaces the clocked one in the same ngspice process.
-# Its trials check that the outputs start at the rails of the stored
-# value, so a rest start on the other value fails the job.
-proc alcorn::constraint::restrun {channel settings dir} {
-    set text [alcorn::session::send $channel [list "source rest.sp"] "$dir rest.sp"]
+# OTHER HISTORIES
+# The deck of another history replaces the searched one in the same
+# ngspice process. Its trials check that the outputs start at the rails
+# of the stored value where it names them, so a rest start on the other
+# value fails the job.
+proc alcorn::constraint::historyrun {channel settings dir history} {
+    set text [alcorn::session::send $channel [list "source $history.sp"] "$dir $history.sp"]
     foreach line [split $text \n] {
         if {[regexp -nocase {\m(error|fatal)\M} $line] && ![string match -nocase "*model issue*" $line]} {
-            alcorn::fail "$dir: rest.sp did not load: '[string trim $line]'"
+            alcorn::fail "$dir: $history.sp did not load: '[string trim $line]'"
         }
     }
-    dict set settings start [dict get $settings rest start]
+    dict set settings start [dict get $settings $history start]
     return [list alcorn::constraint::once $channel $settings $dir]
 }
 
@@ -1096,12 +1184,22 @@ proc alcorn::constraint::resthistory {run settings params clocked} {
         [dict create passing [dict get $settings passing] steps $steps]]
 }
 
-# An entry is the larger of its two histories; both are kept.
-proc alcorn::constraint::histories {clocked rest} {
-    set result $clocked
-    dict set result clocked [dict get $clocked value]
-    dict set result rest $rest
-    dict set result value [expr {max([dict get $clocked value], [dict get $rest value])}]
+# An entry is the largest over its histories, and each is kept: the
+# searched one's boundary under searched (and clocked, where it is that
+# one), every other one's stepping out under its name.
+proc alcorn::constraint::searched {result history} {
+    dict set result first $history
+    dict set result searched [dict get $result value]
+    if {$history eq "clocked"} {
+        dict set result clocked [dict get $result value]
+    }
+    return $result
+}
+
+proc alcorn::constraint::larger {result history stepped} {
+    dict set result $history $stepped
+    dict lappend result order $history
+    dict set result value [expr {max([dict get $result value], [dict get $stepped value])}]
     return $result
 }
 

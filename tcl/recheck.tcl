@@ -114,7 +114,8 @@ proc alcorn::recheck::build {ctx title sources stop from output trigger width lo
     set stop [expr {double([format %.6g $stop])}]    ;# as the tran line writes it
     set lines [lmap source $sources {wave {*}$source $vdd}]
     set start {}
-    if {$history eq "rest"} {
+    set held {}
+    if {$history in {rest asserted}} {
         # the closed latches are held at the stored value while the
         # operating point is found, and nothing else is
         set held [alcorn::cell::reststate $ctx $level $iq]
@@ -124,7 +125,7 @@ proc alcorn::recheck::build {ctx title sources stop from output trigger width lo
     set loads [alcorn::char::loads $ctx [expr {[lindex [dict get $ctx grids delay] 1 0] * 1e-12}]]
     set deck [alcorn::char::deck $ctx $title $lines $loads {} "off=[format %.6g $low]"]
     foreach line [split $deck \n] {
-        if {[regexp -nocase {^\s*\.(ic|nodeset)\M|\muic\M} $line] && ($history ne "rest" || $line ni $held)} {
+        if {[regexp -nocase {^\s*\.(ic|nodeset)\M|\muic\M} $line] && $line ni $held} {
             alcorn::fail "$title: the deck holds saved state: '$line'"
         }
     }
@@ -212,6 +213,21 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew {history clocked}} {
                     [list $related 0 {} [list $clocking]] [list $pin 0 {} [list $moving]]]
                 set trigger [expr {[dict get $table rule] eq "latch_setup" ? [list $pin $edge] : [list $related rise]}]
                 set iq 1
+            } elseif {$history eq "asserted"} {
+                # From the operating point with CLK low and D at the other
+                # value, stored, the pin clears (sets) Q. It is the only
+                # preparing edge, and no clock edge follows it.
+                if {$pin ni [list $clear $preset]} {
+                    alcorn::fail "check deck: [dict get $table type] of $pin has no asserted history"
+                }
+                set forced [expr {$pin eq $preset}]
+                set sources [list [list $clock 0 {} [list $clocking]] [list $data [expr {!$forced}] {} {}] \
+                    [list $pin 1 [list [list $turn fall $fast]] [list $moving]]]
+                if {$pin ne $clear} {
+                    lappend sources [list $clear 1 {} {}]
+                }
+                set iq [expr {!$forced}]
+                set cycled $pin
             } elseif {$pin eq $preset} {
                 # the cycle stores the low D and the preset sets Q over it
                 set sources [list [list $clock 0 [cycle 0 $fast] [list $clocking]] [list $data 0 {} {}] \
@@ -248,6 +264,18 @@ proc alcorn::recheck::sources {ctx table pinslew clockslew {history clocked}} {
         width [expr {[dict get $cell group] eq "clockgate"}] iq $iq clock $cycled]]
 }
 
+# The histories that the check runs a table in: a flip-flop's clear or
+# preset may also be asserted with the clock stopped low before its
+# recovery or removal
+proc alcorn::recheck::histories {cell table} {
+    if {[dict get $cell group] eq "ff" && ![dict exists $table related]
+            && [dict get $table pin] in [list [dict get $cell clear] [dict get $cell preset]]
+            && [dict get $table type] in {recovery_rising removal_rising}} {
+        return {clocked rest asserted}
+    }
+    return {clocked rest}
+}
+
 # The check's own clock cycle: the clock leaves its trial level, storing
 # the value, and returns as the last preparing edge
 proc alcorn::recheck::cycle {level fast} {
@@ -260,8 +288,8 @@ proc alcorn::recheck::cycle {level fast} {
 # From rest every source starts at the level that its preparing edges
 # leave, and has none of them.
 proc alcorn::recheck::finish {sources clock history planned} {
-    if {$history ni {clocked rest}} {
-        alcorn::fail "check deck: history must be clocked or rest, not '$history'"
+    if {$history ni {clocked rest asserted}} {
+        alcorn::fail "check deck: history must be clocked, rest or asserted, not '$history'"
     }
     set level {}
     set result [lmap source $sources {
@@ -402,7 +430,7 @@ proc alcorn::recheck::deck {ctx table pinslew clockslew low high {history clocke
     set built [build $ctx $title $placed [expr {$last + $rest}] [expr {$start - 1e-12}] \
         [lindex [dict get $cell outputs] 0] [dict get $planned trigger] [dict get $planned width] $low $history \
         [dict get $planned level] [dict get $planned iq]]
-    if {$history eq "clocked"} {
+    if {$history in {clocked asserted}} {
         guard $title [dict get $built deck] $placed $clock $low $high
     }
     dict set built tc $tc
@@ -796,8 +824,14 @@ proc alcorn::recheck::row {label plan points figures} {
     set within [llength [lsearch -all -exact [dict get $plan verdicts] within]]
     set verdict [expr {$within == [llength $points] ? "pass" : "FAIL"}]
     lassign [alcorn::verify::largest $figures] point error model direct each
-    set histories [join [lmap history {clocked rest} {
-        expr {[dict exists $each $history] ? [format %.4f [dict get $each $history]] : "-"}
+    set histories [join [lmap history {clocked rest asserted} {
+        if {[dict exists $each $history]} {
+            format %.4f [dict get $each $history]
+        } elseif {$history eq "asserted"} {
+            continue
+        } else {
+            string cat -
+        }
     }] {, }]
     return [format "| %s | %d | %d | %s | %s ns | %.4f | %.4f | %s | %+.1f ps | %s |" $label [llength $points] $within \
         [listed $plan $points] [join $point {, }] $model $direct $histories $error $verdict]

@@ -591,7 +591,6 @@ proc alcorn::verify::checkresult {dir name} {
 # ONLY, when given, limits the check to the tables it names: constraint
 # tables by name, pulse-width tables as PIN_LEVEL (CLK_high).
 proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 0} {only {}}} {
-    set histories {clocked rest}
     set cell [alcorn::cell::load $cellname]
     set all [alcorn::constraint::tables $cell]
     set pulsenames {}
@@ -663,7 +662,7 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
             set first [lindex $names 0]
             set views {}
             foreach name $names {
-                foreach history $histories {
+                foreach history [alcorn::recheck::histories $cell [dict get $present $name]] {
                     dict set views [list $name $history] [dict create kind constraint table [dict get $present $name] \
                         history $history dir [file join $dir $name $history]]
                 }
@@ -677,7 +676,7 @@ proc alcorn::verify::constraints {cellname corner library jobs {count 0} {every 
         dict for {name table} $pulses {
             set views {}
             foreach side [dict get $table sides] {
-                foreach history $histories {
+                foreach history {clocked rest} {
                     set folder [file join $dir pulse $name {*}[expr {$side eq {} ? {} : [alcorn::char::sidename $side]}] $history]
                     dict set views [list $name $side $history] [dict create kind pulse pin [dict get $table pin] \
                         level [dict get $table level] side $side history $history dir $folder]
@@ -777,8 +776,8 @@ proc alcorn::cmd::constraints {args} {
     set which [expr {$every ? "Every pair is bisected to 1 ps." :
         "The first pair of each table is bisected to 1 ps for its figure, and so is the first missed pair on each side of the model (the passing side where the passing trial failed, the failing side where the failing trial passed). Other misses are listed with the outcomes of their passing and failing trials."}]
     set lines [list "# Constraints of $cellname at $corner at unseen slew pairs" "" \
-        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. Every trial is a transient of its own from time zero with no saved state, in both histories of the library: clocked, where a cycle of the cell's own clock or enable stores the value and its last edge ends exactly 5 ns before the first trial ramp, and rest, from the operating point with every input at its level before the trial and the closed latches held at the stored value (.ic) while it is found. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at seeded slews of a pulse-width table (four at least, one in every interval), the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. The passing trial must pass in both histories and in every view or side state of the table, and the failing trial must fail in at least one, each with its own relaxed trial. The bisected boundary is the largest over them, and the largest of each history is given beside it. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. $which The largest error of the bisections is given." "" \
-        "| table | points | within 5 ps | missed, not bisected | bisected point | model (ns) | ngspice (ns) | clocked, rest (ns) | error | verdict |" \
+        "Written by '[join [concat bin/alcorn constraints $cellname $corner $args]]' from [file tail $library]. Every trial is a transient of its own from time zero with no saved state, in every history of the library: clocked, where a cycle of the cell's own clock or enable stores the value and its last edge ends exactly 5 ns before the first trial ramp, and rest, from the operating point with every input at its level before the trial and the closed latches held at the stored value (.ic) while it is found. The recovery and removal tables of a flip-flop's clear and preset also run the asserted history, from the operating point with the clock low and D at the other value and stored, where the clear or preset is asserted and its edge ends exactly 5 ns before the first trial ramp, with no clock edge between. At each seeded off-grid pair (constrained slew, clock slew) of a constraint table, and at seeded slews of a pulse-width table (four at least, one in every interval), the value that OpenSTA reads is checked by two trials 5 ps to either side of it, after the point's own relaxed trial. The passing trial must pass in every history and in every view or side state of the table, and the failing trial must fail in at least one, each with its own relaxed trial. The bisected boundary is the largest over them, and the largest of each history is given beside it. OpenSTA checks pulse widths on clock pins only, so each pulsed pin, an asynchronous one too, is given a clock of its own for that reading. A table passes when every point passes. $which The largest error of the bisections is given." "" \
+        "| table | points | within 5 ps | missed, not bisected | bisected point | model (ns) | ngspice (ns) | clocked, rest, asserted (ns) | error | verdict |" \
         "|---|---|---|---|---|---|---|---|---|---|" {*}$rows]
     alcorn::report [alcorn::path build verify $corner $cellname constraints.md] [dict get $options report] "[join $lines \n]\n"
     if {$failed > 0} {

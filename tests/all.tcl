@@ -7,7 +7,7 @@ tcltest::configure -testdir $here -singleproc 1 -outfile $log {*}$argv
 tcltest::runAllTests
 
 # Read back in a proc, because test files may leave globals of any name.
-proc report {here log} {
+proc report {here log partial} {
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -35,6 +35,12 @@ proc report {here log} {
     if {[llength $unlisted] > 0} {
         puts "failing tests not listed in tests/misses: [join $unlisted {, }]"
     }
+    # a run of some files or tests cannot tell a listed miss that passes
+    # from one that did not run
+    if {$partial} {
+        set stale {}
+        puts "a run of some tests only: listed misses that did not fail are not judged"
+    }
     if {[llength $stale] > 0} {
         puts "listed misses that now pass, to be removed from tests/misses: [join $stale {, }]"
     }
@@ -50,4 +56,4 @@ proc report {here log} {
     }
     exit [expr {[llength $unlisted] + [llength $stale] > 0}]
 }
-report $here $log
+report $here $log [expr {[llength [lmap option $argv {expr {$option in {-file -match -notfile -skip} ? 1 : [continue]}}]] > 0}]

@@ -101,6 +101,95 @@ test deck-5 {the clear tables' cycle stores 1 and clears it before the trial} -b
     }
 } -result {{1 0 1} {1 0 0}}
 
+# THE ASSERTED HISTORY
+# From the operating point with CLK low and D high, held at 1, RESET_B
+# clears Q as the only preparing edge, 5 ns before the first trial ramp.
+# The trial's CLK rise stores D where RESET_B is released 1 ns before it
+# (recovery) and nothing where it is released 1 ns after (removal).
+test deck-6 {the clear tables' asserted deck clears a stored 1 with the clock stopped, 5 ns before the trial} -body {
+    set ctx [chartest::context $scratch]
+    lmap name {recovery_rise removal_rise} {
+        set built [alcorn::constraint::deck $ctx [dict get $tables $name] 18.6e-12 18.6e-12]
+        set asserted [dict get $built asserted]
+        set prep [dict get $asserted prep]
+        set view [dict create prep $prep deck [dict get $asserted deck] window [dict get $built window]]
+        set fall [lindex [chartest::points $prep RESET_B] end-1]
+        set quiet [expr {[chartest::ready $prep] + 0.3e-9 - $fall}]
+        list [values $view 1e-9] [llength [chartest::points $prep CLK]] [chartest::points $prep D] \
+            [format %.6f [expr {$quiet * 1e9}]] [regexp -all -line {^\.ic v\(x1\.\S+\)=1\.5$} $prep] \
+            [regexp -all -line {^\.ic } [dict get $asserted deck]] [dict get $asserted start]
+    }
+} -result {{{0 1} 2 {0 1.5} 5.000000 1 0 {Q 0 Q_N 1}} {{0 0} 2 {0 1.5} 5.000000 1 0 {Q 0 Q_N 1}}}
+
+# The preset of sg13g2_sdfbbp_1 sets Q over a stored 0 with RESET_B
+# released; its held rest nets are those of the slave for 0.
+test deck-7 {the preset tables' asserted deck sets a stored 0 with the clear released} -body {
+    set ctx [chartest::corner sg13g2_sdfbbp_1 slow_1p08V_125C]
+    set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] removal_rise_SET_B]
+    set asserted [dict get [alcorn::constraint::deck $ctx $table 2.2e-9 0.42e-9] asserted]
+    set prep [dict get $asserted prep]
+    list [chartest::points $prep SET_B] [chartest::points $prep RESET_B] [chartest::points $prep D] \
+        [lsort [regexp -all -inline -line {^\.ic .*$} $prep]] [dict get $asserted start]
+} -result {{0 1.08 1e-9 1.08 1.031e-9 0.0} {0 1.08} {0 0.0} {{.ic v(x1.a_1962_460.n0)=1.08} {.ic v(x1.a_1962_460.t0)=1.08} {.ic v(x1.a_2128_482.n0)=0} {.ic v(x1.a_2128_482.t0)=0}} {Q 1 Q_N 0}}
+
+# Removal searches the asserted history, whose release comes latest, and
+# recovery the clocked one; only a flip-flop's clear and preset have it.
+test histories-order {the histories of each table, the searched one first} -body {
+    set latch [alcorn::cell::load sg13g2_dllrq_1]
+    set scan [alcorn::cell::load sg13g2_sdfbbp_1]
+    list [dict map {name table} $tables {dict get $table histories}] \
+        [dict map {name table} [alcorn::constraint::tables $latch] {
+            expr {[string match re* $name] ? [dict get $table histories] : [continue]}
+        }] \
+        [lmap name {recovery_rise_SET_B removal_rise_SET_B non_seq_setup_rise non_seq_hold_rise setup_rise_SCD} {
+            dict get [alcorn::constraint::tables $scan] $name histories
+        }]
+} -result {{setup_rise {clocked rest} setup_fall {clocked rest} hold_rise {clocked rest} hold_fall {clocked rest} recovery_rise {clocked rest asserted} removal_rise {asserted clocked rest}} {recovery_rise {clocked rest} removal_rise {clocked rest}} {{clocked rest asserted} {asserted clocked rest} {clocked rest} {clocked rest} {clocked rest}}}
+
+# A removal entry's job holds the asserted deck as deck.sp with its own
+# saved state, and the clocked one under its name with the clocked state
+proc statedfolder {base {histories {clocked asserted}}} {
+    foreach history $histories {
+        set folder [file join $base [expr {$history eq "clocked" ? "prep" : "prep_$history"}]]
+        alcorn::writefile [file join $folder out.txt] "settled = 1\n"
+        alcorn::writefile [file join $folder prep.ic] ".ic v(x1.$history)=0\n"
+    }
+}
+
+test entryjob-asserted {a removal entry searches the asserted deck and steps out the clocked and rest ones} -body {
+    set ctx [chartest::context [file join $scratch asserted]]
+    set base [file join $scratch asserted removal_rise]
+    statedfolder $base
+    set dir [alcorn::constraint::entryjob $ctx [dict get $tables removal_rise] $base 0.0186 0.0186 -0.05 [file join $base e0_0]]
+    set settings [alcorn::readfile [file join $dir job.tcl]]
+    set read [list apply {{dir name} {alcorn::readfile [file join $dir $name]}} $dir]
+    list [string match "*, asserted\n*" [{*}$read deck.sp]] [string match "*\n.include prep.ic\n*" [{*}$read deck.sp]] [{*}$read prep.ic] \
+        [string match "*\n.include clocked.ic\n*" [{*}$read clocked.sp]] [{*}$read clocked.ic] \
+        [string match "*, from rest\n*" [{*}$read rest.sp]] [file exists [file join $dir rest.ic]] \
+        [dict get $settings first] [dict get $settings order] [dict get $settings start] \
+        [dict get $settings clocked] [dict get $settings rest]
+} -result {1 1 {.ic v(x1.asserted)=0
+} 1 {.ic v(x1.clocked)=0
+} 1 0 asserted {clocked rest} {Q 0 Q_N 1} {start {} relaxed {}} {start {Q 0 Q_N 1} relaxed {}}}
+
+test entryjob-unprepared {an asserted entry whose preparing run has not run fails, naming its folder} -body {
+    set ctx [chartest::context [file join $scratch unprepared]]
+    set base [file join $scratch unprepared removal_rise]
+    statedfolder $base clocked
+    flowerror {alcorn::constraint::entryjob $ctx [dict get $tables removal_rise] $base 0.0186 0.0186 -0.05 [file join $base e0_0]}
+} -match glob -result "[file join $scratch unprepared removal_rise prep_asserted]*"
+
+test relaxed-asserted {recovery has a relaxed trial in each of its three histories, from its own deck} -body {
+    set ctx [chartest::context [file join $scratch relaxed3]]
+    set base [file join $scratch relaxed3 recovery_rise]
+    statedfolder $base
+    set dirs [alcorn::constraint::relaxedjobs $ctx [dict get $tables recovery_rise] $base {{0.0186 0.0186}}]
+    list [lmap dir $dirs {file tail $dir}] \
+        [string match "*, asserted\n*" [alcorn::readfile [file join [lindex $dirs 2] deck.sp]]] \
+        [alcorn::readfile [file join [lindex $dirs 2] prep.ic]] [dict get [alcorn::readfile [file join [lindex $dirs 2] job.tcl]] start]
+} -result {{clock_0p0186 rest_clock_0p0186 asserted_clock_0p0186} 1 {.ic v(x1.asserted)=0
+} {Q 0 Q_N 1}}
+
 # For every table and offset the preparing edges end 0.3 ns before READY,
 # both trial edges start 0.3 ns after it at the earliest, the later of
 # them at exactly 0.3 ns, and 2 ns of the trial follow the last edge.
@@ -749,7 +838,7 @@ test staged-4 {the trial tran line runs an operating point on the saved state} -
 } -result {1 0 1}
 
 # CLEANUP
-foreach name {centre last values story shape toy decided removalrun prepared ran directdeck simulated verdicts judgements flat stepped finished misses bowl} {
+foreach name {centre last values story shape toy decided removalrun prepared ran directdeck simulated verdicts judgements flat stepped finished misses bowl statedfolder} {
     rename $name {}
 }
 chartest::cleanup

@@ -67,18 +67,39 @@ test stepout-5 {a boundary past the last step fails after that many trials, and 
 # THE LARGER HISTORY
 test histories-1 {an entry keeps both boundaries and takes the larger, in both orders} -body {
     lmap rest {-399.5e-12 -483.6e-12} {
-        set result [alcorn::constraint::histories {value -406.9e-12 trials 4} [dict create value $rest trials 2]]
+        set searched [alcorn::constraint::searched {value -406.9e-12 trials 4} clocked]
+        set result [alcorn::constraint::larger $searched rest [dict create value $rest trials 2]]
         list [format %.1f [expr {1e12 * [dict get $result value]}]] [format %.1f [expr {1e12 * [dict get $result clocked]}]] \
-            [format %.1f [expr {1e12 * [dict get $result rest value]}]]
+            [format %.1f [expr {1e12 * [dict get $result rest value]}]] [dict get $result first] [dict get $result order]
     }
-} -result {{-399.5 -406.9 -399.5} {-406.9 -406.9 -483.6}}
+} -result {{-399.5 -406.9 -399.5 clocked rest} {-406.9 -406.9 -483.6 clocked rest}}
 
-test entry-clocked {the table takes the larger value, the predictions the clocked one} -body {
+# The asserted history is searched first for removal, and the clocked and
+# rest ones step out from its boundary in turn, each from the largest so far.
+test histories-2 {three histories: the largest of each order, the searched one kept apart} -body {
+    lmap clocked {-250.5e-12 -241.0e-12 -239.0e-12} rest {-260.0e-12 -240.0e-12 -241.0e-12} {
+        set result [alcorn::constraint::searched {value -241.5e-12 trials 9} asserted]
+        set result [alcorn::constraint::larger $result clocked [dict create value [expr {max($clocked, -241.5e-12)}] trials 1]]
+        set result [alcorn::constraint::larger $result rest [dict create value [expr {max($rest, [dict get $result value])}] trials 1]]
+        list [format %.1f [expr {1e12 * [dict get $result value]}]] [format %.1f [expr {1e12 * [dict get $result searched]}]] \
+            [dict exists $result clocked value] [dict get $result order]
+    }
+} -result {{-241.5 -241.5 1 {clocked rest}} {-240.0 -241.5 1 {clocked rest}} {-239.0 -241.5 1 {clocked rest}}}
+
+test entry-clocked {the table takes the larger value, the predictions the searched one} -body {
     set dir [file join $scratch entry]
     alcorn::writefile [file join $dir result.tcl] [dict create value -3.995e-10 clocked -4.069e-10 rest {value -3.995e-10}]
     alcorn::writefile [file join $scratch old result.tcl] [dict create value -4.1e-10]
-    list [alcorn::char::entry $dir] [alcorn::char::entry $dir clocked] [alcorn::char::entry [file join $scratch old] clocked]
-} -result {-3.995e-10 -4.069e-10 -4.1e-10}
+    alcorn::writefile [file join $scratch asserted result.tcl] [dict create value -2.39e-10 first asserted searched -2.395e-10 \
+        clocked {value -2.39e-10} order clocked]
+    list [alcorn::char::entry $dir] [alcorn::char::entry $dir clocked] [alcorn::char::entry [file join $scratch old] clocked] \
+        [alcorn::char::entry $dir searched] [alcorn::char::entry [file join $scratch old] searched] \
+        [alcorn::char::entry [file join $scratch asserted] searched]
+} -result {-3.995e-10 -4.069e-10 -4.1e-10 -4.069e-10 -4.1e-10 -2.395e-10}
+
+test entry-stepped {the clocked boundary of an entry that searched another history fails} -body {
+    flowerror {alcorn::char::entry [file join $scratch asserted] clocked}
+} -result "[file join $scratch asserted result.tcl]: the clocked history stepped out from the asserted one, so it has no boundary of its own"
 
 # START LEVELS
 test started-1 {outputs within 10 % of the rails of the stored value pass, just past it fail} -body {
@@ -111,7 +132,7 @@ proc restload {text} {
     set ::loadtext $text
     proc alcorn::session::send {channel commands args} {return $::loadtext}
     try {
-        return [flowerror {alcorn::constraint::restrun stand-in {rest {start {Q 1}}} job}]
+        return [flowerror {alcorn::constraint::historyrun stand-in {rest {start {Q 1}}} job rest}]
     } finally {
         rename alcorn::session::send {}
         rename alcorn::session::realsend alcorn::session::send

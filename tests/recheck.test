@@ -110,6 +110,50 @@ test quiet-count {the survey reaches the views, the preset, the non-sequential t
     lmap cellname {sg13g2_dllrq_1 sg13g2_sdfbbp_1} {lindex [survey $cellname] 2}
 } -result {8 32}
 
+# The asserted decks of the flip-flops' clear and preset: the pin's fall is
+# the only preparing ramp and ends exactly 5 ns before the trial, CLK has
+# none, D stands at the other value, the closed slave is held at it while
+# the operating point is found, and the outputs must start there.
+proc asserted {cellname name} {
+    set ctx [chartest::corner $cellname slow_1p08V_125C]
+    set cell [dict get $ctx cell]
+    set table [dict get [alcorn::constraint::tables $cell] $name]
+    set dir [alcorn::recheck::constraintjob $ctx $table {2.5074 2.5074} 0.0 bisect \
+        [file join $::scratch asserted $cellname $name] asserted]
+    set deck [alcorn::readfile [file join $dir deck.sp]]
+    set settings [alcorn::readfile [file join $dir job.tcl]]
+    set pin [dict get $table pin]
+    set quiets {}
+    foreach off [list [dict get $settings low] [dict get $settings high]] {
+        set ramps [ramps $deck $off]
+        lassign [clockquiet $ramps $pin] quiet late
+        lappend quiets [format %.6f [expr {$quiet * 1e9}]] $late
+        lappend quiets [lmap ramp $ramps {expr {[lindex $ramp 3] ? [continue] : [lindex $ramp 0]}}]
+    }
+    list [lsort -unique $quiets] [lindex [chartest::points $deck [dict get $cell data]] 1] \
+        [regexp -all -line {^\.ic } $deck] [dict get $settings start]
+}
+
+test quiet-asserted {every asserted check deck clears or sets Q 5 ns before the trial with no clock edge, from a held operating point} -body {
+    lmap {cellname name} {sg13g2_dfrbp_1 recovery_rise sg13g2_dfrbp_2 removal_rise
+            sg13g2_sdfbbp_1 removal_rise sg13g2_sdfbbp_1 recovery_rise_SET_B} {
+        asserted $cellname $name
+    }
+} -result {{{{} 5.000000 RESET_B} 1.08 4 {Q 1 Q_N 0}} {{{} 5.000000 RESET_B} 1.08 4 {Q 1 Q_N 0}} {{{} 5.000000 RESET_B} 1.08 4 {Q 1 Q_N 0}} {{{} 5.000000 SET_B} 0.0 4 {Q 0 Q_N 1}}}
+
+test asserted-other {a table that is not a clear's or preset's recovery or removal has no asserted deck} -body {
+    set ctx [chartest::corner sg13g2_dfrbp_1 slow_1p08V_125C]
+    set table [dict get [alcorn::constraint::tables [dict get $ctx cell]] hold_rise]
+    list [flowerror {alcorn::recheck::sources $ctx $table 1e-10 1e-10 asserted}] \
+        [flowerror {alcorn::recheck::sources $ctx [dict get [alcorn::constraint::tables [dict get $ctx cell]] removal_rise] 1e-10 1e-10 nokit}] \
+        [lmap cellname {sg13g2_dfrbp_1 sg13g2_dllrq_1 sg13g2_sdfbbp_1} {
+            set cell [alcorn::cell::load $cellname]
+            dict map {name table} [alcorn::constraint::tables $cell] {
+                expr {"asserted" in [alcorn::recheck::histories $cell $table] ? 1 : [continue]}
+            }
+        }]
+} -result {{check deck: hold_rising of D has no asserted history} {check deck: history must be clocked, rest or asserted, not 'nokit'} {{recovery_rise 1 removal_rise 1} {} {recovery_rise 1 removal_rise 1 recovery_rise_SET_B 1 removal_rise_SET_B 1}}}
+
 # The pin that the cycle writes with, as {pin start {dir ...} inside}: its
 # level at the operating point, its preparing edges, and whether each of
 # them lies between the clock's two preparing edges
@@ -347,6 +391,24 @@ test row-histories {the boundary of each history stands beside the larger one} -
     alcorn::recheck::row hold_rise $plan {{0.1 0.2}} {{{0.1 0.2} -1.5 0.1 0.1015 {clocked 0.0932 rest 0.1015}}}
 } -result {| hold_rise | 1 | 1 | none | 0.1, 0.2 ns | 0.1000 | 0.1015 | 0.0932, 0.1015 | -1.5 ps | pass |}
 
+test row-asserted {a table checked in three histories gives each boundary, the asserted one last} -body {
+    set plan [alcorn::recheck::plan {{{pass fail} {pass pass} {pass pass}}}]
+    alcorn::recheck::row removal_rise $plan {{0.1 0.2}} {{{0.1 0.2} -0.5 -0.04 -0.0395 {asserted -0.0395 clocked -0.0425 rest -0.041}}}
+} -result {| removal_rise | 1 | 1 | none | 0.1, 0.2 ns | -0.0400 | -0.0395 | -0.0425, -0.0410, -0.0395 | -0.5 ps | pass |}
+
+# Three views of one point: the passing trial must pass in all three and
+# the failing one fail in any, so an asserted boundary 8 ps later than
+# the other two is a miss on the passing side, in either order.
+test plan-asserted {an asserted history 8 ps late misses on the passing side whichever view it is} -body {
+    set decide [list apply {{boundary model} {
+        lmap offset [list [expr {$model + 5}] [expr {$model - 5}]] {expr {$offset >= $boundary ? "pass" : "fail"}}
+    }}]
+    lmap boundaries {{99 98 108} {108 99 98} {99 108 98}} {
+        set plan [alcorn::recheck::plan [list [lmap boundary $boundaries {{*}$decide $boundary 100}]]]
+        list [dict get $plan verdicts] [dict get $plan sides]
+    }
+} -result {{miss passing} {miss passing} {miss passing}}
+
 test row-release {a failed row still gives the release its table names, error and verdict} -body {
     set row [alcorn::recheck::row "min_pulse_width RESET_B_low" [alcorn::recheck::plan {{{pass pass}}}] {{0.7}} {{{0.7} 6.2 0.35 0.3438}}]
     set cells [lmap cell [split [string trim $row |] |] {string trim $cell}]
@@ -464,7 +526,7 @@ test ownpulses-2 {a missing table, slew list, template or cell, a garbled value 
 } -match glob -result {{*nofall.lib: no fall_constraint of the min_pulse_width of sg13g2_lgcp_1 CLK} {*gate.lib: no slews to read the CLK_low table at} {*notemplate.lib: no index_1 of template pulse_3_0} {*nocell.lib: no cell sg13g2_dlhq_1} {*garbled.lib: 'x' in the rise_constraint of sg13g2_lgcp_1 CLK is not a number} {*gate.lib: slew 1.5 lies outside the CLK_high table}}
 
 # CLEANUP
-foreach name {ramps clockquiet survey written shortdeck replay recorded replayed toyjob holdjob gatelib} {
+foreach name {ramps clockquiet survey asserted written shortdeck replay recorded replayed toyjob holdjob gatelib} {
     rename $name {}
 }
 chartest::cleanup

@@ -101,7 +101,7 @@ test faults-1 {each fault patch applies cleanly} -body {
         lappend result [file tail $path] $status
     }
     set result
-} -result {hot_corner.patch 0 clock_resistor.patch 0 setup_swap.patch 0 unwritten_clear.patch 0}
+} -result {hot_corner.patch 0 clock_resistor.patch 0 setup_swap.patch 0 unwritten_clear.patch 0 unasserted_removal.patch 0}
 
 unset bin
 cleanupTests
