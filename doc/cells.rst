@@ -221,12 +221,13 @@ D while CLK is high, so their master writes at the cycle's fall, and in
 their setup decks the trial's own D edge writes the master.
 
 At slow_1p08V_m40C and slews of 2.2 and 0.42 ns, the library gives
--466.2 ps for the hold of D falling of sg13g2_dlhq_1 and -265.5 ps for
-the removal of SET_B of sg13g2_sdfbbp_1 (``make rebuild``,
+-466.2 ps for the hold of D falling of sg13g2_dlhq_1 (``make rebuild``,
 ``reports/rebuild.md``). A deck of ``tests/railjudged.test`` that writes
-the value with its own timing finds the boundaries at -463.8 ps and
--263.3 ps, so both tables are 2 to 2.5 ps early, inside the 5 ps of our
-own check.
+the value with its own timing finds the boundary at -463.8 ps, so the
+table is 2.5 ps early, inside the 5 ps of our own check. The same deck
+finds the removal of SET_B of sg13g2_sdfbbp_1 after a preset from 0 at
+-263.3 ps, which now lies 22 ps before the library, because the table
+also holds the asserted history below.
 
 The rest history starts the same trial from the operating point, with
 every input at the level that the cycle leaves. The storage nets of the
@@ -284,6 +285,50 @@ every table came up on its own value at all fourteen corners
 trial, that its outputs start within 10 % of the rails of the stored
 value, and fails otherwise, so a start on the other value is never read
 as a trial.
+
+Clear or preset with the clock stopped
+--------------------------------------
+
+Neither stated history ends on the clear or preset of a flip-flop. In the
+clocked one a clock edge follows it, and in the rest one it has been
+asserted for all time. A flip-flop cleared or preset while its clock is
+stopped low, and released near the next clock edge, starts from another
+state, which relaxes toward the rest state only slowly. Its removal is
+the latest of the three, so the recovery and removal tables of the
+flip-flops' clear and preset hold for a third history, asserted, in the
+characterisation and in the check alike:
+
+- The operating point has CLK low, D at the value opposite the one that
+  the pin forces, the other clear or preset released (SCE and SCD low on
+  sg13g2_sdfbbp_1), and the closed slave held at D's value by ``.ic``.
+- RESET_B (SET_B) falls, clearing (setting) Q, and its edge ends exactly
+  5 ns before the first trial ramp, with no clock edge between.
+
+Removal searches this history, and the clocked and rest histories step
+out from its boundary. Recovery searches the clocked history, and the
+rest and asserted histories step out. The characterisation saves the
+asserted state once per table after the pin's edge, as it does for the
+clocked cycle, and the check simulates it from time zero on its own deck.
+At slow_1p08V_m40C and slews of 2.2 and 0.42 ns, the removal of SET_B of
+sg13g2_sdfbbp_1 was -265.5 ps in the library before this history, and a
+deck of ``tests/railjudged.test`` that asserts SET_B 5 ns before the check
+with CLK stopped low finds -239.9 ps. The tables were taken again at every
+corner whose library holds the cell (``make rebuild``,
+``reports/rebuild-asserted.md``), and the library now gives -241.3 ps,
+1.4 ps early, inside the 5 ps of our own check. The removal tables moved
+by up to +27.0 ps (SET_B of sg13g2_sdfbbp_1 at slow_1p08V_m40C), +16.0 ps
+at typ_1p20V_m40C and +12.5 ps on sg13g2_dfrbp_1 at slow_1p35V_m40C, and
+by 0.8 to 5.8 ps at the fast corners. Recovery moved by 1.0 ps at most.
+Eighty nanoseconds after the preset the same boundary lies no later than
+after 5 ns (railjudged-25), the one longer stop that was measured; a release sooner
+than 5 ns after the clear or preset lies outside the libraries'
+conditions.
+
+The latch sg13g2_dllrq_1 has the same kind of history, a clear asserted
+while the latch is held open and released near its closing edge. Its
+tables do not hold it: at slow_1p08V_m40C (2.2/0.42 ns) its removal
+boundary lies 11.7 ps later than the library's (railjudged-26, a listed
+miss).
 
 Histories between the two
 -------------------------

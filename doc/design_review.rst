@@ -6,7 +6,8 @@ findings, a second review added four cases, and a review of the changed
 constraint method gave findings 10 to 14, a review of the settled
 constraint decks gave findings 15 to 19, and a review of the two clock
 histories gave findings 20 to 24, and a review of the other output's load
-gave findings 30 to 32. Rows 37 and 38 are issues found after the release.
+gave findings 30 to 32. Rows 37 and 38 are issues found after the release,
+and so are rows 36 and 42.
 This table keeps our own
 record of each: the case that fails, how much it matters, what we did, and
 the test or run that covers it. Where the part is not built yet, the row
@@ -532,6 +533,13 @@ Findings after the release
        written over its opposite is lost, as no deck wrote one.
      - high
      - The clocked cycle writes the stored value; the tables were rebuilt.
+     - railjudged.test; our own check
+   * - 42
+     - Flip-flop removals passed at releases where Q takes D after a clear
+       or preset asserted with the clock stopped, which neither stated
+       history holds.
+     - high
+     - A third, asserted history; the tables were rebuilt.
      - railjudged.test; our own check
 
 Measured figures

@@ -80,6 +80,14 @@ set cases {
         cycle {{CLK rise} {CLK fall}}
         written {levels {CLK 0 D 1 RESET_B 1 SCD 0 SCE 0 SET_B 1} edges {{CLK rise} {RESET_B fall} {CLK fall}}}
     }
+    dllrq_removal_slow {
+        cell sg13g2_dllrq_1 netlist {latch sg13g2_dllrq_1.spice} corner slow_1p08V_m40C table removal_rise
+        pin RESET_B edge rise clock GATE_N clockedge rise slews {2.2 0.42} output Q keep 0
+        levels {GATE_N 0 D 1 RESET_B 0}
+        cycle {{GATE_N rise} {GATE_N fall}}
+        written {levels {GATE_N 0 D 1 RESET_B 1} edges {{GATE_N rise} {RESET_B fall} {GATE_N fall}}}
+        asserted {levels {GATE_N 0 D 1 RESET_B 1} edges {{RESET_B fall}}}
+    }
     dfrbp_removal_slow {
         cell sg13g2_dfrbp_1 netlist {char sg13g2_dfrbp_1.spice} corner slow_1p35V_m40C table removal_rise
         pin RESET_B edge rise clock CLK clockedge rise slews {0.05 0.05} output Q keep 0
@@ -462,10 +470,10 @@ test railjudged-13 {sg13g2_dfrbp_1 at slow_1p35V_m40C keeps Q at 0 at its remova
 # BOUNDARIES AFTER A WRITE
 # The trials above judge the library's value itself; the specification
 # allows 5 ps. Bisected on the decks of this file: -463.75 ps against the
-# library's -466.2 ps for sg13g2_dlhq_1, -263.28 ps against -265.5 ps for
-# sg13g2_sdfbbp_1 at slow_1p08V_m40C, -47.66 ps against -51.4 ps for
-# sg13g2_sdfbbp_1 at typ_1p20V_25C from rest, and for sg13g2_dfrbp_1 from
-# rest -123.75 ps against -125.5 ps.
+# library's -466.2 ps for sg13g2_dlhq_1, -263.28 ps for sg13g2_sdfbbp_1
+# at slow_1p08V_m40C, -47.66 ps for sg13g2_sdfbbp_1 at typ_1p20V_25C from
+# rest, and -123.75 ps for sg13g2_dfrbp_1 from rest. The flip-flops'
+# removal tables hold the asserted history too, so they may lie later.
 test railjudged-14 {sg13g2_dlhq_1 at slow_1p08V_m40C, after a write: the hold of D falling lies within 5 ps of the library} -body {
     within dlhq_hold_slow written
 } -result within
@@ -512,6 +520,13 @@ test railjudged-23 {sg13g2_sdfbbp_1 at slow_1p08V_m40C, SET_B asserted with CLK 
 
 test railjudged-24 {sg13g2_dfrbp_1 at slow_1p35V_m40C, RESET_B asserted with CLK stopped low: the removal of RESET_B (0.05/0.05 ns) lies within 5 ps of the library} -body {
     within dfrbp_removal_slow asserted
+} -result within
+
+# The latch's clear asserted while the latch is held open, with no enable
+# edge after it, is the same kind of history; the libraries do not hold
+# it for the latch.
+test railjudged-26 {sg13g2_dllrq_1 at slow_1p08V_m40C, RESET_B asserted with the latch held open: the removal of RESET_B (2.2/0.42 ns) lies within 5 ps of the library} -body {
+    within dllrq_removal_slow asserted
 } -result within
 
 # The boundary moves later as the time from the clear or preset to the

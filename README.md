@@ -11,7 +11,7 @@ ALCORN characterises the sequential cells of IHP's sg13g2_stdcell again, from th
 
 `make outputs` writes the output pins of the three flip-flops again into every committed library, from delay decks that load the timed output alone and leave the other open (`bin/alcorn outputs CORNER`, `OUTPUT_CORNERS` for a lane). Each cell's clock, clear and preset tables are taken in the run folders of `bin/alcorn char`, spliced into the library in place of the old output pins (the input pins, with their constraint, pulse-width and passive power tables, and the leakage are kept), and checked at unseen points on a library of that cell alone; a library is copied into `liberty/` only when every cell of it passes. A library whose output pins were written again already is refused, because its tables would stand in for the ones they replaced. `bin/alcorn outputsummary` writes `reports/outputs.md` from the verdicts, and `make release-paths` times the gated block again at every corner with flip-flops.
 
-`make rebuild` writes again, into every committed library, the constraint tables whose clocked decks write the stored value over the other one: every setup, hold, recovery and removal table of the two latches, and the recovery and removal tables of the three flip-flops' clear and preset (`bin/alcorn rebuild CORNER`, `REBUILD_CORNERS` for a lane). The tables are taken in the run folders of `bin/alcorn char`, with the library's old table steering the prediction of each entry, spliced into the library in place of the old timing groups, and checked by our own constraint check on a library of that cell alone. A table that misses is left out as the release leaves it out, and the library is copied into `liberty/` only when every table passes. `bin/alcorn rebuildsummary` writes `reports/rebuild.md` from the verdicts.
+`make rebuild` writes again, into every committed library, the constraint tables whose clocked decks write the stored value over the other one: every setup, hold, recovery and removal table of the two latches, and the recovery and removal tables of the three flip-flops' clear and preset, which also hold the asserted history below (`bin/alcorn rebuild CORNER`, `REBUILD_CORNERS` for a lane, `REBUILD_CELLS` for the cells). The tables are taken in the run folders of `bin/alcorn char`, with the library's old table steering the prediction of each entry, spliced into the library in place of the old timing groups, and checked by our own constraint check on a library of that cell alone. A table that misses is left out as the release leaves it out, and the library is copied into `liberty/` only when every table passes. `bin/alcorn rebuildsummary` writes a report from the verdicts. `reports/rebuild-asserted.md` gives the flip-flops' tables as they stand now, taken again with the asserted history for the three flip-flops alone, and `reports/rebuild.md` the latches' tables, from the earlier rebuild of the five cells; its flip-flop rows are those of that earlier rebuild.
 
 `make inversion` runs the temperature-inversion study of every delay arc of the six cells at the typ, slow and fast processes (`bin/alcorn inversion CELL PROCESS`). At the entry of each table with index n/2 in each vector, in the side states that the library uses, the slope of the delay over temperature is the secant between -40 C and 125 C; a sweep from 0.80 V to 1.65 V in 50 mV steps finds where it changes sign and bisection narrows the supply to 5 mV. `bin/alcorn inversions` writes `reports/inversion.md`, and `plots/inversion.py` draws the plots beside it with matplotlib from the virtual environment that `make setup` makes in `build/venv`. CI runs the study for CLK to Q rising of sg13g2_dfrbp_1 at typ, checks its bracket against the committed report, and checks the signs of the slope on either side with a second deck of its own (`--check reports/inversion.md --second 1`).
 
@@ -25,14 +25,15 @@ The libraries hold for the Magic RC netlists of the cells, simulated with the ki
 
 Each delay, transition and internal power table of an output is taken with that output carrying the table's load and every other output of the cell open, with no capacitor, because most designs leave Q_N open and the RC netlist already holds each net up to its pin. A load on Q_N makes CLK to Q faster, so a design that loads both outputs of a flip-flop sees Q somewhat faster than its table: against tables taken with Q_N at Q's load, CLK to Q at the entry with index n/2 is slower by 1.0 % to 2.1 % on sg13g2_dfrbp_1, 0.7 % to 1.7 % on sg13g2_sdfbbp_1 and 2.5 % to 4.3 % on sg13g2_dfrbp_2 over the fourteen corners (`reports/outputs.md`, per corner and cell, from `make outputs`). Internal energy is booked half to each output that switches, from the run in which it carries the load, less that load's charge where it rises.
 
-Every setup, hold, recovery, removal, non-sequential and minimum pulse width table of the libraries holds for two clock histories, and each entry is the larger of the two.
+Every setup, hold, recovery, removal, non-sequential and minimum pulse width table of the libraries holds for two clock histories, and the recovery and removal tables of the flip-flops' clear and preset hold for a third one. Each entry is the largest of its histories.
 
 | history | how the cell was prepared | stands for |
 |---|---|---|
 | clocked | a cycle of the cell's own clock or enable stored the value, over the other value for the latches and for the flip-flops' recovery and removal, and the clock's last edge (CLK falling for the flip-flops and the clock gate, the opening edge for a latch, the edge back to the level at the pulse for a pulse of the clock itself) ended exactly 5 ns before the first edge of the check | a running clock whose phase before the checked edge lasts 5 ns or more |
 | rest | the DC operating point with every input at its level before the check, the latches closed there held at the stored value (`.ic`) while it is found and released when the check starts | a clock stopped low or high, or an enable held, for any length of time |
+| asserted | recovery and removal of RESET_B and SET_B on the three flip-flops only: from the DC operating point with CLK low, D at the value opposite the one that the pin forces and held in the closed slave (`.ic`), and the other clear or preset released, the pin was asserted and its edge ended exactly 5 ns before the first edge of the check, with no clock edge between | a flip-flop cleared or preset while its clock is stopped low, and released 5 ns or more later near the next clock edge |
 
-Where the clock's last edge would store the very level that a pulse needs, the data input moves 0.5 ns after it: before a low CLK pulse, an enable pulse, and a clear or preset pulse with CLK high and D opposite the stored value. The characterisation searches the clocked history first and then steps out from its boundary in the rest history. Delay, transition and power tables are taken in the clocked history alone. A clock phase shorter than 5 ns lies outside the libraries' conditions; the move of each table from 5 ns to 2 ns, and the check that 10, 20 and 80 ns lie between the two histories, are given in `reports/histories.md`, and for the tables that `make rebuild` took again in `reports/histories-written.md` (the latches whole, the flip-flops' recovery and removal alone). After a write, the recovery delay at the boundary keeps drifting away from both stated histories for at least 80 ns: by 9.5 ps on sg13g2_sdfbbp_1 at slow_1p08V_125C, a corner whose library leaves that cell out, and by 0.08 to 3.0 ps on the other tables that drift. The removal boundaries of sg13g2_sdfbbp_1 that leave the band (by 1.6 to 5.1 ps) move to the passing side of the library's value. Each such table stands pending with its figure.
+Where the clock's last edge would store the very level that a pulse needs, the data input moves 0.5 ns after it: before a low CLK pulse, an enable pulse, and a clear or preset pulse with CLK high and D opposite the stored value. The characterisation searches one history and then steps out from its boundary in the others, each from the largest boundary so far: removal of a flip-flop's clear and preset searches the asserted history, whose release comes latest, and every other table searches the clocked one. A release sooner than 5 ns after the clear or preset was asserted lies outside the libraries' conditions, and a longer time was not found to move the removal boundary later: 80 ns after SET_B was asserted, the boundary of sg13g2_sdfbbp_1 at slow_1p08V_m40C (2.2/0.42 ns) lies no later than after 5 ns (`tests/railjudged.test`, railjudged-25). The recovery and removal tables of sg13g2_dllrq_1 hold the clocked and rest histories only. A clear asserted while that latch is held open and released near its closing edge, with no enable edge between, lies outside their conditions: at slow_1p08V_m40C (2.2/0.42 ns) its removal boundary lies 11.7 ps later than the library's (railjudged-26, a listed miss). Delay, transition and power tables are taken in the clocked history alone. A clock phase shorter than 5 ns lies outside the libraries' conditions; the move of each table from 5 ns to 2 ns, and the check that 10, 20 and 80 ns lie between the two histories, are given in `reports/histories.md`, and for the tables that `make rebuild` took again in `reports/histories-written.md` (the latches whole, the flip-flops' recovery and removal alone). After a write, the recovery delay at the boundary keeps drifting away from both stated histories for at least 80 ns: by 9.5 ps on sg13g2_sdfbbp_1 at slow_1p08V_125C, a corner whose library leaves that cell out, and by 0.08 to 3.0 ps on the other tables that drift. The removal boundaries of sg13g2_sdfbbp_1 that leave the band (by 1.6 to 5.1 ps) move to the passing side of the library's value. Each such table stands pending with its figure.
 
 A trial is judged 2 ns after its last edge. Doubling that at slow_1p08V_m40C moves no delay, but on the removal tables of the three flip-flops the clocked history's boundary comes up to 1.0 ps early at the smallest slews, where a trial at the boundary leaves the flip-flop near its metastable point and Q resolves only after the window; the rest history, the larger on most removal entries, was not measured there (cell notes, quiet time and trial window at slow_1p08V_m40C; `reports/settle-slow_1p08V_m40C.md`).
 
