@@ -971,9 +971,9 @@ proc alcorn::char::entryfolders {ctx tables {pulses 1}} {
 # {entries N clocked C rest R most M widened W widest X}: the trials of
 # the search and of the histories stepped out from it summed over the
 # entries, the most that one entry took in all, the entries whose
-# searched bracket was widened and the most widenings of one. A secant estimate is accepted
-# only inside its bracket, so it widened nothing. The relaxed trials that
-# a table shares are not counted.
+# searched bracket was widened and the most widenings of one. A secant
+# estimate is accepted only inside its bracket, so it widened nothing.
+# The relaxed trials that a table shares are not counted.
 proc alcorn::char::trials {ctx tables} {
     set entries 0
     set clocked 0
