@@ -1,11 +1,12 @@
 # Sign-off of the release libraries
 
-`signoff run signoff/alcorn.toml` was run whole on the fourteen libraries committed with this report, in the session of issue 36, once `make rebuild` had written again the latches' constraint tables and the flip-flops' recovery and removal (`reports/rebuild.md`), on libraries whose output pins of the three flip-flops were written again with the other output open in the session of issue 37: the six shipped corners, the four typical corners that the kit does not ship, and its four slow and fast corners. It ended with SIGNOFF OPEN. Every check passed except `liberty`, whose only failures are cells that stand in `signoff/pending`, so the release is not signed off. The run took about 6.5 minutes on eight cores (liberty 5 s, reference 10 s, logic 141 s, arcs 233 s).
+`signoff run signoff/alcorn.toml` was run whole on the fourteen libraries committed with this report, in the session of issue 42, once `make rebuild` had written again the flip-flops' recovery and removal with the asserted history (`reports/rebuild-asserted.md`), on libraries whose latch constraint tables were written again in the session of issue 36 (`reports/rebuild.md`) and whose output pins of the three flip-flops were written again with the other output open in the session of issue 37: the six shipped corners, the four typical corners that the kit does not ship, and its four slow and fast corners. It ended with SIGNOFF OPEN. Every check passed except `liberty`, whose only failures are cells that stand in `signoff/pending`, so the release is not signed off. The run took about 6.5 minutes on six cores, beside a CI run on the other two (liberty 3 s, reference 6 s, logic 124 s, arcs 258 s). The kit medians below did not change from the run of issue 36 but for the constraints at typ_1p20V_25C (24.5 to 24.3 %), slow_1p08V_125C (25.4 to 25.2 %) and fast_1p32V_m40C (26.5 to 26.6 %).
 
 The input pins and leakage of the libraries come from three builds, all in `reports/release.md`, and the output pins of sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_sdfbbp_1 from `make outputs` (`reports/outputs.md`):
 - Both clock histories: the four typical corners (typ_1p50V_125C, typ_1p50V_m40C, typ_1p20V_125C, typ_1p20V_m40C), the four slow and fast ones (slow_1p08V_m40C, slow_1p35V_m40C, fast_1p32V_125C, fast_1p65V_125C; `make release-new`), and slow_1p08V_125C.
 - The single-history decks: the other five shipped corners. typ_1p50V_25C, typ_1p20V_25C and slow_1p35V_125C come from the build of 94aa660, and fast_1p32V_m40C and fast_1p65V_m40C from a later session. Each stands pending as `flow:cells:CORNER/histories`.
-- The constraint tables of the two latches and the recovery and removal tables of the flip-flops' clear and preset, at every corner and in both histories, with a clocked cycle that writes the stored value: `make rebuild` (`reports/rebuild.md`).
+- The constraint tables of the two latches, at every corner and in both histories, with a clocked cycle that writes the stored value: `make rebuild` (`reports/rebuild.md`).
+- The recovery and removal tables of the flip-flops' clear and preset, at every corner, in the clocked, rest and asserted histories: `make rebuild` with the three flip-flops (`reports/rebuild-asserted.md`).
 
 The kit ships no cell at the eight corners it lacks, so `reference` has nothing to compare them with. Our own checks against direct SPICE are their proof.
 
@@ -27,11 +28,11 @@ The kit median of our delays and slews against the kit's tables, the figure that
 
 | corner | cells | delays and slews, before | delays and slews | constraints |
 |---|---|---|---|---|
-| typ_1p20V_25C | 6 | 6.82 % | 7.12 % | 24.5 % |
+| typ_1p20V_25C | 6 | 6.82 % | 7.12 % | 24.3 % |
 | typ_1p50V_25C | 6 | 7.71 % | 7.96 % | 28.2 % |
-| slow_1p08V_125C | 5 | 6.61 % | 6.92 % | 25.4 % |
+| slow_1p08V_125C | 5 | 6.61 % | 6.92 % | 25.2 % |
 | slow_1p35V_125C | 6 | 6.95 % | 7.22 % | 26.1 % |
-| fast_1p32V_m40C | 6 | 7.67 % | 7.94 % | 26.5 % |
+| fast_1p32V_m40C | 6 | 7.67 % | 7.94 % | 26.6 % |
 | fast_1p65V_m40C | 6 | 7.59 % | 7.89 % | 27.8 % |
 
 The six cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_lgcp_1. The four slow and fast corners leave out these (errors in both histories in `signoff/pending`):
